@@ -1,0 +1,35 @@
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+BUILD := build
+
+.PHONY: all views test signoff pending clean
+
+all: views
+
+$(VENV)/installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -e '.[test]'
+	touch $@
+
+views: $(VENV)/installed
+	$(PY) -m guidra build --out $(BUILD)
+
+test: views
+	$(PY) -m pytest -q
+	$(PY) -m guidra.checks.rings $(BUILD)/gds/ring_ptap.gds $(BUILD)/gds/ring_ntap.gds
+
+# both runs at once; each keeps its own log
+signoff: views
+	signoff run signoff/primitives.toml > $(BUILD)/signoff-primitives.txt 2>&1 & p=$$!; \
+	signoff run signoff/fdota.toml > $(BUILD)/signoff-fdota.txt 2>&1; f=$$?; \
+	wait $$p; q=$$?; \
+	cat $(BUILD)/signoff-primitives.txt $(BUILD)/signoff-fdota.txt; \
+	test $$q -eq 0 -a $$f -eq 0
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf $(BUILD)

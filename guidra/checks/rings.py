@@ -1,0 +1,92 @@
+import argparse
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+from ..pdk import LAYERS, LABEL_DATATYPE
+
+RING_LAYERS = ("tap", "li", "met1")
+CONTACT_LAYERS = ("licon", "mcon")
+MIN_CONTACTS = 4
+
+
+class CheckError(Exception):
+    """The input could not be judged."""
+
+
+def read_top(gds: Path) -> tuple[db.Layout, db.Cell]:
+    gds = Path(gds)
+    if not gds.is_file():
+        raise CheckError(f"{gds}: no such file")
+    layout = db.Layout()
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        raise CheckError(f"{gds}: unreadable GDS ({error})") from error
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise CheckError(f"{gds}: {len(tops)} top cells, expected one")
+    return layout, tops[0]
+
+
+def region(cell: db.Cell, name: str, datatype: int | None = None) -> db.Region:
+    number, default = LAYERS[name]
+    index = cell.layout().find_layer(number, default if datatype is None else datatype)
+    if index is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(index)).merged()
+
+
+def lone_ring_faults(gds: Path, port: str = "b") -> list[str]:
+    """Faults of a cell that holds one guard ring and nothing else."""
+    layout, top = read_top(gds)
+    faults = []
+    for name in RING_LAYERS:
+        shapes = region(top, name)
+        polygons = list(shapes.each())
+        if len(polygons) != 1:
+            faults.append(f"{name}: {len(polygons)} pieces, expected one closed ring")
+        elif polygons[0].holes() != 1:
+            faults.append(f"{name}: {polygons[0].holes()} holes, expected one (the ring is open)")
+    for name in CONTACT_LAYERS:
+        count = region(top, name).count()
+        if count < MIN_CONTACTS:
+            faults.append(f"{name}: {count} contacts, expected at least {MIN_CONTACTS}")
+        elif not region(top, name).not_inside(region(top, "li")).is_empty():
+            faults.append(f"{name}: contacts outside the ring's li")
+    metal = region(top, "met1")
+    number, _ = LAYERS["met1"]
+    index = layout.find_layer(number, LABEL_DATATYPE)
+    texts = []
+    if index is not None:
+        texts = [shape.text for shape in top.shapes(index).each() if shape.is_text()]
+    found = [t for t in texts if t.string == port and metal.interacting(db.Region(db.Box(t.x - 1, t.y - 1, t.x + 1, t.y + 1))).count()]
+    if not found:
+        faults.append(f"port {port}: no label on the ring's met1")
+    return faults
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="python -m guidra.checks.rings")
+    parser.add_argument("gds", nargs="+", type=Path)
+    args = parser.parse_args(argv)
+    status = 0
+    for gds in args.gds:
+        try:
+            faults = lone_ring_faults(gds)
+        except CheckError as error:
+            print(f"ERROR {error}")
+            status = 1
+            continue
+        if faults:
+            status = 1
+            for fault in faults:
+                print(f"FAIL  {gds.name}: {fault}")
+        else:
+            print(f"PASS  {gds.name}: tap, li and met1 each one closed ring, port labelled")
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,17 @@
+from .primitives.diff_pair import DiffPair
+from .primitives.guard_ring import RingCell
+
+INSTANCES = [
+    DiffPair("pair_nlvt_in", "nfet_01v8_lvt", w=8.0, l=2.0, fingers=4, rows=2),
+    DiffPair("pair_n_small", "nfet_01v8", w=1.0, l=0.5, fingers=2),
+    DiffPair("pair_plvt", "pfet_01v8_lvt", w=5.0, l=2.0, fingers=2),
+    RingCell("ring_ptap", "ptap"),
+    RingCell("ring_ntap", "ntap"),
+]
+
+
+def by_name(name: str):
+    for params in INSTANCES:
+        if params.name == name:
+            return params
+    raise KeyError(name)

@@ -1,0 +1,60 @@
+import os
+import shutil
+import subprocess
+import tempfile
+from pathlib import Path
+
+from .pdk import kit_path, MosDevice
+
+
+def fmt(value: float) -> str:
+    return f"{value:.3f}".rstrip("0").rstrip(".")
+
+
+def body_name(device: MosDevice, w: float, l: float) -> str:
+    return f"{device.name}_w{fmt(w).replace('.', 'p')}_l{fmt(l).replace('.', 'p')}"
+
+
+def generate_mos_bodies(requests, out_dir: Path, timeout: int = 300) -> dict:
+    """Draw each (device, w, l) once with the kit's generator, guard ring off.
+
+    Returns {body name: gds path}. Bodies already in out_dir are reused.
+    """
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    wanted = {}
+    for device, w, l in requests:
+        wanted[body_name(device, w, l)] = (device, w, l)
+    missing = {name: req for name, req in wanted.items() if not (out_dir / f"{name}.gds").exists()}
+
+    if missing:
+        rcfile = kit_path() / "libs.tech" / "magic" / "sky130A.magicrc"
+        lines = ["load guidra_scratch", "box 0 0 0 0"]
+        for index, (name, (device, w, l)) in enumerate(sorted(missing.items())):
+            inst = f"dev{index}"
+            lines += [
+                "load guidra_scratch",
+                f"magic::gencell sky130::{device.model} {inst} w {fmt(w)} l {fmt(l)} nf 1 "
+                "guard 0 topc 1 botc 0 full_metal 1",
+                f"set c [instance list celldef {inst}]",
+                "load $c",
+                f"gds write {name}.gds",
+                f'puts "guidra body {name} $c"',
+            ]
+        lines.append("quit -noprompt")
+        with tempfile.TemporaryDirectory(prefix="guidra_magic_") as work:
+            script = Path(work) / "bodies.tcl"
+            script.write_text("\n".join(lines) + "\n")
+            env = dict(os.environ, HOME=work)
+            result = subprocess.run(
+                ["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(script)],
+                cwd=work, env=env, capture_output=True, text=True, timeout=timeout,
+            )
+            for name in missing:
+                made = Path(work) / f"{name}.gds"
+                if not made.exists():
+                    raise RuntimeError(
+                        f"magic did not draw {name}:\n{result.stdout[-2000:]}\n{result.stderr[-2000:]}"
+                    )
+                shutil.move(str(made), out_dir / f"{name}.gds")
+    return {name: out_dir / f"{name}.gds" for name in wanted}

@@ -1,0 +1,115 @@
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from .. import draw
+from ..pdk import ParameterError
+
+IMPLANT_ENCLOSURE = 0.125
+NWELL_ENCLOSURE = 0.18
+MIN_WIDTH = 0.41
+MIN_INNER = 0.5
+
+
+@dataclass(frozen=True)
+class GuardRing:
+    kind: str
+    inner: tuple[float, float, float, float]
+    width: float = 0.6
+
+    def __post_init__(self):
+        if self.kind not in ("ptap", "ntap"):
+            raise ParameterError(f"guard ring kind must be ptap or ntap, not '{self.kind}'")
+        if self.width < MIN_WIDTH:
+            raise ParameterError(f"guard ring width {self.width} um is under {MIN_WIDTH} um")
+        x0, y0, x1, y1 = self.inner
+        if x1 - x0 < MIN_INNER or y1 - y0 < MIN_INNER:
+            raise ParameterError(f"guard ring inner box {self.inner} is under {MIN_INNER} um")
+
+    @property
+    def outer(self) -> db.DBox:
+        x0, y0, x1, y1 = self.inner
+        return db.DBox(x0 - self.width, y0 - self.width, x1 + self.width, y1 + self.width)
+
+    @property
+    def extent(self) -> db.DBox:
+        """Everything the ring draws, well and implant included."""
+        grow = NWELL_ENCLOSURE if self.kind == "ntap" else IMPLANT_ENCLOSURE
+        return self.outer.enlarged(grow, grow)
+
+    def sides(self, grow: float = 0.0) -> list[tuple[float, float, float, float]]:
+        x0, y0, x1, y1 = self.inner
+        w = self.width
+        g = grow
+        return [
+            (x0 - w - g, y0 - w - g, x1 + w + g, y0 + g),
+            (x0 - w - g, y1 - g, x1 + w + g, y1 + w + g),
+            (x0 - w - g, y0 - w - g, x0 + g, y1 + w + g),
+            (x1 - g, y0 - w - g, x1 + w + g, y1 + w + g),
+        ]
+
+    def contact_centres(self, size: float, space: float) -> list[tuple[float, float]]:
+        x0, y0, x1, y1 = self.inner
+        half = self.width / 2
+        pitch = size + space
+        centres = []
+        for y in (y0 - half, y1 + half):
+            centres += [(x, y) for x in draw.spread(x0 - half, x1 + half, size, space)]
+        for x in (x0 - half, x1 + half):
+            centres += [(x, y) for y in draw.spread(y0 - half + pitch, y1 + half - pitch, size, space)]
+        return centres
+
+    def draw(self, cell: db.Cell, port: str | None = "b") -> db.DBox:
+        implant = "psdm" if self.kind == "ptap" else "nsdm"
+        for side in self.sides():
+            for name in ("tap", "li", "met1"):
+                draw.rect(cell, name, *side)
+        for side in self.sides(IMPLANT_ENCLOSURE):
+            draw.rect(cell, implant, *side)
+        for x, y in self.contact_centres(draw.LICON, draw.LICON_SPACE):
+            draw.square(cell, "licon", x, y, draw.LICON)
+        for x, y in self.contact_centres(draw.MCON, draw.MCON_SPACE):
+            draw.square(cell, "mcon", x, y, draw.MCON)
+        if self.kind == "ntap":
+            well = self.outer.enlarged(NWELL_ENCLOSURE, NWELL_ENCLOSURE)
+            draw.rect(cell, "nwell", well.left, well.bottom, well.right, well.top)
+        if port:
+            x0, y0, x1, y1 = self.sides()[0]
+            draw.label(cell, "met1", port, db.DBox(draw.snap((x0 + x1) / 2 - 0.2), y0,
+                                                   draw.snap((x0 + x1) / 2 + 0.2), y1))
+        return self.outer
+
+
+@dataclass(frozen=True)
+class RingCell:
+    name: str
+    kind: str
+    inner: tuple[float, float, float, float] = (0.0, 0.0, 4.0, 4.0)
+    width: float = 0.6
+
+    def __post_init__(self):
+        GuardRing(self.kind, self.inner, self.width)
+
+
+def build(params: RingCell, out):
+    import hdl21 as h
+
+    from .. import views
+
+    ring = GuardRing(params.kind, params.inner, params.width)
+    layout = draw.new_layout()
+    top = layout.create_cell(params.name)
+    ring.draw(top, "b")
+    module = h.Module(name=params.name)
+    module.b = h.Port()
+    pin = [p for p in top.shapes(layout.layer(68, 16)).each()][0].dbbox()
+    bbox = top.dbbox()
+    pins = {
+        "cell": params.name,
+        "primitive": "guard_ring",
+        "params": {"kind": params.kind, "inner": list(params.inner), "width": params.width},
+        "ring": params.kind,
+        "ports": [{"name": "b", "layer": "met1", "box": views.box_list(pin)}],
+        "size_um": [round(bbox.width(), 3), round(bbox.height(), 3)],
+    }
+    return views.write_cell(out, params.name, layout, module, pins)

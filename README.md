@@ -1,0 +1,45 @@
+# Guidra
+
+Guidra is a Python library of SKY130 analog layout primitives and the fully differential amplifier `fdota` built from them. The amplifier is closed at a gain of 10 as the differential instrumentation stage of a current-sensor readout that is powered in short bursts, as described in CMOS Microsystem for AC Current Measurement with Galvanic Isolation, section IV.
+
+Every cell is generated from typed Python parameters into three views: a GDS layout (`build/gds/CELL.gds`), a SPICE subcircuit written by Hdl21 (`build/spice/CELL.spice`) and a pin list (`build/pins/CELL.json`). Device bodies come from Magic's kit generators; placement, dummies, guard rings, wiring, vias and labels are drawn with `klayout.db`. The pin lists and schematic netlists are committed under `views/` and must equal the rebuilt ones.
+
+## Setting up
+
+A fresh machine needs two commands, run from the repository's root:
+
+| command | what it does |
+|---|---|
+| `make` | makes the venv `.venv` with the pinned dependencies and builds every layout and netlist from source |
+| `make test` | runs pytest and the guard-ring stand-in check on the built rings |
+
+The tools below must be on the PATH. They are not installed by the project.
+
+| tool | used for |
+|---|---|
+| `magic` with the sky130A kit under `PDK_ROOT` | device bodies |
+| `signoff` | DRC, LVS, extraction, the specification table, rebuilt views and faults |
+| `ngspice`, `netgen`, `klayout` | called by `signoff` |
+
+## Sign-off
+
+`signoff` is the project's sign-off. Only a run that ends in `SIGNOFF PASS` is signed off. `make signoff` runs both configurations at once.
+
+| configuration | cells |
+|---|---|
+| `signoff/primitives.toml` | every primitive instance |
+| `signoff/fdota.toml` | `fdota`, `fdota_rnet`, `fdota_g10` |
+
+Every item not yet met and every part not yet built stands in `signoff/pending` with its reason. `.ci/run` installs what it uses, builds, tests, runs both configurations and prints the pending list and the time of each phase.
+
+## Instances
+
+| cell | primitive | device | size | ring |
+|---|---|---|---|---|
+| pair_nlvt_in | diff_pair | nfet_01v8_lvt | 4 fingers of 8/2 a side, 2 ABBA rows | ptap |
+| pair_n_small | diff_pair | nfet_01v8 | 2 fingers of 1/0.5 a side, 1 row | ptap |
+| pair_plvt | diff_pair | pfet_01v8_lvt | 2 fingers of 5/2 a side, 1 row | ntap in n-well |
+| ring_ptap | guard_ring | | 4 x 4 um inside, 0.6 um wide | ptap |
+| ring_ntap | guard_ring | | 4 x 4 um inside, 0.6 um wide | ntap in n-well |
+
+Areas and parameters are in `doc/primitives.rst`, and the review of the plan in `doc/design_review.rst`.
