@@ -3,6 +3,8 @@ VENV := .venv
 PY := $(VENV)/bin/python
 BUILD := build
 
+SOURCES := $(shell find guidra -name '*.py') pyproject.toml
+
 .PHONY: all views test signoff pending clean
 
 all: views
@@ -13,8 +15,11 @@ $(VENV)/installed: pyproject.toml
 	$(VENV)/bin/pip install --quiet -e '.[test]'
 	touch $@
 
-views: $(VENV)/installed
+views: $(BUILD)/built
+
+$(BUILD)/built: $(VENV)/installed $(SOURCES)
 	$(PY) -m guidra build --out $(BUILD)
+	touch $@
 
 test: views
 	$(PY) -m pytest -q
