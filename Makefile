@@ -5,7 +5,7 @@ BUILD := build
 
 SOURCES := $(shell find guidra -name '*.py') pyproject.toml
 
-.PHONY: all views test signoff pending clean
+.PHONY: all views test check-layout signoff pending clean
 
 all: views
 
@@ -23,7 +23,10 @@ $(BUILD)/built: $(VENV)/installed $(SOURCES)
 
 test: views
 	$(PY) -m pytest -q
-	$(PY) -m guidra.checks.rings $(BUILD)/gds/ring_ptap.gds $(BUILD)/gds/ring_ntap.gds
+	$(MAKE) --no-print-directory check-layout
+
+check-layout: views
+	$(PY) -m guidra.checks.layout $(BUILD)/pins
 
 # both runs at once; each keeps its own log
 signoff: views

@@ -6,9 +6,13 @@ from .pdk import ParameterError
 
 
 def build(params, out: Path):
-    from .primitives import diff_pair, guard_ring
+    from .primitives import cascode_mirror, diff_pair, guard_ring
 
-    builders = {diff_pair.DiffPair: diff_pair.build, guard_ring.RingCell: guard_ring.build}
+    builders = {
+        diff_pair.DiffPair: diff_pair.build,
+        cascode_mirror.CascodeMirror: cascode_mirror.build,
+        guard_ring.RingCell: guard_ring.build,
+    }
     return builders[type(params)](params, out)
 
 

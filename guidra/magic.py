@@ -11,31 +11,35 @@ def fmt(value: float) -> str:
     return f"{value:.3f}".rstrip("0").rstrip(".")
 
 
-def body_name(device: MosDevice, w: float, l: float) -> str:
-    return f"{device.name}_w{fmt(w).replace('.', 'p')}_l{fmt(l).replace('.', 'p')}"
+def body_name(device: MosDevice, w: float, l: float, gate: str = "top") -> str:
+    name = f"{device.name}_w{fmt(w).replace('.', 'p')}_l{fmt(l).replace('.', 'p')}"
+    return name if gate == "top" else f"{name}_{gate}"
 
 
 def generate_mos_bodies(requests, out_dir: Path, timeout: int = 300) -> dict:
-    """Draw each (device, w, l) once with the kit's generator, guard ring off.
+    """Draw each (device, w, l, gate side) once with the kit's generator, guard ring off.
 
     Returns {body name: gds path}. Bodies already in out_dir are reused.
     """
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     wanted = {}
-    for device, w, l in requests:
-        wanted[body_name(device, w, l)] = (device, w, l)
+    for device, w, l, gate in requests:
+        if gate not in ("top", "bottom"):
+            raise ValueError(f"gate contact side must be top or bottom, not {gate}")
+        wanted[body_name(device, w, l, gate)] = (device, w, l, gate)
     missing = {name: req for name, req in wanted.items() if not (out_dir / f"{name}.gds").exists()}
 
     if missing:
         rcfile = kit_path() / "libs.tech" / "magic" / "sky130A.magicrc"
         lines = ["load guidra_scratch", "box 0 0 0 0"]
-        for index, (name, (device, w, l)) in enumerate(sorted(missing.items())):
+        for index, (name, (device, w, l, gate)) in enumerate(sorted(missing.items())):
             inst = f"dev{index}"
+            top, bottom = (1, 0) if gate == "top" else (0, 1)
             lines += [
                 "load guidra_scratch",
                 f"magic::gencell sky130::{device.model} {inst} w {fmt(w)} l {fmt(l)} nf 1 "
-                "guard 0 topc 1 botc 0 full_metal 1",
+                f"guard 0 topc {top} botc {bottom} full_metal 1",
                 f"set c [instance list celldef {inst}]",
                 "load $c",
                 f"gds write {name}.gds",

@@ -59,7 +59,8 @@ class GuardRing:
             centres += [(x, y) for y in draw.spread(y0 - half + pitch, y1 + half - pitch, size, space)]
         return centres
 
-    def draw(self, cell: db.Cell, port: str | None = "b") -> db.DBox:
+    def draw(self, cell: db.Cell, port: str | None = "b") -> db.DBox | None:
+        """Draw the ring and return the box of its port label."""
         implant = "psdm" if self.kind == "ptap" else "nsdm"
         for side in self.sides():
             for name in ("tap", "li", "met1"):
@@ -73,11 +74,12 @@ class GuardRing:
         if self.kind == "ntap":
             well = self.outer.enlarged(NWELL_ENCLOSURE, NWELL_ENCLOSURE)
             draw.rect(cell, "nwell", well.left, well.bottom, well.right, well.top)
-        if port:
-            x0, y0, x1, y1 = self.sides()[0]
-            draw.label(cell, "met1", port, db.DBox(draw.snap((x0 + x1) / 2 - 0.2), y0,
-                                                   draw.snap((x0 + x1) / 2 + 0.2), y1))
-        return self.outer
+        if not port:
+            return None
+        x0, y0, x1, y1 = self.sides()[0]
+        pin = db.DBox(draw.snap((x0 + x1) / 2 - 0.2), y0, draw.snap((x0 + x1) / 2 + 0.2), y1)
+        draw.label(cell, "met1", port, pin)
+        return pin
 
 
 @dataclass(frozen=True)
@@ -99,10 +101,9 @@ def build(params: RingCell, out):
     ring = GuardRing(params.kind, params.inner, params.width)
     layout = draw.new_layout()
     top = layout.create_cell(params.name)
-    ring.draw(top, "b")
+    pin = ring.draw(top, "b")
     module = h.Module(name=params.name)
     module.b = h.Port()
-    pin = [p for p in top.shapes(layout.layer(68, 16)).each()][0].dbbox()
     bbox = top.dbbox()
     pins = {
         "cell": params.name,

@@ -1,0 +1,191 @@
+from dataclasses import dataclass, asdict
+from pathlib import Path
+
+import hdl21 as h
+import klayout.db as db
+import sky130_hdl21 as sky130
+
+from .. import draw, magic, views
+from ..pdk import KIT, ParameterError, check_kit, mos_device
+from . import rows
+from .diff_pair import PRIMITIVES
+
+DUMMY = "D"
+REF = "ref"
+
+
+@dataclass(frozen=True)
+class CascodeMirror:
+    name: str
+    device: str
+    w: float
+    l: float
+    ratios: tuple[float, ...]
+    cascode_w: float
+    cascode_l: float
+    ref_units: int = 1
+    dummies: int = 1
+    ring_width: float = 0.6
+    kit: str = KIT
+
+    def __post_init__(self):
+        check_kit(self.kit)
+        mos = mos_device(self.device, self.kit)
+        for what, w, l in (("unit", self.w, self.l), ("cascode", self.cascode_w, self.cascode_l)):
+            if w < mos.wmin:
+                raise ParameterError(f"{self.name}: {what} W = {w} um is under the kit minimum {mos.wmin} um")
+            if l < mos.lmin:
+                raise ParameterError(f"{self.name}: {what} L = {l} um is under the kit minimum {mos.lmin} um")
+        if not self.ratios:
+            raise ParameterError(f"{self.name}: a mirror needs at least one output ratio")
+        if self.ref_units < 1:
+            raise ParameterError(f"{self.name}: the reference needs at least one unit")
+        for ratio in self.ratios:
+            units = ratio * self.ref_units
+            if ratio <= 0 or abs(units - round(units)) > 1e-9:
+                raise ParameterError(
+                    f"{self.name}: ratio {ratio} is not a whole number of units against {self.ref_units} reference units")
+        odd = [name for name, count in self.units().items() if count % 2]
+        if len(odd) > 1:
+            raise ParameterError(
+                f"{self.name}: branches {', '.join(odd)} have odd unit counts; only one can sit on the centre")
+        if self.dummies < 1:
+            raise ParameterError(f"{self.name}: every row needs a dummy at both ends")
+
+    @property
+    def mos(self):
+        return mos_device(self.device, self.kit)
+
+    @property
+    def ring_kind(self) -> str:
+        return "ptap" if self.mos.polarity == "n" else "ntap"
+
+    @property
+    def outputs(self) -> list[str]:
+        return [f"out{index + 1}" for index in range(len(self.ratios))]
+
+    @property
+    def port_names(self) -> list[str]:
+        return [REF, "vc", *self.outputs, "s", "b"]
+
+    def units(self) -> dict:
+        counts = {REF: self.ref_units}
+        for name, ratio in zip(self.outputs, self.ratios):
+            counts[name] = int(round(ratio * self.ref_units))
+        return counts
+
+    def sequence(self) -> list[str]:
+        """Branch of every column: halves mirrored about the centre, interleaved by share."""
+        counts = self.units()
+        order = list(counts)
+        half = []
+        for rank, (name, count) in enumerate(counts.items()):
+            for index in range(count // 2):
+                half.append(((index + 0.5) / (count // 2), rank, name))
+        left = [name for _, _, name in sorted(half)]
+        centre = [name for name in order if counts[name] % 2]
+        ends = [DUMMY] * self.dummies
+        return ends + left + centre + left[::-1] + ends
+
+
+def schematic(params: CascodeMirror) -> h.Module:
+    module = h.Module(name=params.name)
+    for port in params.port_names:
+        setattr(module, port, h.Port())
+    prim = PRIMITIVES[params.device]
+    unit = sky130.Sky130MosParams(w=params.w, l=params.l, nf=1)
+    cascode = sky130.Sky130MosParams(w=params.cascode_w, l=params.cascode_l, nf=1)
+    b = module.b
+    for column, branch in enumerate(params.sequence()):
+        if branch == DUMMY:
+            setattr(module, f"mu_d_c{column}", prim(unit)(d=b, g=b, s=b, b=b))
+            setattr(module, f"mc_d_c{column}", prim(cascode)(d=b, g=b, s=b, b=b))
+            continue
+        node = h.Signal(name=f"x{column}")
+        setattr(module, node.name, node)
+        setattr(module, f"mu_{branch}_c{column}", prim(unit)(d=node, g=module.ref, s=module.s, b=b))
+        out = getattr(module, branch)
+        setattr(module, f"mc_{branch}_c{column}", prim(cascode)(d=out, g=module.vc, s=node, b=b))
+    return module
+
+
+def layout(params: CascodeMirror, devices: Path) -> tuple[db.Layout, dict]:
+    mos = params.mos
+    unit_name = magic.body_name(mos, params.w, params.l, "bottom")
+    cascode_name = magic.body_name(mos, params.cascode_w, params.cascode_l, "top")
+    bodies = magic.generate_mos_bodies(
+        [(mos, params.w, params.l, "bottom"), (mos, params.cascode_w, params.cascode_l, "top")], devices)
+
+    ly = draw.new_layout()
+    top = ly.create_cell(params.name)
+    unit = rows.body(draw.import_cell(ly, bodies[unit_name], unit_name))
+    cascode = rows.body(draw.import_cell(ly, bodies[cascode_name], cascode_name))
+
+    sequence = params.sequence()
+    columns = len(sequence)
+    pitch = draw.snap(max(unit.diff.width(), cascode.diff.width()) + rows.UNIT_GAP)
+    active = [c for c, name in enumerate(sequence) if name != DUMMY]
+    reach = max(unit.right.right, cascode.right.right)
+    bus_x0 = draw.snap(active[0] * pitch - reach - 0.3)
+    bus_x1 = draw.snap(active[-1] * pitch + reach + 0.3)
+
+    # bottom up: gate bus, unit row, source and branch buses, jog level, cascode row, cascode gate bus
+    buses = {net: [] for net in params.port_names if net != "b"}
+    gate_y = rows.bus(top, rows.BUS_WIDTH / 2, bus_x0, bus_x1)
+    buses[REF].append(gate_y)
+    unit_y = draw.snap(gate_y + rows.BUS_WIDTH / 2 + 0.5 - unit.gate.bottom)
+    level = {"s": rows.bus(top, unit_y + unit.left.top + 0.5 + rows.BUS_WIDTH / 2, bus_x0, bus_x1)}
+    for index, net in enumerate([REF, *params.outputs]):
+        level[net] = rows.bus(top, level["s"] + (index + 1) * rows.BUS_PITCH, bus_x0, bus_x1)
+    for net, y in level.items():
+        buses[net].append(y)
+    jog_y = draw.snap(max(level.values()) + rows.BUS_PITCH)
+    cascode_y = draw.snap(jog_y + 0.5 - cascode.right.bottom)
+    buses["vc"].append(rows.bus(top, cascode_y + cascode.gate.top + 0.5, bus_x0, bus_x1))
+
+    blankets = []
+    for column, branch in enumerate(sequence):
+        x = column * pitch
+        rows.place(top, unit, x, unit_y)
+        rows.place(top, cascode, x, cascode_y)
+        if branch == DUMMY:
+            blankets.append(rows.dummy(top, unit, x, unit_y))
+            blankets.append(rows.dummy(top, cascode, x, cascode_y))
+            continue
+        rows.gate_strap(top, unit, x, unit_y, gate_y)
+        rows.strap(top, unit.left, x, unit_y, level["s"])
+        rows.strap(top, cascode.left, x, cascode_y, level[branch])
+        rows.gate_strap(top, cascode, x, cascode_y, buses["vc"][0])
+
+        # unit drain up to the cascode source, with a jog where their stripes differ
+        half = rows.GATE_STRAP / 2
+        ux = x + unit.right.center().x
+        cx = x + cascode.right.center().x
+        draw.rect(top, "met1", x + unit.right.left, unit_y + unit.right.top, x + unit.right.right, jog_y + half)
+        draw.rect(top, "met1", min(ux, cx) - half, jog_y - half, max(ux, cx) + half, jog_y + half)
+        draw.rect(top, "met1", x + cascode.right.left, jog_y - half, x + cascode.right.right,
+                  cascode_y + cascode.right.bottom)
+
+    rows.covers(top, unit, 0.0, (columns - 1) * pitch, unit_y)
+    rows.covers(top, cascode, 0.0, (columns - 1) * pitch, cascode_y)
+    rail_boxes = rows.rails(top, buses, [n for n in params.port_names if n != "b"], bus_x0, bus_x1)
+    _, ring_pin = rows.ring_around(top, params.ring_kind, params.ring_width, blankets)
+
+    bbox = top.dbbox()
+    params_view = {k: v for k, v in asdict(params).items() if k != "name"}
+    params_view["ratios"] = list(params.ratios)
+    pins = {
+        "cell": params.name,
+        "primitive": "cascode_mirror",
+        "params": params_view,
+        "ring": params.ring_kind,
+        "rows": [sequence, sequence],
+        "ports": rows.ports(top, rail_boxes, ring_pin, params.port_names),
+        "size_um": [round(bbox.width(), 3), round(bbox.height(), 3)],
+    }
+    return ly, pins
+
+
+def build(params: CascodeMirror, out: Path) -> dict:
+    ly, pins = layout(params, Path(out) / "devices")
+    return views.write_cell(out, params.name, ly, schematic(params), pins)

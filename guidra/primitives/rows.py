@@ -1,0 +1,123 @@
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from .. import draw, views
+from ..pdk import COVER_LAYERS
+from .guard_ring import GuardRing
+
+UNIT_GAP = 0.6
+BUS_WIDTH = 0.4
+BUS_PITCH = 0.7
+RAIL_WIDTH = 0.4
+RAIL_PITCH = 0.8
+GATE_STRAP = 0.3
+MARGIN = 0.6
+
+
+@dataclass
+class Body:
+    cell: db.Cell
+    diff: db.DBox
+    gate: db.DBox
+    left: db.DBox
+    right: db.DBox
+    covers: dict
+
+
+def body(cell: db.Cell) -> Body:
+    diff = draw.shapes_of(cell, "diff")[0]
+    metal = sorted(draw.shapes_of(cell, "met1"), key=lambda box: abs(box.center().x))
+    gate = metal[0]
+    left, right = sorted(metal[1:], key=lambda box: box.center().x)
+    covers = {}
+    for name in COVER_LAYERS:
+        boxes = draw.shapes_of(cell, name)
+        if boxes:
+            covers[name] = boxes[0]
+            for box in boxes[1:]:
+                covers[name] += box
+    return Body(cell, diff, gate, left, right, covers)
+
+
+def place(top: db.Cell, unit: Body, x: float, y: float) -> None:
+    top.insert(db.DCellInstArray(unit.cell.cell_index(), db.DTrans(x, y)))
+
+
+def bus(top: db.Cell, y: float, x0: float, x1: float) -> float:
+    y = draw.snap(y)
+    draw.rect(top, "met2", x0, y - BUS_WIDTH / 2, x1, y + BUS_WIDTH / 2)
+    return y
+
+
+def strap(top: db.Cell, stripe: db.DBox, x: float, y: float, bus_y: float) -> None:
+    """Run a placed stripe of the unit at (x, y) on met1 to a bus and drop a via1 there."""
+    x0, x1 = x + stripe.left, x + stripe.right
+    if bus_y < y + stripe.bottom:
+        draw.rect(top, "met1", x0, bus_y, x1, y + stripe.bottom)
+    else:
+        draw.rect(top, "met1", x0, y + stripe.top, x1, bus_y)
+    draw.via1(top, draw.snap(x + stripe.center().x), bus_y)
+
+
+def gate_strap(top: db.Cell, unit: Body, x: float, y: float, bus_y: float) -> None:
+    gx = draw.snap(x + unit.gate.center().x)
+    if bus_y > y + unit.gate.center().y:
+        draw.rect(top, "met1", gx - GATE_STRAP / 2, y + unit.gate.bottom, gx + GATE_STRAP / 2, bus_y)
+    else:
+        draw.rect(top, "met1", gx - GATE_STRAP / 2, bus_y, gx + GATE_STRAP / 2, y + unit.gate.top)
+    draw.via1(top, gx, bus_y)
+
+
+def dummy(top: db.Cell, unit: Body, x: float, y: float) -> db.DBox:
+    """Cover gate, source and drain of a dummy with one piece of met1."""
+    box = db.DBox(x + unit.left.left, y + min(unit.left.bottom, unit.gate.bottom),
+                  x + unit.right.right, y + max(unit.left.top, unit.gate.top))
+    draw.rect(top, "met1", box.left, box.bottom, box.right, box.top)
+    return box
+
+
+def covers(top: db.Cell, unit: Body, x0: float, x1: float, y: float) -> None:
+    """Spread the unit's implants and wells over a row from unit centre x0 to x1."""
+    for name, cover in unit.covers.items():
+        draw.rect(top, name, x0 + cover.left, y + cover.bottom, x1 + cover.right, y + cover.top)
+
+
+def rails(top: db.Cell, buses: dict, nets: list, x0: float, x1: float) -> dict:
+    """One met3 rail per net over the middle of the buses, with a via2 on each of its buses."""
+    centre = (x0 + x1) / 2
+    ys = [y for net in nets for y in buses[net]]
+    y0 = min(ys) - BUS_WIDTH / 2
+    y1 = max(ys) + BUS_WIDTH / 2
+    boxes = {}
+    for index, net in enumerate(nets):
+        rx = draw.snap(centre + (index - (len(nets) - 1) / 2) * RAIL_PITCH)
+        boxes[net] = draw.rect(top, "met3", rx - RAIL_WIDTH / 2, y0, rx + RAIL_WIDTH / 2, y1)
+        for y in buses[net]:
+            draw.via2(top, rx, y)
+    return boxes
+
+
+def ring_around(top: db.Cell, kind: str, width: float, dummies: list) -> tuple[GuardRing, db.DBox]:
+    """Close the cell in its own guard ring and tie every dummy to it."""
+    inner = top.dbbox().enlarged(MARGIN, MARGIN)
+    ring = GuardRing(kind, (inner.left, inner.bottom, inner.right, inner.top), width)
+    pin = ring.draw(top, "b")
+    centre = inner.center().x
+    for box in dummies:
+        if box.center().x < centre:
+            draw.rect(top, "met1", inner.left - 0.1, box.bottom, box.left, box.top)
+        else:
+            draw.rect(top, "met1", box.right, box.bottom, inner.right + 0.1, box.top)
+    return ring, pin
+
+
+def ports(top: db.Cell, rail_boxes: dict, ring_pin: db.DBox, order: list) -> list:
+    found = []
+    for net, rail in rail_boxes.items():
+        pin = db.DBox(rail.left, rail.top - 0.4, rail.right, rail.top)
+        draw.label(top, "met3", net, pin)
+        found.append({"name": net, "layer": "met3", "box": views.box_list(pin)})
+    found.append({"name": "b", "layer": "met1", "box": views.box_list(ring_pin)})
+    rank = {name: i for i, name in enumerate(order)}
+    return sorted(found, key=lambda p: rank[p["name"]])

@@ -1,0 +1,107 @@
+import contextlib
+import json
+from pathlib import Path
+from unittest import mock
+
+import klayout.db as db
+
+from guidra import draw, views
+from guidra.primitives import cascode_mirror, diff_pair, rows
+from guidra.primitives.guard_ring import GuardRing
+
+PAIR = diff_pair.DiffPair("case_pair", "nfet_01v8", w=1.0, l=0.5, fingers=2)
+PPAIR = diff_pair.DiffPair("case_ppair", "pfet_01v8_lvt", w=1.0, l=0.5, fingers=2)
+MIRROR = cascode_mirror.CascodeMirror("case_mirror", "nfet_01v8", w=1.0, l=1.0, ratios=(1,),
+                                      cascode_w=1.0, cascode_l=0.5, ref_units=2)
+
+
+def generate(params, folder: Path, devices: Path) -> Path:
+    """Write a case's layout and manifest the way the build does, and return the manifest."""
+    module = {diff_pair.DiffPair: diff_pair, cascode_mirror.CascodeMirror: cascode_mirror}[type(params)]
+    layout, pins = module.layout(params, devices)
+    draw.write_gds(layout, folder / "gds" / f"{params.name}.gds")
+    draw.write_json(folder / "pins" / f"{params.name}.json", pins)
+    return folder / "pins" / f"{params.name}.json"
+
+
+def gds_of(manifest: Path) -> Path:
+    return manifest.parent.parent / "gds" / f"{manifest.stem}.gds"
+
+
+@contextlib.contextmanager
+def without_ring():
+    def no_ring(self, cell, port="b"):
+        return db.DBox(self.inner[0], self.inner[1], self.inner[0] + 0.4, self.inner[1] + 0.4)
+
+    with mock.patch.object(GuardRing, "draw", no_ring):
+        yield
+
+
+@contextlib.contextmanager
+def without_end_dummy(side: str):
+    original = diff_pair.DiffPair.row_patterns
+
+    def patterns(self):
+        found = original(self)
+        found[0] = found[0][1:] if side == "left" else found[0][:-1]
+        return found
+
+    with mock.patch.object(diff_pair.DiffPair, "row_patterns", patterns):
+        yield
+
+
+@contextlib.contextmanager
+def untied_dummies():
+    def bare(top, unit, x, y):
+        return db.DBox(x + unit.left.left, y + unit.left.bottom, x + unit.right.right, y + unit.left.top)
+
+    with mock.patch.object(rows, "dummy", bare), mock.patch.object(rows, "ring_around", ring_only):
+        yield
+
+
+def ring_only(top, kind, width, dummies):
+    inner = top.dbbox().enlarged(rows.MARGIN, rows.MARGIN)
+    ring = GuardRing(kind, (inner.left, inner.bottom, inner.right, inner.top), width)
+    return ring, ring.draw(top, "b")
+
+
+def cut_ring(manifest: Path, gap: float) -> Path:
+    """Cut every layer of the ring across its right side."""
+    path = gds_of(manifest)
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.cell(manifest.stem)
+    box = top.dbbox()
+    centre = box.center().y
+    slot = db.Region(db.DBox(box.right - 1.5, centre - gap / 2, box.right + 1.0, centre + gap / 2).to_itype(layout.dbu))
+    for index in layout.layer_indexes():
+        kept = list((db.Region(top.shapes(index)) - slot).each())
+        top.shapes(index).clear()
+        for polygon in kept:
+            top.shapes(index).insert(polygon)
+    draw.write_gds(layout, path)
+    return manifest
+
+
+def ring_in_parent(manifest: Path) -> Path:
+    """Wrap the cell in a parent that holds the only ring."""
+    path = gds_of(manifest)
+    layout = db.Layout()
+    layout.read(str(path))
+    child = layout.cell(manifest.stem)
+    parent = layout.create_cell("case_parent")
+    parent.insert(db.DCellInstArray(child.cell_index(), db.DTrans()))
+    inner = child.dbbox().enlarged(0.6, 0.6)
+    GuardRing("ptap", (inner.left, inner.bottom, inner.right, inner.top)).draw(parent, "b")
+    draw.write_gds(layout, path)
+    return manifest
+
+
+def garble(path: Path) -> Path:
+    path.write_bytes(b"\x00\x06\x00\x02not a stream\n" * 8)
+    return path
+
+
+def garble_manifest(manifest: Path) -> Path:
+    manifest.write_text(json.dumps({"cell": manifest.stem})[:-3])
+    return manifest

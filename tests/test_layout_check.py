@@ -1,0 +1,115 @@
+import json
+
+import pytest
+
+from guidra.checks.layout import check, main
+from guidra.checks.rings import CheckError
+from tests.cases import layout_cases as cases
+
+
+@pytest.fixture(scope="session")
+def devices(tmp_path_factory):
+    return tmp_path_factory.mktemp("devices")
+
+
+@pytest.mark.parametrize("params", [cases.PAIR, cases.PPAIR, cases.MIRROR], ids=lambda p: p.name)
+def test_clean_cells_pass(tmp_path, devices, params):
+    assert check(cases.generate(params, tmp_path, devices)) == []
+
+
+@pytest.mark.parametrize("params", [cases.PAIR, cases.PPAIR, cases.MIRROR], ids=lambda p: p.name)
+def test_ring_removed(tmp_path, devices, params):
+    with cases.without_ring():
+        manifest = cases.generate(params, tmp_path, devices)
+    faults = check(manifest)
+    assert any("no guard ring" in f for f in faults), faults
+
+
+@pytest.mark.parametrize("gap", [0.005, 0.34])
+def test_ring_with_a_gap(tmp_path, devices, gap):
+    manifest = cases.cut_ring(cases.generate(cases.PAIR, tmp_path, devices), gap)
+    faults = check(manifest)
+    assert any("no closed guard ring" in f for f in faults), faults
+
+
+def test_cut_of_zero_width_leaves_it_clean(tmp_path, devices):
+    manifest = cases.cut_ring(cases.generate(cases.PAIR, tmp_path, devices), 0.0)
+    assert check(manifest) == []
+
+
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_one_end_dummy_missing(tmp_path, devices, side):
+    with cases.without_end_dummy(side):
+        manifest = cases.generate(cases.PAIR, tmp_path, devices)
+    faults = check(manifest)
+    assert faults == [f for f in faults if f.endswith(f"no tied dummy at its {side} end")]
+    assert len(faults) == 1
+
+
+def test_dummies_left_untied(tmp_path, devices):
+    with cases.untied_dummies():
+        manifest = cases.generate(cases.PAIR, tmp_path, devices)
+    faults = check(manifest)
+    assert sorted(f.split()[-2] for f in faults) == ["left", "right"]
+
+
+def test_ring_only_in_the_parent_cell(tmp_path, devices):
+    with cases.without_ring():
+        manifest = cases.generate(cases.PAIR, tmp_path, devices)
+    cases.ring_in_parent(manifest)
+    faults = check(manifest)
+    assert any("no guard ring" in f for f in faults), faults
+
+
+def test_garbled_gds_fails(tmp_path, devices):
+    manifest = cases.generate(cases.PAIR, tmp_path, devices)
+    cases.garble(cases.gds_of(manifest))
+    with pytest.raises(CheckError, match="unreadable GDS"):
+        check(manifest)
+    assert main([str(manifest)]) == 1
+
+
+def test_missing_gds_fails(tmp_path, devices):
+    manifest = cases.generate(cases.PAIR, tmp_path, devices)
+    cases.gds_of(manifest).unlink()
+    with pytest.raises(CheckError, match="no such file"):
+        check(manifest)
+
+
+def test_gds_without_the_cell_fails(tmp_path, devices):
+    manifest = cases.generate(cases.PAIR, tmp_path, devices)
+    data = json.loads(manifest.read_text())
+    data["cell"] = "nocell"
+    manifest.write_text(json.dumps(data))
+    with pytest.raises(CheckError, match="no such file|no cell named"):
+        check(manifest)
+
+
+def test_garbled_manifest_fails(tmp_path, devices):
+    manifest = cases.garble_manifest(cases.generate(cases.PAIR, tmp_path, devices))
+    with pytest.raises(CheckError, match="unreadable manifest"):
+        check(manifest)
+    assert main([str(manifest)]) == 1
+
+
+def test_missing_manifest_and_empty_folder_fail(tmp_path):
+    assert main([str(tmp_path / "absent.json")]) == 1
+    assert main([str(tmp_path)]) == 1
+
+
+def test_unknown_primitive_fails(tmp_path, devices):
+    manifest = cases.generate(cases.PAIR, tmp_path, devices)
+    data = json.loads(manifest.read_text())
+    data["primitive"] = "bandgap"
+    manifest.write_text(json.dumps(data))
+    with pytest.raises(CheckError, match="unknown primitive"):
+        check(manifest)
+
+
+def test_one_bad_cell_fails_the_folder_in_either_order(tmp_path, devices):
+    good = cases.generate(cases.PAIR, tmp_path, devices)
+    with cases.without_ring():
+        bad = cases.generate(cases.MIRROR, tmp_path, devices)
+    assert main([str(good), str(bad)]) == 1
+    assert main([str(bad), str(good)]) == 1
+    assert main([str(good)]) == 0
