@@ -40,8 +40,8 @@ The plan of the amplifier was reviewed before any block was drawn. Each finding 
    * - R6
      - The layout check as first planned rejects a clean cap array (no ring) and a clean pnp array (no dummies), and a ring shared by a parent cell hides a pair whose own ring was deleted.
      - moderate
-     - The cap array has a p-tap ring and the pnp array is 5 x 5 with a dummy ring. Every primitive draws its own ring in its own cell, and no block adds a second one. The three pairs built so far each draw their own ring.
-     - ``unbuilt:layout_check``, ``unbuilt:fault:no_guard_ring``
+     - The cap array has a p-tap ring and the pnp array is 5 x 5 with a dummy ring. Every primitive draws its own ring in its own cell, and no block adds a second one. The pairs and mirrors built so far each draw their own ring.
+     - ``make check-layout`` and its planted cases in ``tests/test_layout_check.py`` (ring removed, ring cut, end dummy missing, ring only in the parent cell), the fault ``no_guard_ring`` in ``signoff/primitives.toml``; the cap and pnp arrays stand in ``unbuilt:cap_array`` and ``unbuilt:pnp_array``
    * - R7
      - A bypass capacitor on ``vocm`` slows start-up by 3.8 us per pF, so 10 pF would need 38 us.
      - moderate

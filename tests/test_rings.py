@@ -1,6 +1,6 @@
 import pytest
 
-from guidra.checks.rings import CheckError, lone_ring_faults, main
+from guidra.checks.rings import CheckError, lone_ring_faults
 from tests.cases import ring_cases
 
 
@@ -27,19 +27,9 @@ def test_missing_label_fails(tmp_path):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(CheckError):
         lone_ring_faults(tmp_path / "absent.gds")
-    assert main([str(tmp_path / "absent.gds")]) == 1
 
 
 def test_garbled_file_fails(tmp_path):
     path = ring_cases.garbled(tmp_path / "garbled.gds")
     with pytest.raises(CheckError):
         lone_ring_faults(path)
-    assert main([str(path)]) == 1
-
-
-def test_one_bad_file_fails_the_run_in_either_order(tmp_path):
-    good = ring_cases.clean(tmp_path / "good.gds")
-    bad = ring_cases.cut(tmp_path / "bad.gds", "tap", 0.005)
-    assert main([str(good), str(bad)]) == 1
-    assert main([str(bad), str(good)]) == 1
-    assert main([str(good)]) == 0

@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 
 from ..pdk import LAYERS
-from .rings import CheckError, lone_ring_faults
+from .rings import CheckError, lone_ring_faults, read_gds
 
 MATCHED = ("diff_pair", "cascode_mirror")
 LONE_RING = ("guard_ring",)
@@ -45,14 +45,7 @@ def load_manifest(path: Path) -> dict:
 
 
 def flat_copy(gds: Path, name: str) -> tuple[db.Layout, db.Cell]:
-    gds = Path(gds)
-    if not gds.is_file():
-        raise CheckError(f"{gds}: no such file")
-    layout = db.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise CheckError(f"{gds}: unreadable GDS ({error})") from error
+    layout = read_gds(gds)
     cell = layout.cell(name)
     if cell is None:
         raise CheckError(f"{gds}: no cell named {name}")

@@ -1,5 +1,3 @@
-import argparse
-import sys
 from pathlib import Path
 
 import klayout.db as db
@@ -15,7 +13,7 @@ class CheckError(Exception):
     """The input could not be judged."""
 
 
-def read_top(gds: Path) -> tuple[db.Layout, db.Cell]:
+def read_gds(gds: Path) -> db.Layout:
     gds = Path(gds)
     if not gds.is_file():
         raise CheckError(f"{gds}: no such file")
@@ -24,6 +22,11 @@ def read_top(gds: Path) -> tuple[db.Layout, db.Cell]:
         layout.read(str(gds))
     except RuntimeError as error:
         raise CheckError(f"{gds}: unreadable GDS ({error})") from error
+    return layout
+
+
+def read_top(gds: Path) -> tuple[db.Layout, db.Cell]:
+    layout = read_gds(gds)
     tops = layout.top_cells()
     if len(tops) != 1:
         raise CheckError(f"{gds}: {len(tops)} top cells, expected one")
@@ -65,28 +68,3 @@ def lone_ring_faults(gds: Path, port: str = "b") -> list[str]:
     if not found:
         faults.append(f"port {port}: no label on the ring's met1")
     return faults
-
-
-def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(prog="python -m guidra.checks.rings")
-    parser.add_argument("gds", nargs="+", type=Path)
-    args = parser.parse_args(argv)
-    status = 0
-    for gds in args.gds:
-        try:
-            faults = lone_ring_faults(gds)
-        except CheckError as error:
-            print(f"ERROR {error}")
-            status = 1
-            continue
-        if faults:
-            status = 1
-            for fault in faults:
-                print(f"FAIL  {gds.name}: {fault}")
-        else:
-            print(f"PASS  {gds.name}: tap, li and met1 each one closed ring, port labelled")
-    return status
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -15,7 +15,7 @@ REF = "ref"
 
 
 @dataclass(frozen=True)
-class CascodeMirror:
+class CascodeMirror(rows.MatchedCell):
     name: str
     device: str
     w: float
@@ -49,16 +49,7 @@ class CascodeMirror:
         if len(odd) > 1:
             raise ParameterError(
                 f"{self.name}: branches {', '.join(odd)} have odd unit counts; only one can sit on the centre")
-        if self.dummies < 1:
-            raise ParameterError(f"{self.name}: every row needs a dummy at both ends")
-
-    @property
-    def mos(self):
-        return mos_device(self.device, self.kit)
-
-    @property
-    def ring_kind(self) -> str:
-        return "ptap" if self.mos.polarity == "n" else "ntap"
+        self.check_dummies()
 
     @property
     def outputs(self) -> list[str]:

@@ -19,7 +19,7 @@ PRIMITIVES = {
 
 
 @dataclass(frozen=True)
-class DiffPair:
+class DiffPair(rows.MatchedCell):
     name: str
     device: str
     w: float
@@ -42,16 +42,7 @@ class DiffPair:
         if self.rows < 1 or (2 * self.fingers) % (4 * self.rows):
             raise ParameterError(
                 f"{self.name}: {2 * self.fingers} fingers do not fill {self.rows} ABBA rows of a multiple of four")
-        if self.dummies < 1:
-            raise ParameterError(f"{self.name}: every row needs a dummy at both ends")
-
-    @property
-    def mos(self):
-        return mos_device(self.device, self.kit)
-
-    @property
-    def ring_kind(self) -> str:
-        return "ptap" if self.mos.polarity == "n" else "ntap"
+        self.check_dummies()
 
     def row_patterns(self) -> list[str]:
         per_row = 2 * self.fingers // self.rows

@@ -3,7 +3,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from .. import draw, views
-from ..pdk import COVER_LAYERS
+from ..pdk import COVER_LAYERS, ParameterError, mos_device
 from .guard_ring import GuardRing
 
 UNIT_GAP = 0.6
@@ -13,6 +13,22 @@ RAIL_WIDTH = 0.4
 RAIL_PITCH = 0.8
 GATE_STRAP = 0.3
 MARGIN = 0.6
+
+
+class MatchedCell:
+    """Kit device, guard-ring kind and dummy rule shared by pairs and mirrors."""
+
+    @property
+    def mos(self):
+        return mos_device(self.device, self.kit)
+
+    @property
+    def ring_kind(self) -> str:
+        return "ptap" if self.mos.polarity == "n" else "ntap"
+
+    def check_dummies(self) -> None:
+        if self.dummies < 1:
+            raise ParameterError(f"{self.name}: every row needs a dummy at both ends")
 
 
 @dataclass

@@ -11,7 +11,7 @@ A fresh machine needs two commands, run from the repository's root:
 | command | what it does |
 |---|---|
 | `make` | makes the venv `.venv` with the pinned dependencies and builds every layout and netlist from source |
-| `make test` | runs pytest and the guard-ring stand-in check on the built rings |
+| `make test` | runs pytest and the layout check on every built cell |
 
 The tools below must be on the PATH. They are not installed by the project.
 
@@ -39,6 +39,10 @@ Every item not yet met and every part not yet built stands in `signoff/pending` 
 | pair_nlvt_in | diff_pair | nfet_01v8_lvt | 4 fingers of 8/2 a side, 2 ABBA rows | ptap |
 | pair_n_small | diff_pair | nfet_01v8 | 2 fingers of 1/0.5 a side, 1 row | ptap |
 | pair_plvt | diff_pair | pfet_01v8_lvt | 2 fingers of 5/2 a side, 1 row | ntap in n-well |
+| mirror_n_tail | cascode_mirror | nfet_01v8 | 1 uA reference, outputs 4, 2, 2, 8, 8 uA | ptap |
+| mirror_p_load | cascode_mirror | pfet_01v8_lvt | 1 uA reference, outputs 1, 1 uA | ntap in n-well |
+| mirror_n_1to1 | cascode_mirror | nfet_01v8 | 1:1 | ptap |
+| mirror_p_1to1 | cascode_mirror | pfet_01v8_lvt | 1:1 | ntap in n-well |
 | ring_ptap | guard_ring | | 4 x 4 um inside, 0.6 um wide | ptap |
 | ring_ntap | guard_ring | | 4 x 4 um inside, 0.6 um wide | ntap in n-well |
 
