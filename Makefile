@@ -5,7 +5,9 @@ BUILD := build
 
 SOURCES := $(shell find guidra -name '*.py') pyproject.toml
 
-.PHONY: all views test check-layout signoff pending clean
+RESISTOR_CELLS := fdota_rnet res_vocm res_bias
+
+.PHONY: all views test check-layout check-resistors signoff pending clean
 
 all: views
 
@@ -24,9 +26,15 @@ $(BUILD)/built: $(VENV)/installed $(SOURCES)
 test: views
 	$(PY) -m pytest -q
 	$(MAKE) --no-print-directory check-layout
+	$(MAKE) --no-print-directory check-resistors
 
 check-layout: views
 	$(PY) -m guidra.checks.layout $(BUILD)/pins
+
+# lvs does not compare resistor bodies, so their sizes are held against the schematic here
+check-resistors: views
+	signoff extract signoff/primitives.toml $(RESISTOR_CELLS) --to $(BUILD)/extracted
+	$(PY) -m guidra.checks.resistors $(RESISTOR_CELLS) --schematic $(BUILD)/spice --extracted $(BUILD)/extracted
 
 # both runs at once; each keeps its own log
 signoff: views

@@ -1,6 +1,11 @@
 from .primitives.cascode_mirror import CascodeMirror
 from .primitives.diff_pair import DiffPair
 from .primitives.guard_ring import RingCell
+from .primitives.res_ratio_array import ResBranch, ResRatioArray
+
+# feedback network of fdota_g10: per side R1 is two units in parallel and R2 five in
+# series; the order gives each side's R1 and R2 one centroid and alternates the sides
+RNET_ORDER = ("r2p", "r2n", "r1p", "r1n", "r2p", "r2n", "r2p", "r2n", "r2p", "r2n", "r1p", "r1n", "r2p", "r2n")
 
 INSTANCES = [
     DiffPair("pair_nlvt_in", "nfet_01v8_lvt", w=8.0, l=2.0, fingers=4, rows=2),
@@ -14,6 +19,20 @@ INSTANCES = [
                   cascode_w=1.0, cascode_l=0.5, ref_units=2),
     CascodeMirror("mirror_p_1to1", "pfet_01v8_lvt", w=1.0, l=1.0, ratios=(1,),
                   cascode_w=1.0, cascode_l=0.5, ref_units=2),
+    ResRatioArray("fdota_rnet", "2p85", l=142.5, order=RNET_ORDER,
+                  ports=("vip", "vin", "inp", "inn", "outp", "outn", "vss"), branches=(
+        ResBranch("r1p", 2, "parallel", "vip", "inp"),
+        ResBranch("r2p", 5, "series", "inp", "outn"),
+        ResBranch("r1n", 2, "parallel", "vin", "inn"),
+        ResBranch("r2n", 5, "series", "inn", "outp"),
+    )),
+    ResRatioArray("res_vocm", "0p35", l=34.0, branches=(
+        ResBranch("upper", 4, "series", "top", "mid"),
+        ResBranch("lower", 4, "series", "mid", "bot"),
+    )),
+    ResRatioArray("res_bias", "0p69", l=8.5, branches=(
+        ResBranch("rb", 2, "series", "a", "b"),
+    )),
     RingCell("ring_ptap", "ptap"),
     RingCell("ring_ntap", "ntap"),
 ]

@@ -9,7 +9,7 @@ import klayout.db as db
 from ..pdk import LAYERS
 from .rings import CheckError, lone_ring_faults, read_gds
 
-MATCHED = ("diff_pair", "cascode_mirror")
+MATCHED = ("diff_pair", "cascode_mirror", "res_ratio_array")
 LONE_RING = ("guard_ring",)
 ROW_TOLERANCE = 0.05
 CONDUCTORS = ("poly", "licon", "li", "mcon", "met1", "via1", "met2", "via2", "met3")
@@ -18,7 +18,7 @@ CONDUCTORS = ("poly", "licon", "li", "mcon", "met1", "via1", "met2", "via2", "me
 @dataclass
 class Device:
     gate: db.Box
-    gate_net: int | None
+    gate_net: list
     terminals: list
 
     @property
@@ -59,17 +59,22 @@ class Connectivity:
     def __init__(self, layout: db.Layout, cell: db.Cell):
         self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
         self.regions = {}
-        for name in ("diff", "tap", "nwell", "nsdm", "psdm", *CONDUCTORS):
+        for name in ("diff", "tap", "nwell", "nsdm", "psdm", "polyres", *CONDUCTORS):
             number, datatype = LAYERS[name]
             index = layout.find_layer(number, datatype)
             if index is None:
                 index = layout.layer(number, datatype)
             self.regions[name] = self.l2n.make_layer(index, name)
-        diff, poly = self.regions["diff"], self.regions["poly"]
-        self.gate = diff & poly
-        self.sd = diff - poly
+        diff, drawn_poly = self.regions["diff"], self.regions["poly"]
+        # poly under the resistor marker is a device body, so it must not join its two ends
+        self.resistor = drawn_poly & self.regions["polyres"]
+        self.regions["poly"] = drawn_poly - self.regions["polyres"]
+        self.gate = diff & drawn_poly
+        self.sd = diff - drawn_poly
         self.l2n.register(self.gate, "gate")
         self.l2n.register(self.sd, "sd")
+        self.l2n.register(self.resistor, "resistor")
+        self.l2n.register(self.regions["poly"], "poly_wire")
         r = self.regions
         for name in ("tap", *CONDUCTORS):
             self.l2n.connect(r[name])
@@ -105,11 +110,13 @@ def matched_faults(gds: Path, name: str) -> list[str]:
     layout, cell = flat_copy(gds, name)
     conn = Connectivity(layout, cell)
     gates = conn.gate.merged()
-    if gates.is_empty():
+    resistors = conn.resistor.merged()
+    bodies = gates + resistors
+    if bodies.is_empty():
         return ["no device in the cell"]
     faults = []
 
-    band, why = ring_band(conn, gates)
+    band, why = ring_band(conn, bodies)
     if band is None:
         faults.append(why)
         ring_net = None
@@ -140,10 +147,15 @@ def matched_faults(gds: Path, name: str) -> list[str]:
         box = gate.bbox()
         touching = conn.sd.interacting(db.Region(box.enlarged(1, 1)))
         terminals = [conn.net(conn.sd, piece.bbox().center()) for piece in touching.merged().each()]
-        devices.append(Device(box, conn.net(conn.regions["poly"], box.center()), terminals))
+        devices.append(Device(box, [conn.net(conn.regions["poly"], box.center())], terminals))
+    for body in resistors.each():
+        box = body.bbox()
+        touching = conn.regions["poly"].interacting(db.Region(box.enlarged(1, 1)))
+        terminals = [conn.net(conn.regions["poly"], piece.bbox().center()) for piece in touching.merged().each()]
+        devices.append(Device(box, [], terminals))
 
     def is_dummy(device: Device) -> bool:
-        nets = [device.gate_net, *device.terminals]
+        nets = [*device.gate_net, *device.terminals]
         return ring_net is not None and len(device.terminals) == 2 and all(n == ring_net for n in nets)
 
     dbu = layout.dbu

@@ -114,11 +114,12 @@ def rails(top: db.Cell, buses: dict, nets: list, x0: float, x1: float) -> dict:
     return boxes
 
 
-def ring_around(top: db.Cell, kind: str, width: float, dummies: list) -> tuple[GuardRing, db.DBox]:
+def ring_around(top: db.Cell, kind: str, width: float, dummies: list,
+                port: str = "b") -> tuple[GuardRing, db.DBox]:
     """Close the cell in its own guard ring and tie every dummy to it."""
     inner = top.dbbox().enlarged(MARGIN, MARGIN)
     ring = GuardRing(kind, (inner.left, inner.bottom, inner.right, inner.top), width)
-    pin = ring.draw(top, "b")
+    pin = ring.draw(top, port)
     centre = inner.center().x
     for box in dummies:
         if box.center().x < centre:
@@ -128,12 +129,12 @@ def ring_around(top: db.Cell, kind: str, width: float, dummies: list) -> tuple[G
     return ring, pin
 
 
-def ports(top: db.Cell, rail_boxes: dict, ring_pin: db.DBox, order: list) -> list:
+def ports(top: db.Cell, rail_boxes: dict, ring_pin: db.DBox, order: list, body: str = "b") -> list:
     found = []
     for net, rail in rail_boxes.items():
         pin = db.DBox(rail.left, rail.top - 0.4, rail.right, rail.top)
         draw.label(top, "met3", net, pin)
         found.append({"name": net, "layer": "met3", "box": views.box_list(pin)})
-    found.append({"name": "b", "layer": "met1", "box": views.box_list(ring_pin)})
+    found.append({"name": body, "layer": "met1", "box": views.box_list(ring_pin)})
     rank = {name: i for i, name in enumerate(order)}
     return sorted(found, key=lambda p: rank[p["name"]])

@@ -1,0 +1,226 @@
+from dataclasses import dataclass, asdict
+from pathlib import Path
+
+import hdl21 as h
+import klayout.db as db
+import sky130_hdl21 as sky130
+
+from .. import draw, magic, views
+from ..pdk import KIT, ParameterError, check_kit
+from . import rows
+
+WIDTHS = {
+    "0p35": (0.35, sky130.primitives.PM_PREC_0p35),
+    "0p69": (0.69, sky130.primitives.PM_PREC_0p69),
+    "1p41": (1.41, sky130.primitives.PM_PREC_1p41),
+    "2p85": (2.85, sky130.primitives.PM_PREC_2p85),
+    "5p73": (5.73, sky130.primitives.PM_PREC_5p73),
+}
+LMIN = 0.5
+UNIT_GAP = 1.0
+TERMINAL_STRAP = 0.5
+DUMMY = "dummy"
+
+
+@dataclass(frozen=True)
+class ResBranch:
+    name: str
+    units: int
+    joined: str
+    a: str
+    b: str
+
+
+@dataclass(frozen=True)
+class ResRatioArray:
+    name: str
+    width: str
+    l: float
+    branches: tuple[ResBranch, ...]
+    order: tuple[str, ...] | None = None
+    dummies: int = 1
+    ports: tuple[str, ...] | None = None
+    body: str = "vss"
+    ring_width: float = 0.6
+    kit: str = KIT
+
+    def __post_init__(self):
+        check_kit(self.kit)
+        if self.width not in WIDTHS:
+            raise ParameterError(f"{self.name}: unknown res_xhigh_po width '{self.width}', known: {', '.join(WIDTHS)}")
+        if self.l < LMIN:
+            raise ParameterError(f"{self.name}: unit length {self.l} um is under the kit minimum {LMIN} um")
+        if not self.branches:
+            raise ParameterError(f"{self.name}: an array needs at least one branch")
+        names = [branch.name for branch in self.branches]
+        if len(set(names)) != len(names) or DUMMY in names:
+            raise ParameterError(f"{self.name}: branch names must be distinct and not '{DUMMY}'")
+        for branch in self.branches:
+            if branch.units < 1:
+                raise ParameterError(f"{self.name}: branch {branch.name} needs at least one unit")
+            if branch.joined not in ("series", "parallel"):
+                raise ParameterError(f"{self.name}: branch {branch.name} is joined in series or parallel, not '{branch.joined}'")
+            if branch.a == branch.b:
+                raise ParameterError(f"{self.name}: branch {branch.name} has both ends on {branch.a}")
+            if self.body in (branch.a, branch.b):
+                raise ParameterError(f"{self.name}: branch {branch.name} ends on the body {self.body}")
+        if self.order is not None:
+            wanted = {branch.name: branch.units for branch in self.branches}
+            given = {name: list(self.order).count(name) for name in set(self.order)}
+            if given != wanted:
+                raise ParameterError(f"{self.name}: order holds {given}, the branches need {wanted}")
+        else:
+            odd = [branch.name for branch in self.branches if branch.units % 2]
+            if len(odd) > 1:
+                raise ParameterError(
+                    f"{self.name}: branches {', '.join(odd)} have odd unit counts; give the order")
+        if self.dummies < 1:
+            raise ParameterError(f"{self.name}: the row needs a dummy at both ends")
+        if self.ports is not None and sorted(self.ports) != sorted(self.nets()):
+            raise ParameterError(f"{self.name}: ports {self.ports} are not the nets {self.nets()}")
+
+    @property
+    def unit_width(self) -> float:
+        return WIDTHS[self.width][0]
+
+    @property
+    def model(self) -> str:
+        return f"sky130_fd_pr__res_xhigh_po_{self.width}"
+
+    def nets(self) -> list[str]:
+        names = []
+        for branch in self.branches:
+            for net in (branch.a, branch.b):
+                if net not in names:
+                    names.append(net)
+        return [*names, self.body]
+
+    @property
+    def port_names(self) -> list[str]:
+        return list(self.ports) if self.ports is not None else self.nets()
+
+    def sequence(self) -> list[str]:
+        if self.order is not None:
+            core = list(self.order)
+        else:
+            half = []
+            for rank, branch in enumerate(self.branches):
+                for index in range(branch.units // 2):
+                    half.append(((index + 0.5) / (branch.units // 2), rank, branch.name))
+            left = [name for _, _, name in sorted(half)]
+            centre = [branch.name for branch in self.branches if branch.units % 2]
+            core = left + centre + left[::-1]
+        ends = [DUMMY] * self.dummies
+        return ends + core + ends
+
+    def terminals(self) -> list[tuple[str, str] | None]:
+        """(top net, bottom net) of every column; series units alternate so joins stay on one side."""
+        sequence = self.sequence()
+        found = [None] * len(sequence)
+        for branch in self.branches:
+            columns = [c for c, name in enumerate(sequence) if name == branch.name]
+            if branch.joined == "parallel":
+                for column in columns:
+                    found[column] = (branch.a, branch.b)
+                continue
+            nets = [branch.a] + [f"{branch.name}_j{i}" for i in range(1, branch.units)] + [branch.b]
+            for index, column in enumerate(columns):
+                first, second = nets[index], nets[index + 1]
+                found[column] = (first, second) if index % 2 == 0 else (second, first)
+        return found
+
+
+def schematic(params: ResRatioArray) -> h.Module:
+    module = h.Module(name=params.name)
+    for port in params.port_names:
+        setattr(module, port, h.Port())
+    prim = WIDTHS[params.width][1]
+    unit = sky130.Sky130PrecResParams(l=params.l)
+    body = getattr(module, params.body)
+
+    def net(name):
+        if not hasattr(module, name):
+            setattr(module, name, h.Signal(name=name))
+        return getattr(module, name)
+
+    for column, (branch, ends) in enumerate(zip(params.sequence(), params.terminals())):
+        top, bottom = (params.body, params.body) if ends is None else ends
+        setattr(module, f"r_{branch}_c{column}", prim(unit)(p=net(top), n=net(bottom), b=body))
+    return module
+
+
+def layout(params: ResRatioArray, devices: Path) -> tuple[db.Layout, dict]:
+    name = f"res_xhigh_po_{params.width}_l{magic.token(params.l)}"
+    bodies = magic.generate_bodies(
+        [(name, params.model, {"w": magic.fmt(params.unit_width), "l": magic.fmt(params.l), "guard": 0})], devices)
+
+    ly = draw.new_layout()
+    top = ly.create_cell(params.name)
+    unit = draw.import_cell(ly, bodies[name], name)
+    outline = unit.dbbox()
+    pads = sorted(draw.shapes_of(unit, "met1"), key=lambda box: box.center().y)
+    bottom_pad, top_pad = pads[0], pads[-1]
+
+    sequence = params.sequence()
+    ends = params.terminals()
+    pitch = draw.snap(outline.width() + UNIT_GAP)
+    active = [c for c, branch in enumerate(sequence) if branch != DUMMY]
+    bus_x0 = draw.snap(active[0] * pitch - top_pad.width() / 2 - 0.3)
+    bus_x1 = draw.snap(active[-1] * pitch + top_pad.width() / 2 + 0.3)
+
+    top_nets, bottom_nets = [], []
+    for pair in ends:
+        if pair is None:
+            continue
+        if pair[0] not in top_nets:
+            top_nets.append(pair[0])
+        if pair[1] not in bottom_nets:
+            bottom_nets.append(pair[1])
+    buses = {}
+    for index, net in enumerate(top_nets):
+        y = outline.top + 0.8 + rows.BUS_WIDTH / 2 + index * rows.BUS_PITCH
+        buses.setdefault(net, []).append(rows.bus(top, y, bus_x0, bus_x1))
+    for index, net in enumerate(bottom_nets):
+        y = outline.bottom - 0.8 - rows.BUS_WIDTH / 2 - index * rows.BUS_PITCH
+        buses.setdefault(net, []).append(rows.bus(top, y, bus_x0, bus_x1))
+
+    half = TERMINAL_STRAP / 2
+    ties = []
+    for column, (branch, pair) in enumerate(zip(sequence, ends)):
+        x = column * pitch
+        top.insert(db.DCellInstArray(unit.cell_index(), db.DTrans(x, 0)))
+        if pair is None:
+            ties += [db.DBox(x + pad.left, pad.bottom, x + pad.right, pad.top) for pad in (top_pad, bottom_pad)]
+            continue
+        top_y = buses[pair[0]][0]
+        bottom_y = buses[pair[1]][-1]
+        draw.rect(top, "met1", x - half, top_pad.top, x + half, top_y)
+        draw.via1(top, x, top_y)
+        draw.rect(top, "met1", x - half, bottom_y, x + half, bottom_pad.bottom)
+        draw.via1(top, x, bottom_y)
+
+    ports = [net for net in params.port_names if net != params.body]
+    rail_boxes = rows.rails(top, buses, ports, bus_x0, bus_x1)
+    _, ring_pin = rows.ring_around(top, "ptap", params.ring_width, ties, params.body)
+
+    bbox = top.dbbox()
+    params_view = asdict(params)
+    params_view.pop("name")
+    params_view["branches"] = [asdict(branch) for branch in params.branches]
+    params_view["order"] = list(params.order) if params.order else None
+    params_view["ports"] = params.port_names
+    pins = {
+        "cell": params.name,
+        "primitive": "res_ratio_array",
+        "params": params_view,
+        "ring": "ptap",
+        "rows": [sequence],
+        "ports": rows.ports(top, rail_boxes, ring_pin, params.port_names, params.body),
+        "size_um": [round(bbox.width(), 3), round(bbox.height(), 3)],
+    }
+    return ly, pins
+
+
+def build(params: ResRatioArray, out: Path) -> dict:
+    ly, pins = layout(params, Path(out) / "devices")
+    return views.write_cell(out, params.name, ly, schematic(params), pins)
