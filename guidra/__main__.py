@@ -6,12 +6,13 @@ from .pdk import ParameterError
 
 
 def build(params, out: Path):
-    from .primitives import cascode_mirror, diff_pair, guard_ring, res_ratio_array
+    from .primitives import cap_array, cascode_mirror, diff_pair, guard_ring, res_ratio_array
 
     builders = {
         diff_pair.DiffPair: diff_pair.build,
         cascode_mirror.CascodeMirror: cascode_mirror.build,
         guard_ring.RingCell: guard_ring.build,
+        cap_array.CapArray: cap_array.build,
         res_ratio_array.ResRatioArray: res_ratio_array.build,
     }
     return builders[type(params)](params, out)

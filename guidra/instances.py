@@ -1,3 +1,4 @@
+from .primitives.cap_array import CapArray
 from .primitives.cascode_mirror import CascodeMirror
 from .primitives.diff_pair import DiffPair
 from .primitives.guard_ring import RingCell
@@ -33,6 +34,8 @@ INSTANCES = [
     ResRatioArray("res_bias", "0p69", l=8.5, branches=(
         ResBranch("rb", 2, "series", "a", "b"),
     )),
+    CapArray("cap_cc", w=11.0, l=11.0, core=("ABBA", "BAAB", "ABBA", "BAAB")),
+    CapArray("cap_4x4", w=5.0, l=5.0, core=("AB", "BA")),
     RingCell("ring_ptap", "ptap"),
     RingCell("ring_ntap", "ntap"),
 ]

@@ -6,18 +6,20 @@ from unittest import mock
 import klayout.db as db
 
 from guidra import draw, views
-from guidra.primitives import cascode_mirror, diff_pair, rows
+from guidra.primitives import cap_array, cascode_mirror, diff_pair, rows
 from guidra.primitives.guard_ring import GuardRing
 
 PAIR = diff_pair.DiffPair("case_pair", "nfet_01v8", w=1.0, l=0.5, fingers=2)
 PPAIR = diff_pair.DiffPair("case_ppair", "pfet_01v8_lvt", w=1.0, l=0.5, fingers=2)
+CAPS = cap_array.CapArray("case_caps", w=3.0, l=3.0, core=("AB", "BA"))
 MIRROR = cascode_mirror.CascodeMirror("case_mirror", "nfet_01v8", w=1.0, l=1.0, ratios=(1,),
                                       cascode_w=1.0, cascode_l=0.5, ref_units=2)
 
 
 def generate(params, folder: Path, devices: Path) -> Path:
     """Write a case's layout and manifest the way the build does, and return the manifest."""
-    module = {diff_pair.DiffPair: diff_pair, cascode_mirror.CascodeMirror: cascode_mirror}[type(params)]
+    module = {diff_pair.DiffPair: diff_pair, cascode_mirror.CascodeMirror: cascode_mirror,
+              cap_array.CapArray: cap_array}[type(params)]
     layout, pins = module.layout(params, devices)
     draw.write_gds(layout, folder / "gds" / f"{params.name}.gds")
     draw.write_json(folder / "pins" / f"{params.name}.json", pins)
@@ -105,3 +107,27 @@ def garble(path: Path) -> Path:
 def garble_manifest(manifest: Path) -> Path:
     manifest.write_text(json.dumps({"cell": manifest.stem})[:-3])
     return manifest
+
+
+def edit_top(manifest: Path, change) -> Path:
+    path = gds_of(manifest)
+    layout = db.Layout()
+    layout.read(str(path))
+    change(layout, layout.cell(manifest.stem))
+    draw.write_gds(layout, path)
+    return manifest
+
+
+def drop_corner_unit(manifest: Path) -> Path:
+    """Delete the unit placed lowest and leftmost."""
+    def change(layout, top):
+        corner = min(top.each_inst(), key=lambda inst: (inst.dbbox().bottom, inst.dbbox().left))
+        corner.delete()
+    return edit_top(manifest, change)
+
+
+def untie_dummies(manifest: Path) -> Path:
+    """Delete the via1 of the top cell, which only the dummies' ties use in a cap array."""
+    def change(layout, top):
+        top.shapes(draw.layer(layout, "via1")).clear()
+    return edit_top(manifest, change)
