@@ -26,7 +26,7 @@ The plan of the amplifier was reviewed before any block was drawn. Each finding 
      - Resistor units of 0.69 x 34.5 um have 0.95 % mismatch sigma, which gives the closed stage 1.28 % common-mode to differential gain, so about 17 of 40 samples would miss 60 dB CMRR.
      - serious
      - The network is 14 identical ``res_xhigh_po_2p85`` units of l = 142.5 um (0.24 % sigma), with R1 two in parallel and R2 five in series. The distributed pole of R2 enters the phase budget.
-     - ``unbuilt:res_ratio_array``, ``unbuilt:bench:rnet_mismatch``, ``unbuilt:stretch:cmrr_500hz``, ``unbuilt:stretch:residual_500hz``
+     - ``fdota_rnet`` in ``signoff/primitives.toml`` with the row ``rnet_cm_to_dm`` (40 samples, 0.236 % sigma), ``tests/test_rnet_hand.py``, ``make check-resistors``; ``unbuilt:stretch:cmrr_500hz`` and ``unbuilt:stretch:residual_500hz`` until the amplifier is built
    * - R4
      - A start-up bench that takes the final value from its own run passes an amplifier that never starts or that saturates, because the outputs decay into the 1 mV band through the feedback network.
      - serious
@@ -40,8 +40,8 @@ The plan of the amplifier was reviewed before any block was drawn. Each finding 
    * - R6
      - The layout check as first planned rejects a clean cap array (no ring) and a clean pnp array (no dummies), and a ring shared by a parent cell hides a pair whose own ring was deleted.
      - moderate
-     - The cap array has a p-tap ring and the pnp array is 5 x 5 with a dummy ring. Every primitive draws its own ring in its own cell, and no block adds a second one. The pairs and mirrors built so far each draw their own ring.
-     - ``make check-layout`` and its planted cases in ``tests/test_layout_check.py`` (ring removed, ring cut, end dummy missing, ring only in the parent cell), the fault ``no_guard_ring`` in ``signoff/primitives.toml``; the cap and pnp arrays stand in ``unbuilt:cap_array`` and ``unbuilt:pnp_array``
+     - The cap array has a p-tap ring and the pnp array is 5 x 5 with a dummy ring. Every primitive draws its own ring in its own cell, and no block adds a second one. The pairs, mirrors, resistor arrays and cap arrays built so far each draw their own ring.
+     - ``make check-layout`` and its planted cases in ``tests/test_layout_check.py`` (ring removed, ring cut, end dummy missing, ring only in the parent cell, cap array with a unit missing or its dummies untied), the fault ``no_guard_ring`` in ``signoff/primitives.toml``; the pnp array stands in ``unbuilt:pnp_array``
    * - R7
      - A bypass capacitor on ``vocm`` slows start-up by 3.8 us per pF, so 10 pF would need 38 us.
      - moderate

@@ -143,10 +143,87 @@ Cascoded mirror
 
 The cascode gate must sit far enough above (NMOS) or below (PMOS) the reference gate to keep every mirror device in saturation. The benches use 0.2 V.
 
+Resistor ratio array
+--------------------
+
+``guidra.primitives.res_ratio_array.ResRatioArray`` places identical straight ``res_xhigh_po`` units from Magic's generator side by side in one row, with a dummy unit at both ends whose terminals are tied to the ring. Each branch joins its units in metal, in parallel or in series. A series branch alternates its units' direction, so every join stays on one side of the row. Each terminal is strapped on met1 to a met2 track above or below the row, and every port has a met3 rail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - type
+     - meaning
+   * - name
+     - str
+     - cell name
+   * - width
+     - ``0p35``, ``0p69``, ``1p41``, ``2p85``, ``5p73``
+     - kit width variant of every unit
+   * - l
+     - um, at least 0.5
+     - unit length
+   * - branches
+     - tuple of ``ResBranch(name, units, joined, a, b)``
+     - units of a branch, ``series`` or ``parallel``, between nets ``a`` and ``b``
+   * - order
+     - tuple of branch names, optional
+     - column order of the units; by default each half is interleaved and mirrored about the centre, which allows one branch with an odd unit count
+   * - ports
+     - tuple of net names, optional
+     - port order of the subcircuit
+   * - dummies, body, ring_width, kit
+     - 1, ``vss``, 0.6, ``sky130A``
+     - dummies at each end, name of the ring's port, ring width, kit
+
+The ring is a p-tap ring on ``body``, which is also the third terminal of every unit.
+
+Cap array
+---------
+
+``guidra.primitives.cap_array.CapArray`` places ``cap_mim_m3_1`` units from Magic's generator on a grid, with a core of two branches (A and B) that must share the centroid and one full ring of dummy units around it. The dummies have both plates tied together and to the ring. Branch A is wired from each unit to the channel below its row and branch B to the channel above, the top plate on met4 and the bottom plate on met3. The tracks of A run to met4 and met3 rails on the left, those of B to rails on the right. Tracks stay 1.3 um from the units, because capm must be 1.34 um from met3 of another net.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - type
+     - meaning
+   * - name
+     - str
+     - cell name
+   * - w, l
+     - um, 2 to 30
+     - unit plate size
+   * - core
+     - tuple of strings of ``A`` and ``B``
+     - branch of every core unit, row by row
+   * - body, ring_width, kit
+     - ``vss``, 0.6, ``sky130A``
+     - name of the ring's port, ring width, kit
+
+.. list-table:: Ports of a cap array
+   :header-rows: 1
+
+   * - port
+     - layer
+     - net
+   * - topa, topb
+     - met4
+     - top plates of branch A and B
+   * - bota, botb
+     - met3
+     - bottom plates of branch A and B
+   * - vss
+     - met1
+     - the ring and every dummy
+
+The schematic names the top plate first, as the kit's model does.
+
 Layout check
 ------------
 
-``make check-layout`` runs ``python -m guidra.checks.layout build/pins``. The pin lists name each cell and its primitive. Everything else is found in the GDS: the named cell is flattened on its own, without any parent, and its nets are traced from diffusion, poly, tap and contacts up to met3. A pair or mirror passes when one closed tap ring of its own encloses every gate, the ring's li and met1 are closed and contacted, the ring's kind suits the devices (an n-tap ring inside its n-well for p-channel devices), and every row of gates begins and ends with a dummy whose gate, source and drain are on the ring's net. A lone ring passes when its tap, li and met1 are each one closed loop with contacts and the port ``b`` is labelled on its met1. A missing or unreadable GDS or pin list, a cell missing from its GDS and an unknown primitive fail the run. On the nine instances of commit ccfad05 the check took 0.38 s to 0.48 s over three runs.
+``make check-layout`` runs ``python -m guidra.checks.layout build/pins``. The pin lists name each cell and its primitive. Everything else is found in the GDS: the named cell is flattened on its own, without any parent, and its nets are traced from diffusion, poly, tap and contacts up to met3. Transistor gates, resistor bodies (poly under the resistor marker), MiM plates (capm) and pnp emitters are the devices. A pair, mirror or resistor array passes when one closed tap ring of its own encloses every device, the ring's li and met1 are closed and contacted, the ring's kind suits the devices (an n-tap ring inside its n-well for p-channel devices), and every row of devices begins and ends with a dummy whose terminals are all on the ring's net. A cap or pnp array passes when its own ring encloses it, its units fill a grid, and every unit of the grid's outer ring is a dummy tied to the ring. A lone ring passes when its tap, li and met1 are each one closed loop with contacts and the port ``b`` is labelled on its met1. A missing or unreadable GDS or pin list, a cell missing from its GDS and an unknown primitive fail the run. On the nine instances of commit ccfad05 the check took 0.38 s to 0.48 s over three runs.
 
 The planted cases in ``tests/cases/layout_cases.py`` are made by the tests from the generators. Each one below is rejected, and the fault ``no_guard_ring`` turns the check from pass to fail in ``signoff run signoff/primitives.toml``.
 
@@ -163,6 +240,8 @@ The planted cases in ``tests/cases/layout_cases.py`` are made by the tests from 
      - rejected, at that end only
    * - dummies drawn but not tied to the ring
      - rejected at both ends
+   * - cap array with its ring removed, with one corner unit deleted, or with its dummies untied
+     - rejected
    * - ring drawn only in a parent cell
      - rejected
    * - garbled or missing GDS, garbled or missing pin list, unknown primitive
@@ -171,7 +250,7 @@ The planted cases in ``tests/cases/layout_cases.py`` are made by the tests from 
 Instances
 ---------
 
-Areas are the ``area_um2`` figures of ``signoff run signoff/primitives.toml`` in ``.ci/run`` on commit ccfad05. Every instance passed both DRC decks and extraction in that run, and every pair and mirror passed LVS. The lone rings hold no device, which ``signoff``'s LVS refuses. Their stand-in is ``make check-layout``, and they are listed in ``signoff/pending``.
+Areas are the ``area_um2`` figures of ``signoff run signoff/primitives.toml``: on commit ccfad05 in ``.ci/run`` for the pairs, mirrors and rings, and on commit 9e349fd for the resistor and cap arrays. Every instance passed both DRC decks and extraction in those runs, and every instance but the lone rings passed LVS. The lone rings hold no device, which ``signoff``'s LVS refuses. Their stand-in is ``make check-layout``, and they are listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -216,6 +295,31 @@ Areas are the ``area_um2`` figures of ``signoff run signoff/primitives.toml`` in
      - units 1/1, cascodes 1/0.5; ref 2, output 2
      - 1 stack row
      - 164.27
+   * - fdota_rnet
+     - res_xhigh_po_2p85
+     - 14 units of l = 142.5, order r2p r2n r1p r1n r2p r2n r2p r2n r2p r2n r1p r1n r2p r2n
+     - 1
+     - 11277
+   * - res_vocm
+     - res_xhigh_po_0p35
+     - 2 x 4 units of l = 34 in series
+     - 1
+     - 1181.2
+   * - res_bias
+     - res_xhigh_po_0p69
+     - 2 units of l = 8.5 in series
+     - 1
+     - 201.83
+   * - cap_cc
+     - cap_mim_m3_1
+     - 11 x 11 units, core ABBA BAAB ABBA BAAB
+     - 6 x 6
+     - 9331.1
+   * - cap_4x4
+     - cap_mim_m3_1
+     - 5 x 5 units, core AB BA
+     - 4 x 4
+     - 1781.9
    * - ring_ptap
      - 
      - 
@@ -251,3 +355,11 @@ The input pair ``pair_nlvt_in`` is measured with the bench ``benches/pair_offset
      - 1
 
 The tail mirror printed 3.999 uA (tt), 3.998 uA (ss_cold_low) and 4.001 uA (ff_hot_high) on ``out1``, against 4 uA from the unit ratio.
+
+``fdota_rnet`` is the feedback network of ``fdota_g10``. On each side R1 is two units in parallel (about 51 kohm) and R2 five in series (about 510 kohm), so the gain is 10 with identical units. In its order each side's R1 and R2 share the centroid (columns 2 and 10 against 0, 4, 6, 8 and 12 for side p), so a linear gradient cancels in each side's ratio, and the sides alternate unit by unit. ``res_vocm`` is the VOCM divider, 4 units of 250.6 kohm in each half, and ``res_bias`` is R_B of the beta multiplier, 2 units of 26.8 kohm (unit values from the kit's model at tt).
+
+The bench ``benches/rnet_cmdm.sp`` closes ``fdota_rnet`` around an ideal amplifier, prints each side's R1 and R2 at its operating point and the common-mode to differential gain from a 0.2 V common-mode step. Over 40 fixed-seed samples at tt (``signoff sim signoff/primitives.toml rnetcm`` on commit 9e349fd) the gain has a sigma of 0.236 %, against 0.26 % in the plan, and its largest magnitude is 0.546 % (65.3 dB at a gain of 10). The row ``rnet_cm_to_dm`` holds every sample at 1 %, which is the 60 dB CMRR of the specification at a gain of 10. In sample 1 the printed resistances give k_p = R2p/R1p = 10.0229 and k_n = 9.9905, and the hand formula 2 (k_p - k_n) / (2 + k_p + k_n) gives 0.294 %, against 0.293 % from the step. ``tests/test_rnet_hand.py`` repeats that comparison in every test run.
+
+``make check-resistors`` extracts the three resistor cells with ``signoff extract`` and holds the model, W and L of every kit resistor against the schematic within 5 nm, because LVS does not compare resistor bodies. Its cases are in ``tests/cases/resistor_sizes``: a unit 1 % long, a unit 10 nm long, a narrower unit, a missing and an extra unit are rejected, a unit 5 nm long passes, and a truncated netlist, an unreadable length or line and a missing file fail the run.
+
+``cap_cc`` holds both compensation capacitors of ``fdota``, 8 units a side. The bench ``benches/cap_cc.sp`` measures each branch plate to plate at 100 kHz on the extracted netlist: 2.108 pF a side at tt (``signoff run signoff/primitives.toml`` on commit 9e349fd), 2.374 pF at ss_cold_low and 1.859 pF at ff_hot_high (``signoff sim``, same commit). By hand, the kit's model adds 0.15 um to each plate side, so 8 x 2.00 fF/um2 x 11.15 um x 11.15 um = 1.989 pF, and the extracted netlist holds another 116 fF between ``topa`` and ``bota`` (met4 over met3 beside the plates and in the stacked tracks), 2.105 pF in all. The rows ``cc_side_a`` and ``cc_side_b`` hold each branch within 10 % of 2 pF at tt.

@@ -11,7 +11,7 @@ A fresh machine needs two commands, run from the repository's root:
 | command | what it does |
 |---|---|
 | `make` | makes the venv `.venv` with the pinned dependencies and builds every layout and netlist from source |
-| `make test` | runs pytest and the layout check on every built cell |
+| `make test` | runs pytest, the layout check on every built cell and the resistor-size check |
 
 The tools below must be on the PATH. They are not installed by the project.
 
@@ -43,6 +43,11 @@ Every item not yet met and every part not yet built stands in `signoff/pending` 
 | mirror_p_load | cascode_mirror | pfet_01v8_lvt | 1 uA reference, outputs 1, 1 uA | ntap in n-well |
 | mirror_n_1to1 | cascode_mirror | nfet_01v8 | 1:1 | ptap |
 | mirror_p_1to1 | cascode_mirror | pfet_01v8_lvt | 1:1 | ntap in n-well |
+| fdota_rnet | res_ratio_array | res_xhigh_po_2p85 | 14 units, R1 = 2 in parallel, R2 = 5 in series a side | ptap |
+| res_vocm | res_ratio_array | res_xhigh_po_0p35 | 2 x 1 Mohm | ptap |
+| res_bias | res_ratio_array | res_xhigh_po_0p69 | R_B, 54 kohm | ptap |
+| cap_cc | cap_array | cap_mim_m3_1 | 2 x 8 units of 11 x 11 um in a ring of 20 dummies | ptap |
+| cap_4x4 | cap_array | cap_mim_m3_1 | 2 x 2 units of 5 x 5 um in a ring of 12 dummies | ptap |
 | ring_ptap | guard_ring | | 4 x 4 um inside, 0.6 um wide | ptap |
 | ring_ntap | guard_ring | | 4 x 4 um inside, 0.6 um wide | ntap in n-well |
 
