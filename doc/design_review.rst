@@ -40,8 +40,8 @@ The plan of the amplifier was reviewed before any block was drawn. Each finding 
    * - R6
      - The layout check as first planned rejects a clean cap array (no ring) and a clean pnp array (no dummies), and a ring shared by a parent cell hides a pair whose own ring was deleted.
      - moderate
-     - The cap array has a p-tap ring and the pnp array is 5 x 5 with a dummy ring. Every primitive draws its own ring in its own cell, and no block adds a second one. The pairs, mirrors, resistor arrays and cap arrays built so far each draw their own ring.
-     - ``make check-layout`` and its planted cases in ``tests/test_layout_check.py`` (ring removed, ring cut, end dummy missing, ring only in the parent cell, cap array with a unit missing or its dummies untied), the fault ``no_guard_ring`` in ``signoff/primitives.toml``; the pnp array stands in ``unbuilt:pnp_array``
+     - The cap array has a p-tap ring and the pnp array is 5 x 5 with a dummy ring. Every primitive draws its own ring in its own cell, and no block adds a second one. Every pair, mirror and array built so far draws its own ring.
+     - ``make check-layout`` and its planted cases in ``tests/test_layout_check.py`` (ring removed, ring cut, end dummy missing, ring only in the parent cell, cap or pnp array with a unit missing, cap array with its dummies untied), the fault ``no_guard_ring`` in ``signoff/primitives.toml``
    * - R7
      - A bypass capacitor on ``vocm`` slows start-up by 3.8 us per pF, so 10 pF would need 38 us.
      - moderate

@@ -220,6 +220,47 @@ Cap array
 
 The schematic names the top plate first, as the kit's model does.
 
+pnp array
+---------
+
+``guidra.primitives.pnp_array.PnpArray`` places ``pnp_05v5`` bodies from Magic's generator (the kit's fixed device through ``magic::gencell``) on a square grid at the kit's own array step of 6.44 um, so neighbours share their collector ring. The centre block holds the 1:8 pair: its middle unit is ``one`` and the units around it are ``eight``. Every unit outside the centre block is a dummy whose emitter and base are tied to the ring. Emitters and bases run on met1 to met2 buses between the rows and to met3 rails.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - type
+     - meaning
+   * - name
+     - str
+     - cell name
+   * - size
+     - ``W3p40L3p40`` or ``W0p68L0p68``
+     - emitter size of the kit's device
+   * - rows, columns
+     - odd int, default 5
+     - grid size
+   * - centre
+     - odd int, default 3
+     - side of the centre block, at least 3 and two less than the grid
+   * - ring_width, body, kit
+     - 0.6, ``vss``, ``sky130A``
+     - ring width, name of the ring's port, kit
+
+.. list-table:: Ports of a pnp array
+   :header-rows: 1
+
+   * - port
+     - net
+   * - e1
+     - emitter of the centre unit
+   * - e8
+     - emitters of the eight units around it
+   * - bas
+     - bases of the nine active units
+   * - vss
+     - collectors, which are the substrate and the ring
+
 Layout check
 ------------
 
@@ -242,6 +283,8 @@ The planted cases in ``tests/cases/layout_cases.py`` are made by the tests from 
      - rejected at both ends
    * - cap array with its ring removed, with one corner unit deleted, or with its dummies untied
      - rejected
+   * - pnp array with its ring removed or with one corner unit deleted
+     - rejected
    * - ring drawn only in a parent cell
      - rejected
    * - garbled or missing GDS, garbled or missing pin list, unknown primitive
@@ -250,7 +293,7 @@ The planted cases in ``tests/cases/layout_cases.py`` are made by the tests from 
 Instances
 ---------
 
-Areas are the ``area_um2`` figures of ``signoff run signoff/primitives.toml``: on commit ccfad05 in ``.ci/run`` for the pairs, mirrors and rings, and on commit 9e349fd for the resistor and cap arrays. Every instance passed both DRC decks and extraction in those runs, and every instance but the lone rings passed LVS. The lone rings hold no device, which ``signoff``'s LVS refuses. Their stand-in is ``make check-layout``, and they are listed in ``signoff/pending``.
+Areas are the ``area_um2`` figures of ``signoff run signoff/primitives.toml``: on commit ccfad05 in ``.ci/run`` for the pairs, mirrors and rings, on commit 9e349fd for the resistor and cap arrays, and in the run that added the pnp array for ``pnp_1to8``. Every instance passed both DRC decks and extraction in those runs, and every instance but the lone rings passed LVS. The lone rings hold no device, which ``signoff``'s LVS refuses. Their stand-in is ``make check-layout``, and they are listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -320,6 +363,11 @@ Areas are the ``area_um2`` figures of ``signoff run signoff/primitives.toml``: o
      - 5 x 5 units, core AB BA
      - 4 x 4
      - 1781.9
+   * - pnp_1to8
+     - pnp_05v5 W3p40L3p40
+     - 1:8 in the 3 x 3 centre, 16 dummies
+     - 5 x 5
+     - 1232.7
    * - ring_ptap
      - 
      - 

@@ -6,13 +6,14 @@ from .pdk import ParameterError
 
 
 def build(params, out: Path):
-    from .primitives import cap_array, cascode_mirror, diff_pair, guard_ring, res_ratio_array
+    from .primitives import cap_array, cascode_mirror, diff_pair, guard_ring, pnp_array, res_ratio_array
 
     builders = {
         diff_pair.DiffPair: diff_pair.build,
         cascode_mirror.CascodeMirror: cascode_mirror.build,
         guard_ring.RingCell: guard_ring.build,
         cap_array.CapArray: cap_array.build,
+        pnp_array.PnpArray: pnp_array.build,
         res_ratio_array.ResRatioArray: res_ratio_array.build,
     }
     return builders[type(params)](params, out)
@@ -48,6 +49,11 @@ def main(argv=None) -> int:
             print(f"guidra: {error}", file=sys.stderr)
             return 2
         print(f"built {params.name}")
+    if not args.cells:
+        from .blocks import fdota
+
+        for path in fdota.build(args.out):
+            print(f"built {path.stem} (schematic)")
     return 0
 
 

@@ -2,6 +2,7 @@ from .primitives.cap_array import CapArray
 from .primitives.cascode_mirror import CascodeMirror
 from .primitives.diff_pair import DiffPair
 from .primitives.guard_ring import RingCell
+from .primitives.pnp_array import PnpArray
 from .primitives.res_ratio_array import ResBranch, ResRatioArray
 
 # feedback network of fdota_g10: per side R1 is two units in parallel and R2 five in
@@ -10,12 +11,16 @@ RNET_ORDER = ("r2p", "r2n", "r1p", "r1n", "r2p", "r2n", "r2p", "r2n", "r2p", "r2
 
 INSTANCES = [
     DiffPair("pair_nlvt_in", "nfet_01v8_lvt", w=8.0, l=2.0, fingers=4, rows=2),
+    DiffPair("pair_nlvt_cm", "nfet_01v8_lvt", w=8.0, l=2.0, fingers=2),
+    DiffPair("pair_plvt_cs", "pfet_01v8_lvt", w=8.0, l=1.0, fingers=2),
     DiffPair("pair_n_small", "nfet_01v8", w=1.0, l=0.5, fingers=2),
     DiffPair("pair_plvt", "pfet_01v8_lvt", w=5.0, l=2.0, fingers=2),
-    CascodeMirror("mirror_n_tail", "nfet_01v8", w=2.0, l=2.0, ratios=(4, 2, 2, 8, 8),
+    CascodeMirror("mirror_n_tail", "nfet_01v8", w=2.0, l=2.0, ratios=(4, 2, 2, 8, 8, 2),
                   cascode_w=2.0, cascode_l=0.5),
-    CascodeMirror("mirror_p_load", "pfet_01v8_lvt", w=2.5, l=4.0, ratios=(1, 1),
-                  cascode_w=2.5, cascode_l=0.5, ref_units=2),
+    CascodeMirror("mirror_p_load", "pfet_01v8_lvt", w=4.0, l=8.0, ratios=(1, 1, 1, 1, 1),
+                  cascode_w=4.0, cascode_l=1.0, ref_units=2),
+    CascodeMirror("mirror_p_cmfb", "pfet_01v8_lvt", w=4.0, l=8.0, ratios=(0.5, 0.5),
+                  cascode_w=4.0, cascode_l=1.0, ref_units=4),
     CascodeMirror("mirror_n_1to1", "nfet_01v8", w=1.0, l=1.0, ratios=(1,),
                   cascode_w=1.0, cascode_l=0.5, ref_units=2),
     CascodeMirror("mirror_p_1to1", "pfet_01v8_lvt", w=1.0, l=1.0, ratios=(1,),
@@ -31,11 +36,16 @@ INSTANCES = [
         ResBranch("upper", 4, "series", "top", "mid"),
         ResBranch("lower", 4, "series", "mid", "bot"),
     )),
-    ResRatioArray("res_bias", "0p69", l=8.5, branches=(
+    ResRatioArray("res_bias", "0p69", l=10.8, branches=(
         ResBranch("rb", 2, "series", "a", "b"),
+    )),
+    ResRatioArray("res_rz", "0p69", l=6.5, branches=(
+        ResBranch("rza", 2, "parallel", "xa", "za"),
+        ResBranch("rzb", 2, "parallel", "xb", "zb"),
     )),
     CapArray("cap_cc", w=11.0, l=11.0, core=("ABBA", "BAAB", "ABBA", "BAAB")),
     CapArray("cap_4x4", w=5.0, l=5.0, core=("AB", "BA")),
+    PnpArray("pnp_1to8", "W3p40L3p40", rows=5, columns=5, centre=3),
     RingCell("ring_ptap", "ptap"),
     RingCell("ring_ntap", "ntap"),
 ]

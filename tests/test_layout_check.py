@@ -12,17 +12,17 @@ def devices(tmp_path_factory):
     return tmp_path_factory.mktemp("devices")
 
 
-@pytest.mark.parametrize("params", [cases.PAIR, cases.PPAIR, cases.MIRROR, cases.CAPS], ids=lambda p: p.name)
+@pytest.mark.parametrize("params", [cases.PAIR, cases.PPAIR, cases.MIRROR, cases.CAPS, cases.PNPS], ids=lambda p: p.name)
 def test_clean_cells_pass(tmp_path, devices, params):
     assert check(cases.generate(params, tmp_path, devices)) == []
 
 
-@pytest.mark.parametrize("params", [cases.PAIR, cases.PPAIR, cases.MIRROR, cases.CAPS], ids=lambda p: p.name)
+@pytest.mark.parametrize("params", [cases.PAIR, cases.PPAIR, cases.MIRROR, cases.CAPS, cases.PNPS], ids=lambda p: p.name)
 def test_ring_removed(tmp_path, devices, params):
     with cases.without_ring():
         manifest = cases.generate(params, tmp_path, devices)
     faults = check(manifest)
-    assert any("no guard ring" in f for f in faults), faults
+    assert any(f.startswith("no") and "guard ring" in f for f in faults), faults
 
 
 @pytest.mark.parametrize("gap", [0.005, 0.34])
@@ -125,3 +125,9 @@ def test_cap_array_with_untied_dummies(tmp_path, devices):
     manifest = cases.untie_dummies(cases.generate(cases.CAPS, tmp_path, devices))
     faults = check(manifest)
     assert len([f for f in faults if "outer ring is not a tied dummy" in f]) == 12, faults
+
+
+def test_pnp_array_missing_a_dummy_unit(tmp_path, devices):
+    manifest = cases.drop_corner_unit(cases.generate(cases.PNPS, tmp_path, devices))
+    faults = check(manifest)
+    assert any("do not fill a grid" in f for f in faults), faults

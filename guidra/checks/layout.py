@@ -208,7 +208,7 @@ def array_faults(conn: Connectivity, dbu: float) -> list[str]:
                                   conn.net(conn.regions["met3"], box.center())]))
     for emitter in emitters.each():
         box = emitter.bbox()
-        units.append(Device(box, [conn.net(conn.emitter, box.center()),
+        units.append(Device(box, [conn.net(conn.sd, box.center()),
                                   conn.net(conn.regions["nwell"], box.center())]))
     if not units:
         return ["no array unit (MiM plate or pnp emitter) in the cell"]

@@ -48,6 +48,7 @@ Every item not yet met and every part not yet built stands in `signoff/pending` 
 | res_bias | res_ratio_array | res_xhigh_po_0p69 | R_B, 54 kohm | ptap |
 | cap_cc | cap_array | cap_mim_m3_1 | 2 x 8 units of 11 x 11 um in a ring of 20 dummies | ptap |
 | cap_4x4 | cap_array | cap_mim_m3_1 | 2 x 2 units of 5 x 5 um in a ring of 12 dummies | ptap |
+| pnp_1to8 | pnp_array | pnp_05v5 W3p40L3p40 | 5 x 5, 1:8 in the centre | ptap |
 | ring_ptap | guard_ring | | 4 x 4 um inside, 0.6 um wide | ptap |
 | ring_ntap | guard_ring | | 4 x 4 um inside, 0.6 um wide | ntap in n-well |
 
