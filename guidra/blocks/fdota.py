@@ -23,6 +23,7 @@ DEVICES = {
     "cascode_bias_p": (PMOS_LVT, 2.0, 8.0, 1),
     "cmfb_vocm_load": (PMOS_LVT, 4.0, 8.0, 4),
     "start_pull": (NMOS, 1.0, 1.0, 1),
+    "start_pull_cascode": (NMOS, 1.0, 1.0, 1),
     "start_charge": (PMOS, 0.42, 8.0, 4),
     "start_sense": (NMOS_LVT, 16.0, 1.0, 1),
     "start_reset": (NMOS, 0.42, 0.5, 1),
@@ -113,12 +114,14 @@ def fdota() -> h.Module:
     device(m, "vocm_switch", 0, d=m.vtop, g=m.enb, s=vdd, b=vdd)
     m.r_vocm = primitive("res_vocm")(top=m.vtop, mid=m.vocm, bot=vss, vss=vss)
 
-    # start-up: pulls the pmos gates down until the diode conducts
+    # start-up: pulls the pmos mirror gate down until the diode conducts; the pmos cascode
+    # gate needs its own pull, because its bias branch only runs once the nmos mirror does
     # four long devices in series: one of 20 um hits a kit model bin that fails at ss
     stack(m, "start_charge", top=m.start, g=m.enb, bottom=vdd, b=vdd)
     device(m, "start_sense", 0, d=m.start, g=m.nb, s=vss, b=vss)
     device(m, "start_reset", 0, d=m.start, g=m.enb, s=vss, b=vss)
     device(m, "start_pull", 0, d=m.pbias, g=m.start, s=vss, b=vss)
+    device(m, "start_pull_cascode", 0, d=m.vcp, g=m.start, s=vss, b=vss)
 
     # power-down: pmos gates to vdd, nmos gates to vss
     for index, net in enumerate((m.pbias, m.vcp, m.ns, m.nv, m.x1, m.x2)):

@@ -1,0 +1,46 @@
+loop_diff: differential loop gain of fdota with fdota_rnet, probe at the fdota outputs
+
+xamp inp inn ap an cp cn vocm en vdd vss fdota
+xnet vip vin inp inn cp cn vss fdota_rnet
+vdd vdd 0 {vdd}
+vss vss 0 0
+ven en 0 {vdd}
+vip vip 0 0.9
+vin vin 0 0.9
+cvo vocm 0 1p
+clp cp 0 2p
+cln cn 0 2p
+* probe: series sources from amplifier side to network side, current injected on the network side
+vpp cp ap dc 0 ac 1
+vpn cn an dc 0 ac -1
+ipp 0 cp dc 0 ac 0
+ipn 0 cn dc 0 ac 0
+
+* starting guesses for the operating point; they guide the solver and force nothing
+.nodeset v(xamp.nb)=0.48 v(xamp.nref)=0.64 v(xamp.vcn)=0.72 v(xamp.tail)=0.42
+.nodeset v(xamp.pbias)={vdd-0.65} v(xamp.ns)={vdd-0.65} v(xamp.nv)={vdd-0.65} v(xamp.vcp)={vdd-1.0}
+.nodeset v(xamp.x1)={vdd-0.57} v(xamp.x2)={vdd-0.57} v(xamp.start)=0
+
+.control
+ac dec 40 1 1g
+alter @vpp[acmag] = 0
+alter @vpn[acmag] = 0
+alter @ipp[acmag] = 1
+alter @ipn[acmag] = 1
+alter @ipn[acphase] = 180
+ac dec 40 1 1g
+let tv = -ac1.v(ap) / ac1.v(cp)
+let ti = i(vpp) / (1 - i(vpp))
+let loop = (tv * ti - 1) / (tv + ti + 2)
+let loop_mag = mag(loop)
+let loop_phase = cph(loop) * 180 / pi
+meas ac f_cross when loop_mag=1 fall=1
+meas ac phase_cross find loop_phase at=f_cross
+let pm_deg = 180 + phase_cross
+let dc_loop_db = db(loop[0])
+let fc_mhz = f_cross / 1e6
+echo dc_loop_db = $&dc_loop_db
+echo fc_mhz = $&fc_mhz
+echo pm_deg = $&pm_deg
+.endc
+.end

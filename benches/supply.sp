@@ -1,0 +1,26 @@
+supply: supply current of fdota_g10, enabled, 10 mV differential input
+
+xdut vip vin outp outn vocm en vdd vss fdota_g10
+vdd vdd 0 {vdd}
+vss vss 0 0
+ven en 0 {vdd}
+vip vip 0 0.905
+vin vin 0 0.895
+cvo vocm 0 1p
+clp outp 0 2p
+cln outn 0 2p
+
+* starting guesses for the operating point; they guide the solver and force nothing
+.nodeset v(xdut.xamp.nb)=0.48 v(xdut.xamp.nref)=0.64 v(xdut.xamp.vcn)=0.72 v(xdut.xamp.tail)=0.42
+.nodeset v(xdut.xamp.pbias)={vdd-0.65} v(xdut.xamp.ns)={vdd-0.65} v(xdut.xamp.nv)={vdd-0.65} v(xdut.xamp.vcp)={vdd-1.0}
+.nodeset v(xdut.xamp.x1)={vdd-0.57} v(xdut.xamp.x2)={vdd-0.57} v(xdut.xamp.start)=0
+.control
+op
+let idd_ua = -i(vdd) * 1e6
+let vod_mv = (v(outp) - v(outn)) * 1000
+let cm_error_mv = ((v(outp) + v(outn)) / 2 - v(vocm)) * 1000
+echo idd_ua = $&idd_ua
+echo vod_mv = $&vod_mv
+echo cm_error_mv = $&cm_error_mv
+.endc
+.end
