@@ -16,11 +16,14 @@ vpn cn an dc 0 ac -1
 ipp 0 cp dc 0 ac 0
 ipn 0 cn dc 0 ac 0
 
-* starting guesses for the operating point; they guide the solver and force nothing
+* starting guesses for the operating point; they guide the solver and force nothing. the
+* kit's res_xhigh_po body turns its resistance negative a few hundred volts across a unit,
+* so an unanchored start can settle on a false solution with the resistor string far off
 .nodeset v(xamp.nb)=0.48 v(xamp.nref)=0.64 v(xamp.vcn)=0.72 v(xamp.tail)=0.42
 .nodeset v(xamp.pbias)={vdd-0.65} v(xamp.ns)={vdd-0.65} v(xamp.nv)={vdd-0.65} v(xamp.vcp)={vdd-1.0}
 .nodeset v(xamp.x1)={vdd-0.57} v(xamp.x2)={vdd-0.57} v(xamp.start)=0
 
+.nodeset v(inp)=0.9 v(inn)=0.9 v(ap)={vdd/2} v(an)={vdd/2} v(cp)={vdd/2} v(cn)={vdd/2}
 .control
 ac dec 40 1 1g
 alter @vpp[acmag] = 0

@@ -10,18 +10,36 @@ vin vin 0 0.9
 cvo vocm 0 1p
 clp cp 0 2p
 cln cn 0 2p
+* probe: the series sources alone leave the network's load current out of the amplifier's
+* output, so the gain is taken as the loop gain over the network's feedback factor
 vpp cp ap dc 0 ac 1
 vpn cn an dc 0 ac -1
+ipp 0 cp dc 0 ac 0
+ipn 0 cn dc 0 ac 0
 
-* starting guesses for the operating point; they guide the solver and force nothing
+* starting guesses for the operating point; they guide the solver and force nothing. the
+* kit's res_xhigh_po body turns its resistance negative a few hundred volts across a unit,
+* so an unanchored start can settle on a false solution with the resistor string far off
 .nodeset v(xamp.nb)=0.48 v(xamp.nref)=0.64 v(xamp.vcn)=0.72 v(xamp.tail)=0.42
 .nodeset v(xamp.pbias)={vdd-0.65} v(xamp.ns)={vdd-0.65} v(xamp.nv)={vdd-0.65} v(xamp.vcp)={vdd-1.0}
 .nodeset v(xamp.x1)={vdd-0.57} v(xamp.x2)={vdd-0.57} v(xamp.start)=0
 
+.nodeset v(inp)=0.9 v(inn)=0.9 v(ap)={vdd/2} v(an)={vdd/2} v(cp)={vdd/2} v(cn)={vdd/2}
 .control
 ac lin 1 1 1
-let gain = mag((v(ap) - v(an)) / (v(inp) - v(inn)))
-let gain_db = db(gain)
+alter @vpp[acmag] = 0
+alter @vpn[acmag] = 0
+alter @ipp[acmag] = 1
+alter @ipn[acmag] = 1
+alter @ipn[acphase] = 180
+ac lin 1 1 1
+let tv = -ac1.v(ap) / ac1.v(cp)
+let ti = i(vpp) / (1 - i(vpp))
+let loop = (tv * ti - 1) / (tv + ti + 2)
+let beta = mag((ac1.v(inp) - ac1.v(inn)) / (ac1.v(cp) - ac1.v(cn)))
+let gain_db = db(loop) - db(beta)
+let beta_db = db(beta)
+echo beta_db = $&beta_db
 echo gain_db = $&gain_db
 .endc
 .end

@@ -11,6 +11,9 @@ cvo vocm 0 1p
 clp outp 0 2p
 cln outn 0 2p
 
+* trapezoidal integration jumped to a state outside the rails at sf_hot_high; gear does not
+.option method=gear
+
 .control
 tran 10n 101u 0 20n
 let edge = 1.005e-6

@@ -36,7 +36,7 @@ INSTANCES = [
         ResBranch("upper", 4, "series", "top", "mid"),
         ResBranch("lower", 4, "series", "mid", "bot"),
     )),
-    ResRatioArray("res_bias", "0p69", l=10.8, branches=(
+    ResRatioArray("res_bias", "0p69", l=9.0, branches=(
         ResBranch("rb", 2, "series", "a", "b"),
     )),
     ResRatioArray("res_rz", "0p69", l=6.5, branches=(
