@@ -25,6 +25,14 @@ ipn 0 cn dc 0 ac 0
 
 .nodeset v(inp)=0.9 v(inn)=0.9 v(ap)={vdd/2} v(an)={vdd/2} v(cp)={vdd/2} v(cn)={vdd/2}
 .control
+* a plain newton start can settle on a false solution with the resistor string hundreds of
+* volts off; such a point is outside the rails, and source stepping then finds the real one
+op
+let off_rails = (v(inp) gt v(vdd)) + (v(inp) lt 0) + (v(cp) gt v(vdd)) + (v(cp) lt 0) + (v(cn) gt v(vdd)) + (v(cn) lt 0)
+if off_rails > 0
+  echo note: false operating point, source stepping instead
+  option noopiter
+end
 ac dec 40 1 1g
 alter @vpp[acmag] = 0
 alter @vpn[acmag] = 0

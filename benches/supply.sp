@@ -3,25 +3,22 @@ supply: supply current of fdota_g10, enabled, 10 mV differential input
 xdut vip vin outp outn vocm en vdd vss fdota_g10
 vdd vdd 0 {vdd}
 vss vss 0 0
-ven en 0 {vdd}
+* the amplifier is powered up from its en-low state and read once settled, because every
+* dc solve path trips the kit's res_xhigh_po body expression at one corner or another
+ven en 0 pwl(0 0 1u 0 1.01u {vdd})
 vip vip 0 0.905
 vin vin 0 0.895
 cvo vocm 0 1p
 clp outp 0 2p
 cln outn 0 2p
+.option method=gear
 
-* starting guesses for the operating point; they guide the solver and force nothing. the
-* kit's res_xhigh_po body turns its resistance negative a few hundred volts across a unit,
-* so an unanchored start can settle on a false solution with the resistor string far off
-.nodeset v(xdut.xamp.nb)=0.48 v(xdut.xamp.nref)=0.64 v(xdut.xamp.vcn)=0.72 v(xdut.xamp.tail)=0.42
-.nodeset v(xdut.xamp.pbias)={vdd-0.65} v(xdut.xamp.ns)={vdd-0.65} v(xdut.xamp.nv)={vdd-0.65} v(xdut.xamp.vcp)={vdd-1.0}
-.nodeset v(xdut.xamp.x1)={vdd-0.57} v(xdut.xamp.x2)={vdd-0.57} v(xdut.xamp.start)=0
-.nodeset v(xdut.inp)=0.9 v(xdut.inn)=0.9 v(outp)={vdd/2} v(outn)={vdd/2}
 .control
-op
-let idd_ua = -i(vdd) * 1e6
-let vod_mv = (v(outp) - v(outn)) * 1000
-let cm_error_mv = ((v(outp) + v(outn)) / 2 - v(vocm)) * 1000
+tran 20n 30u 0 100n
+let last = length(time) - 1
+let idd_ua = -i(vdd)[last] * 1e6
+let vod_mv = (v(outp)[last] - v(outn)[last]) * 1000
+let cm_error_mv = ((v(outp)[last] + v(outn)[last]) / 2 - v(vocm)[last]) * 1000
 echo idd_ua = $&idd_ua
 echo vod_mv = $&vod_mv
 echo cm_error_mv = $&cm_error_mv

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the amplifier was reviewed before any block was drawn. Each finding below gives the case that fails, its severity, the change made to the plan, and what now covers it. Where the part is not built yet, the row of ``signoff/pending`` that stands for it is named instead. Cases C1 and C2 come from a second reading of the plan. They were found by hand calculation and have not been simulated, because the amplifier is not built yet.
+The plan of the amplifier was reviewed before any block was drawn. Each finding below gives the case that fails, its severity, the change made to the plan, and what now covers it. Where the part is not built yet, the row of ``signoff/pending`` that stands for it is named instead. Cases C1 and C2 come from a second reading of the plan, by hand calculation. C1 has since been simulated on the schematic of ``fdota_g10``. C2 needs the mismatch benches run at every corner, which has not been done.
 
 .. list-table::
    :header-rows: 1
@@ -16,12 +16,12 @@ The plan of the amplifier was reviewed before any block was drawn. Each finding 
      - The loop-gain rows sat on ``fdota_g10``, whose loops pass through no pair of ports, so no series probe fits into the flat extracted netlist and a quartered Cc would go unseen.
      - serious
      - Gain and loop rows are held on ``fdota`` with the extracted ``fdota_rnet`` and the probe at the ``fdota`` outputs, ``cmsp`` and ``cmsn`` beyond it. The closed-loop overshoot of ``fdota_g10`` is compared with the probe's margin.
-     - ``fdota:spec:dc_gain``, ``fdota:spec:pm_diff``, ``fdota:spec:pm_cm``, ``unbuilt:bench:overshoot``
+     - ``benches/openloop.sp``, ``benches/loop_diff.sp`` and ``benches/loop_cm.sp`` on ``fdota`` with ``fdota_rnet``, met on the schematic at every corner; the fault ``quarter_comp_cap``; ``unbuilt:bench:overshoot`` for the second simulation
    * - R2
      - A single cascode-bias branch for both polarities stacks a PMOS cascode diode on the NMOS one. At ss_cold_low this leaves about 20 mV for the 4x device and R_B, so the beta multiplier falls into triode.
      - serious
-     - A second low-voltage branch biases the PMOS cascode gates, for 1 uA more.
-     - ``unbuilt:bench:bias``
+     - A second low-voltage branch biases the PMOS cascode gates, fed from its own 2 uA output of the NMOS mirror. Both cascode gates need a start-up pull, because each branch runs only once the other mirror does.
+     - ``benches/startup.sp`` at ss_cold_low and every other corner and crossing; ``unbuilt:bench:bias`` for the headroom figures
    * - R3
      - Resistor units of 0.69 x 34.5 um have 0.95 % mismatch sigma, which gives the closed stage 1.28 % common-mode to differential gain, so about 17 of 40 samples would miss 60 dB CMRR.
      - serious
@@ -31,12 +31,12 @@ The plan of the amplifier was reviewed before any block was drawn. Each finding 
      - A start-up bench that takes the final value from its own run passes an amplifier that never starts or that saturates, because the outputs decay into the 1 mV band through the feedback network.
      - serious
      - The bench starts from the ``en``-low operating point, runs 100 us, checks the final state against its stimulus and prints 999 on a wrong state. The fault ``no_startup`` and a 5 uA minimum on the supply current go with it.
-     - ``fdota:spec:startup``, ``unbuilt:fault:no_startup``, ``unbuilt:goal:supply_min``
+     - ``benches/startup.sp`` (prints 999 on a wrong final state), the fault ``no_startup`` and the goal on the supply figure in ``signoff/fdota.toml``
    * - R5
      - A CMFB authority of 20 % was picked so that ``half_tail`` would be caught. Sized for the circuit instead, the fault moves the gain by under 1 dB.
      - serious
      - The authority is sized in ``guidra/sizing.py`` from six sigma of the load-to-tail mismatch plus its corner spread. ``half_tail`` is caught or listed as a miss with its figures.
-     - ``unbuilt:sizing``, ``unbuilt:fault:half_tail``
+     - ``guidra/sizing.py`` gives 36 % needed against 50 % drawn, held by ``tests/test_sizing.py``; the fault ``half_tail`` is caught by the gain row
    * - R6
      - The layout check as first planned rejects a clean cap array (no ring) and a clean pnp array (no dummies), and a ring shared by a parent cell hides a pair whose own ring was deleted.
      - moderate
@@ -46,7 +46,7 @@ The plan of the amplifier was reviewed before any block was drawn. Each finding 
      - A bypass capacitor on ``vocm`` slows start-up by 3.8 us per pF, so 10 pF would need 38 us.
      - moderate
      - The ``vocm`` load is limited to 1 pF and the start-up bench carries 1 pF.
-     - ``fdota:spec:startup``
+     - ``benches/startup.sp`` with 1 pF on ``vocm``
    * - R8
      - The noise budget counted R1 alone. With R2 and the input pair's flicker noise it reaches 107 to 117 nV/rtHz.
      - moderate (stretch row)
@@ -61,12 +61,12 @@ The plan of the amplifier was reviewed before any block was drawn. Each finding 
      - Hand constants were off: the output pole, the PMOS pair's mismatch (15.4 mV um), the resistor unit (108.8 kohm) and the MiM density (2.00 fF/um2).
      - minor
      - The plan was corrected, and ``guidra/sizing.py`` takes the kit's values.
-     - ``unbuilt:sizing``
+     - ``tests/test_sizing.py`` against the schematic
    * - C1
      - The CMFB pairs replicate the first stage (gm/ID near 23), so each steers as tanh(V/87 mV). With 60 mV at the input each output swings 0.3 V, both pairs are fully steered and the common-mode sense gain collapses. The output common mode then has to move about 250 mV before the loop regains its 23 % of control, and no bench swings the outputs beyond about 50 mV.
      - serious
      - The datasheet states a full-scale output. The CMFB sense stage needs a linear range beyond that swing, for example degenerated pairs, and a full-scale bench at every corner checks closed-loop gain and output common mode.
-     - ``unbuilt:bench:full_scale``
+     - ``benches/fullscale.sp`` and the project's rows ``fullscale_gain`` and ``fullscale_common_mode``. The case held: at a 60 mV input the gain stays within 0.7 %, but the output common mode moves 19 to 157 mV from ``vocm``. Open as ``fdota:spec:fullscale_common_mode`` and ``unbuilt:cmfb_linear_range``
    * - C2
      - Mismatch runs only at tt, so a corner failure of offset, CMRR, PSRR or residual can ship. An uncascoded tail in triode at ss_cold_low gives about 1.1 per volt of common-mode current change and, with 0.5 mV of load offset, 57 dB CMRR.
      - moderate

@@ -21,7 +21,7 @@ DEVICES = {
     "bias_wide": (NMOS_LVT, 4.0, 2.0, 4),
     "cascode_bias_n": (NMOS, 1.0, 4.0, 1),
     "cascode_bias_p": (PMOS_LVT, 2.0, 8.0, 1),
-    "cmfb_vocm_load": (PMOS_LVT, 4.0, 8.0, 4),
+    "cmfb_vocm_load": (PMOS_LVT, 4.0, 4.0, 4),
     "start_pull": (NMOS, 1.0, 1.0, 1),
     "start_pull_cascode": (NMOS, 1.0, 1.0, 1),
     "start_charge": (PMOS, 0.42, 8.0, 4),
