@@ -11,7 +11,7 @@ A fresh machine needs two commands, run from the repository's root:
 | command | what it does |
 |---|---|
 | `make` | makes the venv `.venv` with the pinned dependencies and builds every layout and netlist from source |
-| `make test` | runs pytest, the layout check on every built cell and the resistor-size check |
+| `make test` | runs pytest (with the hand budget held against `signoff sim` on the schematic), the layout check on every built cell and the resistor-size check |
 
 The tools below must be on the PATH. They are not installed by the project.
 
@@ -52,4 +52,6 @@ Every item not yet met and every part not yet built stands in `signoff/pending` 
 | ring_ptap | guard_ring | | 4 x 4 um inside, 0.6 um wide | ptap |
 | ring_ntap | guard_ring | | 4 x 4 um inside, 0.6 um wide | ntap in n-well |
 
-Areas and parameters are in `doc/primitives.rst`, and the review of the plan in `doc/design_review.rst`.
+The amplifier `fdota` and its gain-10 stage `fdota_g10` are schematics in `guidra/blocks/fdota.py`, written to `build/spice/` by `make`. They are not laid out yet, so their rows are held on the schematic and stay open in `signoff/pending`. The datasheet with every row at every corner and crossing is `doc/fdota.rst`, and the hand budget is `guidra/sizing.py`.
+
+Areas and parameters of the primitives are in `doc/primitives.rst`, and the review of the plan in `doc/design_review.rst`. The crossings of the specification's ranges are run outside CI with `signoff/fdota_crossings.toml`.
