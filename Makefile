@@ -5,7 +5,7 @@ BUILD := build
 
 SOURCES := $(shell find guidra -name '*.py') pyproject.toml
 
-RESISTOR_CELLS := fdota_rnet res_vocm res_bias
+RESISTOR_CELLS := fdota_rnet res_vocm res_bias res_cmdeg res_rz
 
 .PHONY: all views test check-layout check-resistors signoff pending clean
 

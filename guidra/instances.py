@@ -11,12 +11,12 @@ RNET_ORDER = ("r2p", "r2n", "r1p", "r1n", "r2p", "r2n", "r2p", "r2n", "r2p", "r2
 
 INSTANCES = [
     DiffPair("pair_nlvt_in", "nfet_01v8_lvt", w=8.0, l=2.0, fingers=4, rows=2),
-    DiffPair("pair_nlvt_cm", "nfet_01v8_lvt", w=8.0, l=2.0, fingers=2),
+    DiffPair("pair_nlvt_cm", "nfet_01v8_lvt", w=8.0, l=2.0, fingers=2, split_source=True),
     DiffPair("pair_plvt_cs", "pfet_01v8_lvt", w=8.0, l=1.0, fingers=2),
     DiffPair("pair_n_small", "nfet_01v8", w=1.0, l=0.5, fingers=2),
     DiffPair("pair_plvt", "pfet_01v8_lvt", w=5.0, l=2.0, fingers=2),
-    CascodeMirror("mirror_n_tail", "nfet_01v8", w=2.0, l=2.0, ratios=(4, 2, 2, 8, 8, 2),
-                  cascode_w=2.0, cascode_l=0.5),
+    CascodeMirror("mirror_n_tail", "nfet_01v8", w=2.0, l=2.0, ratios=(4, 1, 1, 1, 1, 8, 8, 2),
+                  cascode_w=2.0, cascode_l=0.5, ref_units=2),
     CascodeMirror("mirror_p_load", "pfet_01v8_lvt", w=4.0, l=8.0, ratios=(1, 1, 1, 1, 1),
                   cascode_w=4.0, cascode_l=1.0, ref_units=2),
     CascodeMirror("mirror_p_cmfb", "pfet_01v8_lvt", w=4.0, l=4.0, ratios=(0.5, 0.5),
@@ -35,6 +35,10 @@ INSTANCES = [
     ResRatioArray("res_vocm", "0p35", l=34.0, branches=(
         ResBranch("upper", 4, "series", "top", "mid"),
         ResBranch("lower", 4, "series", "mid", "bot"),
+    )),
+    ResRatioArray("res_cmdeg", "0p35", l=34.0, order=("p", "n"), branches=(
+        ResBranch("p", 1, "series", "pa", "pb"),
+        ResBranch("n", 1, "series", "na", "nb"),
     )),
     ResRatioArray("res_bias", "0p69", l=9.0, branches=(
         ResBranch("rb", 2, "series", "a", "b"),

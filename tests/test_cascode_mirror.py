@@ -25,14 +25,16 @@ def test_every_branch_shares_the_centroid(params):
 def test_tail_mirror_is_the_plans():
     tail = next(p for p in MIRRORS if p.name == "mirror_n_tail")
     assert tail.device == "nfet_01v8"
-    assert tail.units() == {"ref": 1, "out1": 4, "out2": 2, "out3": 2, "out4": 8, "out5": 8, "out6": 2}
+    assert tail.ratios == (4, 1, 1, 1, 1, 8, 8, 2)
+    assert tail.units() == {"ref": 2, "out1": 8, "out2": 2, "out3": 2, "out4": 2, "out5": 2,
+                            "out6": 16, "out7": 16, "out8": 4}
 
 
-@pytest.mark.xfail(reason="listed miss: with the sixth branch, out4 has a gap of five columns beside the small branches",
+@pytest.mark.xfail(reason="listed miss: with the cmfb tails split, out6 has gaps of more than four columns beside the small branches",
                    strict=False)
 def test_large_branches_are_spread_over_the_row():
     tail = next(p for p in MIRRORS if p.name == "mirror_n_tail")
-    places = [i for i, name in enumerate(tail.sequence()) if name == "out4"]
+    places = [i for i, name in enumerate(tail.sequence()) if name == "out6"]
     gaps = [b - a for a, b in zip(places, places[1:])]
     assert max(gaps) <= 4
 

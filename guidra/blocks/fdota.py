@@ -71,7 +71,7 @@ def fdota() -> h.Module:
     m = h.Module(name="fdota")
     for port in PORTS:
         setattr(m, port, h.Port())
-    for net in ("enb", "nb", "rb", "pbias", "nref", "vcn", "vcp", "tail", "tcm1", "tcm2", "ns", "nv",
+    for net in ("enb", "nb", "rb", "pbias", "nref", "vcn", "vcp", "tail", "t1a", "t1b", "t2a", "t2b", "ns", "nv",
                 "x1", "x2", "za", "zb", "vtop", "start"):
         setattr(m, net, h.Signal())
     vdd, vss = m.vdd, m.vss
@@ -92,17 +92,19 @@ def fdota() -> h.Module:
 
     # nmos mirror: first-stage tail, cmfb tails, second-stage sinks, pmos cascode bias
     m.mirror_n = primitive("mirror_n_tail")(
-        ref=m.nref, vc=m.vcn, out1=m.tail, out2=m.tcm1, out3=m.tcm2, out4=m.outp, out5=m.outn,
-        out6=m.vcp, s=vss, b=vss)
+        ref=m.nref, vc=m.vcn, out1=m.tail, out2=m.t1a, out3=m.t1b, out4=m.t2a, out5=m.t2b,
+        out6=m.outp, out7=m.outn, out8=m.vcp, s=vss, b=vss)
     devices(m, "cascode_bias_p", d=m.vcp, g=m.vcp, s=vdd, b=vdd)
 
     # first stage with its split load
     m.pair_in = primitive("pair_nlvt_in")(da=m.x1, db=m.x2, ga=m.inp, gb=m.inn, s=m.tail, b=vss)
     m.mirror_cm = primitive("mirror_p_cmfb")(ref=m.ns, vc=m.vcp, out1=m.x1, out2=m.x2, s=vdd, b=vdd)
 
-    # cmfb amplifier, a replica of the first stage at half its current
-    m.pair_cm1 = primitive("pair_nlvt_cm")(da=m.ns, db=m.nv, ga=m.cmsp, gb=m.vocm, s=m.tcm1, b=vss)
-    m.pair_cm2 = primitive("pair_nlvt_cm")(da=m.ns, db=m.nv, ga=m.cmsn, gb=m.vocm, s=m.tcm2, b=vss)
+    # cmfb amplifier, a replica of the first stage at half its current; each pair has a tail
+    # on either side and a resistor between its sources, which keeps it linear at full swing
+    m.pair_cm1 = primitive("pair_nlvt_cm")(da=m.ns, db=m.nv, ga=m.cmsp, gb=m.vocm, sa=m.t1a, sb=m.t1b, b=vss)
+    m.pair_cm2 = primitive("pair_nlvt_cm")(da=m.ns, db=m.nv, ga=m.cmsn, gb=m.vocm, sa=m.t2a, sb=m.t2b, b=vss)
+    m.r_degenerate = primitive("res_cmdeg")(pa=m.t1a, pb=m.t1b, na=m.t2a, nb=m.t2b, vss=vss)
     devices(m, "cmfb_vocm_load", d=m.nv, g=m.nv, s=vdd, b=vdd)
 
     # second stage and compensation

@@ -9,7 +9,6 @@ from .. import draw, magic, views
 from ..pdk import KIT, ParameterError, check_kit, mos_device
 from . import rows
 
-PORTS = ("da", "db", "ga", "gb", "s", "b")
 PRIMITIVES = {
     "nfet_01v8": sky130.primitives.NMOS_1p8V_STD,
     "nfet_01v8_lvt": sky130.primitives.NMOS_1p8V_LOW,
@@ -27,6 +26,7 @@ class DiffPair(rows.MatchedCell):
     fingers: int
     rows: int = 1
     dummies: int = 1
+    split_source: bool = False
     ring_width: float = 0.6
     kit: str = KIT
 
@@ -44,6 +44,18 @@ class DiffPair(rows.MatchedCell):
                 f"{self.name}: {2 * self.fingers} fingers do not fill {self.rows} ABBA rows of a multiple of four")
         self.check_dummies()
 
+    @property
+    def sources(self) -> tuple[str, ...]:
+        """One common source, or one source for each side when the pair is degenerated outside."""
+        return ("sa", "sb") if self.split_source else ("s",)
+
+    @property
+    def port_names(self) -> list[str]:
+        return ["da", "db", "ga", "gb", *self.sources, "b"]
+
+    def source_of(self, side: str) -> str:
+        return f"s{side.lower()}" if self.split_source else "s"
+
     def row_patterns(self) -> list[str]:
         per_row = 2 * self.fingers // self.rows
         patterns = []
@@ -57,13 +69,14 @@ class DiffPair(rows.MatchedCell):
 
 def schematic(params: DiffPair) -> h.Module:
     module = h.Module(name=params.name)
-    for port in PORTS:
+    for port in params.port_names:
         setattr(module, port, h.Port())
     prim = PRIMITIVES[params.device]
     unit = sky130.Sky130MosParams(w=params.w, l=params.l, nf=1)
     for row, pattern in enumerate(params.row_patterns()):
         for column, kind in enumerate(pattern):
-            net = {"A": ("da", "ga", "s"), "B": ("db", "gb", "s"), "D": ("b", "b", "b")}[kind]
+            net = {"A": ("da", "ga", params.source_of("A")), "B": ("db", "gb", params.source_of("B")),
+                   "D": ("b", "b", "b")}[kind]
             d, g, s = (getattr(module, n) for n in net)
             inst = prim(unit)(d=d, g=g, s=s, b=module.b)
             setattr(module, f"m{kind.lower()}_r{row}_c{column}", inst)
@@ -87,14 +100,15 @@ def layout(params: DiffPair, devices: Path) -> tuple[db.Layout, dict]:
     bus_x1 = draw.snap(active[-1] * pitch + unit.right.right + 0.3)
 
     # each row, bottom up: source and drain buses, devices, gate buses
-    buses = {net: [] for net in ("ga", "gb", "s", "da", "db")}
+    nets = ["ga", "gb", *params.sources, "da", "db"]
+    buses = {net: [] for net in nets}
     blankets = []
     y = 0.0
     for pattern in patterns:
         level = {}
-        for index, net in enumerate(("db", "da", "s")):
+        for index, net in enumerate(("db", "da", *params.sources)):
             level[net] = rows.bus(top, y + rows.BUS_WIDTH / 2 + index * rows.BUS_PITCH, bus_x0, bus_x1)
-        device_y = draw.snap(level["s"] + rows.BUS_WIDTH / 2 + 0.5 - unit.diff.bottom)
+        device_y = draw.snap(level[params.sources[-1]] + rows.BUS_WIDTH / 2 + 0.5 - unit.diff.bottom)
         level["ga"] = rows.bus(top, device_y + unit.gate.top + 0.5, bus_x0, bus_x1)
         level["gb"] = rows.bus(top, level["ga"] + rows.BUS_PITCH, bus_x0, bus_x1)
         for net, bus_y in level.items():
@@ -107,13 +121,13 @@ def layout(params: DiffPair, devices: Path) -> tuple[db.Layout, dict]:
                 blankets.append(rows.dummy(top, unit, x, device_y))
                 continue
             side = kind.lower()
-            rows.strap(top, unit.left, x, device_y, level["s"])
+            rows.strap(top, unit.left, x, device_y, level[params.source_of(kind)])
             rows.strap(top, unit.right, x, device_y, level["d" + side])
             rows.gate_strap(top, unit, x, device_y, level["g" + side])
         rows.covers(top, unit, 0.0, (columns - 1) * pitch, device_y)
         y = draw.snap(level["gb"] + rows.BUS_WIDTH / 2 + 0.4)
 
-    rail_boxes = rows.rails(top, buses, ["ga", "gb", "s", "da", "db"], bus_x0, bus_x1)
+    rail_boxes = rows.rails(top, buses, nets, bus_x0, bus_x1)
     _, ring_pin = rows.ring_around(top, params.ring_kind, params.ring_width, blankets)
 
     bbox = top.dbbox()
@@ -123,7 +137,7 @@ def layout(params: DiffPair, devices: Path) -> tuple[db.Layout, dict]:
         "params": {k: v for k, v in asdict(params).items() if k != "name"},
         "ring": params.ring_kind,
         "rows": patterns,
-        "ports": rows.ports(top, rail_boxes, ring_pin, list(PORTS)),
+        "ports": rows.ports(top, rail_boxes, ring_pin, params.port_names),
         "size_um": [round(bbox.width(), 3), round(bbox.height(), 3)],
     }
     return ly, pins
