@@ -65,8 +65,8 @@ The plan of the amplifier was reviewed before any block was drawn. Each finding 
    * - C1
      - The CMFB pairs replicate the first stage (gm/ID near 23), so each steers as tanh(V/87 mV). With 60 mV at the input each output swings 0.3 V, both pairs are fully steered and the common-mode sense gain collapses. The output common mode then has to move about 250 mV before the loop regains its 23 % of control, and no bench swings the outputs beyond about 50 mV.
      - serious
-     - The datasheet states a full-scale output. The CMFB sense stage needs a linear range beyond that swing, for example degenerated pairs, and a full-scale bench at every corner checks closed-loop gain and output common mode.
-     - ``benches/fullscale.sp`` and the project's rows ``fullscale_gain`` and ``fullscale_common_mode``. The case held: at a 60 mV input the gain stays within 0.7 %, but the output common mode moves 19 to 157 mV from ``vocm``. Open as ``fdota:spec:fullscale_common_mode`` and ``unbuilt:cmfb_linear_range``
+     - The datasheet states a full-scale output of 0.3 V a side. The CMFB pairs are degenerated so their sense stays linear beyond it, and a full-scale bench at every corner checks closed-loop gain and output common mode.
+     - ``benches/fullscale.sp`` and the project's rows ``fullscale_gain`` and ``fullscale_common_mode``. The case held: with the replica pairs the output common mode moved 19 to 157 mV from ``vocm`` at a 60 mV input. Fixed by split tails with 250 kohm between each pair's sources; the error is now at most 10.7 mV over the corners and 13.2 mV over the crossings (``doc/fdota.rst``)
    * - C2
      - Mismatch runs only at tt, so a corner failure of offset, CMRR, PSRR or residual can ship. An uncascoded tail in triode at ss_cold_low gives about 1.1 per volt of common-mode current change and, with 0.5 mV of load offset, 57 dB CMRR.
      - moderate

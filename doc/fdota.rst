@@ -13,19 +13,19 @@ Circuit
      - devices
      - current at tt
    * - bias generator
-     - beta multiplier of ``nfet_01v8_lvt`` 4/2, one unit as diode and four with R_B (``res_bias``, 2 x ``res_xhigh_po_0p69``, l = 9 um, 57 kohm) in their source; cascoded PMOS mirror ``mirror_p_load`` (``pfet_01v8_lvt`` units 4/8, cascodes 4/1)
+     - beta multiplier of ``nfet_01v8_lvt`` 4/2, one unit as diode and four with R_B (``res_bias``, 2 x ``res_xhigh_po_0p69`` of l = 9 um, 57 kohm) in their source; cascoded PMOS mirror ``mirror_p_load`` (``pfet_01v8_lvt`` units 4/8, cascodes 4/1)
      - 2 x 1.0 uA
    * - cascode bias
      - NMOS cascode gate from a ``nfet_01v8`` 1/4 diode at 1 uA; PMOS cascode gate from a ``pfet_01v8_lvt`` 2/8 diode at 2 uA, fed by its own output of the NMOS mirror
      - 3 uA
    * - NMOS mirror
-     - ``mirror_n_tail``: ``nfet_01v8`` units 2/2 with cascodes 2/0.5, fed with 1 uA from the PMOS mirror
+     - ``mirror_n_tail``: ``nfet_01v8`` units 2/2 with cascodes 2/0.5, 0.5 uA a unit, fed with 1 uA from the PMOS mirror
      - 1 uA reference
    * - first stage
      - ``pair_nlvt_in`` (4 fingers of 8/2 a side, 2 ABBA rows), tail 4 uA; each side's load is 1 uA fixed (``mirror_p_load``) and 1 uA controlled by the CMFB (``mirror_p_cmfb``, units 4/4)
      - 4 uA
    * - CMFB amplifier
-     - two ``pair_nlvt_cm`` (2 fingers of 8/2 a side, the input pair's unit), ``cmsp`` or ``cmsn`` against ``vocm``; the sensing side's diode is the reference of ``mirror_p_cmfb``, the other side four ``pfet_01v8_lvt`` 4/4 diodes
+     - two ``pair_nlvt_cm`` (2 fingers of 8/2 a side, the input pair's unit), ``cmsp`` or ``cmsn`` against ``vocm``, each side on its own 1 uA tail with 250 kohm (``res_cmdeg``) between the two sources; the sensing side's diode is the reference of ``mirror_p_cmfb``, the other side four ``pfet_01v8_lvt`` 4/4 diodes
      - 2 x 2 uA
    * - second stage
      - ``pair_plvt_cs`` (2 fingers of 8/1 a side) into the 8 uA cascoded sinks of ``mirror_n_tail``
@@ -41,11 +41,11 @@ Circuit
      - about 0.3 uA
    * - total
      - 
-     - 31.5 uA
+     - 31.4 uA
 
-The CMFB authority, the share of each side's load that the CMFB controls, is 50 %. ``guidra/sizing.py`` derives what it must be from six sigma of the mismatch between the fixed load and half the tail (the tail mirror's 2/2 units dominate), plus 1 % of corner spread in the mirror ratios and a 10 % margin, which gives 36 %. A rise of the output common mode steers more current into the sensing diode, which lowers its gate, raises the controlled load current, lifts both first-stage outputs and turns the second stage down.
+The CMFB authority, the share of each side's load that the CMFB controls, is 50 %. ``guidra/sizing.py`` derives what it must be from six sigma of the mismatch between the fixed load and half the tail, plus 1 % of corner spread in the mirror ratios and a 10 % margin, which gives 30 %. A rise of the output common mode steers more current into the sensing diode, which lowers its gate, raises the controlled load current, lifts both first-stage outputs and turns the second stage down.
 
-The controlled-load mirror uses 4/4 units. With 4/8 units its gate node carried about 1.45 pF against a 17 uS diode, a pole near 1.9 MHz beside a common-mode crossover near 1 MHz, and the common-mode margin fell to 50.7 deg at one crossing. With 4/4 units the margin is at least 64.8 deg over the corners and crossings, and the offset sigma rises from 1.22 mV to 1.32 mV.
+The CMFB pairs replicate the input pair, so undegenerated they steer fully near 0.3 V a side, and at a 60 mV input the output common mode drifted up to 157 mV from ``vocm``. Each pair therefore has a tail on either side and 250 kohm between its sources, which keeps the sense linear at full swing. That lowers the common-mode loop gain about sevenfold. At 500 kohm the start-up failed at ss_cold_low and the common-mode error at small signal rose to 11 mV at fs_hot_low, so 250 kohm was kept. The controlled-load mirror uses 4/4 units, because with 4/8 units its gate node carried about 1.45 pF against a 17 uS diode, a pole near 1.9 MHz that brought the common-mode margin down to 50.7 deg at one crossing.
 
 Ports
 -----
@@ -63,8 +63,8 @@ Ports
      - 
      - stage inputs
    * - outp, outn
-     - outputs
-     - outputs
+     - outputs, full scale 0.3 V a side around ``vocm``
+     - same
    * - cmsp, cmsn
      - CMFB sense inputs
      - tied to ``outp``, ``outn``
@@ -78,12 +78,12 @@ Ports
      - supply
      - supply
 
-When ``en`` is low every PMOS gate is pulled to VDD and every NMOS gate to VSS, the VOCM divider and the start-up path are cut, and the outputs are undriven. That is also the zero-current state of the bias generator, from which the start-up bench starts.
+When ``en`` is low every PMOS gate is pulled to VDD and every NMOS gate to VSS, the VOCM divider and the start-up path are cut, and the outputs are undriven. That is also the zero-current state of the bias generator, from which the start-up bench starts. The full-scale input of ``fdota_g10`` is 60 mV differential, 0.6 V differential at the outputs.
 
 Specification on the schematic
 ------------------------------
 
-The table gives every row of the specification that the schematic is held to, at the eleven corners of ``signoff/fdota.limits.toml``. It was made on commit f2f459c by ``signoff sim signoff/fdota.toml openloop loopdiff loopcm offset supply startup fullscale --schematic``. Offset is a mismatch row: over 40 fixed-seed samples at tt its sigma is 1.324 mV against at most 2 mV. Every binding row is met at every corner. The rows stay in ``signoff/pending`` until ``fdota`` and ``fdota_g10`` are laid out, because ``signoff run`` holds them on the extracted netlists.
+The table gives every row that the schematic is held to, at the eleven corners of ``signoff/fdota.limits.toml``. It was made on commit 1b7dd78 by ``signoff sim signoff/fdota.toml openloop loopdiff loopcm offset supply startup fullscale --schematic``. Offset is a mismatch row: over 40 fixed-seed samples at tt its sigma is 1.275 mV against at most 2 mV. Every row is met at every corner. The specification's rows stay in ``signoff/pending`` until ``fdota`` and ``fdota_g10`` are laid out, because ``signoff run`` holds them on the extracted netlists.
 
 .. list-table::
    :header-rows: 1
@@ -97,93 +97,93 @@ The table gives every row of the specification that the schematic is held to, at
      - fullscale_gain (%)
      - fullscale_common_mode (mV)
    * - tt
-     - 69.65
-     - 82.58
-     - 72.94
-     - 31.46
-     - 3.881
-     - 0.3801
-     - 123.2
+     - 69.88
+     - 82.56
+     - 85.55
+     - 31.45
+     - 5.585
+     - 0.3733
+     - 2.148
    * - ss_cold_low
-     - 68.73
-     - 83.49
-     - 76.67
-     - 22.83
-     - 4.524
-     - 0.4192
-     - 152.9
+     - 68.99
+     - 83.45
+     - 86.47
+     - 22.86
+     - 7.055
+     - 0.4088
+     - 1.169
    * - ss_hot_low
-     - 69.31
-     - 83.24
-     - 75.17
-     - 28.82
-     - 4.463
-     - 0.3916
-     - 92.88
+     - 69.55
+     - 83.23
+     - 86.17
+     - 28.83
+     - 6.926
+     - 0.385
+     - 1.524
    * - ss_hot_high_rlo
-     - 70.17
+     - 70.35
      - 81.94
-     - 69.83
-     - 43.24
-     - 3.279
-     - 0.3628
-     - 89.28
+     - 84.76
+     - 43.21
+     - 4.39
+     - 0.3581
+     - 1.978
    * - ff_hot_low
-     - 66.78
+     - 67.02
      - 81.37
-     - 66.14
+     - 83.78
      - 41.07
-     - 3.189
-     - 0.5322
-     - 18.8
+     - 4.242
+     - 0.5193
+     - 4.239
    * - ff_hot_high
-     - 67.68
+     - 67.89
      - 81.37
-     - 66.22
-     - 44.14
-     - 3.249
-     - 0.4849
-     - 36.26
+     - 83.94
+     - 44.09
+     - 4.322
+     - 0.4744
+     - 1.497
    * - ff_cold_high_rhi
-     - 70.06
-     - 83.12
-     - 75.74
-     - 26.05
-     - 4.546
-     - 0.3652
-     - 156.4
+     - 70.32
+     - 83.09
+     - 86.36
+     - 26.01
+     - 7.08
+     - 0.3578
+     - 2.699
    * - sf_cold_low
-     - 68.35
-     - 83.05
-     - 75.26
-     - 26.53
-     - 3.88
-     - 0.4369
-     - 143.4
+     - 68.6
+     - 83.03
+     - 85.95
+     - 26.54
+     - 5.63
+     - 0.4276
+     - 1.321
    * - sf_hot_high
-     - 70.38
-     - 82.77
-     - 73.77
-     - 36.14
-     - 3.88
-     - 0.3528
-     - 90.09
+     - 70.58
+     - 82.76
+     - 85.77
+     - 36.08
+     - 5.653
+     - 0.3482
+     - 1.985
    * - fs_cold_high
-     - 69.85
-     - 82.39
-     - 72.25
-     - 30.24
-     - 3.922
-     - 0.376
-     - 157
+     - 70.11
+     - 82.35
+     - 85.46
+     - 30.22
+     - 5.614
+     - 0.3674
+     - 2.807
    * - fs_hot_low
-     - 64.94
-     - 82.08
-     - 68.75
-     - 34.51
-     - 3.809
-     - 0.6595
-     - 29.66
+     - 65.18
+     - 82.06
+     - 84.74
+     - 34.54
+     - 5.401
+     - 0.6435
+     - 10.72
    * - limit
      - at least 60
      - at least 60
@@ -201,39 +201,39 @@ The table gives every row of the specification that the schematic is held to, at
      - corner
      - margin
    * - dc_gain
-     - 64.94 dB
+     - 65.18 dB
      - fs_hot_low
-     - 4.94 dB
+     - 5.18 dB
    * - pm_diff
      - 81.37 deg
      - ff_hot_high
      - 21.4 deg
    * - pm_cm
-     - 66.14 deg
+     - 83.78 deg
      - ff_hot_low
-     - 16.1 deg
-   * - offset_sigma
-     - 1.324 mV
-     - tt, 40 samples
-     - 0.68 mV
+     - 33.8 deg
    * - supply_current
-     - 44.14 uA
+     - 44.09 uA
      - ff_hot_high
      - 15.9 uA
+   * - offset_sigma
+     - 1.275 mV
+     - tt, 40 samples
+     - 0.725 mV
    * - startup
-     - 4.546 us
+     - 7.08 us
      - ff_cold_high_rhi
-     - 15.5 us
+     - 12.9 us
    * - fullscale_gain
-     - 0.659 %
+     - 0.6435 %
      - fs_hot_low
-     - 1.34 %
+     - 1.36 %
    * - fullscale_common_mode
-     - 157.0 mV
-     - fs_cold_high
-     - unmet by 137 mV
+     - 10.72 mV
+     - fs_hot_low
+     - 9.28 mV
 
-``fullscale_gain`` and ``fullscale_common_mode`` are the project's own rows for a full-scale input of 60 mV, 0.3 V on each output. The gain holds there, but the replica CMFB pairs steer fully and the output common mode moves away from ``vocm``. That is case C1 of ``doc/design_review.rst``, open in ``signoff/pending``.
+``fullscale_gain`` and ``fullscale_common_mode`` are the project's own rows for the full-scale input, from case C1 of ``doc/design_review.rst``.
 
 The start-up bench starts from the operating point with ``en`` low, raises ``en`` at 1 us, runs 100 us with 1 pF on ``vocm`` and 2 pF on each output, and takes the time until both outputs stay within 1 mV of their final values. It prints 999 unless the final differential output is within 2 % of 100 mV, the output common mode within 20 mV of ``vocm`` and the supply current above 5 uA.
 
@@ -251,15 +251,15 @@ Hand budget
      - held within
    * - supply current
      - 31.7 uA
-     - 31.5 uA
+     - 31.4 uA
      - factor 1.3, at every corner
    * - open-loop gain, loaded by ``fdota_rnet``
      - 70.4 dB
-     - 69.7 dB
+     - 69.9 dB
      - 3 dB
    * - differential crossover
      - 0.337 MHz
-     - 0.336 MHz
+     - 0.338 MHz
      - factor 1.3
    * - differential phase margin
      - 75.1 deg
@@ -267,14 +267,14 @@ Hand budget
      - 10 deg
    * - offset sigma
      - 1.30 mV
-     - 1.32 mV
+     - 1.28 mV
      - factor 1.3
    * - start-up time
      - 4.1 us
-     - 3.9 us
+     - 5.6 us
      - factor 1.5
    * - CMFB authority
-     - 36 % needed
+     - 30 % needed
      - 50 % drawn
      - drawn at least needed
    * - resistor noise of R1 and R2
@@ -282,12 +282,12 @@ Hand budget
      - not simulated
      - 
 
-The hand gain multiplies the first stage (gm1 over the pair's output conductance, 40.8 dB) by the second (gm6 over its output conductance and the 561 kohm of R1 and R2, 29.6 dB). The open-loop bench takes the gain as the loop gain over the measured feedback factor (1/11.0), because with the probe's series source alone the network's load current is hidden from the second stage, which then reads about 7 dB high.
+The hand gain multiplies the first stage (gm1 over the pair's output conductance, 40.8 dB) by the second (gm6 over its output conductance and the 561 kohm of R1 and R2, 29.6 dB). The open-loop bench takes the gain as the loop gain over the measured feedback factor (1/11.0), because with the probe's series source alone the network's load current is hidden from the second stage, which then reads about 7 dB high. The hand start-up time leaves out the common-mode settling of the degenerated CMFB, so it reads low.
 
 Crossings
 ---------
 
-Before the corners count as closed, the amplifier was run once at every crossing of the specification's ranges: five processes, -20 C and 80 C, 1.62 V and 1.98 V, and both passive sets (res and cap both low or both high). The crossings are listed in ``signoff/fdota_crossings.toml``, which includes ``signoff/fdota.toml``. The table was made outside CI on commit f2f459c by ``signoff sim signoff/fdota_crossings.toml supply openloop loopdiff loopcm startup --schematic --samples 0`` with every crossing named in ``--corner``. The supply bench is the shortest, and the loop and start-up benches were run as well. Every row is met at every crossing.
+Before the corners count as closed, the amplifier was run once at every crossing of the specification's ranges: five processes, -20 C and 80 C, 1.62 V and 1.98 V, and both passive sets (res and cap both low or both high). The crossings are listed in ``signoff/fdota_crossings.toml``, which includes ``signoff/fdota.toml``. The table was made outside CI on commit 1b7dd78 by ``signoff sim signoff/fdota_crossings.toml supply openloop loopdiff loopcm startup fullscale --schematic --samples 0`` with every crossing named in ``--corner``. The supply bench is the shortest, and the other benches were run as well. Every row is met at every crossing.
 
 .. list-table::
    :header-rows: 1
@@ -301,369 +301,412 @@ Before the corners count as closed, the amplifier was run once at every crossing
      - pm_cm (deg)
      - supply (uA)
      - startup (us)
+     - full-scale cm (mV)
    * - tt
      - -20
      - 1.62
      - low
-     - 68.74
-     - 82.13
-     - 71.13
-     - 32.27
-     - 3.26
-   * - tt
-     - -20
-     - 1.62
-     - high
-     - 68.78
-     - 83.33
-     - 76.06
-     - 23.21
-     - 4.501
-   * - tt
-     - -20
-     - 1.98
-     - low
-     - 70.04
+     - 68.99
      - 82.11
-     - 71.44
-     - 35.5
-     - 3.312
+     - 84.85
+     - 32.3
+     - 4.331
+     - 2.078
+   * - tt
+     - -20
+     - 1.62
+     - high
+     - 69.06
+     - 83.3
+     - 86.32
+     - 23.23
+     - 6.967
+     - 0.4938
    * - tt
      - -20
      - 1.98
-     - high
-     - 70.15
-     - 83.31
-     - 76.5
-     - 25.67
-     - 4.551
+     - low
+     - 70.26
+     - 82.09
+     - 85.09
+     - 35.47
+     - 4.424
+     - 2.832
    * - tt
-     - 80
-     - 1.62
-     - low
-     - 68.25
-     - 81.67
-     - 68.06
-     - 40.63
-     - 3.209
-   * - tt
-     - 80
-     - 1.62
-     - high
-     - 68.43
-     - 83.07
-     - 74.2
-     - 29.16
-     - 4.433
-   * - tt
-     - 80
-     - 1.98
-     - low
-     - 69.21
-     - 81.67
-     - 68.18
-     - 43.67
-     - 3.266
-   * - tt
-     - 80
-     - 1.98
-     - high
-     - 69.42
-     - 83.07
-     - 74.45
-     - 31.47
-     - 4.508
-   * - ss
      - -20
-     - 1.62
-     - low
-     - 68.73
-     - 82.32
-     - 72.06
-     - 31.79
-     - 3.282
-   * - ss
-     - -20
-     - 1.62
-     - high
-     - 68.73
-     - 83.49
-     - 76.67
-     - 22.83
-     - 4.524
-   * - ss
-     - -20
-     - 1.98
-     - low
-     - 70.09
-     - 82.32
-     - 72.43
-     - 35.02
-     - 3.308
-   * - ss
-     - -20
-     - 1.98
-     - high
-     - 70.16
-     - 83.47
-     - 77.14
-     - 25.28
-     - 4.562
-   * - ss
-     - 80
-     - 1.62
-     - low
-     - 69.13
-     - 81.93
-     - 69.65
-     - 40.21
-     - 3.241
-   * - ss
-     - 80
-     - 1.62
-     - high
-     - 69.31
-     - 83.24
-     - 75.17
-     - 28.82
-     - 4.463
-   * - ss
-     - 80
-     - 1.98
-     - low
-     - 70.17
-     - 81.94
-     - 69.83
-     - 43.24
-     - 3.279
-   * - ss
-     - 80
      - 1.98
      - high
      - 70.4
-     - 83.24
-     - 75.46
-     - 31.11
-     - 4.514
-   * - ff
-     - -20
-     - 1.62
-     - low
-     - 68.62
-     - 81.89
-     - 69.98
-     - 32.74
-     - 3.242
-   * - ff
-     - -20
-     - 1.62
-     - high
-     - 68.74
-     - 83.15
-     - 75.31
-     - 23.58
-     - 4.486
-   * - ff
-     - -20
-     - 1.98
-     - low
-     - 69.86
-     - 81.87
-     - 70.23
-     - 35.98
-     - 3.293
-   * - ff
-     - -20
-     - 1.98
-     - high
-     - 70.06
-     - 83.12
-     - 75.74
-     - 26.05
-     - 4.546
-   * - ff
+     - 83.28
+     - 86.54
+     - 25.63
+     - 7.15
+     - 2.908
+   * - tt
      - 80
      - 1.62
      - low
-     - 66.78
-     - 81.37
-     - 66.14
-     - 41.07
-     - 3.189
-   * - ff
-     - 80
-     - 1.62
-     - high
-     - 66.82
-     - 82.87
-     - 72.79
-     - 29.51
-     - 4.408
-   * - ff
-     - 80
-     - 1.98
-     - low
-     - 67.68
-     - 81.37
-     - 66.22
-     - 44.14
-     - 3.249
-   * - ff
-     - 80
-     - 1.98
-     - high
-     - 67.75
-     - 82.86
-     - 72.99
-     - 31.85
-     - 4.471
-   * - sf
-     - -20
-     - 1.62
-     - low
-     - 68.36
-     - 82.43
-     - 72.76
-     - 31.71
-     - 3.257
-   * - sf
-     - -20
-     - 1.62
-     - high
-     - 68.33
-     - 83.56
-     - 77.13
-     - 22.79
-     - 4.5
-   * - sf
-     - -20
-     - 1.98
-     - low
-     - 69.84
-     - 82.43
-     - 73.15
-     - 34.97
-     - 3.313
-   * - sf
-     - -20
-     - 1.98
-     - high
-     - 69.88
-     - 83.55
-     - 77.65
-     - 25.27
-     - 4.55
-   * - sf
-     - 80
-     - 1.62
-     - low
-     - 69.15
-     - 82.08
-     - 70.56
-     - 40.12
-     - 3.224
-   * - sf
-     - 80
-     - 1.62
-     - high
-     - 69.22
-     - 83.33
-     - 75.71
-     - 28.78
-     - 4.442
-   * - sf
-     - 80
-     - 1.98
-     - low
-     - 70.33
-     - 82.09
-     - 70.79
-     - 43.17
-     - 3.285
-   * - sf
-     - 80
-     - 1.98
-     - high
-     - 70.42
-     - 83.33
-     - 76.04
-     - 31.09
-     - 4.501
-   * - fs
-     - -20
-     - 1.62
-     - low
-     - 68.5
-     - 81.68
-     - 68.69
-     - 32.82
-     - 3.263
-   * - fs
-     - -20
-     - 1.62
-     - high
-     - 68.76
-     - 83.01
-     - 74.44
-     - 23.62
-     - 4.508
-   * - fs
-     - -20
-     - 1.98
-     - low
-     - 69.67
+     - 68.47
      - 81.67
+     - 84.22
+     - 40.65
+     - 4.255
+     - 3.676
+   * - tt
+     - 80
+     - 1.62
+     - high
+     - 68.67
+     - 83.06
+     - 85.97
+     - 29.16
+     - 6.88
+     - 0.9028
+   * - tt
+     - 80
+     - 1.98
+     - low
+     - 69.41
+     - 81.67
+     - 84.38
+     - 43.63
+     - 4.369
+     - 0.9344
+   * - tt
+     - 80
+     - 1.98
+     - high
+     - 69.64
+     - 83.06
+     - 86.12
+     - 31.42
+     - 7.084
+     - 1.205
+   * - ss
+     - -20
+     - 1.62
+     - low
+     - 68.97
+     - 82.31
+     - 85.09
+     - 31.83
+     - 4.364
+     - 4.967
+   * - ss
+     - -20
+     - 1.62
+     - high
+     - 68.99
+     - 83.45
+     - 86.47
+     - 22.86
+     - 7.055
+     - 1.169
+   * - ss
+     - -20
+     - 1.98
+     - low
+     - 70.3
+     - 82.3
+     - 85.32
+     - 35.01
+     - 4.451
+     - 2.95
+   * - ss
+     - -20
+     - 1.98
+     - high
+     - 70.39
+     - 83.43
+     - 86.69
+     - 25.26
+     - 7.2
+     - 3.062
+   * - ss
+     - 80
+     - 1.62
+     - low
+     - 69.34
+     - 81.93
+     - 84.6
+     - 40.24
+     - 4.297
+     - 5.256
+   * - ss
+     - 80
+     - 1.62
+     - high
+     - 69.55
+     - 83.23
+     - 86.17
+     - 28.83
+     - 6.926
+     - 1.524
+   * - ss
+     - 80
+     - 1.98
+     - low
+     - 70.35
+     - 81.94
+     - 84.76
+     - 43.21
+     - 4.39
+     - 1.978
+   * - ss
+     - 80
+     - 1.98
+     - high
+     - 70.61
+     - 83.22
+     - 86.33
+     - 31.07
+     - 7.13
+     - 2.1
+   * - ff
+     - -20
+     - 1.62
+     - low
      - 68.89
-     - 36.02
-     - 3.31
+     - 81.87
+     - 84.57
+     - 32.77
+     - 4.298
+     - 0.2167
+   * - ff
+     - -20
+     - 1.62
+     - high
+     - 69.04
+     - 83.12
+     - 86.14
+     - 23.59
+     - 6.905
+     - 1.351
+   * - ff
+     - -20
+     - 1.98
+     - low
+     - 70.1
+     - 81.85
+     - 84.8
+     - 35.94
+     - 4.392
+     - 2.637
+   * - ff
+     - -20
+     - 1.98
+     - high
+     - 70.32
+     - 83.09
+     - 86.36
+     - 26.01
+     - 7.08
+     - 2.699
+   * - ff
+     - 80
+     - 1.62
+     - low
+     - 67.02
+     - 81.37
+     - 83.78
+     - 41.07
+     - 4.242
+     - 4.239
+   * - ff
+     - 80
+     - 1.62
+     - high
+     - 67.08
+     - 82.86
+     - 85.69
+     - 29.5
+     - 6.844
+     - 2.324
+   * - ff
+     - 80
+     - 1.98
+     - low
+     - 67.89
+     - 81.37
+     - 83.94
+     - 44.09
+     - 4.322
+     - 1.497
+   * - ff
+     - 80
+     - 1.98
+     - high
+     - 67.98
+     - 82.85
+     - 85.84
+     - 31.79
+     - 7.013
+     - 1.177
+   * - sf
+     - -20
+     - 1.62
+     - low
+     - 68.6
+     - 82.42
+     - 85.2
+     - 31.73
+     - 4.384
+     - 0.5393
+   * - sf
+     - -20
+     - 1.62
+     - high
+     - 68.59
+     - 83.54
+     - 86.54
+     - 22.8
+     - 7.099
+     - 1.731
+   * - sf
+     - -20
+     - 1.98
+     - low
+     - 70.05
+     - 82.42
+     - 85.46
+     - 34.94
+     - 4.451
+     - 2.656
+   * - sf
+     - -20
+     - 1.98
+     - high
+     - 70.11
+     - 83.52
+     - 86.77
+     - 25.23
+     - 7.238
+     - 2.675
+   * - sf
+     - 80
+     - 1.62
+     - low
+     - 69.37
+     - 82.09
+     - 84.76
+     - 40.12
+     - 4.324
+     - 0.4172
+   * - sf
+     - 80
+     - 1.62
+     - high
+     - 69.46
+     - 83.32
+     - 86.26
+     - 28.77
+     - 6.993
+     - 0.996
+   * - sf
+     - 80
+     - 1.98
+     - low
+     - 70.51
+     - 82.09
+     - 84.94
+     - 43.12
+     - 4.407
+     - 1.994
+   * - sf
+     - 80
+     - 1.98
+     - high
+     - 70.63
+     - 83.32
+     - 86.42
+     - 31.04
+     - 7.152
+     - 1.959
+   * - fs
+     - -20
+     - 1.62
+     - low
+     - 68.77
+     - 81.66
+     - 84.3
+     - 32.87
+     - 4.271
+     - 7.306
+   * - fs
+     - -20
+     - 1.62
+     - high
+     - 69.06
+     - 82.96
+     - 85.98
+     - 23.65
+     - 6.819
+     - 2.796
+   * - fs
+     - -20
+     - 1.98
+     - low
+     - 69.91
+     - 81.63
+     - 84.52
+     - 36.01
+     - 4.37
+     - 2.66
    * - fs
      - -20
      - 1.98
      - high
-     - 70
-     - 82.98
-     - 74.78
-     - 26.06
-     - 4.553
+     - 70.27
+     - 82.93
+     - 86.19
+     - 26.04
+     - 7.054
+     - 2.909
    * - fs
      - 80
      - 1.62
      - low
-     - 64.95
-     - 81.2
-     - 64.78
-     - 41.29
-     - 3.208
-   * - fs
-     - 80
-     - 1.62
-     - high
-     - 64.88
-     - 82.76
-     - 71.68
-     - 29.65
-     - 4.428
-   * - fs
-     - 80
-     - 1.98
-     - low
-     - 65.8
+     - 65.18
      - 81.19
-     - 64.82
-     - 44.33
-     - 3.267
+     - 83.6
+     - 41.34
+     - 4.217
+     - 13.2
+   * - fs
+     - 80
+     - 1.62
+     - high
+     - 65.14
+     - 82.74
+     - 85.59
+     - 29.67
+     - 6.786
+     - 9.133
+   * - fs
+     - 80
+     - 1.98
+     - low
+     - 66
+     - 81.19
+     - 83.75
+     - 44.32
+     - 4.325
+     - 5.349
    * - fs
      - 80
      - 1.98
      - high
-     - 65.77
-     - 82.77
-     - 71.95
-     - 31.95
-     - 4.486
+     - 65.97
+     - 82.73
+     - 85.73
+     - 31.93
+     - 7.007
+     - 5.065
 
 Faults
 ------
+
+The faults of the plan are patches in ``tests/faults/``, planted by ``signoff run signoff/fdota.toml`` in a copy of the project. The results below are from that run on commit 1b7dd78, and every ``.ci/run`` repeats them.
 
 .. list-table::
    :header-rows: 1
@@ -673,18 +716,18 @@ Faults
      - result on the schematic
    * - quarter_comp_cap
      - Cc units at half their width and length
-     - caught by ``pm_diff``: 59.1 deg at ff_hot_high, 2 of 11 corners under 60 deg
+     - caught by ``pm_diff``: 55.7 deg at ff_hot_high, 4 of 11 corners under 60 deg
    * - half_tail
      - the tail branch of ``mirror_n_tail`` at half its units
-     - caught by ``dc_gain``: 8 of 11 corners under 60 dB, down to -13.5 dB
+     - caught by ``dc_gain``: 6 of 11 corners under 60 dB, down to -25.5 dB at sf_cold_low
    * - no_startup
      - both start-up pull devices removed
-     - caught by ``startup``: every corner fails, 10 print 999 and one starts from leakage after 32 us
+     - caught by ``startup``: every corner fails, the only start comes from leakage after 36 us
    * - drop_pair_finger
      - one input-pair finger dropped from the layout
      - not built, it needs the ``fdota`` layout
 
-The fault results come from ``signoff run signoff/fdota.toml --only faults,goals`` before the CMFB load mirror went to 4/4 units, and are repeated in every ``.ci/run``. ``quarter_comp_cap`` is caught with little to spare, because the differential loop has 21 deg more margin than its row asks. Cc is not smaller because the common-mode loop goes through the same compensation.
+``quarter_comp_cap`` is caught with little to spare, because the differential loop has 21 deg more margin than its row asks. Cc is not made smaller to widen that, because the start-up and the CMFB loop were settled with it.
 
 Simulator notes
 ---------------

@@ -293,7 +293,7 @@ The planted cases in ``tests/cases/layout_cases.py`` are made by the tests from 
 Instances
 ---------
 
-Areas are the ``area_um2`` figures of ``signoff run signoff/primitives.toml``: on commit ccfad05 in ``.ci/run`` for the pairs, mirrors and rings, on commit 9e349fd for the resistor and cap arrays, and in the run that added the pnp array for ``pnp_1to8``. Every instance passed both DRC decks and extraction in those runs, and every instance but the lone rings passed LVS. The lone rings hold no device, which ``signoff``'s LVS refuses. Their stand-in is ``make check-layout``, and they are listed in ``signoff/pending``.
+Areas are the ``area_um2`` figures of ``signoff run signoff/primitives.toml`` on commit 1b7dd78. Every instance passed both DRC decks and extraction in those runs, and every instance but the lone rings passed LVS. The lone rings hold no device, which ``signoff``'s LVS refuses. Their stand-in is ``make check-layout``, and they are listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -318,16 +318,31 @@ Areas are the ``area_um2`` figures of ``signoff run signoff/primitives.toml``: o
      - 2 x 5/2
      - 1
      - 256.93
+   * - pair_nlvt_cm
+     - nfet_01v8_lvt
+     - 2 x 8/2, a source for each side
+     - 1
+     - 330.1
+   * - pair_plvt_cs
+     - pfet_01v8_lvt
+     - 2 x 8/1
+     - 1
+     - 232.4
    * - mirror_n_tail
      - nfet_01v8
-     - units 2/2, cascodes 2/0.5; ref 1, outputs 4, 2, 2, 8, 8
+     - units 2/2, cascodes 2/0.5; ref 2, outputs 8, 2, 2, 2, 2, 16, 16, 4
      - 1 stack row
-     - 1333.86
+     - 3107.9
    * - mirror_p_load
      - pfet_01v8_lvt
-     - units 2.5/4, cascodes 2.5/0.5; ref 2, outputs 2, 2
+     - units 4/8, cascodes 4/1; ref 2, outputs 2, 2, 2, 2, 2
      - 1 stack row
-     - 625.55
+     - 2533.0
+   * - mirror_p_cmfb
+     - pfet_01v8_lvt
+     - units 4/4, cascodes 4/1; ref 4, outputs 2, 2
+     - 1 stack row
+     - 935.9
    * - mirror_n_1to1
      - nfet_01v8
      - units 1/1, cascodes 1/0.5; ref 2, output 2
@@ -350,9 +365,19 @@ Areas are the ``area_um2`` figures of ``signoff run signoff/primitives.toml``: o
      - 1181.2
    * - res_bias
      - res_xhigh_po_0p69
-     - 2 units of l = 8.5 in series
+     - 2 units of l = 9 in series
      - 1
-     - 201.83
+     - 207.2
+   * - res_rz
+     - res_xhigh_po_0p69
+     - 2 x 2 units of l = 6.5 in parallel
+     - 1
+     - 267.4
+   * - res_cmdeg
+     - res_xhigh_po_0p35
+     - 2 x 1 unit of l = 34
+     - 1
+     - 483.0
    * - cap_cc
      - cap_mim_m3_1
      - 11 x 11 units, core ABBA BAAB ABBA BAAB
@@ -381,9 +406,9 @@ Areas are the ``area_um2`` figures of ``signoff run signoff/primitives.toml``: o
 
 The input pair ``pair_nlvt_in`` is measured with the bench ``benches/pair_offset.sp`` on its extracted netlist: both drains held at VDD - 0.6 V, a 4 uA tail and the gates at 0.9 V. Over 40 fixed-seed mismatch samples at tt its input offset has a sigma of 0.873 mV (``signoff run signoff/primitives.toml``, commits 0673c52 and ccfad05), against 1.02 mV from the kit's pair figure of 8.2 mV um over the square root of 64 um2. The row ``input_pair_offset`` holds it at 1.25 mV, the 1.0 mV that the hand budget gives the pair plus 25 % for the spread of a 40-sample sigma.
 
-``mirror_n_tail`` is the plan's NMOS tail and sink mirror: ``out1`` feeds the first-stage tail (4 uA), ``out2`` and ``out3`` the CMFB tails (2 uA each) and ``out4`` and ``out5`` the second-stage sinks (8 uA each). ``mirror_p_load`` gives the fixed share of the first-stage load, 1 uA a side. The benches ``benches/mirror_n_ratio.sp`` and ``benches/mirror_p_ratio.sp`` drive each extracted mirror with 1 uA, hold every output at VDD/2 and print the worst error against the ratio. The rows hold it at 1 %.
+``mirror_n_tail`` is the NMOS mirror of ``fdota``, with a unit of 0.5 uA: ``out1`` feeds the first-stage tail (4 uA), ``out2`` to ``out5`` the four split tails of the CMFB pairs (1 uA each), ``out6`` and ``out7`` the second-stage sinks (8 uA each) and ``out8`` the PMOS cascode bias (2 uA). ``mirror_p_load`` is the PMOS bias mirror: it feeds the bias diode, the NMOS cascode bias, the NMOS mirror's reference and the fixed share of the first-stage load, 1 uA each. ``mirror_p_cmfb`` gives the CMFB-controlled share of the load, 1 uA a side from 2 uA in its reference. ``pair_nlvt_cm`` is the CMFB pair, with a source bus for each side so that ``res_cmdeg`` can sit between them. The benches ``benches/mirror_n_ratio.sp`` and ``benches/mirror_p_ratio.sp`` drive each extracted mirror with 1 uA, hold every output at VDD/2 and print the worst error against the ratio. The rows hold it at 1 %.
 
-.. list-table:: Worst ratio error (%), ``.ci/run`` on commit ccfad05
+.. list-table:: Worst ratio error (%), ``signoff run signoff/primitives.toml`` on commit 1b7dd78
    :header-rows: 1
 
    * - row
@@ -392,17 +417,17 @@ The input pair ``pair_nlvt_in`` is measured with the bench ``benches/pair_offset
      - ff_hot_high
      - limit
    * - tail_mirror_ratio
-     - 0.041
-     - 0.084
-     - 0.036
+     - 0.138
+     - 0.117
+     - 0.166
      - 1
    * - load_mirror_ratio
-     - 0.153
-     - 0.018
-     - 0.502
+     - 0.068
+     - 0.022
+     - 0.173
      - 1
 
-The tail mirror printed 3.999 uA (tt), 3.998 uA (ss_cold_low) and 4.001 uA (ff_hot_high) on ``out1``, against 4 uA from the unit ratio.
+The tail mirror printed 4.0045 uA on ``out1`` at ss_cold_low and 4.0065 uA at ff_hot_high, against 4 uA from the unit ratio.
 
 ``fdota_rnet`` is the feedback network of ``fdota_g10``. On each side R1 is two units in parallel (about 51 kohm) and R2 five in series (about 510 kohm), so the gain is 10 with identical units. In its order each side's R1 and R2 share the centroid (columns 2 and 10 against 0, 4, 6, 8 and 12 for side p), so a linear gradient cancels in each side's ratio, and the sides alternate unit by unit. ``res_vocm`` is the VOCM divider, 4 units of 250.6 kohm in each half, and ``res_bias`` is R_B of the beta multiplier, 2 units of 26.8 kohm (unit values from the kit's model at tt).
 

@@ -39,13 +39,18 @@ Every item not yet met and every part not yet built stands in `signoff/pending` 
 | pair_nlvt_in | diff_pair | nfet_01v8_lvt | 4 fingers of 8/2 a side, 2 ABBA rows | ptap |
 | pair_n_small | diff_pair | nfet_01v8 | 2 fingers of 1/0.5 a side, 1 row | ptap |
 | pair_plvt | diff_pair | pfet_01v8_lvt | 2 fingers of 5/2 a side, 1 row | ntap in n-well |
-| mirror_n_tail | cascode_mirror | nfet_01v8 | 1 uA reference, outputs 4, 2, 2, 8, 8 uA | ptap |
-| mirror_p_load | cascode_mirror | pfet_01v8_lvt | 1 uA reference, outputs 1, 1 uA | ntap in n-well |
+| pair_nlvt_cm | diff_pair | nfet_01v8_lvt | 2 fingers of 8/2 a side, a source for each side | ptap |
+| pair_plvt_cs | diff_pair | pfet_01v8_lvt | 2 fingers of 8/1 a side | ntap in n-well |
+| mirror_n_tail | cascode_mirror | nfet_01v8 | 1 uA reference, outputs 4, 1, 1, 1, 1, 8, 8, 2 uA | ptap |
+| mirror_p_load | cascode_mirror | pfet_01v8_lvt | 1 uA reference, five outputs of 1 uA | ntap in n-well |
+| mirror_p_cmfb | cascode_mirror | pfet_01v8_lvt | 2 uA reference, outputs 1, 1 uA | ntap in n-well |
 | mirror_n_1to1 | cascode_mirror | nfet_01v8 | 1:1 | ptap |
 | mirror_p_1to1 | cascode_mirror | pfet_01v8_lvt | 1:1 | ntap in n-well |
 | fdota_rnet | res_ratio_array | res_xhigh_po_2p85 | 14 units, R1 = 2 in parallel, R2 = 5 in series a side | ptap |
 | res_vocm | res_ratio_array | res_xhigh_po_0p35 | 2 x 1 Mohm | ptap |
-| res_bias | res_ratio_array | res_xhigh_po_0p69 | R_B, 54 kohm | ptap |
+| res_bias | res_ratio_array | res_xhigh_po_0p69 | R_B, 57 kohm | ptap |
+| res_rz | res_ratio_array | res_xhigh_po_0p69 | 2 x Rz, 10.3 kohm | ptap |
+| res_cmdeg | res_ratio_array | res_xhigh_po_0p35 | 2 x 250 kohm, CMFB degeneration | ptap |
 | cap_cc | cap_array | cap_mim_m3_1 | 2 x 8 units of 11 x 11 um in a ring of 20 dummies | ptap |
 | cap_4x4 | cap_array | cap_mim_m3_1 | 2 x 2 units of 5 x 5 um in a ring of 12 dummies | ptap |
 | pnp_1to8 | pnp_array | pnp_05v5 W3p40L3p40 | 5 x 5, 1:8 in the centre | ptap |
