@@ -703,6 +703,39 @@ Before the corners count as closed, the amplifier was run once at every crossing
      - 7.007
      - 5.065
 
+Mismatch at every corner
+------------------------
+
+The specification runs its mismatch rows at tt. Outside CI the offset bench was also run with the same 40 fixed-seed samples at the ten other corners, on commit 2c222d8, by ``signoff sim signoff/fdota.toml offset --schematic --samples 40`` with those corners named in ``--corner``. Every corner meets the 2 mV limit. The CMRR, PSRR and residual benches are not built yet, so their rows at every corner stay in ``signoff/pending``.
+
+.. list-table:: Offset sigma over 40 samples (mV)
+   :header-rows: 1
+
+   * - corner
+     - sigma
+   * - tt
+     - 1.275
+   * - ss_cold_low
+     - 1.29
+   * - ss_hot_low
+     - 1.29
+   * - ss_hot_high_rlo
+     - 1.28
+   * - ff_hot_low
+     - 1.26
+   * - ff_hot_high
+     - 1.27
+   * - ff_cold_high_rhi
+     - 1.28
+   * - sf_cold_low
+     - 1.29
+   * - sf_hot_high
+     - 1.29
+   * - fs_cold_high
+     - 1.27
+   * - fs_hot_low
+     - 1.27
+
 Faults
 ------
 
