@@ -26,7 +26,7 @@ The plan of the amplifier was reviewed before any block was drawn. Each finding 
      - Resistor units of 0.69 x 34.5 um have 0.95 % mismatch sigma, which gives the closed stage 1.28 % common-mode to differential gain, so about 17 of 40 samples would miss 60 dB CMRR.
      - serious
      - The network is 14 identical ``res_xhigh_po_2p85`` units of l = 142.5 um (0.24 % sigma), with R1 two in parallel and R2 five in series. The distributed pole of R2 enters the phase budget.
-     - ``fdota_rnet`` in ``signoff/primitives.toml`` with the row ``rnet_cm_to_dm`` (40 samples, 0.236 % sigma), ``tests/test_rnet_hand.py``, ``make check-resistors``; ``unbuilt:stretch:cmrr_500hz`` and ``unbuilt:stretch:residual_500hz`` until the amplifier is built
+     - ``fdota_rnet`` in ``signoff/primitives.toml`` with the row ``rnet_cm_to_dm`` (40 samples, 0.236 % sigma), ``tests/test_rnet_hand.py``, ``make check-resistors``; the CMRR and residual benches of ``fdota_g10`` (worst of 40 samples 65.5 dB and 532 uV on the schematic), held against each other by ``tests/test_residual_cmrr.py``
    * - R4
      - A start-up bench that takes the final value from its own run passes an amplifier that never starts or that saturates, because the outputs decay into the 1 mV band through the feedback network.
      - serious
@@ -51,7 +51,7 @@ The plan of the amplifier was reviewed before any block was drawn. Each finding 
      - The noise budget counted R1 alone. With R2 and the input pair's flicker noise it reaches 107 to 117 nV/rtHz.
      - moderate (stretch row)
      - Both resistors and the pair's flicker noise are in the budget, and the pair's gate area is set with the ``.noise`` bench.
-     - ``unbuilt:stretch:noise_1khz``
+     - ``benches/noise.sp``: 51.7 to 65.3 nV/rtHz over the corners on the schematic
    * - R9
      - The CI work had no time budget and counted 47 to 63 minutes on two cores.
      - moderate

@@ -237,6 +237,41 @@ The table gives every row that the schematic is held to, at the eleven corners o
 
 The start-up bench starts from the operating point with ``en`` low, raises ``en`` at 1 us, runs 100 us with 1 pF on ``vocm`` and 2 pF on each output, and takes the time until both outputs stay within 1 mV of their final values. It prints 999 unless the final differential output is within 2 % of 100 mV, the output common mode within 20 mV of ``vocm`` and the supply current above 5 uA.
 
+Stretch rows
+------------
+
+The stretch rows are printed and gate nothing. On commit 667c5d3 with the stretch benches added, ``signoff sim signoff/fdota.toml cmrr psrr residual noise powerdown --schematic`` met every one of them on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - worst
+     - where
+     - limit
+   * - cmrr_500hz
+     - 65.45 dB
+     - tt, sample 10 of 40
+     - at least 60 dB in each sample
+   * - psrr_500hz
+     - 71.72 dB
+     - tt, sample 10 of 40
+     - at least 60 dB in each sample
+   * - residual_500hz
+     - 532 uV
+     - tt, sample 10 of 40
+     - at most 1000 uV in each sample
+   * - noise_1khz
+     - 65.3 nV/rtHz
+     - ss_hot_low
+     - at most 100 nV/rtHz
+   * - powerdown_current
+     - 91.3 nA
+     - fs_hot_low
+     - at most 100 nA
+
+The CMRR bench drives the input difference and then the input common mode at 500 Hz and takes the ratio of the two differential output gains. The residual bench reproduces the balancing test of the paper (section V): after power-up it applies a 100 mV, 500 Hz tone to both inputs for two periods at a 2 us step and takes the 500 Hz component of the differential output by a discrete Fourier sum. A 100 mV tone at a closed-loop CMRR of C dB leaves 100 mV x 10 / 10^(C/20), so 1 mV is the same 60 dB. ``tests/test_residual_cmrr.py`` holds the two benches to that within 1 dB on two samples. In the run above they agreed within 0.12 dB (123.4 uV against 124 uV from 78.13 dB, and 25.6 uV against 25.3 uV from 91.96 dB). The worst CMRR sample is where the resistor array alone puts it (0.546 % common-mode to differential gain in ``fdota_rnet`` is 65.3 dB at a gain of 10), so the amplifier's own mismatch adds little. The noise bench drives the input difference from one source and refers the differential output noise to it. Of its 57 nV/rtHz at tt, R1 and R2 give 43 nV/rtHz. The power-down current is leakage with ``en`` low, highest at fs_hot_low.
+
 Hand budget
 -----------
 
