@@ -240,7 +240,7 @@ The start-up bench starts from the operating point with ``en`` low, raises ``en`
 Stretch rows
 ------------
 
-The stretch rows are printed and gate nothing. On commit 667c5d3 with the stretch benches added, ``signoff sim signoff/fdota.toml cmrr psrr residual noise powerdown --schematic`` met every one of them on the schematic.
+The stretch rows are printed and gate nothing. On commit bd08b0b, ``signoff sim signoff/fdota.toml cmrr psrr residual noise powerdown --schematic`` met every one of them on the schematic.
 
 .. list-table::
    :header-rows: 1

@@ -35,3 +35,9 @@ def write_cell(build: Path, name: str, layout: db.Layout, module: h.Module, pins
             path.unlink(missing_ok=True)
         raise
     return paths
+
+
+def build_cell(params, out: Path, layout, schematic) -> dict:
+    """Lay out and netlist one primitive instance into the build folder."""
+    drawn, pins = layout(params, Path(out) / "devices")
+    return write_cell(out, params.name, drawn, schematic(params), pins)

@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 
 from ..pdk import LAYERS
-from .rings import CheckError, lone_ring_faults, read_gds
+from .rings import CheckError, lone_ring_faults, read_gds, report
 
 ROWS = ("diff_pair", "cascode_mirror", "res_ratio_array")
 ARRAYS = ("cap_array", "pnp_array")
@@ -270,12 +270,7 @@ def main(argv=None) -> int:
             print(f"ERROR {error}")
             status = 1
             continue
-        if faults:
-            status = 1
-            for fault in faults:
-                print(f"FAIL  {path.stem}: {fault}")
-        else:
-            print(f"PASS  {path.stem}")
+        status |= report(path.stem, faults)
     return status
 
 

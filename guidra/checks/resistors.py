@@ -4,7 +4,7 @@ import sys
 from collections import Counter
 from pathlib import Path
 
-from .rings import CheckError
+from .rings import CheckError, report
 
 RESISTOR = re.compile(r"^sky130_fd_pr__res_(xhigh|high)_po_(\d+)p(\d+)$", re.I)
 ELEMENTS = set("RCLMDQXVIEGFHBKJTSWOUYN")
@@ -138,12 +138,7 @@ def main(argv=None) -> int:
             print(f"ERROR {cell}: {error}")
             status = 1
             continue
-        if faults:
-            status = 1
-            for fault in faults:
-                print(f"FAIL  {cell}: {fault}")
-        else:
-            print(f"PASS  {cell}: resistor W and L equal the schematic")
+        status |= report(cell, faults, "resistor W and L equal the schematic")
     return status
 
 

@@ -245,5 +245,4 @@ def layout(params: PnpArray, devices: Path) -> tuple[db.Layout, dict]:
 
 
 def build(params: PnpArray, out: Path) -> dict:
-    ly, pins = layout(params, Path(out) / "devices")
-    return views.write_cell(out, params.name, ly, schematic(params), pins)
+    return views.build_cell(params, out, layout, schematic)
