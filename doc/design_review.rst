@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the amplifier was reviewed before any block was drawn. Each finding below gives the case that fails, its severity, the change made to the plan, and what now covers it. Where the part is not built yet, the row of ``signoff/pending`` that stands for it is named instead. Cases C1 and C2 come from a second reading of the plan, by hand calculation. C1 has since been simulated on the schematic of ``fdota_g10`` and fixed. For C2 the offset bench has been run with mismatch at every corner; the other three mismatch benches are not built.
+The plan of the amplifier was reviewed before any block was drawn. Each finding below gives the case that fails, its severity, the change made to the plan, and what now covers it. Where the part is not built yet, the row of ``signoff/pending`` that stands for it is named instead. Cases C1 and C2 come from a second reading of the plan, by hand calculation. C1 has since been simulated on the schematic of ``fdota_g10`` and fixed. For C2 the four mismatch benches have been run at every corner; the PSRR figures at the cold corners are not yet trustworthy.
 
 .. list-table::
    :header-rows: 1
@@ -71,4 +71,4 @@ The plan of the amplifier was reviewed before any block was drawn. Each finding 
      - Mismatch runs only at tt, so a corner failure of offset, CMRR, PSRR or residual can ship. An uncascoded tail in triode at ss_cold_low gives about 1.1 per volt of common-mode current change and, with 0.5 mV of load offset, 57 dB CMRR.
      - moderate
      - The locked rows stay. Before a release the four 40-sample benches run once at every other corner outside CI against the same limits, and every miss goes into ``signoff/pending``.
-     - offset at every corner, 40 samples each, met (``doc/fdota.rst``); ``unbuilt:run:corner_mismatch`` for CMRR, PSRR and residual, whose benches are not built
+     - offset and residual at every corner, 40 samples each, met (``doc/fdota.rst``); CMRR met where its runs are sound; PSRR at the cold corners open as ``unbuilt:run:corner_mismatch`` and ``open:ac_operating_point``

@@ -741,7 +741,7 @@ Before the corners count as closed, the amplifier was run once at every crossing
 Mismatch at every corner
 ------------------------
 
-The specification runs its mismatch rows at tt. Outside CI the offset bench was also run with the same 40 fixed-seed samples at the ten other corners, on commit 2c222d8, by ``signoff sim signoff/fdota.toml offset --schematic --samples 40`` with those corners named in ``--corner``. Every corner meets the 2 mV limit. The CMRR, PSRR and residual benches are not built yet, so their rows at every corner stay in ``signoff/pending``.
+The specification runs its mismatch rows at tt. Outside CI the offset bench was also run with the same 40 fixed-seed samples at the ten other corners, on commit 2c222d8, by ``signoff sim signoff/fdota.toml offset --schematic --samples 40`` with those corners named in ``--corner``. Every corner meets the 2 mV limit. The CMRR, PSRR and residual benches were run the same way on commit bd08b0b, 400 runs each, and the second table gives the worst sample of each among the runs that ngspice finished without an error.
 
 .. list-table:: Offset sigma over 40 samples (mV)
    :header-rows: 1
@@ -770,6 +770,56 @@ The specification runs its mismatch rows at tt. Outside CI the offset bench was 
      - 1.27
    * - fs_hot_low
      - 1.27
+
+.. list-table:: Worst of 40 samples at the other corners
+   :header-rows: 1
+
+   * - corner
+     - CMRR (dB)
+     - PSRR (dB)
+     - residual (uV)
+   * - ss_cold_low
+     - 65.48 (38 runs)
+     - 52.37 (38 runs)
+     - 529.9
+   * - ss_hot_low
+     - 65.52
+     - 71.77
+     - 527.7
+   * - ss_hot_high_rlo
+     - 65.48
+     - 71.66
+     - 530.8
+   * - ff_hot_low
+     - 65.53
+     - 67.86
+     - 526.8
+   * - ff_hot_high
+     - 65.50
+     - 68.00
+     - 528.8
+   * - ff_cold_high_rhi
+     - 65.42
+     - 71.73
+     - 533.9 (39 runs)
+   * - sf_cold_low
+     - 28.90 (37 runs)
+     - -248.9 (37 runs)
+     - 527.0
+   * - sf_hot_high
+     - 65.48
+     - 71.68
+     - 530.4
+   * - fs_cold_high
+     - 65.41 (29 runs)
+     - 71.70 (29 runs)
+     - 534.5
+   * - fs_hot_low
+     - 65.58
+     - 66.81
+     - 522.8
+
+The residual bench powers the amplifier up in a transient and meets 1000 uV in every sample at every corner. The CMRR and PSRR benches need an operating point, and there they are not yet trustworthy at these corners. At sf_cold_low sample 16 the CMRR bench gives 28.9 dB and the PSRR bench -248.9 dB, while the residual bench gives 161.5 uV, which is 75.8 dB. At ss_cold_low sample 9 the CMRR bench is 4.8 dB from the residual bench, and that sample gives the PSRR of 52.37 dB. Both are false operating points inside the rails, which the rail check does not catch. Another 16 runs were voided by the kit resistor's overflow. The two AC figures at these corners stay open in ``signoff/pending``. At tt, where CI runs them, all 40 CMRR samples agree with the residual bench within 1 dB except samples 23 and 34, whose residuals (36 and 28 uV) are near the transient bench's own floor of about 20 uV.
 
 Faults
 ------
