@@ -819,7 +819,7 @@ The specification runs its mismatch rows at tt. Outside CI the offset bench was 
      - 66.81
      - 522.8
 
-The residual bench powers the amplifier up in a transient and meets 1000 uV in every sample at every corner. The CMRR and PSRR benches need an operating point, and there they are not yet trustworthy at these corners. At sf_cold_low sample 16 the CMRR bench gives 28.9 dB and the PSRR bench -248.9 dB, while the residual bench gives 161.5 uV, which is 75.8 dB. At ss_cold_low sample 9 the CMRR bench is 4.8 dB from the residual bench, and that sample gives the PSRR of 52.37 dB. Both are false operating points inside the rails, which the rail check does not catch. Another 16 runs were voided by the kit resistor's overflow. The two AC figures at these corners stay open in ``signoff/pending``. At tt, where CI runs them, all 40 CMRR samples agree with the residual bench within 1 dB except samples 23 and 34, whose residuals (36 and 28 uV) are near the transient bench's own floor of about 20 uV.
+The residual bench powers the amplifier up in a transient and meets 1000 uV in every sample at every corner. The CMRR and PSRR benches need an operating point, and there they are not yet trustworthy at these corners. At sf_cold_low sample 16 the CMRR bench gives 28.9 dB and the PSRR bench -248.9 dB, while the residual bench gives 161.5 uV, which is 75.8 dB. At ss_cold_low sample 9 the CMRR bench is 4.8 dB from the residual bench, and that sample gives the PSRR of 52.37 dB. The first is a false operating point inside the rails, which the rail check does not catch, and the disagreement points to the same at the second; the PSRR of that sample has not been checked another way. Another 16 runs were voided by the kit resistor's overflow. The two AC figures at these corners stay open in ``signoff/pending``. At tt, where CI runs them, all 40 CMRR samples agree with the residual bench within 1 dB except samples 23 and 34, whose residuals (36 and 28 uV) are near the transient bench's own floor of about 20 uV.
 
 Faults
 ------
