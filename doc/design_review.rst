@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the amplifier was reviewed before any block was drawn. Each finding below gives the case that fails, its severity, the change made to the plan, and what now covers it. Where the part is not built yet, the row of ``signoff/pending`` that stands for it is named instead. Cases C1 and C2 come from a second reading of the plan, by hand calculation. C1 has since been simulated on the schematic of ``fdota_g10`` and fixed. For C2 the four mismatch benches have been run at every corner; the PSRR figures at the cold corners are not yet trustworthy.
+Findings R1 to R10 come from Design review of the plan, which was written before any block was drawn, and are given here in the project's words. Each gives the case that fails, its severity, the change made to the plan, and what now covers it. Where the part is not built yet, the row of ``signoff/pending`` that stands for it is named instead. Cases C1 and C2 come from a second reading of the plan, by hand calculation. C1 has since been simulated on the schematic of ``fdota_g10`` and fixed. For C2 the four mismatch benches have been run at every corner; the PSRR figures at the cold corners are not yet trustworthy.
 
 .. list-table::
    :header-rows: 1
