@@ -264,7 +264,7 @@ pnp array
 Layout check
 ------------
 
-``make check-layout`` runs ``python -m guidra.checks.layout build/pins``. The pin lists name each cell and its primitive. Everything else is found in the GDS: the named cell is flattened on its own, without any parent, and its nets are traced from diffusion, poly, tap and contacts up to met3. Transistor gates, resistor bodies (poly under the resistor marker), MiM plates (capm) and pnp emitters are the devices. A pair, mirror or resistor array passes when one closed tap ring of its own encloses every device, the ring's li and met1 are closed and contacted, the ring's kind suits the devices (an n-tap ring inside its n-well for p-channel devices), and every row of devices begins and ends with a dummy whose terminals are all on the ring's net. A cap or pnp array passes when its own ring encloses it, its units fill a grid, and every unit of the grid's outer ring is a dummy tied to the ring. A lone ring passes when its tap, li and met1 are each one closed loop with contacts and the port ``b`` is labelled on its met1. A missing or unreadable GDS or pin list, a cell missing from its GDS and an unknown primitive fail the run. On the nine instances of commit ccfad05 the check took 0.38 s to 0.48 s over three runs.
+``make check-layout`` runs ``python -m guidra.checks.layout build/pins``. The pin lists name each cell and its primitive. Everything else is found in the GDS: the named cell is flattened on its own, without any parent, and its nets are traced from diffusion, poly, tap and contacts up to met3. Transistor gates, resistor bodies (poly under the resistor marker), MiM plates (capm) and pnp emitters are the devices. A pair, mirror or resistor array passes when one closed tap ring of its own encloses every device, the ring's li and met1 are closed and contacted, the ring's kind suits the devices (an n-tap ring inside its n-well for p-channel devices), and every row of devices begins and ends with a dummy whose terminals are all on the ring's net. A cap or pnp array passes when its own ring encloses it, its units fill a grid, and every unit of the grid's outer ring is a dummy tied to the ring. A lone ring passes when its tap, li and met1 are each one closed loop with contacts and the port ``b`` is labelled on its met1. A missing or unreadable GDS or pin list, a cell missing from its GDS and an unknown primitive fail the run. On the nine instances of commit ccfad05 the check took 0.38 s to 0.48 s over three runs, and on the twenty instances of commit 201789b it took 6.4 s to 6.7 s over three runs on one core.
 
 The planted cases in ``tests/cases/layout_cases.py`` are made by the tests from the generators. Each one below is rejected, and the fault ``no_guard_ring`` turns the check from pass to fail in ``signoff run signoff/primitives.toml``.
 
