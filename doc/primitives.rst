@@ -429,7 +429,7 @@ The input pair ``pair_nlvt_in`` is measured with the bench ``benches/pair_offset
 
 The tail mirror printed 4.0045 uA on ``out1`` at ss_cold_low and 4.0065 uA at ff_hot_high, against 4 uA from the unit ratio.
 
-``fdota_rnet`` is the feedback network of ``fdota_g10``. On each side R1 is two units in parallel (about 51 kohm) and R2 five in series (about 510 kohm), so the gain is 10 with identical units. In its order each side's R1 and R2 share the centroid (columns 2 and 10 against 0, 4, 6, 8 and 12 for side p), so a linear gradient cancels in each side's ratio, and the sides alternate unit by unit. ``res_vocm`` is the VOCM divider, 4 units of 250.6 kohm in each half, and ``res_bias`` is R_B of the beta multiplier, 2 units of 26.8 kohm (unit values from the kit's model at tt).
+``fdota_rnet`` is the feedback network of ``fdota_g10``. On each side R1 is two units in parallel (about 51 kohm) and R2 five in series (about 510 kohm), so the gain is 10 with identical units. In its order each side's R1 and R2 share the centroid (columns 2 and 10 against 0, 4, 6, 8 and 12 for side p), so a linear gradient cancels in each side's ratio, and the sides alternate unit by unit. ``res_vocm`` is the VOCM divider, 4 units of 249.8 kohm in each half, and ``res_bias`` is R_B of the beta multiplier, 2 units of 28.3 kohm. ``res_rz`` holds the two nulling resistors, 2 units of 20.4 kohm in parallel a side, and ``res_cmdeg`` the two CMFB degeneration resistors, one unit of 249.8 kohm each. These unit values are the kit model's equations at 27 C, as ``guidra.sizing.resistor_unit`` evaluates them. For the ``fdota_rnet`` unit that function gives 101.75 kohm, 0.3 % under the 102.1 kohm that the plan measured with the kit's model (Guidra architecture, Device choices).
 
 The bench ``benches/rnet_cmdm.sp`` closes ``fdota_rnet`` around an ideal amplifier, prints each side's R1 and R2 at its operating point and the common-mode to differential gain from a 0.2 V common-mode step. Over 40 fixed-seed samples at tt (``signoff sim signoff/primitives.toml rnetcm`` on commit 9e349fd) the gain has a sigma of 0.236 %, against 0.26 % in the plan, and its largest magnitude is 0.546 % (65.3 dB at a gain of 10). The row ``rnet_cm_to_dm`` holds every sample at 1 %, which is the 60 dB CMRR of the specification at a gain of 10. In sample 1 the printed resistances give k_p = R2p/R1p = 10.0229 and k_n = 9.9905, and the hand formula 2 (k_p - k_n) / (2 + k_p + k_n) gives 0.294 %, against 0.293 % from the step. ``tests/test_rnet_hand.py`` repeats that comparison in every test run.
 

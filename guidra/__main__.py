@@ -6,17 +6,9 @@ from .pdk import ParameterError
 
 
 def build(params, out: Path):
-    from .primitives import cap_array, cascode_mirror, diff_pair, guard_ring, pnp_array, res_ratio_array
+    from .primitives import module_for
 
-    builders = {
-        diff_pair.DiffPair: diff_pair.build,
-        cascode_mirror.CascodeMirror: cascode_mirror.build,
-        guard_ring.RingCell: guard_ring.build,
-        cap_array.CapArray: cap_array.build,
-        pnp_array.PnpArray: pnp_array.build,
-        res_ratio_array.ResRatioArray: res_ratio_array.build,
-    }
-    return builders[type(params)](params, out)
+    return module_for(params).build(params, out)
 
 
 def main(argv=None) -> int:

@@ -1,5 +1,7 @@
 import math
+import tomllib
 from dataclasses import dataclass
+from pathlib import Path
 
 from . import instances
 
@@ -26,6 +28,7 @@ RES_SHEET = 2000.0  # ohm/sq of res_xhigh_po
 RES_SHORTEN = 0.0592  # um, the model's length correction
 RES_NARROW = 0.056  # um, the model's width correction
 RES_HEAD = 188.2  # ohm um, head resistance scale
+RES_CROWDING = 0.0672  # width lost per um under 0.69 um
 RES_TC = -1.47e-3  # /K, body temperature coefficient near 25 C
 RES_CORNER = 0.15  # relative shift at the res corners
 MIM_DENSITY = 2.00e-15  # F/um2
@@ -51,20 +54,17 @@ class Corner:
     res: str = "typical"
 
 
-CORNERS = [
-    Corner("tt", "tt", 27, 1.80),
-    Corner("ss_cold_low", "ss", -20, 1.62, "high"),
-    Corner("ss_hot_low", "ss", 80, 1.62, "high"),
-    Corner("ss_hot_high_rlo", "ss", 80, 1.98, "low"),
-    Corner("ff_hot_low", "ff", 80, 1.62, "low"),
-    Corner("ff_hot_high", "ff", 80, 1.98, "low"),
-    Corner("ff_cold_high_rhi", "ff", -20, 1.98, "high"),
-    Corner("sf_cold_low", "sf", -20, 1.62),
-    Corner("sf_hot_high", "sf", 80, 1.98),
-    Corner("fs_cold_high", "fs", -20, 1.98),
-    Corner("fs_hot_low", "fs", 80, 1.62),
-]
-TT = CORNERS[0]
+LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "fdota.limits.toml"
+
+
+def load_corners(path: Path = LIMITS) -> list[Corner]:
+    with open(path, "rb") as handle:
+        corners = tomllib.load(handle)["corner"]
+    return [Corner(c["name"], c["process"], c["temp"], c["vdd"], c.get("res", "typical")) for c in corners]
+
+
+CORNERS = load_corners()
+TT = next(corner for corner in CORNERS if corner.name == "tt")
 
 # unit currents drawn from the bias: beta multiplier 2, nmos cascode bias 1, nmos mirror
 # reference 1, pmos cascode bias 2, tail 4, cmfb tails 4, second stage 16
@@ -76,7 +76,8 @@ def thermal_voltage(temp_c: float) -> float:
 
 
 def resistor_unit(width: float, length: float, temp_c: float = 27.0, corner: str = "typical") -> float:
-    weff = width - RES_NARROW
+    # the model narrows units under 0.69 um further, for current crowding
+    weff = width - RES_NARROW - RES_CROWDING * max(0.69 - width, 0)
     body = RES_SHEET * (length - RES_SHORTEN) / weff * (1 + RES_TC * (temp_c - 25))
     shift = {"typical": 1.0, "high": 1 + RES_CORNER, "low": 1 - RES_CORNER}[corner]
     return (body + 2 * RES_HEAD / (weff + 1.41)) * shift

@@ -1,20 +1,15 @@
 import math
-import re
 import subprocess
 from pathlib import Path
 
 import pytest
 
+from tests.simlog import value
+
 ROOT = Path(__file__).parent.parent
 RUNS = ROOT / "build" / "signoff" / "fdota.sim.residual+cmrr" / "spec"
 TONE = 0.1
 GAIN = 10
-
-
-def printed(log: Path, name: str) -> float:
-    match = re.search(rf"^{name} = (\S+)$", log.read_text(), re.M)
-    assert match, f"{log} does not print {name}"
-    return float(match.group(1))
 
 
 def residual_from_cmrr(cmrr_db: float) -> float:
@@ -36,6 +31,6 @@ def two_samples():
 
 @pytest.mark.parametrize("sample", [1, 2])
 def test_residual_and_cmrr_agree_within_1_db(two_samples, sample):
-    residual = printed(two_samples / "residual" / f"tt_sample_{sample}" / "run.log", "vres_uv")
-    cmrr = printed(two_samples / "cmrr" / f"tt_sample_{sample}" / "run.log", "cmrr_db")
+    residual = value(two_samples / "residual" / f"tt_sample_{sample}" / "run.log", "vres_uv")
+    cmrr = value(two_samples / "cmrr" / f"tt_sample_{sample}" / "run.log", "cmrr_db")
     assert abs(20 * math.log10(residual / residual_from_cmrr(cmrr))) <= 1

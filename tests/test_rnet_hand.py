@@ -1,20 +1,12 @@
-import re
 import subprocess
 from pathlib import Path
 
 import pytest
 
+from tests.simlog import printed
+
 ROOT = Path(__file__).parent.parent
 RUNS = ROOT / "build" / "signoff" / "primitives.sim.rnetcm" / "spec" / "rnetcm"
-
-
-def printed(log: Path) -> dict:
-    values = {}
-    for line in log.read_text().splitlines():
-        match = re.fullmatch(r"(\w+) = ([-+0-9.eE]+)", line.strip())
-        if match:
-            values[match.group(1)] = float(match.group(2))
-    return values
 
 
 def hand_cm_to_dm(r1p, r2p, r1n, r2n):

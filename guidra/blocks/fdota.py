@@ -5,7 +5,7 @@ import hdl21 as h
 import sky130_hdl21 as sky130
 
 from .. import draw, instances, views
-from ..primitives import cap_array, cascode_mirror, diff_pair, res_ratio_array
+from ..primitives import module_for
 
 PORTS = ("inp", "inn", "outp", "outn", "cmsp", "cmsn", "vocm", "en", "vdd", "vss")
 G10_PORTS = ("vip", "vin", "outp", "outn", "vocm", "en", "vdd", "vss")
@@ -38,13 +38,7 @@ DEVICES = {
 @cache
 def primitive(name: str) -> h.Module:
     params = instances.by_name(name)
-    module = {
-        diff_pair.DiffPair: diff_pair,
-        cascode_mirror.CascodeMirror: cascode_mirror,
-        res_ratio_array.ResRatioArray: res_ratio_array,
-        cap_array.CapArray: cap_array,
-    }[type(params)]
-    return module.schematic(params)
+    return module_for(params).schematic(params)
 
 
 def device(module: h.Module, name: str, index: int, d, g, s, b) -> None:

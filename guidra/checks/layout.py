@@ -7,7 +7,8 @@ from pathlib import Path
 import klayout.db as db
 
 from ..pdk import LAYERS
-from .rings import CheckError, lone_ring_faults, read_gds, report
+from . import report
+from .rings import CheckError, lone_ring_faults, read_gds
 
 ROWS = ("diff_pair", "cascode_mirror", "res_ratio_array")
 ARRAYS = ("cap_array", "pnp_array")

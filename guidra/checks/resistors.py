@@ -4,7 +4,8 @@ import sys
 from collections import Counter
 from pathlib import Path
 
-from .rings import CheckError, report
+from . import report
+from .rings import CheckError
 
 RESISTOR = re.compile(r"^sky130_fd_pr__res_(xhigh|high)_po_(\d+)p(\d+)$", re.I)
 ELEMENTS = set("RCLMDQXVIEGFHBKJTSWOUYN")

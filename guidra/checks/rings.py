@@ -69,11 +69,3 @@ def lone_ring_faults(gds: Path, port: str = "b") -> list[str]:
         faults.append(f"port {port}: no label on the ring's met1")
     return faults
 
-
-def report(name: str, faults: list[str], passed: str = "") -> int:
-    """Print one item's verdict and return 1 when it failed."""
-    for fault in faults:
-        print(f"FAIL  {name}: {fault}")
-    if not faults:
-        print(f"PASS  {name}{': ' + passed if passed else ''}")
-    return 1 if faults else 0

@@ -6,7 +6,7 @@ from unittest import mock
 import klayout.db as db
 
 from guidra import draw, views
-from guidra.primitives import cap_array, cascode_mirror, diff_pair, pnp_array, rows
+from guidra.primitives import cap_array, cascode_mirror, diff_pair, module_for, pnp_array, rows
 from guidra.primitives.guard_ring import GuardRing
 
 PAIR = diff_pair.DiffPair("case_pair", "nfet_01v8", w=1.0, l=0.5, fingers=2)
@@ -19,9 +19,7 @@ MIRROR = cascode_mirror.CascodeMirror("case_mirror", "nfet_01v8", w=1.0, l=1.0, 
 
 def generate(params, folder: Path, devices: Path) -> Path:
     """Write a case's layout and manifest the way the build does, and return the manifest."""
-    module = {diff_pair.DiffPair: diff_pair, cascode_mirror.CascodeMirror: cascode_mirror,
-              cap_array.CapArray: cap_array, pnp_array.PnpArray: pnp_array}[type(params)]
-    layout, pins = module.layout(params, devices)
+    layout, pins = module_for(params).layout(params, devices)
     draw.write_gds(layout, folder / "gds" / f"{params.name}.gds")
     draw.write_json(folder / "pins" / f"{params.name}.json", pins)
     return folder / "pins" / f"{params.name}.json"
