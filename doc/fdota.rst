@@ -275,7 +275,7 @@ The CMRR bench drives the input difference and then the input common mode at 500
 Hand budget
 -----------
 
-``guidra/sizing.py`` recomputes the budget from the kit's constants, which are listed at its top with their sources, and ``tests/test_sizing.py`` holds each figure against the schematic within the stated factor. The simulated figures come from the run named above.
+``guidra/sizing.py`` recomputes the budget from the kit's constants, which are listed at its top with their sources, and ``tests/test_sizing.py`` holds each figure against the schematic within the stated factor. The hand figures are ``python -m guidra.sizing`` on commit 655f59d, and the simulated figures come from the run named above.
 
 .. list-table::
    :header-rows: 1
@@ -285,7 +285,7 @@ Hand budget
      - schematic
      - held within
    * - supply current
-     - 31.7 uA
+     - 31.6 uA
      - 31.4 uA
      - factor 1.3, at every corner
    * - open-loop gain, loaded by ``fdota_rnet``
@@ -305,7 +305,7 @@ Hand budget
      - 1.28 mV
      - factor 1.3
    * - start-up time
-     - 4.1 us
+     - 4.4 us
      - 5.6 us
      - factor 1.5
    * - CMFB authority
