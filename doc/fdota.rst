@@ -31,7 +31,7 @@ Circuit
      - ``pair_plvt_cs`` (2 fingers of 8/1 a side) into the 8 uA cascoded sinks of ``mirror_n_tail``
      - 2 x 8 uA
    * - compensation
-     - ``cap_cc`` (8 units of 11 x 11 um a side, 2.11 pF with its wiring) in series with Rz (``res_rz``, 2 x ``res_xhigh_po_0p69`` of l = 6.5 um in parallel, 10.3 kohm) from each first-stage output to its output
+     - ``cap_cc`` (8 units of 11 x 11 um a side, 2.11 pF with its wiring) in series with Rz (``res_rz``, 2 x ``res_xhigh_po_0p69`` of l = 6.5 um in parallel, 10.2 kohm) from each first-stage output to its output
      - 
    * - VOCM divider
      - ``res_vocm``, 2 x 1 Mohm, switched at the top by a PMOS

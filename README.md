@@ -49,7 +49,7 @@ Every item not yet met and every part not yet built stands in `signoff/pending` 
 | fdota_rnet | res_ratio_array | res_xhigh_po_2p85 | 14 units, R1 = 2 in parallel, R2 = 5 in series a side | ptap |
 | res_vocm | res_ratio_array | res_xhigh_po_0p35 | 2 x 1 Mohm | ptap |
 | res_bias | res_ratio_array | res_xhigh_po_0p69 | R_B, 57 kohm | ptap |
-| res_rz | res_ratio_array | res_xhigh_po_0p69 | 2 x Rz, 10.3 kohm | ptap |
+| res_rz | res_ratio_array | res_xhigh_po_0p69 | 2 x Rz, 10.2 kohm | ptap |
 | res_cmdeg | res_ratio_array | res_xhigh_po_0p35 | 2 x 250 kohm, CMFB degeneration | ptap |
 | cap_cc | cap_array | cap_mim_m3_1 | 2 x 8 units of 11 x 11 um in a ring of 20 dummies | ptap |
 | cap_4x4 | cap_array | cap_mim_m3_1 | 2 x 2 units of 5 x 5 um in a ring of 12 dummies | ptap |
