@@ -26,7 +26,7 @@ Findings R1 to R10 come from Design review of the plan, which was written before
      - Resistor units of 0.69 x 34.5 um have 0.95 % mismatch sigma, which gives the closed stage 1.28 % common-mode to differential gain, so about 17 of 40 samples would miss 60 dB CMRR.
      - serious
      - The network is 14 identical ``res_xhigh_po_2p85`` units of l = 142.5 um (0.24 % sigma), with R1 two in parallel and R2 five in series. The distributed pole of R2 enters the phase budget.
-     - ``fdota_rnet`` in ``signoff/primitives.toml`` with the row ``rnet_cm_to_dm`` (40 samples, 0.236 % sigma), ``tests/test_rnet_hand.py``, ``make check-resistors``; the CMRR and residual benches of ``fdota_g10`` (worst of 40 samples 65.5 dB and 532 uV on the schematic), held against each other by ``tests/test_residual_cmrr.py``
+     - ``fdota_rnet`` in ``signoff/primitives.toml`` with the row ``rnet_cm_to_dm`` (40 samples, 0.236 % sigma in ``signoff sim signoff/primitives.toml rnetcm`` on commit 9e349fd), ``tests/test_rnet_hand.py``, ``make check-resistors``; the CMRR and residual benches of ``fdota_g10`` (worst of 40 samples 65.5 dB and 532 uV on the schematic), held against each other by ``tests/test_residual_cmrr.py``
    * - R4
      - A start-up bench that takes the final value from its own run passes an amplifier that never starts or that saturates, because the outputs decay into the 1 mV band through the feedback network.
      - serious
@@ -36,7 +36,7 @@ Findings R1 to R10 come from Design review of the plan, which was written before
      - A CMFB authority of 20 % was picked so that ``half_tail`` would be caught. Sized for the circuit instead, the fault moves the gain by under 1 dB.
      - serious
      - The authority is sized in ``guidra/sizing.py`` from six sigma of the load-to-tail mismatch plus its corner spread. ``half_tail`` is caught or listed as a miss with its figures.
-     - ``guidra/sizing.py`` gives 36 % needed against 50 % drawn, held by ``tests/test_sizing.py``; the fault ``half_tail`` is caught by the gain row
+     - ``guidra/sizing.py`` gives 30 % needed against 50 % drawn (``python -m guidra.sizing`` on commit 655f59d), held by ``tests/test_sizing.py``; the fault ``half_tail`` is caught by the gain row
    * - R6
      - The layout check as first planned rejects a clean cap array (no ring) and a clean pnp array (no dummies), and a ring shared by a parent cell hides a pair whose own ring was deleted.
      - moderate
