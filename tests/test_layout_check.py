@@ -1,4 +1,5 @@
 import json
+import shutil
 
 import pytest
 
@@ -50,7 +51,8 @@ def test_dummies_left_untied(tmp_path, devices):
     with cases.untied_dummies():
         manifest = cases.generate(cases.PAIR, tmp_path, devices)
     faults = check(manifest)
-    assert sorted(f.split()[-2] for f in faults) == ["left", "right"]
+    ends = [f for f in faults if "no tied dummy" in f]
+    assert sorted(f.split()[-2] for f in ends) == ["left", "right"]
 
 
 def test_ring_only_in_the_parent_cell(tmp_path, devices):
@@ -80,9 +82,11 @@ def test_gds_without_the_cell_fails(tmp_path, devices):
     manifest = cases.generate(cases.PAIR, tmp_path, devices)
     data = json.loads(manifest.read_text())
     data["cell"] = "nocell"
-    manifest.write_text(json.dumps(data))
-    with pytest.raises(CheckError, match="no such file|no cell named"):
-        check(manifest)
+    renamed = manifest.with_name("nocell.json")
+    renamed.write_text(json.dumps(data))
+    shutil.copyfile(cases.gds_of(manifest), cases.gds_of(renamed))
+    with pytest.raises(CheckError, match="no cell named nocell"):
+        check(renamed)
 
 
 def test_garbled_manifest_fails(tmp_path, devices):

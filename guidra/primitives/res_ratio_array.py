@@ -19,6 +19,9 @@ WIDTHS = {
 LMIN = 0.5
 UNIT_GAP = 1.0
 TERMINAL_STRAP = 0.5
+EDGE_RAIL_GAP = 0.8
+# a 0.4 um met3 rail must be at least this long to meet the 0.24 um2 minimum area
+RAIL_MIN_LENGTH = 0.6
 DUMMY = "dummy"
 
 
@@ -149,6 +152,36 @@ def schematic(params: ResRatioArray) -> h.Module:
     return module
 
 
+def rails(top: db.Cell, buses: dict, above: list, below: list, across: list,
+          bus_x0: float, bus_x1: float, row_x0: float, row_x1: float) -> dict:
+    """Route every port to a met3 rail that stays off the resistor bodies."""
+    boxes = {}
+    for nets, upward in ((above, True), (below, False)):
+        if not nets:
+            continue
+        for net, rail in rows.rails(top, buses, nets, bus_x0, bus_x1).items():
+            if rail.height() < RAIL_MIN_LENGTH and upward:
+                rail = draw.rect(top, "met3", rail.left, rail.bottom, rail.right, rail.bottom + RAIL_MIN_LENGTH)
+            elif rail.height() < RAIL_MIN_LENGTH:
+                rail = draw.rect(top, "met3", rail.left, rail.top - RAIL_MIN_LENGTH, rail.right, rail.top)
+            boxes[net] = rail
+
+    # nets with buses on both sides cross the row beyond the end dummies, alternately left and right
+    for index, net in enumerate(across):
+        offset = EDGE_RAIL_GAP + rows.RAIL_WIDTH / 2 + (index // 2) * rows.RAIL_PITCH
+        if index % 2 == 0:
+            x, bus_end = draw.snap(row_x0 - offset), bus_x0
+        else:
+            x, bus_end = draw.snap(row_x1 + offset), bus_x1
+        for y in buses[net]:
+            draw.rect(top, "met2", x, y - rows.BUS_WIDTH / 2, bus_end, y + rows.BUS_WIDTH / 2)
+            draw.via2(top, x, y)
+        y0 = min(buses[net]) - rows.BUS_WIDTH / 2
+        y1 = max(buses[net]) + rows.BUS_WIDTH / 2
+        boxes[net] = draw.rect(top, "met3", x - rows.RAIL_WIDTH / 2, y0, x + rows.RAIL_WIDTH / 2, y1)
+    return boxes
+
+
 def layout(params: ResRatioArray, devices: Path) -> tuple[db.Layout, dict]:
     name = f"res_xhigh_po_{params.width}_l{magic.token(params.l)}"
     bodies = magic.generate_bodies(
@@ -160,6 +193,7 @@ def layout(params: ResRatioArray, devices: Path) -> tuple[db.Layout, dict]:
     outline = unit.dbbox()
     pads = sorted(draw.shapes_of(unit, "met1"), key=lambda box: box.center().y)
     bottom_pad, top_pad = pads[0], pads[-1]
+    body = draw.shapes_of(unit, "polyres")[0]
 
     sequence = params.sequence()
     ends = params.terminals()
@@ -190,7 +224,10 @@ def layout(params: ResRatioArray, devices: Path) -> tuple[db.Layout, dict]:
         x = column * pitch
         top.insert(db.DCellInstArray(unit.cell_index(), db.DTrans(x, 0)))
         if pair is None:
-            ties += [db.DBox(x + pad.left, pad.bottom, x + pad.right, pad.top) for pad in (top_pad, bottom_pad)]
+            # the kit's pads reach a little over the body, so the ties to the ring start at the body ends
+            ties += [db.DBox(x + top_pad.left, max(top_pad.bottom, body.top), x + top_pad.right, top_pad.top),
+                     db.DBox(x + bottom_pad.left, bottom_pad.bottom, x + bottom_pad.right,
+                             min(bottom_pad.top, body.bottom))]
             continue
         top_y = buses[pair[0]][0]
         bottom_y = buses[pair[1]][-1]
@@ -200,7 +237,11 @@ def layout(params: ResRatioArray, devices: Path) -> tuple[db.Layout, dict]:
         draw.via1(top, x, bottom_y)
 
     ports = [net for net in params.port_names if net != params.body]
-    rail_boxes = rows.rails(top, buses, ports, bus_x0, bus_x1)
+    above = [net for net in ports if net not in bottom_nets]
+    below = [net for net in ports if net not in top_nets]
+    across = [net for net in ports if net in top_nets and net in bottom_nets]
+    row_x1 = (len(sequence) - 1) * pitch + outline.right
+    rail_boxes = rails(top, buses, above, below, across, bus_x0, bus_x1, outline.left, row_x1)
     _, ring_pin = rows.ring_around(top, "ptap", params.ring_width, ties, params.body)
 
     bbox = top.dbbox()
@@ -215,7 +256,11 @@ def layout(params: ResRatioArray, devices: Path) -> tuple[db.Layout, dict]:
         "params": params_view,
         "ring": "ptap",
         "rows": [sequence],
-        "ports": rows.ports(top, rail_boxes, ring_pin, params.port_names, params.body),
+        "branches": rows.branches([
+            (branch.name, [branch.a, branch.b], branch.units,
+             [(c, 0) for c, name in enumerate(sequence) if name == branch.name])
+            for branch in params.branches]),
+        "ports": rows.ports(top, rail_boxes, ring_pin, params.port_names, params.body, bottom=below),
         "size_um": [round(bbox.width(), 3), round(bbox.height(), 3)],
     }
     return ly, pins

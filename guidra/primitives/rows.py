@@ -129,12 +129,35 @@ def ring_around(top: db.Cell, kind: str, width: float, dummies: list,
     return ring, pin
 
 
-def ports(top: db.Cell, rail_boxes: dict, ring_pin: db.DBox, order: list, body: str = "b") -> list:
+def ports(top: db.Cell, rail_boxes: dict, ring_pin: db.DBox, order: list, body: str = "b",
+          bottom: list = ()) -> list:
+    """Label each rail at its top end, or at its bottom end for the nets in bottom."""
     found = []
     for net, rail in rail_boxes.items():
-        pin = db.DBox(rail.left, rail.top - 0.4, rail.right, rail.top)
+        if net in bottom:
+            pin = db.DBox(rail.left, rail.bottom, rail.right, rail.bottom + 0.4)
+        else:
+            pin = db.DBox(rail.left, rail.top - 0.4, rail.right, rail.top)
         draw.label(top, "met3", net, pin)
         found.append({"name": net, "layer": "met3", "box": views.box_list(pin)})
     found.append({"name": body, "layer": "met1", "box": views.box_list(ring_pin)})
     rank = {name: i for i, name in enumerate(order)}
     return sorted(found, key=lambda p: rank[p["name"]])
+
+
+def branches(groups: list) -> list:
+    """Pin-list record of every branch: (name, nets, devices, places) in, offsets in pitches out.
+
+    Places are (column, row) grid steps of the branch's units. Offsets are taken from the first
+    branch's centroid, so a common centroid gives zero for every branch.
+    """
+    def centroid(places):
+        return (sum(p[0] for p in places) / len(places), sum(p[1] for p in places) / len(places))
+
+    reference = centroid(groups[0][3])
+    found = []
+    for name, nets, devices, places in groups:
+        x, y = centroid(places)
+        found.append({"name": name, "nets": sorted(set(nets)), "devices": devices,
+                      "offset": [round(x - reference[0], 4), round(y - reference[1], 4)]})
+    return found

@@ -77,9 +77,10 @@ def cut_ring(manifest: Path, gap: float) -> Path:
     slot = db.Region(db.DBox(box.right - 1.5, centre - gap / 2, box.right + 1.0, centre + gap / 2).to_itype(layout.dbu))
     for index in layout.layer_indexes():
         kept = list((db.Region(top.shapes(index)) - slot).each())
+        texts = [shape.text for shape in top.shapes(index).each() if shape.is_text()]
         top.shapes(index).clear()
-        for polygon in kept:
-            top.shapes(index).insert(polygon)
+        for shape in kept + texts:
+            top.shapes(index).insert(shape)
     draw.write_gds(layout, path)
     return manifest
 
