@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings R1 to R10 come from Design review of the plan, which was written before any block was drawn, and are given here in the project's words. Each gives the case that fails, its severity, the change made to the plan, and what now covers it. Where the part is not built yet, the row of ``signoff/pending`` that stands for it is named instead. Cases C1 and C2 come from a second reading of the plan, by hand calculation. C1 has since been simulated on the schematic of ``fdota_g10`` and fixed. For C2 the four mismatch benches have been run at every corner; the PSRR figures at the cold corners are not yet trustworthy.
+Findings R1 to R10 come from Design review of the plan, which was written before any block was drawn, and are given here in the project's words. Each gives the case that fails, its severity, the change made to the plan, and what now covers it. Where the part is not built yet, the row of ``signoff/pending`` that stands for it is named instead. Cases C1 and C2 come from a second reading of the plan, by hand calculation. C1 has since been simulated on the schematic of ``fdota_g10`` and fixed. For C2 the four mismatch benches have been run at every corner; the PSRR figures at the cold corners are not yet trustworthy. Case P1 comes from faults planted into copies of the built primitives, which the layout check and LVS both passed before the check was extended.
 
 .. list-table::
    :header-rows: 1
@@ -72,3 +72,8 @@ Findings R1 to R10 come from Design review of the plan, which was written before
      - moderate
      - The locked rows stay. Before a release the four 40-sample benches run once at every other corner outside CI against the same limits, and every miss goes into ``signoff/pending``.
      - offset and residual at every corner, 40 samples each, met (``doc/fdota.rst``); CMRR met where its runs are sound; PSRR at the cold corners open as ``unbuilt:run:corner_mismatch`` and ``open:ac_operating_point``
+   * - P1
+     - The layout check saw only rings and end dummies. A pair redrawn from ABBA to BABA or AABB rows in the layout only, a cap array with every A unit on one side, one input finger 2 % wider, end dummies shrunk or moved away from their row, a ring with a single licon and mcon, passed both the check and LVS, and a layout without a pin list passed LVS and was never read by the check. ``fdota_rnet``, ``res_rz`` and ``res_cmdeg`` carried met3 rails over their resistor bodies.
+     - serious
+     - The check groups devices into branches by their drawn nets and holds each branch's centroid against the pin list within 0.05 of the pitch, holds unit sizes and dummy places to 5 nm, allows no stretch over 2 um without a ring contact, reads every layout in the build, and rejects metal of another net over a resistor body. The resistor arrays route their rails off the bodies.
+     - ``make check-layout`` on every instance, and the planted cases of ``tests/test_placement_check.py`` listed in ``doc/primitives.rst`` (section Layout check), each caught

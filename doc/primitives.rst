@@ -176,7 +176,7 @@ Resistor ratio array
      - 1, ``vss``, 0.6, ``sky130A``
      - dummies at each end, name of the ring's port, ring width, kit
 
-The ring is a p-tap ring on ``body``, which is also the third terminal of every unit.
+The ring is a p-tap ring on ``body``, which is also the third terminal of every unit. No metal of the array's own wiring crosses a unit's body. A port net whose tracks all lie above the row gets its met3 rail above it, with the pin at the rail's top, and one whose tracks all lie below gets its rail below, with the pin at the rail's bottom. A net with tracks on both sides (``inp`` and ``inn`` in ``fdota_rnet``) crosses the row on a met3 rail 0.8 um beyond the end dummy, the first such net at the left end and the next at the right, and its met2 tracks are run out to that rail. The dummies' ties to the ring start at the ends of their bodies.
 
 Cap array
 ---------
@@ -264,9 +264,41 @@ pnp array
 Layout check
 ------------
 
-``make check-layout`` runs ``python -m guidra.checks.layout build/pins``. The pin lists name each cell and its primitive. Everything else is found in the GDS: the named cell is flattened on its own, without any parent, and its nets are traced from diffusion, poly, tap and contacts up to met3. Transistor gates, resistor bodies (poly under the resistor marker), MiM plates (capm) and pnp emitters are the devices. A pair, mirror or resistor array passes when one closed tap ring of its own encloses every device, the ring's li and met1 are closed and contacted, the ring's kind suits the devices (an n-tap ring inside its n-well for p-channel devices), and every row of devices begins and ends with a dummy whose terminals are all on the ring's net. A cap or pnp array passes when its own ring encloses it, its units fill a grid, and every unit of the grid's outer ring is a dummy tied to the ring. A lone ring passes when its tap, li and met1 are each one closed loop with contacts and the port ``b`` is labelled on its met1. A missing or unreadable GDS or pin list, a cell missing from its GDS and an unknown primitive fail the run. On the nine instances of commit ccfad05 the check took 0.38 s to 0.48 s over three runs, and on the twenty instances of commit 201789b it took 6.4 s to 6.7 s over three runs on one core.
+``make check-layout`` runs ``python -m guidra.checks.layout build/pins``. The pin lists name each cell, its primitive and its branches. Everything else is found in the GDS: the named cell is flattened on its own, without any parent, and its nets are traced from diffusion, poly, tap and contacts up to met5. Net names come from the labels drawn in the cell itself, never from its subcells, because the kit's pnp body carries labels of its own. Transistor gates, resistor bodies (poly under the resistor marker), MiM plates (capm) and pnp emitters are the devices, and a device whose terminals are all on the ring's net is a dummy.
 
-The planted cases in ``tests/cases/layout_cases.py`` are made by the tests from the generators. Each one below is rejected, and the fault ``no_guard_ring`` turns the check from pass to fail in ``signoff run signoff/primitives.toml``.
+A pair, mirror or resistor array passes when one closed tap ring of its own encloses every device, the ring's li and met1 are closed and contacted, the ring's kind suits the devices (an n-tap ring inside its n-well for p-channel devices), and every row of devices begins and ends with a dummy whose terminals are all on the ring's net. A cap or pnp array passes when its own ring encloses it, its units fill a grid, and every unit of the grid's outer ring is a dummy tied to the ring. A lone ring passes when its tap, li and met1 are each one closed loop with contacts and the port ``b`` is labelled on its met1. Every pair, mirror and array must also keep the rules below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 52 30
+
+   * - rule
+     - what is held
+     - bound
+   * - common centroid
+     - The active devices are grouped into branches by their drawn nets. Devices joined by an unlabelled net (a cascode stack, a series chain) are one branch, named by the set of labelled nets it reaches. Each branch must match one entry of the pin list's ``branches`` with the same nets and number of devices. The centroid of every branch, taken from the first branch's centroid, must equal the entry's ``offset``. A pair, a cap array and a pnp array must give an offset of zero for every branch.
+     - 0.05 of the unit pitch in x and in y
+   * - unit size
+     - Every device of a matched set, dummies included, has the width, length and area of the most common size in the set. A matched set is the whole cell, but for a mirror, whose unit and cascode rows differ, each row.
+     - equal to 5 nm
+   * - dummy place
+     - Each end dummy of a row sits one row pitch from its neighbour and on the line of the row's active devices. In a cap or pnp array every unit sits on its column and row line, and the lines are evenly spaced.
+     - equal to 5 nm
+   * - ring contacts
+     - Along every side of the ring, licon on the tap under li and mcon under li and met1 leave no stretch without a contact. Lone rings are held to it too.
+     - 2 um
+   * - resistor bodies
+     - No li, met1 to met5 or capm of a net other than the unit's own two terminals lies over a ``res_xhigh_po`` body. The kit's own end pads of a unit reach 25 to 80 nm over its body, and a strap of the unit's own terminal may too.
+     - none
+   * - completeness
+     - Every GDS in the build has a pin list of the same name, and every pin list names its own cell.
+     - none
+
+The unit pitch is measured in the drawing. In x it is the median step between neighbouring active devices of a row. In y it is the step between rows of the same unit size where a cell has several (two ABBA rows, or a grid), and otherwise the x pitch. A missing, truncated or unreadable GDS or pin list, a pin list without readable branches, a cell missing from its GDS and an unknown primitive fail the run. On the twenty instances of commit 567e1d4 the check took 6.6 s to 6.7 s over three runs on one core.
+
+The pin list's ``branches`` are written by each generator from its own pattern. Each entry gives the branch name, its labelled nets, its number of devices and its centroid offset from the first branch in unit pitches (x, y). In the library, every pair, mirror and cap or pnp array gives zero. ``fdota_rnet`` gives r1p, r2p, r1n and r2n offsets of 0, 0, 1 and 1 pitch in x, because each side's R1 and R2 share one centroid and the sides alternate unit by unit. ``res_cmdeg`` gives its n unit 1 pitch from its p unit. A change of pattern therefore shows in the committed pin list as a diff.
+
+The planted cases are made by the tests, from the generators, from copies of the library's own built cells (``pair_nlvt_in``, ``cap_4x4``, ``res_cmdeg``, ``res_rz``, ``mirror_n_1to1``, ``pnp_1to8``) and from small case cells. A layout-only case redraws the cell under a patch and keeps the pin list of the clean generator. The helpers are in ``tests/cases/layout_cases.py`` and ``tests/cases/placement_cases.py``. Each case below gives the stated result, and the fault ``no_guard_ring`` turns the check from pass to fail in ``signoff run signoff/primitives.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -287,13 +319,43 @@ The planted cases in ``tests/cases/layout_cases.py`` are made by the tests from 
      - rejected
    * - ring drawn only in a parent cell
      - rejected
-   * - garbled or missing GDS, garbled or missing pin list, unknown primitive
+   * - ``pair_nlvt_in`` redrawn with both rows BABA, and with both rows AABB, in the layout only
+     - rejected, 1 and 2 pitches off centroid; rows AABB and BBAA (a crossed quad) pass
+   * - ``cap_4x4`` redrawn with both A units on one side
+     - rejected, 1 pitch off in x
+   * - ``mirror_n_1to1``, ``res_rz`` and ``pnp_1to8`` redrawn with their branches moved (the pnp's single unit to a corner of the centre block)
+     - rejected
+   * - one unit of a small pair moved by 0.08 and by 0.12 of the pitch, on side A and on side B
+     - its side's centroid moves by 0.04 (passes the centroid rule) and 0.06 (rejected)
+   * - pin list giving a pair branch an offset; ``res_cmdeg``'s pin list giving 0.94, 0.96 and 1.06 pitch for its 1 pitch; a branch's nets renamed in the pin list, first or second
+     - rejected; 0.96 passes, 0.94 and 1.06 are rejected
+   * - one ``pair_nlvt_in`` finger 2 % wider about its centre; one finger notched at the gate with an unchanged outline
+     - rejected, that unit only
+   * - one unit of a small pair 10 nm wider, or narrower, on side A and on side B
+     - rejected, that unit only; the unchanged unit passes
+   * - both end dummies of a ``pair_nlvt_in`` row shrunk by 10 % about their centres
+     - rejected, both dummies
+   * - an end dummy of ``pair_nlvt_in`` moved 0.3 um away from its row, and one moved 30 nm off the row's line, inside the ring
+     - rejected
+   * - an end dummy of a small pair moved 5 nm out and 5 nm in
+     - rejected; in place passes
+   * - a ``cap_4x4`` corner unit moved 5 nm left or right, lower left or upper right; two units of one column off by 5 and 20 nm, in either order
+     - rejected, naming the 20 nm unit
+   * - ``pair_nlvt_in`` ring with tap, li and met1 closed and a single licon and mcon
+     - rejected on every side, for both contacts
+   * - one free stretch of licon or mcon, on the bottom or the left side, of 1.9 and 2.1 um, in a pair's ring and in a lone ring
+     - 1.9 um passes, 2.1 um is rejected
+   * - a met1 or met3 strip of no net of the unit across a ``res_cmdeg`` body; the unit's own met1 pad drawn 2 um over its body
+     - rejected; the own pad passes
+   * - ``pair_nlvt_in``'s layout in the build with its pin list deleted
+     - the run fails, naming the layout
+   * - garbled, truncated or missing GDS; garbled, truncated or missing pin list; pin list without branches, or with garbled ones; pin list of another cell; unknown primitive
      - the run fails
 
 Instances
 ---------
 
-Areas are the ``area_um2`` figures of ``signoff run signoff/primitives.toml`` on commit 1b7dd78. Every instance passed both DRC decks and extraction in those runs, and every instance but the lone rings passed LVS. The lone rings hold no device, which ``signoff``'s LVS refuses. Their stand-in is ``make check-layout``, and they are listed in ``signoff/pending``.
+Areas are the ``area_um2`` figures of ``signoff run signoff/primitives.toml`` on commit 1b7dd78, and for ``fdota_rnet``, whose rails were moved off its bodies, on commit 567e1d4 (in ``.ci/run``). The other instances kept their areas in that run. Every instance passed both DRC decks and extraction in those runs, and every instance but the lone rings passed LVS. The lone rings hold no device, which ``signoff``'s LVS refuses. Their stand-in is ``make check-layout``, and they are listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -357,7 +419,7 @@ Areas are the ``area_um2`` figures of ``signoff run signoff/primitives.toml`` on
      - res_xhigh_po_2p85
      - 14 units of l = 142.5, order r2p r2n r1p r1n r2p r2n r2p r2n r2p r2n r1p r1n r2p r2n
      - 1
-     - 11277
+     - 11666
    * - res_vocm
      - res_xhigh_po_0p35
      - 2 x 4 units of l = 34 in series
@@ -431,7 +493,7 @@ The tail mirror printed 4.0045 uA on ``out1`` at ss_cold_low and 4.0065 uA at ff
 
 ``fdota_rnet`` is the feedback network of ``fdota_g10``. On each side R1 is two units in parallel (about 51 kohm) and R2 five in series (about 510 kohm), so the gain is 10 with identical units. In its order each side's R1 and R2 share the centroid (columns 2 and 10 against 0, 4, 6, 8 and 12 for side p), so a linear gradient cancels in each side's ratio, and the sides alternate unit by unit. ``res_vocm`` is the VOCM divider, 4 units of 249.8 kohm in each half, and ``res_bias`` is R_B of the beta multiplier, 2 units of 28.3 kohm. ``res_rz`` holds the two nulling resistors, 2 units of 20.4 kohm in parallel a side, and ``res_cmdeg`` the two CMFB degeneration resistors, one unit of 249.8 kohm each. These unit values are the kit model's equations at 27 C, as ``guidra.sizing.resistor_unit`` evaluates them. For the ``fdota_rnet`` unit that function gives 101.75 kohm, 0.3 % under the 102.1 kohm that the plan measured with the kit's model (Guidra architecture, Device choices).
 
-The bench ``benches/rnet_cmdm.sp`` closes ``fdota_rnet`` around an ideal amplifier, prints each side's R1 and R2 at its operating point and the common-mode to differential gain from a 0.2 V common-mode step. Over 40 fixed-seed samples at tt (``signoff sim signoff/primitives.toml rnetcm`` on commit 9e349fd) the gain has a sigma of 0.236 %, against 0.26 % in the plan, and its largest magnitude is 0.546 % (65.3 dB at a gain of 10). The row ``rnet_cm_to_dm`` holds every sample at 1 %, which is the 60 dB CMRR of the specification at a gain of 10. In sample 1 the printed resistances give k_p = R2p/R1p = 10.0229 and k_n = 9.9905, and the hand formula 2 (k_p - k_n) / (2 + k_p + k_n) gives 0.294 %, against 0.293 % from the step. ``tests/test_rnet_hand.py`` repeats that comparison in every test run.
+The bench ``benches/rnet_cmdm.sp`` closes ``fdota_rnet`` around an ideal amplifier, prints each side's R1 and R2 at its operating point and the common-mode to differential gain from a 0.2 V common-mode step. Over 40 fixed-seed samples at tt (``signoff sim signoff/primitives.toml rnetcm`` on commit 9e349fd) the gain has a sigma of 0.236 %, against 0.26 % in the plan, and its largest magnitude is 0.546 % (65.3 dB at a gain of 10). ``signoff sim signoff/primitives.toml rnetcm`` on the layout of commit 567e1d4, with the rails off the bodies, gave the same sigma and a largest magnitude of 0.5455 %. The row ``rnet_cm_to_dm`` holds every sample at 1 %, which is the 60 dB CMRR of the specification at a gain of 10. In sample 1 the printed resistances give k_p = R2p/R1p = 10.0229 and k_n = 9.9905, and the hand formula 2 (k_p - k_n) / (2 + k_p + k_n) gives 0.294 %, against 0.293 % from the step. ``tests/test_rnet_hand.py`` repeats that comparison in every test run.
 
 ``make check-resistors`` extracts the three resistor cells with ``signoff extract`` and holds the model, W and L of every kit resistor against the schematic within 5 nm, because LVS does not compare resistor bodies. Its cases are in ``tests/cases/resistor_sizes``: a unit 1 % long, a unit 10 nm long, a narrower unit, a missing and an extra unit are rejected, a unit 5 nm long passes, and a truncated netlist, an unreadable length or line and a missing file fail the run.
 

@@ -5,7 +5,7 @@ import pytest
 
 from guidra.checks.layout import check, main
 from guidra.checks.rings import CheckError
-from tests.cases import layout_cases as cases
+from tests.cases import layout_cases as cases, placement_cases
 
 
 @pytest.fixture(scope="session")
@@ -89,8 +89,9 @@ def test_gds_without_the_cell_fails(tmp_path, devices):
         check(renamed)
 
 
-def test_garbled_manifest_fails(tmp_path, devices):
-    manifest = cases.garble_manifest(cases.generate(cases.PAIR, tmp_path, devices))
+@pytest.mark.parametrize("spoil", [cases.garble_manifest, placement_cases.truncate], ids=["garbled", "truncated"])
+def test_garbled_manifest_fails(tmp_path, devices, spoil):
+    manifest = spoil(cases.generate(cases.PAIR, tmp_path, devices))
     with pytest.raises(CheckError, match="unreadable manifest"):
         check(manifest)
     assert main([str(manifest)]) == 1

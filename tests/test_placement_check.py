@@ -26,11 +26,14 @@ def test_library_cells_pass(tmp_path, devices, name):
 
 # common centroid
 
-@pytest.mark.parametrize("patterns", [["DBABAD", "DBABAD"], ["DAABBD", "DAABBD"]], ids=["BABA", "AABB"])
-def test_input_pair_redrawn_off_centroid(tmp_path, devices, patterns):
+# by hand: B sits at columns 1 and 3 against A at 2 and 4, or at 3 and 4 against 1 and 2
+@pytest.mark.parametrize("patterns, offset", [(["DBABAD", "DBABAD"], "-1.000"), (["DAABBD", "DAABBD"], "+2.000")],
+                         ids=["BABA", "AABB"])
+def test_input_pair_redrawn_off_centroid(tmp_path, devices, patterns, offset):
     manifest = cases.built("pair_nlvt_in", tmp_path, devices)
     cases.relaid(manifest, by_name("pair_nlvt_in"), devices, cases.pair_rows(patterns))
-    only(check(manifest), "centroid is")
+    assert check(manifest) == [f"branch B centroid is {offset} pitch in x from branch A, the pin list intends +0.000 "
+                               f"(bound 0.05)"]
 
 
 def test_input_pair_with_crossed_quads_still_shares_the_centroid(tmp_path, devices):
@@ -74,35 +77,30 @@ def test_centroid_bound(tmp_path, devices, column, share, caught):
 
 def test_pin_list_that_moves_a_pair_branch_fails(tmp_path, devices):
     manifest = layout_cases.generate(layout_cases.PAIR, tmp_path, devices)
-    pins = json.loads(manifest.read_text())
-    pins["branches"][1]["offset"] = [1.0, 0.0]
-    manifest.write_text(json.dumps(pins))
+    cases.edit_pins(manifest, lambda pins: pins["branches"][1].update(offset=[1.0, 0.0]))
     only(check(manifest), "shares one centroid")
 
 
-def test_resistor_array_offset_is_held_against_the_pin_list(tmp_path, devices):
+def test_resistor_array_offset_comes_from_its_order(tmp_path, devices):
     manifest = cases.built("res_cmdeg", tmp_path, devices)
     pins = json.loads(manifest.read_text())
     assert [b["offset"] for b in pins["branches"]] == [[0.0, 0.0], [1.0, 0.0]]
-    pins["branches"][1]["offset"] = [0.94, 0.0]
-    manifest.write_text(json.dumps(pins))
-    only(check(manifest), "centroid is +1.000 pitch in x")
 
 
-def test_resistor_array_offset_inside_the_bound(tmp_path, devices):
+@pytest.mark.parametrize("intended, caught", [(0.96, False), (0.94, True), (1.06, True)])
+def test_resistor_array_offset_bound(tmp_path, devices, intended, caught):
     manifest = cases.built("res_cmdeg", tmp_path, devices)
-    pins = json.loads(manifest.read_text())
-    pins["branches"][1]["offset"] = [0.96, 0.0]
-    manifest.write_text(json.dumps(pins))
-    assert check(manifest) == []
+    cases.edit_pins(manifest, lambda pins: pins["branches"][1].update(offset=[intended, 0.0]))
+    faults = check(manifest)
+    assert bool(faults) == caught, faults
+    if caught:
+        only(faults, "centroid is +1.000 pitch in x")
 
 
 @pytest.mark.parametrize("swap", [False, True], ids=["in order", "swapped"])
 def test_branch_unknown_to_the_pin_list(tmp_path, devices, swap):
     manifest = layout_cases.generate(layout_cases.PAIR, tmp_path, devices)
-    pins = json.loads(manifest.read_text())
-    pins["branches"][1 if swap else 0]["nets"] = ["nonet", "s"]
-    manifest.write_text(json.dumps(pins))
+    cases.edit_pins(manifest, lambda pins: pins["branches"][1 if swap else 0].update(nets=["nonet", "s"]))
     faults = check(manifest)
     assert any("are no branch of the pin list" in f for f in faults), faults
     assert any("has no drawn device" in f for f in faults), faults
@@ -145,8 +143,10 @@ def test_both_end_dummies_shrunk(tmp_path, devices):
 # dummy place
 
 def test_end_dummy_moved_away_from_its_row(tmp_path, devices):
+    # by hand: a 2.58 um diffusion and a 0.6 um gap give a 3.18 um pitch
     manifest = cases.move_device(cases.built("pair_nlvt_in", tmp_path, devices), 0, 0, -0.3)
-    only(check(manifest), "from its neighbour, the row pitch is")
+    assert check(manifest) == ["end dummy at (-0.300, 6.300) um is 3.480 um from its neighbour, the row pitch is "
+                               "3.180 um"]
 
 
 def test_end_dummy_moved_off_its_line(tmp_path, devices):
@@ -247,24 +247,12 @@ def test_truncated_gds_fails(tmp_path, devices):
         check(manifest)
 
 
-def test_truncated_pin_list_fails(tmp_path, devices):
-    manifest = cases.truncate(layout_cases.generate(layout_cases.PAIR, tmp_path, devices))
-    with pytest.raises(CheckError, match="unreadable manifest"):
-        check(manifest)
-    assert main([str(manifest)]) == 1
-
-
 @pytest.mark.parametrize("branches", [None, "AB", [], [{"name": "A", "nets": ["da"], "devices": 2}],
                                       [{"name": "A", "nets": ["da"], "devices": 2, "offset": ["x", 0]}]],
                          ids=["missing", "string", "empty", "no offset", "garbled offset"])
 def test_pin_list_without_readable_branches_fails(tmp_path, devices, branches):
     manifest = layout_cases.generate(layout_cases.PAIR, tmp_path, devices)
-    pins = json.loads(manifest.read_text())
-    if branches is None:
-        del pins["branches"]
-    else:
-        pins["branches"] = branches
-    manifest.write_text(json.dumps(pins))
+    cases.edit_pins(manifest, lambda pins: pins.pop("branches") if branches is None else pins.update(branches=branches))
     with pytest.raises(CheckError, match="no readable branches"):
         check(manifest)
 

@@ -1,4 +1,5 @@
 import contextlib
+import json
 import shutil
 from pathlib import Path
 from unittest import mock
@@ -269,6 +270,13 @@ def own_pad_over_body(manifest: Path, unit: int, length: float) -> Path:
         reach = round(length / layout.dbu)
         cell.shapes(draw.layer(layout, "met1")).insert(db.Box(x - half, body.top - reach, x + half, body.top + half))
     return edit_flat(manifest, change)
+
+
+def edit_pins(manifest: Path, change) -> Path:
+    pins = json.loads(manifest.read_text())
+    change(pins)
+    manifest.write_text(json.dumps(pins))
+    return manifest
 
 
 def drop_pin_list(manifest: Path) -> Path:
