@@ -195,9 +195,8 @@ def layout(params: CapArray, devices: Path) -> tuple[db.Layout, dict]:
                    "ring_width": params.ring_width, "kit": params.kit},
         "ring": "ptap",
         "rows": grid,
-        "branches": rows.branches([
-            (branch, [f"top{branch.lower()}", f"bot{branch.lower()}"], params.units(branch),
-             [(c, r) for r, line in enumerate(grid) for c, k in enumerate(line) if k == branch])
+        "branches": rows.branches(grid, [
+            (branch, [f"top{branch.lower()}", f"bot{branch.lower()}"], params.units(branch))
             for branch in BRANCHES]),
         "ports": ports,
         "size_um": [round(bbox.width(), 3), round(bbox.height(), 3)],

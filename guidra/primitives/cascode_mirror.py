@@ -171,9 +171,8 @@ def layout(params: CascodeMirror, devices: Path) -> tuple[db.Layout, dict]:
         "params": params_view,
         "ring": params.ring_kind,
         "rows": [sequence, sequence],
-        "branches": rows.branches([
-            (branch, [REF, "vc", "s", branch], 2 * count, [(c, 0) for c, name in enumerate(sequence) if name == branch])
-            for branch, count in params.units().items()]),
+        "branches": rows.branches([sequence], [
+            (branch, [REF, "vc", "s", branch], 2 * count) for branch, count in params.units().items()]),
         "ports": rows.ports(top, rail_boxes, ring_pin, params.port_names),
         "size_um": [round(bbox.width(), 3), round(bbox.height(), 3)],
     }

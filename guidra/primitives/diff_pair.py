@@ -137,9 +137,8 @@ def layout(params: DiffPair, devices: Path) -> tuple[db.Layout, dict]:
         "params": {k: v for k, v in asdict(params).items() if k != "name"},
         "ring": params.ring_kind,
         "rows": patterns,
-        "branches": rows.branches([
-            (side, [f"d{side.lower()}", f"g{side.lower()}", params.source_of(side)], params.fingers,
-             [(c, r) for r, line in enumerate(patterns) for c, k in enumerate(line) if k == side])
+        "branches": rows.branches(patterns, [
+            (side, [f"d{side.lower()}", f"g{side.lower()}", params.source_of(side)], params.fingers)
             for side in "AB"]),
         "ports": rows.ports(top, rail_boxes, ring_pin, params.port_names),
         "size_um": [round(bbox.width(), 3), round(bbox.height(), 3)],

@@ -238,10 +238,8 @@ def layout(params: PnpArray, devices: Path) -> tuple[db.Layout, dict]:
         "params": params_view,
         "ring": "ptap",
         "rows": grid,
-        "branches": rows.branches([
-            (kind, [EMITTERS[kind], BASE], sum(line.count(kind) for line in grid),
-             [(c, r) for r, line in enumerate(grid) for c, k in enumerate(line) if k == kind])
-            for kind in EMITTERS]),
+        "branches": rows.branches(grid, [
+            (kind, [EMITTERS[kind], BASE], sum(line.count(kind) for line in grid)) for kind in EMITTERS]),
         "ports": rows.ports(top, rail_boxes, ring_pin, params.port_names, params.body),
         "size_um": [round(bbox.width(), 3), round(bbox.height(), 3)],
     }

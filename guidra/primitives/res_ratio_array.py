@@ -256,10 +256,8 @@ def layout(params: ResRatioArray, devices: Path) -> tuple[db.Layout, dict]:
         "params": params_view,
         "ring": "ptap",
         "rows": [sequence],
-        "branches": rows.branches([
-            (branch.name, [branch.a, branch.b], branch.units,
-             [(c, 0) for c, name in enumerate(sequence) if name == branch.name])
-            for branch in params.branches]),
+        "branches": rows.branches([sequence], [
+            (branch.name, [branch.a, branch.b], branch.units) for branch in params.branches]),
         "ports": rows.ports(top, rail_boxes, ring_pin, params.port_names, params.body, bottom=below),
         "size_um": [round(bbox.width(), 3), round(bbox.height(), 3)],
     }

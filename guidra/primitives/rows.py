@@ -145,19 +145,20 @@ def ports(top: db.Cell, rail_boxes: dict, ring_pin: db.DBox, order: list, body: 
     return sorted(found, key=lambda p: rank[p["name"]])
 
 
-def branches(groups: list) -> list:
-    """Pin-list record of every branch: (name, nets, devices, places) in, offsets in pitches out.
+def branches(grid: list, groups: list) -> list:
+    """Pin-list record of every branch (name, nets, devices), placed by its name in a grid of units.
 
-    Places are (column, row) grid steps of the branch's units. Offsets are taken from the first
-    branch's centroid, so a common centroid gives zero for every branch.
+    The grid is a list of rows, bottom row first. Offsets are in grid steps from the first branch's
+    centroid, so a common centroid gives zero for every branch.
     """
-    def centroid(places):
-        return (sum(p[0] for p in places) / len(places), sum(p[1] for p in places) / len(places))
+    def centroid(name):
+        places = [(c, r) for r, line in enumerate(grid) for c, kind in enumerate(line) if kind == name]
+        return sum(p[0] for p in places) / len(places), sum(p[1] for p in places) / len(places)
 
-    reference = centroid(groups[0][3])
+    reference = centroid(groups[0][0])
     found = []
-    for name, nets, devices, places in groups:
-        x, y = centroid(places)
+    for name, nets, devices in groups:
+        x, y = centroid(name)
         found.append({"name": name, "nets": sorted(set(nets)), "devices": devices,
                       "offset": [round(x - reference[0], 4), round(y - reference[1], 4)]})
     return found
