@@ -288,7 +288,7 @@ A pair, mirror or resistor array passes when one closed tap ring of its own encl
      - Along every side of the ring, licon on the tap under li and mcon under li and met1 leave no stretch without a contact. Lone rings are held to it too.
      - 2 um
    * - resistor bodies
-     - No li, met1 to met5 or capm of a net other than the unit's own two terminals lies over a ``res_xhigh_po`` body. The kit's own end pads of a unit reach 25 to 80 nm over its body, and a strap of the unit's own terminal may too.
+     - No li, met1 to met5 or capm of a net other than the unit's own two terminals lies over a ``res_xhigh_po`` body. The end pads that the kit's generator draws for a unit reach slightly over the ends of its body, and a strap of the unit's own terminal may lie over it too.
      - none
    * - completeness
      - Every GDS in the build has a pin list of the same name, and every pin list names its own cell.
