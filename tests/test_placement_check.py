@@ -1,10 +1,12 @@
 import json
 
+import klayout.db as db
 import pytest
 
 from guidra.checks.layout import check, main
 from guidra.checks.rings import CheckError, lone_ring_faults
 from guidra.instances import by_name
+from guidra.primitives.res_ratio_array import ResBranch, ResRatioArray
 from tests.cases import layout_cases, placement_cases as cases, ring_cases
 
 
@@ -68,7 +70,7 @@ def test_branches_redrawn_off_their_places(tmp_path, devices, name, context):
 def test_centroid_bound(tmp_path, devices, column, share, caught):
     # moving one of two units a side by twice the share moves that side's centroid by the share
     manifest = layout_cases.generate(layout_cases.PAIR, tmp_path, devices)
-    cases.move_device_by_pitch(manifest, 0, column, share)
+    cases.move_device(manifest, 0, column, share=share)
     faults = check(manifest)
     # the A units stand next to the end dummies, so moving one also moves a dummy's spacing
     assert all("centroid is" in f or "the row pitch is" in f for f in faults), faults
@@ -169,7 +171,7 @@ def test_dummy_place_bound(tmp_path, devices, dx, caught):
 def test_cap_array_unit_off_its_grid(tmp_path, devices, corner, step):
     def shift(layout, top):
         unit = corner(top.each_inst(), key=lambda inst: (inst.dbbox().bottom, inst.dbbox().left))
-        unit.transform(layout_cases.db.DTrans(step, 0.0))
+        unit.transform(db.DTrans(step, 0.0))
     manifest = layout_cases.edit_top(cases.built("cap_4x4", tmp_path, devices), shift)
     faults = check(manifest)
     column = 0 if corner is min else 3
@@ -181,8 +183,8 @@ def test_cap_array_unit_off_its_grid(tmp_path, devices, corner, step):
 def test_cap_array_worst_unit_is_named_in_either_order(tmp_path, devices, steps):
     def shift(layout, top):
         units = sorted(top.each_inst(), key=lambda inst: (inst.dbbox().left, inst.dbbox().bottom))
-        units[0].transform(layout_cases.db.DTrans(steps[0], 0.0))
-        units[3].transform(layout_cases.db.DTrans(steps[1], 0.0))
+        units[0].transform(db.DTrans(steps[0], 0.0))
+        units[3].transform(db.DTrans(steps[1], 0.0))
     manifest = layout_cases.edit_top(cases.built("cap_4x4", tmp_path, devices), shift)
     assert "a unit of column 0 is -0.020 um off its column line" in check(manifest)
 
@@ -263,3 +265,13 @@ def test_pin_list_of_another_cell_fails(tmp_path, devices):
     manifest.rename(other)
     with pytest.raises(CheckError, match="names cell case_pair"):
         check(other)
+
+
+def test_rail_of_a_lone_bus_meets_the_met3_area(tmp_path, devices):
+    params = ResRatioArray("case_res", "0p35", l=5.0, branches=(ResBranch("r", 1, "series", "a", "b"),))
+    manifest = layout_cases.generate(params, tmp_path, devices)
+    layout = db.Layout()
+    layout.read(str(layout_cases.gds_of(manifest)))
+    rails = db.Region(layout.top_cell().shapes(layout.layer(70, 20))).merged()
+    assert rails.count() == 2 and min(p.area() for p in rails.each()) * layout.dbu ** 2 >= 0.24
+    assert check(manifest) == []

@@ -305,7 +305,7 @@ def branch_faults(conn: Connectivity, devices: list[Device], ring_net: int | Non
             faults.append(f"branch {branch['name']} has {len(members)} drawn devices, the pin list gives "
                           f"{branch['devices']}")
         centres[branch["name"]] = (sum(d.x for d in members) / len(members), sum(d.y for d in members) / len(members))
-    if not pitch[0] or not pitch[1]:
+    if len(wanted) > 1 and not (pitch[0] and pitch[1]):
         return faults + ["no unit pitch: the cell has too few units in a row"]
 
     reference = wanted[0]
@@ -325,6 +325,10 @@ def branch_faults(conn: Connectivity, devices: list[Device], ring_net: int | Non
                 faults.append(f"branch {branch['name']} centroid is {measured:+.3f} pitch in {axis} from branch "
                               f"{reference['name']}, the pin list intends {intended:+.3f} (bound {CENTROID_BOUND})")
     return faults
+
+
+def off_grid(delta: float, dbu: float) -> bool:
+    return abs(delta) >= GRID_NM * 1e-3 / dbu
 
 
 def is_tied(device: Device, ring_net: int | None) -> bool:
@@ -422,9 +426,9 @@ def dummy_place_faults(row: list[Device], ring_net: int | None, pitch_x: float |
             faults.append(f"{where}: the row has no pitch to hold it against")
             continue
         step = abs(dummy.x - row[neighbour].x)
-        if abs(step - pitch) >= GRID_NM * 1e-3 / dbu:
+        if off_grid(step - pitch, dbu):
             faults.append(f"{where} is {um(step, dbu)} um from its neighbour, the row pitch is {um(pitch, dbu)} um")
-        if abs(dummy.y - line) >= GRID_NM * 1e-3 / dbu:
+        if off_grid(dummy.y - line, dbu):
             faults.append(f"{where} is {um(dummy.y - line, dbu)} um off its row's line")
     return faults
 
@@ -443,17 +447,16 @@ def grid_faults(units: list[Device], dbu: float) -> tuple[list[str], list[float]
     """Place every unit on an evenly spaced grid; returns the faults and the column and row lines."""
     faults = []
     lines = []
-    tolerance = GRID_NM * 1e-3 / dbu
     for axis, position in (("column", lambda u: u.x), ("row", lambda u: u.y)):
         groups = cluster([position(u) for u in units], GRID_TOLERANCE / dbu)
         centres = [statistics.median(group) for group in groups]
         lines.append(centres)
         for index, (group, centre) in enumerate(zip(groups, centres)):
             worst = max(group, key=lambda value: abs(value - centre))
-            if abs(worst - centre) >= tolerance:
+            if off_grid(worst - centre, dbu):
                 faults.append(f"a unit of {axis} {index} is {um(worst - centre, dbu)} um off its {axis} line")
         steps = [b - a for a, b in zip(centres, centres[1:])]
-        if steps and max(steps) - min(steps) >= tolerance:
+        if steps and off_grid(max(steps) - min(steps), dbu):
             faults.append(f"{axis} lines are {um(min(steps), dbu)} to {um(max(steps), dbu)} um apart, not evenly")
     return faults, lines[0], lines[1]
 

@@ -160,10 +160,9 @@ def rails(top: db.Cell, buses: dict, above: list, below: list, across: list,
         if not nets:
             continue
         for net, rail in rows.rails(top, buses, nets, bus_x0, bus_x1).items():
-            if rail.height() < RAIL_MIN_LENGTH and upward:
-                rail = draw.rect(top, "met3", rail.left, rail.bottom, rail.right, rail.bottom + RAIL_MIN_LENGTH)
-            elif rail.height() < RAIL_MIN_LENGTH:
-                rail = draw.rect(top, "met3", rail.left, rail.top - RAIL_MIN_LENGTH, rail.right, rail.top)
+            if rail.height() < RAIL_MIN_LENGTH:
+                y0, y1 = (rail.bottom, rail.bottom + RAIL_MIN_LENGTH) if upward else (rail.top - RAIL_MIN_LENGTH, rail.top)
+                rail = draw.rect(top, "met3", rail.left, y0, rail.right, y1)
             boxes[net] = rail
 
     # nets with buses on both sides cross the row beyond the end dummies, alternately left and right

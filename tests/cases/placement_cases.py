@@ -150,18 +150,13 @@ def device_window(cell: db.Cell, gate: db.Box) -> db.Box:
     return (diff + poly).enlarged(margin, margin)
 
 
-def move_device(manifest: Path, row: int, column: int, dx: float, dy: float = 0.0) -> Path:
+def move_device(manifest: Path, row: int, column: int, dx: float = 0.0, dy: float = 0.0,
+                share: float | None = None) -> Path:
+    """Move one device by um, or in x by a share of the unit pitch."""
     def change(layout, cell):
         gate = device_rows(cell)[row][column]
-        move_shapes(cell, device_window(cell, gate), dx, dy)
-    return edit_flat(manifest, change)
-
-
-def move_device_by_pitch(manifest: Path, row: int, column: int, share: float) -> Path:
-    def change(layout, cell):
-        gate = device_rows(cell)[row][column]
-        dx = draw.snap(share * unit_pitch(cell))
-        move_shapes(cell, device_window(cell, gate), dx, 0.0)
+        step = dx if share is None else draw.snap(share * unit_pitch(cell))
+        move_shapes(cell, device_window(cell, gate), step, dy)
     return edit_flat(manifest, change)
 
 
