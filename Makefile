@@ -7,7 +7,10 @@ SOURCES := $(shell find guidra -name '*.py') pyproject.toml
 
 RESISTOR_CELLS := fdota_rnet res_vocm res_bias res_cmdeg res_rz
 
-.PHONY: all views test check-layout check-resistors signoff pending clean
+space := $(subst ,, )
+comma := ,
+
+.PHONY: all views test check-layout check-resistors signoff drift pending clean
 
 all: views
 
@@ -43,6 +46,29 @@ signoff: views
 	wait $$p; q=$$?; \
 	cat $(BUILD)/signoff-primitives.txt $(BUILD)/signoff-fdota.txt; \
 	test $$q -eq 0 -a $$f -eq 0
+
+# stand-in for the resistor drift that ngspice leaves out, run outside CI: the rows that hang on
+# resistor values at every hot and cold corner, on netlists with the bodies scaled for the
+# temperature, and the same rows on the plain schematic for comparison. offset runs apart,
+# because --samples would give every other bench its 40 samples as well
+DRIFT_BENCHES := supply startup openloop loopdiff loopcm fullscale powerdown
+DRIFT_CORNERS = $(shell $(PY) -c 'from guidra.bench import drift; print(" ".join(c.name for c in drift.drift_corners()))')
+DRIFT_RUNS := $(BUILD)/signoff/drift
+
+drift: views
+	$(PY) -m guidra.bench.drift --out $(BUILD)/drift
+	mkdir -p $(DRIFT_RUNS)
+	signoff sim signoff/fdota.toml $(DRIFT_BENCHES) --schematic --samples 0 --corner $(subst $(space),$(comma),$(DRIFT_CORNERS)) \
+		--out $(DRIFT_RUNS)/plain/nominal > $(DRIFT_RUNS)/plain-nominal.txt
+	signoff sim signoff/fdota.toml offset --schematic --samples 40 --corner $(subst $(space),$(comma),$(DRIFT_CORNERS)) \
+		--out $(DRIFT_RUNS)/plain/offset > $(DRIFT_RUNS)/plain-offset.txt
+	for corner in $(DRIFT_CORNERS); do \
+		signoff sim signoff/fdota_drift.toml $(DRIFT_BENCHES) --schematic --samples 0 --corner $$corner \
+			-D netlists=$(BUILD)/drift/$$corner --out $(DRIFT_RUNS)/$$corner/nominal > $(DRIFT_RUNS)/$$corner-nominal.txt; \
+		signoff sim signoff/fdota_drift.toml offset --schematic --samples 40 --corner $$corner \
+			-D netlists=$(BUILD)/drift/$$corner --out $(DRIFT_RUNS)/$$corner/offset > $(DRIFT_RUNS)/$$corner-offset.txt; \
+	done
+	$(PY) -m guidra.bench.drift_table $(DRIFT_RUNS) > doc/drift_table.rst
 
 pending:
 	@cat signoff/pending

@@ -26,31 +26,38 @@ ipn 0 cn dc 0 ac 0
 .nodeset v(inp)=0.9 v(inn)=0.9 v(ap)={vdd/2} v(an)={vdd/2} v(cp)={vdd/2} v(cn)={vdd/2}
 .control
 * a plain newton start can settle on a false solution with the resistor string hundreds of
-* volts off; such a point is outside the rails, and source stepping then finds the real one
+* volts off; such a point is outside the rails, and source stepping then finds the real one.
+* a point still outside after that is a failed run, and so is one that draws more than 1 mA
 op
-let off_rails = (v(inp) gt v(vdd)) + (v(inp) lt 0) + (v(cp) gt v(vdd)) + (v(cp) lt 0) + (v(cn) gt v(vdd)) + (v(cn) lt 0)
+let off_rails = (v(inp) gt v(vdd)) + (v(inp) lt 0) + (v(cp) gt v(vdd)) + (v(cp) lt 0) + (v(cn) gt v(vdd)) + (v(cn) lt 0) + (-i(vdd) gt 1e-3)
 if off_rails > 0
   echo note: false operating point, source stepping instead
   option noopiter
+  op
+  let off_rails = (v(inp) gt v(vdd)) + (v(inp) lt 0) + (v(cp) gt v(vdd)) + (v(cp) lt 0) + (v(cn) gt v(vdd)) + (v(cn) lt 0) + (-i(vdd) gt 1e-3)
 end
-ac dec 40 1 1g
-alter @vpp[acmag] = 0
-alter @vpn[acmag] = 0
-alter @ipp[acmag] = 1
-alter @ipn[acmag] = 1
-ac dec 40 1 1g
-let tv = -ac1.v(ap) / ac1.v(cp)
-let ti = i(vpp) / (1 - i(vpp))
-let loop = (tv * ti - 1) / (tv + ti + 2)
-let loop_mag = mag(loop)
-let loop_phase = cph(loop) * 180 / pi
-meas ac f_cross when loop_mag=1 fall=1
-meas ac phase_cross find loop_phase at=f_cross
-let pm_deg = 180 + phase_cross
-let dc_loop_db = db(loop[0])
-let fc_mhz = f_cross / 1e6
-echo dc_loop_db = $&dc_loop_db
-echo fc_mhz = $&fc_mhz
-echo pm_deg = $&pm_deg
+if off_rails > 0
+  echo failed run: the operating point is outside the rails or draws more than 1 mA after source stepping
+else
+  ac dec 40 1 1g
+  alter @vpp[acmag] = 0
+  alter @vpn[acmag] = 0
+  alter @ipp[acmag] = 1
+  alter @ipn[acmag] = 1
+  ac dec 40 1 1g
+  let tv = -ac1.v(ap) / ac1.v(cp)
+  let ti = i(vpp) / (1 - i(vpp))
+  let loop = (tv * ti - 1) / (tv + ti + 2)
+  let loop_mag = mag(loop)
+  let loop_phase = cph(loop) * 180 / pi
+  meas ac f_cross when loop_mag=1 fall=1
+  meas ac phase_cross find loop_phase at=f_cross
+  let pm_deg = 180 + phase_cross
+  let dc_loop_db = db(loop[0])
+  let fc_mhz = f_cross / 1e6
+  echo dc_loop_db = $&dc_loop_db
+  echo fc_mhz = $&fc_mhz
+  echo pm_deg = $&pm_deg
+end
 .endc
 .end

@@ -27,27 +27,34 @@ ipn 0 cn dc 0 ac 0
 .nodeset v(inp)=0.9 v(inn)=0.9 v(ap)={vdd/2} v(an)={vdd/2} v(cp)={vdd/2} v(cn)={vdd/2}
 .control
 * a plain newton start can settle on a false solution with the resistor string hundreds of
-* volts off; such a point is outside the rails, and source stepping then finds the real one
+* volts off; such a point is outside the rails, and source stepping then finds the real one.
+* a point still outside after that is a failed run, and so is one that draws more than 1 mA
 op
-let off_rails = (v(inp) gt v(vdd)) + (v(inp) lt 0) + (v(cp) gt v(vdd)) + (v(cp) lt 0) + (v(cn) gt v(vdd)) + (v(cn) lt 0)
+let off_rails = (v(inp) gt v(vdd)) + (v(inp) lt 0) + (v(cp) gt v(vdd)) + (v(cp) lt 0) + (v(cn) gt v(vdd)) + (v(cn) lt 0) + (-i(vdd) gt 1e-3)
 if off_rails > 0
   echo note: false operating point, source stepping instead
   option noopiter
+  op
+  let off_rails = (v(inp) gt v(vdd)) + (v(inp) lt 0) + (v(cp) gt v(vdd)) + (v(cp) lt 0) + (v(cn) gt v(vdd)) + (v(cn) lt 0) + (-i(vdd) gt 1e-3)
 end
-ac lin 1 1 1
-alter @vpp[acmag] = 0
-alter @vpn[acmag] = 0
-alter @ipp[acmag] = 1
-alter @ipn[acmag] = 1
-alter @ipn[acphase] = 180
-ac lin 1 1 1
-let tv = -ac1.v(ap) / ac1.v(cp)
-let ti = i(vpp) / (1 - i(vpp))
-let loop = (tv * ti - 1) / (tv + ti + 2)
-let beta = mag((ac1.v(inp) - ac1.v(inn)) / (ac1.v(cp) - ac1.v(cn)))
-let gain_db = db(loop) - db(beta)
-let beta_db = db(beta)
-echo beta_db = $&beta_db
-echo gain_db = $&gain_db
+if off_rails > 0
+  echo failed run: the operating point is outside the rails or draws more than 1 mA after source stepping
+else
+  ac lin 1 1 1
+  alter @vpp[acmag] = 0
+  alter @vpn[acmag] = 0
+  alter @ipp[acmag] = 1
+  alter @ipn[acmag] = 1
+  alter @ipn[acphase] = 180
+  ac lin 1 1 1
+  let tv = -ac1.v(ap) / ac1.v(cp)
+  let ti = i(vpp) / (1 - i(vpp))
+  let loop = (tv * ti - 1) / (tv + ti + 2)
+  let beta = mag((ac1.v(inp) - ac1.v(inn)) / (ac1.v(cp) - ac1.v(cn)))
+  let gain_db = db(loop) - db(beta)
+  let beta_db = db(beta)
+  echo beta_db = $&beta_db
+  echo gain_db = $&gain_db
+end
 .endc
 .end

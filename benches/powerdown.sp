@@ -11,8 +11,22 @@ clp outp 0 2p
 cln outn 0 2p
 
 .control
+* the kit resistor's expression has false solutions, and with en low the cmfb tails float between
+* off devices, so a point that draws more than 1 uA or has an output outside the rails is solved
+* again by source stepping. a point still outside the rails or over 1 mA after that is a failed run
 op
-let ipd_na = -i(vdd) * 1e9
-echo ipd_na = $&ipd_na
+let false_point = (v(outp) gt v(vdd)) + (v(outp) lt 0) + (v(outn) gt v(vdd)) + (v(outn) lt 0) + (-i(vdd) gt 1e-6)
+if false_point > 0
+  echo note: false operating point, source stepping instead
+  option noopiter
+  op
+end
+let off_rails = (v(outp) gt v(vdd)) + (v(outp) lt 0) + (v(outn) gt v(vdd)) + (v(outn) lt 0) + (-i(vdd) gt 1e-3)
+if off_rails > 0
+  echo failed run: the operating point is outside the rails or draws more than 1 mA after source stepping
+else
+  let ipd_na = -i(vdd) * 1e9
+  echo ipd_na = $&ipd_na
+end
 .endc
 .end

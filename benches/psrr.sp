@@ -23,20 +23,27 @@ cln outn 0 2p
 
 .control
 * a plain newton start can settle on a false solution with the resistor string hundreds of
-* volts off; such a point is outside the rails, and source stepping then finds the real one
+* volts off; such a point is outside the rails, and source stepping then finds the real one.
+* a point still outside after that is a failed run, and so is one that draws more than 1 mA
 op
-let off_rails = (v(xdut.inp) gt v(vdd)) + (v(xdut.inp) lt 0) + (v(outp) gt v(vdd)) + (v(outp) lt 0) + (v(outn) gt v(vdd)) + (v(outn) lt 0)
+let off_rails = (v(xdut.inp) gt v(vdd)) + (v(xdut.inp) lt 0) + (v(outp) gt v(vdd)) + (v(outp) lt 0) + (v(outn) gt v(vdd)) + (v(outn) lt 0) + (-i(vdd) gt 1e-3)
 if off_rails > 0
   echo note: false operating point, source stepping instead
   option noopiter
+  op
+  let off_rails = (v(xdut.inp) gt v(vdd)) + (v(xdut.inp) lt 0) + (v(outp) gt v(vdd)) + (v(outp) lt 0) + (v(outn) gt v(vdd)) + (v(outn) lt 0) + (-i(vdd) gt 1e-3)
 end
-ac lin 1 500 500
-alter @vsig[acmag] = 0
-alter @vdd[acmag] = 1
-ac lin 1 500 500
-let gain_dm = mag(ac1.v(outp) - ac1.v(outn))
-let gain_supply = mag(v(outp) - v(outn))
-let psrr_db = db(gain_dm) - db(gain_supply)
-echo psrr_db = $&psrr_db
+if off_rails > 0
+  echo failed run: the operating point is outside the rails or draws more than 1 mA after source stepping
+else
+  ac lin 1 500 500
+  alter @vsig[acmag] = 0
+  alter @vdd[acmag] = 1
+  ac lin 1 500 500
+  let gain_dm = mag(ac1.v(outp) - ac1.v(outn))
+  let gain_supply = mag(v(outp) - v(outn))
+  let psrr_db = db(gain_dm) - db(gain_supply)
+  echo psrr_db = $&psrr_db
+end
 .endc
 .end

@@ -15,23 +15,48 @@ cln outn 0 2p
 .option method=gear
 
 .control
-tran 10n 101u 0 20n
-let edge = 1.005e-6
-let fp = v(outp)[length(time) - 1]
-let fn = v(outn)[length(time) - 1]
-let off_p = time * (abs(v(outp) - fp) gt 1e-3)
-let off_n = time * (abs(v(outn) - fn) gt 1e-3)
-let settle = (vecmax(off_p) > vecmax(off_n) ? vecmax(off_p) : vecmax(off_n)) - edge
-let vod = fp - fn
-let cm_error = (fp + fn) / 2 - v(vocm)[length(time) - 1]
-let idd_end = -i(vdd)[length(time) - 1]
+* the kit resistor's expression has false solutions. a starting point with en low that draws
+* more than 1 uA or has an output outside the rails is one, and source stepping solves it again.
+* a run that leaves the rails or ends drawing more than 1 mA has jumped to another; it runs once
+* more from a source-stepped start at a finer maximum step, and then counts as failed
+op
+let false_start = (-i(vdd) gt 1e-6) + (v(outp) gt v(vdd)) + (v(outp) lt 0) + (v(outn) gt v(vdd)) + (v(outn) lt 0)
+if false_start > 0
+  echo note: false starting point, source stepping instead
+  option noopiter
+end
+let sane = 0
+foreach step 20n 5n
+  if sane = 0
+    tran 10n 101u 0 $step
+    let last = length(time) - 1
+    let lowest = (vecmin(v(outp)) lt vecmin(v(outn)) ? vecmin(v(outp)) : vecmin(v(outn)))
+    let highest = (vecmax(v(outp)) gt vecmax(v(outn)) ? vecmax(v(outp)) : vecmax(v(outn)))
+    let sane = (lowest ge -0.1) * (highest le v(vdd)[last] + 0.1) * (-i(vdd)[last] le 1e-3)
+    option noopiter
+  end
+end
+let idd_end_ua = -i(vdd)[last] * 1e6
 * the final state must be the one the stimulus asks for, or the run prints 999
-let good = (abs(vod - 0.1) le 0.002) * (abs(cm_error) le 0.02) * (idd_end gt 5e-6)
-let settle_us = good ? settle * 1e6 : 999
-let vod_mv = vod * 1000
-let idd_end_ua = idd_end * 1e6
-echo vod_mv = $&vod_mv
-echo idd_end_ua = $&idd_end_ua
-echo settle_us = $&settle_us
+if sane = 0
+  echo failed run: outputs from $&lowest V to $&highest V and $&idd_end_ua uA at the end
+else
+  let edge = 1.005e-6
+  let fp = v(outp)[length(time) - 1]
+  let fn = v(outn)[length(time) - 1]
+  let off_p = time * (abs(v(outp) - fp) gt 1e-3)
+  let off_n = time * (abs(v(outn) - fn) gt 1e-3)
+  let settle = (vecmax(off_p) > vecmax(off_n) ? vecmax(off_p) : vecmax(off_n)) - edge
+  let vod = fp - fn
+  let cm_error = (fp + fn) / 2 - v(vocm)[length(time) - 1]
+  let idd_end = -i(vdd)[length(time) - 1]
+  let good = (abs(vod - 0.1) le 0.002) * (abs(cm_error) le 0.02) * (idd_end gt 5e-6)
+  let settle_us = good ? settle * 1e6 : 999
+  let vod_mv = vod * 1000
+  let idd_end_ua = idd_end * 1e6
+  echo vod_mv = $&vod_mv
+  echo idd_end_ua = $&idd_end_ua
+  echo settle_us = $&settle_us
+end
 .endc
 .end

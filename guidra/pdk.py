@@ -1,31 +1,119 @@
+import math
 import os
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
 KIT = "sky130A"
 
+# the upper bounds of every primitive keep one cell under this area (0.25 mm2)
+MAX_CELL_AREA_UM2 = 250_000.0
+
+NAME_PATTERN = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
+NAME_MAX_LENGTH = 64
+NAME_RULE = f"letters, digits and underscores, starting with a letter, at most {NAME_MAX_LENGTH} characters"
+
 
 class ParameterError(ValueError):
     """A generator was given parameters it can't draw."""
 
+    def __init__(self, cell, parameter: str, value, allowed: str, problem: str):
+        self.cell = cell
+        self.parameter = parameter
+        self.value = value
+        self.allowed = allowed
+        self.problem = problem
+        where = f"{cell}: " if cell else ""
+        super().__init__(f"{where}{problem}; {parameter} takes {allowed}")
 
+
+# checks shared by every primitive
+def check_name(cell, parameter: str, value, label: str | None = None, reserved=()) -> str:
+    """A cell, branch or net name, which also becomes a file name and a SPICE name."""
+    label = label or parameter
+    if not isinstance(value, str) or len(value) > NAME_MAX_LENGTH or not NAME_PATTERN.fullmatch(value):
+        raise ParameterError(cell, parameter, value, NAME_RULE, f"{label} {value!r} is not a valid name")
+    if value in reserved:
+        raise ParameterError(cell, parameter, value, f"{NAME_RULE}, other than {', '.join(sorted(reserved))}",
+                             f"{label} {value!r} is reserved")
+    return value
+
+
+def check_number(cell, parameter: str, value, low=None, high=None, integer: bool = False, unit: str = "",
+                 label: str | None = None, kit_low: bool = False, kit_high: bool = False):
+    """Type, finiteness and range of one number.
+
+    An int field takes only int, and a float field int or float; bool is neither. The label is the
+    text before the value in the message, "W =" for example. Without bounds only the type is checked.
+    """
+    label = label or f"{parameter} ="
+    kind = "an int" if integer else "a number"
+    allowed = kind if low is None else f"{kind} from {low} to {high}{unit}"
+    wanted = int if integer else (int, float)
+    if isinstance(value, bool) or not isinstance(value, wanted):
+        raise ParameterError(cell, parameter, value, allowed, f"{label} {value!r} is not {kind}")
+    if not math.isfinite(value):
+        raise ParameterError(cell, parameter, value, allowed, f"{label} {value!r} is not finite")
+    if low is None or low <= value <= high:
+        return value
+    if kit_low and kit_high:
+        problem = f"is outside the kit's {low} to {high}{unit}"
+    elif value < low:
+        problem = f"is under the {'kit ' if kit_low else ''}minimum {low}{unit}"
+    else:
+        problem = f"is over the {'kit ' if kit_high else ''}maximum {high}{unit}"
+    raise ParameterError(cell, parameter, value, allowed, f"{label} {value}{unit} {problem}")
+
+
+def check_choice(cell, parameter: str, value, choices, label: str | None = None) -> str:
+    """A string that picks one of the kit's devices, sizes or kinds."""
+    label = label or parameter
+    allowed = "one of " + ", ".join(choices)
+    if not isinstance(value, str):
+        raise ParameterError(cell, parameter, value, allowed, f"{label} {value!r} is not a string")
+    if value not in choices:
+        raise ParameterError(cell, parameter, value, allowed, f"unknown {label} {value!r}")
+    return value
+
+
+def check_flag(cell, parameter: str, value) -> bool:
+    if not isinstance(value, bool):
+        raise ParameterError(cell, parameter, value, "True or False", f"{parameter} = {value!r} is not True or False")
+    return value
+
+
+def check_tuple(cell, parameter: str, value, low: int, high: int, item: str) -> tuple:
+    """A tuple and its length; the items are checked by the caller."""
+    allowed = f"a tuple of {low} to {high} {item}s" if low != high else f"a tuple of {low} {item}s"
+    if not isinstance(value, tuple):
+        raise ParameterError(cell, parameter, value, allowed, f"{parameter} {value!r} is not a tuple")
+    if not low <= len(value) <= high:
+        raise ParameterError(cell, parameter, value, allowed, f"{parameter} {value!r} holds {len(value)} {item}s")
+    return value
+
+
+# kit
 def pdk_root() -> Path:
     return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 
 
-def kit_path(kit: str = KIT) -> Path:
-    path = pdk_root() / kit
+def check_kit(kit, cell=None) -> Path:
+    root = pdk_root()
+    allowed = f"{KIT}, installed under PDK_ROOT ({root})"
+    if not isinstance(kit, str):
+        raise ParameterError(cell, "kit", kit, allowed, f"kit {kit!r} is not a string")
+    path = root / kit
+    if not kit or not path.is_dir():
+        raise ParameterError(cell, "kit", kit, allowed, f"kit {kit!r} is not installed under {root}")
     if kit != KIT:
-        raise ParameterError(f"kit '{kit}' is not supported, only {KIT}")
+        raise ParameterError(cell, "kit", kit, allowed, f"kit {kit!r} is not supported")
     if not (path / "libs.tech" / "magic").is_dir():
-        raise ParameterError(f"kit '{kit}' is not installed under {pdk_root()}")
+        raise ParameterError(cell, "kit", kit, allowed, f"kit {kit!r} under {root} has no Magic setup")
     return path
 
 
-def check_kit(kit: str) -> None:
-    if not (pdk_root() / kit).is_dir():
-        raise ParameterError(f"kit '{kit}' is not installed under {pdk_root()}")
-    kit_path(kit)
+def kit_path(kit: str = KIT) -> Path:
+    return check_kit(kit)
 
 
 # gds layer numbers
@@ -81,9 +169,23 @@ MOS = {
     "pfet_01v8_lvt": MosDevice("pfet_01v8_lvt", "p", 0.42, 0.35),
 }
 
+# the models are binned up to 100 um; a finger is held smaller so a full pair or mirror fits
+# under MAX_CELL_AREA_UM2
+MOS_W_MAX = 50.0
+MOS_L_MAX = 20.0
 
-def mos_device(name: str, kit: str = KIT) -> MosDevice:
-    check_kit(kit)
-    if name not in MOS:
-        raise ParameterError(f"unknown device '{name}', known: {', '.join(sorted(MOS))}")
-    return MOS[name]
+# names that the generators give the kit's device bodies, which a cell must not take
+BODY_PREFIXES = ("sky130_", *(f"{name}_w" for name in MOS), "res_xhigh_po_", "cap_mim_m3_1_", "pnp_05v5_")
+
+
+def check_cell_name(value) -> str:
+    check_name(None, "name", value, "cell name")
+    if value.startswith(BODY_PREFIXES):
+        raise ParameterError(None, "name", value, f"{NAME_RULE}, not starting with {', '.join(BODY_PREFIXES)}",
+                             f"cell name {value!r} is taken by the kit's device bodies")
+    return value
+
+
+def mos_device(name, kit: str = KIT, cell=None) -> MosDevice:
+    check_kit(kit, cell)
+    return MOS[check_choice(cell, "device", name, tuple(MOS), "device")]

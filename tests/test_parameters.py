@@ -1,58 +1,343 @@
+import dataclasses
+import math
+import typing
+
+import klayout.db as db
 import pytest
 
-from guidra.__main__ import build
-from guidra.pdk import ParameterError
-from guidra.primitives.diff_pair import DiffPair
-from guidra.primitives.guard_ring import GuardRing, RingCell
+from guidra.__main__ import build, main
+from guidra.instances import INSTANCES
+from guidra.pdk import MAX_CELL_AREA_UM2, MOS_L_MAX, MOS_W_MAX, ParameterError
+from guidra.primitives import cascode_mirror, res_ratio_array, rows
+from guidra.primitives.cap_array import CORE_MAX, CapArray
+from guidra.primitives.cascode_mirror import CascodeMirror
+from guidra.primitives.diff_pair import FINGERS_MAX, ROWS_MAX, DiffPair
+from guidra.primitives.guard_ring import INNER_MAX, MAX_WIDTH, MIN_INNER, GuardRing, RingCell
+from guidra.primitives.pnp_array import GRID_MAX, PnpArray
+from guidra.primitives.res_ratio_array import BRANCHES_MAX, ResBranch, ResRatioArray
+
+# one valid instance of each primitive, from which every bad case differs in one parameter
+BASES = {
+    "diff_pair": DiffPair("case_pair", "nfet_01v8", w=1.0, l=0.5, fingers=16),
+    "cascode_mirror": CascodeMirror("case_mirror", "nfet_01v8", w=1.0, l=1.0, ratios=(2,), cascode_w=1.0,
+                                    cascode_l=0.5),
+    "res_ratio_array": ResRatioArray("case_res", "0p69", l=9.0, branches=(ResBranch("rb", 2, "series", "a", "b"),)),
+    "res_branch": ResBranch("rb", 2, "series", "a", "b"),
+    "cap_array": CapArray("case_caps", w=3.0, l=3.0, core=("AB", "BA")),
+    "pnp_array": PnpArray("case_pnps", "W3p40L3p40", rows=15, columns=15),
+    "guard_ring": RingCell("case_ring", "ptap"),
+}
+WITH_KIT = [name for name, base in BASES.items() if hasattr(base, "kit")]
 
 
 def files_under(path):
     return sorted(p for p in path.rglob("*") if p.is_file())
 
 
+def snapshot(path):
+    return {p.relative_to(path): p.read_bytes() for p in path.rglob("*") if p.is_file()} | {
+        p.relative_to(path): None for p in path.rglob("*") if p.is_dir()}
+
+
+def refused(base, **changes) -> ParameterError:
+    with pytest.raises(ParameterError) as caught:
+        dataclasses.replace(base, **changes)
+    return caught.value
+
+
+def numeric_fields(kind) -> list[str]:
+    hints = typing.get_type_hints(kind)
+    return [field.name for field in dataclasses.fields(kind) if hints[field.name] in (int, float)]
+
+
+# the cases that once got through or failed deep in the generator
 @pytest.mark.parametrize(
-    "kwargs, words",
+    "base, changes, parameter",
     [
-        (dict(device="nfet_01v8_lvt", w=0.41, l=2.0, fingers=2), "under the kit minimum 0.42"),
-        (dict(device="pfet_01v8_lvt", w=1.0, l=0.3, fingers=2), "under the kit minimum 0.35"),
-        (dict(device="nfet_01v8_lvt", w=1.0, l=1.0, fingers=3), "even number of fingers"),
-        (dict(device="nfet_01v8_lvt", w=1.0, l=1.0, fingers=2, rows=2), "ABBA rows"),
-        (dict(device="nfet_03v3_xyz", w=1.0, l=1.0, fingers=2), "unknown device"),
-        (dict(device="nfet_01v8", w=1.0, l=1.0, fingers=2, kit="nokit"), "kit 'nokit' is not installed"),
-        (dict(device="nfet_01v8", w=1.0, l=1.0, fingers=2, dummies=0), "dummy at both ends"),
+        ("diff_pair", dict(w="two"), "w"),
+        ("diff_pair", dict(fingers=4.0), "fingers"),
+        ("diff_pair", dict(fingers=True), "fingers"),
+        ("diff_pair", dict(w=True), "w"),
+        ("diff_pair", dict(w=math.nan), "w"),
+        ("diff_pair", dict(l=math.nan), "l"),
+        ("diff_pair", dict(w=math.inf), "w"),
+        ("diff_pair", dict(w=1000.0), "w"),
+        ("diff_pair", dict(l=1e6), "l"),
+        ("diff_pair", dict(split_source=1), "split_source"),
+        ("diff_pair", dict(device=None), "device"),
+        ("diff_pair", dict(ring_width=0.40), "ring_width"),
+        ("cascode_mirror", dict(ring_width=0.40), "ring_width"),
+        ("cascode_mirror", dict(ratios=[2]), "ratios"),
+        ("cascode_mirror", dict(ratios=(math.nan,)), "ratios"),
+        ("cascode_mirror", dict(ratios=("2",)), "ratios"),
+        ("res_ratio_array", dict(ring_width=0.40), "ring_width"),
+        ("res_ratio_array", dict(l="9"), "l"),
+        ("res_ratio_array", dict(branches=(("rb", 2, "series", "a", "b"),)), "branches[0]"),
+        ("cap_array", dict(ring_width=0.40), "ring_width"),
+        ("cap_array", dict(core=("AB", 7)), "core"),
+        ("cap_array", dict(w=None), "w"),
+        ("pnp_array", dict(ring_width=0.40), "ring_width"),
+        ("pnp_array", dict(rows=5.0), "rows"),
+        ("guard_ring", dict(width=0.40), "width"),
+        ("guard_ring", dict(inner=(0, 0, 4)), "inner"),
+        ("guard_ring", dict(inner=[0, 0, 4, 4]), "inner"),
+        ("guard_ring", dict(inner=(0, 0, "4", 4)), "inner"),
     ],
 )
-def test_bad_pair_parameters(tmp_path, kwargs, words):
-    with pytest.raises(ParameterError, match=words):
-        build(DiffPair("bad", **kwargs), tmp_path)
-    assert files_under(tmp_path) == []
+def test_bad_value_is_refused_with_cell_parameter_value_and_range(base, changes, parameter):
+    error = refused(BASES[base], **changes)
+    assert error.parameter == parameter
+    assert error.cell == BASES[base].name
+    text = str(error)
+    assert text.startswith(f"{error.cell}: ")
+    assert f"{parameter} takes {error.allowed}" in text
+    assert repr(error.value) in text or str(error.value) in text
 
 
-def test_kit_minimum_itself_is_accepted():
-    DiffPair("edge", "nfet_01v8_lvt", w=0.42, l=0.15, fingers=2)
+@pytest.mark.parametrize("name", ["my pair", "my/pair", "..", "../pair", "", "1pair", "pair\n", "päir", "a" * 65,
+                                  None, 7, "sky130_fd_pr__nfet_01v8", "nfet_01v8_w1_l0p5", "pnp_05v5_W3p40L3p40"])
+@pytest.mark.parametrize("base", list(BASES.keys() - {"res_branch"}))
+def test_bad_cell_name_is_refused(base, name):
+    error = refused(BASES[base], name=name)
+    assert error.parameter == "name"
+    assert error.value == name
+    assert repr(name) in str(error)
+
+
+@pytest.mark.parametrize("name", ["a", "A1", "pair_n_small", "a" * 64, "nfet_pair"])
+def test_good_cell_name_is_accepted(name):
+    dataclasses.replace(BASES["diff_pair"], name=name)
+
+
+@pytest.mark.parametrize("base", WITH_KIT)
+def test_missing_kit_is_refused(base):
+    error = refused(BASES[base], kit="nokit")
+    assert (error.parameter, error.value) == ("kit", "nokit")
+    assert "kit 'nokit' is not installed" in str(error)
+    assert "sky130A" in error.allowed
+
+
+def test_missing_pdk_root_is_refused(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nopdk"))
+    error = refused(BASES["diff_pair"])
+    assert error.parameter == "kit"
+    assert f"not installed under {tmp_path / 'nopdk'}" in str(error)
 
 
 @pytest.mark.parametrize(
-    "kwargs, words",
+    "base, changes, words",
     [
-        (dict(kind="nwell"), "ptap or ntap"),
-        (dict(kind="ptap", width=0.40), "width 0.4 um is under"),
-        (dict(kind="ntap", inner=(0, 0, 0.4, 3)), "inner box"),
+        ("diff_pair", dict(device="nfet_03v3_xyz"), "unknown device 'nfet_03v3_xyz'"),
+        ("diff_pair", dict(device=["nfet_01v8"]), "is not a string"),
+        ("cascode_mirror", dict(device="NFET_01V8"), "unknown device"),
+        ("res_ratio_array", dict(width="0p5"), "unknown res_xhigh_po width '0p5'"),
+        ("pnp_array", dict(size="W1p00L1p00"), "unknown pnp_05v5 size 'W1p00L1p00'"),
+        ("guard_ring", dict(kind="nwell"), "unknown guard ring kind 'nwell'"),
+        ("res_ratio_array", dict(body="ports"), "body net 'ports' is reserved"),
+        ("res_ratio_array", dict(body="name"), "body net 'name' is reserved"),
+        ("res_ratio_array", dict(body="rb_j1"), "generator gives its own"),
+        ("res_ratio_array", dict(body="a"), "ends on the body"),
+        ("res_ratio_array", dict(ports=("a", "b", "vdd")), "are not the nets"),
+        ("res_ratio_array", dict(ports=("a", "b", 3)), "port 3 is not a valid name"),
+        ("res_ratio_array", dict(order=("rb", "dummy")), "order holds"),
+        ("cap_array", dict(body="topa"), "would join a plate"),
+        ("cap_array", dict(body="c_d_r0_c0"), "generator gives its own"),
+        ("pnp_array", dict(body="e1"), "would join a port"),
+        ("pnp_array", dict(body="vss net"), "body net 'vss net' is not a valid name"),
     ],
 )
-def test_bad_ring_parameters(tmp_path, kwargs, words):
-    with pytest.raises(ParameterError, match=words):
-        build(RingCell("bad", **kwargs), tmp_path)
-    assert files_under(tmp_path) == []
+def test_bad_choice_or_net_is_refused(base, changes, words):
+    error = refused(BASES[base], **changes)
+    assert error.parameter in changes
+    assert words in str(error)
 
 
-def test_ring_width_at_minimum_is_accepted():
+@pytest.mark.parametrize(
+    "changes, words",
+    [
+        (dict(joined="serial"), "unknown join of branch rb 'serial'"),
+        (dict(units=2.0), "is not an int"),
+        (dict(name="dummy"), "branch name 'dummy' is reserved"),
+        (dict(a="b"), "has both ends on b"),
+        (dict(b="signals"), "is reserved"),
+    ],
+)
+def test_bad_branch_is_refused(changes, words):
+    error = refused(BASES["res_branch"], **changes)
+    assert error.cell is None
+    assert words in str(error)
+
+
+# every numeric bound, from each primitive's own limits
+def bound_cases():
+    for base_name, base in BASES.items():
+        hints = typing.get_type_hints(type(base))
+        for parameter, (low, high) in base.limits().items():
+            integer = hints[parameter] is int
+            below = low - 1 if integer else math.nextafter(low, -math.inf)
+            above = high + 1 if integer else math.nextafter(high, math.inf)
+            for side, good, bad in (("low", low, below), ("high", high, above)):
+                yield pytest.param(base_name, parameter, good, bad, id=f"{base_name}-{parameter}-{side}")
+
+
+@pytest.mark.parametrize("base_name", BASES)
+def test_limits_cover_every_numeric_field(base_name):
+    base = BASES[base_name]
+    assert sorted(base.limits()) == sorted(numeric_fields(type(base)))
+
+
+@pytest.mark.parametrize("base_name, parameter, good, bad", list(bound_cases()))
+def test_bound_is_accepted_and_just_past_it_refused(base_name, parameter, good, bad):
+    base = BASES[base_name]
+    assert getattr(dataclasses.replace(base, **{parameter: good}), parameter) == good
+    error = refused(base, **{parameter: bad})
+    assert (error.parameter, error.value) == (parameter, bad)
+
+
+def ratios_of(count, ratio=1):
+    return (ratio,) * count
+
+
+def branches_of(*units):
+    return tuple(ResBranch(f"r{index}", count, "series", f"a{index}", f"b{index}") for index, count in enumerate(units))
+
+
+def core_of(rows, columns):
+    return (("AB" * columns)[:columns], ("BA" * columns)[:columns]) * (rows // 2) + (("AB" * columns)[:columns],) * (rows % 2)
+
+
+# bounds of tuples and of their items, which the limits above leave out
+@pytest.mark.parametrize(
+    "base, good, bad, parameter",
+    [
+        pytest.param("cascode_mirror", dict(ratios=ratios_of(cascode_mirror.OUTPUTS_MAX), ref_units=2),
+                     dict(ratios=ratios_of(cascode_mirror.OUTPUTS_MAX + 1), ref_units=2), "ratios", id="outputs"),
+        pytest.param("cascode_mirror", dict(ratios=(cascode_mirror.RATIO_MAX,), ref_units=1),
+                     dict(ratios=(math.nextafter(cascode_mirror.RATIO_MAX, math.inf),), ref_units=1), "ratios",
+                     id="ratio-high"),
+        pytest.param("cascode_mirror", dict(ratios=(0.5,), ref_units=2),
+                     dict(ratios=(math.nextafter(0.5, 0),), ref_units=2), "ratios", id="ratio-low"),
+        pytest.param("cascode_mirror", dict(ratios=ratios_of(15), ref_units=4),
+                     dict(ratios=ratios_of(15) + (0.25,), ref_units=4), "ratios", id="mirror-units"),
+        pytest.param("cascode_mirror", dict(ratios=(2,)), dict(ratios=()), "ratios", id="no-output"),
+        pytest.param("res_ratio_array", dict(branches=branches_of(*[2] * BRANCHES_MAX)),
+                     dict(branches=branches_of(*[2] * (BRANCHES_MAX + 1))), "branches", id="branches-high"),
+        pytest.param("res_ratio_array", dict(branches=branches_of(2)), dict(branches=()), "branches",
+                     id="branches-low"),
+        pytest.param("res_ratio_array", dict(branches=branches_of(32, 32)), dict(branches=branches_of(32, 33)),
+                     "branches", id="resistor-units"),
+        pytest.param("cap_array", dict(core=core_of(CORE_MAX, 2)), dict(core=core_of(CORE_MAX + 1, 2)), "core",
+                     id="core-rows-high"),
+        pytest.param("cap_array", dict(core=("ABBA",)), dict(core=()), "core", id="core-rows-low"),
+        pytest.param("cap_array", dict(core=core_of(2, CORE_MAX)), dict(core=core_of(2, CORE_MAX + 1)), "core",
+                     id="core-columns-high"),
+        pytest.param("cap_array", dict(core=("ABBA",)), dict(core=("",)), "core", id="core-columns-low"),
+        pytest.param("guard_ring", dict(inner=(0.0, 0.0, MIN_INNER, MIN_INNER)),
+                     dict(inner=(0.0, 0.0, math.nextafter(MIN_INNER, 0), MIN_INNER)), "inner", id="inner-side-low"),
+        pytest.param("guard_ring", dict(inner=(0.0, 0.0, INNER_MAX, INNER_MAX)),
+                     dict(inner=(-0.001, 0.0, INNER_MAX, INNER_MAX)), "inner", id="inner-side-high"),
+        pytest.param("guard_ring", dict(inner=(-INNER_MAX, -INNER_MAX, 0.0, 0.0)),
+                     dict(inner=(math.nextafter(-INNER_MAX, -math.inf), -INNER_MAX, 0.0, 0.0)), "inner",
+                     id="inner-coordinate"),
+    ],
+)
+def test_tuple_bound_is_accepted_and_just_past_it_refused(base, good, bad, parameter):
+    dataclasses.replace(BASES[base], **good)
+    assert refused(BASES[base], **bad).parameter == parameter
+
+
+def test_array_names_the_branch_of_a_bad_field():
+    branch = dataclasses.replace(BASES["res_branch"])
+    object.__setattr__(branch, "units", 0)
+    error = refused(BASES["res_ratio_array"], branches=(branch,))
+    assert error.parameter == "branches[0].units"
+    assert str(error).startswith("case_res: ")
+
+
+def test_guard_ring_inside_a_cell_is_checked_too():
+    with pytest.raises(ParameterError, match="guard ring width 0.4 um is under"):
+        GuardRing("ptap", (0, 0, 1, 1), 0.40)
+    with pytest.raises(ParameterError, match="inner box"):
+        GuardRing("ntap", (0, 0, 0.4, 3))
     GuardRing("ptap", (0, 0, 1, 1), 0.41)
 
 
-def test_cli_refuses_an_unknown_cell(tmp_path, capsys):
-    from guidra.__main__ import main
+@pytest.mark.parametrize("params", INSTANCES, ids=lambda p: p.name)
+def test_every_instance_is_accepted_unchanged(params):
+    assert dataclasses.replace(params) == params
 
+
+# the largest cell of each primitive, every bound that adds area at its maximum; a pair of
+# many rows outgrows one of a single row, and a mirror or resistor row is limited by its units
+def largest_cells():
+    mos = dict(w=MOS_W_MAX, l=MOS_L_MAX, dummies=rows.DUMMIES_MAX, ring_width=MAX_WIDTH)
+    yield DiffPair("top_pair", "pfet_01v8", fingers=FINGERS_MAX, rows=ROWS_MAX, **mos)
+    yield CascodeMirror("top_mirror", "pfet_01v8", ratios=ratios_of(15), ref_units=4,
+                        cascode_w=MOS_W_MAX, cascode_l=MOS_L_MAX, **mos)
+    units = [res_ratio_array.UNITS_MAX // BRANCHES_MAX] * BRANCHES_MAX
+    yield ResRatioArray("top_res", "5p73", l=res_ratio_array.LMAX, dummies=rows.DUMMIES_MAX, ring_width=MAX_WIDTH,
+                        branches=branches_of(*units))
+    yield CapArray("top_caps", w=30.0, l=30.0, core=core_of(CORE_MAX, CORE_MAX), ring_width=MAX_WIDTH)
+    yield PnpArray("top_pnps", "W3p40L3p40", rows=GRID_MAX, columns=GRID_MAX, centre=GRID_MAX - 2,
+                   ring_width=MAX_WIDTH)
+    yield RingCell("top_ring", "ntap", (-INNER_MAX / 2, -INNER_MAX / 2, INNER_MAX / 2, INNER_MAX / 2), MAX_WIDTH)
+
+
+@pytest.mark.parametrize("params", list(largest_cells()), ids=lambda p: p.name)
+def test_largest_cell_stays_under_the_area(tmp_path, params):
+    paths = build(params, tmp_path)
+    layout = db.Layout()
+    layout.read(str(paths["gds"]))
+    box = layout.cell(params.name).dbbox()
+    assert box.width() * box.height() < MAX_CELL_AREA_UM2
+
+
+# refusals end to end: the command writes nothing
+REFUSED_COMMANDS = [
+    ["--primitive", "diff_pair", "--cell", "own_pair", "--param", "device=nfet_01v8", "--param", "w=two",
+     "--param", "l=1", "--param", "fingers=2"],
+    ["--primitive", "diff_pair", "--cell", "own_pair", "--param", "device=nfet_01v8", "--param", "w=4",
+     "--param", "l=1", "--param", "fingers=4.0"],
+    ["--primitive", "diff_pair", "--cell", "own_pair", "--param", "device=nfet_01v8", "--param", "w=nan",
+     "--param", "l=1", "--param", "fingers=2"],
+    ["--primitive", "diff_pair", "--cell", "own_pair", "--param", "device=nfet_01v8", "--param", "w=4",
+     "--param", "l=nan", "--param", "fingers=2"],
+    ["--primitive", "diff_pair", "--cell", "own_pair", "--param", "device=nfet_01v8", "--param", "w=1000",
+     "--param", "l=1", "--param", "fingers=2"],
+    ["--primitive", "diff_pair", "--cell", "own_pair", "--param", "device=nfet_01v8", "--param", "w=4",
+     "--param", "l=1e6", "--param", "fingers=2"],
+    ["--primitive", "diff_pair", "--cell", "own_pair", "--param", "device=nfet_01v8", "--param", "w=4",
+     "--param", "l=1", "--param", "fingers=2", "--param", "ring_width=0.4"],
+    ["--primitive", "diff_pair", "--cell", "own_pair", "--param", "device=nfet_01v8", "--param", "w=4",
+     "--param", "l=1", "--param", "fingers=2", "--param", "kit=nokit"],
+    ["--primitive", "diff_pair", "--cell", "own_pair", "--param", "device=nfet_01v8", "--param", "w=4",
+     "--param", "fingers=2"],
+    ["--primitive", "diff_pair", "--cell", "own_pair", "--param", "device=nfet_01v8", "--param", "w=4",
+     "--param", "l=1", "--param", "fingers=2", "--param", "width=3"],
+    ["--primitive", "guard_ring", "--cell", "own ring", "--param", "kind=ptap"],
+    ["--primitive", "guard_ring", "--cell", "own/ring", "--param", "kind=ptap"],
+    ["--primitive", "guard_ring", "--cell", "..", "--param", "kind=ptap"],
+    ["--primitive", "guard_ring", "--cell", "own_ring", "--param", "kind=ptap", "--param", "width=0.4"],
+    ["--primitive", "guard_ring", "--cell", "own_ring", "--param", "kind=ptap", "--param", "inner=0,0,4"],
+    ["--primitive", "no_primitive", "--cell", "own_ring"],
+    ["nocell"],
+]
+
+
+def test_refusals_leave_the_output_folder_unchanged(tmp_path, capsys):
+    out = tmp_path / "out"
+    assert main(["build", "--primitive", "guard_ring", "--cell", "kept", "--param", "kind=ntap",
+                 "--out", str(out)]) == 0
+    before = snapshot(tmp_path)
+    assert len(files_under(out)) == 3
+    capsys.readouterr()
+    for command in REFUSED_COMMANDS:
+        assert main(["build", *command, "--out", str(out)]) == 2, command
+        assert capsys.readouterr().err.startswith("guidra: "), command
+        assert snapshot(tmp_path) == before, command
+
+
+def test_cli_refuses_an_unknown_cell(tmp_path, capsys):
     assert main(["build", "--out", str(tmp_path), "nocell"]) == 2
     assert "no instance named nocell" in capsys.readouterr().err
     assert files_under(tmp_path) == []

@@ -34,3 +34,33 @@ def test_residual_and_cmrr_agree_within_1_db(two_samples, sample):
     residual = value(two_samples / "residual" / f"tt_sample_{sample}" / "run.log", "vres_uv")
     cmrr = value(two_samples / "cmrr" / f"tt_sample_{sample}" / "run.log", "cmrr_db")
     assert abs(20 * math.log10(residual / residual_from_cmrr(cmrr))) <= 1
+
+
+@pytest.mark.parametrize("sample", [1, 2])
+def test_window_holds_whole_periods(two_samples, sample):
+    periods = value(two_samples / "residual" / f"tt_sample_{sample}" / "run.log", "window_periods")
+    assert periods > 0
+    assert periods == pytest.approx(round(periods), abs=1e-6)
+
+
+def fitted_amplitude(path, start: float, stop: float) -> float:
+    """500 Hz amplitude of the differential output by least squares, with an offset and a drift."""
+    import numpy
+
+    data = numpy.loadtxt(path)
+    time, vod = data[:, 0], data[:, 1] - data[:, 3]
+    inside = (time >= start - 1e-9) & (time <= stop + 1e-9)
+    t = time[inside]
+    phase = 2 * numpy.pi * 500 * t
+    basis = numpy.column_stack([numpy.ones_like(t), t - t.mean(), numpy.sin(phase), numpy.cos(phase)])
+    coefficients, *_ = numpy.linalg.lstsq(basis, vod[inside], rcond=None)
+    return float(numpy.hypot(coefficients[2], coefficients[3]))
+
+
+@pytest.mark.parametrize("sample", [1, 2])
+def test_residual_against_a_fitted_sine(two_samples, sample):
+    folder = two_samples / "residual" / f"tt_sample_{sample}"
+    residual = value(folder / "run.log", "vres_uv")
+    # the last one and a half periods, which is no whole number of periods
+    fitted = fitted_amplitude(folder / "residual.txt", 1.04e-3, 4.04e-3) * 1e6
+    assert residual == pytest.approx(fitted, rel=0.05)

@@ -4,6 +4,7 @@ import sys
 from collections import Counter
 from pathlib import Path
 
+from .. import netlist
 from . import report
 from .rings import CheckError
 
@@ -13,18 +14,10 @@ TOLERANCE_UM = 0.005
 
 
 def logical_lines(text: str) -> list[tuple[int, str]]:
-    lines = []
-    for number, raw in enumerate(text.splitlines(), 1):
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise CheckError(f"line {number}: continuation with nothing before it")
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:].strip())
-        else:
-            lines.append((number, line))
-    return lines
+    try:
+        return netlist.logical_lines(text)
+    except netlist.NetlistError as error:
+        raise CheckError(str(error)) from error
 
 
 def number(text: str, where: str) -> float:

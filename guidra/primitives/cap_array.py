@@ -6,11 +6,14 @@ import klayout.db as db
 import sky130_hdl21 as sky130
 
 from .. import draw, magic, views
-from ..pdk import KIT, ParameterError, check_kit
+from ..pdk import KIT, ParameterError, check_cell_name, check_kit, check_number, check_tuple
 from . import rows
+from .guard_ring import MAX_WIDTH, MIN_WIDTH, check_ring_width
 
 UNIT_MIN = 2.0
 UNIT_MAX = 30.0
+# rows of the core and units in a row, inside the ring of dummies
+CORE_MAX = 8
 GAP_X = 1.2
 TRACK = 0.8
 TRACK_SPACE = 0.6
@@ -19,6 +22,9 @@ EDGE_SPACE = 1.3
 STUB = 2.0
 DUMMY = "D"
 BRANCHES = ("A", "B")
+PLATES = ("topa", "bota", "topb", "botb")
+# unit instances c_KIND_rN_cN
+GENERATED = r"c_[abd]_r\d+_c\d+"
 
 
 @dataclass(frozen=True)
@@ -32,22 +38,47 @@ class CapArray:
     kit: str = KIT
 
     def __post_init__(self):
-        check_kit(self.kit)
-        for what, value in (("W", self.w), ("L", self.l)):
-            if not UNIT_MIN <= value <= UNIT_MAX:
-                raise ParameterError(f"{self.name}: unit {what} = {value} um is outside the kit's {UNIT_MIN} to {UNIT_MAX} um")
-        if not self.core or len({len(row) for row in self.core}) != 1:
-            raise ParameterError(f"{self.name}: the core must be rows of equal length")
+        cell = check_cell_name(self.name)
+        check_kit(self.kit, cell)
+        limits = self.limits()
+        for parameter, label in (("w", "unit W ="), ("l", "unit L =")):
+            check_number(cell, parameter, getattr(self, parameter), *limits[parameter], unit=" um", label=label,
+                         kit_low=True, kit_high=True)
+
+        # core
+        check_tuple(cell, "core", self.core, 1, CORE_MAX, "row")
+        allowed = f"1 to {CORE_MAX} rows of 1 to {CORE_MAX} units, A or B, with one centroid"
+        for row in self.core:
+            if not isinstance(row, str):
+                raise ParameterError(cell, "core", row, allowed, f"core row {row!r} is not a string")
+        if len({len(row) for row in self.core}) != 1:
+            raise ParameterError(cell, "core", self.core, allowed, "the core must be rows of equal length")
+        if not 1 <= len(self.core[0]) <= CORE_MAX:
+            raise ParameterError(cell, "core", self.core, allowed, f"core rows are {len(self.core[0])} units long")
         if set("".join(self.core)) - set(BRANCHES):
-            raise ParameterError(f"{self.name}: the core holds only branches A and B")
+            raise ParameterError(cell, "core", self.core, allowed, "the core holds only branches A and B")
         centres = []
         for branch in BRANCHES:
             places = [(c, r) for r, row in enumerate(self.core) for c, k in enumerate(row) if k == branch]
             if not places:
-                raise ParameterError(f"{self.name}: branch {branch} has no unit")
+                raise ParameterError(cell, "core", self.core, allowed, f"branch {branch} has no unit")
             centres.append((sum(p[0] for p in places) / len(places), sum(p[1] for p in places) / len(places)))
         if centres[0] != centres[1]:
-            raise ParameterError(f"{self.name}: branches A and B do not share the centroid")
+            raise ParameterError(cell, "core", self.core, allowed, "branches A and B do not share the centroid")
+
+        rows.check_net(cell, "body", self.body, "body net", GENERATED)
+        if self.body in PLATES:
+            raise ParameterError(cell, "body", self.body, f"a net other than {', '.join(PLATES)}",
+                                 f"the body net {self.body!r} would join a plate")
+        check_ring_width(cell, self.ring_width)
+
+    def limits(self) -> dict:
+        """Bounds of every numeric parameter; the core's size is checked on its own."""
+        return {
+            "w": (UNIT_MIN, UNIT_MAX),
+            "l": (UNIT_MIN, UNIT_MAX),
+            "ring_width": (MIN_WIDTH, MAX_WIDTH),
+        }
 
     @property
     def port_names(self) -> list[str]:

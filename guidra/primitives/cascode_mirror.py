@@ -6,12 +6,18 @@ import klayout.db as db
 import sky130_hdl21 as sky130
 
 from .. import draw, magic, views
-from ..pdk import KIT, ParameterError, check_kit, mos_device
+from ..pdk import KIT, MOS, MOS_L_MAX, MOS_W_MAX, ParameterError, check_cell_name, check_number, check_tuple, mos_device
 from . import rows
 from .diff_pair import PRIMITIVES
+from .guard_ring import MAX_WIDTH, MIN_WIDTH, check_ring_width
 
 DUMMY = "D"
 REF = "ref"
+REF_UNITS_MAX = 16
+OUTPUTS_MAX = 16
+RATIO_MAX = 16
+# units of all branches together, the columns of the row
+UNITS_MAX = 64
 
 
 @dataclass(frozen=True)
@@ -29,27 +35,53 @@ class CascodeMirror(rows.MatchedCell):
     kit: str = KIT
 
     def __post_init__(self):
-        check_kit(self.kit)
-        mos = mos_device(self.device, self.kit)
-        for what, w, l in (("unit", self.w, self.l), ("cascode", self.cascode_w, self.cascode_l)):
-            if w < mos.wmin:
-                raise ParameterError(f"{self.name}: {what} W = {w} um is under the kit minimum {mos.wmin} um")
-            if l < mos.lmin:
-                raise ParameterError(f"{self.name}: {what} L = {l} um is under the kit minimum {mos.lmin} um")
-        if not self.ratios:
-            raise ParameterError(f"{self.name}: a mirror needs at least one output ratio")
-        if self.ref_units < 1:
-            raise ParameterError(f"{self.name}: the reference needs at least one unit")
+        cell = check_cell_name(self.name)
+        mos_device(self.device, self.kit, cell)
+        limits = self.limits()
+        for parameter, label in (("w", "unit W ="), ("l", "unit L ="),
+                                 ("cascode_w", "cascode W ="), ("cascode_l", "cascode L =")):
+            check_number(cell, parameter, getattr(self, parameter), *limits[parameter], unit=" um", label=label,
+                         kit_low=True)
+        check_number(cell, "ref_units", self.ref_units, *limits["ref_units"], integer=True)
+
+        # ratios
+        if isinstance(self.ratios, tuple) and not self.ratios:
+            raise ParameterError(cell, "ratios", self.ratios, f"a tuple of 1 to {OUTPUTS_MAX} ratios",
+                                 "a mirror needs at least one output ratio")
+        check_tuple(cell, "ratios", self.ratios, 1, OUTPUTS_MAX, "ratio")
         for ratio in self.ratios:
+            check_number(cell, "ratios", ratio, 1 / self.ref_units, RATIO_MAX, label="ratio")
             units = ratio * self.ref_units
-            if ratio <= 0 or abs(units - round(units)) > 1e-9:
+            if abs(units - round(units)) > 1e-9:
                 raise ParameterError(
-                    f"{self.name}: ratio {ratio} is not a whole number of units against {self.ref_units} reference units")
+                    cell, "ratios", self.ratios, f"ratios that are whole multiples of 1/{self.ref_units}",
+                    f"ratio {ratio} is not a whole number of units against {self.ref_units} reference units")
+        total = sum(self.units().values())
+        if total > UNITS_MAX:
+            raise ParameterError(cell, "ratios", self.ratios,
+                                 f"at most {UNITS_MAX} units with the reference, at {self.ref_units} reference units",
+                                 f"ratios {self.ratios} need {total} units")
         odd = [name for name, count in self.units().items() if count % 2]
         if len(odd) > 1:
             raise ParameterError(
-                f"{self.name}: branches {', '.join(odd)} have odd unit counts; only one can sit on the centre")
-        self.check_dummies()
+                cell, "ratios", self.ratios, "ratios of which at most one branch has an odd unit count",
+                f"branches {', '.join(odd)} have odd unit counts, and only one can sit on the centre")
+
+        rows.check_dummies(cell, self.dummies)
+        check_ring_width(cell, self.ring_width)
+
+    def limits(self) -> dict:
+        """Bounds of every numeric parameter, the kit's minimum device below; ratios are checked on their own."""
+        mos = MOS[self.device]
+        return {
+            "w": (mos.wmin, MOS_W_MAX),
+            "l": (mos.lmin, MOS_L_MAX),
+            "cascode_w": (mos.wmin, MOS_W_MAX),
+            "cascode_l": (mos.lmin, MOS_L_MAX),
+            "ref_units": (1, REF_UNITS_MAX),
+            "dummies": (1, rows.DUMMIES_MAX),
+            "ring_width": (MIN_WIDTH, MAX_WIDTH),
+        }
 
     @property
     def outputs(self) -> list[str]:

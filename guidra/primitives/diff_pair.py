@@ -6,8 +6,10 @@ import klayout.db as db
 import sky130_hdl21 as sky130
 
 from .. import draw, magic, views
-from ..pdk import KIT, ParameterError, check_kit, mos_device
+from ..pdk import (KIT, MOS, MOS_L_MAX, MOS_W_MAX, ParameterError, check_cell_name, check_flag, check_number,
+                   mos_device)
 from . import rows
+from .guard_ring import MAX_WIDTH, MIN_WIDTH, check_ring_width
 
 PRIMITIVES = {
     "nfet_01v8": sky130.primitives.NMOS_1p8V_STD,
@@ -15,6 +17,8 @@ PRIMITIVES = {
     "pfet_01v8": sky130.primitives.PMOS_1p8V_STD,
     "pfet_01v8_lvt": sky130.primitives.PMOS_1p8V_LOW,
 }
+FINGERS_MAX = 32
+ROWS_MAX = 8
 
 
 @dataclass(frozen=True)
@@ -31,18 +35,35 @@ class DiffPair(rows.MatchedCell):
     kit: str = KIT
 
     def __post_init__(self):
-        check_kit(self.kit)
-        mos = mos_device(self.device, self.kit)
-        if self.w < mos.wmin:
-            raise ParameterError(f"{self.name}: W = {self.w} um is under the kit minimum {mos.wmin} um for {self.device}")
-        if self.l < mos.lmin:
-            raise ParameterError(f"{self.name}: L = {self.l} um is under the kit minimum {mos.lmin} um for {self.device}")
-        if self.fingers < 2 or self.fingers % 2:
-            raise ParameterError(f"{self.name}: ABBA needs an even number of fingers a side, not {self.fingers}")
-        if self.rows < 1 or (2 * self.fingers) % (4 * self.rows):
-            raise ParameterError(
-                f"{self.name}: {2 * self.fingers} fingers do not fill {self.rows} ABBA rows of a multiple of four")
-        self.check_dummies()
+        cell = check_cell_name(self.name)
+        mos_device(self.device, self.kit, cell)
+        limits = self.limits()
+        check_number(cell, "w", self.w, *limits["w"], unit=" um", label="W =", kit_low=True)
+        check_number(cell, "l", self.l, *limits["l"], unit=" um", label="L =", kit_low=True)
+        check_number(cell, "fingers", self.fingers, *limits["fingers"], integer=True)
+        if self.fingers % 2:
+            raise ParameterError(cell, "fingers", self.fingers, f"an even int from 2 to {FINGERS_MAX}",
+                                 f"ABBA needs an even number of fingers a side, not {self.fingers}")
+        check_number(cell, "rows", self.rows, *limits["rows"], integer=True)
+        if (2 * self.fingers) % (4 * self.rows):
+            raise ParameterError(cell, "rows", self.rows, f"an int from 1 to {ROWS_MAX} that splits the fingers into "
+                                 "rows of a multiple of four",
+                                 f"{2 * self.fingers} fingers do not fill {self.rows} ABBA rows of a multiple of four")
+        rows.check_dummies(cell, self.dummies)
+        check_flag(cell, "split_source", self.split_source)
+        check_ring_width(cell, self.ring_width)
+
+    def limits(self) -> dict:
+        """Bounds of every numeric parameter, the kit's minimum device below."""
+        mos = MOS[self.device]
+        return {
+            "w": (mos.wmin, MOS_W_MAX),
+            "l": (mos.lmin, MOS_L_MAX),
+            "fingers": (2, FINGERS_MAX),
+            "rows": (1, ROWS_MAX),
+            "dummies": (1, rows.DUMMIES_MAX),
+            "ring_width": (MIN_WIDTH, MAX_WIDTH),
+        }
 
     @property
     def sources(self) -> tuple[str, ...]:

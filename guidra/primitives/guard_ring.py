@@ -3,12 +3,39 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from .. import draw
-from ..pdk import ParameterError
+from ..pdk import ParameterError, check_cell_name, check_choice, check_number, check_tuple
 
 IMPLANT_ENCLOSURE = 0.125
 NWELL_ENCLOSURE = 0.18
 MIN_WIDTH = 0.41
+MAX_WIDTH = 2.0
 MIN_INNER = 0.5
+# sides and coordinates of a lone ring's inner box, which keep it under MAX_CELL_AREA_UM2
+INNER_MAX = 400.0
+KINDS = ("ptap", "ntap")
+
+
+def check_ring_width(cell, value, parameter: str = "ring_width") -> float:
+    return check_number(cell, parameter, value, MIN_WIDTH, MAX_WIDTH, unit=" um", label="guard ring width")
+
+
+def check_inner(cell, inner, bound: float | None = None) -> tuple:
+    """Inner box (x0, y0, x1, y1); a bound limits both its sides and its coordinates."""
+    check_tuple(cell, "inner", inner, 4, 4, "coordinate")
+    for value in inner:
+        if bound is None:
+            check_number(cell, "inner", value, label="inner coordinate")
+        else:
+            check_number(cell, "inner", value, -bound, bound, unit=" um", label="inner coordinate")
+    x0, y0, x1, y1 = inner
+    high = bound if bound is not None else float("inf")
+    allowed = f"(x0, y0, x1, y1) in um, each side from {MIN_INNER} to {high} um"
+    if bound is not None:
+        allowed += f" and every coordinate from {-bound} to {bound} um"
+    for side in (x1 - x0, y1 - y0):
+        if not MIN_INNER <= side <= high:
+            raise ParameterError(cell, "inner", inner, allowed, f"inner box {inner} has a side of {round(side, 6)} um")
+    return inner
 
 
 @dataclass(frozen=True)
@@ -18,13 +45,9 @@ class GuardRing:
     width: float = 0.6
 
     def __post_init__(self):
-        if self.kind not in ("ptap", "ntap"):
-            raise ParameterError(f"guard ring kind must be ptap or ntap, not '{self.kind}'")
-        if self.width < MIN_WIDTH:
-            raise ParameterError(f"guard ring width {self.width} um is under {MIN_WIDTH} um")
-        x0, y0, x1, y1 = self.inner
-        if x1 - x0 < MIN_INNER or y1 - y0 < MIN_INNER:
-            raise ParameterError(f"guard ring inner box {self.inner} is under {MIN_INNER} um")
+        check_choice(None, "kind", self.kind, KINDS, "guard ring kind")
+        check_inner(None, self.inner)
+        check_ring_width(None, self.width, "width")
 
     @property
     def outer(self) -> db.DBox:
@@ -90,7 +113,13 @@ class RingCell:
     width: float = 0.6
 
     def __post_init__(self):
-        GuardRing(self.kind, self.inner, self.width)
+        check_cell_name(self.name)
+        check_choice(self.name, "kind", self.kind, KINDS, "guard ring kind")
+        check_inner(self.name, self.inner, INNER_MAX)
+        check_ring_width(self.name, self.width, "width")
+
+    def limits(self) -> dict:
+        return {"width": (MIN_WIDTH, MAX_WIDTH)}
 
 
 def build(params: RingCell, out):

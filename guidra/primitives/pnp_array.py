@@ -6,19 +6,23 @@ import klayout.db as db
 import sky130_hdl21 as sky130
 
 from .. import draw, magic, views
-from ..pdk import KIT, ParameterError, check_kit
+from ..pdk import KIT, ParameterError, check_cell_name, check_choice, check_kit, check_number
 from . import rows
-from .guard_ring import MIN_WIDTH
+from .guard_ring import MAX_WIDTH, MIN_WIDTH, check_ring_width
 
 SIZES = {
     "W3p40L3p40": sky130.primitives.PNP_5p0V_3p40x3p40,
     "W0p68L0p68": sky130.primitives.PNP_5p0V_0p68x0p68,
 }
+GRID_MIN = 5
+GRID_MAX = 15
 DUMMY = "D"
 ONE = "one"
 EIGHT = "eight"
 EMITTERS = {ONE: "e1", EIGHT: "e8"}
 BASE = "bas"
+# unit instances q_KIND_rN_cN
+GENERATED = r"q_\w+_r\d+_c\d+"
 
 # emitter straps sit halfway between the met3 rails, so no via1 lands under a via2
 EMITTER_OFFSET = 0.4
@@ -36,22 +40,46 @@ class PnpArray:
     kit: str = KIT
 
     def __post_init__(self):
-        check_kit(self.kit)
-        if self.size not in SIZES:
-            raise ParameterError(f"{self.name}: unknown pnp_05v5 size '{self.size}', known: {', '.join(SIZES)}")
-        if self.rows % 2 == 0 or self.columns % 2 == 0:
-            raise ParameterError(
-                f"{self.name}: a {self.rows} x {self.columns} array has no centre unit; rows and columns must be odd")
+        cell = check_cell_name(self.name)
+        check_kit(self.kit, cell)
+        check_choice(cell, "size", self.size, tuple(SIZES), "pnp_05v5 size")
+
+        # the grid's own rules first, then its bounds
+        for parameter in ("rows", "columns", "centre"):
+            check_number(cell, parameter, getattr(self, parameter), integer=True)
+        odd_grid = f"an odd int from {GRID_MIN} to {GRID_MAX}"
+        for parameter in ("rows", "columns"):
+            if getattr(self, parameter) % 2 == 0:
+                raise ParameterError(
+                    cell, parameter, getattr(self, parameter), odd_grid,
+                    f"a {self.rows} x {self.columns} array has no centre unit; rows and columns must be odd")
+        odd_centre = "an odd int from 3 to two less than the rows and the columns"
         if self.centre < 3 or self.centre % 2 == 0:
-            raise ParameterError(f"{self.name}: the centre block side must be odd and at least 3, not {self.centre}")
+            raise ParameterError(cell, "centre", self.centre, odd_centre,
+                                 f"the centre block side must be odd and at least 3, not {self.centre}")
         if self.centre > min(self.rows, self.columns) - 2:
             raise ParameterError(
-                f"{self.name}: a {self.centre} x {self.centre} centre block leaves no room for a ring of dummies "
+                cell, "centre", self.centre, odd_centre,
+                f"a {self.centre} x {self.centre} centre block leaves no room for a ring of dummies "
                 f"in a {self.rows} x {self.columns} array")
+        limits = self.limits()
+        for parameter in ("rows", "columns", "centre"):
+            check_number(cell, parameter, getattr(self, parameter), *limits[parameter], integer=True)
+
+        rows.check_net(cell, "body", self.body, "body net", GENERATED)
         if self.body in (*EMITTERS.values(), BASE):
-            raise ParameterError(f"{self.name}: the body net '{self.body}' would join a port of the pair")
-        if self.ring_width < MIN_WIDTH:
-            raise ParameterError(f"{self.name}: guard ring width {self.ring_width} um is under {MIN_WIDTH} um")
+            raise ParameterError(cell, "body", self.body, f"a net other than {', '.join(EMITTERS.values())}, {BASE}",
+                                 f"the body net '{self.body}' would join a port of the pair")
+        check_ring_width(cell, self.ring_width)
+
+    def limits(self) -> dict:
+        """Bounds of every numeric parameter; rows, columns and centre must also be odd."""
+        return {
+            "rows": (GRID_MIN, GRID_MAX),
+            "columns": (GRID_MIN, GRID_MAX),
+            "centre": (3, GRID_MAX - 2),
+            "ring_width": (MIN_WIDTH, MAX_WIDTH),
+        }
 
     @property
     def model(self) -> str:

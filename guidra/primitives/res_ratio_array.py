@@ -6,8 +6,10 @@ import klayout.db as db
 import sky130_hdl21 as sky130
 
 from .. import draw, magic, views
-from ..pdk import KIT, ParameterError, check_kit
+from ..pdk import (KIT, ParameterError, check_cell_name, check_choice, check_kit, check_name, check_number,
+                   check_tuple)
 from . import rows
+from .guard_ring import MAX_WIDTH, MIN_WIDTH, check_ring_width
 
 WIDTHS = {
     "0p35": (0.35, sky130.primitives.PM_PREC_0p35),
@@ -17,12 +19,19 @@ WIDTHS = {
     "5p73": (5.73, sky130.primitives.PM_PREC_5p73),
 }
 LMIN = 0.5
+LMAX = 200.0
+BRANCHES_MAX = 8
+# units of all branches together, the columns of the row
+UNITS_MAX = 64
+JOINS = ("series", "parallel")
 UNIT_GAP = 1.0
 TERMINAL_STRAP = 0.5
 EDGE_RAIL_GAP = 0.8
 # a 0.4 um met3 rail must be at least this long to meet the 0.24 um2 minimum area
 RAIL_MIN_LENGTH = 0.6
 DUMMY = "dummy"
+# unit instances r_BRANCH_cN and the joins BRANCH_jN of series branches
+GENERATED = r"r_\w+_c\d+|\w+_j\d+"
 
 
 @dataclass(frozen=True)
@@ -32,6 +41,24 @@ class ResBranch:
     joined: str
     a: str
     b: str
+
+    def __post_init__(self):
+        self.check(None)
+
+    def check(self, cell, prefix: str = "") -> None:
+        """Check the branch on its own; prefix places its fields inside the array's parameters."""
+        check_name(cell, prefix + "name", self.name, "branch name", reserved=(DUMMY,))
+        check_number(cell, prefix + "units", self.units, 1, UNITS_MAX, integer=True,
+                     label=f"units of branch {self.name} =")
+        check_choice(cell, prefix + "joined", self.joined, JOINS, f"join of branch {self.name}")
+        for end in ("a", "b"):
+            rows.check_net(cell, prefix + end, getattr(self, end), f"net {end} of branch {self.name}", GENERATED)
+        if self.a == self.b:
+            raise ParameterError(cell, prefix + "b", self.b, f"a net other than {self.a}",
+                                 f"branch {self.name} has both ends on {self.a}")
+
+    def limits(self) -> dict:
+        return {"units": (1, UNITS_MAX)}
 
 
 @dataclass(frozen=True)
@@ -48,39 +75,64 @@ class ResRatioArray:
     kit: str = KIT
 
     def __post_init__(self):
-        check_kit(self.kit)
-        if self.width not in WIDTHS:
-            raise ParameterError(f"{self.name}: unknown res_xhigh_po width '{self.width}', known: {', '.join(WIDTHS)}")
-        if self.l < LMIN:
-            raise ParameterError(f"{self.name}: unit length {self.l} um is under the kit minimum {LMIN} um")
-        if not self.branches:
-            raise ParameterError(f"{self.name}: an array needs at least one branch")
+        cell = check_cell_name(self.name)
+        check_kit(self.kit, cell)
+        check_choice(cell, "width", self.width, tuple(WIDTHS), "res_xhigh_po width")
+        check_number(cell, "l", self.l, *self.limits()["l"], unit=" um", label="unit L =", kit_low=True)
+        rows.check_net(cell, "body", self.body, "body net", GENERATED)
+
+        # branches
+        check_tuple(cell, "branches", self.branches, 1, BRANCHES_MAX, "branch")
+        for index, branch in enumerate(self.branches):
+            if not isinstance(branch, ResBranch):
+                raise ParameterError(cell, f"branches[{index}]", branch, "a ResBranch",
+                                     f"branch {branch!r} is not a ResBranch")
+            branch.check(cell, f"branches[{index}].")
         names = [branch.name for branch in self.branches]
-        if len(set(names)) != len(names) or DUMMY in names:
-            raise ParameterError(f"{self.name}: branch names must be distinct and not '{DUMMY}'")
+        if len(set(names)) != len(names):
+            raise ParameterError(cell, "branches", names, "branches of distinct names", "branch names repeat")
+        total = sum(branch.units for branch in self.branches)
+        if total > UNITS_MAX:
+            raise ParameterError(cell, "branches", total, f"at most {UNITS_MAX} units in all",
+                                 f"the branches hold {total} units")
         for branch in self.branches:
-            if branch.units < 1:
-                raise ParameterError(f"{self.name}: branch {branch.name} needs at least one unit")
-            if branch.joined not in ("series", "parallel"):
-                raise ParameterError(f"{self.name}: branch {branch.name} is joined in series or parallel, not '{branch.joined}'")
-            if branch.a == branch.b:
-                raise ParameterError(f"{self.name}: branch {branch.name} has both ends on {branch.a}")
             if self.body in (branch.a, branch.b):
-                raise ParameterError(f"{self.name}: branch {branch.name} ends on the body {self.body}")
+                raise ParameterError(cell, "body", self.body, "a net that no branch ends on",
+                                     f"branch {branch.name} ends on the body {self.body}")
+
+        # column order
         if self.order is not None:
+            check_tuple(cell, "order", self.order, 1, UNITS_MAX, "branch name")
+            for name in self.order:
+                check_name(cell, "order", name, "branch name in order")
             wanted = {branch.name: branch.units for branch in self.branches}
             given = {name: list(self.order).count(name) for name in set(self.order)}
             if given != wanted:
-                raise ParameterError(f"{self.name}: order holds {given}, the branches need {wanted}")
+                raise ParameterError(cell, "order", self.order, f"each branch name as often as it has units, {wanted}",
+                                     f"order holds {given}")
         else:
             odd = [branch.name for branch in self.branches if branch.units % 2]
             if len(odd) > 1:
-                raise ParameterError(
-                    f"{self.name}: branches {', '.join(odd)} have odd unit counts; give the order")
-        if self.dummies < 1:
-            raise ParameterError(f"{self.name}: the row needs a dummy at both ends")
-        if self.ports is not None and sorted(self.ports) != sorted(self.nets()):
-            raise ParameterError(f"{self.name}: ports {self.ports} are not the nets {self.nets()}")
+                raise ParameterError(cell, "order", None, "a column order when more than one branch is odd",
+                                     f"branches {', '.join(odd)} have odd unit counts and need an order")
+
+        rows.check_dummies(cell, self.dummies)
+        if self.ports is not None:
+            check_tuple(cell, "ports", self.ports, 1, 2 * BRANCHES_MAX + 1, "net")
+            for port in self.ports:
+                check_name(cell, "ports", port, "port")
+            if sorted(self.ports) != sorted(self.nets()):
+                raise ParameterError(cell, "ports", self.ports, f"the nets {', '.join(self.nets())} in any order",
+                                     f"ports {self.ports} are not the nets of the branches and the body")
+        check_ring_width(cell, self.ring_width)
+
+    def limits(self) -> dict:
+        """Bounds of every numeric parameter; branch units are checked in each branch and in all."""
+        return {
+            "l": (LMIN, LMAX),
+            "dummies": (1, rows.DUMMIES_MAX),
+            "ring_width": (MIN_WIDTH, MAX_WIDTH),
+        }
 
     @property
     def unit_width(self) -> float:

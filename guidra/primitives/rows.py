@@ -1,9 +1,11 @@
+import re
 from dataclasses import dataclass
 
+import hdl21 as h
 import klayout.db as db
 
 from .. import draw, views
-from ..pdk import COVER_LAYERS, ParameterError, mos_device
+from ..pdk import COVER_LAYERS, NAME_RULE, ParameterError, check_name, check_number, mos_device
 from .guard_ring import GuardRing
 
 UNIT_GAP = 0.6
@@ -13,6 +15,27 @@ RAIL_WIDTH = 0.4
 RAIL_PITCH = 0.8
 GATE_STRAP = 0.3
 MARGIN = 0.6
+DUMMIES_MAX = 4
+
+# hdl21 keeps these as attributes of every module, so a net of that name would overwrite one
+RESERVED_NETS = frozenset(name for name in dir(h.Module(name="probe")) if not name.startswith("_"))
+
+
+def check_dummies(cell, value) -> int:
+    check_number(cell, "dummies", value, integer=True)
+    if value < 1:
+        raise ParameterError(cell, "dummies", value, f"an int from 1 to {DUMMIES_MAX}",
+                             f"every row needs a dummy at both ends, not {value}")
+    return check_number(cell, "dummies", value, 1, DUMMIES_MAX, integer=True)
+
+
+def check_net(cell, parameter: str, value, label: str, generated: str | None = None) -> str:
+    """A net name given by the user; generated is the pattern of the generator's own names."""
+    check_name(cell, parameter, value, label, reserved=RESERVED_NETS)
+    if generated and re.fullmatch(generated, value):
+        raise ParameterError(cell, parameter, value, f"{NAME_RULE}, not matching {generated}",
+                             f"{label} {value!r} is a name that the generator gives its own nets and devices")
+    return value
 
 
 class MatchedCell:
@@ -20,15 +43,11 @@ class MatchedCell:
 
     @property
     def mos(self):
-        return mos_device(self.device, self.kit)
+        return mos_device(self.device, self.kit, self.name)
 
     @property
     def ring_kind(self) -> str:
         return "ptap" if self.mos.polarity == "n" else "ntap"
-
-    def check_dummies(self) -> None:
-        if self.dummies < 1:
-            raise ParameterError(f"{self.name}: every row needs a dummy at both ends")
 
 
 @dataclass

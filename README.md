@@ -13,6 +13,8 @@ A fresh machine needs two commands, run from the repository's root:
 | `make` | makes the venv `.venv` with the pinned dependencies and builds every layout and netlist from source |
 | `make test` | runs pytest (with the hand budget held against `signoff sim` on the schematic), the layout check on every built cell and the resistor-size check |
 
+`make drift` is run outside CI. It simulates the rows that hang on resistor values at every hot and cold corner with the `res_xhigh_po` bodies scaled for the corner's temperature, because ngspice leaves out their drift, and writes `doc/drift_table.rst` (`doc/fdota.rst`, Resistor drift).
+
 The tools below must be on the PATH. They are not installed by the project.
 
 | tool | used for |
@@ -20,6 +22,11 @@ The tools below must be on the PATH. They are not installed by the project.
 | `magic` with the sky130A kit under `PDK_ROOT` | device bodies |
 | `signoff` | DRC, LVS, extraction, the specification table, rebuilt views and faults |
 | `ngspice`, `netgen`, `klayout` | called by `signoff` |
+
+| setting | value |
+|---|---|
+| Python | 3.11 or 3.12 (`requires-python` in `pyproject.toml`), and CI runs 3.11. The pinned numpy 2.4.6 needs 3.11 or later, and Hdl21 7.0.0 stops before 3.13. The venv is made with `python3`, or with another interpreter through `make PYTHON=python3.12`. |
+| `PDK_ROOT` | folder that holds the kit `sky130A` (with `libs.tech/magic`), `/opt/pdk` when unset |
 
 ## Sign-off
 
@@ -30,9 +37,33 @@ The tools below must be on the PATH. They are not installed by the project.
 | `signoff/primitives.toml` | every primitive instance |
 | `signoff/fdota.toml` | `fdota`, `fdota_rnet`, `fdota_g10` |
 
-Every item not yet met and every part not yet built stands in `signoff/pending` with its reason. `.ci/run` installs what it uses, builds, tests, runs both configurations and prints the pending list and the time of each phase.
+Every item not yet met and every part not yet built stands in `signoff/pending` with its reason. `.ci/run` installs what it uses, builds, tests, builds the own-instance example below, runs both configurations and prints the pending list and the time of each phase.
+
+The last line of a run is its verdict.
+
+| verdict | meaning |
+|---|---|
+| `SIGNOFF PASS` | every check passed, or had nothing to judge and says why; the only verdict that is signed off |
+| `SIGNOFF OPEN` | everything that failed is listed in `signoff/pending`; exit status 0 |
+| `SIGNOFF PARTIAL` | `--only` or `--early` left checks out; exit status 0 |
+| `SIGNOFF FAIL` | a check failed that is not pending; exit status 1 |
+| `SIGNOFF ERROR` | the configuration could not be read; exit status 2 |
+
+A check that cannot run, for example because a file is missing or a tool crashed or timed out, counts as failed. Each run empties `build/signoff/NAME/` first and leaves its `report.json` there, with the logs and command lines of every tool.
+
+`signoff` takes the kit from the `kit` key of the configuration, which is `sky130` in `signoff/primitives.limits.toml` and `signoff/fdota.limits.toml`. Its help allows `$PDK_ROOT` in the paths of a configuration, and its notes on digital blocks find the kit's files under `$PDK_ROOT/sky130A`, but it does not say where `signoff` looks for the kit when `PDK_ROOT` is unset. The generators read `PDK_ROOT` and fall back to `/opt/pdk`. A kit installed elsewhere is therefore given by exporting `PDK_ROOT` before both `make` and `signoff`.
+
+One bench of the amplifier is run at one corner with `signoff sim`, which prints every figure the bench prints:
+
+```sh
+signoff sim signoff/fdota.toml supply --corner tt --schematic
+```
+
+The benches are the `[[bench]]` entries of `signoff/fdota.toml`, and the corners are in `signoff/fdota.limits.toml`. `--schematic` simulates the schematic netlists, which are all that the amplifier has until it is laid out. The command also takes `--samples` for mismatch samples and `--at` for other values of a parameter (`--at vdd=1.62,1.98`). A run leaves `spec/table.md`, `spec/values.csv` and each run's deck and log. ngspice may also write its model-check log `bsim4v5.out`. Both `spec/` and `bsim4v5.out` are ignored by git.
 
 ## Instances
+
+`.venv/bin/python -m guidra list` prints every instance below on one line, with its primitive and each parameter that differs from its default. `.venv/bin/python -m guidra build --out build` builds them all with the amplifier's schematics, and `.venv/bin/python -m guidra build --out DIR NAME...` builds only those named.
 
 | cell | primitive | device | size | ring |
 |---|---|---|---|---|
@@ -60,3 +91,80 @@ Every item not yet met and every part not yet built stands in `signoff/pending` 
 The amplifier `fdota` and its gain-10 stage `fdota_g10` are schematics in `guidra/blocks/fdota.py`, written to `build/spice/` by `make`. They are not laid out yet, so their rows are held on the schematic and stay open in `signoff/pending`. The datasheet with every row at every corner and crossing is `doc/fdota.rst`, and the hand budget is `guidra/sizing.py`.
 
 Areas and parameters of the primitives are in `doc/primitives.rst`, and the review of the plan in `doc/design_review.rst`. The crossings of the specification's ranges are run outside CI with `signoff/fdota_crossings.toml`.
+
+## Own instances
+
+A cell that is not among the instances is built from a primitive and its parameters in one command, which writes the three views of that cell under the folder given to `--out`:
+
+```sh
+.venv/bin/python -m guidra build --primitive diff_pair --cell my_pair --param device=nfet_01v8 --param w=4 --param l=1 --param fingers=2 --out build/own
+```
+
+This writes `build/own/gds/my_pair.gds`, `build/own/spice/my_pair.spice` and `build/own/pins/my_pair.json` and nothing else, because the kit's device bodies are drawn in a scratch folder. The primitives are `diff_pair`, `cascode_mirror`, `res_ratio_array`, `cap_array`, `pnp_array` and `guard_ring`, and their parameters are those of `doc/primitives.rst`. Parameters that are left out keep their defaults.
+
+| value | written as |
+|---|---|
+| number, int, name | as is (`w=4`, `fingers=2`, `device=nfet_01v8`) |
+| true or false | `split_source=true` |
+| tuple | comma-separated (`ratios=4,1,1`, `core=AB,BA`, `inner=0,0,4,4`) |
+| no value of an optional tuple | `order=none` |
+| resistor branches | `NAME:UNITS:JOINED:A:B`, comma-separated (`branches=rb:2:series:a:b`) |
+
+A resistor array reads more easily from a TOML file, given with `--from`. The keys are `primitive`, `cell` and the parameters, and each branch is a table of its own:
+
+```toml
+primitive = "res_ratio_array"
+cell = "my_divider"
+width = "0p69"
+l = 9.0
+
+[[branches]]
+name = "upper"
+units = 2
+joined = "series"
+a = "top"
+b = "mid"
+
+[[branches]]
+name = "lower"
+units = 2
+joined = "series"
+a = "mid"
+b = "bot"
+```
+
+```sh
+.venv/bin/python -m guidra build --from my_divider.toml --out build/own
+```
+
+Every primitive checks each parameter when it is made, before any file is written. A value of the wrong type, out of range or not one of the known choices, an unknown parameter or primitive, a missing parameter or a kit that is not installed is refused with one line on stderr that names the cell, the parameter, its value and what it takes, and the command exits with status 2:
+
+```
+guidra: my_pair: W = 1000.0 um is over the maximum 50.0 um; w takes a number from 0.42 to 50.0 um
+```
+
+In Python the refusal is a `guidra.pdk.ParameterError`, whose attributes `cell`, `parameter`, `value` and `allowed` hold the same facts.
+
+The upper bounds keep one cell under 0.25 mm² (`MAX_CELL_AREA_UM2` in `guidra/pdk.py`), and `tests/test_parameters.py` builds the largest cell of each primitive and holds its bounding box to that area.
+
+| primitive | parameter | range |
+|---|---|---|
+| every one | `name` | letters, digits and underscores, starting with a letter, at most 64 characters, not the name of a kit device body (`sky130_...`, `nfet_01v8_w...`, `res_xhigh_po_...`) |
+| every one | `ring_width` (`width` of a ring) | 0.41 to 2.0 um |
+| pair, mirror | `w`, `cascode_w` | kit minimum (0.42 um) to 50 um |
+| pair, mirror | `l`, `cascode_l` | kit minimum (0.15 um, 0.35 um for `pfet_01v8_lvt`) to 20 um |
+| pair, mirror, resistor array | `dummies` | 1 to 4 |
+| `diff_pair` | `fingers` | even, 2 to 32 a side |
+| `diff_pair` | `rows` | 1 to 8, each row a multiple of four fingers |
+| `cascode_mirror` | `ref_units` | 1 to 16 |
+| `cascode_mirror` | `ratios` | 1 to 16 outputs, each from 1/`ref_units` to 16 and a whole number of units; at most 64 units with the reference |
+| `res_ratio_array` | `l` | 0.5 to 200 um |
+| `res_ratio_array` | `branches` | 1 to 8 branches of 1 to 64 units, at most 64 units in all |
+| `cap_array` | `w`, `l` | 2 to 30 um, the kit's range |
+| `cap_array` | `core` | 1 to 8 rows of 1 to 8 units |
+| `pnp_array` | `rows`, `columns` | odd, 5 to 15 |
+| `pnp_array` | `centre` | odd, 3 to two less than `rows` and `columns` |
+| `guard_ring` | `inner` | sides of 0.5 to 400 um, coordinates within 400 um of the origin |
+
+Net names (`body`, the ends of a branch) follow the rule of cell names, and must not be a name that Hdl21 keeps for itself (such as `ports` or `name`) or that the generator gives its own devices and nets.
+
