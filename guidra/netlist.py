@@ -36,23 +36,12 @@ class Body:
     cell: str
     params: tuple[tuple[str, str], ...]
 
-    def line(self, name: str, r0: str, r1: str, sub: str, scale: float = 1.0) -> str:
-        """The same unit as an instance of its own, its length scaled by a factor."""
+    def line(self, name: str, r0: str, r1: str, sub: str) -> str:
+        """The same unit as an instance of its own."""
         words = []
         for key, value in self.params:
-            if key == "l" and scale != 1.0:
-                value = f"{stretched_length(float(value), scale):.6g}"
             words.append(f"{key}={value}" if PLAIN.fullmatch(value) else f"{key}='{value}'")
         return " ".join([name, r0, r1, sub, self.cell, *words])
-
-
-# the kit's body length is l less 0.0592 um (leff in models_resistors.spice), so a
-# body scaled by a factor needs leff, not l, scaled by it
-LENGTH_TRIM_UM = 0.0592
-
-
-def stretched_length(length: float, factor: float, trim: float = LENGTH_TRIM_UM) -> float:
-    return (length - trim) * factor + trim
 
 
 def logical_lines(text: str) -> list[tuple[int, str]]:
@@ -130,15 +119,18 @@ def read(text: str, where: str = "netlist") -> dict[str, Subckt]:
     return subckts
 
 
-def read_file(path: Path) -> dict[str, Subckt]:
+def text_of(path: Path) -> str:
     path = Path(path)
     if not path.is_file():
         raise NetlistError(f"{path}: no such netlist")
     try:
-        text = path.read_text()
+        return path.read_text()
     except UnicodeDecodeError as error:
         raise NetlistError(f"{path}: not a text netlist") from error
-    return read(text, str(path))
+
+
+def read_file(path: Path) -> dict[str, Subckt]:
+    return read(text_of(path), str(path))
 
 
 def bodies(subckts: dict[str, Subckt], cell: str, instance: str, nodes: list[str]) -> list[Body]:

@@ -29,8 +29,12 @@ RES_SHORTEN = 0.0592  # um, the model's length correction
 RES_NARROW = 0.056  # um, the model's width correction
 RES_HEAD = 188.2  # ohm um, head resistance scale
 RES_CROWDING = 0.0672  # width lost per um under 0.69 um
-RES_TC = -1.47e-3  # /K, body temperature coefficient near 25 C
 RES_CORNER = 0.15  # relative shift at the res corners
+# body card (.model resbody, combined models_resistors.spice): tc1 = -1.47e-3 - 5e-7 rs about 25 C
+RES_TC1 = -1.47e-3
+RES_TC1_PER_OHM = -5e-7
+RES_TC2 = 2.7e-6
+RES_TNOM = 25.0
 MIM_DENSITY = 2.00e-15  # F/um2
 MIM_GROW = 0.15  # um, the model's growth of each plate side
 CC_WIRING = 116e-15  # F between top and bottom net of one Cc branch, from the extracted cap_cc
@@ -75,12 +79,26 @@ def thermal_voltage(temp_c: float) -> float:
     return BOLTZMANN * (temp_c + 273.15) / CHARGE
 
 
+def res_shift(corner: str) -> float:
+    return {"typical": 1.0, "high": 1 + RES_CORNER, "low": 1 - RES_CORNER}[corner]
+
+
+def body_tc1(corner: str = "typical") -> float:
+    """The card's tc1 at the sheet resistance of a res corner."""
+    return RES_TC1 + RES_TC1_PER_OHM * RES_SHEET * res_shift(corner)
+
+
+def body_drift(temp_c: float, corner: str = "typical") -> float:
+    """Body resistance at temp_c over its value at tnom; ngspice leaves this out of the kit's body."""
+    step = temp_c - RES_TNOM
+    return 1 + body_tc1(corner) * step + RES_TC2 * step * step
+
+
 def resistor_unit(width: float, length: float, temp_c: float = 27.0, corner: str = "typical") -> float:
     # the model narrows units under 0.69 um further, for current crowding
     weff = width - RES_NARROW - RES_CROWDING * max(0.69 - width, 0)
-    body = RES_SHEET * (length - RES_SHORTEN) / weff * (1 + RES_TC * (temp_c - 25))
-    shift = {"typical": 1.0, "high": 1 + RES_CORNER, "low": 1 - RES_CORNER}[corner]
-    return (body + 2 * RES_HEAD / (weff + 1.41)) * shift
+    body = RES_SHEET * (length - RES_SHORTEN) / weff * body_drift(temp_c, corner)
+    return (body + 2 * RES_HEAD / (weff + 1.41)) * res_shift(corner)
 
 
 def branch_resistance(name: str, branch: str, temp_c: float = 27.0, corner: str = "typical") -> float:

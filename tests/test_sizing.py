@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 from guidra import sizing
+from guidra.bench import drift
 
 ROOT = Path(__file__).parent.parent
 
@@ -28,18 +29,32 @@ def parse(text: str) -> dict:
     return found
 
 
-def simulate(*args: str) -> dict:
-    result = subprocess.run(["signoff", "sim", "signoff/fdota.toml", *args, "--schematic"],
+def simulate(*args: str, config: str = "signoff/fdota.toml") -> dict:
+    result = subprocess.run(["signoff", "sim", config, *args, "--schematic"],
                             cwd=ROOT, capture_output=True, text=True, timeout=1800)
     figures = parse(result.stdout)
     assert figures, result.stdout[-2000:] + result.stderr[-2000:]
     return figures
 
 
+def simulate_with_drift(bench: str, corners: list) -> dict:
+    """A bench at hot and cold corners on the stand-in netlists, whose bodies carry the card's drift
+    as the hand budget does; each corner has its own netlists, so each runs on its own."""
+    netlists = ROOT / "build" / "signoff" / "test_sizing" / "netlists"
+    drift.write(ROOT / "build" / "spice", netlists, corners)
+    figures = {}
+    for corner in corners:
+        figures.update(simulate(bench, "--corner", corner.name, "--samples", "0", "-j", "1",
+                                "-D", f"netlists={(netlists / corner.name).relative_to(ROOT)}",
+                                "--out", f"build/signoff/test_sizing/{corner.name}",
+                                config="signoff/fdota_drift.toml"))
+    return figures
+
+
 @pytest.fixture(scope="module")
 def simulated():
-    figures = simulate("openloop", "loopdiff", "startup", "--corner", "tt", "--samples", "0")
-    figures.update(simulate("supply", "--samples", "0"))
+    figures = simulate("openloop", "loopdiff", "startup", "supply", "--corner", "tt", "--samples", "0")
+    figures.update(simulate_with_drift("supply", drift.drift_corners()))
     figures.update(simulate("offset", "--samples", "40"))
     return figures
 
@@ -62,6 +77,8 @@ def test_within_catches_a_factor_of_two_either_way():
     assert within(1.25, 1.0, 1.3) and not within(2.0, 1.0, 1.3) and not within(0.5, 1.0, 1.3)
 
 
+# the hot and cold corners are held on the drift stand-in, because the hand budget counts the
+# body drift that ngspice leaves out
 @pytest.mark.parametrize("corner", sizing.CORNERS, ids=lambda c: c.name)
 def test_supply_current_at_every_corner(simulated, corner):
     measured = simulated[("supply", corner.name)]["idd_ua"]
@@ -94,6 +111,11 @@ def test_cmfb_authority_covers_mismatch_and_corner_spread():
 
 def test_resistor_noise_is_the_plans():
     assert sizing.resistor_noise() * 1e9 == pytest.approx(43, abs=2)
+
+
+def test_body_drift_is_the_cards_at_the_cold_typical_corner():
+    assert sizing.body_drift(-20) == pytest.approx(1.11662, abs=1e-5)
+    assert sizing.body_drift(25, "high") == 1
 
 
 def test_unit_resistor_is_the_kits():

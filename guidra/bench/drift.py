@@ -4,29 +4,22 @@ from pathlib import Path
 
 from .. import netlist, sizing
 
-# the kit's body card (.model resbody in models_resistors.spice) and the sheet resistance of
-# each res corner (parameters_res_*.spice); ngspice applies neither coefficient to the body,
-# whose value is an expression of its own voltage
-TC1_BASE = -1.47e-3
-TC1_PER_OHM = -5e-7
-TC2 = 2.7e-6
-TNOM = 25.0
-SHEET = {"typical": 2000.0, "high": 2300.0, "low": 1700.0}
+# ngspice applies neither coefficient of the kit's body card to the body, whose value is an
+# expression of its own voltage
+TC2 = sizing.RES_TC2
+TNOM = sizing.RES_TNOM
+tc1 = sizing.body_tc1
+factor = sizing.body_drift
 
 CELLS = ("fdota", "fdota_rnet", "fdota_g10")
 
 
-def tc1(res: str) -> float:
-    return TC1_BASE + TC1_PER_OHM * SHEET[res]
+def stretched_length(length: float, scale: float, trim: float = sizing.RES_SHORTEN) -> float:
+    """A length whose body, proportional to the length less the kit's trim, is scaled by a factor."""
+    return (length - trim) * scale + trim
 
 
-def factor(temp: float, res: str = "typical") -> float:
-    """Body resistance at temp over the body resistance that ngspice gives at every temperature."""
-    step = temp - TNOM
-    return 1 + tc1(res) * step + TC2 * step * step
-
-
-def scaled(text: str, scale: float, where: str = "netlist", trim: float = netlist.LENGTH_TRIM_UM) -> str:
+def scaled(text: str, scale: float, where: str = "netlist", trim: float = sizing.RES_SHORTEN) -> str:
     """The netlist with every res_xhigh_po body scaled by a factor through its length."""
     netlist.read(text, where)
     lines = []
@@ -39,7 +32,7 @@ def scaled(text: str, scale: float, where: str = "netlist", trim: float = netlis
                 key, equals, value = token.partition("=")
                 if equals and key.strip().lower() == "l":
                     length = float(netlist.value_of(value))
-                    token = f"l={netlist.stretched_length(length, scale, trim):.9g}"
+                    token = f"l={stretched_length(length, scale, trim):.9g}"
                 words.append(token)
             line = " ".join(words)
         lines.append(line)

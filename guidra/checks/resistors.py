@@ -32,12 +32,10 @@ def number(text: str, where: str) -> float:
 def resistors(path: Path, cell: str) -> Counter:
     """(model, W, L) of every kit resistor in one subcircuit, counted with its multiplier."""
     path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"{path}: no such netlist")
     try:
-        text = path.read_text()
-    except UnicodeDecodeError as error:
-        raise CheckError(f"{path}: not a text netlist") from error
+        text = netlist.text_of(path)
+    except netlist.NetlistError as error:
+        raise CheckError(str(error)) from error
     found = Counter()
     inside = False
     closed = False
