@@ -7,7 +7,7 @@ import pytest
 
 from guidra import netlist
 from guidra.bench import drift
-from tests.simlog import printed
+from tests.simlog import printed, run_sample
 
 ROOT = Path(__file__).parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined" / "continuous"
@@ -126,13 +126,8 @@ def test_offset_sample_27_at_ss_hot_high_rlo_starts_from_a_true_point():
     subprocess.run(["signoff", "sim", "signoff/fdota_drift.toml", "offset", "--schematic", "--samples", "0",
                     "--corner", corner.name, "-D", f"netlists={(netlists / corner.name).relative_to(ROOT)}",
                     "--out", str(out)], cwd=ROOT, capture_output=True, timeout=600)
-    folder = ROOT / out / "spec" / "offset" / corner.name
-    deck = (folder / "run.sp").read_text()
-    deck = deck.replace(".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1")
-    deck, seeds = re.subn(r"\.option seed=\d+", ".option seed=27", deck)
-    assert seeds >= 1
-    (folder / "sample_27.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "sample_27.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
-    assert "note: false starting point" in done.stdout
-    figures = {m.group(1): float(m.group(2)) for m in re.finditer(r"^(\w+) = (\S+)$", done.stdout, re.M)}
+    printed_text = run_sample(ROOT / out / "spec" / "offset" / corner.name, 27)
+    assert "note: false starting point" in printed_text
+    assert not re.search(r"^(error|doanalyses)", printed_text, re.M | re.I)
+    figures = {m.group(1): float(m.group(2)) for m in re.finditer(r"^(\w+) = (\S+)$", printed_text, re.M)}
     assert abs(figures["vos_mv"]) < 10

@@ -1,10 +1,11 @@
 import math
+import re
 import subprocess
 from pathlib import Path
 
 import pytest
 
-from tests.simlog import value
+from tests.simlog import run_sample, value
 
 ROOT = Path(__file__).parent.parent
 RUNS = ROOT / "build" / "signoff" / "fdota.sim.residual+cmrr" / "spec"
@@ -64,3 +65,14 @@ def test_residual_against_a_fitted_sine(two_samples, sample):
     # the last one and a half periods, which is no whole number of periods
     fitted = fitted_amplitude(folder / "residual.txt", 1.04e-3, 4.04e-3) * 1e6
     assert residual == pytest.approx(fitted, rel=0.05)
+
+
+# mismatch sample 12 at ff_cold_high_rhi stopped at the enable edge on a time step too small
+def test_residual_sample_12_at_ff_cold_high_rhi_runs_through():
+    out = "build/signoff/test_residual/sample_12"
+    subprocess.run(["signoff", "sim", "signoff/fdota.toml", "residual", "--schematic", "--samples", "0",
+                    "--corner", "ff_cold_high_rhi", "--out", out], cwd=ROOT, capture_output=True, timeout=900)
+    printed = run_sample(ROOT / out / "spec" / "residual" / "ff_cold_high_rhi", 12)
+    assert not re.search(r"^(error|doanalyses)", printed, re.M | re.I)
+    residual = re.search(r"^vres_uv = (\S+)$", printed, re.M)
+    assert residual and 0 < float(residual.group(1)) < 1000
