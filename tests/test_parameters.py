@@ -293,32 +293,42 @@ def test_largest_cell_stays_under_the_area(tmp_path, params):
 
 
 # refusals end to end: the command writes nothing
+def own_pair(*changes: str, drop: str = "") -> list[str]:
+    """The README's own pair with some parameters changed, added or dropped."""
+    params = {"device": "nfet_01v8", "w": "4", "l": "1", "fingers": "2"}
+    params.pop(drop, None)
+    for change in changes:
+        key, _, value = change.partition("=")
+        params[key] = value
+    words = ["--primitive", "diff_pair", "--cell", "own_pair"]
+    for key, value in params.items():
+        words += ["--param", f"{key}={value}"]
+    return words
+
+
+def own_ring(cell: str = "own_ring", *changes: str) -> list[str]:
+    words = ["--primitive", "guard_ring", "--cell", cell, "--param", "kind=ptap"]
+    for change in changes:
+        words += ["--param", change]
+    return words
+
+
 REFUSED_COMMANDS = [
-    ["--primitive", "diff_pair", "--cell", "own_pair", "--param", "device=nfet_01v8", "--param", "w=two",
-     "--param", "l=1", "--param", "fingers=2"],
-    ["--primitive", "diff_pair", "--cell", "own_pair", "--param", "device=nfet_01v8", "--param", "w=4",
-     "--param", "l=1", "--param", "fingers=4.0"],
-    ["--primitive", "diff_pair", "--cell", "own_pair", "--param", "device=nfet_01v8", "--param", "w=nan",
-     "--param", "l=1", "--param", "fingers=2"],
-    ["--primitive", "diff_pair", "--cell", "own_pair", "--param", "device=nfet_01v8", "--param", "w=4",
-     "--param", "l=nan", "--param", "fingers=2"],
-    ["--primitive", "diff_pair", "--cell", "own_pair", "--param", "device=nfet_01v8", "--param", "w=1000",
-     "--param", "l=1", "--param", "fingers=2"],
-    ["--primitive", "diff_pair", "--cell", "own_pair", "--param", "device=nfet_01v8", "--param", "w=4",
-     "--param", "l=1e6", "--param", "fingers=2"],
-    ["--primitive", "diff_pair", "--cell", "own_pair", "--param", "device=nfet_01v8", "--param", "w=4",
-     "--param", "l=1", "--param", "fingers=2", "--param", "ring_width=0.4"],
-    ["--primitive", "diff_pair", "--cell", "own_pair", "--param", "device=nfet_01v8", "--param", "w=4",
-     "--param", "l=1", "--param", "fingers=2", "--param", "kit=nokit"],
-    ["--primitive", "diff_pair", "--cell", "own_pair", "--param", "device=nfet_01v8", "--param", "w=4",
-     "--param", "fingers=2"],
-    ["--primitive", "diff_pair", "--cell", "own_pair", "--param", "device=nfet_01v8", "--param", "w=4",
-     "--param", "l=1", "--param", "fingers=2", "--param", "width=3"],
-    ["--primitive", "guard_ring", "--cell", "own ring", "--param", "kind=ptap"],
-    ["--primitive", "guard_ring", "--cell", "own/ring", "--param", "kind=ptap"],
-    ["--primitive", "guard_ring", "--cell", "..", "--param", "kind=ptap"],
-    ["--primitive", "guard_ring", "--cell", "own_ring", "--param", "kind=ptap", "--param", "width=0.4"],
-    ["--primitive", "guard_ring", "--cell", "own_ring", "--param", "kind=ptap", "--param", "inner=0,0,4"],
+    own_pair("w=two"),
+    own_pair("fingers=4.0"),
+    own_pair("w=nan"),
+    own_pair("l=nan"),
+    own_pair("w=1000"),
+    own_pair("l=1e6"),
+    own_pair("ring_width=0.4"),
+    own_pair("kit=nokit"),
+    own_pair(drop="l"),
+    own_pair("width=3"),
+    own_ring("own ring"),
+    own_ring("own/ring"),
+    own_ring(".."),
+    own_ring("own_ring", "width=0.4"),
+    own_ring("own_ring", "inner=0,0,4"),
     ["--primitive", "no_primitive", "--cell", "own_ring"],
     ["nocell"],
 ]
