@@ -119,3 +119,20 @@ def test_one_unit_with_its_injector_gives_4ktr(noise_runs, tmp_path):
     # the unit's own noise is missing, so its density is the injector's 4kT/R times the unit
     expected = math.sqrt(4 * BOLTZMANN * (80 + 273.15) / 28000.0) * ohms
     assert figures["density"] == pytest.approx(expected, rel=0.01)
+
+
+@pytest.mark.parametrize("words", ["Error: no such vector x", "doAnalyses: iteration limit reached"])
+def test_an_ngspice_error_fails_the_bench(tmp_path, monkeypatch, words):
+    from guidra.bench import run
+
+    deck = f"an error\n.control\necho {words}\necho vn_nv = 70\n.endc\n.end\n"
+    with pytest.raises(BenchError, match="ngspice failed"):
+        run.ngspice(deck, tmp_path, "broken")
+
+
+def test_a_missing_setting_fails_the_bench(monkeypatch):
+    from guidra.bench import run
+
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    with pytest.raises(BenchError, match="SIGNOFF_NETLIST is not set"):
+        run.setting("SIGNOFF_NETLIST")

@@ -32,9 +32,12 @@ def ngspice(deck: str, folder: Path, name: str) -> dict[str, float]:
         raise BenchError(f"{name}: ngspice ran past {NGSPICE_MINUTES} minutes") from error
     log = done.stdout + done.stderr
     (folder / f"{name}.out").write_text(log)
-    errors = [line for line in log.splitlines() if line.lower().startswith("error")]
+    errors = [line for line in log.splitlines() if line.lower().startswith(("error", "doanalyses"))]
     if done.returncode or errors:
         raise BenchError(f"{name}: ngspice failed ({done.returncode}): {'; '.join(errors[:3])}")
+    failed = [line for line in log.splitlines() if line.startswith("failed run")]
+    if failed:
+        raise BenchError(f"{name}: {failed[0]}")
     figures = {}
     for line in log.splitlines():
         match = FIGURE.match(line)
