@@ -240,7 +240,7 @@ The start-up bench starts from the operating point with ``en`` low, raises ``en`
 Stretch rows
 ------------
 
-The stretch rows are printed and gate nothing. On commit bd08b0b, ``signoff sim signoff/fdota.toml cmrr psrr residual noise powerdown --schematic`` met every one of them on the schematic.
+The stretch rows are printed and gate nothing. On commit c0a9cbc, ``signoff sim signoff/fdota.toml cmrr psrr residual noise powerdown --schematic`` met every one of them on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -262,7 +262,7 @@ The stretch rows are printed and gate nothing. On commit bd08b0b, ``signoff sim 
      - tt, sample 10 of 40
      - at most 1000 uV in each sample
    * - noise_1khz
-     - 65.3 nV/rtHz
+     - 82.3 nV/rtHz
      - ss_hot_low
      - at most 100 nV/rtHz
    * - powerdown_current
@@ -270,12 +270,92 @@ The stretch rows are printed and gate nothing. On commit bd08b0b, ``signoff sim 
      - fs_hot_low
      - at most 100 nA
 
-The CMRR bench drives the input difference and then the input common mode at 500 Hz and takes the ratio of the two differential output gains. The residual bench reproduces the balancing test of the paper (section V): after power-up it applies a 100 mV, 500 Hz tone to both inputs for two periods at a 2 us step and takes the 500 Hz component of the differential output by a discrete Fourier sum. A 100 mV tone at a closed-loop CMRR of C dB leaves 100 mV x 10 / 10^(C/20), so 1 mV is the same 60 dB. ``tests/test_residual_cmrr.py`` holds the two benches to that within 1 dB on two samples. In the run above they agreed within 0.12 dB (123.4 uV against 124 uV from 78.13 dB, and 25.6 uV against 25.3 uV from 91.96 dB). The worst CMRR sample is where the resistor array alone puts it (0.546 % common-mode to differential gain in ``fdota_rnet`` is 65.3 dB at a gain of 10), so the amplifier's own mismatch adds little. The noise bench drives the input difference from one source and refers the differential output noise to it. Of its 57 nV/rtHz at tt, R1 and R2 give 43 nV/rtHz. The power-down current is leakage with ``en`` low, highest at fs_hot_low.
+The CMRR bench drives the input difference and then the input common mode at 500 Hz and takes the ratio of the two differential output gains. The residual bench reproduces the balancing test of the paper (section V): after power-up it applies a 100 mV, 500 Hz tone to both inputs for two periods at a 2 us step and takes the 500 Hz component of the differential output by a discrete Fourier sum. A 100 mV tone at a closed-loop CMRR of C dB leaves 100 mV x 10 / 10^(C/20), so 1 mV is the same 60 dB. The worst CMRR sample is where the resistor array alone puts it (0.546 % common-mode to differential gain in ``fdota_rnet`` is 65.3 dB at a gain of 10), so the amplifier's own mismatch adds little. The power-down current is leakage with ``en`` low, highest at fs_hot_low.
+
+The Fourier sum runs over exactly two periods, the 2000 points from the start of the tone, and the bench prints the number of periods in its window (``window_periods``). Until commit c0a9cbc the window held 2001 points, so its last point repeated the first and about 1/1000 of the output offset leaked into the sum. That was the floor of about 20 uV that the residual bench showed before. ``tests/test_residual_cmrr.py`` checks that the window holds whole periods and holds the figure of two samples within 5 % of a sine fitted by least squares, with an offset and a drift, over the last one and a half periods of the same run, and within 1 dB of the CMRR bench. In the run above all 40 samples at tt agree with the CMRR bench within 0.06 dB.
+
+.. list-table:: Residual against the CMRR bench and a fitted sine, tt, run above
+   :header-rows: 1
+
+   * - sample
+     - residual (uV)
+     - from the CMRR (uV)
+     - fitted sine (uV)
+     - 2001-point window (uV)
+   * - 1
+     - 25.09
+     - 25.24 (91.96 dB)
+     - 24.97
+     - 25.65
+   * - 2
+     - 123.36
+     - 123.9 (78.13 dB)
+     - 123.38
+     - 123.39
+
+Resistor noise
+~~~~~~~~~~~~~~
+
+ngspice gives the kit's ``res_xhigh_po`` body no thermal noise, because the body is a resistor whose value is an expression of its own voltage. The noise bench therefore puts it back. ``guidra/bench/noise.py`` reads the netlist that ``signoff`` hands it, measures every unit alone at the corner with 1 mV across it, and places a noise current of 4kT/R across each unit whose two ends are apart, at the corner's temperature. That covers all 30 units of ``fdota_g10``: R1 and R2, the CMFB degeneration, Rz, R_B and the VOCM divider. The current comes from a plain resistor of the same value whose own noise current is copied across the unit, so it carries no DC or signal current. The kit's head resistors already carry noise, so they are counted twice, which is under 1 % of the noise power of any unit. The bench drives the input difference from one source, refers the differential output noise to it, and prints the density with the bodies (``vn_nv``, the row's figure) and without them (``vn_devices_nv``).
+
+.. list-table:: Input-referred noise at 1 kHz (nV/rtHz), ``signoff sim signoff/fdota.toml noise --schematic`` on commit c0a9cbc
+   :header-rows: 1
+
+   * - corner
+     - with the bodies
+     - devices only
+     - bodies alone
+   * - tt
+     - 71.7
+     - 57.3
+     - 43.1
+   * - ss_cold_low
+     - 70.2
+     - 55.9
+     - 42.5
+   * - ss_hot_low
+     - 82.3
+     - 65.3
+     - 50.2
+   * - ss_hot_high_rlo
+     - 74.6
+     - 60.9
+     - 43.1
+   * - ff_hot_low
+     - 74.0
+     - 60.1
+     - 43.1
+   * - ff_hot_high
+     - 73.5
+     - 59.5
+     - 43.1
+   * - ff_cold_high_rhi
+     - 68.2
+     - 53.3
+     - 42.5
+   * - sf_cold_low
+     - 67.6
+     - 54.7
+     - 39.6
+   * - sf_hot_high
+     - 78.4
+     - 62.9
+     - 46.8
+   * - fs_cold_high
+     - 65.2
+     - 51.7
+     - 39.6
+   * - fs_hot_low
+     - 77.3
+     - 61.6
+     - 46.8
+
+The figure without the bodies is the one this row printed until commit c0a9cbc (65.3 nV/rtHz at worst). At tt the bench gives 71.7 nV/rtHz against a hand sum of 71.7, which adds the 57.3 nV/rtHz of the devices to the 43.0 nV/rtHz of R1 and R2 from ``guidra.sizing.resistor_noise``, so the other 26 units add little. ``tests/test_noise_bench.py`` holds the figure at tt within 10 % of that hand sum and the bodies' share within 5 % of the hand figure for R1 and R2, holds the bodies' share at ss_hot_low against tt by the ratio of 4kTR (15 % more R at 353 K against 300 K), and holds one unit with its noise current against 4kT/R at 80 C within 1 %.
 
 Hand budget
 -----------
 
-``guidra/sizing.py`` recomputes the budget from the kit's constants, which are listed at its top with their sources, and ``tests/test_sizing.py`` holds each figure against the schematic within the stated factor. The hand figures are ``python -m guidra.sizing`` on commit 655f59d, and the simulated figures come from the run named above.
+``guidra/sizing.py`` recomputes the budget from the kit's constants, which are listed at its top with their sources, and ``tests/test_sizing.py`` holds each figure against the schematic within the stated factor. The hand resistors carry the drift of the kit's body card, so at the hot and cold corners the supply current is held against the drift stand-in (Resistor drift) instead of the plain schematic. The hand figures are ``python -m guidra.sizing`` on commit 84353d6, and the simulated figures come from the runs named above.
 
 .. list-table::
    :header-rows: 1
@@ -285,7 +365,7 @@ Hand budget
      - schematic
      - held within
    * - supply current
-     - 31.6 uA
+     - 31.7 uA
      - 31.4 uA
      - factor 1.3, at every corner
    * - open-loop gain, loaded by ``fdota_rnet``
@@ -313,9 +393,9 @@ Hand budget
      - 50 % drawn
      - drawn at least needed
    * - resistor noise of R1 and R2
-     - 43 nV/rtHz
-     - not simulated
-     - 
+     - 43.0 nV/rtHz
+     - 43.1 nV/rtHz, all 30 units (noise bench)
+     - 5 %
 
 The hand gain multiplies the first stage (gm1 over the pair's output conductance, 40.8 dB) by the second (gm6 over its output conductance and the 561 kohm of R1 and R2, 29.6 dB). The open-loop bench takes the gain as the loop gain over the measured feedback factor (1/11.0), because with the probe's series source alone the network's load current is hidden from the second stage, which then reads about 7 dB high. The hand start-up time leaves out the common-mode settling of the degenerated CMFB, so it reads low.
 
@@ -741,7 +821,7 @@ Before the corners count as closed, the amplifier was run once at every crossing
 Mismatch at every corner
 ------------------------
 
-The specification runs its mismatch rows at tt. Outside CI the offset bench was also run with the same 40 fixed-seed samples at the ten other corners, on commit 2c222d8, by ``signoff sim signoff/fdota.toml offset --schematic --samples 40`` with those corners named in ``--corner``. Every corner meets the 2 mV limit. The CMRR, PSRR and residual benches were run the same way on commit bd08b0b, 400 runs each, and the second table gives the worst sample of each among the runs that ngspice finished without an error.
+The specification runs its mismatch rows at tt. Outside CI the offset bench was also run with the same 40 fixed-seed samples at the ten other corners, on commit 2c222d8, by ``signoff sim signoff/fdota.toml offset --schematic --samples 40`` with those corners named in ``--corner``. Every corner meets the 2 mV limit. The CMRR and PSRR benches were run the same way on commit bd08b0b, 400 runs each, and the residual bench on commit aca8662, whose window holds whole periods. The second table gives the worst sample of each among the runs that ngspice finished without an error.
 
 .. list-table:: Offset sigma over 40 samples (mV)
    :header-rows: 1
@@ -789,37 +869,76 @@ The specification runs its mismatch rows at tt. Outside CI the offset bench was 
    * - ss_hot_high_rlo
      - 65.48
      - 71.66
-     - 530.8
+     - 530.9
    * - ff_hot_low
      - 65.53
      - 67.86
-     - 526.8
+     - 526.9
    * - ff_hot_high
      - 65.50
      - 68.00
-     - 528.8
+     - 528.9
    * - ff_cold_high_rhi
      - 65.42
      - 71.73
-     - 533.9 (39 runs)
+     - 534.0
    * - sf_cold_low
      - 28.90 (37 runs)
      - -248.9 (37 runs)
-     - 527.0
+     - 527.1
    * - sf_hot_high
      - 65.48
      - 71.68
-     - 530.4
+     - 530.5
    * - fs_cold_high
      - 65.41 (29 runs)
      - 71.70 (29 runs)
-     - 534.5
+     - 534.6
    * - fs_hot_low
      - 65.58
      - 66.81
-     - 522.8
+     - 522.9
 
-The residual bench powers the amplifier up in a transient and meets 1000 uV in every sample at every corner. The CMRR and PSRR benches need an operating point, and there they are not yet trustworthy at these corners. At sf_cold_low sample 16 the CMRR bench gives 28.9 dB and the PSRR bench -248.9 dB, while the residual bench gives 161.5 uV, which is 75.8 dB. At ss_cold_low sample 9 the CMRR bench is 4.8 dB from the residual bench, and that sample gives the PSRR of 52.37 dB. The first is a false operating point inside the rails, which the rail check does not catch, and the disagreement points to the same at the second; the PSRR of that sample has not been checked another way. Another 16 runs were voided by the kit resistor's overflow. The two AC figures at these corners stay open in ``signoff/pending``. At tt, where CI runs them, all 40 CMRR samples agree with the residual bench within 1 dB except samples 23 and 34, whose residuals (36 and 28 uV) are near the transient bench's own floor of about 20 uV.
+The residual bench powers the amplifier up in a transient and meets 1000 uV in all 400 samples. The CMRR and PSRR benches need an operating point, and there they are not yet trustworthy at these corners. At sf_cold_low sample 16 the CMRR bench gives 28.9 dB and the PSRR bench -248.9 dB, while the residual bench gives 160.6 uV, which is 75.9 dB. At ss_cold_low sample 9 the CMRR bench was 4.8 dB from the residual bench of commit bd08b0b, and that sample gives the PSRR of 52.37 dB. The first is a false operating point inside the rails, which the rail check does not catch, and the disagreement points to the same at the second; the PSRR of that sample has not been checked another way. Another 16 runs were voided by the kit resistor's overflow. The two AC figures at these corners stay open in ``signoff/pending``. At tt, where CI runs them, all 40 CMRR samples agree with the residual bench within 0.06 dB (Stretch rows).
+
+Resistor drift
+--------------
+
+The kit's ``res_xhigh_po`` body carries its temperature coefficients in its model card: tc1 = -1.47e-3 - 5e-7 rs and tc2 = 2.7e-6 about tnom = 25 C, where rs is the sheet resistance of the res corner. ngspice applies neither to a resistor whose value is an expression of its own voltage, so every hot and cold corner of ``signoff run`` simulates the bodies at their 25 C value. A unit of ``fdota_rnet`` (2p85, l = 142.5 um) reads 102051, 102051 and 102046 ohm at -20, 27 and 80 C, where the card asks for 11.7 % more at -20 C and 12.8 % less at 80 C. The row ``open:resistor_drift`` of ``signoff/pending`` holds this with a reason that starts with ``tool:``, and no figure of ``signoff run`` counts the drift.
+
+``make drift`` stands in, outside CI. ``python -m guidra.bench.drift`` writes the schematic netlists of each hot and cold corner with the length of every body stretched so that the body, which the kit makes proportional to the length less 0.0592 um, takes the factor 1 + tc1 (T - 25) + tc2 (T - 25)^2, with tc1 from the corner's own rs. The head resistors keep what ngspice gives them. The length also sets the body's capacitance to the substrate and its mismatch, which follow the factor and its inverse square root. ``signoff/fdota_drift.toml`` runs the rows that hang on resistor values on those netlists, and ``signoff/fdota.toml`` runs the same rows on the plain schematic at the same corners. The offset row runs with its 40 fixed-seed samples at every corner in both.
+
+.. list-table:: Body factor of the stand-in
+   :header-rows: 1
+
+   * - res corner
+     - rs (ohm)
+     - tc1 (/K)
+     - at -20 C
+     - at 80 C
+   * - low
+     - 1700
+     - -2.32e-3
+     - no corner
+     - 0.8806
+   * - typical
+     - 2000
+     - -2.47e-3
+     - 1.1166
+     - 0.8723
+   * - high
+     - 2300
+     - -2.62e-3
+     - 1.1234
+     - 0.8641
+
+``tests/test_drift.py`` reads tc1, tc2 and tnom from the kit's card and the sheet resistance from the kit's corner files, and holds one stand-in unit of ``fdota_rnet`` at 80 C against the card's hand value within 0.5 % (89027 against 89021 ohm).
+
+The table below was made on commit c0a9cbc by ``make drift``, which writes it to ``doc/drift_table.rst`` with ``python -m guidra.bench.drift_table``. Each cell gives the figure on the plain schematic and then with the stand-in. Every row is met with the stand-in at every corner. R_B sets the bias current, so the supply current rises by 15 to 17 % at the hot corners and falls by 11 to 12 % at the cold ones, and the start-up time moves the other way. The worst supply current becomes 50.7 uA at ff_hot_high against 60 uA. The full-scale common-mode error at fs_hot_low rises from 10.7 to 12.7 mV against 20 mV. The open-loop gain, both phase margins, the offset and the power-down current move by less than 1 %, and the full-scale gain error by less than 0.01 percentage points.
+
+.. include:: drift_table.rst
+
+Two cases of the stand-in are kept in ``tests/test_drift.py``. A full-scale run at sf_cold_low with every length multiplied by 1.11662 once ended with both outputs at -0.92 V and 9.5 mA drawn, while 1.1166 and 1.1167 ran normally. On commit c0a9cbc all three run normally (0.427 % gain error), with the length written in five ways, so that state was not reproduced. With the bodies scaled for ss_hot_high_rlo, offset sample 27 started from a false point with ``en`` low, 12.6 kV across a CMFB degeneration unit and 217 uA drawn, and ngspice stopped on a time step too small. The plain schematic started from such a point at ff_cold_high_rhi sample 24 as well. The transient benches now solve such a start again by source stepping (Simulator notes), and both samples run.
 
 Faults
 ------
@@ -852,4 +971,4 @@ Simulator notes
 
 The kit's ``res_xhigh_po`` body has a voltage coefficient, 1 - bp2 + bp2 sqrt(1 + (bq2 V Efac)^2) with bp2 negative, that crosses zero a few hundred volts across a unit. A plain Newton start can settle on a false operating point with the resistor string hundreds of volts off, and gmin or source stepping can drive the same expression out of range, which is an ngspice error. The supply, offset, full-scale and start-up benches therefore power the amplifier up from its ``en``-low state in a transient with Gear integration (trapezoidal integration jumped out of the rails at sf_hot_high). The loop benches need an operating point, so ``signoff/fdota.toml`` turns gmin stepping off, the benches give node hints, and a point outside the rails is solved again by source stepping.
 
-A run that ends in a false state is reported as a failed run and prints no figure, so its row reads as not measured and fails. A transient bench counts a run as false when either output leaves the rails by more than 0.1 V at any time or the supply current ends above 1 mA, and it runs once more at a finer maximum step first (10 ns in place of 100 ns, 5 ns in place of 20 ns for the start-up, 0.5 us in place of 2 us for the residual). An operating-point bench counts a point as false when an output or the feedback node is outside the rails or more than 1 mA is drawn after source stepping. ``tests/test_failed_runs.py`` plants an ideal source that holds ``outp`` 0.11 V under ``vss`` (just past the margin), one at 0.09 V (just inside), 1.7 kohm across the supply (just over 1 mA) and 2.2 kohm (0.82 mA) in the schematic of ``fdota`` and runs every ``fdota_g10`` bench on each.
+A transient bench first solves its starting point with ``en`` low. A point that draws more than 1 uA or has an output outside the rails is a false solution, met at a few mismatch samples of the offset and residual benches (Resistor drift), and it is solved again by source stepping. A run that ends in a false state is reported as a failed run and prints no figure, so its row reads as not measured and fails. A transient bench counts a run as false when either output leaves the rails by more than 0.1 V at any time or the supply current ends above 1 mA, and it runs once more from a source-stepped start at a finer maximum step first (10 ns in place of 100 ns, 5 ns in place of 20 ns for the start-up, 0.5 us in place of 2 us for the residual). The residual bench also sets 1 Tohm from every node to ground (``rshunt``), because at its 2 us step the enable edge stopped mismatch sample 12 at ff_cold_high_rhi on a time step too small, which voids the run; that moves the residual of the sample by 0.005 %, and ``tests/test_residual_cmrr.py`` keeps the sample as a case. An operating-point bench counts a point as false when an output or the feedback node is outside the rails or more than 1 mA is drawn after source stepping. ``tests/test_failed_runs.py`` plants an ideal source that holds ``outp`` 0.11 V under ``vss`` (just past the margin), one at 0.09 V (just inside), 1.7 kohm across the supply (just over 1 mA) and 2.2 kohm (0.82 mA) in the schematic of ``fdota`` and runs every ``fdota_g10`` bench on each.

@@ -51,7 +51,7 @@ The last line of a run is its verdict.
 
 A check that cannot run, for example because a file is missing or a tool crashed or timed out, counts as failed. Each run empties `build/signoff/NAME/` first and leaves its `report.json` there, with the logs and command lines of every tool.
 
-`signoff` takes the kit from the `kit` key of the configuration, which is `sky130` in `signoff/primitives.limits.toml` and `signoff/fdota.limits.toml`. Its help allows `$PDK_ROOT` in the paths of a configuration, and its notes on digital blocks find the kit's files under `$PDK_ROOT/sky130A`, but it does not say where `signoff` looks for the kit when `PDK_ROOT` is unset. The generators read `PDK_ROOT` and fall back to `/opt/pdk`. A kit installed elsewhere is therefore given by exporting `PDK_ROOT` before both `make` and `signoff`.
+`signoff` takes the kit from the `kit` key of the configuration, which is `sky130` in `signoff/primitives.limits.toml` and `signoff/fdota.limits.toml`, and reads it from `$PDK_ROOT/sky130A`. The model header of every simulation it runs includes the kit's files from there (`libs.tech/combined`), so `PDK_ROOT` must be set in its environment, as it is on the project's machines. The generators read `PDK_ROOT` too and fall back to `/opt/pdk` when it is unset. A kit installed elsewhere is given by exporting `PDK_ROOT` before both `make` and `signoff`.
 
 One bench of the amplifier is run at one corner with `signoff sim`, which prints every figure the bench prints:
 
