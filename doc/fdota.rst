@@ -233,7 +233,7 @@ The table gives every row that the schematic is held to, at the eleven corners o
      - fs_hot_low
      - 9.28 mV
 
-``fullscale_gain`` and ``fullscale_common_mode`` are the project's own rows for the full-scale input, from case C1 of ``doc/design_review.rst``.
+``fullscale_gain`` and ``fullscale_common_mode`` are the project's own rows for the full-scale input, from case C1 of ``doc/design_review.rst``. Both are judged at nominal. Over 40 mismatch samples at tt, ``signoff sim signoff/fdota.toml fullscale --schematic --samples 40 --corner tt`` on commit a46f248 put the output common mode up to 48.9 mV from ``vocm`` (sigma 13.1 mV, 18 samples over 20 mV) and the gain error up to 4.2 %, which counts the input offset that ``offset_sigma`` holds. The common-mode spread is open in ``signoff/pending`` as ``open:fullscale_mismatch`` and its cause is not analysed yet.
 
 The start-up bench starts from the operating point with ``en`` low, raises ``en`` at 1 us, runs 100 us with 1 pF on ``vocm`` and 2 pF on each output, and takes the time until both outputs stay within 1 mV of their final values. It prints 999 unless the final differential output is within 2 % of 100 mV, the output common mode within 20 mV of ``vocm`` and the supply current above 5 uA.
 
