@@ -6,10 +6,10 @@ import klayout.db as db
 import sky130_hdl21 as sky130
 
 from .. import draw, magic, views
-from ..pdk import KIT, MOS, MOS_L_MAX, MOS_W_MAX, ParameterError, check_cell_name, check_number, check_tuple, mos_device
+from ..pdk import KIT, ParameterError, check_cell_name, check_number, check_tuple, mos_device
 from . import rows
 from .diff_pair import PRIMITIVES
-from .guard_ring import MAX_WIDTH, MIN_WIDTH, check_ring_width
+from .guard_ring import check_ring_width
 
 DUMMY = "D"
 REF = "ref"
@@ -72,16 +72,7 @@ class CascodeMirror(rows.MatchedCell):
 
     def limits(self) -> dict:
         """Bounds of every numeric parameter, the kit's minimum device below; ratios are checked on their own."""
-        mos = MOS[self.device]
-        return {
-            "w": (mos.wmin, MOS_W_MAX),
-            "l": (mos.lmin, MOS_L_MAX),
-            "cascode_w": (mos.wmin, MOS_W_MAX),
-            "cascode_l": (mos.lmin, MOS_L_MAX),
-            "ref_units": (1, REF_UNITS_MAX),
-            "dummies": (1, rows.DUMMIES_MAX),
-            "ring_width": (MIN_WIDTH, MAX_WIDTH),
-        }
+        return {**self.device_limits("", "cascode_"), "ref_units": (1, REF_UNITS_MAX)}
 
     @property
     def outputs(self) -> list[str]:

@@ -6,10 +6,9 @@ import klayout.db as db
 import sky130_hdl21 as sky130
 
 from .. import draw, magic, views
-from ..pdk import (KIT, MOS, MOS_L_MAX, MOS_W_MAX, ParameterError, check_cell_name, check_flag, check_number,
-                   mos_device)
+from ..pdk import KIT, ParameterError, check_cell_name, check_flag, check_number, mos_device
 from . import rows
-from .guard_ring import MAX_WIDTH, MIN_WIDTH, check_ring_width
+from .guard_ring import check_ring_width
 
 PRIMITIVES = {
     "nfet_01v8": sky130.primitives.NMOS_1p8V_STD,
@@ -55,15 +54,7 @@ class DiffPair(rows.MatchedCell):
 
     def limits(self) -> dict:
         """Bounds of every numeric parameter, the kit's minimum device below."""
-        mos = MOS[self.device]
-        return {
-            "w": (mos.wmin, MOS_W_MAX),
-            "l": (mos.lmin, MOS_L_MAX),
-            "fingers": (2, FINGERS_MAX),
-            "rows": (1, ROWS_MAX),
-            "dummies": (1, rows.DUMMIES_MAX),
-            "ring_width": (MIN_WIDTH, MAX_WIDTH),
-        }
+        return {**self.device_limits(""), "fingers": (2, FINGERS_MAX), "rows": (1, ROWS_MAX)}
 
     @property
     def sources(self) -> tuple[str, ...]:

@@ -5,8 +5,9 @@ import hdl21 as h
 import klayout.db as db
 
 from .. import draw, views
-from ..pdk import COVER_LAYERS, NAME_RULE, ParameterError, check_name, check_number, mos_device
-from .guard_ring import GuardRing
+from ..pdk import (COVER_LAYERS, MOS, MOS_L_MAX, MOS_W_MAX, NAME_RULE, ParameterError, check_name, check_number,
+                   mos_device)
+from .guard_ring import MAX_WIDTH, MIN_WIDTH, GuardRing
 
 UNIT_GAP = 0.6
 BUS_WIDTH = 0.4
@@ -48,6 +49,16 @@ class MatchedCell:
     @property
     def ring_kind(self) -> str:
         return "ptap" if self.mos.polarity == "n" else "ntap"
+
+    def device_limits(self, *prefixes: str) -> dict:
+        """W and L bounds of each device kind named by its prefix, from the kit's minimum device,
+        with the dummies and the ring."""
+        mos = MOS[self.device]
+        found = {}
+        for prefix in prefixes:
+            found[f"{prefix}w"] = (mos.wmin, MOS_W_MAX)
+            found[f"{prefix}l"] = (mos.lmin, MOS_L_MAX)
+        return {**found, "dummies": (1, DUMMIES_MAX), "ring_width": (MIN_WIDTH, MAX_WIDTH)}
 
 
 @dataclass
