@@ -57,6 +57,29 @@ def test_unreadable_netlists_are_not_scaled(case, words):
         drift.scaled((CASES / "netlists" / case).read_text(), 1.1)
 
 
+def unit_ohms(header: Path, cell: str, length: float, temp: float) -> float:
+    """One res_xhigh_po unit read with 1 mV across it at a temperature."""
+    folder = header.parent
+    deck = "\n".join([f"unit at {temp} C", f".include {header}", f".temp {temp}",
+                      f"xunit a 0 0 {cell} l={length}", "vtest a 0 1m",
+                      ".control", "op", "let r = -1m / i(vtest)", "echo r = $&r", ".endc", ".end", ""])
+    (folder / "unit.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "unit.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
+    found = re.search(r"^r = (\S+)", done.stdout, re.M)
+    assert found, done.stdout[-2000:] + done.stderr[-2000:]
+    return float(found.group(1))
+
+
+# the reason for the stand-in: ngspice gives the body the same value at every temperature. should
+# this fail, ngspice applies the card, and the stand-in would count the drift twice
+def test_ngspice_gives_the_body_no_drift(tmp_path):
+    header = stand_in_header(tmp_path)
+    values = [unit_ohms(header, "sky130_fd_pr__res_xhigh_po_2p85", 142.5, temp) for temp in (-20, 27, 80)]
+    print("fdota_rnet unit at -20, 27 and 80 C: " + ", ".join(f"{value:.0f}" for value in values) + " ohm")
+    assert max(values) / min(values) - 1 < 0.001
+    assert drift.factor(-20) - 1 > 0.1 and 1 - drift.factor(80) > 0.1
+
+
 def test_stand_in_unit_at_80c_against_the_cards_hand_value(tmp_path):
     header = stand_in_header(tmp_path)
     line = next(line for line in drift.scaled((ROOT / "build" / "spice" / "fdota_rnet.spice").read_text(),
@@ -67,18 +90,10 @@ def test_stand_in_unit_at_80c_against_the_cards_hand_value(tmp_path):
     plain_l = float(next(inst for inst in netlist.read_file(ROOT / "build" / "spice" / "fdota_rnet.spice")
                          ["fdota_rnet"].instances if inst.name == cell.name).params["l"])
 
-    def ohms(length, temp):
-        deck = "\n".join([f"unit at {temp} C", f".include {header}", f".temp {temp}",
-                          f"xunit a 0 0 {cell.cell} l={length}", "vtest a 0 1m",
-                          ".control", "op", "let r = -1m / i(vtest)", "echo r = $&r", ".endc", ".end", ""])
-        (tmp_path / "unit.sp").write_text(deck)
-        done = subprocess.run(["ngspice", "-b", "unit.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-        return float(re.search(r"^r = (\S+)", done.stdout, re.M).group(1))
-
     tc1, tc2, tnom = card_tc("typical")
     step = 80 - tnom
-    hand = ohms(plain_l, tnom) * (1 + tc1 * step + tc2 * step * step)
-    stand_in = ohms(scaled_l, 80)
+    hand = unit_ohms(header, cell.cell, plain_l, tnom) * (1 + tc1 * step + tc2 * step * step)
+    stand_in = unit_ohms(header, cell.cell, scaled_l, 80)
     print(f"stand-in {stand_in:.1f} ohm, hand {hand:.1f} ohm")
     assert stand_in == pytest.approx(hand, rel=0.005)
 
