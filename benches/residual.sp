@@ -12,7 +12,7 @@ clp outp 0 2p
 cln outn 0 2p
 * the residual is microvolts on 0.9 V nodes, so the tolerances are set well below the default.
 * at the 2 us step the enable edge stopped one mismatch sample at ff_cold_high_rhi on a time step
-* too small; 1 Tohm from every node to ground carries it through and moves the residual by 0.005 %
+* too small; 1 Tohm from every node to ground carries it through and moves the residual by 0.004 %
 .option method=gear reltol=1e-5 vntol=1e-9 abstol=1e-15 rshunt=1e12
 
 .control

@@ -51,7 +51,7 @@ Findings R1 to R10 come from Design review of the plan, which was written before
      - The noise budget counted R1 alone. With R2 and the input pair's flicker noise it reaches 107 to 117 nV/rtHz.
      - moderate (stretch row)
      - Both resistors and the pair's flicker noise are in the budget, and the pair's gate area is set with the ``.noise`` bench.
-     - ``benches/noise.sp`` with the thermal noise of every ``res_xhigh_po`` body put back (``guidra/bench/noise.py``): 65.2 to 82.3 nV/rtHz over the corners on the schematic, 51.7 to 65.3 without the bodies; ``tests/test_noise_bench.py`` holds tt within 10 % of the hand sum
+     - ``benches/noise.sp`` with the thermal noise of every ``res_xhigh_po`` body put back (``guidra/bench/noise.py``): 65.2 to 82.3 nV/rtHz over the corners on the schematic, 51.7 to 65.3 without the bodies (``doc/fdota.rst``, commit c0a9cbc); ``tests/test_noise_bench.py`` holds tt within 10 % of the hand sum
    * - R9
      - The CI work had no time budget and counted 47 to 63 minutes on two cores.
      - moderate

@@ -296,7 +296,7 @@ The Fourier sum runs over exactly two periods, the 2000 points from the start of
 Resistor noise
 ~~~~~~~~~~~~~~
 
-ngspice gives the kit's ``res_xhigh_po`` body no thermal noise, because the body is a resistor whose value is an expression of its own voltage. The noise bench therefore puts it back. ``guidra/bench/noise.py`` reads the netlist that ``signoff`` hands it, measures every unit alone at the corner with 1 mV across it, and places a noise current of 4kT/R across each unit whose two ends are apart, at the corner's temperature. That covers all 30 units of ``fdota_g10``: R1 and R2, the CMFB degeneration, Rz, R_B and the VOCM divider. The current comes from a plain resistor of the same value whose own noise current is copied across the unit, so it carries no DC or signal current. The kit's head resistors already carry noise, so they are counted twice, which is under 1 % of the noise power of any unit. The bench drives the input difference from one source, refers the differential output noise to it, and prints the density with the bodies (``vn_nv``, the row's figure) and without them (``vn_devices_nv``).
+ngspice gives the kit's ``res_xhigh_po`` body no thermal noise, because the body is a resistor whose value is an expression of its own voltage. The noise bench therefore puts it back. ``guidra/bench/noise.py`` reads the netlist that ``signoff`` hands it, measures every unit alone at the corner with 1 mV across it, and places a noise current of 4kT/R across each unit whose two ends are apart, at the corner's temperature. That covers all 30 units of ``fdota_g10``: R1 and R2, the CMFB degeneration, Rz, R_B and the VOCM divider. The current comes from a plain resistor of the same value whose own noise current is copied across the unit, so it carries no DC or signal current. The kit's head resistors already carry noise, so they are counted twice. By hand that is under 1 % of the noise power of any unit, the most being 2 x 92 ohm of heads on the 20.3 kohm body of an Rz unit. The bench drives the input difference from one source, refers the differential output noise to it, and prints the density with the bodies (``vn_nv``, the row's figure) and without them (``vn_devices_nv``).
 
 .. list-table:: Input-referred noise at 1 kHz (nV/rtHz), ``signoff sim signoff/fdota.toml noise --schematic`` on commit c0a9cbc
    :header-rows: 1
@@ -904,7 +904,7 @@ The residual bench powers the amplifier up in a transient and meets 1000 uV in a
 Resistor drift
 --------------
 
-The kit's ``res_xhigh_po`` body carries its temperature coefficients in its model card: tc1 = -1.47e-3 - 5e-7 rs and tc2 = 2.7e-6 about tnom = 25 C, where rs is the sheet resistance of the res corner. ngspice applies neither to a resistor whose value is an expression of its own voltage, so every hot and cold corner of ``signoff run`` simulates the bodies at their 25 C value. A unit of ``fdota_rnet`` (2p85, l = 142.5 um) reads 102051, 102051 and 102046 ohm at -20, 27 and 80 C, where the card asks for 11.7 % more at -20 C and 12.8 % less at 80 C. The row ``open:resistor_drift`` of ``signoff/pending`` holds this with a reason that starts with ``tool:``, and no figure of ``signoff run`` counts the drift.
+The kit's ``res_xhigh_po`` body carries its temperature coefficients in its model card: tc1 = -1.47e-3 - 5e-7 rs and tc2 = 2.7e-6 about tnom = 25 C, where rs is the sheet resistance of the res corner. ngspice applies neither to a resistor whose value is an expression of its own voltage, so every hot and cold corner of ``signoff run`` simulates the bodies at their 25 C value. A unit of ``fdota_rnet`` (2p85, l = 142.5 um) reads 102051, 102051 and 102046 ohm at -20, 27 and 80 C in ``pytest -s tests/test_drift.py`` on commit 6ebae89, where the card asks for 11.7 % more at -20 C and 12.8 % less at 80 C. That test holds the three within 0.1 % of each other, so it fails once ngspice applies the card and the stand-in would count the drift twice. The row ``open:resistor_drift`` of ``signoff/pending`` holds this with a reason that starts with ``tool:``, and no figure of ``signoff run`` counts the drift.
 
 ``make drift`` stands in, outside CI. ``python -m guidra.bench.drift`` writes the schematic netlists of each hot and cold corner with the length of every body stretched so that the body, which the kit makes proportional to the length less 0.0592 um, takes the factor 1 + tc1 (T - 25) + tc2 (T - 25)^2, with tc1 from the corner's own rs. The head resistors keep what ngspice gives them. The length also sets the body's capacitance to the substrate and its mismatch, which follow the factor and its inverse square root. ``signoff/fdota_drift.toml`` runs the rows that hang on resistor values on those netlists, and ``signoff/fdota.toml`` runs the same rows on the plain schematic at the same corners. The offset row runs with its 40 fixed-seed samples at every corner in both.
 
@@ -932,13 +932,13 @@ The kit's ``res_xhigh_po`` body carries its temperature coefficients in its mode
      - 1.1234
      - 0.8641
 
-``tests/test_drift.py`` reads tc1, tc2 and tnom from the kit's card and the sheet resistance from the kit's corner files, and holds one stand-in unit of ``fdota_rnet`` at 80 C against the card's hand value within 0.5 % (89027 against 89021 ohm).
+``tests/test_drift.py`` reads tc1, tc2 and tnom from the kit's card and the sheet resistance from the kit's corner files, and holds one stand-in unit of ``fdota_rnet`` at 80 C against the card's hand value within 0.5 % (89027 against 89021 ohm in the same run).
 
 The table below was made on commit c0a9cbc by ``make drift``, which writes it to ``doc/drift_table.rst`` with ``python -m guidra.bench.drift_table``. Each cell gives the figure on the plain schematic and then with the stand-in. Every row is met with the stand-in at every corner. R_B sets the bias current, so the supply current rises by 15 to 17 % at the hot corners and falls by 11 to 12 % at the cold ones, and the start-up time moves the other way. The worst supply current becomes 50.7 uA at ff_hot_high against 60 uA. The full-scale common-mode error at fs_hot_low rises from 10.7 to 12.7 mV against 20 mV. The open-loop gain, both phase margins, the offset and the power-down current move by less than 1 %, and the full-scale gain error by less than 0.01 percentage points.
 
 .. include:: drift_table.rst
 
-Two cases of the stand-in are kept in ``tests/test_drift.py``. A full-scale run at sf_cold_low with every length multiplied by 1.11662 once ended with both outputs at -0.92 V and 9.5 mA drawn, while 1.1166 and 1.1167 ran normally. On commit c0a9cbc all three run normally (0.427 % gain error), with the length written in five ways, so that state was not reproduced. With the bodies scaled for ss_hot_high_rlo, offset sample 27 started from a false point with ``en`` low, 12.6 kV across a CMFB degeneration unit and 217 uA drawn, and ngspice stopped on a time step too small. The plain schematic started from such a point at ff_cold_high_rhi sample 24 as well. The transient benches now solve such a start again by source stepping (Simulator notes), and both samples run.
+Two cases of the stand-in are kept in ``tests/test_drift.py``. A full-scale run at sf_cold_low with every length multiplied by 1.11662 once ended with both outputs at -0.92 V and 9.5 mA drawn, while 1.1166 and 1.1167 ran normally. All three run normally in ``tests/test_drift.py`` on commit c0a9cbc and later, and hand runs before that commit with the length written in five ways ran normally as well, so that state was not reproduced. In a run of ``make drift`` before commit c0a9cbc, offset sample 27 with the bodies scaled for ss_hot_high_rlo stopped on a time step too small. Its deck's operating point with ``en`` low was false, with 12.6 kV across a CMFB degeneration unit and 217 uA drawn. In ``make drift`` on commit c0a9cbc the plain schematic started from such a point at ff_cold_high_rhi sample 24 as well, and was solved again. The transient benches now solve such a start again by source stepping (Simulator notes), and both samples run.
 
 Faults
 ------
@@ -971,4 +971,4 @@ Simulator notes
 
 The kit's ``res_xhigh_po`` body has a voltage coefficient, 1 - bp2 + bp2 sqrt(1 + (bq2 V Efac)^2) with bp2 negative, that crosses zero a few hundred volts across a unit. A plain Newton start can settle on a false operating point with the resistor string hundreds of volts off, and gmin or source stepping can drive the same expression out of range, which is an ngspice error. The supply, offset, full-scale and start-up benches therefore power the amplifier up from its ``en``-low state in a transient with Gear integration (trapezoidal integration jumped out of the rails at sf_hot_high). The loop benches need an operating point, so ``signoff/fdota.toml`` turns gmin stepping off, the benches give node hints, and a point outside the rails is solved again by source stepping.
 
-A transient bench first solves its starting point with ``en`` low. A point that draws more than 1 uA or has an output outside the rails is a false solution, met at a few mismatch samples of the offset and residual benches (Resistor drift), and it is solved again by source stepping. A run that ends in a false state is reported as a failed run and prints no figure, so its row reads as not measured and fails. A transient bench counts a run as false when either output leaves the rails by more than 0.1 V at any time or the supply current ends above 1 mA, and it runs once more from a source-stepped start at a finer maximum step first (10 ns in place of 100 ns, 5 ns in place of 20 ns for the start-up, 0.5 us in place of 2 us for the residual). An ngspice error in the first try, such as a time step too small, still voids the run, so the second try serves runs that finish in a false state. The residual bench also sets 1 Tohm from every node to ground (``rshunt``), because at its 2 us step the enable edge stopped mismatch sample 12 at ff_cold_high_rhi on a time step too small, which voids the run; that moves the residual of the sample by 0.005 %, and ``tests/test_residual_cmrr.py`` keeps the sample as a case. An operating-point bench counts a point as false when an output or the feedback node is outside the rails or more than 1 mA is drawn after source stepping. ``tests/test_failed_runs.py`` plants an ideal source that holds ``outp`` 0.11 V under ``vss`` (just past the margin), one at 0.09 V (just inside), 1.7 kohm across the supply (just over 1 mA) and 2.2 kohm (0.82 mA) in the schematic of ``fdota`` and runs every ``fdota_g10`` bench on each.
+A transient bench first solves its starting point with ``en`` low. A point that draws more than 1 uA or has an output outside the rails is a false solution, met at a few mismatch samples of the offset and residual benches (Resistor drift), and it is solved again by source stepping. A run that ends in a false state is reported as a failed run and prints no figure, so its row reads as not measured and fails. A transient bench counts a run as false when either output leaves the rails by more than 0.1 V at any time or the supply current ends above 1 mA, and it runs once more from a source-stepped start at a finer maximum step first (10 ns in place of 100 ns, 5 ns in place of 20 ns for the start-up, 0.5 us in place of 2 us for the residual). An ngspice error in the first try, such as a time step too small, still voids the run, so the second try serves runs that finish in a false state. The residual bench also sets 1 Tohm from every node to ground (``rshunt``), because at its 2 us step the enable edge stopped mismatch sample 12 at ff_cold_high_rhi on a time step too small, which voids the run; in a hand run of that sample's deck it moved the residual by 0.004 % (92.4841 uV with it, 92.4876 uV from the second try without it), and ``tests/test_residual_cmrr.py`` keeps the sample as a case. An operating-point bench counts a point as false when an output or the feedback node is outside the rails or more than 1 mA is drawn after source stepping. ``tests/test_failed_runs.py`` plants an ideal source that holds ``outp`` 0.11 V under ``vss`` (just past the margin), one at 0.09 V (just inside), 1.7 kohm across the supply (just over 1 mA) and 2.2 kohm (0.82 mA) in the schematic of ``fdota`` and runs every ``fdota_g10`` bench on each.
