@@ -142,11 +142,13 @@ def fdota_g10(core: h.Module | None = None) -> h.Module:
 
 
 def build(out: Path) -> list[Path]:
-    """Write the schematic netlists of fdota and fdota_g10; neither has a layout yet."""
+    """Write fdota's three views, drawn from the primitives already in out, and fdota_g10's netlist."""
+    from . import fdota_layout
+
     core = fdota()
-    written = []
-    for module in (core, fdota_g10(core)):
-        path = Path(out) / "spice" / f"{module.name}.spice"
-        draw.write_text(path, views.spice_text(module))
-        written.append(path)
+    drawn, pins = fdota_layout.build(Path(out), core)
+    written = list(views.write_cell(out, core.name, drawn, core, pins).values())
+    path = Path(out) / "spice" / "fdota_g10.spice"
+    draw.write_text(path, views.spice_text(fdota_g10(core)))
+    written.append(path)
     return written

@@ -14,6 +14,9 @@ from .rings import CheckError, contact_gap_faults, lone_ring_faults, read_gds
 ROWS = ("diff_pair", "cascode_mirror", "res_ratio_array")
 ARRAYS = ("cap_array", "pnp_array")
 LONE_RING = ("guard_ring",)
+BLOCK = "block"
+# a block draws wiring only, so any of these in its own cell is a device no primitive checks
+DEVICE_LAYERS = ("diff", "tap", "poly", "polyres", "capm")
 # these generators always place their branches on one centroid
 COMMON_CENTROID = ("diff_pair", "cap_array", "pnp_array")
 # a mirror's unit and cascode rows differ in size, so each row is its own matched set
@@ -503,6 +506,8 @@ def check(manifest_path: Path, gds_dir: Path | None = None) -> list[str]:
     gds_dir = Path(gds_dir) if gds_dir else Path(manifest_path).parent.parent / "gds"
     gds = gds_dir / f"{name}.gds"
     kind = manifest["primitive"]
+    if kind == BLOCK:
+        return block_faults(gds, manifest, Path(manifest_path))
     if kind in LONE_RING:
         return lone_ring_faults(gds)
     if kind not in ROWS + ARRAYS:
@@ -511,6 +516,38 @@ def check(manifest_path: Path, gds_dir: Path | None = None) -> list[str]:
     conn = Connectivity(layout, cell, labels)
     judge = row_faults if kind in ROWS else array_faults
     return judge(conn, layout.dbu, manifest, Path(manifest_path))
+
+
+def block_faults(gds: Path, manifest: dict, path: Path) -> list[str]:
+    """Each primitive instance of a block judged as the lone cell is, from the block's own layout, and no
+    device drawn in the block outside them."""
+    placed = manifest.get("instances")
+    if not isinstance(placed, list) or not placed or not all(
+            isinstance(item, dict) and isinstance(item.get("cell"), str) and isinstance(item.get("name"), str)
+            for item in placed):
+        raise CheckError(f"{path}: manifest has no readable instances")
+    faults = []
+    for cell in sorted({item["cell"] for item in placed}):
+        own = load_manifest(path.parent / f"{cell}.json")
+        kind = own["primitive"]
+        if kind not in ROWS + ARRAYS:
+            raise CheckError(f"{path}: instance cell {cell} is a {kind}, which the check cannot judge")
+        layout, flat, labels = flat_copy(gds, cell)
+        judge = row_faults if kind in ROWS else array_faults
+        names = ", ".join(item["name"] for item in placed if item["cell"] == cell)
+        faults += [f"{names} ({cell}): {fault}" for fault in judge(Connectivity(layout, flat, labels), layout.dbu,
+                                                                    own, path)]
+
+    layout = read_gds(gds)
+    top = layout.cell(manifest["cell"])
+    if top is None:
+        raise CheckError(f"{gds}: no cell named {manifest['cell']}")
+    for name in DEVICE_LAYERS:
+        number, datatype = LAYERS[name]
+        index = layout.find_layer(number, datatype)
+        if index is not None and not top.shapes(index).is_empty():
+            faults.append(f"{name} drawn in the block itself, outside every primitive")
+    return faults
 
 
 def unlisted(folder: Path, gds_dir: Path | None) -> list[Path]:

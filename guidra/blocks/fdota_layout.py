@@ -1,0 +1,413 @@
+import json
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as db
+
+from .. import draw, route, views
+from ..route import LAYERS as LAYER_OF, PITCH, Grid, RouteError
+from .fdota import PORTS
+
+# clearance of top-level met2 and met3 from a cell's outline, and of met4 from a cell where met4 may not cross
+KEEP = 0.6
+ROW_GAP = 8.0
+SIDE_GAP = 6.4
+MARGIN = 12.0
+
+# met4 may cross mirrors, pairs and device rows, never the input pair, cap_cc or a resistor body
+NO_CROSSING = ("pair_in", "c_comp", "r_zero", "r_degenerate", "r_bias", "r_vocm")
+
+# rows of instances bottom up: (left of the axis, outward), on the axis, (right of the axis, outward)
+ROWS = (
+    ((), "mirror_n", ()),
+    (("r_bias", "r_vocm", "row_n_left"), "row_bias", ("row_sense", "row_n_right")),
+    ((), "c_comp", ()),
+    ((), "r_zero", ()),
+    ((), "r_degenerate", ()),
+    (("pair_cm1",), "pair_in", ("pair_cm2",)),
+    (("row_cascode_p",), "pair_cs", ()),
+    (("row_p_left",), "mirror_cm", ("row_p_right",)),
+    ((), "mirror_p", ()),
+)
+# instances drawn as the mirror image of their cell
+MIRRORED = ("pair_cm2",)
+
+# met5 supply straps, each in the gap above the row of that index (-1: below the first row)
+STRAPS = {"vss": (-1, 1, 5), "vdd": (6, 8)}
+STRAP_WIDTH = 3.0
+VIA4 = 0.8
+VIA4_PAD_M4 = 1.2
+TAP_STEP = 6
+
+# ports led to the bottom edge, at these distances left (-) and right (+) of the axis
+EDGE_PORTS = {"inp": -12.0, "inn": 12.0, "outp": -28.0, "outn": 28.0, "cmsp": -44.0, "cmsn": 44.0,
+              "vocm": -60.0, "en": 60.0}
+
+# nets of each differential pair, routed one after the other so the second sees the first
+PAIRS = (("x1", "x2"), ("za", "zb"), ("outp", "outn"), ("inp", "inn"), ("cmsp", "cmsn"),
+         ("t1a", "t2a"), ("t1b", "t2b"))
+# nets whose tracks must not lie on each other across a capacitor
+APART = {"za": "outp", "zb": "outn", "outp": "za", "outn": "zb"}
+
+
+def label(top: db.Cell, layer: str, name: str, x: float, y: float) -> dict:
+    half = route.PAD / 2
+    box = db.DBox(x - half, y - half, x + half, y + half)
+    draw.label(top, layer, name, box)
+    return {"name": name, "layer": layer, "box": views.box_list(box)}
+
+
+@dataclass
+class Placed:
+    name: str
+    cell: str
+    trans: db.DTrans
+    box: db.DBox
+    pins: dict
+    shapes: dict
+
+
+def load_cell(build: Path, cell: str) -> tuple[db.Layout, dict]:
+    layout = db.Layout()
+    layout.read(str(build / "gds" / f"{cell}.gds"))
+    pins = json.loads((build / "pins" / f"{cell}.json").read_text())
+    return layout, pins
+
+
+def shapes_by_layer(layout: db.Layout) -> dict:
+    from ..pdk import LAYERS
+
+    top = layout.top_cell()
+    found = {}
+    for name in ("met1", "met2", "met3", "met4"):
+        number, datatype = LAYERS[name]
+        index = layout.find_layer(number, datatype)
+        region = db.Region() if index is None else db.Region(top.begin_shapes_rec(index))
+        region.merge()
+        found[name] = region
+    return found
+
+
+def snap_to_grid(value: float) -> float:
+    return round(value / PITCH) * PITCH
+
+
+def place(instances: dict, cells: dict) -> dict:
+    """Rows bottom up, each centred on the axis at x = 0, rails of every cell on the routing grid."""
+    placed = {}
+    y = 0.0
+    for left, centre, right in ROWS:
+        left = tuple(n for n in left if n in instances)
+        right = tuple(n for n in right if n in instances)
+        if centre not in instances:
+            if not left:
+                continue
+            centre, left = left[0], left[1:]
+        height = max(cells[instances[name]][0].top_cell().dbbox().height() for name in (*left, centre, *right))
+        bottom = y
+        placed[centre] = position(centre, instances[centre], cells, bottom, height, 0, None)
+        for side, names in ((-1, left), (1, right)):
+            edge = placed[centre].box.left if side < 0 else placed[centre].box.right
+            for name in names:
+                placed[name] = position(name, instances[name], cells, bottom, height, side, edge)
+                edge = placed[name].box.left if side < 0 else placed[name].box.right
+        y = bottom + height + ROW_GAP
+    return placed
+
+
+def position(name: str, cell: str, cells: dict, bottom: float, height: float, side: int, edge) -> Placed:
+    layout, pins = cells[cell]
+    box = layout.top_cell().dbbox()
+    mirror = name in MIRRORED
+    flip = db.DTrans(db.DTrans.M90) if mirror else db.DTrans()
+    turned = flip * box
+    rail = rail_offset(pins, mirror)
+    if side == 0:
+        x = -turned.center().x
+    elif side < 0:
+        x = edge - SIDE_GAP - turned.right
+    else:
+        x = edge + SIDE_GAP - turned.left
+    x = snap_to_grid(x + rail) - rail
+    y = bottom + (height - turned.height()) / 2 - turned.bottom
+    y = draw.snap(y)
+    trans = db.DTrans(db.DTrans.M90 if mirror else db.DTrans.R0, x, y)
+    return Placed(name, cell, trans, trans * box, pins, shapes_by_layer(layout))
+
+
+def rail_offset(pins: dict, mirror: bool) -> float:
+    """Offset that puts the cell's met3 rails on the grid, as the grid sees them."""
+    for port in pins["ports"]:
+        if port["layer"] == "met3":
+            x = (port["box"][0] + port["box"][2]) / 2
+            x = -x if mirror else x
+            return x - snap_to_grid(x)
+    return 0.0
+
+
+def connections(module) -> dict:
+    """Instance name, cell and the net on each port, from the schematic."""
+    found = {}
+    for name, instance in module.instances.items():
+        found[name] = (instance.of.name, {port: signal.name for port, signal in instance.conns.items()})
+    return found
+
+
+# pin access
+def rail_terminal(grid: Grid, top: db.Cell, placed: Placed, port: dict, net, depth: int) -> list:
+    """Carry a rail out of its cell on met3, depth rows past the first free one, and keep the vias there
+    for the net, so rails side by side leave in a staircase and none is walled in."""
+    box = placed.trans * db.DBox(*port["box"])
+    x = round(box.center().x, 3)
+    if not grid.on_grid(x):
+        raise RouteError(f"{placed.name}.{port['name']} rail at x = {x} is off the routing grid")
+    if rail_up(placed, port):
+        first = grid.y0 + math.ceil((placed.box.top + KEEP - grid.y0) / PITCH) * PITCH
+        y = first + depth * PITCH
+        stub = (box.bottom, y)
+    else:
+        first = grid.y0 + math.floor((placed.box.bottom - KEEP - grid.y0) / PITCH) * PITCH
+        y = first - depth * PITCH
+        stub = (y, box.top)
+    column = [grid.at(x, first + step * PITCH * (1 if y >= first else -1), "met3") for step in range(depth + 1)]
+    for node in column:
+        grid.claim(node, net)
+    end = column[-1]
+    for layer in ("met2", "met4"):
+        other = grid.at(x, y, layer)
+        if grid.owner[other] == route.FREE:
+            grid.claim(other, net)
+    draw.rect(top, "met3", x - route.WIRE / 2, stub[0], x + route.WIRE / 2, stub[1])
+    return [end]
+
+
+def rail_up(placed: Placed, port: dict) -> bool:
+    box = placed.trans * db.DBox(*port["box"])
+    return box.center().y > placed.box.center().y
+
+
+def staircase(placed: Placed, ports: list) -> dict:
+    """Depth of each rail exit: deepest in the middle of a group, so the outer ones turn away first."""
+    depths = {}
+    for up in (True, False):
+        group = sorted((p for p in ports if p["layer"] == "met3" and rail_up(placed, p) == up),
+                       key=lambda p: (placed.trans * db.DBox(*p["box"])).center().x)
+        for index, port in enumerate(group):
+            depths[port["name"]] = min(index, len(group) - 1 - index)
+    return depths
+
+
+def ring_terminals(grid: Grid, placed: Placed, port: dict) -> list:
+    """Via stacks that could drop from the ring's lower side, each with its exit below the cell."""
+    box = placed.trans * db.DBox(*port["box"])
+    yc = box.center().y
+    y = grid.y0 + math.floor((placed.box.bottom - KEEP - grid.y0) / PITCH) * PITCH
+    found = []
+    inverse = placed.trans.inverted()
+    start = math.ceil((placed.box.left + 2.0 - grid.x0) / PITCH)
+    stop = math.floor((placed.box.right - 2.0 - grid.x0) / PITCH)
+    for i in range(start, stop + 1):
+        x = grid.x0 + i * PITCH
+        local = inverse * db.DPoint(x, yc)
+        m2 = db.DBox(local.x - 0.2 - 0.3, local.y - 0.2 - 0.3, local.x + 0.2 + 0.3, local.y + 0.2 + 0.3)
+        m3 = db.DBox(local.x - 0.25 - 0.35, local.y - 10, local.x + 0.25 + 0.35, local.y + 0.25 + 0.35)
+        if touches(placed.shapes["met2"], m2) or touches(placed.shapes["met3"], m3):
+            continue
+        found.append((grid.at(x, y, "met3"), x, yc, y))
+    return found
+
+
+def touches(region: db.Region, box: db.DBox) -> bool:
+    probe = db.Region(db.Box(round(box.left * 1000), round(box.bottom * 1000), round(box.right * 1000),
+                             round(box.top * 1000)))
+    return not (region & probe).is_empty()
+
+
+def side_terminals(grid: Grid, placed: Placed, port: dict, share: tuple) -> list:
+    """Exits beside a capacitor's plate strap, over part of the strap's height."""
+    box = placed.trans * db.DBox(*port["box"])
+    layer = port["layer"]
+    region = placed.shapes[layer].transformed(db.ICplxTrans(placed.trans.to_itype(0.001)))
+    strip = db.Region(db.Box(round(box.left * 1000), -10_000_000, round(box.right * 1000), 10_000_000))
+    strap = (region & strip).bbox().to_dtype(0.001)
+    left = box.center().x < placed.box.center().x
+    x = grid.x0 + (math.floor((placed.box.left - KEEP - grid.x0) / PITCH) if left
+                   else math.ceil((placed.box.right + KEEP - grid.x0) / PITCH)) * PITCH
+    low = strap.bottom + 1.0 + share[0] * (strap.height() - 2.0)
+    high = strap.bottom + 1.0 + share[1] * (strap.height() - 2.0)
+    found = []
+    for j in range(math.ceil((low - grid.y0) / PITCH), math.floor((high - grid.y0) / PITCH) + 1):
+        y = grid.y0 + j * PITCH
+        found.append((grid.at(x, y, "met4" if layer == "met4" else "met3"), x, y, box, layer, left))
+    return found
+
+
+def build(out: Path, module, partial: bool = False) -> tuple[db.Layout, dict]:
+    out = Path(out)
+    wired = connections(module)
+    if partial:
+        wired = {name: value for name, value in wired.items() if (out / "gds" / f"{value[0]}.gds").is_file()}
+    cells = {}
+    instances = {}
+    for name, (cell, _) in wired.items():
+        if not (out / "gds" / f"{cell}.gds").is_file():
+            raise RouteError(f"instance {name} is a {cell}, which has no layout")
+        cells.setdefault(cell, load_cell(out, cell))
+        instances[name] = cell
+    placed = place(instances, cells)
+
+    ly = draw.new_layout()
+    top = ly.create_cell("fdota")
+    for cell, (layout, _) in cells.items():
+        target = ly.create_cell(cell)
+        target.copy_tree(layout.top_cell())
+    for item in placed.values():
+        top.insert(db.DCellInstArray(ly.cell(item.cell).cell_index(), item.trans))
+
+    extent = db.DBox()
+    for item in placed.values():
+        extent += item.box
+    area = extent.enlarged(MARGIN, MARGIN)
+    grid = Grid(area)
+
+    for item in placed.values():
+        grid.block(item.box.enlarged(KEEP, KEEP), layers=("met2", "met3"))
+        if item.name in NO_CROSSING:
+            grid.block(item.box.enlarged(KEEP, KEEP), layers=("met4",))
+
+    # the bottom two rows of the grid carry the edge ports only
+    edge_y = grid.y0 + PITCH
+    pending = {}
+    for name, (cell, conns) in wired.items():
+        item = placed[name]
+        for port in item.pins["ports"]:
+            net = grid.net(conns[port["name"]])
+            pending.setdefault(net.name, []).append((item, port))
+
+    # supply straps and their taps
+    straps = {}
+    for supply, gaps in STRAPS.items():
+        net = grid.net(supply)
+        for gap in gaps:
+            y = strap_y(placed, gap)
+            box = draw.rect(top, "met5", area.left, y - STRAP_WIDTH / 2, area.right, y + STRAP_WIDTH / 2)
+            straps.setdefault(supply, []).append(box)
+            taps = []
+            j = grid.row(y)
+            for i in range(2, grid.columns - 2, TAP_STEP):
+                nodes = [grid.node(i + di, j + dj, 2) for di in (-1, 0, 1) for dj in (-1, 0, 1)]
+                if all(grid.owner[n] == route.FREE for n in nodes):
+                    for n in nodes:
+                        grid.owner[n] = net.index
+                    taps.append(grid.node(i, j, 2))
+                    x = grid.x0 + i * PITCH
+                    draw.square(top, "via4", x, grid.y0 + j * PITCH, VIA4)
+                    draw.square(top, "met4", x, grid.y0 + j * PITCH, VIA4_PAD_M4)
+            if not taps:
+                raise RouteError(f"the {supply} strap at y = {y} has no room for a tap")
+            net.tree.update(taps)
+
+    # straps of one supply joined at both edges; the supplies' straps do not interleave
+    for supply, boxes in straps.items():
+        low = min(box.bottom for box in boxes)
+        high = max(box.top for box in boxes)
+        draw.rect(top, "met5", area.left, low, area.left + STRAP_WIDTH, high)
+        draw.rect(top, "met5", area.right - STRAP_WIDTH, low, area.right, high)
+
+    # terminals
+    depths = {item.name: staircase(item, item.pins["ports"]) for item in placed.values()}
+    rings = []
+    sides = []
+    for net_name, pins in pending.items():
+        net = grid.net(net_name)
+        for item, port in pins:
+            if item.pins["primitive"] == "cap_array" and port["layer"] != "met1":
+                # top plates high on the strap, bottom plates low, so their tracks lie apart
+                share = (0.6, 1.0) if port["layer"] == "met4" else (0.0, 0.4)
+                found = side_terminals(grid, item, port, share)
+                sides.append((net, found))
+                net.terminals.append([node for node, *_ in found if grid.owner[node] == route.FREE])
+            elif port["layer"] == "met3":
+                net.terminals.append(rail_terminal(grid, top, item, port, net, depths[item.name][port["name"]]))
+            elif port["layer"] == "met1":
+                found = ring_terminals(grid, item, port)
+                rings.append((net, found))
+                net.terminals.append([node for node, *_ in found if grid.owner[node] == route.FREE])
+            else:
+                raise RouteError(f"{item.name}.{port['name']} is on {port['layer']}")
+
+    for net_name in EDGE_PORTS:
+        net = grid.net(net_name)
+        x = EDGE_PORTS[net_name]
+        node = grid.at(x, edge_y, "met3")
+        grid.claim(node, net)
+        net.terminals.append([node])
+
+    order = [name for pair in PAIRS for name in pair]
+    order += sorted(name for name in grid.nets if name not in order and name not in STRAPS)
+    order += list(STRAPS)
+    twin = {b: a for a, b in PAIRS}
+    for name in order:
+        net = grid.nets[name]
+        net.avoid = APART.get(name)
+        if name in twin and twin[name] in grid.nets:
+            net.attract = grid.mirrored(set().union(*grid.nets[twin[name]].paths))
+        grid.connect(net)
+        grid.draw(top, net)
+
+    # ring exits that were used
+    for net, found in rings:
+        for node, x, yc, y in found:
+            if node in net.tree:
+                draw.via1(top, x, yc)
+                draw.via2(top, x, yc)
+                draw.rect(top, "met3", x - route.WIRE / 2, y, x + route.WIRE / 2, yc)
+                draw.square(top, "met3", x, yc, route.PAD)
+                break
+
+    for net, found in sides:
+        for node, x, y, box, layer, left in found:
+            if node in net.tree:
+                edge = box.center().x
+                draw.rect(top, layer, x, y - route.WIRE / 2, edge, y + route.WIRE / 2)
+                break
+
+    # labels: ports at the edge and on the straps, inner nets at their first exit
+    ports = []
+    for name in EDGE_PORTS:
+        x, y = grid.xy(grid.nets[name].terminals[0][0])
+        ports.append(label(top, "met3", name, x, y))
+    for supply, boxes in straps.items():
+        box = boxes[0]
+        pin = db.DBox(box.center().x - 1.0, box.bottom, box.center().x + 1.0, box.top)
+        draw.label(top, "met5", supply, pin)
+        ports.append({"name": supply, "layer": "met5", "box": views.box_list(pin)})
+    for name, net in grid.nets.items():
+        if name in EDGE_PORTS or name in STRAPS:
+            continue
+        fixed = [group[0] for group in net.terminals if len(group) == 1]
+        node = fixed[0] if fixed else net.paths[0][0]
+        x, y = grid.xy(node)
+        label(top, LAYER_OF[grid.place(node)[2]], name, x, y)
+    order = {name: index for index, name in enumerate(PORTS)}
+    ports.sort(key=lambda port: order[port["name"]])
+    return ly, {"cell": "fdota", "primitive": "block", "instances": [
+        {"name": item.name, "cell": item.cell, "x": item.trans.disp.x, "y": item.trans.disp.y,
+         "mirror": item.trans.is_mirror()} for item in placed.values()], "ports": ports,
+        "size_um": [round(area.width(), 3), round(area.height(), 3)]}
+
+
+def strap_y(placed: dict, gap: int) -> float:
+    """Middle of the gap above row gap (below the first row for -1)."""
+    tops = []
+    for index, (left, centre, right) in enumerate(ROWS):
+        names = [n for n in (*left, centre, *right) if n in placed]
+        if not names:
+            continue
+        tops.append((min(placed[n].box.bottom for n in names), max(placed[n].box.top for n in names)))
+    if gap < 0:
+        return snap_to_grid(tops[0][0] - ROW_GAP / 2)
+    if gap >= len(tops) - 1:
+        return snap_to_grid(tops[-1][1] + ROW_GAP / 2)
+    return snap_to_grid((tops[gap][1] + tops[gap + 1][0]) / 2)
