@@ -1,0 +1,3 @@
+.subckt cell x1 x2 vss
+C0 x1 vss
+.ends
