@@ -136,3 +136,40 @@ def test_pnp_array_missing_a_dummy_unit(tmp_path, devices):
     manifest = cases.drop_corner_unit(cases.generate(cases.PNPS, tmp_path, devices))
     faults = check(manifest)
     assert any("do not fill a grid" in f for f in faults), faults
+
+
+def test_block_instances_are_judged_as_lone_cells(tmp_path, devices):
+    parts = [cases.generate(cases.PAIR, tmp_path, devices), cases.generate(cases.MIRROR, tmp_path, devices)]
+    assert check(cases.block(tmp_path, parts)) == []
+
+
+def test_block_with_an_instance_missing_its_ring(tmp_path, devices):
+    mirror = cases.generate(cases.MIRROR, tmp_path, devices)
+    with cases.without_ring():
+        pair = cases.generate(cases.PAIR, tmp_path, devices)
+    faults = check(cases.block(tmp_path, [mirror, pair]))
+    assert faults and all(f.startswith("inst_case_pair (case_pair): ") for f in faults), faults
+    assert any("guard ring" in f for f in faults)
+
+
+def test_block_with_a_device_of_its_own(tmp_path, devices):
+    parts = [cases.generate(cases.PAIR, tmp_path, devices)]
+    faults = check(cases.block(tmp_path, parts, device_in_top=True))
+    assert faults == ["poly drawn in the block itself, outside every primitive"]
+
+
+@pytest.mark.parametrize("instances", [[], None, [{"cell": 3}]])
+def test_block_without_readable_instances_fails(tmp_path, devices, instances):
+    manifest = cases.block(tmp_path, [cases.generate(cases.PAIR, tmp_path, devices)])
+    data = json.loads(manifest.read_text())
+    data["instances"] = instances
+    manifest.write_text(json.dumps(data))
+    with pytest.raises(CheckError, match="no readable instances"):
+        check(manifest)
+
+
+def test_block_instance_without_its_own_manifest_fails(tmp_path, devices):
+    manifest = cases.block(tmp_path, [cases.generate(cases.PAIR, tmp_path, devices)])
+    (tmp_path / "pins" / "case_pair.json").unlink()
+    with pytest.raises(CheckError, match="no such manifest"):
+        check(manifest)

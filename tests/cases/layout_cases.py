@@ -131,3 +131,27 @@ def untie_dummies(manifest: Path) -> Path:
     def change(layout, top):
         top.shapes(draw.layer(layout, "via1")).clear()
     return edit_top(manifest, change)
+
+
+def block(folder: Path, parts: list, name: str = "case_block", device_in_top: bool = False) -> Path:
+    """A block of the generated cells side by side, each an instance of its own cell, as the fdota build draws one."""
+    ly = draw.new_layout()
+    top = ly.create_cell(name)
+    placed = []
+    x = 0.0
+    for manifest in parts:
+        source = db.Layout()
+        source.read(str(gds_of(manifest)))
+        cell = ly.create_cell(manifest.stem)
+        cell.copy_tree(source.top_cell())
+        box = cell.dbbox()
+        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x - box.left, 0.0)))
+        placed.append({"name": f"inst_{manifest.stem}", "cell": manifest.stem, "x": x - box.left, "y": 0.0,
+                       "mirror": False})
+        x += box.width() + 5.0
+    if device_in_top:
+        draw.rect(top, "poly", x, 0.0, x + 0.15, 1.0)
+    draw.write_gds(ly, folder / "gds" / f"{name}.gds")
+    draw.write_json(folder / "pins" / f"{name}.json", {"cell": name, "primitive": "block", "instances": placed,
+                                                      "ports": [], "size_um": [x, 1.0]})
+    return folder / "pins" / f"{name}.json"
