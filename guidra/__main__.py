@@ -32,6 +32,7 @@ def primitive_classes() -> dict:
     """Parameter class of each primitive, by the name that the pin lists give it."""
     from .primitives.cap_array import CapArray
     from .primitives.cascode_mirror import CascodeMirror
+    from .primitives.device_row import DeviceRow
     from .primitives.diff_pair import DiffPair
     from .primitives.guard_ring import RingCell
     from .primitives.pnp_array import PnpArray
@@ -44,6 +45,7 @@ def primitive_classes() -> dict:
         "cap_array": CapArray,
         "pnp_array": PnpArray,
         "guard_ring": RingCell,
+        "device_row": DeviceRow,
     }
 
 
@@ -52,11 +54,17 @@ def primitive_name(params) -> str:
 
 
 # parameter text
-def show(value) -> str:
-    """A value in the form that --param reads back."""
+def records() -> dict:
+    """Parameter records written as one colon-separated item, with their word and form."""
+    from .primitives.device_row import RowDevice
     from .primitives.res_ratio_array import ResBranch
 
-    if isinstance(value, ResBranch):
+    return {ResBranch: ("branch", "NAME:UNITS:JOINED:A:B"), RowDevice: ("device", "NAME:W:L:D:G:S")}
+
+
+def show(value) -> str:
+    """A value in the form that --param reads back."""
+    if type(value) in records():
         return ":".join(str(part) for part in dataclasses.astuple(value))
     if isinstance(value, tuple):
         return ",".join(show(item) for item in value)
@@ -91,8 +99,6 @@ def optional_of(hint):
 
 def parse_text(cell, parameter: str, text: str, hint):
     """Turn the text of one --param into the field's type; the primitive checks the value itself."""
-    from .primitives.res_ratio_array import ResBranch
-
     inner = optional_of(hint)
     if inner is not None:
         return None if text.strip().lower() in ("", "none") else parse_text(cell, parameter, text, inner)
@@ -100,18 +106,16 @@ def parse_text(cell, parameter: str, text: str, hint):
         items = [item.strip() for item in text.split(",")] if text.strip() else []
         item_hint = typing.get_args(hint)[0]
         return tuple(parse_text(cell, f"{parameter}[{index}]", item, item_hint) for index, item in enumerate(items))
-    if hint is ResBranch:
+    if hint in records():
+        word, form = records()[hint]
         parts = text.split(":")
-        if len(parts) != 5:
-            raise ParameterError(cell, parameter, text, "NAME:UNITS:JOINED:A:B for each branch",
-                                 f"branch {text!r} is not NAME:UNITS:JOINED:A:B")
-        name, units, joined, a, b = parts
-        units = parse_text(cell, f"{parameter}.units", units, int)
-        try:
-            return ResBranch(name, units, joined, a, b)
-        except ParameterError as error:
-            raise ParameterError(cell, f"{parameter}.{error.parameter}", error.value, error.allowed,
-                                 error.problem) from None
+        fields = dataclasses.fields(hint)
+        if len(parts) != len(fields):
+            raise ParameterError(cell, parameter, text, f"{form} for each {word}", f"{word} {text!r} is not {form}")
+        hints = typing.get_type_hints(hint)
+        values = {field.name: parse_text(cell, f"{parameter}.{field.name}", part, hints[field.name])
+                  for field, part in zip(fields, parts)}
+        return make_record(cell, parameter, hint, values)
     if hint is bool:
         words = {"true": True, "yes": True, "1": True, "false": False, "no": False, "0": False}
         if text.strip().lower() not in words:
@@ -128,8 +132,6 @@ def parse_text(cell, parameter: str, text: str, hint):
 
 def parse_file_value(cell, parameter: str, value, hint):
     """Turn a TOML value into the field's type: arrays become tuples and tables branches."""
-    from .primitives.res_ratio_array import ResBranch
-
     inner = optional_of(hint)
     if inner is not None:
         return parse_file_value(cell, parameter, value, inner)
@@ -137,22 +139,28 @@ def parse_file_value(cell, parameter: str, value, hint):
         item_hint = typing.get_args(hint)[0]
         return tuple(parse_file_value(cell, f"{parameter}[{index}]", item, item_hint)
                      for index, item in enumerate(value))
-    if hint is ResBranch and isinstance(value, dict):
-        known = [field.name for field in dataclasses.fields(ResBranch)]
+    if hint in records() and isinstance(value, dict):
+        word, _ = records()[hint]
+        known = [field.name for field in dataclasses.fields(hint)]
         for key in value:
             if key not in known:
                 raise ParameterError(cell, f"{parameter}.{key}", value[key], "one of " + ", ".join(known),
-                                     f"unknown branch field {key!r}")
+                                     f"unknown {word} field {key!r}")
         missing = [key for key in known if key not in value]
         if missing:
             raise ParameterError(cell, f"{parameter}.{missing[0]}", None, "a value",
-                                 f"branch field {missing[0]!r} is missing")
-        try:
-            return ResBranch(**value)
-        except ParameterError as error:
-            raise ParameterError(cell, f"{parameter}.{error.parameter}", error.value, error.allowed,
-                                 error.problem) from None
+                                 f"{word} field {missing[0]!r} is missing")
+        return make_record(cell, parameter, hint, value)
     return value
+
+
+def make_record(cell, parameter: str, kind, values: dict):
+    """A branch or device, with a refusal placed inside the parameter that holds it."""
+    try:
+        return kind(**values)
+    except ParameterError as error:
+        raise ParameterError(cell, f"{parameter}.{error.parameter}", error.value, error.allowed,
+                             error.problem) from None
 
 
 def own_instance(primitive, cell, values: dict, parse):
