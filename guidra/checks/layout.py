@@ -11,13 +11,16 @@ from ..pdk import LAYERS, LABEL_DATATYPE
 from . import report
 from .rings import CheckError, contact_gap_faults, lone_ring_faults, read_gds
 
-ROWS = ("diff_pair", "cascode_mirror", "res_ratio_array")
+ROWS = ("diff_pair", "cascode_mirror", "res_ratio_array", "device_row")
 ARRAYS = ("cap_array", "pnp_array")
 LONE_RING = ("guard_ring",)
 # these generators always place their branches on one centroid
 COMMON_CENTROID = ("diff_pair", "cap_array", "pnp_array")
 # a mirror's unit and cascode rows differ in size, so each row is its own matched set
 MATCHED_BY_ROW = ("cascode_mirror",)
+# devices of a device row differ in size and have no common pitch: each dummy copies its neighbour,
+# and the pin list gives branch offsets in um
+MIXED_ROWS = ("device_row",)
 
 ROW_TOLERANCE = 0.05
 GRID_TOLERANCE = 0.5
@@ -257,7 +260,7 @@ def size_faults(sets: list[list[Device]], dbu: float) -> list[str]:
 
 
 def branch_faults(conn: Connectivity, devices: list[Device], ring_net: int | None, manifest: dict,
-                  path: Path, pitch: tuple[float, float]) -> list[str]:
+                  path: Path, pitch: tuple[float, float], unit: str = "pitch") -> list[str]:
     """Group the active units by their drawn nets and hold each group's centroid against the pin list."""
     wanted = manifest_branches(manifest, path)
     active = [d for d in devices if not is_tied(d, ring_net)]
@@ -319,10 +322,10 @@ def branch_faults(conn: Connectivity, devices: list[Device], ring_net: int | Non
         drawn_offset = ((x - ref_x) / pitch[0], (y - ref_y) / pitch[1])
         for axis, measured, intended in zip("xy", drawn_offset, branch["offset"]):
             if manifest["primitive"] in COMMON_CENTROID and intended != 0:
-                faults.append(f"the pin list moves branch {branch['name']} {intended:+.3f} pitch in {axis} from "
+                faults.append(f"the pin list moves branch {branch['name']} {intended:+.3f} {unit} in {axis} from "
                               f"branch {reference['name']}, but a {manifest['primitive']} shares one centroid")
             elif abs(measured - intended) > CENTROID_BOUND:
-                faults.append(f"branch {branch['name']} centroid is {measured:+.3f} pitch in {axis} from branch "
+                faults.append(f"branch {branch['name']} centroid is {measured:+.3f} {unit} in {axis} from branch "
                               f"{reference['name']}, the pin list intends {intended:+.3f} (bound {CENTROID_BOUND})")
     return faults
 
@@ -386,6 +389,8 @@ def row_faults(conn: Connectivity, dbu: float, manifest: dict, path: Path) -> li
         steps += [b - a for a, b in zip(active, active[1:])]
     pitch_x = statistics.median(steps) if steps else median_step([d.x for row in rows for d in row])
 
+    manifest_kind = manifest["primitive"]
+    mixed = manifest_kind in MIXED_ROWS
     for row in rows:
         if all(is_tied(d, ring_net) for d in row):
             continue
@@ -393,9 +398,14 @@ def row_faults(conn: Connectivity, dbu: float, manifest: dict, path: Path) -> li
         for side, device in (("left", row[0]), ("right", row[-1])):
             if not is_tied(device, ring_net):
                 faults.append(f"row at y = {y} um has no tied dummy at its {side} end")
-        faults += dummy_place_faults(row, ring_net, pitch_x, dbu)
+        if mixed:
+            faults += copied_dummy_faults(row, ring_net, dbu)
+        else:
+            faults += dummy_place_faults(row, ring_net, pitch_x, dbu)
 
-    manifest_kind = manifest["primitive"]
+    if mixed:
+        faults += branch_faults(conn, devices, ring_net, manifest, path, (1 / dbu, 1 / dbu), "um")
+        return faults + body_cover_faults(conn, resistor_units, dbu)
     sets = rows if manifest_kind in MATCHED_BY_ROW else [devices]
     faults += size_faults(sets, dbu)
 
@@ -430,6 +440,44 @@ def dummy_place_faults(row: list[Device], ring_net: int | None, pitch_x: float |
             faults.append(f"{where} is {um(step, dbu)} um from its neighbour, the row pitch is {um(pitch, dbu)} um")
         if off_grid(dummy.y - line, dbu):
             faults.append(f"{where} is {um(dummy.y - line, dbu)} um off its row's line")
+    return faults
+
+
+def copied_dummy_faults(row: list[Device], ring_net: int | None, dbu: float) -> list[str]:
+    """Each end dummy of a row of mixed devices the size of its neighbour, one gate gap from it and on the line.
+
+    The gate gap is the median gap between the active devices. A row of one active device has none, so
+    there the dummies at its two ends must stand at the same gaps.
+    """
+    active = [i for i, d in enumerate(row) if not is_tied(d, ring_net)]
+    if not active:
+        return []
+    gaps = [b.body.left - a.body.right for a, b in zip(row, row[1:])]
+    inner = gaps[active[0]:active[-1]]
+    reference = statistics.median(inner) if inner else None
+    line = statistics.median(row[i].y for i in active)
+    faults = []
+    ends = [(i, i + 1) for i in range(active[0])] + [(i, i - 1) for i in range(active[-1] + 1, len(row))]
+    for index, neighbour in ends:
+        dummy = row[index]
+        where = f"end dummy at ({um(dummy.x, dbu)}, {um(dummy.y, dbu)}) um"
+        if dummy.size != row[neighbour].size:
+            faults.append(f"{where} is {shape(dummy.size, dbu)}, the device next to it "
+                          f"{shape(row[neighbour].size, dbu)}")
+        gap = gaps[min(index, neighbour)]
+        if reference is not None and off_grid(gap - reference, dbu):
+            faults.append(f"{where} is {um(gap, dbu)} um from its neighbour's gate, the row's gate gap is "
+                          f"{um(reference, dbu)} um")
+        if off_grid(dummy.y - line, dbu):
+            faults.append(f"{where} is {um(dummy.y - line, dbu)} um off its row's line")
+    if reference is None:
+        for step in range(1, min(active[0], len(row) - 1 - active[-1]) + 1):
+            left, right = row[active[0] - step], row[active[-1] + step]
+            a, b = gaps[active[0] - step], gaps[active[-1] + step - 1]
+            if off_grid(a - b, dbu):
+                faults.append(f"end dummies at ({um(left.x, dbu)}, {um(left.y, dbu)}) and ({um(right.x, dbu)}, "
+                              f"{um(right.y, dbu)}) um are {um(a, dbu)} and {um(b, dbu)} um from their neighbours' "
+                              f"gates, not equal")
     return faults
 
 
