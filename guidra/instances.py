@@ -1,5 +1,6 @@
 from .primitives.cap_array import CapArray
 from .primitives.cascode_mirror import CascodeMirror
+from .primitives.device_row import DeviceRow, RowDevice
 from .primitives.diff_pair import DiffPair
 from .primitives.guard_ring import RingCell
 from .primitives.pnp_array import PnpArray
@@ -52,6 +53,50 @@ INSTANCES = [
     PnpArray("pnp_1to8", "W3p40L3p40", rows=5, columns=5, centre=3),
     RingCell("ring_ptap", "ptap"),
     RingCell("ring_ntap", "ntap"),
+
+    # device rows of fdota, whose nets carry the names of fdota's own nets
+    DeviceRow("row_bias", "nfet_01v8_lvt", devices=(
+        RowDevice("bias_wide", 4.0, 2.0, d="pbias", g="nb", s="rb"),
+        RowDevice("bias_wide", 4.0, 2.0, d="pbias", g="nb", s="rb"),
+        RowDevice("bias_diode", 4.0, 2.0, d="nb", g="nb", s="vss"),
+        RowDevice("bias_wide", 4.0, 2.0, d="pbias", g="nb", s="rb"),
+        RowDevice("bias_wide", 4.0, 2.0, d="pbias", g="nb", s="rb"),
+    )),
+    DeviceRow("row_sense", "nfet_01v8_lvt", devices=(
+        RowDevice("start_sense", 16.0, 1.0, d="start", g="nb", s="vss"),
+    )),
+    DeviceRow("row_n_left", "nfet_01v8", devices=(
+        RowDevice("invert_n", 0.42, 0.15, d="enb", g="en", s="vss"),
+        RowDevice("cascode_bias_n", 1.0, 4.0, d="vcn", g="vcn", s="vss"),
+        RowDevice("switch_vcn", 0.42, 0.15, d="vcn", g="enb", s="vss"),
+    )),
+    DeviceRow("row_n_right", "nfet_01v8", devices=(
+        RowDevice("switch_nb", 0.42, 0.15, d="nb", g="enb", s="vss"),
+        RowDevice("start_pull", 1.0, 1.0, d="pbias", g="start", s="vss"),
+        RowDevice("start_pull_cascode", 1.0, 1.0, d="vcp", g="start", s="vss"),
+        RowDevice("start_reset", 0.42, 0.5, d="start", g="enb", s="vss"),
+        RowDevice("switch_nref", 0.42, 0.15, d="nref", g="enb", s="vss"),
+    )),
+    DeviceRow("row_p_left", "pfet_01v8", devices=(
+        RowDevice("switch_x1", 1.0, 0.15, d="x1", g="en", s="vdd"),
+        RowDevice("switch_pbias", 1.0, 0.15, d="pbias", g="en", s="vdd"),
+        RowDevice("switch_vcp", 1.0, 0.15, d="vcp", g="en", s="vdd"),
+        RowDevice("invert_p", 1.0, 0.15, d="enb", g="en", s="vdd"),
+        RowDevice("vocm_switch", 1.0, 0.15, d="vtop", g="enb", s="vdd"),
+    )),
+    # four long devices in series: one of 20 um hits a kit model bin that fails at ss
+    DeviceRow("row_p_right", "pfet_01v8", inner=("charge_1", "charge_2", "charge_3"), devices=(
+        RowDevice("switch_x2", 1.0, 0.15, d="x2", g="en", s="vdd"),
+        RowDevice("start_charge", 0.42, 8.0, d="charge_1", g="enb", s="vdd"),
+        RowDevice("start_charge", 0.42, 8.0, d="charge_2", g="enb", s="charge_1"),
+        RowDevice("start_charge", 0.42, 8.0, d="charge_3", g="enb", s="charge_2"),
+        RowDevice("start_charge", 0.42, 8.0, d="start", g="enb", s="charge_3"),
+        RowDevice("switch_ns", 1.0, 0.15, d="ns", g="en", s="vdd"),
+        RowDevice("switch_nv", 1.0, 0.15, d="nv", g="en", s="vdd"),
+    )),
+    DeviceRow("row_cascode_p", "pfet_01v8_lvt", devices=(
+        RowDevice("cascode_bias_p", 2.0, 8.0, d="vcp", g="vcp", s="vdd"),
+    )),
 ]
 
 

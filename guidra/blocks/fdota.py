@@ -10,28 +10,11 @@ from ..primitives import module_for
 PORTS = ("inp", "inn", "outp", "outn", "cmsp", "cmsn", "vocm", "en", "vdd", "vss")
 G10_PORTS = ("vip", "vin", "outp", "outn", "vocm", "en", "vdd", "vss")
 
-NMOS = sky130.primitives.NMOS_1p8V_STD
-NMOS_LVT = sky130.primitives.NMOS_1p8V_LOW
-PMOS = sky130.primitives.PMOS_1p8V_STD
 PMOS_LVT = sky130.primitives.PMOS_1p8V_LOW
 
 # devices outside the primitives: (kind, w, l, copies)
 DEVICES = {
-    "bias_diode": (NMOS_LVT, 4.0, 2.0, 1),
-    "bias_wide": (NMOS_LVT, 4.0, 2.0, 4),
-    "cascode_bias_n": (NMOS, 1.0, 4.0, 1),
-    "cascode_bias_p": (PMOS_LVT, 2.0, 8.0, 1),
     "cmfb_vocm_load": (PMOS_LVT, 4.0, 4.0, 4),
-    "start_pull": (NMOS, 1.0, 1.0, 1),
-    "start_pull_cascode": (NMOS, 1.0, 1.0, 1),
-    "start_charge": (PMOS, 0.42, 8.0, 4),
-    "start_sense": (NMOS_LVT, 16.0, 1.0, 1),
-    "start_reset": (NMOS, 0.42, 0.5, 1),
-    "switch_p": (PMOS, 1.0, 0.15, 1),
-    "switch_n": (NMOS, 0.42, 0.15, 1),
-    "invert_p": (PMOS, 1.0, 0.15, 1),
-    "invert_n": (NMOS, 0.42, 0.15, 1),
-    "vocm_switch": (PMOS, 1.0, 0.15, 1),
 }
 
 
@@ -51,14 +34,11 @@ def devices(module: h.Module, name: str, d, g, s, b) -> None:
         device(module, name, index, d, g, s, b)
 
 
-def stack(module: h.Module, name: str, top, g, bottom, b) -> None:
-    """Copies of one device in series, drain of the first on top."""
-    count = DEVICES[name][3]
-    nodes = [top] + [h.Signal(name=f"{name}_{index}") for index in range(1, count)] + [bottom]
-    for node in nodes[1:-1]:
-        setattr(module, node.name, node)
-    for index in range(count):
-        device(module, name, index, d=nodes[index], g=g, s=nodes[index + 1], b=b)
+def row(module: h.Module, name: str, body) -> None:
+    """A device row, each port on the fdota net of its name and the ring on the body."""
+    params = instances.by_name(name)
+    nets = {port: getattr(module, port) for port in params.port_names if port != "b"}
+    setattr(module, name, primitive(name)(**nets, b=body))
 
 
 def fdota() -> h.Module:
@@ -70,25 +50,25 @@ def fdota() -> h.Module:
         setattr(m, net, h.Signal())
     vdd, vss = m.vdd, m.vss
 
-    # enable
-    device(m, "invert_p", 0, d=m.enb, g=m.en, s=vdd, b=vdd)
-    device(m, "invert_n", 0, d=m.enb, g=m.en, s=vss, b=vss)
+    # enable inverter, power-down switches (pmos gates to vdd, nmos gates to vss), nmos cascode
+    # bias and the start-up pulls
+    row(m, "row_p_left", vdd)
+    row(m, "row_n_left", vss)
+    row(m, "row_n_right", vss)
 
     # beta multiplier: one lvt unit as diode, four with R_B in their source
-    devices(m, "bias_diode", d=m.nb, g=m.nb, s=vss, b=vss)
-    devices(m, "bias_wide", d=m.pbias, g=m.nb, s=m.rb, b=vss)
+    row(m, "row_bias", vss)
     m.r_bias = primitive("res_bias")(a=m.rb, b=vss, vss=vss)
 
     # pmos bias mirror: feeds the diode, the nmos cascode bias, the nmos mirror and both fixed loads
     m.mirror_p = primitive("mirror_p_load")(
         ref=m.pbias, vc=m.vcp, out1=m.nb, out2=m.vcn, out3=m.nref, out4=m.x1, out5=m.x2, s=vdd, b=vdd)
-    devices(m, "cascode_bias_n", d=m.vcn, g=m.vcn, s=vss, b=vss)
 
     # nmos mirror: first-stage tail, cmfb tails, second-stage sinks, pmos cascode bias
     m.mirror_n = primitive("mirror_n_tail")(
         ref=m.nref, vc=m.vcn, out1=m.tail, out2=m.t1a, out3=m.t1b, out4=m.t2a, out5=m.t2b,
         out6=m.outp, out7=m.outn, out8=m.vcp, s=vss, b=vss)
-    devices(m, "cascode_bias_p", d=m.vcp, g=m.vcp, s=vdd, b=vdd)
+    row(m, "row_cascode_p", vdd)
 
     # first stage with its split load
     m.pair_in = primitive("pair_nlvt_in")(da=m.x1, db=m.x2, ga=m.inp, gb=m.inn, s=m.tail, b=vss)
@@ -106,24 +86,13 @@ def fdota() -> h.Module:
     m.r_zero = primitive("res_rz")(xa=m.x1, za=m.za, xb=m.x2, zb=m.zb, vss=vss)
     m.c_comp = primitive("cap_cc")(topa=m.za, bota=m.outp, topb=m.zb, botb=m.outn, vss=vss)
 
-    # vocm divider, cut when disabled
-    device(m, "vocm_switch", 0, d=m.vtop, g=m.enb, s=vdd, b=vdd)
+    # vocm divider, cut when disabled by its switch in row_p_left
     m.r_vocm = primitive("res_vocm")(top=m.vtop, mid=m.vocm, bot=vss, vss=vss)
 
     # start-up: pulls the pmos mirror gate down until the diode conducts; the pmos cascode
     # gate needs its own pull, because its bias branch only runs once the nmos mirror does
-    # four long devices in series: one of 20 um hits a kit model bin that fails at ss
-    stack(m, "start_charge", top=m.start, g=m.enb, bottom=vdd, b=vdd)
-    device(m, "start_sense", 0, d=m.start, g=m.nb, s=vss, b=vss)
-    device(m, "start_reset", 0, d=m.start, g=m.enb, s=vss, b=vss)
-    device(m, "start_pull", 0, d=m.pbias, g=m.start, s=vss, b=vss)
-    device(m, "start_pull_cascode", 0, d=m.vcp, g=m.start, s=vss, b=vss)
-
-    # power-down: pmos gates to vdd, nmos gates to vss
-    for index, net in enumerate((m.pbias, m.vcp, m.ns, m.nv, m.x1, m.x2)):
-        device(m, "switch_p", index, d=net, g=m.en, s=vdd, b=vdd)
-    for index, net in enumerate((m.nb, m.nref, m.vcn)):
-        device(m, "switch_n", index, d=net, g=m.enb, s=vss, b=vss)
+    row(m, "row_p_right", vdd)
+    row(m, "row_sense", vss)
     return m
 
 
