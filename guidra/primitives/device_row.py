@@ -257,7 +257,7 @@ def layout(params: DeviceRow, devices: Path) -> tuple[db.Layout, dict]:
     _, ring_pin = rows.ring_around(top, params.ring_kind, params.ring_width, blankets, RING_PORT)
 
     # branch offsets are in um, because the devices have no common pitch
-    centres = xs[params.dummies:]
+    centres = [x for (_, dummy), x in zip(columns, xs) if not dummy]
     records = []
     for name, nets, members in params.branches():
         centroid = sum(centres[index] for index in members) / len(members)
