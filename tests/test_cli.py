@@ -11,6 +11,7 @@ from guidra.__main__ import from_file, main
 from guidra.instances import INSTANCES
 from guidra.primitives.cap_array import CapArray
 from guidra.primitives.cascode_mirror import CascodeMirror
+from guidra.primitives.device_row import DeviceRow
 from guidra.primitives.diff_pair import DiffPair
 from guidra.primitives.guard_ring import RingCell
 from guidra.primitives.pnp_array import PnpArray
@@ -18,7 +19,7 @@ from guidra.primitives.res_ratio_array import ResRatioArray
 
 ROOT = Path(__file__).resolve().parent.parent
 PRIMITIVES = {DiffPair: "diff_pair", CascodeMirror: "cascode_mirror", ResRatioArray: "res_ratio_array",
-              CapArray: "cap_array", PnpArray: "pnp_array", RingCell: "guard_ring"}
+              CapArray: "cap_array", PnpArray: "pnp_array", RingCell: "guard_ring", DeviceRow: "device_row"}
 
 
 def guidra(*args, cwd):
@@ -118,6 +119,50 @@ def test_own_resistor_array_from_a_file(tmp_path):
     assert [branch["name"] for branch in pins["params"]["branches"]] == ["p", "n"]
 
 
+def test_own_device_row_writes_exactly_its_three_views(tmp_path):
+    result = guidra("build", "--primitive", "device_row", "--cell", "own_row", "--param", "device=pfet_01v8",
+                    "--param", "devices=up:1:0.15:out:in:vdd,hold:0.42:2:out:hold:vdd", "--out", "own", cwd=tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert files_under(tmp_path / "own") == views_of("own_row")
+    pins = json.loads((tmp_path / "own/pins/own_row.json").read_text())
+    assert pins["rows"] == [["dummy", "up", "hold", "dummy"]]
+    spice = (tmp_path / "own/spice/own_row.spice").read_text()
+    assert re.search(r"^\.SUBCKT own_row\n\+ out in vdd hold b\s*$", spice, re.M)
+
+
+ROW_FILE = """\
+primitive = "device_row"
+cell = "own_row"
+device = "nfet_01v8"
+inner = ["mid"]
+
+[[devices]]
+name = "stack"
+w = 1
+l = 0.5
+d = "out"
+g = "bias"
+s = "mid"
+
+[[devices]]
+name = "stack"
+w = 1
+l = 1.0
+d = "mid"
+g = "bias"
+s = "vss"
+"""
+
+
+def test_own_device_row_from_a_file(tmp_path):
+    (tmp_path / "own_row.toml").write_text(ROW_FILE)
+    result = guidra("build", "--from", "own_row.toml", "--out", "own", cwd=tmp_path)
+    assert result.returncode == 0, result.stderr
+    pins = json.loads((tmp_path / "own/pins/own_row.json").read_text())
+    assert [port["name"] for port in pins["ports"]] == ["out", "bias", "vss", "b"]
+    assert [(branch["name"], branch["devices"]) for branch in pins["branches"]] == [("stack", 2)]
+
+
 PAIR = {"device": "nfet_01v8", "w": "1", "l": "0.5", "fingers": "2"}
 
 
@@ -179,6 +224,14 @@ def test_refusal_from_the_shell_exits_2_and_writes_nothing(tmp_path):
          "ratios[1] = 'x' is not a number"),
         (["--primitive", "res_ratio_array", "--cell", "own", "--param", "width=0p69", "--param", "l=9",
           "--param", "branches=rb:0:series:a:b"], "units of branch rb = 0 is under the minimum 1"),
+        (["--primitive", "device_row", "--cell", "own", "--param", "device=nfet_01v8",
+          "--param", "devices=a:1:0.5:x:g"], "device 'a:1:0.5:x:g' is not NAME:W:L:D:G:S"),
+        (["--primitive", "device_row", "--cell", "own", "--param", "device=nfet_01v8",
+          "--param", "devices=a:one:0.5:x:g:s"], "devices[0].w = 'one' is not a number"),
+        (["--primitive", "device_row", "--cell", "own", "--param", "device=pfet_01v8_lvt",
+          "--param", "devices=a:1:0.15:x:g:s"], "L of device a = 0.15 um is under the kit minimum 0.35 um"),
+        (["--primitive", "device_row", "--cell", "own", "--param", "device=nfet_01v8",
+          "--param", "devices=a:1:0.5:b:g:s"], "net d of device a 'b' is the guard ring's port"),
     ],
 )
 def test_bad_own_instance_is_refused_and_writes_nothing(tmp_path, refuse, args, words):
@@ -204,6 +257,21 @@ def test_bad_file_is_refused_and_writes_nothing(tmp_path, refuse, text, words):
     (tmp_path / "own_res.toml").write_text(text)
     assert words in refuse("build", "--from", "own_res.toml", "--out", "own")
     assert files_under(tmp_path) == ["own_res.toml"]
+
+
+@pytest.mark.parametrize(
+    "text, words",
+    [
+        (ROW_FILE.replace('l = 1.0', 'l = 1.0\nm = 2'), "unknown device field 'm'"),
+        (ROW_FILE.replace('g = "bias"\ns = "vss"', 'g = "bias"'), "device field 's' is missing"),
+        (ROW_FILE.replace('inner = ["mid"]', 'inner = ["out"]'), "inner net 'out' reaches 1 device terminals"),
+        (ROW_FILE.replace('w = 1\nl = 1.0', 'w = "1"\nl = 1.0'), "devices[1].w"),
+    ],
+)
+def test_bad_row_file_is_refused_and_writes_nothing(tmp_path, refuse, text, words):
+    (tmp_path / "own_row.toml").write_text(text)
+    assert words in refuse("build", "--from", "own_row.toml", "--out", "own")
+    assert files_under(tmp_path) == ["own_row.toml"]
 
 
 def test_named_instance_still_builds_alone(tmp_path):

@@ -13,12 +13,15 @@ def devices(tmp_path_factory):
     return tmp_path_factory.mktemp("devices")
 
 
-@pytest.mark.parametrize("params", [cases.PAIR, cases.PPAIR, cases.MIRROR, cases.CAPS, cases.PNPS], ids=lambda p: p.name)
+CLEAN = [cases.PAIR, cases.PPAIR, cases.MIRROR, cases.CAPS, cases.PNPS, cases.ROW, cases.PROW]
+
+
+@pytest.mark.parametrize("params", CLEAN, ids=lambda p: p.name)
 def test_clean_cells_pass(tmp_path, devices, params):
     assert check(cases.generate(params, tmp_path, devices)) == []
 
 
-@pytest.mark.parametrize("params", [cases.PAIR, cases.PPAIR, cases.MIRROR, cases.CAPS, cases.PNPS], ids=lambda p: p.name)
+@pytest.mark.parametrize("params", CLEAN, ids=lambda p: p.name)
 def test_ring_removed(tmp_path, devices, params):
     with cases.without_ring():
         manifest = cases.generate(params, tmp_path, devices)
@@ -47,6 +50,15 @@ def test_one_end_dummy_missing(tmp_path, devices, side):
     assert len(faults) == 1
 
 
+@pytest.mark.parametrize("params", [cases.ROW, cases.PROW], ids=lambda p: p.name)
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_one_end_dummy_missing_from_a_device_row(tmp_path, devices, params, side):
+    with cases.without_row_dummy(side):
+        manifest = cases.generate(params, tmp_path, devices)
+    faults = check(manifest)
+    assert len(faults) == 1 and faults[0].endswith(f"no tied dummy at its {side} end"), faults
+
+
 def test_dummies_left_untied(tmp_path, devices):
     with cases.untied_dummies():
         manifest = cases.generate(cases.PAIR, tmp_path, devices)
@@ -63,8 +75,9 @@ def test_ring_only_in_the_parent_cell(tmp_path, devices):
     assert any("no guard ring" in f for f in faults), faults
 
 
-def test_garbled_gds_fails(tmp_path, devices):
-    manifest = cases.generate(cases.PAIR, tmp_path, devices)
+@pytest.mark.parametrize("params", [cases.PAIR, cases.ROW], ids=lambda p: p.name)
+def test_garbled_gds_fails(tmp_path, devices, params):
+    manifest = cases.generate(params, tmp_path, devices)
     cases.garble(cases.gds_of(manifest))
     with pytest.raises(CheckError, match="unreadable GDS"):
         check(manifest)
@@ -89,9 +102,10 @@ def test_gds_without_the_cell_fails(tmp_path, devices):
         check(renamed)
 
 
+@pytest.mark.parametrize("params", [cases.PAIR, cases.ROW], ids=lambda p: p.name)
 @pytest.mark.parametrize("spoil", [cases.garble_manifest, placement_cases.truncate], ids=["garbled", "truncated"])
-def test_garbled_manifest_fails(tmp_path, devices, spoil):
-    manifest = spoil(cases.generate(cases.PAIR, tmp_path, devices))
+def test_garbled_manifest_fails(tmp_path, devices, spoil, params):
+    manifest = spoil(cases.generate(params, tmp_path, devices))
     with pytest.raises(CheckError, match="unreadable manifest"):
         check(manifest)
     assert main([str(manifest)]) == 1

@@ -11,6 +11,7 @@ from guidra.pdk import MAX_CELL_AREA_UM2, MOS_L_MAX, MOS_W_MAX, ParameterError
 from guidra.primitives import cascode_mirror, res_ratio_array, rows
 from guidra.primitives.cap_array import CORE_MAX, CapArray
 from guidra.primitives.cascode_mirror import CascodeMirror
+from guidra.primitives.device_row import DEVICES_MAX, DeviceRow, RowDevice
 from guidra.primitives.diff_pair import FINGERS_MAX, ROWS_MAX, DiffPair
 from guidra.primitives.guard_ring import INNER_MAX, MAX_WIDTH, MIN_INNER, GuardRing, RingCell
 from guidra.primitives.pnp_array import GRID_MAX, PnpArray
@@ -26,7 +27,11 @@ BASES = {
     "cap_array": CapArray("case_caps", w=3.0, l=3.0, core=("AB", "BA")),
     "pnp_array": PnpArray("case_pnps", "W3p40L3p40", rows=15, columns=15),
     "guard_ring": RingCell("case_ring", "ptap"),
+    "device_row": DeviceRow("case_row", "nfet_01v8", devices=(RowDevice("a", 1.0, 0.5, d="x", g="g", s="s"),)),
+    "row_device": RowDevice("a", 1.0, 0.5, d="x", g="g", s="s"),
 }
+# parts of a primitive, checked on their own without a cell
+PARTS = {"res_branch", "row_device"}
 WITH_KIT = [name for name, base in BASES.items() if hasattr(base, "kit")]
 
 
@@ -82,6 +87,12 @@ def numeric_fields(kind) -> list[str]:
         ("guard_ring", dict(inner=(0, 0, 4)), "inner"),
         ("guard_ring", dict(inner=[0, 0, 4, 4]), "inner"),
         ("guard_ring", dict(inner=(0, 0, "4", 4)), "inner"),
+        ("device_row", dict(ring_width=0.40), "ring_width"),
+        ("device_row", dict(dummies=0), "dummies"),
+        ("device_row", dict(devices="a:1:0.5:x:g:s"), "devices"),
+        ("device_row", dict(devices=[RowDevice("a", 1.0, 0.5, d="x", g="g", s="s")]), "devices"),
+        ("device_row", dict(devices=(("a", 1.0, 0.5, "x", "g", "s"),)), "devices[0]"),
+        ("device_row", dict(inner="x"), "inner"),
     ],
 )
 def test_bad_value_is_refused_with_cell_parameter_value_and_range(base, changes, parameter):
@@ -96,7 +107,7 @@ def test_bad_value_is_refused_with_cell_parameter_value_and_range(base, changes,
 
 @pytest.mark.parametrize("name", ["my pair", "my/pair", "..", "../pair", "", "1pair", "pair\n", "päir", "a" * 65,
                                   None, 7, "sky130_fd_pr__nfet_01v8", "nfet_01v8_w1_l0p5", "pnp_05v5_W3p40L3p40"])
-@pytest.mark.parametrize("base", list(BASES.keys() - {"res_branch"}))
+@pytest.mark.parametrize("base", sorted(BASES.keys() - PARTS))
 def test_bad_cell_name_is_refused(base, name):
     error = refused(BASES[base], name=name)
     assert error.parameter == "name"
@@ -144,6 +155,17 @@ def test_missing_pdk_root_is_refused(monkeypatch, tmp_path):
         ("cap_array", dict(body="c_d_r0_c0"), "generator gives its own"),
         ("pnp_array", dict(body="e1"), "would join a port"),
         ("pnp_array", dict(body="vss net"), "body net 'vss net' is not a valid name"),
+        ("device_row", dict(device="nfet_03v3_xyz"), "unknown device 'nfet_03v3_xyz'"),
+        ("device_row", dict(inner=("x",)), "inner net 'x' reaches 1 device terminals"),
+        ("device_row", dict(inner=("y",)), "inner net 'y' reaches 0 device terminals"),
+        ("device_row", dict(inner=("b",)), "inner net 'b' is the guard ring's port"),
+        ("device_row", dict(devices=(RowDevice("a", 1.0, 0.5, d="x", g="g", s="s"),
+                                     RowDevice("c", 1.0, 1.0, d="x", g="g", s="s"))), "devices a, c sit on the same nets"),
+        ("device_row", dict(devices=(RowDevice("a", 1.0, 0.5, d="x", g="g", s="s"),
+                                     RowDevice("a", 1.0, 0.5, d="y", g="g", s="s"))), "devices named a sit on different"),
+        ("device_row", dict(devices=(RowDevice("a", 1.0, 0.5, d="x", g="x", s="m"),
+                                     RowDevice("a", 1.0, 0.5, d="m", g="m", s="x")), inner=("x", "m")),
+         "devices a reach no port"),
     ],
 )
 def test_bad_choice_or_net_is_refused(base, changes, words):
@@ -166,6 +188,32 @@ def test_bad_branch_is_refused(changes, words):
     error = refused(BASES["res_branch"], **changes)
     assert error.cell is None
     assert words in str(error)
+
+
+@pytest.mark.parametrize(
+    "changes, words",
+    [
+        (dict(name="dummy"), "device name 'dummy' is reserved"),
+        (dict(name="a b"), "device name 'a b' is not a valid name"),
+        (dict(w="1"), "W of device a = '1' is not a number"),
+        (dict(l=math.nan), "L of device a = nan is not finite"),
+        (dict(d="b"), "net d of device a 'b' is the guard ring's port"),
+        (dict(g="m_a_c1"), "generator gives its own"),
+        (dict(s="name"), "is reserved"),
+        (dict(s="x"), "device a has drain and source on x"),
+    ],
+)
+def test_bad_row_device_is_refused(changes, words):
+    error = refused(BASES["row_device"], **changes)
+    assert error.cell is None
+    assert words in str(error)
+
+
+def test_row_names_the_device_of_a_bad_field():
+    error = refused(BASES["device_row"], device="pfet_01v8_lvt",
+                    devices=(RowDevice("a", 1.0, math.nextafter(0.35, 0), d="x", g="g", s="s"),))
+    assert (error.parameter, error.cell) == ("devices[0].l", "case_row")
+    assert "is under the kit minimum 0.35 um; devices[0].l takes a number from 0.35 to 20.0 um" in str(error)
 
 
 # every numeric bound, from each primitive's own limits
@@ -202,6 +250,10 @@ def branches_of(*units):
     return tuple(ResBranch(f"r{index}", count, "series", f"a{index}", f"b{index}") for index, count in enumerate(units))
 
 
+def row_devices(count, w=1.0, l=0.5):
+    return tuple(RowDevice(f"m{index}", w, l, d=f"d{index}", g=f"g{index}", s=f"s{index}") for index in range(count))
+
+
 def core_of(rows, columns):
     return (("AB" * columns)[:columns], ("BA" * columns)[:columns]) * (rows // 2) + (("AB" * columns)[:columns],) * (rows % 2)
 
@@ -232,6 +284,12 @@ def core_of(rows, columns):
         pytest.param("cap_array", dict(core=core_of(2, CORE_MAX)), dict(core=core_of(2, CORE_MAX + 1)), "core",
                      id="core-columns-high"),
         pytest.param("cap_array", dict(core=("ABBA",)), dict(core=("",)), "core", id="core-columns-low"),
+        pytest.param("device_row", dict(devices=row_devices(DEVICES_MAX)), dict(devices=row_devices(DEVICES_MAX + 1)),
+                     "devices", id="devices-high"),
+        pytest.param("device_row", dict(devices=row_devices(1)), dict(devices=()), "devices", id="devices-low"),
+        pytest.param("device_row", dict(device="pfet_01v8_lvt", devices=row_devices(1, l=0.35)),
+                     dict(device="pfet_01v8_lvt", devices=row_devices(1, l=math.nextafter(0.35, 0))),
+                     "devices[0].l", id="row-kit-l"),
         pytest.param("guard_ring", dict(inner=(0.0, 0.0, MIN_INNER, MIN_INNER)),
                      dict(inner=(0.0, 0.0, math.nextafter(MIN_INNER, 0), MIN_INNER)), "inner", id="inner-side-low"),
         pytest.param("guard_ring", dict(inner=(0.0, 0.0, INNER_MAX, INNER_MAX)),
@@ -281,6 +339,8 @@ def largest_cells():
     yield PnpArray("top_pnps", "W3p40L3p40", rows=GRID_MAX, columns=GRID_MAX, centre=GRID_MAX - 2,
                    ring_width=MAX_WIDTH)
     yield RingCell("top_ring", "ntap", (-INNER_MAX / 2, -INNER_MAX / 2, INNER_MAX / 2, INNER_MAX / 2), MAX_WIDTH)
+    yield DeviceRow("top_row", "pfet_01v8", devices=row_devices(DEVICES_MAX, w=MOS_W_MAX, l=MOS_L_MAX),
+                    dummies=rows.DUMMIES_MAX, ring_width=MAX_WIDTH)
 
 
 @pytest.mark.parametrize("params", list(largest_cells()), ids=lambda p: p.name)

@@ -1,3 +1,5 @@
+import contextlib
+import dataclasses
 import json
 
 import klayout.db as db
@@ -21,7 +23,8 @@ def only(faults, words):
     return faults
 
 
-@pytest.mark.parametrize("name", ["pair_nlvt_in", "cap_4x4", "res_cmdeg", "mirror_n_1to1", "pnp_1to8"])
+@pytest.mark.parametrize("name", ["pair_nlvt_in", "cap_4x4", "res_cmdeg", "mirror_n_1to1", "pnp_1to8", "row_bias",
+                                  "row_p_right", "row_sense"])
 def test_library_cells_pass(tmp_path, devices, name):
     assert check(cases.built(name, tmp_path, devices)) == []
 
@@ -106,6 +109,75 @@ def test_branch_unknown_to_the_pin_list(tmp_path, devices, swap):
     faults = check(manifest)
     assert any("are no branch of the pin list" in f for f in faults), faults
     assert any("has no drawn device" in f for f in faults), faults
+
+
+# device rows
+
+def test_bias_row_shares_one_centroid(tmp_path, devices):
+    manifest = cases.built("row_bias", tmp_path, devices)
+    pins = json.loads(manifest.read_text())
+    assert [(b["name"], b["devices"], b["offset"]) for b in pins["branches"]] == [
+        ("bias_wide", 4, [0.0, 0.0]), ("bias_diode", 1, [0.0, 0.0])]
+
+
+def test_bias_row_redrawn_with_the_diode_at_one_end(tmp_path, devices):
+    # by hand: the diode at column 1 against the wide units at 2 to 5 is 2.5 steps of 2.58 + 0.6 um
+    params = by_name("row_bias")
+    manifest = cases.built("row_bias", tmp_path, devices)
+    moved = dataclasses.replace(params, devices=(params.devices[2], *params.devices[:2], *params.devices[3:]))
+    cases.relaid(manifest, moved, devices, contextlib.nullcontext())
+    assert check(manifest) == ["branch bias_diode centroid is -7.950 um in x from branch bias_wide, the pin list "
+                               "intends +0.000 (bound 0.05)"]
+
+
+def test_device_row_offsets_are_in_um(tmp_path, devices):
+    # by hand: diffusions of 0.73, 4.58 and 0.73 um, 0.6 um apart
+    manifest = cases.built("row_n_left", tmp_path, devices)
+    pins = json.loads(manifest.read_text())
+    assert [b["offset"] for b in pins["branches"]] == [[0.0, 0.0], [3.255, 0.0], [6.51, 0.0]]
+
+
+def test_series_stack_is_one_branch(tmp_path, devices):
+    manifest = cases.built("row_p_right", tmp_path, devices)
+    stack = json.loads(manifest.read_text())["branches"][1]
+    assert (stack["name"], stack["nets"], stack["devices"]) == ("start_charge", ["enb", "start", "vdd"], 4)
+    cases.edit_pins(manifest, lambda pins: pins["branches"][1].update(devices=3))
+    assert check(manifest) == ["branch start_charge has 4 drawn devices, the pin list gives 3"]
+
+
+@pytest.mark.parametrize("column", [0, 4], ids=["left", "right"])
+def test_device_row_dummy_that_is_no_copy(tmp_path, devices, column):
+    manifest = cases.resize_diff(layout_cases.generate(layout_cases.ROW, tmp_path, devices), [(0, column)], grow=0.1)
+    faults = only(check(manifest), "the device next to it")
+    assert len(faults) == 1
+
+
+def test_device_row_dummy_moved_away(tmp_path, devices):
+    # by hand: 0.29 um of diffusion beyond each gate and a 0.6 um gap give a 1.18 um gate gap
+    manifest = cases.move_device(layout_cases.generate(layout_cases.ROW, tmp_path, devices), 0, 0, -0.3)
+    faults = check(manifest)
+    assert len(faults) == 1 and faults[0].endswith("is 1.480 um from its neighbour's gate, the row's gate gap is "
+                                                   "1.180 um"), faults
+
+
+@pytest.mark.parametrize("dx, caught", [(0.0, False), (0.005, True), (-0.005, True)],
+                         ids=["in place", "5 nm out", "5 nm in"])
+def test_device_row_dummy_place_bound(tmp_path, devices, dx, caught):
+    manifest = cases.move_device(layout_cases.generate(layout_cases.ROW, tmp_path, devices), 0, 4, dx)
+    faults = check(manifest)
+    assert bool(faults) == caught, faults
+    if caught:
+        only(faults, "the row's gate gap is")
+
+
+@pytest.mark.parametrize("dx, caught", [(0.0, False), (0.005, True), (-0.005, True)],
+                         ids=["in place", "5 nm out", "5 nm in"])
+def test_lone_device_dummies_stand_alike(tmp_path, devices, dx, caught):
+    manifest = cases.move_device(cases.built("row_sense", tmp_path, devices), 0, 2, dx)
+    faults = check(manifest)
+    assert bool(faults) == caught, faults
+    if caught:
+        only(faults, "from their neighbours' gates, not equal")
 
 
 # unit size

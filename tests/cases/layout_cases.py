@@ -6,7 +6,8 @@ from unittest import mock
 import klayout.db as db
 
 from guidra import draw, views
-from guidra.primitives import cap_array, cascode_mirror, diff_pair, module_for, pnp_array, rows
+from guidra.primitives import cap_array, cascode_mirror, device_row, diff_pair, module_for, pnp_array, rows
+from guidra.primitives.device_row import RowDevice
 from guidra.primitives.guard_ring import GuardRing
 
 PAIR = diff_pair.DiffPair("case_pair", "nfet_01v8", w=1.0, l=0.5, fingers=2)
@@ -15,6 +16,16 @@ CAPS = cap_array.CapArray("case_caps", w=3.0, l=3.0, core=("AB", "BA"))
 PNPS = pnp_array.PnpArray("case_pnps", "W0p68L0p68", rows=5, columns=5, centre=3)
 MIRROR = cascode_mirror.CascodeMirror("case_mirror", "nfet_01v8", w=1.0, l=1.0, ratios=(1,),
                                       cascode_w=1.0, cascode_l=0.5, ref_units=2)
+# three sizes, two of them in series through an inner net
+ROW = device_row.DeviceRow("case_row", "nfet_01v8", inner=("mid",), devices=(
+    RowDevice("switch", 0.42, 0.15, d="x", g="ga", s="s"),
+    RowDevice("stack", 1.0, 0.5, d="y", g="gb", s="mid"),
+    RowDevice("stack", 1.0, 2.0, d="mid", g="gb", s="s"),
+))
+PROW = device_row.DeviceRow("case_prow", "pfet_01v8_lvt", devices=(
+    RowDevice("load", 2.0, 1.0, d="x", g="x", s="s"),
+    RowDevice("switch", 1.0, 0.35, d="x", g="en", s="s"),
+))
 
 
 def generate(params, folder: Path, devices: Path) -> Path:
@@ -48,6 +59,18 @@ def without_end_dummy(side: str):
         return found
 
     with mock.patch.object(diff_pair.DiffPair, "row_patterns", patterns):
+        yield
+
+
+@contextlib.contextmanager
+def without_row_dummy(side: str):
+    original = device_row.DeviceRow.columns
+
+    def columns(self):
+        found = original(self)
+        return found[1:] if side == "left" else found[:-1]
+
+    with mock.patch.object(device_row.DeviceRow, "columns", columns):
         yield
 
 
