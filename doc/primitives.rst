@@ -261,12 +261,91 @@ pnp array
    * - vss
      - collectors, which are the substrate and the ring
 
+Device row
+----------
+
+``guidra.primitives.device_row.DeviceRow`` places single-finger devices of one kit model in one row, in the order given, each with its own W, L and nets. The bodies come from Magic's kit generator (guard off, gate contact on top). Their diffusions stand 0.6 um apart whatever their length, and their gates are centred on one line. The row ends in dummies at both sides, copies of the device next to them with gate, source and drain tied to the ring. Source and drain straps run down on met1 to met2 buses below the row, one bus for each net, and gate straps run up to buses above it. Each bus runs from its outermost strap to the met3 rail of its net. The rails stand side by side over the middle of the row and carry their port labels at their top ends, so every port can be reached from above on met3. An NMOS row sits in a ``ptap`` ring and a PMOS row in an ``ntap`` ring inside one n-well.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - type
+     - meaning
+   * - name
+     - str
+     - cell name
+   * - device
+     - as for the pair
+     - kit device of every device in the row
+   * - devices
+     - tuple of ``RowDevice(name, w, l, d, g, s)``, 1 to 32
+     - devices from left to right, with W and L in um (the kit minimum of the device up to 50 and 20 um) and their drain, gate and source nets
+   * - inner
+     - tuple of net names, default empty
+     - nets that stay inside the row, each on two device terminals or more
+   * - dummies
+     - int, default 1
+     - dummies at each end, 1 to 4
+   * - ring_width, kit
+     - 0.6, ``sky130A``
+     - ring width, kit
+
+A net named in ``inner`` is no port. It joins devices inside the row, as the nodes of a series stack do, and keeps its buses. It is given an unlabelled rail only where it is both a gate and a source or drain. Net names follow the rule of cell names, and ``b``, the names that Hdl21 keeps for itself and the generator's instance names (``m_NAME_cN``) are refused. A device with its drain and source on one net is refused too.
+
+Devices joined through inner nets, and devices on the same port nets, form one branch. All devices of a branch must share one name, and devices of one name must form one branch, so the pin list can name each branch. The pin list gives every branch's centroid offset in um, because devices of different length have no common pitch.
+
+.. list-table:: Ports of a device row
+   :header-rows: 1
+
+   * - port
+     - layer
+     - net
+   * - every net of the devices outside ``inner``
+     - met3
+     - in the order in which the devices first name them, drain, gate and source of each
+   * - b
+     - met1
+     - body, through the guard ring; dummies are tied to it
+
+``fdota`` draws every device outside the other primitives in seven device rows, apart from the four ``cmfb_vocm_load`` diodes, which are to join ``mirror_p_cmfb``. The nets of the rows carry the names of the amplifier's own nets, and ``fdota`` ties each row port to the net of the same name and the ring to ``vss`` or ``vdd``. The dummies carry no current, so the schematic gives the same figures with the rows as it gave with discrete devices: 31.445 uA of supply current and 69.879 dB of open-loop gain at tt, both before and after (``signoff sim signoff/fdota.toml supply openloop --schematic --corner tt`` on commits 012d9f0 and c7efbcd).
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - device
+     - devices, left to right (W/L in um)
+   * - row_bias
+     - nfet_01v8_lvt
+     - the beta multiplier's 1:4 units, 4/2 each, in the order wide, wide, diode, wide, wide, so both branches share one centroid
+   * - row_sense
+     - nfet_01v8_lvt
+     - start_sense 16/1
+   * - row_n_left
+     - nfet_01v8
+     - invert_n 0.42/0.15, cascode_bias_n 1/4, the ``vcn`` switch 0.42/0.15
+   * - row_n_right
+     - nfet_01v8
+     - the ``nb`` switch 0.42/0.15, start_pull 1/1, start_pull_cascode 1/1, start_reset 0.42/0.5, the ``nref`` switch 0.42/0.15
+   * - row_p_left
+     - pfet_01v8
+     - switches of ``x1``, ``pbias`` and ``vcp``, invert_p and vocm_switch, 1/0.15 each
+   * - row_p_right
+     - pfet_01v8
+     - the ``x2`` switch, start_charge (four devices of 0.42/8 in series from ``vdd`` to ``start``), the ``ns`` and ``nv`` switches; the switches are 1/0.15
+   * - row_cascode_p
+     - pfet_01v8_lvt
+     - cascode_bias_p 2/8
+
+The ``x1`` and ``x2`` switches stand first in ``row_p_left`` and ``row_p_right``, because the amplifier is mirrored about its axis and the two rows take mirrored places at its ends.
+
 Layout check
 ------------
 
 ``make check-layout`` runs ``python -m guidra.checks.layout build/pins``. The pin lists name each cell, its primitive and its branches. Everything else is found in the GDS: the named cell is flattened on its own, without any parent, and its nets are traced from diffusion, poly, tap and contacts up to met5. Net names come from the labels drawn in the cell itself, never from its subcells, because the kit's pnp body carries labels of its own. Transistor gates, resistor bodies (poly under the resistor marker), MiM plates (capm) and pnp emitters are the devices, and a device whose terminals are all on the ring's net is a dummy.
 
-A pair, mirror or resistor array passes when one closed tap ring of its own encloses every device, the ring's li and met1 are closed and contacted, the ring's kind suits the devices (an n-tap ring inside its n-well for p-channel devices), and every row of devices begins and ends with a dummy whose terminals are all on the ring's net. A cap or pnp array passes when its own ring encloses it, its units fill a grid, and every unit of the grid's outer ring is a dummy tied to the ring. A lone ring passes when its tap, li and met1 are each one closed loop with contacts and the port ``b`` is labelled on its met1. Every pair, mirror and array must also keep the rules below.
+A pair, mirror, resistor array or device row passes when one closed tap ring of its own encloses every device, the ring's li and met1 are closed and contacted, the ring's kind suits the devices (an n-tap ring inside its n-well for p-channel devices), and every row of devices begins and ends with a dummy whose terminals are all on the ring's net. A cap or pnp array passes when its own ring encloses it, its units fill a grid, and every unit of the grid's outer ring is a dummy tied to the ring. A lone ring passes when its tap, li and met1 are each one closed loop with contacts and the port ``b`` is labelled on its met1. Every pair, mirror, array and device row must also keep the rules below.
 
 .. list-table::
    :header-rows: 1
@@ -277,12 +356,12 @@ A pair, mirror or resistor array passes when one closed tap ring of its own encl
      - bound
    * - common centroid
      - The active devices are grouped into branches by their drawn nets. Devices joined by an unlabelled net (a cascode stack, a series chain) are one branch, named by the set of labelled nets it reaches. Each branch must match one entry of the pin list's ``branches`` with the same nets and number of devices. The centroid of every branch, taken from the first branch's centroid, must equal the entry's ``offset``. A pair, a cap array and a pnp array must give an offset of zero for every branch.
-     - 0.05 of the unit pitch in x and in y
+     - 0.05 of the unit pitch in x and in y, 0.05 um in a device row
    * - unit size
-     - Every device of a matched set, dummies included, has the width, length and area of the most common size in the set. A matched set is the whole cell, but for a mirror, whose unit and cascode rows differ, each row.
+     - Every device of a matched set, dummies included, has the width, length and area of the most common size in the set. A matched set is the whole cell, but for a mirror, whose unit and cascode rows differ, each row. In a device row, whose devices differ, each end dummy has the size of the device next to it.
      - equal to 5 nm
    * - dummy place
-     - Each end dummy of a row sits one row pitch from its neighbour and on the line of the row's active devices. In a cap or pnp array every unit sits on its column and row line, and the lines are evenly spaced.
+     - Each end dummy of a row sits one row pitch from its neighbour and on the line of the row's active devices. In a device row the gap between the gates of an end dummy and its neighbour equals the median gap between the active gates, and in a row of one active device the dummies on its two sides stand at equal gaps. In a cap or pnp array every unit sits on its column and row line, and the lines are evenly spaced.
      - equal to 5 nm
    * - ring contacts
      - Along every side of the ring, licon on the tap under li and mcon under li and met1 leave no stretch without a contact. Lone rings are held to it too.
@@ -296,7 +375,7 @@ A pair, mirror or resistor array passes when one closed tap ring of its own encl
 
 The unit pitch is measured in the drawing. In x it is the median step between neighbouring active devices of a row. In y it is the step between rows of the same unit size where a cell has several (two ABBA rows, or a grid), and otherwise the x pitch. A missing, truncated or unreadable GDS or pin list, a pin list without readable branches, a cell missing from its GDS and an unknown primitive fail the run. On the twenty instances of commit 567e1d4 the check took 6.6 s to 6.7 s over three runs on one core.
 
-The pin list's ``branches`` are written by each generator from its own pattern. Each entry gives the branch name, its labelled nets, its number of devices and its centroid offset from the first branch in unit pitches (x, y). In the library, every pair, mirror and cap or pnp array gives zero. ``fdota_rnet`` gives r1p, r2p, r1n and r2n offsets of 0, 0, 1 and 1 pitch in x, because each side's R1 and R2 share one centroid and the sides alternate unit by unit. ``res_cmdeg`` gives its n unit 1 pitch from its p unit. A change of pattern therefore shows in the committed pin list as a diff.
+The pin list's ``branches`` are written by each generator from its own pattern. Each entry gives the branch name, its labelled nets, its number of devices and its centroid offset from the first branch in unit pitches (x, y). In the library, every pair, mirror and cap or pnp array gives zero. ``fdota_rnet`` gives r1p, r2p, r1n and r2n offsets of 0, 0, 1 and 1 pitch in x, because each side's R1 and R2 share one centroid and the sides alternate unit by unit. ``res_cmdeg`` gives its n unit 1 pitch from its p unit. A device row gives its offsets in um, and ``row_bias`` gives zero for its diode against its wide units. A change of pattern therefore shows in the committed pin list as a diff.
 
 The planted cases are made by the tests, from the generators, from copies of the library's own built cells (``pair_nlvt_in``, ``cap_4x4``, ``res_cmdeg``, ``res_rz``, ``mirror_n_1to1``, ``pnp_1to8``) and from small case cells. A layout-only case redraws the cell under a patch and keeps the pin list of the clean generator. The helpers are in ``tests/cases/layout_cases.py`` and ``tests/cases/placement_cases.py``. Each case below gives the stated result, and the fault ``no_guard_ring`` turns the check from pass to fail in ``signoff run signoff/primitives.toml``.
 
@@ -319,6 +398,22 @@ The planted cases are made by the tests, from the generators, from copies of the
      - rejected
    * - ring drawn only in a parent cell
      - rejected
+   * - ring removed from a small NMOS and a small PMOS device row
+     - rejected
+   * - dummy missing at the left end, and at the right end, of both small device rows
+     - rejected, at that end only
+   * - ``row_bias`` redrawn with its diode at the left end, in the layout only
+     - rejected, 7.95 um (2.5 steps of 3.18 um) off centroid
+   * - ``row_p_right``'s pin list giving its series stack three devices
+     - rejected; the four drawn devices are one branch through the inner nets
+   * - an end dummy of a small device row 10 nm wider than the device next to it, at the left and at the right end
+     - rejected, that dummy only
+   * - an end dummy of a small device row moved 0.3 um away, 5 nm out and 5 nm in
+     - rejected against the 1.18 um gate gap; in place passes
+   * - a dummy of ``row_sense`` moved 5 nm out and 5 nm in
+     - rejected, the two ends no longer equal; in place passes
+   * - garbled GDS and garbled or truncated pin list of a device row
+     - the run fails
    * - ``pair_nlvt_in`` redrawn with both rows BABA, and with both rows AABB, in the layout only
      - rejected, 1 and 2 pitches off centroid; rows AABB and BBAA (a crossed quad) pass
    * - ``cap_4x4`` redrawn with both A units on one side
@@ -355,14 +450,14 @@ The planted cases are made by the tests, from the generators, from copies of the
 Instances
 ---------
 
-Areas are the ``area_um2`` figures of ``signoff run signoff/primitives.toml`` on commit 1b7dd78, and for ``fdota_rnet``, whose rails were moved off its bodies, on commit 567e1d4 (in ``.ci/run``). The other instances kept their areas in that run. Every instance passed both DRC decks and extraction in those runs, and every instance but the lone rings passed LVS. The lone rings hold no device, which ``signoff``'s LVS refuses. Their stand-in is ``make check-layout``, and they are listed in ``signoff/pending``.
+Areas are the ``area_um2`` figures of ``signoff run signoff/primitives.toml`` on commit 1b7dd78, and for ``fdota_rnet``, whose rails were moved off its bodies, on commit 567e1d4 (in ``.ci/run``). The other instances kept their areas in that run. The device rows' areas are from the run on commit c7efbcd. Every instance passed both DRC decks and extraction in those runs, and every instance but the lone rings passed LVS. The lone rings hold no device, which ``signoff``'s LVS refuses. Their stand-in is ``make check-layout``, and they are listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
 
    * - cell
      - device
-     - fingers a side x W/L, or mirror units (um)
+     - fingers a side x W/L, mirror units or row devices (um)
      - rows
      - area (um2)
    * - pair_nlvt_in
@@ -465,6 +560,41 @@ Areas are the ``area_um2`` figures of ``signoff run signoff/primitives.toml`` on
      - 
      - 
      - 30.91
+   * - row_bias
+     - nfet_01v8_lvt
+     - 5 x 4/2
+     - 1
+     - 263.77
+   * - row_sense
+     - nfet_01v8_lvt
+     - 16/1
+     - 1
+     - 188.65
+   * - row_n_left
+     - nfet_01v8
+     - 0.42/0.15, 1/4, 0.42/0.15
+     - 1
+     - 108.03
+   * - row_n_right
+     - nfet_01v8
+     - 0.42/0.15, 1/1, 1/1, 0.42/0.5, 0.42/0.15
+     - 1
+     - 134.41
+   * - row_p_left
+     - pfet_01v8
+     - 5 x 1/0.15
+     - 1
+     - 118.24
+   * - row_p_right
+     - pfet_01v8
+     - 1/0.15, 4 x 0.42/8 in series, 2 x 1/0.15
+     - 1
+     - 522.92
+   * - row_cascode_p
+     - pfet_01v8_lvt
+     - 2/8
+     - 1
+     - 225.3
 
 The input pair ``pair_nlvt_in`` is measured with the bench ``benches/pair_offset.sp`` on its extracted netlist: both drains held at VDD - 0.6 V, a 4 uA tail and the gates at 0.9 V. Over 40 fixed-seed mismatch samples at tt its input offset has a sigma of 0.873 mV (``signoff run signoff/primitives.toml``, commits 0673c52 and ccfad05), against 1.02 mV from the kit's pair figure of 8.2 mV um over the square root of 64 um2. The row ``input_pair_offset`` holds it at 1.25 mV, the 1.0 mV that the hand budget gives the pair plus 25 % for the spread of a 40-sample sigma.
 

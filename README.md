@@ -87,6 +87,13 @@ The benches are the `[[bench]]` entries of `signoff/fdota.toml`, and the corners
 | pnp_1to8 | pnp_array | pnp_05v5 W3p40L3p40 | 5 x 5, 1:8 in the centre | ptap |
 | ring_ptap | guard_ring | | 4 x 4 um inside, 0.6 um wide | ptap |
 | ring_ntap | guard_ring | | 4 x 4 um inside, 0.6 um wide | ntap in n-well |
+| row_bias | device_row | nfet_01v8_lvt | beta multiplier units 4/2: wide, wide, diode, wide, wide | ptap |
+| row_sense | device_row | nfet_01v8_lvt | start-up sense device 16/1 | ptap |
+| row_n_left | device_row | nfet_01v8 | enable inverter, NMOS cascode-bias diode, `vcn` switch | ptap |
+| row_n_right | device_row | nfet_01v8 | `nb` and `nref` switches, start-up pulls and reset | ptap |
+| row_p_left | device_row | pfet_01v8 | `x1`, `pbias` and `vcp` switches, enable inverter, VOCM switch | ntap in n-well |
+| row_p_right | device_row | pfet_01v8 | `x2`, `ns` and `nv` switches, start-up charge stack of four in series | ntap in n-well |
+| row_cascode_p | device_row | pfet_01v8_lvt | PMOS cascode-bias diode 2/8 | ntap in n-well |
 
 The amplifier `fdota` and its gain-10 stage `fdota_g10` are schematics in `guidra/blocks/fdota.py`, written to `build/spice/` by `make`. They are not laid out yet, so their rows are held on the schematic and stay open in `signoff/pending`. The datasheet with every row at every corner and crossing is `doc/fdota.rst`, and the hand budget is `guidra/sizing.py`.
 
@@ -100,7 +107,7 @@ A cell that is not among the instances is built from a primitive and its paramet
 .venv/bin/python -m guidra build --primitive diff_pair --cell my_pair --param device=nfet_01v8 --param w=4 --param l=1 --param fingers=2 --out build/own
 ```
 
-This writes `build/own/gds/my_pair.gds`, `build/own/spice/my_pair.spice` and `build/own/pins/my_pair.json` and nothing else, because the kit's device bodies are drawn in a scratch folder. The primitives are `diff_pair`, `cascode_mirror`, `res_ratio_array`, `cap_array`, `pnp_array` and `guard_ring`, and their parameters are those of `doc/primitives.rst`. Parameters that are left out keep their defaults.
+This writes `build/own/gds/my_pair.gds`, `build/own/spice/my_pair.spice` and `build/own/pins/my_pair.json` and nothing else, because the kit's device bodies are drawn in a scratch folder. The primitives are `diff_pair`, `cascode_mirror`, `res_ratio_array`, `cap_array`, `pnp_array`, `guard_ring` and `device_row`, and their parameters are those of `doc/primitives.rst`. Parameters that are left out keep their defaults.
 
 | value | written as |
 |---|---|
@@ -109,8 +116,9 @@ This writes `build/own/gds/my_pair.gds`, `build/own/spice/my_pair.spice` and `bu
 | tuple | comma-separated (`ratios=4,1,1`, `core=AB,BA`, `inner=0,0,4,4`) |
 | no value of an optional tuple | `order=none` |
 | resistor branches | `NAME:UNITS:JOINED:A:B`, comma-separated (`branches=rb:2:series:a:b`) |
+| devices of a row | `NAME:W:L:D:G:S`, comma-separated (`devices=up:1:0.15:out:in:vdd`) |
 
-A resistor array reads more easily from a TOML file, given with `--from`. The keys are `primitive`, `cell` and the parameters, and each branch is a table of its own:
+A resistor array or a device row reads more easily from a TOML file, given with `--from`. The keys are `primitive`, `cell` and the parameters, and each branch or device is a table of its own:
 
 ```toml
 primitive = "res_ratio_array"
@@ -151,9 +159,9 @@ The upper bounds keep one cell under 0.25 mm² (`MAX_CELL_AREA_UM2` in `guidra/p
 |---|---|---|
 | every one | `name` | letters, digits and underscores, starting with a letter, at most 64 characters, not the name of a kit device body (`sky130_...`, `nfet_01v8_w...`, `res_xhigh_po_...`) |
 | every one | `ring_width` (`width` of a ring) | 0.41 to 2.0 um |
-| pair, mirror | `w`, `cascode_w` | kit minimum (0.42 um) to 50 um |
-| pair, mirror | `l`, `cascode_l` | kit minimum (0.15 um, 0.35 um for `pfet_01v8_lvt`) to 20 um |
-| pair, mirror, resistor array | `dummies` | 1 to 4 |
+| pair, mirror, device row | `w`, `cascode_w`, each device's `w` | kit minimum (0.42 um) to 50 um |
+| pair, mirror, device row | `l`, `cascode_l`, each device's `l` | kit minimum (0.15 um, 0.35 um for `pfet_01v8_lvt`) to 20 um |
+| pair, mirror, resistor array, device row | `dummies` | 1 to 4 |
 | `diff_pair` | `fingers` | even, 2 to 32 a side |
 | `diff_pair` | `rows` | 1 to 8, each row a multiple of four fingers |
 | `cascode_mirror` | `ref_units` | 1 to 16 |
@@ -165,6 +173,8 @@ The upper bounds keep one cell under 0.25 mm² (`MAX_CELL_AREA_UM2` in `guidra/p
 | `pnp_array` | `rows`, `columns` | odd, 5 to 15 |
 | `pnp_array` | `centre` | odd, 3 to two less than `rows` and `columns` |
 | `guard_ring` | `inner` | sides of 0.5 to 400 um, coordinates within 400 um of the origin |
+| `device_row` | `devices` | 1 to 32 devices; devices of one name form one branch (the same nets, or joined by inner nets) |
+| `device_row` | `inner` | nets on two device terminals or more, which are then no ports |
 
-Net names (`body`, the ends of a branch) follow the rule of cell names, and must not be a name that Hdl21 keeps for itself (such as `ports` or `name`) or that the generator gives its own devices and nets.
+Net names (`body`, the ends of a branch, the terminals of a row device) follow the rule of cell names, and must not be a name that Hdl21 keeps for itself (such as `ports` or `name`) or that the generator gives its own devices and nets. A device row refuses `b`, the port of its ring, as a net name.
 
