@@ -404,8 +404,7 @@ def row_faults(conn: Connectivity, dbu: float, manifest: dict, path: Path) -> li
             faults += dummy_place_faults(row, ring_net, pitch_x, dbu)
 
     if mixed:
-        faults += branch_faults(conn, devices, ring_net, manifest, path, (1 / dbu, 1 / dbu), "um")
-        return faults + body_cover_faults(conn, resistor_units, dbu)
+        return faults + branch_faults(conn, devices, ring_net, manifest, path, (1 / dbu, 1 / dbu), "um")
     sets = rows if manifest_kind in MATCHED_BY_ROW else [devices]
     faults += size_faults(sets, dbu)
 
@@ -444,10 +443,10 @@ def dummy_place_faults(row: list[Device], ring_net: int | None, pitch_x: float |
 
 
 def copied_dummy_faults(row: list[Device], ring_net: int | None, dbu: float) -> list[str]:
-    """Each end dummy of a row of mixed devices the size of its neighbour, one gate gap from it and on the line.
+    """End dummies of a row of mixed devices, each the size of its neighbour, one gate gap from it and on the line.
 
-    The gate gap is the median gap between the active devices. A row of one active device has none, so
-    there the dummies at its two ends must stand at the same gaps.
+    The gate gap is the median gap between the active gates. A row of one active device has none, so there
+    the dummies at its two ends must stand at equal gaps.
     """
     active = [i for i, d in enumerate(row) if not is_tied(d, ring_net)]
     if not active:

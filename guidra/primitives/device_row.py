@@ -243,7 +243,7 @@ def layout(params: DeviceRow, devices: Path) -> tuple[db.Layout, dict]:
     ports = [net for net in params.port_names if net != RING_PORT]
     joined = [net for net in params.inner if net in lower_y and net in upper_y]
     levels = {net: [y for y in (lower_y.get(net), upper_y.get(net)) if y is not None] for net in ports + joined}
-    reach = [x for xs_of in (*lower_reach.values(), *upper_reach.values()) for x in xs_of]
+    reach = [x for places in (*lower_reach.values(), *upper_reach.values()) for x in places]
     rail_boxes = rows.rails(top, levels, ports + joined, min(reach), max(reach))
 
     # each bus runs from its outermost strap to its rail
