@@ -25,7 +25,7 @@ Circuit
      - ``pair_nlvt_in`` (4 fingers of 8/2 a side, 2 ABBA rows), tail 4 uA; each side's load is 1 uA fixed (``mirror_p_load``) and 1 uA controlled by the CMFB (``mirror_p_cmfb``, units 4/4)
      - 4 uA
    * - CMFB amplifier
-     - two ``pair_nlvt_cm`` (2 fingers of 8/2 a side, the input pair's unit), ``cmsp`` or ``cmsn`` against ``vocm``, each side on its own 1 uA tail with 250 kohm (``res_cmdeg``) between the two sources; the sensing side's diode is the reference of ``mirror_p_cmfb``, the other side four ``pfet_01v8_lvt`` 4/4 diodes
+     - two ``pair_nlvt_cm`` (2 fingers of 8/2 a side, the input pair's unit), ``cmsp`` or ``cmsn`` against ``vocm``, each side on its own 1 uA tail with 250 kohm (``res_cmdeg``) between the two sources; the sensing side's diode (``ns``) is the reference of ``mirror_p_cmfb`` and the ``vocm`` side's diode (``nv``) its diode branch, each four cascoded 4/4 units
      - 2 x 2 uA
    * - second stage
      - ``pair_plvt_cs`` (2 fingers of 8/1 a side) into the 8 uA cascoded sinks of ``mirror_n_tail``

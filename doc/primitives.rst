@@ -112,6 +112,9 @@ Cascoded mirror
    * - ref_units
      - int, default 1
      - units of the reference branch; each ratio times this must be a whole number
+   * - diode_units
+     - int, 0 to 16, default 0
+     - units of a second diode-connected branch on its own port ``diode``; none when 0
    * - dummies
      - int, default 1
      - dummies at each end of both rows
@@ -128,6 +131,9 @@ Cascoded mirror
    * - ref
      - met3
      - reference input, the mirror gates and the reference cascode drain
+   * - diode
+     - met3
+     - only with ``diode_units``: gates of the diode branch's units and its cascode drain
    * - vc
      - met3
      - cascode gates
@@ -142,6 +148,8 @@ Cascoded mirror
      - body, through the guard ring
 
 The cascode gate must sit far enough above (NMOS) or below (PMOS) the reference gate to keep every mirror device in saturation. The benches use 0.2 V.
+
+The diode branch is drawn as a copy of the reference branch on its own nets, so the two diodes match each other in unit, cascode and place: its units share the centroid with every other branch, and their gates run on a met2 bus of their own below the reference gate bus. It mirrors nothing in the cell. A mirror without it has no ``diode`` port, and its pin list names no ``diode_units``. Only one branch may have an odd unit count, so with an odd reference ``diode_units`` must be even.
 
 Resistor ratio array
 --------------------
@@ -402,9 +410,9 @@ Areas are the ``area_um2`` figures of ``signoff run signoff/primitives.toml`` on
      - 2533.0
    * - mirror_p_cmfb
      - pfet_01v8_lvt
-     - units 4/4, cascodes 4/1; ref 4, outputs 2, 2
+     - units 4/4, cascodes 4/1; ref 4, diode 4, outputs 2, 2
      - 1 stack row
-     - 935.9
+     - 1398
    * - mirror_n_1to1
      - nfet_01v8
      - units 1/1, cascodes 1/0.5; ref 2, output 2
@@ -468,7 +476,7 @@ Areas are the ``area_um2`` figures of ``signoff run signoff/primitives.toml`` on
 
 The input pair ``pair_nlvt_in`` is measured with the bench ``benches/pair_offset.sp`` on its extracted netlist: both drains held at VDD - 0.6 V, a 4 uA tail and the gates at 0.9 V. Over 40 fixed-seed mismatch samples at tt its input offset has a sigma of 0.873 mV (``signoff run signoff/primitives.toml``, commits 0673c52 and ccfad05), against 1.02 mV from the kit's pair figure of 8.2 mV um over the square root of 64 um2. The row ``input_pair_offset`` holds it at 1.25 mV, the 1.0 mV that the hand budget gives the pair plus 25 % for the spread of a 40-sample sigma.
 
-``mirror_n_tail`` is the NMOS mirror of ``fdota``, with a unit of 0.5 uA: ``out1`` feeds the first-stage tail (4 uA), ``out2`` to ``out5`` the four split tails of the CMFB pairs (1 uA each), ``out6`` and ``out7`` the second-stage sinks (8 uA each) and ``out8`` the PMOS cascode bias (2 uA). ``mirror_p_load`` is the PMOS bias mirror: it feeds the bias diode, the NMOS cascode bias, the NMOS mirror's reference and the fixed share of the first-stage load, 1 uA each. ``mirror_p_cmfb`` gives the CMFB-controlled share of the load, 1 uA a side from 2 uA in its reference. ``pair_nlvt_cm`` is the CMFB pair, with a source bus for each side so that ``res_cmdeg`` can sit between them. The benches ``benches/mirror_n_ratio.sp`` and ``benches/mirror_p_ratio.sp`` drive each extracted mirror with 1 uA, hold every output at VDD/2 and print the worst error against the ratio. The rows hold it at 1 %.
+``mirror_n_tail`` is the NMOS mirror of ``fdota``, with a unit of 0.5 uA: ``out1`` feeds the first-stage tail (4 uA), ``out2`` to ``out5`` the four split tails of the CMFB pairs (1 uA each), ``out6`` and ``out7`` the second-stage sinks (8 uA each) and ``out8`` the PMOS cascode bias (2 uA). ``mirror_p_load`` is the PMOS bias mirror: it feeds the bias diode, the NMOS cascode bias, the NMOS mirror's reference and the fixed share of the first-stage load, 1 uA each. ``mirror_p_cmfb`` gives the CMFB-controlled share of the load, 1 uA a side from 2 uA in its reference, and its diode branch is the load of the CMFB amplifier's ``vocm`` side. ``pair_nlvt_cm`` is the CMFB pair, with a source bus for each side so that ``res_cmdeg`` can sit between them. The benches ``benches/mirror_n_ratio.sp`` and ``benches/mirror_p_ratio.sp`` drive each extracted mirror with 1 uA, hold every output at VDD/2 and print the worst error against the ratio. The rows hold it at 1 %.
 
 .. list-table:: Worst ratio error (%), ``signoff run signoff/primitives.toml`` on commit 1b7dd78
    :header-rows: 1

@@ -20,7 +20,7 @@ INSTANCES = [
     CascodeMirror("mirror_p_load", "pfet_01v8_lvt", w=4.0, l=8.0, ratios=(1, 1, 1, 1, 1),
                   cascode_w=4.0, cascode_l=1.0, ref_units=2),
     CascodeMirror("mirror_p_cmfb", "pfet_01v8_lvt", w=4.0, l=4.0, ratios=(0.5, 0.5),
-                  cascode_w=4.0, cascode_l=1.0, ref_units=4),
+                  cascode_w=4.0, cascode_l=1.0, ref_units=4, diode_units=4),
     CascodeMirror("mirror_n_1to1", "nfet_01v8", w=1.0, l=1.0, ratios=(1,),
                   cascode_w=1.0, cascode_l=0.5, ref_units=2),
     CascodeMirror("mirror_p_1to1", "pfet_01v8_lvt", w=1.0, l=1.0, ratios=(1,),

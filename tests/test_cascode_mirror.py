@@ -50,6 +50,9 @@ def test_large_branches_are_spread_over_the_row():
         (dict(ratios=(2,), device="pfet_01v8_lvt", cascode_l=0.3), "cascode L = 0.3 um is under the kit minimum 0.35"),
         (dict(ratios=(2,), kit="nokit"), "kit 'nokit' is not installed"),
         (dict(ratios=(2,), dummies=0), "dummy at both ends"),
+        (dict(ratios=(2,), ref_units=1, diode_units=1), "diode_units = 1 is odd, as is branch ref"),
+        (dict(ratios=(2,), diode_units=-1), "diode_units = -1 is under the minimum 0"),
+        (dict(ratios=(2,), diode_units=17), "diode_units = 17 is over the maximum 16"),
     ],
 )
 def test_bad_mirror_parameters(tmp_path, kwargs, words):
@@ -67,3 +70,30 @@ def test_mirror_schematic_stacks_a_cascode_on_every_unit(tmp_path):
     spice = paths["spice"].read_text()
     assert ".SUBCKT mirror_case" in spice
     assert len(re.findall(r"^xmu_", spice, re.M)) == len(re.findall(r"^xmc_", spice, re.M)) == 6
+
+
+def test_diode_branch_is_a_cascoded_stack_on_its_own_port(tmp_path):
+    params = CascodeMirror("mirror_case", "pfet_01v8_lvt", w=1.0, l=1.0, ratios=(1, 1),
+                           cascode_w=1.0, cascode_l=0.5, ref_units=2, diode_units=2)
+    assert params.port_names == ["ref", "diode", "vc", "out1", "out2", "s", "b"]
+    spice = build(params, tmp_path)["spice"].read_text()
+    units = re.findall(r"^xmu_diode_c\d+\n\+ (\S+) (\S+) (\S+) ", spice, re.M)
+    cascodes = re.findall(r"^xmc_diode_c\d+\n\+ (\S+) (\S+) (\S+) ", spice, re.M)
+    assert len(units) == len(cascodes) == 2
+    assert all(gate == "diode" and source == "s" for _, gate, source in units)
+    assert all(drain == "diode" and gate == "vc" for drain, gate, _ in cascodes)
+    assert {drain for drain, _, _ in units} == {source for _, _, source in cascodes}
+    others = re.findall(r"^xmu_(?:ref|out\d)_c\d+\n\+ \S+ (\S+) ", spice, re.M)
+    assert others and set(others) == {"ref"}
+
+
+def test_mirror_without_diode_units_has_no_diode_port():
+    for params in MIRRORS:
+        if not params.diode_units:
+            assert "diode" not in params.port_names
+            assert "diode" not in params.units()
+
+
+def test_cmfb_load_carries_the_vocm_side_diodes():
+    cmfb = next(p for p in MIRRORS if p.name == "mirror_p_cmfb")
+    assert cmfb.units() == {"ref": 4, "diode": 4, "out1": 2, "out2": 2}

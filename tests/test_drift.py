@@ -132,11 +132,13 @@ def test_fullscale_at_sf_cold_low_with_lengths_scaled(scale):
 
 # with the bodies scaled for ss_hot_high_rlo, mismatch sample 27 of the offset bench started from
 # a false en-low point (12.6 kV across a cmfb degeneration unit, 217 uA drawn) and the run failed;
-# the bench now solves such a start again by source stepping
+# the bench now solves such a start again by source stepping. the case runs on the netlists of
+# commit 012d9f0, with the four plain vocm-side diodes, because the mismatch draw follows the
+# device order and the later netlists no longer start falsely at this sample
 def test_offset_sample_27_at_ss_hot_high_rlo_starts_from_a_true_point():
     corner = next(c for c in drift.drift_corners() if c.name == "ss_hot_high_rlo")
     netlists = RUNS / "netlists"
-    drift.write(ROOT / "build" / "spice", netlists, [corner])
+    drift.write(CASES / "netlists" / "discrete_vocm_load", netlists, [corner])
     out = RUNS.relative_to(ROOT) / "sample_27"
     subprocess.run(["signoff", "sim", "signoff/fdota_drift.toml", "offset", "--schematic", "--samples", "0",
                     "--corner", corner.name, "-D", f"netlists={(netlists / corner.name).relative_to(ROOT)}",

@@ -21,7 +21,7 @@ def only(faults, words):
     return faults
 
 
-@pytest.mark.parametrize("name", ["pair_nlvt_in", "cap_4x4", "res_cmdeg", "mirror_n_1to1", "pnp_1to8"])
+@pytest.mark.parametrize("name", ["pair_nlvt_in", "cap_4x4", "res_cmdeg", "mirror_n_1to1", "mirror_p_cmfb", "pnp_1to8"])
 def test_library_cells_pass(tmp_path, devices, name):
     assert check(cases.built(name, tmp_path, devices)) == []
 
@@ -61,6 +61,16 @@ def test_branches_redrawn_off_their_places(tmp_path, devices, name, context):
     manifest = cases.built(name, tmp_path, devices)
     cases.relaid(manifest, by_name(name), devices, context)
     only(check(manifest), "centroid is")
+
+
+# two diode units swapped with their reference neighbours: by hand the diode centroid moves half
+# a column left and the reference half a column right, so the diode sits 1 pitch from the reference
+def test_cmfb_load_with_its_diode_branch_redrawn_to_one_side(tmp_path, devices):
+    manifest = cases.built("mirror_p_cmfb", tmp_path, devices)
+    sequence = ["D", "diode", "ref", "out1", "out2", "diode", "ref", "diode", "ref", "out2", "out1", "diode", "ref", "D"]
+    cases.relaid(manifest, by_name("mirror_p_cmfb"), devices, cases.mirror_sequence(sequence))
+    faults = only(check(manifest), "centroid is")
+    assert any(f.startswith("branch diode centroid is -1.000 pitch in x") for f in faults), faults
 
 
 @pytest.mark.parametrize("column, share, caught", [

@@ -21,7 +21,6 @@ DEVICES = {
     "bias_wide": (NMOS_LVT, 4.0, 2.0, 4),
     "cascode_bias_n": (NMOS, 1.0, 4.0, 1),
     "cascode_bias_p": (PMOS_LVT, 2.0, 8.0, 1),
-    "cmfb_vocm_load": (PMOS_LVT, 4.0, 4.0, 4),
     "start_pull": (NMOS, 1.0, 1.0, 1),
     "start_pull_cascode": (NMOS, 1.0, 1.0, 1),
     "start_charge": (PMOS, 0.42, 8.0, 4),
@@ -92,14 +91,13 @@ def fdota() -> h.Module:
 
     # first stage with its split load
     m.pair_in = primitive("pair_nlvt_in")(da=m.x1, db=m.x2, ga=m.inp, gb=m.inn, s=m.tail, b=vss)
-    m.mirror_cm = primitive("mirror_p_cmfb")(ref=m.ns, vc=m.vcp, out1=m.x1, out2=m.x2, s=vdd, b=vdd)
+    m.mirror_cm = primitive("mirror_p_cmfb")(ref=m.ns, diode=m.nv, vc=m.vcp, out1=m.x1, out2=m.x2, s=vdd, b=vdd)
 
     # cmfb amplifier, a replica of the first stage at half its current; each pair has a tail
     # on either side and a resistor between its sources, which keeps it linear at full swing
     m.pair_cm1 = primitive("pair_nlvt_cm")(da=m.ns, db=m.nv, ga=m.cmsp, gb=m.vocm, sa=m.t1a, sb=m.t1b, b=vss)
     m.pair_cm2 = primitive("pair_nlvt_cm")(da=m.ns, db=m.nv, ga=m.cmsn, gb=m.vocm, sa=m.t2a, sb=m.t2b, b=vss)
     m.r_degenerate = primitive("res_cmdeg")(pa=m.t1a, pb=m.t1b, na=m.t2a, nb=m.t2b, vss=vss)
-    devices(m, "cmfb_vocm_load", d=m.nv, g=m.nv, s=vdd, b=vdd)
 
     # second stage and compensation
     m.pair_cs = primitive("pair_plvt_cs")(da=m.outp, db=m.outn, ga=m.x1, gb=m.x2, s=vdd, b=vdd)

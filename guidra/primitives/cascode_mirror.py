@@ -13,6 +13,7 @@ from .guard_ring import check_ring_width
 
 DUMMY = "D"
 REF = "ref"
+DIODE = "diode"
 REF_UNITS_MAX = 16
 OUTPUTS_MAX = 16
 RATIO_MAX = 16
@@ -30,6 +31,7 @@ class CascodeMirror(rows.MatchedCell):
     cascode_w: float
     cascode_l: float
     ref_units: int = 1
+    diode_units: int = 0
     dummies: int = 1
     ring_width: float = 0.6
     kit: str = KIT
@@ -43,6 +45,7 @@ class CascodeMirror(rows.MatchedCell):
             check_number(cell, parameter, getattr(self, parameter), *limits[parameter], unit=" um", label=label,
                          kit_low=True)
         check_number(cell, "ref_units", self.ref_units, *limits["ref_units"], integer=True)
+        check_number(cell, "diode_units", self.diode_units, *limits["diode_units"], integer=True)
 
         # ratios
         if isinstance(self.ratios, tuple) and not self.ratios:
@@ -59,9 +62,15 @@ class CascodeMirror(rows.MatchedCell):
         total = sum(self.units().values())
         if total > UNITS_MAX:
             raise ParameterError(cell, "ratios", self.ratios,
-                                 f"at most {UNITS_MAX} units with the reference, at {self.ref_units} reference units",
+                                 f"at most {UNITS_MAX} units with the reference and the diode, at {self.ref_units} "
+                                 f"reference and {self.diode_units} diode units",
                                  f"ratios {self.ratios} need {total} units")
         odd = [name for name, count in self.units().items() if count % 2]
+        if len(odd) > 1 and DIODE in odd:
+            others = ", ".join(name for name in odd if name != DIODE)
+            raise ParameterError(
+                cell, "diode_units", self.diode_units, "an even int while another branch has an odd unit count",
+                f"diode_units = {self.diode_units} is odd, as is branch {others}, and only one can sit on the centre")
         if len(odd) > 1:
             raise ParameterError(
                 cell, "ratios", self.ratios, "ratios of which at most one branch has an odd unit count",
@@ -72,18 +81,25 @@ class CascodeMirror(rows.MatchedCell):
 
     def limits(self) -> dict:
         """Bounds of every numeric parameter, the kit's minimum device below; ratios are checked on their own."""
-        return {**self.device_limits("", "cascode_"), "ref_units": (1, REF_UNITS_MAX)}
+        return {**self.device_limits("", "cascode_"), "ref_units": (1, REF_UNITS_MAX),
+                "diode_units": (0, REF_UNITS_MAX)}
 
     @property
     def outputs(self) -> list[str]:
         return [f"out{index + 1}" for index in range(len(self.ratios))]
 
     @property
+    def diodes(self) -> list[str]:
+        return [DIODE] if self.diode_units else []
+
+    @property
     def port_names(self) -> list[str]:
-        return [REF, "vc", *self.outputs, "s", "b"]
+        return [REF, *self.diodes, "vc", *self.outputs, "s", "b"]
 
     def units(self) -> dict:
         counts = {REF: self.ref_units}
+        if self.diode_units:
+            counts[DIODE] = self.diode_units
         for name, ratio in zip(self.outputs, self.ratios):
             counts[name] = int(round(ratio * self.ref_units))
         return counts
@@ -102,6 +118,10 @@ class CascodeMirror(rows.MatchedCell):
         return ends + left + centre + left[::-1] + ends
 
 
+def gate_net(branch: str) -> str:
+    return DIODE if branch == DIODE else REF
+
+
 def schematic(params: CascodeMirror) -> h.Module:
     module = h.Module(name=params.name)
     for port in params.port_names:
@@ -117,7 +137,8 @@ def schematic(params: CascodeMirror) -> h.Module:
             continue
         node = h.Signal(name=f"x{column}")
         setattr(module, node.name, node)
-        setattr(module, f"mu_{branch}_c{column}", prim(unit)(d=node, g=module.ref, s=module.s, b=b))
+        gate = getattr(module, gate_net(branch))
+        setattr(module, f"mu_{branch}_c{column}", prim(unit)(d=node, g=gate, s=module.s, b=b))
         out = getattr(module, branch)
         setattr(module, f"mc_{branch}_c{column}", prim(cascode)(d=out, g=module.vc, s=node, b=b))
     return module
@@ -143,13 +164,17 @@ def layout(params: CascodeMirror, devices: Path) -> tuple[db.Layout, dict]:
     bus_x0 = draw.snap(active[0] * pitch - reach - 0.3)
     bus_x1 = draw.snap(active[-1] * pitch + reach + 0.3)
 
-    # bottom up: gate bus, unit row, source and branch buses, jog level, cascode row, cascode gate bus
+    # bottom up: gate buses, unit row, source and branch buses, jog level, cascode row, cascode gate bus
     buses = {net: [] for net in params.port_names if net != "b"}
     gate_y = rows.bus(top, rows.BUS_WIDTH / 2, bus_x0, bus_x1)
     buses[REF].append(gate_y)
+    gates = {REF: gate_y}
+    for index, net in enumerate(params.diodes):
+        gates[net] = rows.bus(top, gate_y - (index + 1) * rows.BUS_PITCH, bus_x0, bus_x1)
+        buses[net].append(gates[net])
     unit_y = draw.snap(gate_y + rows.BUS_WIDTH / 2 + 0.5 - unit.gate.bottom)
     level = {"s": rows.bus(top, unit_y + unit.left.top + 0.5 + rows.BUS_WIDTH / 2, bus_x0, bus_x1)}
-    for index, net in enumerate([REF, *params.outputs]):
+    for index, net in enumerate([REF, *params.diodes, *params.outputs]):
         level[net] = rows.bus(top, level["s"] + (index + 1) * rows.BUS_PITCH, bus_x0, bus_x1)
     for net, y in level.items():
         buses[net].append(y)
@@ -166,7 +191,7 @@ def layout(params: CascodeMirror, devices: Path) -> tuple[db.Layout, dict]:
             blankets.append(rows.dummy(top, unit, x, unit_y))
             blankets.append(rows.dummy(top, cascode, x, cascode_y))
             continue
-        rows.gate_strap(top, unit, x, unit_y, gate_y)
+        rows.gate_strap(top, unit, x, unit_y, gates.get(branch, gate_y))
         rows.strap(top, unit.left, x, unit_y, level["s"])
         rows.strap(top, cascode.left, x, cascode_y, level[branch])
         rows.gate_strap(top, cascode, x, cascode_y, buses["vc"][0])
@@ -187,6 +212,9 @@ def layout(params: CascodeMirror, devices: Path) -> tuple[db.Layout, dict]:
 
     bbox = top.dbbox()
     params_view = {k: v for k, v in asdict(params).items() if k != "name"}
+    # only a mirror that draws the diode branch names it
+    if not params.diode_units:
+        del params_view["diode_units"]
     params_view["ratios"] = list(params.ratios)
     pins = {
         "cell": params.name,
@@ -195,7 +223,7 @@ def layout(params: CascodeMirror, devices: Path) -> tuple[db.Layout, dict]:
         "ring": params.ring_kind,
         "rows": [sequence, sequence],
         "branches": rows.branches([sequence], [
-            (branch, [REF, "vc", "s", branch], 2 * count) for branch, count in params.units().items()]),
+            (branch, [gate_net(branch), "vc", "s", branch], 2 * count) for branch, count in params.units().items()]),
         "ports": rows.ports(top, rail_boxes, ring_pin, params.port_names),
         "size_um": [round(bbox.width(), 3), round(bbox.height(), 3)],
     }
