@@ -97,3 +97,8 @@ def test_mirror_without_diode_units_has_no_diode_port():
 def test_cmfb_load_carries_the_vocm_side_diodes():
     cmfb = next(p for p in MIRRORS if p.name == "mirror_p_cmfb")
     assert cmfb.units() == {"ref": 4, "diode": 4, "out1": 2, "out2": 2}
+
+
+def test_closing_bus_only_where_the_last_output_has_a_twin():
+    closed = sorted(p.name for p in MIRRORS if p.closed_top)
+    assert closed == ["mirror_p_cmfb", "mirror_p_load"]

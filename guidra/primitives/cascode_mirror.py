@@ -96,6 +96,14 @@ class CascodeMirror(rows.MatchedCell):
     def port_names(self) -> list[str]:
         return [REF, *self.diodes, "vc", *self.outputs, "s", "b"]
 
+    @property
+    def closed_top(self) -> bool:
+        """A second source bus above the last output, so that it has a bus on either side like the others.
+
+        Drawn only where the last output must match another one of the same ratio, because it adds a bus
+        pitch to the cell."""
+        return self.ratios.count(self.ratios[-1]) > 1
+
     def units(self) -> dict:
         counts = {REF: self.ref_units}
         if self.diode_units:
@@ -178,7 +186,11 @@ def layout(params: CascodeMirror, devices: Path) -> tuple[db.Layout, dict]:
         level[net] = rows.bus(top, level["s"] + (index + 1) * rows.BUS_PITCH, bus_x0, bus_x1)
     for net, y in level.items():
         buses[net].append(y)
-    jog_y = draw.snap(max(level.values()) + rows.BUS_PITCH)
+    stack_top = max(level.values())
+    if params.closed_top:
+        stack_top = rows.bus(top, stack_top + rows.BUS_PITCH, bus_x0, bus_x1)
+        buses["s"].append(stack_top)
+    jog_y = draw.snap(stack_top + rows.BUS_PITCH)
     cascode_y = draw.snap(jog_y + 0.5 - cascode.right.bottom)
     buses["vc"].append(rows.bus(top, cascode_y + cascode.gate.top + 0.5, bus_x0, bus_x1))
 

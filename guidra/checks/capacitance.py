@@ -1,0 +1,86 @@
+import argparse
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+from .. import netlist
+from .rings import CheckError
+
+# magic names the other pieces of a net NET__label..., and its inner nets net_...
+PIECE = "__"
+
+
+def net_of(node: str) -> str:
+    return node.split(PIECE)[0]
+
+
+def farads(text: str, where: str) -> float:
+    try:
+        value = float(text)
+    except ValueError:
+        raise CheckError(f"{where}: capacitance '{text}' is not a number in farads") from None
+    if not 0 <= value < 1e-9:
+        raise CheckError(f"{where}: capacitance {text} F is out of range")
+    return value
+
+
+def port_capacitance(path: Path, cell: str) -> dict[str, float]:
+    """Total extracted capacitance on every port net of one cell in fF, to every other net and the substrate.
+
+    A capacitor between two pieces of the same net adds nothing.
+    """
+    path = Path(path)
+    try:
+        text = netlist.text_of(path)
+        lines = netlist.logical_lines(text)
+    except netlist.NetlistError as error:
+        raise CheckError(str(error)) from error
+    ports = None
+    closed = False
+    total = defaultdict(float)
+    for number, line in lines:
+        where = f"{path}:{number}"
+        tokens = line.split()
+        head = tokens[0].lower()
+        if head == ".subckt":
+            if len(tokens) < 2:
+                raise CheckError(f"{where}: .subckt without a name")
+            if tokens[1] == cell:
+                ports = tokens[2:]
+            continue
+        if head == ".ends":
+            if ports is not None and not closed:
+                closed = True
+            continue
+        if ports is None or closed or head[0] != "c":
+            continue
+        if len(tokens) < 4:
+            raise CheckError(f"{where}: unreadable capacitor '{line[:60]}'")
+        a, b = net_of(tokens[1]), net_of(tokens[2])
+        value = farads(tokens[3], where)
+        if a != b:
+            total[a] += value
+            total[b] += value
+    if ports is None or not closed:
+        raise CheckError(f"{path}: no complete subcircuit {cell}")
+    return {port: total[port] * 1e15 for port in ports}
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="python -m guidra.checks.capacitance")
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--extracted", type=Path, default=Path("build/extracted"))
+    args = parser.parse_args(argv)
+    for cell in args.cells:
+        try:
+            found = port_capacitance(args.extracted / f"{cell}.spice", cell)
+        except CheckError as error:
+            print(f"ERROR {cell}: {error}")
+            return 1
+        for port, value in found.items():
+            print(f"{cell} {port} {value:.2f} fF")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
