@@ -67,11 +67,14 @@ def test_residual_against_a_fitted_sine(two_samples, sample):
     assert residual == pytest.approx(fitted, rel=0.05)
 
 
-# mismatch sample 12 at ff_cold_high_rhi stopped at the enable edge on a time step too small
+# mismatch sample 12 at ff_cold_high_rhi stopped at the enable edge on a time step too small. the
+# case runs on the netlists of commit 012d9f0, where it was found, because the mismatch draw
+# follows the device order
 def test_residual_sample_12_at_ff_cold_high_rhi_runs_through():
     out = "build/signoff/test_residual/sample_12"
     subprocess.run(["signoff", "sim", "signoff/fdota.toml", "residual", "--schematic", "--samples", "0",
-                    "--corner", "ff_cold_high_rhi", "--out", out], cwd=ROOT, capture_output=True, timeout=900)
+                    "--corner", "ff_cold_high_rhi", "-D", "netlists=tests/cases/netlists/discrete_vocm_load",
+                    "--out", out], cwd=ROOT, capture_output=True, timeout=900)
     printed = run_sample(ROOT / out / "spec" / "residual" / "ff_cold_high_rhi", 12)
     assert not re.search(r"^(error|doanalyses)", printed, re.M | re.I)
     residual = re.search(r"^vres_uv = (\S+)$", printed, re.M)
