@@ -2,7 +2,6 @@ from functools import cache
 from pathlib import Path
 
 import hdl21 as h
-import sky130_hdl21 as sky130
 
 from .. import draw, instances, views
 from ..primitives import module_for
@@ -10,28 +9,11 @@ from ..primitives import module_for
 PORTS = ("inp", "inn", "outp", "outn", "cmsp", "cmsn", "vocm", "en", "vdd", "vss")
 G10_PORTS = ("vip", "vin", "outp", "outn", "vocm", "en", "vdd", "vss")
 
-PMOS_LVT = sky130.primitives.PMOS_1p8V_LOW
-
-# devices outside the primitives: (kind, w, l, copies)
-DEVICES = {
-    "cmfb_vocm_load": (PMOS_LVT, 4.0, 4.0, 4),
-}
-
 
 @cache
 def primitive(name: str) -> h.Module:
     params = instances.by_name(name)
     return module_for(params).schematic(params)
-
-
-def device(module: h.Module, name: str, index: int, d, g, s, b) -> None:
-    kind, w, l, _ = DEVICES[name]
-    setattr(module, f"m_{name}_{index}", kind(sky130.Sky130MosParams(w=w, l=l, nf=1))(d=d, g=g, s=s, b=b))
-
-
-def devices(module: h.Module, name: str, d, g, s, b) -> None:
-    for index in range(DEVICES[name][3]):
-        device(module, name, index, d, g, s, b)
 
 
 def row(module: h.Module, name: str, body) -> None:
@@ -72,14 +54,13 @@ def fdota() -> h.Module:
 
     # first stage with its split load
     m.pair_in = primitive("pair_nlvt_in")(da=m.x1, db=m.x2, ga=m.inp, gb=m.inn, s=m.tail, b=vss)
-    m.mirror_cm = primitive("mirror_p_cmfb")(ref=m.ns, vc=m.vcp, out1=m.x1, out2=m.x2, s=vdd, b=vdd)
+    m.mirror_cm = primitive("mirror_p_cmfb")(ref=m.ns, diode=m.nv, vc=m.vcp, out1=m.x1, out2=m.x2, s=vdd, b=vdd)
 
     # cmfb amplifier, a replica of the first stage at half its current; each pair has a tail
     # on either side and a resistor between its sources, which keeps it linear at full swing
     m.pair_cm1 = primitive("pair_nlvt_cm")(da=m.ns, db=m.nv, ga=m.cmsp, gb=m.vocm, sa=m.t1a, sb=m.t1b, b=vss)
     m.pair_cm2 = primitive("pair_nlvt_cm")(da=m.ns, db=m.nv, ga=m.cmsn, gb=m.vocm, sa=m.t2a, sb=m.t2b, b=vss)
     m.r_degenerate = primitive("res_cmdeg")(pa=m.t1a, pb=m.t1b, na=m.t2a, nb=m.t2b, vss=vss)
-    devices(m, "cmfb_vocm_load", d=m.nv, g=m.nv, s=vdd, b=vdd)
 
     # second stage and compensation
     m.pair_cs = primitive("pair_plvt_cs")(da=m.outp, db=m.outn, ga=m.x1, gb=m.x2, s=vdd, b=vdd)
