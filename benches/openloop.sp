@@ -25,6 +25,10 @@ ipn 0 cn dc 0 ac 0
 .nodeset v(xamp.x1)={vdd-0.57} v(xamp.x2)={vdd-0.57} v(xamp.start)=0
 
 .nodeset v(inp)=0.9 v(inn)=0.9 v(ap)={vdd/2} v(an)={vdd/2} v(cp)={vdd/2} v(cn)={vdd/2}
+* the extracted fdota has some 50,000 resistor pieces; klu solves that matrix many times faster
+* than the default sparse solver, to the same figures
+.option klu
+
 .control
 * a plain newton start can settle on a false solution with the resistor string hundreds of
 * volts off; such a point is outside the rails, and source stepping then finds the real one.

@@ -282,7 +282,7 @@ def main(argv=None) -> int:
         from .blocks import fdota
 
         for path in fdota.build(args.out):
-            print(f"built {path.stem} (schematic)")
+            print(f"built {path}")
     return 0
 
 

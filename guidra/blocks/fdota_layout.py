@@ -98,12 +98,6 @@ def place(instances: dict, cells: dict) -> dict:
     placed = {}
     y = 0.0
     for left, centre, right in ROWS:
-        left = tuple(n for n in left if n in instances)
-        right = tuple(n for n in right if n in instances)
-        if centre not in instances:
-            if not left:
-                continue
-            centre, left = left[0], left[1:]
         height = max(cells[instances[name]][0].top_cell().dbbox().height() for name in (*left, centre, *right))
         bottom = y
         placed[centre] = position(centre, instances[centre], cells, bottom, height, 0, None)
@@ -243,11 +237,39 @@ def side_terminals(grid: Grid, placed: Placed, port: dict, share: tuple) -> list
     return found
 
 
-def build(out: Path, module, partial: bool = False) -> tuple[db.Layout, dict]:
+def build(out: Path, module) -> tuple[db.Layout, dict]:
+    drawn = route_block(out, module)
+    return drawn.layout, drawn.pins
+
+
+@dataclass
+class Drawn:
+    layout: db.Layout
+    pins: dict
+    grid: Grid
+    placed: dict
+
+
+def wiring(grid: Grid) -> dict:
+    """Length of each net's top-level wire on every layer, in um, and its vias."""
+    found = {}
+    for name in sorted(grid.nets):
+        lengths = dict.fromkeys(route.LAYERS, 0.0)
+        vias = 0
+        for path in grid.nets[name].paths:
+            for a, b in zip(path, path[1:]):
+                layer_a, layer_b = grid.place(a)[2], grid.place(b)[2]
+                if layer_a == layer_b:
+                    lengths[route.LAYERS[layer_a]] += PITCH
+                else:
+                    vias += 1
+        found[name] = {**{layer: round(value, 1) for layer, value in lengths.items()}, "vias": vias}
+    return found
+
+
+def route_block(out: Path, module) -> Drawn:
     out = Path(out)
     wired = connections(module)
-    if partial:
-        wired = {name: value for name, value in wired.items() if (out / "gds" / f"{value[0]}.gds").is_file()}
     cells = {}
     instances = {}
     for name, (cell, _) in wired.items():
@@ -392,19 +414,18 @@ def build(out: Path, module, partial: bool = False) -> tuple[db.Layout, dict]:
         label(top, LAYER_OF[grid.place(node)[2]], name, x, y)
     order = {name: index for index, name in enumerate(PORTS)}
     ports.sort(key=lambda port: order[port["name"]])
-    return ly, {"cell": "fdota", "primitive": "block", "instances": [
-        {"name": item.name, "cell": item.cell, "x": item.trans.disp.x, "y": item.trans.disp.y,
+    pins = {"cell": "fdota", "primitive": "block", "instances": [
+        {"name": item.name, "cell": item.cell, "x": round(item.trans.disp.x, 3), "y": round(item.trans.disp.y, 3),
          "mirror": item.trans.is_mirror()} for item in placed.values()], "ports": ports,
-        "size_um": [round(area.width(), 3), round(area.height(), 3)]}
+        "size_um": [round(area.width(), 3), round(area.height(), 3)], "wiring": wiring(grid)}
+    return Drawn(ly, pins, grid, placed)
 
 
 def strap_y(placed: dict, gap: int) -> float:
     """Middle of the gap above row gap (below the first row for -1)."""
     tops = []
     for index, (left, centre, right) in enumerate(ROWS):
-        names = [n for n in (*left, centre, *right) if n in placed]
-        if not names:
-            continue
+        names = (*left, centre, *right)
         tops.append((min(placed[n].box.bottom for n in names), max(placed[n].box.top for n in names)))
     if gap < 0:
         return snap_to_grid(tops[0][0] - ROW_GAP / 2)

@@ -1,0 +1,100 @@
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from guidra.blocks import fdota, fdota_layout
+from guidra.pdk import LABEL_DATATYPE, LAYERS
+from guidra.route import LAYERS as ROUTED, PITCH
+
+ROOT = Path(__file__).resolve().parents[1]
+HINTED = ("nb", "nref", "vcn", "tail", "pbias", "ns", "nv", "vcp", "x1", "x2", "start")
+
+
+@pytest.fixture(scope="module")
+def drawn():
+    if not (ROOT / "build" / "built").is_file():
+        pytest.fail("build/ holds no views; run make views first")
+    return fdota_layout.route_block(ROOT / "build", fdota.fdota())
+
+
+def top_labels(drawn) -> dict:
+    layout = drawn.layout
+    top = layout.cell("fdota")
+    found = {}
+    for name in ("met2", "met3", "met4", "met5"):
+        index = layout.find_layer(LAYERS[name][0], LABEL_DATATYPE)
+        if index is None:
+            continue
+        for shape in top.shapes(index).each():
+            if shape.is_text():
+                found.setdefault(shape.text.string, []).append(name)
+    return found
+
+
+def test_every_schematic_instance_is_placed_once(drawn):
+    wired = fdota_layout.connections(fdota.fdota())
+    assert sorted(drawn.placed) == sorted(wired)
+    assert all(drawn.placed[name].cell == cell for name, (cell, _) in wired.items())
+    top = drawn.layout.cell("fdota")
+    assert sum(1 for _ in top.each_inst()) == len(wired)
+
+
+def test_rows_are_mirrored_about_the_axis(drawn):
+    for left, centre, right in fdota_layout.ROWS:
+        assert abs(drawn.placed[centre].box.center().x) <= PITCH
+    one, other = drawn.placed["pair_cm1"].box, drawn.placed["pair_cm2"].box
+    assert other.left == pytest.approx(-one.right, abs=1e-3)
+    assert other.bottom == pytest.approx(one.bottom, abs=1e-3)
+    assert drawn.placed["pair_cm2"].trans.is_mirror()
+
+
+def test_ports_and_hinted_nets_are_labelled_in_the_top_cell(drawn):
+    labels = top_labels(drawn)
+    for name in (*fdota.PORTS, *HINTED):
+        assert name in labels, name
+    assert labels["vdd"] == ["met5"] and labels["vss"] == ["met5"]
+
+
+def test_met4_crosses_no_pair_capacitor_or_resistor(drawn):
+    grid = drawn.grid
+    for name in fdota_layout.NO_CROSSING:
+        box = drawn.placed[name].box
+        for net in grid.nets.values():
+            for node in net.tree:
+                i, j, k = grid.place(node)
+                x, y = grid.xy(node)
+                assert not (ROUTED[k] == "met4" and box.contains(db.DPoint(x, y))), (name, net.name, x, y)
+
+
+def test_supply_straps_stay_off_the_input_pair_and_cap(drawn):
+    layout = drawn.layout
+    index = layout.find_layer(*LAYERS["met5"])
+    straps = db.Region(layout.cell("fdota").shapes(index))
+    for name in ("pair_in", "c_comp"):
+        box = drawn.placed[name].box
+        probe = db.Region(db.Box(*(round(v * 1000) for v in (box.left, box.bottom, box.right, box.top))))
+        assert (straps & probe).is_empty(), name
+
+
+@pytest.mark.parametrize("plate, bottom", [("za", "outp"), ("zb", "outn")])
+def test_plate_tracks_are_never_stacked(drawn, plate, bottom):
+    grid = drawn.grid
+
+    def spots(name):
+        return {node % grid.plane for node in grid.nets[name].tree}
+
+    assert not spots(plate) & spots(bottom)
+
+
+def test_every_ring_is_tied_to_its_rail(drawn):
+    wired = fdota_layout.connections(fdota.fdota())
+    for name, (cell, conns) in wired.items():
+        ring = [port["name"] for port in drawn.placed[name].pins["ports"] if port["layer"] == "met1"]
+        assert ring, name
+        assert all(conns[port] in ("vdd", "vss") for port in ring), (name, ring)
+
+
+def test_build_is_repeatable(drawn, tmp_path):
+    again = fdota_layout.route_block(ROOT / "build", fdota.fdota())
+    assert again.pins == drawn.pins
