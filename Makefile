@@ -10,7 +10,7 @@ RESISTOR_CELLS := fdota_rnet res_vocm res_bias res_cmdeg res_rz
 space := $(subst ,, )
 comma := ,
 
-.PHONY: all views test check-layout check-resistors signoff drift pending clean
+.PHONY: all views test check-layout check-resistors signoff drift pictures pending clean
 
 all: views
 
@@ -69,6 +69,10 @@ drift: views
 			-D netlists=$(BUILD)/drift/$$corner --out $(DRIFT_RUNS)/$$corner/offset > $(DRIFT_RUNS)/$$corner-offset.txt; \
 	done
 	$(PY) -m guidra.bench.drift_table $(DRIFT_RUNS) > doc/drift_table.rst
+
+# the floorplan picture of doc/fdota.rst, instances as named boxes with the top-level wiring
+pictures: views
+	klayout -zz -r doc/pictures/floorplan.py -rd gds=$(BUILD)/gds/fdota.gds -rd out=doc/pictures/fdota.png
 
 pending:
 	@cat signoff/pending

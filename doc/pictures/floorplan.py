@@ -1,12 +1,11 @@
-# klayout -zz -r doc/pictures/floorplan.py -rd gds=build/gds/fdota.gds -rd out=doc/pictures/fdota.png
-import os
-
+# make pictures: klayout -zz -r doc/pictures/floorplan.py -rd gds=build/gds/fdota.gds -rd out=doc/pictures/fdota.png
 import pya
 
 WIDTH = 1600
 
-gds = gds  # noqa: F821 (given by -rd)
-out = out  # noqa: F821
+# gds and out come from -rd; depth 1 draws each instance as a named box
+gds = globals()["gds"]
+out = globals()["out"]
 depth = int(globals().get("depth", "1"))
 
 view = pya.LayoutView()
@@ -45,4 +44,3 @@ view.zoom_fit()
 box = view.box()
 height = int(WIDTH * box.height() / box.width())
 view.save_image_with_options(out, WIDTH, height, 0, 0, 0, pya.DBox(), False)
-print(os.path.getsize(out))
