@@ -75,11 +75,11 @@ def test_fdota_ties_every_row_port_to_its_own_net():
         assert re.search(rf"^x{params.name}\n\+ {' '.join(nets)} \n\+ {params.name}\b", body, re.M), params.name
 
 
-def test_small_row_builds_three_views(tmp_path):
+def test_small_row_builds_three_views_without_dummies_in_its_schematic(tmp_path):
     params = DeviceRow("row_case", "nfet_01v8", devices=(RowDevice("a", 0.42, 0.15, d="x", g="g", s="s"),
                                                           RowDevice("b", 2.0, 1.0, d="y", g="x", s="s")))
     paths = build(params, tmp_path)
     pins = json.loads(paths["pins"].read_text())
     assert pins["rows"] == [[DUMMY, "a", "b", DUMMY]]
     assert [p["name"] for p in pins["ports"]] == ["x", "g", "s", "y", "b"]
-    assert len(re.findall(r"sky130_fd_pr__nfet_01v8\b", paths["spice"].read_text())) == 4
+    assert len(re.findall(r"sky130_fd_pr__nfet_01v8\b", paths["spice"].read_text())) == 2

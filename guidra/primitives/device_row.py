@@ -169,12 +169,14 @@ def schematic(params: DeviceRow) -> h.Module:
         setattr(module, net, h.Signal(name=net))
     prim = PRIMITIVES[params.device]
     b = getattr(module, RING_PORT)
+
+    # the dummies are left out: lvs drops devices whose terminals all sit on one net, and a block
+    # then simulates the same devices as it did with discrete ones
     for column, (unit, dummy) in enumerate(params.columns()):
-        size = sky130.Sky130MosParams(w=unit.w, l=unit.l, nf=1)
         if dummy:
-            setattr(module, f"m_{DUMMY}_c{column}", prim(size)(d=b, g=b, s=b, b=b))
             continue
         d, g, s = (getattr(module, net) for net in unit.nets)
+        size = sky130.Sky130MosParams(w=unit.w, l=unit.l, nf=1)
         setattr(module, f"m_{unit.name}_c{column}", prim(size)(d=d, g=g, s=s, b=b))
     return module
 
