@@ -23,6 +23,10 @@ ipn 0 cn dc 0 ac 0
 .nodeset v(xamp.nb)=0.48 v(xamp.nref)=0.64 v(xamp.vcn)=0.72 v(xamp.tail)=0.42
 .nodeset v(xamp.pbias)={vdd-0.65} v(xamp.ns)={vdd-0.65} v(xamp.nv)={vdd-0.65} v(xamp.vcp)={vdd-1.0}
 .nodeset v(xamp.x1)={vdd-0.57} v(xamp.x2)={vdd-0.57} v(xamp.start)=0
+* the nodes at the resistor bodies as well. without them the first newton step can overflow the
+* body expression of R_B or Rz, which voids the run; it did at sf_cold_low and ss_cold_low
+.nodeset v(xamp.rb)=0.05 v(xamp.za)={vdd-0.57} v(xamp.zb)={vdd-0.57} v(xamp.vtop)={vdd} v(vocm)={vdd/2}
+.nodeset v(xamp.t1a)=0.35 v(xamp.t1b)=0.35 v(xamp.t2a)=0.35 v(xamp.t2b)=0.35
 
 .nodeset v(inp)=0.9 v(inn)=0.9 v(ap)={vdd/2} v(an)={vdd/2} v(cp)={vdd/2} v(cn)={vdd/2}
 .control

@@ -938,7 +938,7 @@ The table below was made on commit c0a9cbc by ``make drift``, which writes it to
 
 .. include:: drift_table.rst
 
-Two cases of the stand-in are kept in ``tests/test_drift.py``. A full-scale run at sf_cold_low with every length multiplied by 1.11662 once ended with both outputs at -0.92 V and 9.5 mA drawn, while 1.1166 and 1.1167 ran normally. All three run normally in ``tests/test_drift.py`` on commit c0a9cbc and later, and hand runs before that commit with the length written in five ways ran normally as well, so that state was not reproduced. In a run of ``make drift`` before commit c0a9cbc, offset sample 27 with the bodies scaled for ss_hot_high_rlo stopped on a time step too small. Its deck's operating point with ``en`` low was false, with 12.6 kV across a CMFB degeneration unit and 217 uA drawn. In ``make drift`` on commit c0a9cbc the plain schematic started from such a point at ff_cold_high_rhi sample 24 as well, and was solved again. The transient benches now solve such a start again by source stepping (Simulator notes), and both samples run.
+Two cases of the stand-in are kept in ``tests/test_drift.py``. A full-scale run at sf_cold_low with every length multiplied by 1.11662 once ended with both outputs at -0.92 V and 9.5 mA drawn, while 1.1166 and 1.1167 ran normally. All three run normally in ``tests/test_drift.py`` on commit c0a9cbc and later, and hand runs before that commit with the length written in five ways ran normally as well, so that state was not reproduced. In a run of ``make drift`` before commit c0a9cbc, offset sample 27 with the bodies scaled for ss_hot_high_rlo stopped on a time step too small. Its deck's operating point with ``en`` low was false, with 12.6 kV across a CMFB degeneration unit and 217 uA drawn. In ``make drift`` on commit c0a9cbc the plain schematic started from such a point at ff_cold_high_rhi sample 24 as well, and was solved again. The transient benches now solve such a start again by source stepping (Simulator notes), and both samples run. Since the devices of ``fdota`` were moved into device rows, the samples are drawn in another order. Sample 27 now starts from a true point, and ``tests/test_drift.py`` keeps sample 112 in its place, whose ``en``-low point has both outputs at -0.98 V.
 
 Faults
 ------
@@ -969,6 +969,6 @@ The faults of the plan are patches in ``tests/faults/``, planted by ``signoff ru
 Simulator notes
 ---------------
 
-The kit's ``res_xhigh_po`` body has a voltage coefficient, 1 - bp2 + bp2 sqrt(1 + (bq2 V Efac)^2) with bp2 negative, that crosses zero a few hundred volts across a unit. A plain Newton start can settle on a false operating point with the resistor string hundreds of volts off, and gmin or source stepping can drive the same expression out of range, which is an ngspice error. The supply, offset, full-scale and start-up benches therefore power the amplifier up from its ``en``-low state in a transient with Gear integration (trapezoidal integration jumped out of the rails at sf_hot_high). The loop benches need an operating point, so ``signoff/fdota.toml`` turns gmin stepping off, the benches give node hints, and a point outside the rails is solved again by source stepping.
+The kit's ``res_xhigh_po`` body has a voltage coefficient, 1 - bp2 + bp2 sqrt(1 + (bq2 V Efac)^2) with bp2 negative, that crosses zero a few hundred volts across a unit. A plain Newton start can settle on a false operating point with the resistor string hundreds of volts off, and gmin or source stepping can drive the same expression out of range, which is an ngspice error. The supply, offset, full-scale and start-up benches therefore power the amplifier up from its ``en``-low state in a transient with Gear integration (trapezoidal integration jumped out of the rails at sf_hot_high). The loop benches need an operating point, so ``signoff/fdota.toml`` turns gmin stepping off, the benches give node hints, and a point outside the rails is solved again by source stepping. The hints cover every node at a resistor body too (``rb``, ``za``, ``zb``, ``vtop``, ``vocm`` and the CMFB tails). With the devices in rows and hints at the bias nodes only, the first Newton step overflowed the body expression of R_B at sf_cold_low and of Rz at ss_cold_low, which voided those runs although they printed the right figures.
 
 A transient bench first solves its starting point with ``en`` low. A point that draws more than 1 uA or has an output outside the rails is a false solution, met at a few mismatch samples of the offset and residual benches (Resistor drift), and it is solved again by source stepping. A run that ends in a false state is reported as a failed run and prints no figure, so its row reads as not measured and fails. A transient bench counts a run as false when either output leaves the rails by more than 0.1 V at any time or the supply current ends above 1 mA, and it runs once more from a source-stepped start at a finer maximum step first (10 ns in place of 100 ns, 5 ns in place of 20 ns for the start-up, 0.5 us in place of 2 us for the residual). An ngspice error in the first try, such as a time step too small, still voids the run, so the second try serves runs that finish in a false state. The residual bench also sets 1 Tohm from every node to ground (``rshunt``), because at its 2 us step the enable edge stopped mismatch sample 12 at ff_cold_high_rhi on a time step too small, which voids the run; in a hand run of that sample's deck it moved the residual by 0.004 % (92.4841 uV with it, 92.4876 uV from the second try without it), and ``tests/test_residual_cmrr.py`` keeps the sample as a case. An operating-point bench counts a point as false when an output or the feedback node is outside the rails or more than 1 mA is drawn after source stepping. ``tests/test_failed_runs.py`` plants an ideal source that holds ``outp`` 0.11 V under ``vss`` (just past the margin), one at 0.09 V (just inside), 1.7 kohm across the supply (just over 1 mA) and 2.2 kohm (0.82 mA) in the schematic of ``fdota`` and runs every ``fdota_g10`` bench on each.

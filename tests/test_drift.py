@@ -132,16 +132,17 @@ def test_fullscale_at_sf_cold_low_with_lengths_scaled(scale):
 
 # with the bodies scaled for ss_hot_high_rlo, mismatch sample 27 of the offset bench started from
 # a false en-low point (12.6 kV across a cmfb degeneration unit, 217 uA drawn) and the run failed;
-# the bench now solves such a start again by source stepping
-def test_offset_sample_27_at_ss_hot_high_rlo_starts_from_a_true_point():
+# the bench now solves such a start again by source stepping. the device rows of fdota changed the
+# order of the draws, and the case is now sample 112, whose en-low point has both outputs at -0.98 V
+def test_offset_sample_112_at_ss_hot_high_rlo_starts_from_a_true_point():
     corner = next(c for c in drift.drift_corners() if c.name == "ss_hot_high_rlo")
     netlists = RUNS / "netlists"
     drift.write(ROOT / "build" / "spice", netlists, [corner])
-    out = RUNS.relative_to(ROOT) / "sample_27"
+    out = RUNS.relative_to(ROOT) / "sample_112"
     subprocess.run(["signoff", "sim", "signoff/fdota_drift.toml", "offset", "--schematic", "--samples", "0",
                     "--corner", corner.name, "-D", f"netlists={(netlists / corner.name).relative_to(ROOT)}",
                     "--out", str(out)], cwd=ROOT, capture_output=True, timeout=600)
-    printed_text = run_sample(ROOT / out / "spec" / "offset" / corner.name, 27)
+    printed_text = run_sample(ROOT / out / "spec" / "offset" / corner.name, 112)
     assert "note: false starting point" in printed_text
     assert not re.search(r"^(error|doanalyses)", printed_text, re.M | re.I)
     figures = {m.group(1): float(m.group(2)) for m in re.finditer(r"^(\w+) = (\S+)$", printed_text, re.M)}
