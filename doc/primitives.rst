@@ -310,7 +310,7 @@ Devices joined through inner nets, and devices on the same port nets, form one b
      - met1
      - body, through the guard ring; dummies are tied to it
 
-``fdota`` draws every device outside the other primitives in seven device rows, apart from the four ``cmfb_vocm_load`` diodes, which are to join ``mirror_p_cmfb``. The nets of the rows carry the names of the amplifier's own nets, and ``fdota`` ties each row port to the net of the same name and the ring to ``vss`` or ``vdd``. The schematic gives the same figures with the rows as it gave with discrete devices: 31.445 uA of supply current and 69.879 dB of open-loop gain at tt, both before and after (``signoff sim signoff/fdota.toml supply openloop --schematic --corner tt`` on commit 012d9f0 and with the rows). The other corners moved by at most 0.0033 dB, 0.03 deg and 0.015 us (start-up at ss_cold_low, 7.055 us before and 7.040 us after), because ngspice orders the flattened devices differently and the loop benches start from more node hints (``doc/fdota.rst``, Simulator notes). The new order also changes every mismatch sample's draw, and the 40 samples at tt gave an offset sigma of 1.388 mV against 1.275 mV before.
+``fdota`` draws every device outside the other primitives in seven device rows, apart from the four ``cmfb_vocm_load`` diodes, which are to join ``mirror_p_cmfb``. The nets of the rows carry the names of the amplifier's own nets, and ``fdota`` ties each row port to the net of the same name and the ring to ``vss`` or ``vdd``. The schematic gives the same figures with the rows as it gave with discrete devices: 31.445 uA of supply current and 69.879 dB of open-loop gain at tt, both before and after (``signoff sim signoff/fdota.toml supply openloop --schematic --corner tt`` on commits 012d9f0 and d52d142). In ``signoff run signoff/fdota.toml`` on the same commits the other corners moved by at most 0.0033 dB, 0.03 deg and 0.015 us (start-up at ss_cold_low, 7.055 us before and 7.040 us after), because ngspice orders the flattened devices differently and the loop benches start from more node hints (``doc/fdota.rst``, Simulator notes). The new order also changes every mismatch sample's draw, and the 40 samples at tt gave an offset sigma of 1.388 mV against 1.275 mV before.
 
 .. list-table::
    :header-rows: 1
