@@ -47,6 +47,35 @@ The CMFB authority, the share of each side's load that the CMFB controls, is 50 
 
 The CMFB pairs replicate the input pair, so undegenerated they steer fully near 0.3 V a side, and at a 60 mV input the output common mode drifted up to 157 mV from ``vocm``. Each pair therefore has a tail on either side and 250 kohm between its sources, which keeps the sense linear at full swing. That lowers the common-mode loop gain about sevenfold. At 500 kohm the start-up failed at ss_cold_low and the common-mode error at small signal rose to 11 mV at fs_hot_low, so 250 kohm was kept. The controlled-load mirror uses 4/4 units, because with 4/8 units its gate node carried about 1.45 pF against a 17 uS diode, a pole near 1.9 MHz that brought the common-mode margin down to 50.7 deg at one crossing.
 
+The ``vocm`` side of the CMFB pairs is loaded by the diode branch of ``mirror_p_cmfb``, four cascoded stacks of the sensing diode's unit and cascode with the cascode gate on ``vcp``, placed in the same row on the same centroid. Until commit 5badc70 it was four plain ``pfet_01v8_lvt`` 4/4 diodes, which had no cascode and so did not equal the sensing diode. Now ``nv`` has the sensing diode's cascode, so its units run at the same drain voltage and the two loads have the same output resistance. At tt ``ns`` and ``nv`` are 0.10 mV apart in the operating point of the open-loop bench, against 0.53 mV with the plain diodes. Against a run of the same benches on commit 012d9f0, no nominal figure at the eleven corners moved by more than 0.004 dB or 0.004 deg, the start-up time moved by at most 0.32 % (ff_hot_high) and the full-scale common-mode error by at most 0.017 mV (sf_cold_low). The mismatch figures are drawn afresh, because the draw follows the order of the devices, so they are compared by their sigma and their worst sample.
+
+.. list-table:: Mismatch rows before and after the diode branch, 40 samples at tt
+   :header-rows: 1
+
+   * - figure
+     - 012d9f0
+     - 4451544
+   * - offset sigma
+     - 1.275 mV
+     - 1.327 mV
+   * - worst CMRR
+     - 65.45 dB (sample 10)
+     - 65.48 dB (sample 18)
+   * - worst PSRR
+     - 71.72 dB (sample 10)
+     - 71.25 dB (sample 18)
+   * - worst residual
+     - 532.1 uV (sample 10)
+     - 529.4 uV (sample 18)
+   * - worst full-scale common-mode error
+     - 48.9 mV
+     - 51.5 mV
+   * - worst full-scale gain error
+     - 4.22 %
+     - 5.65 %
+
+Both columns come from ``signoff sim signoff/fdota.toml offset cmrr psrr residual fullscale --schematic --samples 40 --corner tt -j 4``.
+
 Ports
 -----
 
@@ -83,7 +112,7 @@ When ``en`` is low every PMOS gate is pulled to VDD and every NMOS gate to VSS, 
 Specification on the schematic
 ------------------------------
 
-The table gives every row that the schematic is held to, at the eleven corners of ``signoff/fdota.limits.toml``. It was made on commit 1b7dd78 by ``signoff sim signoff/fdota.toml openloop loopdiff loopcm offset supply startup fullscale --schematic``. Offset is a mismatch row: over 40 fixed-seed samples at tt its sigma is 1.275 mV against at most 2 mV. Every row is met at every corner. The specification's rows stay in ``signoff/pending`` until ``fdota`` and ``fdota_g10`` are laid out, because ``signoff run`` holds them on the extracted netlists.
+The table gives every row that the schematic is held to, at the eleven corners of ``signoff/fdota.limits.toml``. It was made on commit 5badc70 by ``signoff sim signoff/fdota.toml openloop loopdiff loopcm supply startup fullscale powerdown noise --schematic --samples 0 -j 4 --corner`` with the eleven corners named. Offset is a mismatch row. Over 40 fixed-seed samples at tt its sigma is 1.327 mV against at most 2 mV, from ``signoff sim signoff/fdota.toml offset cmrr psrr residual fullscale --schematic --samples 40 --corner tt -j 4`` on commit 4451544, whose netlists of ``fdota`` and ``fdota_g10`` are those of 5badc70. Every row is met at every corner. The specification's rows stay in ``signoff/pending`` until ``fdota`` and ``fdota_g10`` are laid out, because ``signoff run`` holds them on the extracted netlists.
 
 .. list-table::
    :header-rows: 1
@@ -99,89 +128,89 @@ The table gives every row that the schematic is held to, at the eleven corners o
    * - tt
      - 69.88
      - 82.56
-     - 85.55
+     - 85.54
      - 31.45
-     - 5.585
+     - 5.581
      - 0.3733
-     - 2.148
+     - 2.154
    * - ss_cold_low
-     - 68.99
-     - 83.45
+     - 69
+     - 83.46
      - 86.47
      - 22.86
-     - 7.055
+     - 7.057
      - 0.4088
-     - 1.169
+     - 1.156
    * - ss_hot_low
      - 69.55
      - 83.23
      - 86.17
      - 28.83
-     - 6.926
+     - 6.936
      - 0.385
-     - 1.524
+     - 1.52
    * - ss_hot_high_rlo
      - 70.35
      - 81.94
      - 84.76
      - 43.21
-     - 4.39
+     - 4.4
      - 0.3581
-     - 1.978
+     - 1.982
    * - ff_hot_low
      - 67.02
      - 81.37
      - 83.78
      - 41.07
-     - 4.242
+     - 4.229
      - 0.5193
-     - 4.239
+     - 4.237
    * - ff_hot_high
      - 67.89
      - 81.37
      - 83.94
      - 44.09
-     - 4.322
+     - 4.335
      - 0.4744
-     - 1.497
+     - 1.496
    * - ff_cold_high_rhi
      - 70.32
      - 83.09
-     - 86.36
+     - 86.35
      - 26.01
-     - 7.08
+     - 7.078
      - 0.3578
-     - 2.699
+     - 2.706
    * - sf_cold_low
      - 68.6
      - 83.03
      - 85.95
      - 26.54
-     - 5.63
+     - 5.628
      - 0.4276
-     - 1.321
+     - 1.338
    * - sf_hot_high
      - 70.58
      - 82.76
      - 85.77
      - 36.08
-     - 5.653
+     - 5.667
      - 0.3482
-     - 1.985
+     - 1.991
    * - fs_cold_high
      - 70.11
      - 82.35
      - 85.46
      - 30.22
-     - 5.614
+     - 5.618
      - 0.3674
-     - 2.807
+     - 2.811
    * - fs_hot_low
      - 65.18
      - 82.06
      - 84.74
      - 34.54
-     - 5.401
+     - 5.399
      - 0.6435
      - 10.72
    * - limit
@@ -217,11 +246,11 @@ The table gives every row that the schematic is held to, at the eleven corners o
      - ff_hot_high
      - 15.9 uA
    * - offset_sigma
-     - 1.275 mV
+     - 1.327 mV
      - tt, 40 samples
-     - 0.725 mV
+     - 0.673 mV
    * - startup
-     - 7.08 us
+     - 7.078 us
      - ff_cold_high_rhi
      - 12.9 us
    * - fullscale_gain
@@ -233,14 +262,14 @@ The table gives every row that the schematic is held to, at the eleven corners o
      - fs_hot_low
      - 9.28 mV
 
-``fullscale_gain`` and ``fullscale_common_mode`` are the project's own rows for the full-scale input, from case C1 of ``doc/design_review.rst``. Both are judged at nominal. Over 40 mismatch samples at tt, ``signoff sim signoff/fdota.toml fullscale --schematic --samples 40 --corner tt`` on commit a46f248 put the output common mode up to 48.9 mV from ``vocm`` (sigma 13.1 mV, 18 samples over 20 mV) and the gain error up to 4.2 %, which counts the input offset that ``offset_sigma`` holds. The common-mode spread is open in ``signoff/pending`` as ``open:fullscale_mismatch`` and its cause is not analysed yet.
+``fullscale_gain`` and ``fullscale_common_mode`` are the project's own rows for the full-scale input, from case C1 of ``doc/design_review.rst``. Both are judged at nominal. Over 40 mismatch samples at tt, the run on commit 4451544 above put the output common mode up to 51.5 mV from ``vocm`` (sigma 13.0 mV, mean 21.5 mV, 22 samples over 20 mV) and the gain error up to 5.65 %, which counts the input offset that ``offset_sigma`` holds. On commit 012d9f0, before the diode branch, the same command gave 48.9 mV (sigma 13.3 mV, 18 samples over 20 mV) and 4.22 %. The common-mode spread is open in ``signoff/pending`` as ``open:fullscale_mismatch`` and its cause is not analysed yet.
 
 The start-up bench starts from the operating point with ``en`` low, raises ``en`` at 1 us, runs 100 us with 1 pF on ``vocm`` and 2 pF on each output, and takes the time until both outputs stay within 1 mV of their final values. It prints 999 unless the final differential output is within 2 % of 100 mV, the output common mode within 20 mV of ``vocm`` and the supply current above 5 uA.
 
 Stretch rows
 ------------
 
-The stretch rows are printed and gate nothing. On commit c0a9cbc, ``signoff sim signoff/fdota.toml cmrr psrr residual noise powerdown --schematic`` met every one of them on the schematic.
+The stretch rows are printed and gate nothing. Every one of them is met on the schematic, in the runs on commits 5badc70 (noise and power-down, at every corner) and 4451544 (CMRR, PSRR and residual, 40 samples at tt) named under Specification on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -250,16 +279,16 @@ The stretch rows are printed and gate nothing. On commit c0a9cbc, ``signoff sim 
      - where
      - limit
    * - cmrr_500hz
-     - 65.45 dB
-     - tt, sample 10 of 40
+     - 65.48 dB
+     - tt, sample 18 of 40
      - at least 60 dB in each sample
    * - psrr_500hz
-     - 71.72 dB
-     - tt, sample 10 of 40
+     - 71.25 dB
+     - tt, sample 18 of 40
      - at least 60 dB in each sample
    * - residual_500hz
-     - 532 uV
-     - tt, sample 10 of 40
+     - 529 uV
+     - tt, sample 18 of 40
      - at most 1000 uV in each sample
    * - noise_1khz
      - 82.3 nV/rtHz
@@ -270,11 +299,11 @@ The stretch rows are printed and gate nothing. On commit c0a9cbc, ``signoff sim 
      - fs_hot_low
      - at most 100 nA
 
-The CMRR bench drives the input difference and then the input common mode at 500 Hz and takes the ratio of the two differential output gains. The residual bench reproduces the balancing test of the paper (section V): after power-up it applies a 100 mV, 500 Hz tone to both inputs for two periods at a 2 us step and takes the 500 Hz component of the differential output by a discrete Fourier sum. A 100 mV tone at a closed-loop CMRR of C dB leaves 100 mV x 10 / 10^(C/20), so 1 mV is the same 60 dB. The worst CMRR sample is where the resistor array alone puts it (0.546 % common-mode to differential gain in ``fdota_rnet`` is 65.3 dB at a gain of 10), so the amplifier's own mismatch adds little. The power-down current is leakage with ``en`` low, highest at fs_hot_low.
+The CMRR bench drives the input difference and then the input common mode at 500 Hz and takes the ratio of the two differential output gains. The residual bench reproduces the balancing test of the paper (section V): after power-up it applies a 100 mV, 500 Hz tone to both inputs for two periods at a 2 us step and takes the 500 Hz component of the differential output by a discrete Fourier sum. A 100 mV tone at a closed-loop CMRR of C dB leaves 100 mV x 10 / 10^(C/20), so 1 mV is the same 60 dB. The worst CMRR sample lies close to what the resistor array alone gives at its own worst sample (0.546 % common-mode to differential gain in ``fdota_rnet`` is 65.3 dB at a gain of 10), so the amplifier's own mismatch adds little. The power-down current is leakage with ``en`` low, highest at fs_hot_low.
 
-The Fourier sum runs over exactly two periods, the 2000 points from the start of the tone, and the bench prints the number of periods in its window (``window_periods``). Until commit c0a9cbc the window held 2001 points, so its last point repeated the first and about 1/1000 of the output offset leaked into the sum. That was the floor of about 20 uV that the residual bench showed before. ``tests/test_residual_cmrr.py`` checks that the window holds whole periods and holds the figure of two samples within 5 % of a sine fitted by least squares, with an offset and a drift, over the last one and a half periods of the same run, and within 1 dB of the CMRR bench. In the run above all 40 samples at tt agree with the CMRR bench within 0.06 dB.
+The Fourier sum runs over exactly two periods, the 2000 points from the start of the tone, and the bench prints the number of periods in its window (``window_periods``). Until commit c0a9cbc the window held 2001 points, so its last point repeated the first and about 1/1000 of the output offset leaked into the sum. That was the floor of about 20 uV that the residual bench showed before. ``tests/test_residual_cmrr.py`` checks that the window holds whole periods and holds the figure of two samples within 5 % of a sine fitted by least squares, with an offset and a drift, over the last one and a half periods of the same run, and within 1 dB of the CMRR bench. In the run on commit c0a9cbc all 40 samples at tt agreed with the CMRR bench within 0.06 dB, and in the run on commit 4451544 within 0.093 dB.
 
-.. list-table:: Residual against the CMRR bench and a fitted sine, tt, run above
+.. list-table:: Residual against the CMRR bench and a fitted sine, tt, commit c0a9cbc
    :header-rows: 1
 
    * - sample
@@ -293,12 +322,14 @@ The Fourier sum runs over exactly two periods, the 2000 points from the start of
      - 123.38
      - 123.39
 
+The netlists of commit 4451544 draw these samples afresh. Samples 1 and 2 read 238.0 and 35.58 uV there, against 238.5 and 35.67 uV from the CMRR bench (72.45 and 88.95 dB) and 237.9 and 35.65 uV from the fitted sine.
+
 Resistor noise
 ~~~~~~~~~~~~~~
 
 ngspice gives the kit's ``res_xhigh_po`` body no thermal noise, because the body is a resistor whose value is an expression of its own voltage. The noise bench therefore puts it back. ``guidra/bench/noise.py`` reads the netlist that ``signoff`` hands it, measures every unit alone at the corner with 1 mV across it, and places a noise current of 4kT/R across each unit whose two ends are apart, at the corner's temperature. That covers all 30 units of ``fdota_g10``: R1 and R2, the CMFB degeneration, Rz, R_B and the VOCM divider. The current comes from a plain resistor of the same value whose own noise current is copied across the unit, so it carries no DC or signal current. The kit's head resistors already carry noise, so they are counted twice. By hand that is under 1 % of the noise power of any unit, the most being 2 x 92 ohm of heads on the 20.3 kohm body of an Rz unit. The bench drives the input difference from one source, refers the differential output noise to it, and prints the density with the bodies (``vn_nv``, the row's figure) and without them (``vn_devices_nv``).
 
-.. list-table:: Input-referred noise at 1 kHz (nV/rtHz), ``signoff sim signoff/fdota.toml noise --schematic`` on commit c0a9cbc
+.. list-table:: Input-referred noise at 1 kHz (nV/rtHz), ``signoff sim signoff/fdota.toml noise --schematic`` on commit c0a9cbc, and the same to the digits shown on commit 5badc70
    :header-rows: 1
 
    * - corner
@@ -382,7 +413,7 @@ Hand budget
      - 10 deg
    * - offset sigma
      - 1.30 mV
-     - 1.28 mV
+     - 1.33 mV
      - factor 1.3
    * - start-up time
      - 4.4 us
@@ -402,7 +433,9 @@ The hand gain multiplies the first stage (gm1 over the pair's output conductance
 Crossings
 ---------
 
-Before the corners count as closed, the amplifier was run once at every crossing of the specification's ranges: five processes, -20 C and 80 C, 1.62 V and 1.98 V, and both passive sets (res and cap both low or both high). The crossings are listed in ``signoff/fdota_crossings.toml``, which includes ``signoff/fdota.toml``. The table was made outside CI on commit 1b7dd78 by ``signoff sim signoff/fdota_crossings.toml supply openloop loopdiff loopcm startup fullscale --schematic --samples 0`` with every crossing named in ``--corner``. The supply bench is the shortest, and the other benches were run as well. Every row is met at every crossing.
+Before the corners count as closed, the amplifier was run once at every crossing of the specification's ranges: five processes, -20 C and 80 C, 1.62 V and 1.98 V, and both passive sets (res and cap both low or both high). The crossings are listed in ``signoff/fdota_crossings.toml``, which includes ``signoff/fdota.toml``. The table was made outside CI on commit 215ebe1 by ``signoff sim signoff/fdota_crossings.toml supply openloop loopdiff loopcm startup fullscale --schematic --samples 0 -j 4`` with every crossing named in ``--corner``. The supply bench is the shortest, and the other benches were run as well. Every row is met at every crossing but one.
+
+At sf, -20 C, 1.98 V with res and cap low, the open-loop bench prints -178.7 dB and both loop benches find no crossover, because they start from a point that is no operating point. On commit 012d9f0, before the diode branch, the same run gave 70.05 dB, 82.42 deg and 85.46 deg there. In both netlists the Newton start of these decks fails at that crossing, source stepping fails as well, and ngspice falls back on its transient operating point. With the diode branch that point is not a solution: Newton does not converge from it, and the AC analysis gives a feedback factor of +114 dB in place of -20.8 dB. Its node voltages and its 34.7 uA are those of a working amplifier. With the node hint on ``nv`` taken out of the three decks by hand, they give 70.05 dB, 82.42 deg and 85.46 deg on the new netlists, and the transient benches run normally at that crossing, so the fault lies in the start of the AC benches. It is open in ``signoff/pending`` as ``open:crossing_sf_cold_high_rlow``.
 
 .. list-table::
    :header-rows: 1
@@ -425,8 +458,8 @@ Before the corners count as closed, the amplifier was run once at every crossing
      - 82.11
      - 84.85
      - 32.3
-     - 4.331
-     - 2.078
+     - 4.322
+     - 2.068
    * - tt
      - -20
      - 1.62
@@ -435,8 +468,8 @@ Before the corners count as closed, the amplifier was run once at every crossing
      - 83.3
      - 86.32
      - 23.23
-     - 6.967
-     - 0.4938
+     - 6.961
+     - 0.5046
    * - tt
      - -20
      - 1.98
@@ -445,8 +478,8 @@ Before the corners count as closed, the amplifier was run once at every crossing
      - 82.09
      - 85.09
      - 35.47
-     - 4.424
-     - 2.832
+     - 4.425
+     - 2.842
    * - tt
      - -20
      - 1.98
@@ -455,8 +488,8 @@ Before the corners count as closed, the amplifier was run once at every crossing
      - 83.28
      - 86.54
      - 25.63
-     - 7.15
-     - 2.908
+     - 7.147
+     - 2.918
    * - tt
      - 80
      - 1.62
@@ -465,8 +498,8 @@ Before the corners count as closed, the amplifier was run once at every crossing
      - 81.67
      - 84.22
      - 40.65
-     - 4.255
-     - 3.676
+     - 4.265
+     - 3.674
    * - tt
      - 80
      - 1.62
@@ -475,8 +508,8 @@ Before the corners count as closed, the amplifier was run once at every crossing
      - 83.06
      - 85.97
      - 29.16
-     - 6.88
-     - 0.9028
+     - 6.899
+     - 0.9004
    * - tt
      - 80
      - 1.98
@@ -485,8 +518,8 @@ Before the corners count as closed, the amplifier was run once at every crossing
      - 81.67
      - 84.38
      - 43.63
-     - 4.369
-     - 0.9344
+     - 4.367
+     - 0.9364
    * - tt
      - 80
      - 1.98
@@ -495,28 +528,28 @@ Before the corners count as closed, the amplifier was run once at every crossing
      - 83.06
      - 86.12
      - 31.42
-     - 7.084
-     - 1.205
+     - 7.069
+     - 1.207
    * - ss
      - -20
      - 1.62
      - low
      - 68.97
      - 82.31
-     - 85.09
+     - 85.08
      - 31.83
-     - 4.364
-     - 4.967
+     - 4.36
+     - 4.956
    * - ss
      - -20
      - 1.62
      - high
-     - 68.99
+     - 69
      - 83.45
      - 86.47
      - 22.86
-     - 7.055
-     - 1.169
+     - 7.057
+     - 1.156
    * - ss
      - -20
      - 1.98
@@ -525,8 +558,8 @@ Before the corners count as closed, the amplifier was run once at every crossing
      - 82.3
      - 85.32
      - 35.01
-     - 4.451
-     - 2.95
+     - 4.446
+     - 2.963
    * - ss
      - -20
      - 1.98
@@ -535,8 +568,8 @@ Before the corners count as closed, the amplifier was run once at every crossing
      - 83.43
      - 86.69
      - 25.26
-     - 7.2
-     - 3.062
+     - 7.205
+     - 3.076
    * - ss
      - 80
      - 1.62
@@ -545,8 +578,8 @@ Before the corners count as closed, the amplifier was run once at every crossing
      - 81.93
      - 84.6
      - 40.24
-     - 4.297
-     - 5.256
+     - 4.299
+     - 5.253
    * - ss
      - 80
      - 1.62
@@ -555,8 +588,8 @@ Before the corners count as closed, the amplifier was run once at every crossing
      - 83.23
      - 86.17
      - 28.83
-     - 6.926
-     - 1.524
+     - 6.936
+     - 1.52
    * - ss
      - 80
      - 1.98
@@ -565,8 +598,8 @@ Before the corners count as closed, the amplifier was run once at every crossing
      - 81.94
      - 84.76
      - 43.21
-     - 4.39
-     - 1.978
+     - 4.4
+     - 1.982
    * - ss
      - 80
      - 1.98
@@ -575,8 +608,8 @@ Before the corners count as closed, the amplifier was run once at every crossing
      - 83.22
      - 86.33
      - 31.07
-     - 7.13
-     - 2.1
+     - 7.12
+     - 2.104
    * - ff
      - -20
      - 1.62
@@ -585,8 +618,8 @@ Before the corners count as closed, the amplifier was run once at every crossing
      - 81.87
      - 84.57
      - 32.77
-     - 4.298
-     - 0.2167
+     - 4.294
+     - 0.2102
    * - ff
      - -20
      - 1.62
@@ -595,8 +628,8 @@ Before the corners count as closed, the amplifier was run once at every crossing
      - 83.12
      - 86.14
      - 23.59
-     - 6.905
-     - 1.351
+     - 6.897
+     - 1.359
    * - ff
      - -20
      - 1.98
@@ -605,8 +638,8 @@ Before the corners count as closed, the amplifier was run once at every crossing
      - 81.85
      - 84.8
      - 35.94
-     - 4.392
-     - 2.637
+     - 4.386
+     - 2.643
    * - ff
      - -20
      - 1.98
@@ -615,8 +648,8 @@ Before the corners count as closed, the amplifier was run once at every crossing
      - 83.09
      - 86.36
      - 26.01
-     - 7.08
-     - 2.699
+     - 7.078
+     - 2.706
    * - ff
      - 80
      - 1.62
@@ -625,8 +658,8 @@ Before the corners count as closed, the amplifier was run once at every crossing
      - 81.37
      - 83.78
      - 41.07
-     - 4.242
-     - 4.239
+     - 4.229
+     - 4.237
    * - ff
      - 80
      - 1.62
@@ -635,8 +668,8 @@ Before the corners count as closed, the amplifier was run once at every crossing
      - 82.86
      - 85.69
      - 29.5
-     - 6.844
-     - 2.324
+     - 6.838
+     - 2.322
    * - ff
      - 80
      - 1.98
@@ -645,8 +678,8 @@ Before the corners count as closed, the amplifier was run once at every crossing
      - 81.37
      - 83.94
      - 44.09
-     - 4.322
-     - 1.497
+     - 4.335
+     - 1.496
    * - ff
      - 80
      - 1.98
@@ -655,8 +688,8 @@ Before the corners count as closed, the amplifier was run once at every crossing
      - 82.85
      - 85.84
      - 31.79
-     - 7.013
-     - 1.177
+     - 7.015
+     - 1.175
    * - sf
      - -20
      - 1.62
@@ -665,8 +698,8 @@ Before the corners count as closed, the amplifier was run once at every crossing
      - 82.42
      - 85.2
      - 31.73
-     - 4.384
-     - 0.5393
+     - 4.391
+     - 0.5546
    * - sf
      - -20
      - 1.62
@@ -675,18 +708,18 @@ Before the corners count as closed, the amplifier was run once at every crossing
      - 83.54
      - 86.54
      - 22.8
-     - 7.099
-     - 1.731
+     - 7.115
+     - 1.748
    * - sf
      - -20
      - 1.98
      - low
-     - 70.05
-     - 82.42
-     - 85.46
+     - -178.7
+     - not measured
+     - not measured
      - 34.94
-     - 4.451
-     - 2.656
+     - 4.456
+     - 2.671
    * - sf
      - -20
      - 1.98
@@ -695,8 +728,8 @@ Before the corners count as closed, the amplifier was run once at every crossing
      - 83.52
      - 86.77
      - 25.23
-     - 7.238
-     - 2.675
+     - 7.245
+     - 2.692
    * - sf
      - 80
      - 1.62
@@ -706,7 +739,7 @@ Before the corners count as closed, the amplifier was run once at every crossing
      - 84.76
      - 40.12
      - 4.324
-     - 0.4172
+     - 0.412
    * - sf
      - 80
      - 1.62
@@ -715,8 +748,8 @@ Before the corners count as closed, the amplifier was run once at every crossing
      - 83.32
      - 86.26
      - 28.77
-     - 6.993
-     - 0.996
+     - 6.981
+     - 1.003
    * - sf
      - 80
      - 1.98
@@ -725,8 +758,8 @@ Before the corners count as closed, the amplifier was run once at every crossing
      - 82.09
      - 84.94
      - 43.12
-     - 4.407
-     - 1.994
+     - 4.415
+     - 1.999
    * - sf
      - 80
      - 1.98
@@ -735,8 +768,8 @@ Before the corners count as closed, the amplifier was run once at every crossing
      - 83.32
      - 86.42
      - 31.04
-     - 7.152
-     - 1.959
+     - 7.17
+     - 1.965
    * - fs
      - -20
      - 1.62
@@ -745,8 +778,8 @@ Before the corners count as closed, the amplifier was run once at every crossing
      - 81.66
      - 84.3
      - 32.87
-     - 4.271
-     - 7.306
+     - 4.262
+     - 7.303
    * - fs
      - -20
      - 1.62
@@ -755,8 +788,8 @@ Before the corners count as closed, the amplifier was run once at every crossing
      - 82.96
      - 85.98
      - 23.65
-     - 6.819
-     - 2.796
+     - 6.83
+     - 2.791
    * - fs
      - -20
      - 1.98
@@ -765,8 +798,8 @@ Before the corners count as closed, the amplifier was run once at every crossing
      - 81.63
      - 84.52
      - 36.01
-     - 4.37
-     - 2.66
+     - 4.371
+     - 2.664
    * - fs
      - -20
      - 1.98
@@ -775,17 +808,17 @@ Before the corners count as closed, the amplifier was run once at every crossing
      - 82.93
      - 86.19
      - 26.04
-     - 7.054
-     - 2.909
+     - 7.056
+     - 2.914
    * - fs
      - 80
      - 1.62
      - low
      - 65.18
      - 81.19
-     - 83.6
+     - 83.61
      - 41.34
-     - 4.217
+     - 4.212
      - 13.2
    * - fs
      - 80
@@ -795,18 +828,18 @@ Before the corners count as closed, the amplifier was run once at every crossing
      - 82.74
      - 85.59
      - 29.67
-     - 6.786
-     - 9.133
+     - 6.777
+     - 9.131
    * - fs
      - 80
      - 1.98
      - low
-     - 66
+     - 65.99
      - 81.19
      - 83.75
      - 44.32
-     - 4.325
-     - 5.349
+     - 4.326
+     - 5.347
    * - fs
      - 80
      - 1.98
@@ -815,13 +848,13 @@ Before the corners count as closed, the amplifier was run once at every crossing
      - 82.73
      - 85.73
      - 31.93
-     - 7.007
-     - 5.065
+     - 7.012
+     - 5.064
 
 Mismatch at every corner
 ------------------------
 
-The specification runs its mismatch rows at tt. Outside CI the offset bench was also run with the same 40 fixed-seed samples at the ten other corners, on commit 2c222d8, by ``signoff sim signoff/fdota.toml offset --schematic --samples 40`` with those corners named in ``--corner``. Every corner meets the 2 mV limit. The CMRR and PSRR benches were run the same way on commit bd08b0b, 400 runs each, and the residual bench on commit aca8662, whose window holds whole periods. The second table gives the worst sample of each among the runs that ngspice finished without an error.
+The specification runs its mismatch rows at tt. Outside CI the offset, CMRR, PSRR and residual benches were also run with the same 40 fixed-seed samples at the ten other corners, on commit 215ebe1, by ``signoff sim signoff/fdota.toml offset cmrr psrr residual --schematic --samples 40 -j 4`` with those corners named in ``--corner``. Every corner meets the 2 mV offset limit. The second table gives the worst sample of each bench among the runs that ngspice finished without an error.
 
 .. list-table:: Offset sigma over 40 samples (mV)
    :header-rows: 1
@@ -829,27 +862,27 @@ The specification runs its mismatch rows at tt. Outside CI the offset bench was 
    * - corner
      - sigma
    * - tt
-     - 1.275
+     - 1.327
    * - ss_cold_low
-     - 1.29
+     - 1.36
    * - ss_hot_low
-     - 1.29
+     - 1.352
    * - ss_hot_high_rlo
-     - 1.28
+     - 1.326
    * - ff_hot_low
-     - 1.26
+     - 1.32
    * - ff_hot_high
-     - 1.27
+     - 1.311
    * - ff_cold_high_rhi
-     - 1.28
+     - 1.323
    * - sf_cold_low
-     - 1.29
+     - 1.357
    * - sf_hot_high
-     - 1.29
+     - 1.339
    * - fs_cold_high
-     - 1.27
+     - 1.312
    * - fs_hot_low
-     - 1.27
+     - 1.327
 
 .. list-table:: Worst of 40 samples at the other corners
    :header-rows: 1
@@ -859,47 +892,49 @@ The specification runs its mismatch rows at tt. Outside CI the offset bench was 
      - PSRR (dB)
      - residual (uV)
    * - ss_cold_low
-     - 65.48 (38 runs)
-     - 52.37 (38 runs)
-     - 529.9
+     - 65.59 (34 runs)
+     - 71.40 (34 runs)
+     - 522.5
    * - ss_hot_low
-     - 65.52
-     - 71.77
-     - 527.7
+     - 65.54
+     - 71.11
+     - 525.3
    * - ss_hot_high_rlo
-     - 65.48
-     - 71.66
-     - 530.9
+     - 65.46
+     - 71.04
+     - 530.5
    * - ff_hot_low
-     - 65.53
-     - 67.86
-     - 526.9
-   * - ff_hot_high
      - 65.50
-     - 68.00
-     - 528.9
+     - 66.06
+     - 527.4
+   * - ff_hot_high
+     - 65.45
+     - 66.19
+     - 530.4
    * - ff_cold_high_rhi
-     - 65.42
-     - 71.73
-     - 534.0
+     - 65.46
+     - 71.24
+     - 530.5
    * - sf_cold_low
-     - 28.90 (37 runs)
-     - -248.9 (37 runs)
-     - 527.1
+     - 65.68 (38 runs)
+     - 71.32 (38 runs)
+     - 516.5
    * - sf_hot_high
      - 65.48
-     - 71.68
-     - 530.5
+     - 71.10
+     - 529.8
    * - fs_cold_high
-     - 65.41 (29 runs)
-     - 71.70 (29 runs)
-     - 534.6
+     - -6.02 (29 runs)
+     - -270.6 (29 runs)
+     - 530.9
    * - fs_hot_low
-     - 65.58
-     - 66.81
-     - 522.9
+     - 65.57
+     - 64.74
+     - 522.8
 
-The residual bench powers the amplifier up in a transient and meets 1000 uV in all 400 samples. The CMRR and PSRR benches need an operating point, and there they are not yet trustworthy at these corners. At sf_cold_low sample 16 the CMRR bench gives 28.9 dB and the PSRR bench -248.9 dB, while the residual bench gives 160.6 uV, which is 75.9 dB. At ss_cold_low sample 9 the CMRR bench was 4.8 dB from the residual bench of commit bd08b0b, and that sample gives the PSRR of 52.37 dB. The first is a false operating point inside the rails, which the rail check does not catch, and the disagreement points to the same at the second; the PSRR of that sample has not been checked another way. Another 16 runs were voided by the kit resistor's overflow. The two AC figures at these corners stay open in ``signoff/pending``. At tt, where CI runs them, all 40 CMRR samples agree with the residual bench within 0.06 dB (Stretch rows).
+The residual bench powers the amplifier up in a transient and meets 1000 uV in all 400 samples. The CMRR and PSRR benches need an operating point, and there they are not yet trustworthy at the cold corners. At fs_cold_high samples 17, 22, 30 and 38 give a CMRR between -6.0 and 5.9 dB and a PSRR between -270.6 and -7.8 dB, while the residual bench gives 89.0 to 96.8 dB for the same samples. These are false operating points inside the rails, which the rail check does not catch. Without them the worst of the other 25 runs at fs_cold_high is 65.45 dB CMRR and 71.21 dB PSRR, both at sample 18. Another 19 runs of each bench were voided by the kit resistor's overflow (samples 2, 3, 13, 28, 29 and 38 at ss_cold_low, 3 and 32 at sf_cold_low, and 11 samples at fs_cold_high). In every other run the CMRR bench agrees with the residual bench within 0.46 dB. The two AC figures at these corners stay open in ``signoff/pending``. At tt, where CI runs them, all 40 CMRR samples agree with the residual bench within 0.093 dB (Stretch rows).
+
+The netlists of commit 5badc70 draw every sample afresh, so these runs do not repeat the samples of the earlier runs, which were made before the diode branch (offset on commit 2c222d8, CMRR and PSRR on bd08b0b, residual on aca8662). Those gave offset sigmas of 1.26 to 1.29 mV, a worst CMRR of 65.41 to 65.58 dB and a worst residual of 522.9 to 534.6 uV at the ten corners, with false operating points at sf_cold_low sample 16 (CMRR 28.9 dB, PSRR -248.9 dB, against 75.9 dB from the residual bench) and, as the CMRR against the residual bench suggested, at ss_cold_low sample 9 (PSRR 52.37 dB).
 
 Resistor drift
 --------------
@@ -938,7 +973,7 @@ The table below was made on commit c0a9cbc by ``make drift``, which writes it to
 
 .. include:: drift_table.rst
 
-Two cases of the stand-in are kept in ``tests/test_drift.py``. A full-scale run at sf_cold_low with every length multiplied by 1.11662 once ended with both outputs at -0.92 V and 9.5 mA drawn, while 1.1166 and 1.1167 ran normally. All three run normally in ``tests/test_drift.py`` on commit c0a9cbc and later, and hand runs before that commit with the length written in five ways ran normally as well, so that state was not reproduced. In a run of ``make drift`` before commit c0a9cbc, offset sample 27 with the bodies scaled for ss_hot_high_rlo stopped on a time step too small. Its deck's operating point with ``en`` low was false, with 12.6 kV across a CMFB degeneration unit and 217 uA drawn. In ``make drift`` on commit c0a9cbc the plain schematic started from such a point at ff_cold_high_rhi sample 24 as well, and was solved again. The transient benches now solve such a start again by source stepping (Simulator notes), and both samples run.
+Two cases of the stand-in are kept in ``tests/test_drift.py``. A full-scale run at sf_cold_low with every length multiplied by 1.11662 once ended with both outputs at -0.92 V and 9.5 mA drawn, while 1.1166 and 1.1167 ran normally. All three run normally in ``tests/test_drift.py`` on commit c0a9cbc and later, and hand runs before that commit with the length written in five ways ran normally as well, so that state was not reproduced. In a run of ``make drift`` before commit c0a9cbc, offset sample 27 with the bodies scaled for ss_hot_high_rlo stopped on a time step too small. Its deck's operating point with ``en`` low was false, with 12.6 kV across a CMFB degeneration unit and 217 uA drawn. In ``make drift`` on commit c0a9cbc the plain schematic started from such a point at ff_cold_high_rhi sample 24 as well, and was solved again. The transient benches now solve such a start again by source stepping (Simulator notes), and both samples run. The test of sample 27 runs on the netlists of commit 012d9f0, kept in ``tests/cases/netlists/discrete_vocm_load``, because the diode branch of commit 5badc70 changed the order of the devices and with it the draw of every sample.
 
 Faults
 ------
@@ -971,4 +1006,4 @@ Simulator notes
 
 The kit's ``res_xhigh_po`` body has a voltage coefficient, 1 - bp2 + bp2 sqrt(1 + (bq2 V Efac)^2) with bp2 negative, that crosses zero a few hundred volts across a unit. A plain Newton start can settle on a false operating point with the resistor string hundreds of volts off, and gmin or source stepping can drive the same expression out of range, which is an ngspice error. The supply, offset, full-scale and start-up benches therefore power the amplifier up from its ``en``-low state in a transient with Gear integration (trapezoidal integration jumped out of the rails at sf_hot_high). The loop benches need an operating point, so ``signoff/fdota.toml`` turns gmin stepping off, the benches give node hints, and a point outside the rails is solved again by source stepping.
 
-A transient bench first solves its starting point with ``en`` low. A point that draws more than 1 uA or has an output outside the rails is a false solution, met at a few mismatch samples of the offset and residual benches (Resistor drift), and it is solved again by source stepping. A run that ends in a false state is reported as a failed run and prints no figure, so its row reads as not measured and fails. A transient bench counts a run as false when either output leaves the rails by more than 0.1 V at any time or the supply current ends above 1 mA, and it runs once more from a source-stepped start at a finer maximum step first (10 ns in place of 100 ns, 5 ns in place of 20 ns for the start-up, 0.5 us in place of 2 us for the residual). An ngspice error in the first try, such as a time step too small, still voids the run, so the second try serves runs that finish in a false state. The residual bench also sets 1 Tohm from every node to ground (``rshunt``), because at its 2 us step the enable edge stopped mismatch sample 12 at ff_cold_high_rhi on a time step too small, which voids the run; in a hand run of that sample's deck it moved the residual by 0.004 % (92.4841 uV with it, 92.4876 uV from the second try without it), and ``tests/test_residual_cmrr.py`` keeps the sample as a case. An operating-point bench counts a point as false when an output or the feedback node is outside the rails or more than 1 mA is drawn after source stepping. ``tests/test_failed_runs.py`` plants an ideal source that holds ``outp`` 0.11 V under ``vss`` (just past the margin), one at 0.09 V (just inside), 1.7 kohm across the supply (just over 1 mA) and 2.2 kohm (0.82 mA) in the schematic of ``fdota`` and runs every ``fdota_g10`` bench on each.
+A transient bench first solves its starting point with ``en`` low. A point that draws more than 1 uA or has an output outside the rails is a false solution, met at a few mismatch samples of the offset and residual benches (Resistor drift), and it is solved again by source stepping. A run that ends in a false state is reported as a failed run and prints no figure, so its row reads as not measured and fails. A transient bench counts a run as false when either output leaves the rails by more than 0.1 V at any time or the supply current ends above 1 mA, and it runs once more from a source-stepped start at a finer maximum step first (10 ns in place of 100 ns, 5 ns in place of 20 ns for the start-up, 0.5 us in place of 2 us for the residual). An ngspice error in the first try, such as a time step too small, still voids the run, so the second try serves runs that finish in a false state. The residual bench also sets 1 Tohm from every node to ground (``rshunt``), because at its 2 us step the enable edge stopped mismatch sample 12 at ff_cold_high_rhi on a time step too small, which voids the run; in a hand run of that sample's deck it moved the residual by 0.004 % (92.4841 uV with it, 92.4876 uV from the second try without it), and ``tests/test_residual_cmrr.py`` keeps the sample as a case, on the netlists of commit 012d9f0 for the same reason as sample 27 (Resistor drift). An operating-point bench counts a point as false when an output or the feedback node is outside the rails or more than 1 mA is drawn after source stepping. ``tests/test_failed_runs.py`` plants an ideal source that holds ``outp`` 0.11 V under ``vss`` (just past the margin), one at 0.09 V (just inside), 1.7 kohm across the supply (just over 1 mA) and 2.2 kohm (0.82 mA) in the schematic of ``fdota`` and runs every ``fdota_g10`` bench on each.

@@ -149,7 +149,102 @@ Cascoded mirror
 
 The cascode gate must sit far enough above (NMOS) or below (PMOS) the reference gate to keep every mirror device in saturation. The benches use 0.2 V.
 
-The diode branch is drawn as a copy of the reference branch on its own nets, so the two diodes match each other in unit, cascode and place: its units share the centroid with every other branch, and their gates run on a met2 bus of their own below the reference gate bus. It mirrors nothing in the cell. A mirror without it has no ``diode`` port, and its pin list names no ``diode_units``. Only one branch may have an odd unit count, so with an odd reference ``diode_units`` must be even.
+The diode branch is drawn as a copy of the reference branch on its own nets, so the two diodes match in unit, cascode and place. Its units share the centroid with every other branch, and their gates run on a met2 bus of their own below the reference gate bus. It mirrors nothing in the cell. A mirror without it has no ``diode`` port, and its pin list names no ``diode_units``. Only one branch may have an odd unit count, so with an odd reference ``diode_units`` must be even.
+
+Between the two rows the met2 buses are stacked in the order ``s``, ``ref``, ``diode`` and the outputs, 0.7 um apart and as long as the row. Most of an output's capacitance is to the buses on either side of it, and the last output has a bus only below it, so in ``mirror_p_load`` its ``out5`` (``x2`` in ``fdota``) carried 17 % less than ``out4`` (``x1``). Where the last output has the ratio of another output, a second ``s`` bus is therefore drawn above it and tied to the ``s`` rail, so every output lies between two buses. The other mirrors keep their stack, because their last output matches no other and the bus adds a pitch to the cell. ``out6`` and ``out7`` of ``mirror_n_tail``, which sink the two outputs of ``fdota``, lie inside the stack and carry 52.62 and 51.63 fF.
+
+The table gives the extracted capacitance of every port of the two PMOS mirrors of ``fdota``, to every other net and the substrate, from ``signoff extract signoff/primitives.toml mirror_p_load mirror_p_cmfb --to build/extracted`` and ``python -m guidra.checks.capacitance mirror_p_load mirror_p_cmfb`` on three commits: 012d9f0 before the diode branch, 5badc70 with it, and 4451544 with the closing bus. ``tests/test_port_capacitance.py`` holds the outputs to ``x1`` and ``x2`` of each mirror within 2 % or 1 fF of each other.
+
+.. list-table:: Port capacitance (fF)
+   :header-rows: 1
+
+   * - cell
+     - port
+     - 012d9f0
+     - 5badc70
+     - 4451544
+   * - mirror_p_load
+     - ref
+     - 77.52
+     - 77.52
+     - 77.89
+   * -
+     - vc
+     - 25.44
+     - 25.44
+     - 25.62
+   * -
+     - out1
+     - 27.71
+     - 27.71
+     - 28.13
+   * -
+     - out2
+     - 27.55
+     - 27.55
+     - 27.96
+   * -
+     - out3
+     - 27.42
+     - 27.42
+     - 27.82
+   * -
+     - out4 (``x1``)
+     - 27.35
+     - 27.35
+     - 27.69
+   * -
+     - out5 (``x2``)
+     - 22.58
+     - 22.58
+     - 27.70
+   * -
+     - s
+     - 30.99
+     - 30.99
+     - 48.05
+   * -
+     - b
+     - 407.47
+     - 407.47
+     - 421.08
+   * - mirror_p_cmfb
+     - ref (``ns``)
+     - 35.87
+     - 45.53
+     - 46.14
+   * -
+     - diode (``nv``)
+     - 
+     - 40.60
+     - 41.25
+   * -
+     - vc
+     - 14.57
+     - 20.39
+     - 20.57
+   * -
+     - out1 (``x1``)
+     - 13.85
+     - 18.42
+     - 18.79
+   * -
+     - out2 (``x2``)
+     - 11.88
+     - 15.57
+     - 18.70
+   * -
+     - s
+     - 16.87
+     - 24.21
+     - 34.44
+   * -
+     - b
+     - 155.27
+     - 232.55
+     - 240.64
+
+Together the two mirrors put 41.20 fF on ``x1`` and 34.46 fF on ``x2`` at 012d9f0, and 46.48 and 46.40 fF at 4451544. The diode branch lengthens the row of ``mirror_p_cmfb`` from 8 to 12 active columns, which adds about 5 fF to each of ``x1`` and ``x2``. ``ref`` carries 4.9 fF more than ``diode``, most of it to ``s`` and ``b``, since its buses lie next to the source bus and the unit row. The ``b`` figures hold the ring's capacitance to the substrate.
 
 Resistor ratio array
 --------------------
@@ -306,7 +401,7 @@ The unit pitch is measured in the drawing. In x it is the median step between ne
 
 The pin list's ``branches`` are written by each generator from its own pattern. Each entry gives the branch name, its labelled nets, its number of devices and its centroid offset from the first branch in unit pitches (x, y). In the library, every pair, mirror and cap or pnp array gives zero. ``fdota_rnet`` gives r1p, r2p, r1n and r2n offsets of 0, 0, 1 and 1 pitch in x, because each side's R1 and R2 share one centroid and the sides alternate unit by unit. ``res_cmdeg`` gives its n unit 1 pitch from its p unit. A change of pattern therefore shows in the committed pin list as a diff.
 
-The planted cases are made by the tests, from the generators, from copies of the library's own built cells (``pair_nlvt_in``, ``cap_4x4``, ``res_cmdeg``, ``res_rz``, ``mirror_n_1to1``, ``pnp_1to8``) and from small case cells. A layout-only case redraws the cell under a patch and keeps the pin list of the clean generator. The helpers are in ``tests/cases/layout_cases.py`` and ``tests/cases/placement_cases.py``. Each case below gives the stated result, and the fault ``no_guard_ring`` turns the check from pass to fail in ``signoff run signoff/primitives.toml``.
+The planted cases are made by the tests, from the generators, from copies of the library's own built cells (``pair_nlvt_in``, ``cap_4x4``, ``res_cmdeg``, ``res_rz``, ``mirror_n_1to1``, ``mirror_p_cmfb``, ``pnp_1to8``) and from small case cells. A layout-only case redraws the cell under a patch and keeps the pin list of the clean generator. The helpers are in ``tests/cases/layout_cases.py`` and ``tests/cases/placement_cases.py``. Each case below gives the stated result, and the fault ``no_guard_ring`` turns the check from pass to fail in ``signoff run signoff/primitives.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -333,6 +428,8 @@ The planted cases are made by the tests, from the generators, from copies of the
      - rejected, 1 pitch off in x
    * - ``mirror_n_1to1``, ``res_rz`` and ``pnp_1to8`` redrawn with their branches moved (the pnp's single unit to a corner of the centre block)
      - rejected
+   * - ``mirror_p_cmfb`` redrawn with two units of its diode branch swapped with their reference neighbours
+     - rejected, the diode branch 1 pitch off in x
    * - one unit of a small pair moved by 0.08 and by 0.12 of the pitch, on side A and on side B
      - its side's centroid moves by 0.04 (passes the centroid rule) and 0.06 (rejected)
    * - pin list giving a pair branch an offset; ``res_cmdeg``'s pin list giving 0.94, 0.96 and 1.06 pitch for its 1 pitch; a branch's nets renamed in the pin list, first or second
@@ -363,7 +460,7 @@ The planted cases are made by the tests, from the generators, from copies of the
 Instances
 ---------
 
-Areas are the ``area_um2`` figures of ``signoff run signoff/primitives.toml`` on commit 1b7dd78, and for ``fdota_rnet``, whose rails were moved off its bodies, on commit 567e1d4 (in ``.ci/run``). The other instances kept their areas in that run. Every instance passed both DRC decks and extraction in those runs, and every instance but the lone rings passed LVS. The lone rings hold no device, which ``signoff``'s LVS refuses. Their stand-in is ``make check-layout``, and they are listed in ``signoff/pending``.
+Areas are the ``area_um2`` figures of ``signoff run signoff/primitives.toml`` on commit 1b7dd78, for ``fdota_rnet``, whose rails were moved off its bodies, on commit 567e1d4 (in ``.ci/run``), and for ``mirror_p_load`` and ``mirror_p_cmfb``, with the diode branch and the closing bus, on commit 4451544. The other instances kept their areas in those runs. Every instance passed both DRC decks and extraction in those runs, and every instance but the lone rings passed LVS. The lone rings hold no device, which ``signoff``'s LVS refuses. Their stand-in is ``make check-layout``, and they are listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -407,12 +504,12 @@ Areas are the ``area_um2`` figures of ``signoff run signoff/primitives.toml`` on
      - pfet_01v8_lvt
      - units 4/8, cascodes 4/1; ref 2, outputs 2, 2, 2, 2, 2
      - 1 stack row
-     - 2533.0
+     - 2624.7
    * - mirror_p_cmfb
      - pfet_01v8_lvt
      - units 4/4, cascodes 4/1; ref 4, diode 4, outputs 2, 2
      - 1 stack row
-     - 1398
+     - 1450.5
    * - mirror_n_1to1
      - nfet_01v8
      - units 1/1, cascodes 1/0.5; ref 2, output 2
@@ -497,7 +594,7 @@ The input pair ``pair_nlvt_in`` is measured with the bench ``benches/pair_offset
      - 0.173
      - 1
 
-The tail mirror printed 4.0045 uA on ``out1`` at ss_cold_low and 4.0065 uA at ff_hot_high, against 4 uA from the unit ratio.
+The tail mirror printed 4.0045 uA on ``out1`` at ss_cold_low and 4.0065 uA at ff_hot_high, against 4 uA from the unit ratio. The run on commit 4451544, with the closing bus in ``mirror_p_load``, gave the same figures to the digits shown.
 
 ``fdota_rnet`` is the feedback network of ``fdota_g10``. On each side R1 is two units in parallel (about 51 kohm) and R2 five in series (about 510 kohm), so the gain is 10 with identical units. In its order each side's R1 and R2 share the centroid (columns 2 and 10 against 0, 4, 6, 8 and 12 for side p), so a linear gradient cancels in each side's ratio, and the sides alternate unit by unit. ``res_vocm`` is the VOCM divider, 4 units of 249.8 kohm in each half, and ``res_bias`` is R_B of the beta multiplier, 2 units of 28.3 kohm. ``res_rz`` holds the two nulling resistors, 2 units of 20.4 kohm in parallel a side, and ``res_cmdeg`` the two CMFB degeneration resistors, one unit of 249.8 kohm each. These unit values are the kit model's equations at 27 C, as ``guidra.sizing.resistor_unit`` evaluates them. For the ``fdota_rnet`` unit that function gives 101.75 kohm, 0.3 % under the 102.1 kohm that the plan measured with the kit's model (Guidra architecture, Device choices).
 

@@ -74,7 +74,7 @@ The benches are the `[[bench]]` entries of `signoff/fdota.toml`, and the corners
 | pair_plvt_cs | diff_pair | pfet_01v8_lvt | 2 fingers of 8/1 a side | ntap in n-well |
 | mirror_n_tail | cascode_mirror | nfet_01v8 | 1 uA reference, outputs 4, 1, 1, 1, 1, 8, 8, 2 uA | ptap |
 | mirror_p_load | cascode_mirror | pfet_01v8_lvt | 1 uA reference, five outputs of 1 uA | ntap in n-well |
-| mirror_p_cmfb | cascode_mirror | pfet_01v8_lvt | 2 uA reference, outputs 1, 1 uA | ntap in n-well |
+| mirror_p_cmfb | cascode_mirror | pfet_01v8_lvt | 2 uA reference, outputs 1, 1 uA, a 2 uA diode branch on its own port | ntap in n-well |
 | mirror_n_1to1 | cascode_mirror | nfet_01v8 | 1:1 | ptap |
 | mirror_p_1to1 | cascode_mirror | pfet_01v8_lvt | 1:1 | ntap in n-well |
 | fdota_rnet | res_ratio_array | res_xhigh_po_2p85 | 14 units, R1 = 2 in parallel, R2 = 5 in series a side | ptap |
