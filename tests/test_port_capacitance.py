@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from guidra.checks.capacitance import main, port_capacitance
+from guidra.checks.capacitance import main, net_capacitance, port_capacitance
 from guidra.checks.rings import CheckError
 
 ROOT = Path(__file__).parent.parent
@@ -25,6 +25,21 @@ def test_pieces_of_a_net_add_up():
 def test_unreadable_netlist_fails(case, cell, words):
     with pytest.raises(CheckError, match=words):
         port_capacitance(CASES / case, cell)
+
+
+def test_inner_nets_by_name():
+    # net_1: 0.25 fF to a and 3 fF to the untied substrate
+    found = net_capacitance(CASES / "caps_clean.spice", "ccase", ["net_1", "a"])
+    assert found == pytest.approx({"net_1": 3.25, "a": 3.75})
+
+
+def test_a_named_net_without_capacitance_fails(tmp_path, capsys):
+    with pytest.raises(CheckError, match="no capacitance on x1 in ccase"):
+        net_capacitance(CASES / "caps_clean.spice", "ccase", ["a", "x1"])
+    (tmp_path / "ccase.spice").write_text((CASES / "caps_clean.spice").read_text())
+    assert main(["--extracted", str(tmp_path), "--nets", "a,net_1", "ccase"]) == 0
+    assert main(["--extracted", str(tmp_path), "--nets", "a,x1", "ccase"]) == 1
+    assert "no capacitance on x1" in capsys.readouterr().out
 
 
 def test_command_fails_on_a_garbled_netlist(tmp_path, capsys):

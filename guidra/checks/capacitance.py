@@ -25,7 +25,22 @@ def farads(text: str, where: str) -> float:
 
 
 def port_capacitance(path: Path, cell: str) -> dict[str, float]:
-    """Total extracted capacitance on every port net of one cell in fF, to every other net and the substrate.
+    """Total extracted capacitance on every port net of one cell in fF, to every other net and the substrate."""
+    ports, total = read_capacitance(path, cell)
+    return {port: total[port] for port in ports}
+
+
+def net_capacitance(path: Path, cell: str, nets: list[str]) -> dict[str, float]:
+    """The same for named nets of the cell, inner ones too; a net with no capacitor at all fails."""
+    _, total = read_capacitance(path, cell)
+    missing = [net for net in nets if net not in total]
+    if missing:
+        raise CheckError(f"{path}: no capacitance on {', '.join(missing)} in {cell}")
+    return {net: total[net] for net in nets}
+
+
+def read_capacitance(path: Path, cell: str) -> tuple[list[str], dict[str, float]]:
+    """Ports of the cell and the total capacitance on each of its nets in fF.
 
     A capacitor between two pieces of the same net adds nothing.
     """
@@ -63,17 +78,20 @@ def port_capacitance(path: Path, cell: str) -> dict[str, float]:
             total[b] += value
     if ports is None or not closed:
         raise CheckError(f"{path}: no complete subcircuit {cell}")
-    return {port: total[port] * 1e15 for port in ports}
+    totals = {net: value * 1e15 for net, value in total.items()}
+    return ports, {**{port: 0.0 for port in ports}, **totals}
 
 
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python -m guidra.checks.capacitance")
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--extracted", type=Path, default=Path("build/extracted"))
+    parser.add_argument("--nets", help="comma-separated nets in place of the ports, inner ones too")
     args = parser.parse_args(argv)
     for cell in args.cells:
         try:
-            found = port_capacitance(args.extracted / f"{cell}.spice", cell)
+            path = args.extracted / f"{cell}.spice"
+            found = net_capacitance(path, cell, args.nets.split(",")) if args.nets else port_capacitance(path, cell)
         except CheckError as error:
             print(f"ERROR {cell}: {error}")
             return 1

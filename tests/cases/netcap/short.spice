@@ -1,3 +1,0 @@
-.subckt cell x1 x2 vss
-C0 x1 vss
-.ends
