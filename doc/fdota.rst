@@ -433,9 +433,9 @@ The hand gain multiplies the first stage (gm1 over the pair's output conductance
 Crossings
 ---------
 
-Before the corners count as closed, the amplifier was run once at every crossing of the specification's ranges: five processes, -20 C and 80 C, 1.62 V and 1.98 V, and both passive sets (res and cap both low or both high). The crossings are listed in ``signoff/fdota_crossings.toml``, which includes ``signoff/fdota.toml``. The table was made outside CI on commit 215ebe1 by ``signoff sim signoff/fdota_crossings.toml supply openloop loopdiff loopcm startup fullscale --schematic --samples 0 -j 4`` with every crossing named in ``--corner``. The supply bench is the shortest, and the other benches were run as well. Every row is met at every crossing but one.
+Before the corners count as closed, the amplifier was run once at every crossing of the specification's ranges: five processes, -20 C and 80 C, 1.62 V and 1.98 V, and both passive sets (res and cap both low or both high). The crossings are listed in ``signoff/fdota_crossings.toml``, which includes ``signoff/fdota.toml``. The table was made outside CI on commit 215ebe1 by ``signoff sim signoff/fdota_crossings.toml supply openloop loopdiff loopcm startup fullscale --schematic --samples 0 -j 4`` with every crossing named in ``--corner``. The supply bench is the shortest, and the other benches were run as well. Every row is met at every crossing.
 
-At sf, -20 C, 1.98 V with res and cap low, the open-loop bench prints -178.7 dB and both loop benches find no crossover, because they start from a point that is no operating point. On commit 012d9f0, before the diode branch, the same run gave 70.05 dB, 82.42 deg and 85.46 deg there. In both netlists the Newton start of these decks fails at that crossing, source stepping fails as well, and ngspice falls back on its transient operating point. With the diode branch that point is not a solution: Newton does not converge from it, and the AC analysis gives a feedback factor of +114 dB in place of -20.8 dB. Its node voltages and its 34.7 uA are those of a working amplifier. With the node hint on ``nv`` taken out of the three decks by hand, they give 70.05 dB, 82.42 deg and 85.46 deg on the new netlists, and the transient benches run normally at that crossing, so the fault lies in the start of the AC benches. It is open in ``signoff/pending`` as ``open:crossing_sf_cold_high_rlow``.
+At sf, -20 C, 1.98 V with res and cap low, the three AC benches printed -178.7 dB and found no crossover on commit 215ebe1, because they started from a point that is no operating point. Newton and source stepping failed there, and ngspice's transient operating point, the last resort, was no solution with the diode branch (an AC feedback factor of +114 dB in place of -20.8 dB). The node hints at every resistor-body node, which the device rows brought in (Simulator notes), let Newton converge at that crossing. The row of the table gives 70.05 dB, 82.42 deg and 85.46 deg from ``signoff sim signoff/fdota_crossings.toml openloop loopdiff loopcm --schematic --corner x_sf_cold_high_rlow`` on commit 0cab17a, the figures of commit 012d9f0 before the diode branch. The other columns are from commit 215ebe1.
 
 .. list-table::
    :header-rows: 1
@@ -714,9 +714,9 @@ At sf, -20 C, 1.98 V with res and cap low, the open-loop bench prints -178.7 dB 
      - -20
      - 1.98
      - low
-     - -178.7
-     - not measured
-     - not measured
+     - 70.05
+     - 82.42
+     - 85.46
      - 34.94
      - 4.456
      - 2.671
