@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings R1 to R10 come from Design review of the plan, which was written before any block was drawn, and are given here in the project's words. Each gives the case that fails, its severity, the change made to the plan, and what now covers it. Where the part is not built yet, the row of ``signoff/pending`` that stands for it is named instead. Cases C1 and C2 come from a second reading of the plan, by hand calculation. C1 has since been simulated on the schematic of ``fdota_g10`` and fixed. For C2 the four mismatch benches have been run at every corner; the PSRR figures at the cold corners are not yet trustworthy. Case P1 comes from faults planted into copies of the built primitives, which the layout check and LVS both passed before the check was extended.
+Findings R1 to R10 come from Design review of the plan, which was written before any block was drawn, and are given here in the project's words. Each gives the case that fails, its severity, the change made to the plan, and what now covers it. Where the part is not built yet, the row of ``signoff/pending`` that stands for it is named instead. Cases C1 and C2 come from a second reading of the plan, by hand calculation. C1 has since been simulated on the schematic of ``fdota_g10`` and fixed. For C2 the four mismatch benches have been run at every corner; the PSRR figures at the cold corners are not yet trustworthy. Case P1 comes from faults planted into copies of the built primitives, which the layout check and LVS both passed before the check was extended. Findings L1 to L5 come from the second round of Design review of the plan, on its section Layout, and are given with the runs made since ``fdota`` was laid out.
 
 .. list-table::
    :header-rows: 1
@@ -77,3 +77,28 @@ Findings R1 to R10 come from Design review of the plan, which was written before
      - serious
      - The check groups devices into branches by their drawn nets and holds each branch's centroid against the pin list within 0.05 of the pitch, holds unit sizes and dummy places to 5 nm, allows no stretch over 2 um without a ring contact, reads every layout in the build, and rejects metal of another net over a resistor body. The resistor arrays route their rails off the bodies.
      - ``make check-layout`` on every instance, and the planted cases of ``tests/test_placement_check.py`` listed in ``doc/primitives.rst`` (section Layout check), each caught
+   * - L1
+     - With only the six MOS primitives extracted, the loop benches ran 6 to 7 times and the start-up and residual benches 10 to 11 times slower than on the schematic, about 57 minutes on two cores for the ``fdota`` run.
+     - serious
+     - The budget is set from the first measured run of the laid-out ``fdota``. The extracted ``fdota`` has about 50,000 resistor pieces, and ngspice's default sparse solver took 7 min 56 s for the three AC benches at tt where klu takes 38 s, with the same printed figures, so the loop benches select klu. No corner, sample or bench was dropped.
+     - ``.ci/run`` phase times in ``README.md``; the solver runs in ``doc/fdota.rst`` (Layout). The start-up and residual benches still run on the ``fdota_g10`` schematic, so their cut belongs to its layout (``unbuilt:fdota_g10_layout``)
+   * - L2
+     - The routing-symmetry check compared whole nets, but ``mirror_p_load`` alone gave ``x1`` and ``x2`` 6.3 fF apart (out4 and out5 17 % apart), so it would fail however the top level was mirrored.
+     - serious
+     - The bound applies to what the top level adds, each cell lists its own pairs, and the primitives' own differences go into the datasheet. ``mirror_p_load`` closes its output buses with a source bus, which brings out4 and out5 to 27.69 and 27.70 fF.
+     - port capacitances in ``doc/primitives.rst``, ``tests/test_port_capacitance.py``; the check itself with the layout of ``fdota_g10`` (``unbuilt:fdota_g10_layout``)
+   * - L3
+     - ``quarter_comp_cap`` gave 55.7 deg on the schematic, and 116 fF of plate-to-plate wiring across each quartered Cc would raise it to 62.5 deg, so the fault could escape after extraction.
+     - serious
+     - The tracks to the two plates of each Cc run side by side and never on one another, every coupling across Cc is extracted, and the fault is held on the extracted ``fdota``. Cc is never resized for it.
+     - ``tests/test_fdota_layout.py`` (plate tracks never stacked); the fault ``quarter_comp_cap`` in ``signoff run signoff/fdota.toml``, caught at every corner on the extracted ``fdota`` (``doc/fdota.rst``, Layout)
+   * - L4
+     - met4 was both the supply-strap layer and the only layer that may cross an instance, so a crossing under a strap would short to a rail, and ``cap_cc``'s top plates are met4 ports.
+     - moderate
+     - ``vdd`` and ``vss`` run as met5 straps with via4 to met4 pads, off the input pair and ``cap_cc``, and met4 carries the crossings and the ``za`` and ``zb`` entries.
+     - DRC and LVS of ``fdota`` in ``signoff run signoff/fdota.toml``; ``tests/test_fdota_layout.py`` (straps off the input pair and the cap, no met4 over the input pair, the cap or a resistor)
+   * - L5
+     - The comparator of the balancing loop sees the chain's DC offset, about 13 mV sigma at the chain output, so a 500 Hz residual toggles it only above that, and the loop would stop with millivolts left in most parts.
+     - serious
+     - DC is removed ahead of the comparator, by AC coupling well below 500 Hz or by comparing half periods, and the offset that remains enters the comparator's threshold budget.
+     - the comparator's threshold and hysteresis benches and the balancing-loop bench of the next release, open as ``unbuilt:next:comparator`` and ``unbuilt:next:balancing_loop``

@@ -1,7 +1,7 @@
 fdota
 =====
 
-``fdota`` is a two-stage Miller-compensated fully differential amplifier for the current-sensor readout, and ``fdota_g10`` is the same amplifier closed at a gain of 10 by the resistor array ``fdota_rnet``. It amplifies the difference of the two Hall front-end outputs and rejects their common mode, as the instrumentation stage of CMOS Microsystem for AC Current Measurement with Galvanic Isolation, section IV. The readout runs in short bursts, so the amplifier has an enable input, starts in a few microseconds and draws no bias current when disabled. Both cells are schematics in ``guidra/blocks/fdota.py``, built from the primitives' schematic views. Neither is laid out yet.
+``fdota`` is a two-stage Miller-compensated fully differential amplifier for the current-sensor readout, and ``fdota_g10`` is the same amplifier closed at a gain of 10 by the resistor array ``fdota_rnet``. It amplifies the difference of the two Hall front-end outputs and rejects their common mode, as the instrumentation stage of CMOS Microsystem for AC Current Measurement with Galvanic Isolation, section IV. The readout runs in short bursts, so the amplifier has an enable input, starts in a few microseconds and draws no bias current when disabled. Both cells are built in ``guidra/blocks/fdota.py`` from the primitives' schematic views. ``fdota`` is laid out from the primitives (Layout), and ``fdota_g10`` is a schematic until its own layout.
 
 Circuit
 -------
@@ -112,7 +112,7 @@ When ``en`` is low every PMOS gate is pulled to VDD and every NMOS gate to VSS, 
 Specification on the schematic
 ------------------------------
 
-The table gives every row that the schematic is held to, at the eleven corners of ``signoff/fdota.limits.toml``. It was made on commit 5badc70 by ``signoff sim signoff/fdota.toml openloop loopdiff loopcm supply startup fullscale powerdown noise --schematic --samples 0 -j 4 --corner`` with the eleven corners named. Offset is a mismatch row. Over 40 fixed-seed samples at tt its sigma is 1.327 mV against at most 2 mV, from ``signoff sim signoff/fdota.toml offset cmrr psrr residual fullscale --schematic --samples 40 --corner tt -j 4`` on commit 4451544, whose netlists of ``fdota`` and ``fdota_g10`` are those of 5badc70. Every row is met at every corner. The specification's rows stay in ``signoff/pending`` until ``fdota`` and ``fdota_g10`` are laid out, because ``signoff run`` holds them on the extracted netlists.
+The table gives every row that the schematic is held to, at the eleven corners of ``signoff/fdota.limits.toml``. It was made on commit 5badc70 by ``signoff sim signoff/fdota.toml openloop loopdiff loopcm supply startup fullscale powerdown noise --schematic --samples 0 -j 4 --corner`` with the eleven corners named. Offset is a mismatch row. Over 40 fixed-seed samples at tt its sigma is 1.327 mV against at most 2 mV, from ``signoff sim signoff/fdota.toml offset cmrr psrr residual fullscale --schematic --samples 40 --corner tt -j 4`` on commit 4451544, whose netlists of ``fdota`` and ``fdota_g10`` are those of 5badc70. Every row is met at every corner. ``signoff run`` holds the rows on the extracted netlists. The gain and loop rows are judged on the extracted ``fdota`` (Layout), and the other rows stay in ``signoff/pending`` until ``fdota_g10`` is laid out.
 
 .. list-table::
    :header-rows: 1
@@ -265,6 +265,354 @@ The table gives every row that the schematic is held to, at the eleven corners o
 ``fullscale_gain`` and ``fullscale_common_mode`` are the project's own rows for the full-scale input, from case C1 of ``doc/design_review.rst``. Both are judged at nominal. Over 40 mismatch samples at tt, the run on commit 4451544 above put the output common mode up to 51.5 mV from ``vocm`` (sigma 13.0 mV, mean 21.5 mV, 22 samples over 20 mV) and the gain error up to 5.65 %, which counts the input offset that ``offset_sigma`` holds. On commit 012d9f0, before the diode branch, the same command gave 48.9 mV (sigma 13.3 mV, 18 samples over 20 mV) and 4.22 %. The common-mode spread is open in ``signoff/pending`` as ``open:fullscale_mismatch`` and its cause is not analysed yet.
 
 The start-up bench starts from the operating point with ``en`` low, raises ``en`` at 1 us, runs 100 us with 1 pF on ``vocm`` and 2 pF on each output, and takes the time until both outputs stay within 1 mV of their final values. It prints 999 unless the final differential output is within 2 % of 100 mV, the output common mode within 20 mV of ``vocm`` and the supply current above 5 uA.
+
+Layout
+------
+
+``fdota`` is drawn from primitive instances only, by ``guidra/blocks/fdota_layout.py``, and every device of the block sits in a primitive with its own guard ring. The block adds no ring and no device, which ``make check-layout`` confirms while it judges every instance inside ``build/gds/fdota.gds`` as it judges the lone cells. The cell covers 78,829 um2 (``fdota.area_um2`` of ``signoff run signoff/fdota.toml`` on commit 55b2139).
+
+.. image:: pictures/fdota.png
+   :width: 60 %
+
+The picture is drawn from the GDS by ``make pictures`` (``doc/pictures/floorplan.py`` under ``klayout -zz``), with each instance as a named box and the top-level wiring.
+
+The instances stand in rows about one vertical axis, each row centred on it, and the CMFB pair on the right is the mirror image of the one on the left.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row, top to bottom
+     - left of the axis
+     - on the axis
+     - right of the axis
+   * - PMOS load
+     -
+     - ``mirror_p_load``
+     -
+   * - CMFB load
+     - ``row_p_left``
+     - ``mirror_p_cmfb``
+     - ``row_p_right``
+   * - second stage
+     - ``row_cascode_p``
+     - ``pair_plvt_cs``
+     -
+   * - pairs
+     - ``pair_nlvt_cm``
+     - ``pair_nlvt_in``
+     - ``pair_nlvt_cm``, mirrored
+   * - CMFB degeneration
+     -
+     - ``res_cmdeg``
+     -
+   * - zero resistors
+     -
+     - ``res_rz``
+     -
+   * - compensation
+     -
+     - ``cap_cc``
+     -
+   * - bias
+     - ``res_bias``, ``res_vocm``, ``row_n_left``
+     - ``row_bias``
+     - ``row_sense``, ``row_n_right``
+   * - NMOS mirror
+     -
+     - ``mirror_n_tail``
+     -
+
+The top level is routed on a grid of 0.8 um in met2, met3 and met4, with 0.4 um wires and 0.5 um via pads. met2 and met3 stay in the channels between instances, at least 0.6 um from any cell's outline. A rail leaves its cell on met3 straight up or down from its label, and rails side by side leave in a staircase so that none is walled in. met4 crosses mirrors, pairs and device rows but never the input pair, ``cap_cc`` or a resistor array. ``za`` and ``zb`` reach the top-plate straps of ``cap_cc`` on met4 from beside the cell, and the outputs reach the bottom-plate straps on met3 lower down the same side, so the tracks to the two plates of each Cc lie side by side and never on one another. ``vdd`` and ``vss`` are met5 straps across the cell in the channels, two for ``vdd`` above and below the PMOS rows and three for ``vss``, joined at both edges and tied to met4 pads through via4. Every ring's port is routed to its rail like any other pin. The ports ``inp``, ``inn``, ``outp``, ``outn``, ``cmsp``, ``cmsn``, ``vocm`` and ``en`` are labelled on met3 at the lower edge, at mirrored places for each pair, ``vdd`` and ``vss`` on their straps, and every inner net at the end of its first rail, which covers the nets that the benches give node hints.
+
+The nets of each differential pair are routed one after the other, and the router draws the second towards the mirror image of the first. Their wires come out close but not equal, because the pins of a cell on the axis sit side by side rather than mirrored. The committed pin list ``views/pins/fdota.json`` gives every net's length on each layer.
+
+.. list-table:: Top-level wiring of the differential pairs (um, from ``views/pins/fdota.json`` on commit 55b2139)
+   :header-rows: 1
+
+   * - net
+     - met2
+     - met3
+     - met4
+     - vias
+   * - x1
+     - 76.8
+     - 114.4
+     - 66.4
+     - 12
+   * - x2
+     - 94.4
+     - 112.0
+     - 72.8
+     - 17
+   * - za
+     - 48.8
+     - 38.4
+     - 0.0
+     - 3
+   * - zb
+     - 48.8
+     - 24.8
+     - 0.0
+     - 3
+   * - outp
+     - 132.0
+     - 311.2
+     - 19.2
+     - 10
+   * - outn
+     - 126.4
+     - 312.0
+     - 24.0
+     - 10
+   * - inp
+     - 86.4
+     - 284.0
+     - 21.6
+     - 6
+   * - inn
+     - 89.6
+     - 290.4
+     - 21.6
+     - 8
+   * - cmsp
+     - 48.0
+     - 277.6
+     - 19.2
+     - 6
+   * - cmsn
+     - 48.0
+     - 277.6
+     - 19.2
+     - 6
+   * - t1a
+     - 133.6
+     - 268.8
+     - 0.0
+     - 7
+   * - t2a
+     - 133.6
+     - 268.0
+     - 0.0
+     - 9
+   * - t1b
+     - 133.6
+     - 265.6
+     - 0.0
+     - 8
+   * - t2b
+     - 136.0
+     - 266.4
+     - 0.0
+     - 10
+
+Extraction
+~~~~~~~~~~
+
+``signoff/fdota.toml`` lists the layout of ``fdota`` with "rc" parasitics and ``fdota_rnet`` with "c". The open-loop and both loop benches use the extracted ``fdota`` with the extracted ``fdota_rnet``, and ``fdota_g10`` stays a schematic until it is laid out. The extracted ``fdota`` holds some 50,000 resistor pieces, most of them on ``vss`` and ``vdd``. ngspice's default sparse solver took 7 min 56 s for the three benches at tt, with klu they took 38 s, and both printed the same figures to every digit (69.87 dB, 80.353 deg and 86.526 deg), so the three decks select klu. On the schematic at every corner klu gives the figures of the table in Specification on the schematic to every digit shown.
+
+The table gives the extracted capacitance of the nets of the pairs and of every net that the benches hint, from ``signoff extract signoff/fdota.toml fdota`` and ``python -m guidra.checks.capacitance fdota --nets ...`` on commit 55b2139. The primitives' own figure is the sum over the net's pins of each instance's own extraction (``signoff extract signoff/primitives.toml``), and the difference is the part the top level adds, its wires and the coupling between instances.
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - extracted in fdota (fF)
+     - primitives' own (fF)
+     - added by the top level (fF)
+   * - x1
+     - 116.8
+     - 76.5
+     - 40.3
+   * - x2
+     - 123.1
+     - 78.6
+     - 44.5
+   * - za
+     - 170.0
+     - 159.1
+     - 10.9
+   * - zb
+     - 167.8
+     - 159.1
+     - 8.7
+   * - outp
+     - 312.9
+     - 248.4
+     - 64.5
+   * - outn
+     - 308.4
+     - 246.7
+     - 61.7
+   * - inp
+     - 79.7
+     - 16.6
+     - 63.1
+   * - inn
+     - 82.6
+     - 19.4
+     - 63.2
+   * - cmsp
+     - 45.5
+     - 8.4
+     - 37.1
+   * - cmsn
+     - 38.6
+     - 8.4
+     - 30.2
+   * - nb
+     - 119.6
+     - 47.5
+     - 72.1
+   * - nref
+     - 217.9
+     - 141.1
+     - 76.8
+   * - vcn
+     - 123.8
+     - 75.1
+     - 48.7
+   * - tail
+     - 118.7
+     - 73.8
+     - 44.9
+   * - pbias
+     - 159.5
+     - 90.6
+     - 68.8
+   * - ns
+     - 105.7
+     - 71.6
+     - 34.1
+   * - nv
+     - 95.2
+     - 64.1
+     - 31.2
+   * - vcp
+     - 178.3
+     - 91.8
+     - 86.5
+   * - start
+     - 50.7
+     - 17.5
+     - 33.2
+
+The table below gives the gain and loop rows before and after extraction, from ``signoff sim signoff/fdota.toml openloop loopdiff loopcm --schematic -j 3`` and ``signoff run signoff/fdota.toml`` on commit 55b2139, with the phase margin of the fault ``quarter_comp_cap`` on the schematic (the same command on a copy with its patch) and on the extracted ``fdota`` (the fault's run in ``signoff run``). Every row is met at every corner after extraction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - dc_gain schematic (dB)
+     - dc_gain extracted (dB)
+     - pm_diff schematic (deg)
+     - pm_diff extracted (deg)
+     - pm_cm schematic (deg)
+     - pm_cm extracted (deg)
+     - quarter_comp_cap schematic (deg)
+     - quarter_comp_cap extracted (deg)
+   * - tt
+     - 69.88
+     - 69.87
+     - 82.56
+     - 80.35
+     - 85.54
+     - 86.53
+     - 61.31
+     - 44.68
+   * - ss_cold_low
+     - 68.99
+     - 68.96
+     - 83.45
+     - 81.62
+     - 86.47
+     - 87.29
+     - 64.78
+     - 50.92
+   * - ss_hot_low
+     - 69.55
+     - 69.51
+     - 83.23
+     - 81.34
+     - 86.17
+     - 86.98
+     - 64.06
+     - 49.93
+   * - ss_hot_high_rlo
+     - 70.35
+     - 70.32
+     - 81.94
+     - 79.38
+     - 84.76
+     - 85.95
+     - 58.37
+     - 39.29
+   * - ff_hot_low
+     - 67.01
+     - 67.04
+     - 81.37
+     - 78.76
+     - 83.78
+     - 84.90
+     - 56.04
+     - 38.01
+   * - ff_hot_high
+     - 67.89
+     - 67.92
+     - 81.37
+     - 78.73
+     - 83.94
+     - 85.11
+     - 55.70
+     - 37.02
+   * - ff_cold_high_rhi
+     - 70.32
+     - 70.34
+     - 83.09
+     - 81.15
+     - 86.35
+     - 87.23
+     - 63.28
+     - 48.33
+   * - sf_cold_low
+     - 68.60
+     - 68.59
+     - 83.03
+     - 80.96
+     - 85.95
+     - 86.93
+     - 62.89
+     - 47.05
+   * - sf_hot_high
+     - 70.58
+     - 70.57
+     - 82.76
+     - 80.58
+     - 85.77
+     - 86.79
+     - 61.72
+     - 44.95
+   * - fs_cold_high
+     - 70.12
+     - 70.11
+     - 82.32
+     - 80.06
+     - 85.46
+     - 86.46
+     - 60.34
+     - 43.21
+   * - fs_hot_low
+     - 65.18
+     - 65.18
+     - 82.06
+     - 79.82
+     - 84.74
+     - 85.66
+     - 58.94
+     - 43.09
+
+The DC gain moves by at most 0.04 dB. The differential margin falls by 1.8 to 2.6 deg. The plan's hand estimate gave under 2 deg for 50 fF of wiring on each of ``x1`` and ``x2``, and 5 % of the load for 100 fF on each output. After extraction ``x1`` and ``x2`` carry 117 and 123 fF, of which the top level adds 40 and 45 fF, and the outputs 313 and 308 fF, 15 % of the 2 pF load. Of those, 250 fF come from the primitives, most of it the bottom plates of ``cap_cc``. The larger output load lowers the output pole, which accounts for the greater part of the loss. The common-mode margin rises by about 1 deg.
+
+``quarter_comp_cap`` is caught at every corner on the extracted ``fdota``, with 37.0 to 50.9 deg against at least 60, where the schematic gave 55.7 to 64.8 deg and four corners under 60. With Cc quartered the loop crosses over at 1.2 to 1.5 MHz, about four times higher than with the full Cc, where the poles of the extracted first-stage and output nets take more phase. The faulted loop was not analysed beyond that. ``drop_pair_finger`` leaves the first A finger of the input pair out of its layout only, and ``signoff run`` catches it in lvs: ``xpair_in/xma_r0_c1 is nfet_01v8_lvt W=32 L=2 in the schematic and W=24 L=2 in the layout``.
 
 Stretch rows
 ------------
@@ -978,28 +1326,28 @@ Two cases of the stand-in are kept in ``tests/test_drift.py``. A full-scale run 
 Faults
 ------
 
-The faults of the plan are patches in ``tests/faults/``, planted by ``signoff run signoff/fdota.toml`` in a copy of the project. The results below are from that run on commit 1b7dd78, and every ``.ci/run`` repeats them.
+The faults of the plan are patches in ``tests/faults/``, planted by ``signoff run signoff/fdota.toml`` in a copy of the project. The results below are from that run on commit 55b2139, and every ``.ci/run`` repeats them. ``quarter_comp_cap`` and ``half_tail`` are judged on the extracted ``fdota``, and ``no_startup`` on the schematic of ``fdota_g10``.
 
 .. list-table::
    :header-rows: 1
 
    * - fault
      - patch
-     - result on the schematic
+     - result
    * - quarter_comp_cap
      - Cc units at half their width and length
-     - caught by ``pm_diff``: 55.7 deg at ff_hot_high, 4 of 11 corners under 60 deg
+     - caught by ``pm_diff``: 37.0 deg at ff_hot_high, all 11 corners under 60 deg (55.7 deg and 4 corners on the schematic, Layout)
    * - half_tail
      - the tail branch of ``mirror_n_tail`` at half its units
-     - caught by ``dc_gain``: 6 of 11 corners under 60 dB, down to -25.5 dB at sf_cold_low
+     - caught by ``dc_gain``: 6 of 11 corners under 60 dB, down to -23.8 dB at sf_cold_low
    * - no_startup
-     - both start-up pull devices removed
+     - both start-up pull devices removed from ``row_n_right``
      - caught by ``startup``: every corner fails, the only start comes from leakage after 36 us
    * - drop_pair_finger
-     - one input-pair finger dropped from the layout
-     - not built, it needs the ``fdota`` layout
+     - the first A finger of ``pair_nlvt_in`` left out of its layout only
+     - caught by ``lvs`` of ``fdota`` (Layout)
 
-``quarter_comp_cap`` is caught with little to spare, because the differential loop has 21 deg more margin than its row asks. Cc is not made smaller to widen that, because the start-up and the CMFB loop were settled with it.
+Cc is sized for the design and never for a fault, because the start-up and the CMFB loop were settled with it.
 
 Simulator notes
 ---------------

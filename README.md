@@ -59,7 +59,7 @@ One bench of the amplifier is run at one corner with `signoff sim`, which prints
 signoff sim signoff/fdota.toml supply --corner tt --schematic
 ```
 
-The benches are the `[[bench]]` entries of `signoff/fdota.toml`, and the corners are in `signoff/fdota.limits.toml`. `--schematic` simulates the schematic netlists, which are all that the amplifier has until it is laid out. The command also takes `--samples` for mismatch samples and `--at` for other values of a parameter (`--at vdd=1.62,1.98`). A run leaves `spec/table.md`, `spec/values.csv` and each run's deck and log. ngspice may also write its model-check log `bsim4v5.out`. Both `spec/` and `bsim4v5.out` are ignored by git.
+The benches are the `[[bench]]` entries of `signoff/fdota.toml`, and the corners are in `signoff/fdota.limits.toml`. `--schematic` simulates the schematic netlists; without it the laid-out cells (`fdota`, `fdota_rnet`) are simulated from their extracted netlists and `fdota_g10` from its schematic. The command also takes `--samples` for mismatch samples and `--at` for other values of a parameter (`--at vdd=1.62,1.98`). A run leaves `spec/table.md`, `spec/values.csv` and each run's deck and log. ngspice may also write its model-check log `bsim4v5.out`. Both `spec/` and `bsim4v5.out` are ignored by git.
 
 ## Instances
 
@@ -95,7 +95,7 @@ The benches are the `[[bench]]` entries of `signoff/fdota.toml`, and the corners
 | row_p_right | device_row | pfet_01v8 | `x2`, `ns` and `nv` switches, start-up charge stack of four in series | ntap in n-well |
 | row_cascode_p | device_row | pfet_01v8_lvt | PMOS cascode-bias diode 2/8 | ntap in n-well |
 
-The amplifier `fdota` and its gain-10 stage `fdota_g10` are schematics in `guidra/blocks/fdota.py`, written to `build/spice/` by `make`. They are not laid out yet, so their rows are held on the schematic and stay open in `signoff/pending`. The datasheet with every row at every corner and crossing is `doc/fdota.rst`, and the hand budget is `guidra/sizing.py`.
+The amplifier `fdota` is drawn from the instances above by `guidra/blocks/fdota_layout.py`, which places them in rows about a vertical axis and routes the top level with `guidra/route.py`. Its gain and loop rows are held on its extracted netlist. The gain-10 stage `fdota_g10` in `guidra/blocks/fdota.py` is a schematic until it is laid out, so its rows are held on the schematic and stay open in `signoff/pending`. `make pictures` redraws the floorplan picture of the datasheet from the GDS. The datasheet with every row at every corner and crossing is `doc/fdota.rst`, and the hand budget is `guidra/sizing.py`.
 
 Areas and parameters of the primitives are in `doc/primitives.rst`, and the review of the plan in `doc/design_review.rst`. The crossings of the specification's ranges are run outside CI with `signoff/fdota_crossings.toml`.
 
