@@ -969,7 +969,7 @@ The kit's ``res_xhigh_po`` body carries its temperature coefficients in its mode
 
 ``tests/test_drift.py`` reads tc1, tc2 and tnom from the kit's card and the sheet resistance from the kit's corner files, and holds one stand-in unit of ``fdota_rnet`` at 80 C against the card's hand value within 0.5 % (89027 against 89021 ohm in the same run).
 
-The table below was made on commit c0a9cbc by ``make drift``, which writes it to ``doc/drift_table.rst`` with ``python -m guidra.bench.drift_table``. Each cell gives the figure on the plain schematic and then with the stand-in. Every row is met with the stand-in at every corner. R_B sets the bias current, so the supply current rises by 15 to 17 % at the hot corners and falls by 11 to 12 % at the cold ones, and the start-up time moves the other way. The worst supply current becomes 50.7 uA at ff_hot_high against 60 uA. The full-scale common-mode error at fs_hot_low rises from 10.7 to 12.7 mV against 20 mV. The open-loop gain, both phase margins, the offset and the power-down current move by less than 1 %, and the full-scale gain error by less than 0.01 percentage points.
+The table below was made on commit 9dce136 by the steps of ``make drift``, each ``signoff sim`` run with ``-j 4``, which write it to ``doc/drift_table.rst`` with ``python -m guidra.bench.drift_table``. Each cell gives the figure on the plain schematic and then with the stand-in. Every row is met with the stand-in at every corner. R_B sets the bias current, so the supply current rises by 15 to 17 % at the hot corners and falls by 11 to 12 % at the cold ones, and the start-up time moves the other way. The worst supply current becomes 50.7 uA at ff_hot_high against 60 uA. The full-scale common-mode error at fs_hot_low rises from 10.7 to 12.7 mV against 20 mV. The open-loop gain, both phase margins, the offset and the power-down current move by less than 1 %, and the full-scale gain error by less than 0.01 percentage points.
 
 .. include:: drift_table.rst
 
