@@ -978,7 +978,7 @@ Two cases of the stand-in are kept in ``tests/test_drift.py``. A full-scale run 
 Faults
 ------
 
-The faults of the plan are patches in ``tests/faults/``, planted by ``signoff run signoff/fdota.toml`` in a copy of the project. The results below are from that run on commit 1b7dd78, and every ``.ci/run`` repeats them.
+The faults of the plan are patches in ``tests/faults/``, planted by ``signoff run signoff/fdota.toml`` in a copy of the project. The results below are from that run on commit 1b7dd78, and every ``.ci/run`` repeats them. The run on commit ff3b40a, with the diode branch, gave the same results to the digits shown.
 
 .. list-table::
    :header-rows: 1
