@@ -423,14 +423,13 @@ def row_faults(conn: Connectivity, dbu: float, manifest: dict, path: Path) -> li
 
 def dummy_place_faults(row: list[Device], ring_net: int | None, pitch_x: float | None, dbu: float) -> list[str]:
     """Each end dummy one row pitch from its neighbour and on the row's own line."""
-    active = [i for i, d in enumerate(row) if not is_tied(d, ring_net)]
+    active, ends = end_dummies(row, ring_net)
     if not active:
         return []
     xs = [row[i].x for i in active]
     pitch = median_step(xs) or pitch_x
     line = statistics.median(row[i].y for i in active)
     faults = []
-    ends = [(i, i + 1) for i in range(active[0])] + [(i, i - 1) for i in range(active[-1] + 1, len(row))]
     for index, neighbour in ends:
         dummy = row[index]
         where = f"end dummy at ({um(dummy.x, dbu)}, {um(dummy.y, dbu)}) um"
@@ -445,13 +444,22 @@ def dummy_place_faults(row: list[Device], ring_net: int | None, pitch_x: float |
     return faults
 
 
+def end_dummies(row: list[Device], ring_net: int | None) -> tuple[list[int], list[tuple[int, int]]]:
+    """Places of the active devices, and each tied device outside them with the neighbour towards the row."""
+    active = [i for i, d in enumerate(row) if not is_tied(d, ring_net)]
+    if not active:
+        return [], []
+    ends = [(i, i + 1) for i in range(active[0])] + [(i, i - 1) for i in range(active[-1] + 1, len(row))]
+    return active, ends
+
+
 def copied_dummy_faults(row: list[Device], ring_net: int | None, dbu: float) -> list[str]:
     """End dummies of a row of mixed devices, each the size of its neighbour, one gate gap from it and on the line.
 
     The gate gap is the median gap between the active gates. A row of one active device has none, so there
     the dummies at its two ends must stand at equal gaps.
     """
-    active = [i for i, d in enumerate(row) if not is_tied(d, ring_net)]
+    active, ends = end_dummies(row, ring_net)
     if not active:
         return []
     gaps = [b.body.left - a.body.right for a, b in zip(row, row[1:])]
@@ -459,7 +467,6 @@ def copied_dummy_faults(row: list[Device], ring_net: int | None, dbu: float) -> 
     reference = statistics.median(inner) if inner else None
     line = statistics.median(row[i].y for i in active)
     faults = []
-    ends = [(i, i + 1) for i in range(active[0])] + [(i, i - 1) for i in range(active[-1] + 1, len(row))]
     for index, neighbour in ends:
         dummy = row[index]
         where = f"end dummy at ({um(dummy.x, dbu)}, {um(dummy.y, dbu)}) um"
