@@ -6,6 +6,7 @@ from pathlib import Path
 import klayout.db as db
 
 from .. import draw, route, views
+from ..pdk import LAYERS as KIT_LAYERS
 from ..route import LAYERS as LAYER_OF, PITCH, Grid, RouteError
 from .fdota import PORTS
 
@@ -76,12 +77,10 @@ def load_cell(build: Path, cell: str) -> tuple[db.Layout, dict]:
 
 
 def shapes_by_layer(layout: db.Layout) -> dict:
-    from ..pdk import LAYERS
-
     top = layout.top_cell()
     found = {}
     for name in ("met1", "met2", "met3", "met4"):
-        number, datatype = LAYERS[name]
+        number, datatype = KIT_LAYERS[name]
         index = layout.find_layer(number, datatype)
         region = db.Region() if index is None else db.Region(top.begin_shapes_rec(index))
         region.merge()
@@ -233,7 +232,7 @@ def side_terminals(grid: Grid, placed: Placed, port: dict, share: tuple) -> list
     found = []
     for j in range(math.ceil((low - grid.y0) / PITCH), math.floor((high - grid.y0) / PITCH) + 1):
         y = grid.y0 + j * PITCH
-        found.append((grid.at(x, y, "met4" if layer == "met4" else "met3"), x, y, box, layer, left))
+        found.append((grid.at(x, y, "met4" if layer == "met4" else "met3"), x, y, box, layer))
     return found
 
 
@@ -389,7 +388,7 @@ def route_block(out: Path, module) -> Drawn:
                 break
 
     for net, found in sides:
-        for node, x, y, box, layer, left in found:
+        for node, x, y, box, layer in found:
             if node in net.tree:
                 edge = box.center().x
                 draw.rect(top, layer, x, y - route.WIRE / 2, edge, y + route.WIRE / 2)
