@@ -10,7 +10,7 @@ RESISTOR_CELLS := fdota_rnet res_vocm res_bias res_cmdeg res_rz
 space := $(subst ,, )
 comma := ,
 
-.PHONY: all views test check-layout check-resistors signoff drift pictures pending clean
+.PHONY: all views test check-layout check-resistors check-symmetry signoff drift pictures pending clean
 
 all: views
 
@@ -30,6 +30,7 @@ test: views
 	$(PY) -m pytest -q
 	$(MAKE) --no-print-directory check-layout
 	$(MAKE) --no-print-directory check-resistors
+	$(MAKE) --no-print-directory check-symmetry
 
 check-layout: views
 	$(PY) -m guidra.checks.layout $(BUILD)/pins
@@ -38,6 +39,15 @@ check-layout: views
 check-resistors: views
 	signoff extract signoff/primitives.toml $(RESISTOR_CELLS) --to $(BUILD)/extracted
 	$(PY) -m guidra.checks.resistors $(RESISTOR_CELLS) --schematic $(BUILD)/spice --extracted $(BUILD)/extracted
+
+# the wiring that the top level adds to each differential pair of fdota, from its extraction less the
+# extractions of its instances' own cells
+FDOTA_CELLS = $(shell $(PY) -c 'import json; print(" ".join(sorted({i["cell"] for i in json.load(open("$(BUILD)/pins/fdota.json"))["instances"]})))')
+
+check-symmetry: views
+	signoff extract signoff/fdota.toml fdota --to $(BUILD)/extracted
+	signoff extract signoff/primitives.toml $(FDOTA_CELLS) --to $(BUILD)/extracted
+	$(PY) -m guidra.checks.symmetry fdota --extracted $(BUILD)/extracted --pins $(BUILD)/pins
 
 # both runs at once; each keeps its own log
 signoff: views

@@ -17,11 +17,12 @@ INSTANCES = [
     DiffPair("pair_n_small", "nfet_01v8", w=1.0, l=0.5, fingers=2),
     DiffPair("pair_plvt", "pfet_01v8_lvt", w=5.0, l=2.0, fingers=2),
     CascodeMirror("mirror_n_tail", "nfet_01v8", w=2.0, l=2.0, ratios=(4, 1, 1, 1, 1, 8, 8, 2),
-                  cascode_w=2.0, cascode_l=0.5, ref_units=2),
+                  cascode_w=2.0, cascode_l=0.5, ref_units=2,
+                  mirrored=("out2", "out4", "out3", "out5", "out6", "out7")),
     CascodeMirror("mirror_p_load", "pfet_01v8_lvt", w=4.0, l=8.0, ratios=(1, 1, 1, 1, 1),
-                  cascode_w=4.0, cascode_l=1.0, ref_units=2),
+                  cascode_w=4.0, cascode_l=1.0, ref_units=2, mirrored=("out4", "out5")),
     CascodeMirror("mirror_p_cmfb", "pfet_01v8_lvt", w=4.0, l=4.0, ratios=(0.5, 0.5),
-                  cascode_w=4.0, cascode_l=1.0, ref_units=4, diode_units=4),
+                  cascode_w=4.0, cascode_l=1.0, ref_units=4, diode_units=4, mirrored=("out1", "out2")),
     CascodeMirror("mirror_n_1to1", "nfet_01v8", w=1.0, l=1.0, ratios=(1,),
                   cascode_w=1.0, cascode_l=0.5, ref_units=2),
     CascodeMirror("mirror_p_1to1", "pfet_01v8_lvt", w=1.0, l=1.0, ratios=(1,),
@@ -78,7 +79,6 @@ INSTANCES = [
         RowDevice("switch_nref", 0.42, 0.15, d="nref", g="enb", s="vss"),
     )),
     DeviceRow("row_p_left", "pfet_01v8", devices=(
-        RowDevice("switch_x1", 1.0, 0.15, d="x1", g="en", s="vdd"),
         RowDevice("switch_pbias", 1.0, 0.15, d="pbias", g="en", s="vdd"),
         RowDevice("switch_vcp", 1.0, 0.15, d="vcp", g="en", s="vdd"),
         RowDevice("invert_p", 1.0, 0.15, d="enb", g="en", s="vdd"),
@@ -86,13 +86,16 @@ INSTANCES = [
     )),
     # four long devices in series: one of 20 um hits a kit model bin that fails at ss
     DeviceRow("row_p_right", "pfet_01v8", inner=("charge_1", "charge_2", "charge_3"), devices=(
-        RowDevice("switch_x2", 1.0, 0.15, d="x2", g="en", s="vdd"),
         RowDevice("start_charge", 0.42, 8.0, d="charge_1", g="enb", s="vdd"),
         RowDevice("start_charge", 0.42, 8.0, d="charge_2", g="enb", s="charge_1"),
         RowDevice("start_charge", 0.42, 8.0, d="charge_3", g="enb", s="charge_2"),
         RowDevice("start_charge", 0.42, 8.0, d="start", g="enb", s="charge_3"),
         RowDevice("switch_ns", 1.0, 0.15, d="ns", g="en", s="vdd"),
         RowDevice("switch_nv", 1.0, 0.15, d="nv", g="en", s="vdd"),
+    )),
+    # the power-down switch of one first-stage output; fdota places it twice, mirrored, for x1 and x2
+    DeviceRow("row_switch_x", "pfet_01v8", devices=(
+        RowDevice("switch_x", 1.0, 0.15, d="x", g="en", s="vdd"),
     )),
     DeviceRow("row_cascode_p", "pfet_01v8_lvt", devices=(
         RowDevice("cascode_bias_p", 2.0, 8.0, d="vcp", g="vcp", s="vdd"),

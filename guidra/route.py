@@ -22,6 +22,8 @@ ACROSS = (4.0, 4.0, 1.6)
 HORIZONTAL = (True, False, None)
 VIA_COST = 5.0
 NEAR_COST = 3.0
+# a step beside a wire of a mirrored pair, so the two nets of the pair see the same neighbours
+CLEAR_COST = 12.0
 # a pair's second net is drawn to the mirror image of the first
 ATTRACT = 0.3
 
@@ -39,6 +41,10 @@ class Net:
     paths: list = field(default_factory=list)
     avoid: str | None = None
     attract: set = field(default_factory=set)
+    # the first net of a mirrored pair keeps left of the axis, so its image is free to the right
+    left_only: bool = False
+    # nets whose neighbourhood this one avoids, so that the two nets of a pair see the same
+    keep_clear: tuple = ()
 
 
 class Grid:
@@ -140,12 +146,21 @@ class Grid:
         owner = self.owner
         index = net.index
         attract = net.attract
+        axis = self.column(0.0) if net.left_only else None
+        own = {node for group in net.terminals for node in group}
         avoid = self.nets[net.avoid] if net.avoid in self.nets else None
         near = set()
+        clear = set()
         if avoid:
             for node in avoid.tree:
                 rest = node % self.plane
                 near.update(rest + k * self.plane for k in range(len(LAYERS)))
+        for name in net.keep_clear:
+            for node in self.nets[name].tree:
+                rest = node % self.plane
+                for k in range(len(LAYERS)):
+                    base = rest + k * self.plane
+                    clear.update(base + di + dj * self.columns for di in (-2, -1, 0, 1, 2) for dj in (-2, -1, 0, 1, 2))
 
         places = [self.place(node) for node in goal]
         left = min(p[0] for p in places)
@@ -183,9 +198,11 @@ class Grid:
             for step, price in self.neighbours(node):
                 if owner[step] not in (FREE, index):
                     continue
+                if axis is not None and step % columns >= axis and step not in goal and step not in own:
+                    continue
                 if step in attract:
                     price *= ATTRACT
-                total = cost + price + (NEAR_COST if step in near else 0.0)
+                total = cost + price + (NEAR_COST if step in near else 0.0) + (CLEAR_COST if step in clear else 0.0)
                 if total < best.get(step, float("inf")):
                     best[step] = total
                     came[step] = node
@@ -214,6 +231,28 @@ class Grid:
                 self.claim(node, net)
             net.tree.update(path)
             net.paths.append(path)
+
+    def mirror_of(self, node: int) -> int | None:
+        i, j, k = self.place(node)
+        other = self.column(-(self.x0 + i * PITCH))
+        return self.node(other, j, k) if 0 <= other < self.columns else None
+
+    def copy_mirrored(self, net: Net, twin: Net) -> bool:
+        """Give net the mirror image of its twin's wiring, then join each of its pins to that image.
+
+        A pin of a cell on the axis can sit one track off its twin's image, and a short jog joins it.
+        Returns False, and claims nothing, where the image is not free."""
+        image = [[self.mirror_of(node) for node in path] for path in twin.paths]
+        seeds = [self.mirror_of(node) for node in twin.tree]
+        nodes = {node for path in image for node in path} | set(seeds)
+        if None in nodes or any(self.owner[node] not in (FREE, net.index) for node in nodes):
+            return False
+        for node in nodes:
+            self.owner[node] = net.index
+        net.tree.update(nodes)
+        net.paths.extend(image)
+        self.connect(net)
+        return True
 
     def mirrored(self, nodes) -> set:
         """Nodes mirrored about x = 0, which must be a grid line."""

@@ -52,7 +52,9 @@ def fdota() -> h.Module:
         out6=m.outp, out7=m.outn, out8=m.vcp, s=vss, b=vss)
     row(m, "row_cascode_p", vdd)
 
-    # first stage with its split load
+    # first stage with its split load, and its power-down switches
+    m.switch_x1 = primitive("row_switch_x")(x=m.x1, en=m.en, vdd=vdd, b=vdd)
+    m.switch_x2 = primitive("row_switch_x")(x=m.x2, en=m.en, vdd=vdd, b=vdd)
     m.pair_in = primitive("pair_nlvt_in")(da=m.x1, db=m.x2, ga=m.inp, gb=m.inn, s=m.tail, b=vss)
     m.mirror_cm = primitive("mirror_p_cmfb")(ref=m.ns, diode=m.nv, vc=m.vcp, out1=m.x1, out2=m.x2, s=vdd, b=vdd)
 

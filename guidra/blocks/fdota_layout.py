@@ -12,6 +12,8 @@ from .fdota import PORTS
 
 # clearance of top-level met2 and met3 from a cell's outline, and of met4 from a cell where met4 may not cross
 KEEP = 0.6
+# met3 of another net must stay 1.2 um from a MiM bottom plate (capm.2b) and 1.34 um from the plate (capm.11)
+CAP_KEEP = 1.6
 ROW_GAP = 8.0
 SIDE_GAP = 6.4
 MARGIN = 12.0
@@ -28,11 +30,11 @@ ROWS = (
     ((), "r_degenerate", ()),
     (("pair_cm1",), "pair_in", ("pair_cm2",)),
     (("row_cascode_p",), "pair_cs", ()),
-    (("row_p_left",), "mirror_cm", ("row_p_right",)),
+    (("switch_x1", "row_p_left"), "mirror_cm", ("switch_x2", "row_p_right")),
     ((), "mirror_p", ()),
 )
 # instances drawn as the mirror image of their cell
-MIRRORED = ("pair_cm2",)
+MIRRORED = ("pair_cm2", "switch_x2")
 
 # met5 supply straps, each in the gap above the row of that index (-1: below the first row)
 STRAPS = {"vss": (-1, 1, 5), "vdd": (6, 8)}
@@ -117,12 +119,12 @@ def position(name: str, cell: str, cells: dict, bottom: float, height: float, si
     turned = flip * box
     rail = rail_offset(pins, mirror)
     if side == 0:
+        # a cell on the axis whose rails straddle it by half a track keeps its first rails left of it
         x = -turned.center().x
-    elif side < 0:
-        x = edge - SIDE_GAP - turned.right
+        x = math.floor((x + rail) / PITCH + 0.5 - 1e-6) * PITCH - rail
     else:
-        x = edge + SIDE_GAP - turned.left
-    x = snap_to_grid(x + rail) - rail
+        x = edge - SIDE_GAP - turned.right if side < 0 else edge + SIDE_GAP - turned.left
+        x = snap_to_grid(x + rail) - rail
     y = bottom + (height - turned.height()) / 2 - turned.bottom
     y = draw.snap(y)
     trans = db.DTrans(db.DTrans.M90 if mirror else db.DTrans.R0, x, y)
@@ -195,7 +197,9 @@ def ring_terminals(grid: Grid, placed: Placed, port: dict) -> list:
     """Via stacks that could drop from the ring's lower side, each with its exit below the cell."""
     box = placed.trans * db.DBox(*port["box"])
     yc = box.center().y
-    y = grid.y0 + math.floor((placed.box.bottom - KEEP - grid.y0) / PITCH) * PITCH
+    cap = placed.pins["primitive"] == "cap_array"
+    keep, clearance = (CAP_KEEP, 1.35) if cap else (KEEP, 0.35)
+    y = grid.y0 + math.floor((placed.box.bottom - keep - grid.y0) / PITCH) * PITCH
     found = []
     inverse = placed.trans.inverted()
     start = math.ceil((placed.box.left + 2.0 - grid.x0) / PITCH)
@@ -204,7 +208,7 @@ def ring_terminals(grid: Grid, placed: Placed, port: dict) -> list:
         x = grid.x0 + i * PITCH
         local = inverse * db.DPoint(x, yc)
         m2 = db.DBox(local.x - 0.2 - 0.3, local.y - 0.2 - 0.3, local.x + 0.2 + 0.3, local.y + 0.2 + 0.3)
-        m3 = db.DBox(local.x - 0.25 - 0.35, local.y - 10, local.x + 0.25 + 0.35, local.y + 0.25 + 0.35)
+        m3 = db.DBox(local.x - 0.25 - clearance, local.y - 10, local.x + 0.25 + clearance, local.y + 0.25 + clearance)
         if touches(placed.shapes["met2"], m2) or touches(placed.shapes["met3"], m3):
             continue
         found.append((grid.at(x, y, "met3"), x, yc, y))
@@ -225,8 +229,8 @@ def side_terminals(grid: Grid, placed: Placed, port: dict, share: tuple) -> list
     strip = db.Region(db.Box(round(box.left * 1000), -10_000_000, round(box.right * 1000), 10_000_000))
     strap = (region & strip).bbox().to_dtype(0.001)
     left = box.center().x < placed.box.center().x
-    x = grid.x0 + (math.floor((placed.box.left - KEEP - grid.x0) / PITCH) if left
-                   else math.ceil((placed.box.right + KEEP - grid.x0) / PITCH)) * PITCH
+    x = grid.x0 + (math.floor((placed.box.left - CAP_KEEP - grid.x0) / PITCH) if left
+                   else math.ceil((placed.box.right + CAP_KEEP - grid.x0) / PITCH)) * PITCH
     low = strap.bottom + 1.0 + share[0] * (strap.height() - 2.0)
     high = strap.bottom + 1.0 + share[1] * (strap.height() - 2.0)
     found = []
@@ -294,6 +298,8 @@ def route_block(out: Path, module) -> Drawn:
 
     for item in placed.values():
         grid.block(item.box.enlarged(KEEP, KEEP), layers=("met2", "met3"))
+        if item.pins["primitive"] == "cap_array":
+            grid.block(item.box.enlarged(CAP_KEEP, CAP_KEEP), layers=("met3",))
         if item.name in NO_CROSSING:
             grid.block(item.box.enlarged(KEEP, KEEP), layers=("met4",))
 
@@ -369,12 +375,19 @@ def route_block(out: Path, module) -> Drawn:
     order += sorted(name for name in grid.nets if name not in order and name not in STRAPS)
     order += list(STRAPS)
     twin = {b: a for a, b in PAIRS}
+    first = {a for a, _ in PAIRS}
     for name in order:
         net = grid.nets[name]
         net.avoid = APART.get(name)
-        if name in twin and twin[name] in grid.nets:
-            net.attract = grid.mirrored(set().union(*grid.nets[twin[name]].paths))
-        grid.connect(net)
+        net.left_only = name in first
+        if name not in twin and name not in first:
+            net.keep_clear = tuple(n for pair in PAIRS for n in pair)
+        if name in twin and grid.copy_mirrored(net, grid.nets[twin[name]]):
+            pass
+        else:
+            if name in twin:
+                net.attract = grid.mirrored(set().union(*grid.nets[twin[name]].paths))
+            grid.connect(net)
         grid.draw(top, net)
 
     # ring exits that were used
@@ -415,7 +428,7 @@ def route_block(out: Path, module) -> Drawn:
     ports.sort(key=lambda port: order[port["name"]])
     pins = {"cell": "fdota", "primitive": "block", "instances": [
         {"name": item.name, "cell": item.cell, "x": round(item.trans.disp.x, 3), "y": round(item.trans.disp.y, 3),
-         "mirror": item.trans.is_mirror()} for item in placed.values()], "ports": ports,
+         "mirror": item.trans.is_mirror(), "nets": wired[item.name][1]} for item in placed.values()], "ports": ports,
         "size_um": [round(area.width(), 3), round(area.height(), 3)], "wiring": wiring(grid)}
     return Drawn(ly, pins, grid, placed)
 

@@ -27,7 +27,7 @@ def farads(text: str, where: str) -> float:
 def port_capacitance(path: Path, cell: str) -> dict[str, float]:
     """Total extracted capacitance on every port net of one cell in fF, to every other net and the substrate."""
     ports, total = read_capacitance(path, cell)
-    return {port: total[port] for port in ports}
+    return {port: total.get(port, 0.0) for port in ports}
 
 
 def net_capacitance(path: Path, cell: str, nets: list[str]) -> dict[str, float]:
@@ -78,8 +78,7 @@ def read_capacitance(path: Path, cell: str) -> tuple[list[str], dict[str, float]
             total[b] += value
     if ports is None or not closed:
         raise CheckError(f"{path}: no complete subcircuit {cell}")
-    totals = {net: value * 1e15 for net, value in total.items()}
-    return ports, {**{port: 0.0 for port in ports}, **totals}
+    return ports, {net: value * 1e15 for net, value in total.items()}
 
 
 def main(argv=None) -> int:

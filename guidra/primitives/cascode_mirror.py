@@ -32,6 +32,7 @@ class CascodeMirror(rows.MatchedCell):
     cascode_l: float
     ref_units: int = 1
     diode_units: int = 0
+    mirrored: tuple[str, ...] = ()
     dummies: int = 1
     ring_width: float = 0.6
     kit: str = KIT
@@ -76,6 +77,19 @@ class CascodeMirror(rows.MatchedCell):
                 cell, "ratios", self.ratios, "ratios of which at most one branch has an odd unit count",
                 f"branches {', '.join(odd)} have odd unit counts, and only one can sit on the centre")
 
+        # outputs in pairs, each pair's rails mirror images about the cell's centre
+        check_tuple(cell, "mirrored", self.mirrored, 0, OUTPUTS_MAX, "output")
+        if len(self.mirrored) % 2:
+            raise ParameterError(cell, "mirrored", self.mirrored, "outputs in pairs",
+                                 f"mirrored {self.mirrored!r} holds an odd number of outputs")
+        for name in self.mirrored:
+            if name not in self.outputs:
+                raise ParameterError(cell, "mirrored", self.mirrored, f"outputs of the mirror ({', '.join(self.outputs)})",
+                                     f"{name!r} is not an output")
+        if len(set(self.mirrored)) != len(self.mirrored):
+            raise ParameterError(cell, "mirrored", self.mirrored, "each output at most once",
+                                 "an output is named twice")
+
         rows.check_dummies(cell, self.dummies)
         check_ring_width(cell, self.ring_width)
 
@@ -95,6 +109,15 @@ class CascodeMirror(rows.MatchedCell):
     @property
     def port_names(self) -> list[str]:
         return [REF, *self.diodes, "vc", *self.outputs, "s", "b"]
+
+    @property
+    def rail_order(self) -> list[str]:
+        """Rails left to right: the unpaired ones in the middle, each mirrored pair one either side of them."""
+        paired = list(zip(self.mirrored[::2], self.mirrored[1::2]))
+        order = [net for net in self.port_names if net != "b" and net not in self.mirrored]
+        for left, right in paired:
+            order = [left, *order, right]
+        return order
 
     @property
     def closed_top(self) -> bool:
@@ -219,7 +242,7 @@ def layout(params: CascodeMirror, devices: Path) -> tuple[db.Layout, dict]:
 
     rows.covers(top, unit, 0.0, (columns - 1) * pitch, unit_y)
     rows.covers(top, cascode, 0.0, (columns - 1) * pitch, cascode_y)
-    rail_boxes = rows.rails(top, buses, [n for n in params.port_names if n != "b"], bus_x0, bus_x1)
+    rail_boxes = rows.rails(top, buses, params.rail_order, bus_x0, bus_x1)
     _, ring_pin = rows.ring_around(top, params.ring_kind, params.ring_width, blankets)
 
     bbox = top.dbbox()
@@ -227,6 +250,10 @@ def layout(params: CascodeMirror, devices: Path) -> tuple[db.Layout, dict]:
     # only a mirror that draws the diode branch names it
     if not params.diode_units:
         del params_view["diode_units"]
+    if params.mirrored:
+        params_view["mirrored"] = list(params.mirrored)
+    else:
+        del params_view["mirrored"]
     params_view["ratios"] = list(params.ratios)
     pins = {
         "cell": params.name,

@@ -139,7 +139,8 @@ def layout(params: DiffPair, devices: Path) -> tuple[db.Layout, dict]:
         rows.covers(top, unit, 0.0, (columns - 1) * pitch, device_y)
         y = draw.snap(level["gb"] + rows.BUS_WIDTH / 2 + 0.4)
 
-    rail_boxes = rows.rails(top, buses, nets, bus_x0, bus_x1)
+    # each side's rail is the mirror image of the other's about the cell's centre
+    rail_boxes = rows.rails(top, buses, ["ga", "da", *params.sources, "db", "gb"], bus_x0, bus_x1)
     _, ring_pin = rows.ring_around(top, params.ring_kind, params.ring_width, blankets)
 
     bbox = top.dbbox()

@@ -1,0 +1,10 @@
+* the block's extraction: a and b each carry their cell's 11 and 9 fF plus wiring of ADD_A and ADD_B fF
+.subckt block a b vss
+C0 a vss 10e-15
+C1 b vss 8e-15
+C2 a b 1e-15
+C3 a__1 vss ADD_Ae-15
+C4 b__1 vss ADD_Be-15
+R0 a a__1 5
+R1 b b__1 5
+.ends
