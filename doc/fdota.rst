@@ -276,7 +276,7 @@ Layout
 
 The picture is drawn from the GDS by ``make pictures`` (``doc/pictures/floorplan.py`` under ``klayout -zz``), with each instance as a named box and the top-level wiring.
 
-The instances stand in rows about one vertical axis, each row centred on it, and the CMFB pair on the right is the mirror image of the one on the left.
+The instances stand in rows about one vertical axis, each row centred on it. The CMFB pair and the ``x2`` switch on the right are mirror images of the cells on the left, and the pairs and mirrors on the axis have their rails of each differential pair of nets at mirrored places.
 
 .. list-table::
    :header-rows: 1
@@ -290,9 +290,9 @@ The instances stand in rows about one vertical axis, each row centred on it, and
      - ``mirror_p_load``
      -
    * - CMFB load
-     - ``row_p_left``
+     - ``row_switch_x`` (``x1``), ``row_p_left``
      - ``mirror_p_cmfb``
-     - ``row_p_right``
+     - ``row_switch_x`` (``x2``, mirrored), ``row_p_right``
    * - second stage
      - ``row_cascode_p``
      - ``pair_plvt_cs``
@@ -322,9 +322,9 @@ The instances stand in rows about one vertical axis, each row centred on it, and
      - ``mirror_n_tail``
      -
 
-The top level is routed on a grid of 0.8 um in met2, met3 and met4, with 0.4 um wires and 0.5 um via pads. met2 and met3 stay in the channels between instances, at least 0.6 um from any cell's outline. A rail leaves its cell on met3 straight up or down from its label, and rails side by side leave in a staircase so that none is walled in. met4 crosses mirrors, pairs and device rows but never the input pair, ``cap_cc`` or a resistor array. ``za`` and ``zb`` reach the top-plate straps of ``cap_cc`` on met4 from beside the cell, and the outputs reach the bottom-plate straps on met3 lower down the same side, so the tracks to the two plates of each Cc lie side by side and never on one another. ``vdd`` and ``vss`` are met5 straps across the cell in the channels, two for ``vdd`` above and below the PMOS rows and three for ``vss``, joined at both edges and tied to met4 pads through via4. Every ring's port is routed to its rail like any other pin. The ports ``inp``, ``inn``, ``outp``, ``outn``, ``cmsp``, ``cmsn``, ``vocm`` and ``en`` are labelled on met3 at the lower edge, at mirrored places for each pair, ``vdd`` and ``vss`` on their straps, and every inner net at the end of its first rail, which covers the nets that the benches give node hints.
+The top level is routed on a grid of 0.8 um in met2, met3 and met4, with 0.4 um wires and 0.5 um via pads. met2 and met3 stay in the channels between instances, at least 0.6 um from any cell's outline, and met3 at least 1.6 um from ``cap_cc``'s, which keeps other nets 1.2 um from its bottom plates (capm.2b). A rail leaves its cell on met3 straight up or down from its label, and rails side by side leave in a staircase so that none is walled in. met4 crosses mirrors, pairs and device rows but never the input pair, ``cap_cc`` or a resistor array. ``za`` and ``zb`` reach the top-plate straps of ``cap_cc`` on met4 from beside the cell, and the outputs reach the bottom-plate straps on met3 lower down the same side, so the tracks to the two plates of each Cc lie side by side and never on one another. ``vdd`` and ``vss`` are met5 straps across the cell in the channels, two for ``vdd`` above and below the PMOS rows and three for ``vss``, joined at both edges and tied to met4 pads through via4. Every ring's port is routed to its rail like any other pin. The ports ``inp``, ``inn``, ``outp``, ``outn``, ``cmsp``, ``cmsn``, ``vocm`` and ``en`` are labelled on met3 at the lower edge, at mirrored places for each pair, ``vdd`` and ``vss`` on their straps, and every inner net at the end of its first rail, which covers the nets that the benches give node hints.
 
-The nets of each differential pair are routed one after the other, and the router draws the second towards the mirror image of the first. Their wires come out close but not equal, because the pins of a cell on the axis sit side by side rather than mirrored. The committed pin list ``views/pins/fdota.json`` gives every net's length on each layer.
+The first net of each differential pair is routed left of the axis, and the second is drawn as its mirror image. A cell on the axis whose rails straddle it by half a track sits half a track left, so the second net's pin lies one track off the image and a jog of one track joins it. The nets routed after the pairs pay a cost for every step within two tracks of a pair's wire on any layer, so that both nets of a pair see the same neighbours. The committed pin list ``views/pins/fdota.json`` gives every net's length on each layer.
 
 .. list-table:: Top-level wiring of the differential pairs (um, from ``views/pins/fdota.json`` on commit 55b2139)
    :header-rows: 1

@@ -29,7 +29,7 @@ The implant extends 0.125 um beyond the tap on both edges, and the n-well 0.18 u
 Common-centroid pair
 --------------------
 
-``guidra.primitives.diff_pair.DiffPair`` places single-finger devices drawn by Magic's kit generator (guard off, gate contact on top) in ABBA rows. Odd rows are mirrored to BAAB, so both sides share the centroid in x and y. Every row ends in a dummy at each side, whose gate, source and drain are tied to the ring. Source and drain straps run down on met1 to met2 buses below each row (``s``, ``da``, ``db``), and gate straps run up to met2 buses above it (``ga``, ``gb``). One met3 rail per net joins the rows and carries the port label.
+``guidra.primitives.diff_pair.DiffPair`` places single-finger devices drawn by Magic's kit generator (guard off, gate contact on top) in ABBA rows. Odd rows are mirrored to BAAB, so both sides share the centroid in x and y. Every row ends in a dummy at each side, whose gate, source and drain are tied to the ring. Source and drain straps run down on met1 to met2 buses below each row (``s``, ``da``, ``db``), and gate straps run up to met2 buses above it (``ga``, ``gb``). One met3 rail per net joins the rows and carries the port label. The rails stand in the order ``ga``, ``da``, the sources, ``db``, ``gb``, so each side's rail is the mirror image of the other's about the cell's centre, which lets a block route the two sides as mirror images.
 
 .. list-table::
    :header-rows: 1
@@ -115,6 +115,9 @@ Cascoded mirror
    * - diode_units
      - int, 0 to 16, default 0
      - units of a second diode-connected branch on its own port ``diode``; none when 0
+   * - mirrored
+     - tuple of output names, in pairs, default none
+     - outputs whose rails must be mirror images about the cell's centre; each pair takes the two places next to the rails before it, one either side
    * - dummies
      - int, default 1
      - dummies at each end of both rows
@@ -435,15 +438,18 @@ Devices joined through inner nets, and devices on the same port nets, form one b
      - the ``nb`` switch 0.42/0.15, start_pull 1/1, start_pull_cascode 1/1, start_reset 0.42/0.5, the ``nref`` switch 0.42/0.15
    * - row_p_left
      - pfet_01v8
-     - switches of ``x1``, ``pbias`` and ``vcp``, invert_p and vocm_switch, 1/0.15 each
+     - switches of ``pbias`` and ``vcp``, invert_p and vocm_switch, 1/0.15 each
    * - row_p_right
      - pfet_01v8
-     - the ``x2`` switch, start_charge (four devices of 0.42/8 in series from ``vdd`` to ``start``), the ``ns`` and ``nv`` switches; the switches are 1/0.15
+     - start_charge (four devices of 0.42/8 in series from ``vdd`` to ``start``), the ``ns`` and ``nv`` switches; the switches are 1/0.15
+   * - row_switch_x
+     - pfet_01v8
+     - one switch 1/0.15 on its port ``x``, placed twice in ``fdota``, for ``x1`` and mirrored for ``x2``
    * - row_cascode_p
      - pfet_01v8_lvt
      - cascode_bias_p 2/8
 
-The ``x1`` and ``x2`` switches stand first in ``row_p_left`` and ``row_p_right``, because the amplifier is mirrored about its axis and the two rows take mirrored places at its ends.
+The ``x1`` and ``x2`` switches are two instances of ``row_switch_x``, the second mirrored, so that their pins are mirror images about the amplifier's axis as the wiring of ``x1`` and ``x2`` must be.
 
 Layout check
 ------------

@@ -48,7 +48,7 @@ def test_every_port_is_reached_from_above_on_met3(built, params):
 
 def test_inner_nets_are_no_ports(built):
     spice = built["row_p_right"]["spice"].read_text()
-    assert re.search(r"^\.SUBCKT row_p_right\n\+ x2 en vdd enb start ns nv b\s*$", spice, re.M)
+    assert re.search(r"^\.SUBCKT row_p_right\n\+ enb vdd start ns en nv b\s*$", spice, re.M)
     assert len(re.findall(r"^xm_start_charge_c\d+", spice, re.M)) == 4
 
 
@@ -60,16 +60,21 @@ def test_bias_units_share_one_centroid():
     assert sum(places["bias_wide"]) / 4 == places["bias_diode"][0]
 
 
-def test_switches_of_x1_and_x2_take_mirrored_places():
-    left, right = by_name("row_p_left").devices, by_name("row_p_right").devices
-    assert (left[0].d, right[0].d) == ("x1", "x2")
-    assert left[0].w == right[0].w and left[0].l == right[0].l
+def test_switches_of_x1_and_x2_are_one_cell_placed_mirrored():
+    from guidra.blocks import fdota_layout
+
+    wired = fdota_layout.connections(fdota.fdota())
+    assert wired["switch_x1"] == ("row_switch_x", {"x": "x1", "en": "en", "vdd": "vdd", "b": "vdd"})
+    assert wired["switch_x2"] == ("row_switch_x", {"x": "x2", "en": "en", "vdd": "vdd", "b": "vdd"})
+    assert "switch_x2" in fdota_layout.MIRRORED and "switch_x1" not in fdota_layout.MIRRORED
 
 
 def test_fdota_ties_every_row_port_to_its_own_net():
     spice = fdota.views.spice_text(fdota.fdota())
     body = spice[spice.index(".SUBCKT fdota\n"):]
     for params in ROWS:
+        if params.name == "row_switch_x":
+            continue
         ring = "vss" if params.mos.polarity == "n" else "vdd"
         nets = [net if net != "b" else ring for net in params.port_names]
         assert re.search(rf"^x{params.name}\n\+ {' '.join(nets)} \n\+ {params.name}\b", body, re.M), params.name

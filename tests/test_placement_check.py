@@ -149,9 +149,11 @@ def test_device_row_offsets_are_in_um(tmp_path, devices):
 
 def test_series_stack_is_one_branch(tmp_path, devices):
     manifest = cases.built("row_p_right", tmp_path, devices)
-    stack = json.loads(manifest.read_text())["branches"][1]
+    branches = json.loads(manifest.read_text())["branches"]
+    index = next(i for i, branch in enumerate(branches) if branch["name"] == "start_charge")
+    stack = branches[index]
     assert (stack["name"], stack["nets"], stack["devices"]) == ("start_charge", ["enb", "start", "vdd"], 4)
-    cases.edit_pins(manifest, lambda pins: pins["branches"][1].update(devices=3))
+    cases.edit_pins(manifest, lambda pins: pins["branches"][index].update(devices=3))
     assert check(manifest) == ["branch start_charge has 4 drawn devices, the pin list gives 3"]
 
 

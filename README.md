@@ -11,7 +11,7 @@ A fresh machine needs two commands, run from the repository's root:
 | command | what it does |
 |---|---|
 | `make` | makes the venv `.venv` with the pinned dependencies and builds every layout and netlist from source |
-| `make test` | runs pytest (with the hand budget held against `signoff sim` on the schematic), the layout check on every built cell and the resistor-size check |
+| `make test` | runs pytest (with the hand budget held against `signoff sim` on the schematic), the layout check on every built cell, the resistor-size check and the routing-symmetry check of `fdota` |
 
 `make drift` is run outside CI. It simulates the rows that hang on resistor values at every hot and cold corner with the `res_xhigh_po` bodies scaled for the corner's temperature, because ngspice leaves out their drift, and writes `doc/drift_table.rst` (`doc/fdota.rst`, Resistor drift).
 
@@ -101,8 +101,9 @@ The benches are the `[[bench]]` entries of `signoff/fdota.toml`, and the corners
 | row_sense | device_row | nfet_01v8_lvt | start-up sense device 16/1 | ptap |
 | row_n_left | device_row | nfet_01v8 | enable inverter, NMOS cascode-bias diode, `vcn` switch | ptap |
 | row_n_right | device_row | nfet_01v8 | `nb` and `nref` switches, start-up pulls and reset | ptap |
-| row_p_left | device_row | pfet_01v8 | `x1`, `pbias` and `vcp` switches, enable inverter, VOCM switch | ntap in n-well |
-| row_p_right | device_row | pfet_01v8 | `x2`, `ns` and `nv` switches, start-up charge stack of four in series | ntap in n-well |
+| row_p_left | device_row | pfet_01v8 | `pbias` and `vcp` switches, enable inverter, VOCM switch | ntap in n-well |
+| row_p_right | device_row | pfet_01v8 | `ns` and `nv` switches, start-up charge stack of four in series | ntap in n-well |
+| row_switch_x | device_row | pfet_01v8 | power-down switch of one first-stage output, placed for `x1` and mirrored for `x2` | ntap in n-well |
 | row_cascode_p | device_row | pfet_01v8_lvt | PMOS cascode-bias diode 2/8 | ntap in n-well |
 
 The amplifier `fdota` is drawn from the instances above by `guidra/blocks/fdota_layout.py`, which places them in rows about a vertical axis and routes the top level with `guidra/route.py`. Its gain and loop rows are held on its extracted netlist. The gain-10 stage `fdota_g10` in `guidra/blocks/fdota.py` is a schematic until it is laid out, so its rows are held on the schematic and stay open in `signoff/pending`. `make pictures` redraws the floorplan picture of the datasheet from the GDS. The datasheet with every row at every corner and crossing is `doc/fdota.rst`, and the hand budget is `guidra/sizing.py`.
