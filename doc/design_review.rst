@@ -85,8 +85,8 @@ Findings R1 to R10 come from Design review of the plan, which was written before
    * - L2
      - The routing-symmetry check compared whole nets, but ``mirror_p_load`` alone gave ``x1`` and ``x2`` 6.3 fF apart (out4 and out5 17 % apart), so it would fail however the top level was mirrored.
      - serious
-     - The bound applies to what the top level adds, each cell lists its own pairs, and the primitives' own differences go into the datasheet. ``mirror_p_load`` closes its output buses with a source bus, which brings out4 and out5 to 27.69 and 27.70 fF.
-     - port capacitances in ``doc/primitives.rst``, ``tests/test_port_capacitance.py``; the check itself with the layout of ``fdota_g10`` (``unbuilt:fdota_g10_layout``)
+     - The bound applies to what the top level adds, each cell lists its own pairs, and the primitives' own differences go into the datasheet. Pairs and mirrors place the rails of each pair of nets at mirrored places, and the router draws the second net of a pair as the image of the first. ``mirror_p_load`` closes its output buses with a source bus, which brings out4 and out5 to 27.69 and 27.70 fF.
+     - ``make check-symmetry`` on ``fdota`` in ``make test`` with ``tests/test_symmetry.py``, every pair within its bound (``doc/fdota.rst``, Routing symmetry); port capacitances in ``doc/primitives.rst``; the pairs of ``fdota_g10`` with its layout (``unbuilt:fdota_g10_layout``)
    * - L3
      - ``quarter_comp_cap`` gave 55.7 deg on the schematic, and 116 fF of plate-to-plate wiring across each quartered Cc would raise it to 62.5 deg, so the fault could escape after extraction.
      - serious

@@ -269,7 +269,7 @@ The start-up bench starts from the operating point with ``en`` low, raises ``en`
 Layout
 ------
 
-``fdota`` is drawn from primitive instances only, by ``guidra/blocks/fdota_layout.py``, and every device of the block sits in a primitive with its own guard ring. The block adds no ring and no device, which ``make check-layout`` confirms while it judges every instance inside ``build/gds/fdota.gds`` as it judges the lone cells. The cell covers 78,829 um2 (``fdota.area_um2`` of ``signoff run signoff/fdota.toml`` on commit 55b2139).
+``fdota`` is drawn from primitive instances only, by ``guidra/blocks/fdota_layout.py``, and every device of the block sits in a primitive with its own guard ring. The block adds no ring and no device, which ``make check-layout`` confirms while it judges every instance inside ``build/gds/fdota.gds`` as it judges the lone cells. The cell covers 86,063 um2 (``fdota.area_um2`` of ``signoff run signoff/fdota.toml`` on commit 81d3243).
 
 .. image:: pictures/fdota.png
    :width: 60 %
@@ -326,7 +326,7 @@ The top level is routed on a grid of 0.8 um in met2, met3 and met4, with 0.4 um 
 
 The first net of each differential pair is routed left of the axis, and the second is drawn as its mirror image. A cell on the axis whose rails straddle it by half a track sits half a track left, so the second net's pin lies one track off the image and a jog of one track joins it. The nets routed after the pairs pay a cost for every step within two tracks of a pair's wire on any layer, so that both nets of a pair see the same neighbours. The committed pin list ``views/pins/fdota.json`` gives every net's length on each layer.
 
-.. list-table:: Top-level wiring of the differential pairs (um, from ``views/pins/fdota.json`` on commit 55b2139)
+.. list-table:: Top-level wiring of the differential pairs (um, from ``views/pins/fdota.json`` on commit 81d3243)
    :header-rows: 1
 
    * - net
@@ -335,45 +335,45 @@ The first net of each differential pair is routed left of the axis, and the seco
      - met4
      - vias
    * - x1
-     - 76.8
-     - 114.4
-     - 66.4
+     - 68.0
+     - 112.0
+     - 63.2
      - 12
    * - x2
-     - 94.4
-     - 112.0
-     - 72.8
-     - 17
+     - 68.0
+     - 115.2
+     - 63.2
+     - 12
    * - za
-     - 48.8
+     - 50.4
      - 38.4
      - 0.0
      - 3
    * - zb
-     - 48.8
-     - 24.8
+     - 50.4
+     - 39.2
      - 0.0
      - 3
    * - outp
-     - 132.0
-     - 311.2
+     - 122.4
+     - 308.0
      - 19.2
      - 10
    * - outn
-     - 126.4
-     - 312.0
-     - 24.0
+     - 122.4
+     - 308.8
+     - 19.2
      - 10
    * - inp
-     - 86.4
+     - 89.6
      - 284.0
      - 21.6
      - 6
    * - inn
      - 89.6
-     - 290.4
+     - 284.0
      - 21.6
-     - 8
+     - 6
    * - cmsp
      - 48.0
      - 277.6
@@ -385,32 +385,32 @@ The first net of each differential pair is routed left of the axis, and the seco
      - 19.2
      - 6
    * - t1a
-     - 133.6
-     - 268.8
-     - 0.0
-     - 7
+     - 104.0
+     - 250.4
+     - 16.8
+     - 9
    * - t2a
-     - 133.6
-     - 268.0
-     - 0.0
+     - 104.0
+     - 251.2
+     - 16.8
      - 9
    * - t1b
-     - 133.6
-     - 265.6
-     - 0.0
-     - 8
+     - 104.8
+     - 251.2
+     - 16.8
+     - 9
    * - t2b
-     - 136.0
-     - 266.4
-     - 0.0
-     - 10
+     - 104.8
+     - 252.0
+     - 16.8
+     - 9
 
 Extraction
 ~~~~~~~~~~
 
-``signoff/fdota.toml`` lists the layout of ``fdota`` with "rc" parasitics and ``fdota_rnet`` with "c". The open-loop and both loop benches use the extracted ``fdota`` with the extracted ``fdota_rnet``, and ``fdota_g10`` stays a schematic until it is laid out. The extracted ``fdota`` holds some 50,000 resistor pieces, most of them on ``vss`` and ``vdd``. ngspice's default sparse solver took 7 min 56 s for the three benches at tt, with klu they took 38 s, and both printed the same figures to every digit (69.87 dB, 80.353 deg and 86.526 deg), so the three decks select klu. On the schematic at every corner klu gives the figures of the table in Specification on the schematic to every digit shown.
+``signoff/fdota.toml`` lists the layout of ``fdota`` with "rc" parasitics and ``fdota_rnet`` with "c". The open-loop and both loop benches use the extracted ``fdota`` with the extracted ``fdota_rnet``, and ``fdota_g10`` stays a schematic until it is laid out. The extracted ``fdota`` holds some 50,000 resistor pieces, most of them on ``vss`` and ``vdd``. On the layout of commit 8bc6c80, ngspice's default sparse solver took 7 min 56 s for the three benches at tt, with klu they took 38 s, and both printed the same figures to every digit (69.87 dB, 80.353 deg and 86.526 deg), so the three decks select klu. On the schematic at every corner klu gives the figures of the table in Specification on the schematic to every digit shown.
 
-The table gives the extracted capacitance of the nets of the pairs and of every net that the benches hint, from ``signoff extract signoff/fdota.toml fdota`` and ``python -m guidra.checks.capacitance fdota --nets ...`` on commit 55b2139. The primitives' own figure is the sum over the net's pins of each instance's own extraction (``signoff extract signoff/primitives.toml``), and the difference is the part the top level adds, its wires and the coupling between instances.
+The table gives the extracted capacitance of the nets of the pairs and of every net that the benches hint, from ``signoff extract signoff/fdota.toml fdota`` and ``python -m guidra.checks.capacitance fdota --nets ...`` on commit 81d3243. The primitives' own figure is the sum over the net's pins of each instance's own extraction (``signoff extract signoff/primitives.toml``), and the difference is the part the top level adds, its wires and the coupling between instances.
 
 .. list-table::
    :header-rows: 1
@@ -420,83 +420,83 @@ The table gives the extracted capacitance of the nets of the pairs and of every 
      - primitives' own (fF)
      - added by the top level (fF)
    * - x1
-     - 116.8
-     - 76.5
-     - 40.3
+     - 102.9
+     - 74.6
+     - 28.4
    * - x2
-     - 123.1
-     - 78.6
-     - 44.5
+     - 102.6
+     - 74.7
+     - 27.9
    * - za
      - 170.0
      - 159.1
      - 10.9
    * - zb
-     - 167.8
+     - 169.8
      - 159.1
-     - 8.7
+     - 10.7
    * - outp
-     - 312.9
-     - 248.4
-     - 64.5
+     - 308.7
+     - 247.7
+     - 61.0
    * - outn
-     - 308.4
+     - 307.9
      - 246.7
-     - 61.7
+     - 61.2
    * - inp
-     - 79.7
+     - 81.3
      - 16.6
-     - 63.1
+     - 64.8
    * - inn
-     - 82.6
-     - 19.4
-     - 63.2
+     - 82.0
+     - 17.9
+     - 64.2
    * - cmsp
-     - 45.5
+     - 41.7
      - 8.4
-     - 37.1
+     - 33.4
    * - cmsn
-     - 38.6
+     - 40.7
      - 8.4
-     - 30.2
+     - 32.3
    * - nb
-     - 119.6
+     - 110.5
      - 47.5
-     - 72.1
+     - 63.0
    * - nref
-     - 217.9
-     - 141.1
-     - 76.8
+     - 220.9
+     - 142.0
+     - 78.9
    * - vcn
-     - 123.8
+     - 136.4
      - 75.1
-     - 48.7
+     - 61.3
    * - tail
-     - 118.7
+     - 125.9
      - 73.8
-     - 44.9
+     - 52.1
    * - pbias
-     - 159.5
-     - 90.6
-     - 68.8
+     - 158.4
+     - 90.9
+     - 67.5
    * - ns
-     - 105.7
-     - 71.6
-     - 34.1
+     - 124.3
+     - 72.4
+     - 51.9
    * - nv
-     - 95.2
-     - 64.1
-     - 31.2
+     - 122.3
+     - 65.3
+     - 56.9
    * - vcp
-     - 178.3
-     - 91.8
-     - 86.5
+     - 168.3
+     - 91.6
+     - 76.6
    * - start
-     - 50.7
-     - 17.5
-     - 33.2
+     - 56.7
+     - 17.4
+     - 39.3
 
-The table below gives the gain and loop rows before and after extraction, from ``signoff sim signoff/fdota.toml openloop loopdiff loopcm --schematic -j 3`` and ``signoff run signoff/fdota.toml`` on commit 55b2139, with the phase margin of the fault ``quarter_comp_cap`` on the schematic (the same command on a copy with its patch) and on the extracted ``fdota`` (the fault's run in ``signoff run``). Every row is met at every corner after extraction.
+The table below gives the gain and loop rows before and after extraction, from ``signoff sim signoff/fdota.toml openloop loopdiff loopcm --schematic -j 3`` and ``signoff run signoff/fdota.toml`` on commit 81d3243, with the phase margin of the fault ``quarter_comp_cap`` on the schematic (the same command on a copy with its patch) and on the extracted ``fdota`` (the fault's run in ``signoff run``). Every row is met at every corner after extraction.
 
 .. list-table::
    :header-rows: 1
@@ -512,107 +512,156 @@ The table below gives the gain and loop rows before and after extraction, from `
      - quarter_comp_cap extracted (deg)
    * - tt
      - 69.88
-     - 69.87
+     - 69.88
      - 82.56
-     - 80.35
+     - 78.59
      - 85.54
-     - 86.53
+     - 86.47
      - 61.31
-     - 44.68
+     - 49.38
    * - ss_cold_low
      - 68.99
-     - 68.96
+     - 68.97
      - 83.45
-     - 81.62
+     - 80.16
      - 86.47
-     - 87.29
+     - 87.26
      - 64.78
-     - 50.92
+     - 54.58
    * - ss_hot_low
      - 69.55
-     - 69.51
+     - 69.52
      - 83.23
-     - 81.34
+     - 79.85
      - 86.17
-     - 86.98
+     - 86.95
      - 64.06
-     - 49.93
+     - 53.68
    * - ss_hot_high_rlo
      - 70.35
      - 70.32
      - 81.94
-     - 79.38
+     - 77.34
      - 84.76
-     - 85.95
+     - 85.86
      - 58.37
-     - 39.29
+     - 44.99
    * - ff_hot_low
      - 67.01
-     - 67.04
+     - 67.05
      - 81.37
-     - 78.76
+     - 76.78
      - 83.78
-     - 84.90
+     - 84.79
      - 56.04
-     - 38.01
+     - 43.53
    * - ff_hot_high
      - 67.89
-     - 67.92
+     - 67.93
      - 81.37
-     - 78.73
+     - 76.65
      - 83.94
-     - 85.11
+     - 85.01
      - 55.70
-     - 37.02
+     - 42.74
    * - ff_cold_high_rhi
      - 70.32
-     - 70.34
+     - 70.35
      - 83.09
-     - 81.15
+     - 79.52
      - 86.35
-     - 87.23
+     - 87.19
      - 63.28
-     - 48.33
+     - 52.34
    * - sf_cold_low
      - 68.60
-     - 68.59
+     - 68.60
      - 83.03
-     - 80.96
+     - 79.29
      - 85.95
-     - 86.93
+     - 86.89
      - 62.89
-     - 47.05
+     - 51.47
    * - sf_hot_high
      - 70.58
-     - 70.57
+     - 70.58
      - 82.76
-     - 80.58
+     - 78.78
      - 85.77
-     - 86.79
+     - 86.74
      - 61.72
-     - 44.95
+     - 49.67
    * - fs_cold_high
      - 70.12
      - 70.11
      - 82.32
-     - 80.06
+     - 78.21
      - 85.46
-     - 86.46
+     - 86.40
      - 60.34
-     - 43.21
+     - 48.11
    * - fs_hot_low
      - 65.18
      - 65.18
      - 82.06
-     - 79.82
+     - 78.09
      - 84.74
-     - 85.66
+     - 85.59
      - 58.94
-     - 43.09
+     - 47.70
 
-The DC gain moves by at most 0.04 dB. The differential margin falls by 1.8 to 2.6 deg. The plan's hand estimate gave under 2 deg for 50 fF of wiring on each of ``x1`` and ``x2``, and 5 % of the load for 100 fF on each output. After extraction ``x1`` and ``x2`` carry 117 and 123 fF, of which the top level adds 40 and 45 fF, and the outputs 313 and 308 fF, 15 % of the 2 pF load. Of those, 250 fF come from the primitives, most of it the bottom plates of ``cap_cc``. The larger output load lowers the output pole, which accounts for the greater part of the loss. The common-mode margin rises by about 1 deg.
+The DC gain moves by at most 0.04 dB and the common-mode margin rises by 0.8 to 1.1 deg. The differential margin falls by 3.3 to 4.7 deg, beyond the 3 deg the plan allows without an explanation, and the explanation is incomplete. On commit 55b2139, with the same placement and the pairs routed only towards mirror images, it fell by 1.8 to 2.6 deg. That part matches the plan's hand estimate, which gave under 2 deg for 50 fF of wiring on each of ``x1`` and ``x2`` and 5 % of the load for 100 fF on each output: the outputs now carry 309 and 308 fF, 15 % of the 2 pF load, of which 248 fF come from the primitives, most of it the bottom plates of ``cap_cc``, and the larger load lowers the output pole. The further 1.8 deg at tt came with the mirrored rail order of ``mirror_n_tail``. Hand runs of ``signoff sim signoff/fdota.toml loopdiff --corner tt`` on copies of commit 81d3243 gave 78.59 deg as built, 78.77 deg without the cost that keeps other nets off the pairs, 78.61 deg without the mirrored copies, 78.58 deg with the pairs' old rail order, and 80.76 deg with ``mirror_n_tail``'s old rail order. The extracted totals of the nets differ by at most 3 fF between the last run and the built cell apart from the CMFB nodes ``ns`` and ``nv``, so the loss is not explained by capacitance to ground, and its cause is open in ``signoff/pending`` as ``open:pm_diff_rail_order``.
 
-``quarter_comp_cap`` is caught at every corner on the extracted ``fdota``, with 37.0 to 50.9 deg against at least 60, where the schematic gave 55.7 to 64.8 deg and four corners under 60. With Cc quartered the loop crosses over at 1.2 to 1.5 MHz, about four times higher than with the full Cc, where the poles of the extracted first-stage and output nets take more phase. The faulted loop was not analysed beyond that. ``drop_pair_finger`` leaves the first A finger of the input pair out of its layout only, and ``signoff run`` catches it in lvs: ``xpair_in/xma_r0_c1 is nfet_01v8_lvt W=32 L=2 in the schematic and W=24 L=2 in the layout``.
+``quarter_comp_cap`` is caught at every corner on the extracted ``fdota``, with 42.7 to 54.6 deg against at least 60, where the schematic gave 55.7 to 64.8 deg and four corners under 60. With Cc quartered the loop crosses over at 1.2 to 1.5 MHz, about four times higher than with the full Cc, where the poles of the extracted first-stage and output nets take more phase. The faulted loop was not analysed beyond that. ``drop_pair_finger`` leaves the first A finger of the input pair out of its layout only, and ``signoff run`` catches it in lvs: ``xpair_in/xma_r0_c1 is nfet_01v8_lvt W=32 L=2 in the schematic and W=24 L=2 in the layout``.
+
+Routing symmetry
+~~~~~~~~~~~~~~~~
+
+``make check-symmetry`` (part of ``make test``) extracts ``fdota`` and the cells of its instances with ``signoff extract`` and runs ``python -m guidra.checks.symmetry fdota``. For each differential pair of nets it takes the net's extracted total less what the instances' own extractions give on the same pins, which is the wiring the top level adds, and the two nets of a pair may differ by at most 3 % of the larger or 2 fF, whichever is larger. The primitives' own figures are given beside it, and ``inp`` and ``inn`` differ by 1.3 fF inside ``pair_nlvt_in``. The table is from commit 431c2da. At ``cmsp`` and ``cmsn``, whose wires run mostly free of other nets, ``tests/test_symmetry.py`` holds the added figure against a hand sum of each wire's area and fringe capacitance from the kit's Magic extraction rules (0.4 um wide, 17.5 aF/um2 and 37.76 aF/um on met2, 12.37 and 40.99 on met3, 8.42 and 36.68 on met4) within a factor of 1.5; it gives 33.4 fF extracted against 29.6 fF by hand.
+
+.. list-table:: Routing symmetry of fdota (fF)
+   :header-rows: 1
+
+   * - pair
+     - primitives' own
+     - added by the top level
+     - apart
+     - bound
+   * - inp, inn
+     - 16.57, 17.85
+     - 64.77, 64.19
+     - 0.57
+     - 2.00
+   * - x1, x2
+     - 74.59, 74.71
+     - 28.36, 27.92
+     - 0.44
+     - 2.00
+   * - za, zb
+     - 159.06, 159.12
+     - 10.92, 10.67
+     - 0.25
+     - 2.00
+   * - outp, outn
+     - 247.72, 246.70
+     - 60.99, 61.23
+     - 0.24
+     - 2.00
+   * - cmsp, cmsn
+     - 8.38, 8.38
+     - 33.35, 32.33
+     - 1.02
+     - 2.00
+   * - t1a, t2a
+     - 52.17, 52.03
+     - 64.42, 64.50
+     - 0.08
+     - 2.00
+   * - t1b, t2b
+     - 51.34, 51.25
+     - 52.16, 51.77
+     - 0.38
+     - 2.00
 
 Stretch rows
 ------------
@@ -1326,7 +1375,7 @@ Two cases of the stand-in are kept in ``tests/test_drift.py``. A full-scale run 
 Faults
 ------
 
-The faults of the plan are patches in ``tests/faults/``, planted by ``signoff run signoff/fdota.toml`` in a copy of the project. The results below are from that run on commit 55b2139, and every ``.ci/run`` repeats them. ``quarter_comp_cap`` and ``half_tail`` are judged on the extracted ``fdota``, and ``no_startup`` on the schematic of ``fdota_g10``.
+The faults of the plan are patches in ``tests/faults/``, planted by ``signoff run signoff/fdota.toml`` in a copy of the project. The results below are from that run on commit 81d3243, and every ``.ci/run`` repeats them. ``quarter_comp_cap`` and ``half_tail`` are judged on the extracted ``fdota``, and ``no_startup`` on the schematic of ``fdota_g10``.
 
 .. list-table::
    :header-rows: 1
@@ -1336,10 +1385,10 @@ The faults of the plan are patches in ``tests/faults/``, planted by ``signoff ru
      - result
    * - quarter_comp_cap
      - Cc units at half their width and length
-     - caught by ``pm_diff``: 37.0 deg at ff_hot_high, all 11 corners under 60 deg (55.7 deg and 4 corners on the schematic, Layout)
+     - caught by ``pm_diff``: 42.7 deg at ff_hot_high, all 11 corners under 60 deg (55.7 deg and 4 corners on the schematic, Layout)
    * - half_tail
      - the tail branch of ``mirror_n_tail`` at half its units
-     - caught by ``dc_gain``: 6 of 11 corners under 60 dB, down to -23.8 dB at sf_cold_low
+     - caught by ``dc_gain``: 6 of 11 corners under 60 dB, down to -23.6 dB at sf_cold_low
    * - no_startup
      - both start-up pull devices removed from ``row_n_right``
      - caught by ``startup``: every corner fails, the only start comes from leakage after 36 us

@@ -563,7 +563,7 @@ The planted cases are made by the tests, from the generators, from copies of the
 Instances
 ---------
 
-Areas are the ``area_um2`` figures of ``signoff run signoff/primitives.toml`` on commit 1b7dd78, for ``fdota_rnet``, whose rails were moved off its bodies, on commit 567e1d4 (in ``.ci/run``), for ``mirror_p_load`` and ``mirror_p_cmfb``, with the diode branch and the closing bus, on commit 4451544, and for the device rows on commit c7efbcd. The other instances kept their areas in those runs. Every instance passed both DRC decks and extraction in those runs, and every instance but the lone rings passed LVS. The lone rings hold no device, which ``signoff``'s LVS refuses. Their stand-in is ``make check-layout``, and they are listed in ``signoff/pending``.
+Areas are the ``area_um2`` figures of ``signoff run signoff/primitives.toml`` on commit 1b7dd78, for ``fdota_rnet``, whose rails were moved off its bodies, on commit 567e1d4 (in ``.ci/run``), for ``mirror_p_load`` and ``mirror_p_cmfb``, with the diode branch and the closing bus, on commit 4451544, for the device rows on commit c7efbcd, and for ``row_p_left``, ``row_p_right`` and ``row_switch_x``, after the ``x1`` and ``x2`` switches left the first two, on commit 81d3243. The other instances kept their areas in those runs. Every instance passed both DRC decks and extraction in those runs, and every instance but the lone rings passed LVS. The lone rings hold no device, which ``signoff``'s LVS refuses. Their stand-in is ``make check-layout``, and they are listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -695,14 +695,19 @@ Areas are the ``area_um2`` figures of ``signoff run signoff/primitives.toml`` on
      - 134.41
    * - row_p_left
      - pfet_01v8
-     - 5 x 1/0.15
+     - 4 x 1/0.15
      - 1
-     - 118.24
+     - 97.597
    * - row_p_right
      - pfet_01v8
-     - 1/0.15, 4 x 0.42/8 in series, 2 x 1/0.15
+     - 4 x 0.42/8 in series, 2 x 1/0.15
      - 1
-     - 522.92
+     - 560.52
+   * - row_switch_x
+     - pfet_01v8
+     - 1/0.15
+     - 1
+     - 42.282
    * - row_cascode_p
      - pfet_01v8_lvt
      - 2/8
