@@ -256,14 +256,7 @@ class Grid:
 
     def mirrored(self, nodes) -> set:
         """Nodes mirrored about x = 0, which must be a grid line."""
-        found = set()
-        for node in nodes:
-            i, j, k = self.place(node)
-            x = self.x0 + i * PITCH
-            other = self.column(-x)
-            if 0 <= other < self.columns:
-                found.add(self.node(other, j, k))
-        return found
+        return {other for other in map(self.mirror_of, nodes) if other is not None}
 
     def distance(self, node: int, tree: set) -> float:
         x, y = self.xy(node)

@@ -382,11 +382,10 @@ def route_block(out: Path, module) -> Drawn:
         net.left_only = name in first
         if name not in twin and name not in first:
             net.keep_clear = tuple(n for pair in PAIRS for n in pair)
-        if name in twin and grid.copy_mirrored(net, grid.nets[twin[name]]):
-            pass
-        else:
-            if name in twin:
-                net.attract = grid.mirrored(set().union(*grid.nets[twin[name]].paths))
+        if name not in twin:
+            grid.connect(net)
+        elif not grid.copy_mirrored(net, grid.nets[twin[name]]):
+            net.attract = grid.mirrored(set().union(*grid.nets[twin[name]].paths))
             grid.connect(net)
         grid.draw(top, net)
 
