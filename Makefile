@@ -40,14 +40,14 @@ check-resistors: views
 	signoff extract signoff/primitives.toml $(RESISTOR_CELLS) --to $(BUILD)/extracted
 	$(PY) -m guidra.checks.resistors $(RESISTOR_CELLS) --schematic $(BUILD)/spice --extracted $(BUILD)/extracted
 
-# the wiring that the top level adds to each differential pair of fdota, from its extraction less the
-# extractions of its instances' own cells
+# the wiring that the top level adds to each differential pair of fdota and fdota_g10, from each
+# extraction less the extractions of its instances' own cells
 FDOTA_CELLS = $(shell $(PY) -c 'import json; print(" ".join(sorted({i["cell"] for i in json.load(open("$(BUILD)/pins/fdota.json"))["instances"]})))')
 
 check-symmetry: views
-	signoff extract signoff/fdota.toml fdota --to $(BUILD)/extracted
+	signoff extract signoff/fdota.toml fdota fdota_rnet fdota_g10 --to $(BUILD)/extracted
 	signoff extract signoff/primitives.toml $(FDOTA_CELLS) --to $(BUILD)/extracted
-	$(PY) -m guidra.checks.symmetry fdota --extracted $(BUILD)/extracted --pins $(BUILD)/pins
+	$(PY) -m guidra.checks.symmetry fdota fdota_g10 --extracted $(BUILD)/extracted --pins $(BUILD)/pins
 
 # both runs at once; each keeps its own log
 signoff: views

@@ -172,6 +172,25 @@ def test_block_with_a_device_of_its_own(tmp_path, devices):
     assert faults == ["poly drawn in the block itself, outside every primitive"]
 
 
+def test_block_placed_in_a_block_is_judged_inside_it(tmp_path, devices):
+    inner = cases.block(tmp_path, [cases.generate(cases.PAIR, tmp_path, devices)])
+    assert check(cases.block(tmp_path, [inner], name="case_outer")) == []
+
+
+def test_block_in_a_block_with_an_instance_missing_its_ring(tmp_path, devices):
+    with cases.without_ring():
+        pair = cases.generate(cases.PAIR, tmp_path, devices)
+    faults = check(cases.block(tmp_path, [cases.block(tmp_path, [pair])], name="case_outer"))
+    assert faults and all(f.startswith("inst_case_block (case_block): inst_case_pair (case_pair): ")
+                          for f in faults), faults
+
+
+def test_block_in_a_block_with_a_device_of_its_own(tmp_path, devices):
+    inner = cases.block(tmp_path, [cases.generate(cases.PAIR, tmp_path, devices)], device_in_top=True)
+    faults = check(cases.block(tmp_path, [inner], name="case_outer"))
+    assert faults == ["inst_case_block (case_block): poly drawn in the block itself, outside every primitive"]
+
+
 @pytest.mark.parametrize("instances", [[], None, [{"cell": 3}]])
 def test_block_without_readable_instances_fails(tmp_path, devices, instances):
     manifest = cases.block(tmp_path, [cases.generate(cases.PAIR, tmp_path, devices)])

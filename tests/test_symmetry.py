@@ -15,9 +15,11 @@ def block(tmp_path, monkeypatch):
     shutil.copy(CASES / "cella.spice", tmp_path / "cella.spice")
     shutil.copy(CASES / "block.json", tmp_path / "block.json")
 
-    def write(add_a, add_b, text=None):
+    def write(add_a, add_b, text=None, add_m=1.0, add_k=1.0):
         body = text if text is not None else (CASES / "block.spice").read_text()
-        (tmp_path / "block.spice").write_text(body.replace("ADD_A", str(add_a)).replace("ADD_B", str(add_b)))
+        for key, value in (("ADD_A", add_a), ("ADD_B", add_b), ("ADD_M", add_m), ("ADD_K", add_k)):
+            body = body.replace(key, str(value))
+        (tmp_path / "block.spice").write_text(body)
         return symmetry.judge("block", tmp_path, tmp_path / "block.json")
 
     return write
@@ -32,7 +34,27 @@ def test_bound_in_either_order(block, add_a, add_b, ok):
     ((text, passed),) = block(add_a, add_b)
     assert passed is ok, text
     assert f"adds {add_a:.2f} and {add_b:.2f} fF" in text
-    assert "the primitives give 11.00 and 9.00 fF" in text
+    assert "the instances give 11.00 and 9.00 fF" in text
+
+
+# an instance's inner nets, named x<instance>_<net>, less the instance's own figure for that net
+@pytest.mark.parametrize("add_m, add_k, ok", [
+    (20.0, 18.1, True), (20.0, 17.9, False), (18.1, 20.0, True), (17.9, 20.0, False),
+])
+def test_inner_nets_of_an_instance(block, monkeypatch, add_m, add_k, ok):
+    monkeypatch.setitem(symmetry.PAIRS, "block", (("xu1_m", "xu1_k"),))
+    ((text, passed),) = block(1.0, 1.0, add_m=add_m, add_k=add_k)
+    assert passed is ok, text
+    assert f"adds {add_m:.2f} and {add_k:.2f} fF" in text
+    assert "the instances give 5.00 and 4.00 fF" in text
+
+
+def test_inner_net_missing_from_the_instance_fails(block, monkeypatch, tmp_path):
+    monkeypatch.setitem(symmetry.PAIRS, "block", (("xu1_m", "xu1_k"),))
+    own = (tmp_path / "cella.spice").read_text().replace("C4 k vss 4e-15\n", "")
+    (tmp_path / "cella.spice").write_text(own)
+    with pytest.raises(CheckError, match="no capacitance on k in cella"):
+        block(1.0, 1.0)
 
 
 def test_net_missing_from_the_netlist_fails(block):

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import hdl21 as h
 
-from .. import draw, instances, views
+from .. import instances, views
 from ..primitives import module_for
 
 PORTS = ("inp", "inn", "outp", "outn", "cmsp", "cmsn", "vocm", "en", "vdd", "vss")
@@ -94,13 +94,13 @@ def fdota_g10(core: h.Module | None = None) -> h.Module:
 
 
 def build(out: Path) -> list[Path]:
-    """Write fdota's three views, drawn from the primitives already in out, and fdota_g10's netlist."""
-    from . import fdota_layout
+    """Write the three views of fdota and of fdota_g10, drawn from the primitives already in out."""
+    from . import fdota_g10_layout, fdota_layout
 
     core = fdota()
     drawn, pins = fdota_layout.build(Path(out), core)
     written = list(views.write_cell(out, core.name, drawn, core, pins).values())
-    path = Path(out) / "spice" / "fdota_g10.spice"
-    draw.write_text(path, views.spice_text(fdota_g10(core)))
-    written.append(path)
+    closed = fdota_g10(core)
+    drawn, pins = fdota_g10_layout.build(Path(out), closed)
+    written += list(views.write_cell(out, closed.name, drawn, closed, pins).values())
     return written

@@ -425,10 +425,17 @@ def route_block(out: Path, module) -> Drawn:
         label(top, LAYER_OF[grid.place(node)[2]], name, x, y)
     order = {name: index for index, name in enumerate(PORTS)}
     ports.sort(key=lambda port: order[port["name"]])
+
+    # where each port's wire ends at the lower edge, for the cell that places fdota
+    edges = []
+    for name in EDGE_PORTS:
+        x, y = grid.xy(grid.nets[name].terminals[-1][0])
+        half = route.PAD / 2
+        edges.append({"name": name, "layer": "met3", "box": views.box_list(db.DBox(x - half, y - half, x + half, y + half))})
     pins = {"cell": "fdota", "primitive": "block", "instances": [
         {"name": item.name, "cell": item.cell, "x": round(item.trans.disp.x, 3), "y": round(item.trans.disp.y, 3),
          "mirror": item.trans.is_mirror(), "nets": wired[item.name][1]} for item in placed.values()], "ports": ports,
-        "size_um": [round(area.width(), 3), round(area.height(), 3)], "wiring": wiring(grid)}
+        "edges": edges, "size_um": [round(area.width(), 3), round(area.height(), 3)], "wiring": wiring(grid)}
     return Drawn(ly, pins, grid, placed)
 
 

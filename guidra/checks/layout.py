@@ -574,7 +574,7 @@ def check(manifest_path: Path, gds_dir: Path | None = None) -> list[str]:
 
 def block_faults(gds: Path, manifest: dict, path: Path) -> list[str]:
     """Each primitive instance of a block judged as the lone cell is, from the block's own layout, and no
-    device drawn in the block outside them."""
+    device drawn in the block outside them; an instance that is a block is judged the same way, inside it."""
     placed = manifest.get("instances")
     if not isinstance(placed, list) or not placed or not all(
             isinstance(item, dict) and isinstance(item.get("cell"), str) and isinstance(item.get("name"), str)
@@ -584,11 +584,14 @@ def block_faults(gds: Path, manifest: dict, path: Path) -> list[str]:
     for cell in sorted({item["cell"] for item in placed}):
         own = load_manifest(path.parent / f"{cell}.json")
         kind = own["primitive"]
+        names = ", ".join(item["name"] for item in placed if item["cell"] == cell)
+        if kind == BLOCK:
+            faults += [f"{names} ({cell}): {fault}" for fault in block_faults(gds, own, path.parent / f"{cell}.json")]
+            continue
         if kind not in ROWS + ARRAYS:
             raise CheckError(f"{path}: instance cell {cell} is a {kind}, which the check cannot judge")
         layout, flat, labels = flat_copy(gds, cell)
         judge = row_faults if kind in ROWS else array_faults
-        names = ", ".join(item["name"] for item in placed if item["cell"] == cell)
         faults += [f"{names} ({cell}): {fault}" for fault in judge(Connectivity(layout, flat, labels), layout.dbu,
                                                                     own, path)]
 

@@ -10,7 +10,12 @@ from .rings import CheckError
 PAIRS = {
     "fdota": (("inp", "inn"), ("x1", "x2"), ("za", "zb"), ("outp", "outn"), ("cmsp", "cmsn"),
               ("t1a", "t2a"), ("t1b", "t2b")),
+    # cmsp and cmsn are the outputs here, and fdota's inner nets carry its instance name
+    "fdota_g10": (("vip", "vin"), ("inp", "inn"), ("outp", "outn"), ("xamp_x1", "xamp_x2"),
+                  ("xamp_za", "xamp_zb"), ("xamp_t1a", "xamp_t2a"), ("xamp_t1b", "xamp_t2b")),
 }
+# the extraction names an instance's inner net x<instance>_<net>
+INNER = "x{}_"
 SHARE = 0.03
 FLOOR_FF = 2.0
 
@@ -35,15 +40,23 @@ def instances_of(pins: Path) -> list[dict]:
 
 
 def added(cell: str, extracted: Path, pins: Path, nets: list[str]) -> dict[str, tuple[float, float]]:
-    """Each net's extracted total in the cell, and what the primitives' own extractions give on its pins."""
+    """Each net's extracted total in the cell, and what its instances' own extractions give on its pins, or
+    on the instance's inner net for a name that carries the instance's prefix."""
     total = net_capacitance(Path(extracted) / f"{cell}.spice", cell, nets)
     own = dict.fromkeys(nets, 0.0)
     ports = {}
     for item in instances_of(pins):
+        source = Path(extracted) / f"{item['cell']}.spice"
+        prefix = INNER.format(item["name"])
+        inner = {net: net[len(prefix):] for net in nets if net.startswith(prefix)}
+        if inner:
+            found = net_capacitance(source, item["cell"], list(inner.values()))
+            for net, name in inner.items():
+                own[net] += found[name]
         if not set(item["nets"].values()) & set(nets):
             continue
         if item["cell"] not in ports:
-            ports[item["cell"]] = port_capacitance(Path(extracted) / f"{item['cell']}.spice", item["cell"])
+            ports[item["cell"]] = port_capacitance(source, item["cell"])
         for port, net in item["nets"].items():
             if net in own:
                 if port not in ports[item["cell"]]:
@@ -63,7 +76,7 @@ def judge(cell: str, extracted: Path, pins: Path) -> list[tuple[str, bool]]:
         apart = abs(top[first] - top[second])
         limit = bound(top[first], top[second])
         lines.append((f"{cell} {first}/{second}: the top level adds {top[first]:.2f} and {top[second]:.2f} fF, "
-                      f"{apart:.2f} fF apart (at most {limit:.2f}); the primitives give "
+                      f"{apart:.2f} fF apart (at most {limit:.2f}); the instances give "
                       f"{figures[first][1]:.2f} and {figures[second][1]:.2f} fF", apart <= limit))
     return lines
 
