@@ -80,9 +80,10 @@ drift: views
 	done
 	$(PY) -m guidra.bench.drift_table $(DRIFT_RUNS) > doc/drift_table.rst
 
-# the floorplan picture of doc/fdota.rst, instances as named boxes with the top-level wiring
+# the floorplan pictures of doc/fdota.rst, instances as named boxes with the top-level wiring
 pictures: views
 	klayout -zz -r doc/pictures/floorplan.py -rd gds=$(BUILD)/gds/fdota.gds -rd out=doc/pictures/fdota.png
+	klayout -zz -r doc/pictures/floorplan.py -rd gds=$(BUILD)/gds/fdota_g10.gds -rd out=doc/pictures/fdota_g10.png
 
 pending:
 	@cat signoff/pending

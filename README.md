@@ -11,7 +11,7 @@ A fresh machine needs two commands, run from the repository's root:
 | command | what it does |
 |---|---|
 | `make` | makes the venv `.venv` with the pinned dependencies and builds every layout and netlist from source |
-| `make test` | runs pytest (with the hand budget held against `signoff sim` on the schematic), the layout check on every built cell, the resistor-size check and the routing-symmetry check of `fdota` |
+| `make test` | runs pytest (with the hand budget held against `signoff sim` on the schematic), the layout check on every built cell, the resistor-size check and the routing-symmetry check of `fdota` and `fdota_g10` |
 
 `make drift` is run outside CI. It simulates the rows that hang on resistor values at every hot and cold corner with the `res_xhigh_po` bodies scaled for the corner's temperature, because ngspice leaves out their drift, and writes `doc/drift_table.rst` (`doc/fdota.rst`, Resistor drift).
 
@@ -69,7 +69,7 @@ One bench of the amplifier is run at one corner with `signoff sim`, which prints
 signoff sim signoff/fdota.toml supply --corner tt --schematic
 ```
 
-The benches are the `[[bench]]` entries of `signoff/fdota.toml`, and the corners are in `signoff/fdota.limits.toml`. `--schematic` simulates the schematic netlists; without it the laid-out cells (`fdota`, `fdota_rnet`) are simulated from their extracted netlists and `fdota_g10` from its schematic. The command also takes `--samples` for mismatch samples and `--at` for other values of a parameter (`--at vdd=1.62,1.98`). A run leaves `spec/table.md`, `spec/values.csv` and each run's deck and log. ngspice may also write its model-check log `bsim4v5.out`. Both `spec/` and `bsim4v5.out` are ignored by git.
+The benches are the `[[bench]]` entries of `signoff/fdota.toml`, and the corners are in `signoff/fdota.limits.toml`. `--schematic` simulates the schematic netlists; without it the cells (`fdota`, `fdota_rnet`, `fdota_g10`) are simulated from their extracted netlists. The command also takes `--samples` for mismatch samples and `--at` for other values of a parameter (`--at vdd=1.62,1.98`). A run leaves `spec/table.md`, `spec/values.csv` and each run's deck and log. ngspice may also write its model-check log `bsim4v5.out`. Both `spec/` and `bsim4v5.out` are ignored by git.
 
 ## Instances
 
@@ -106,7 +106,7 @@ The benches are the `[[bench]]` entries of `signoff/fdota.toml`, and the corners
 | row_switch_x | device_row | pfet_01v8 | power-down switch of one first-stage output, placed for `x1` and mirrored for `x2` | ntap in n-well |
 | row_cascode_p | device_row | pfet_01v8_lvt | PMOS cascode-bias diode 2/8 | ntap in n-well |
 
-The amplifier `fdota` is drawn from the instances above by `guidra/blocks/fdota_layout.py`, which places them in rows about a vertical axis and routes the top level with `guidra/route.py`. Its gain and loop rows are held on its extracted netlist. The gain-10 stage `fdota_g10` in `guidra/blocks/fdota.py` is a schematic until it is laid out, so its rows are held on the schematic and stay open in `signoff/pending`. `make pictures` redraws the floorplan picture of the datasheet from the GDS. The datasheet with every row at every corner and crossing is `doc/fdota.rst`, and the hand budget is `guidra/sizing.py`.
+The amplifier `fdota` is drawn from the instances above by `guidra/blocks/fdota_layout.py`, which places them in rows about a vertical axis and routes the top level with `guidra/route.py`. Its gain and loop rows are held on its extracted netlist. The gain-10 stage `fdota_g10` is drawn by `guidra/blocks/fdota_g10_layout.py`, with `fdota` placed above `fdota_rnet`, and every other row is held on its extracted netlist. `make pictures` redraws the floorplan pictures of the datasheet from the GDS. The datasheet with every row at every corner and crossing is `doc/fdota.rst`, and the hand budget is `guidra/sizing.py`.
 
 Areas and parameters of the primitives are in `doc/primitives.rst`, and the review of the plan in `doc/design_review.rst`. The crossings of the specification's ranges are run outside CI with `signoff/fdota_crossings.toml`.
 
