@@ -172,6 +172,17 @@ def test_block_with_a_device_of_its_own(tmp_path, devices):
     assert faults == ["poly drawn in the block itself, outside every primitive"]
 
 
+def test_block_with_an_ntap_band_of_its_own(tmp_path, devices):
+    parts = [cases.generate(cases.PAIR, tmp_path, devices)]
+    assert check(cases.block(tmp_path, parts, band="ntap")) == []
+
+
+def test_block_with_a_ptap_band_of_its_own(tmp_path, devices):
+    parts = [cases.generate(cases.PAIR, tmp_path, devices)]
+    faults = check(cases.block(tmp_path, parts, band="ptap"))
+    assert faults == ["tap drawn in the block itself, outside every primitive"]
+
+
 @pytest.mark.parametrize("instances", [[], None, [{"cell": 3}]])
 def test_block_without_readable_instances_fails(tmp_path, devices, instances):
     manifest = cases.block(tmp_path, [cases.generate(cases.PAIR, tmp_path, devices)])

@@ -596,10 +596,18 @@ def block_faults(gds: Path, manifest: dict, path: Path) -> list[str]:
     top = layout.cell(manifest["cell"])
     if top is None:
         raise CheckError(f"{gds}: no cell named {manifest['cell']}")
+
+    def own(name):
+        index = layout.find_layer(*LAYERS[name])
+        return db.Region() if index is None else db.Region(top.shapes(index))
+
+    # an n-tap in the block's own n-well ties that well, and is no device
+    ties = own("nwell") & own("nsdm")
     for name in DEVICE_LAYERS:
-        number, datatype = LAYERS[name]
-        index = layout.find_layer(number, datatype)
-        if index is not None and not top.shapes(index).is_empty():
+        drawn = own(name)
+        if name == "tap":
+            drawn -= ties
+        if not drawn.is_empty():
             faults.append(f"{name} drawn in the block itself, outside every primitive")
     return faults
 

@@ -105,6 +105,25 @@ class GuardRing:
         return pin
 
 
+def draw_band(cell: db.Cell, kind: str, x0: float, x1: float, y: float, width: float = 0.6) -> db.DBox:
+    """A straight tap of a ring's build, centred on y, and return the box of its met1."""
+    implant = "psdm" if kind == "ptap" else "nsdm"
+    y0, y1 = y - width / 2, y + width / 2
+    for name in ("tap", "li", "met1"):
+        box = draw.rect(cell, name, x0, y0, x1, y1)
+    draw.rect(cell, implant, x0 - IMPLANT_ENCLOSURE, y0 - IMPLANT_ENCLOSURE, x1 + IMPLANT_ENCLOSURE,
+              y1 + IMPLANT_ENCLOSURE)
+    half = width / 2
+    for x in draw.spread(x0 + half, x1 - half, draw.LICON, draw.LICON_SPACE):
+        draw.square(cell, "licon", x, y, draw.LICON)
+    for x in draw.spread(x0 + half, x1 - half, draw.MCON, draw.MCON_SPACE):
+        draw.square(cell, "mcon", x, y, draw.MCON)
+    if kind == "ntap":
+        draw.rect(cell, "nwell", x0 - NWELL_ENCLOSURE, y0 - NWELL_ENCLOSURE, x1 + NWELL_ENCLOSURE,
+                  y1 + NWELL_ENCLOSURE)
+    return box
+
+
 @dataclass(frozen=True)
 class RingCell:
     name: str

@@ -8,7 +8,7 @@ import klayout.db as db
 from guidra import draw, views
 from guidra.primitives import cap_array, cascode_mirror, device_row, diff_pair, module_for, pnp_array, rows
 from guidra.primitives.device_row import RowDevice
-from guidra.primitives.guard_ring import GuardRing
+from guidra.primitives.guard_ring import GuardRing, draw_band
 
 PAIR = diff_pair.DiffPair("case_pair", "nfet_01v8", w=1.0, l=0.5, fingers=2)
 PPAIR = diff_pair.DiffPair("case_ppair", "pfet_01v8_lvt", w=1.0, l=0.5, fingers=2)
@@ -156,7 +156,8 @@ def untie_dummies(manifest: Path) -> Path:
     return edit_top(manifest, change)
 
 
-def block(folder: Path, parts: list, name: str = "case_block", device_in_top: bool = False) -> Path:
+def block(folder: Path, parts: list, name: str = "case_block", device_in_top: bool = False,
+          band: str | None = None) -> Path:
     """A block of the generated cells side by side, each an instance of its own cell, as the fdota build draws one."""
     ly = draw.new_layout()
     top = ly.create_cell(name)
@@ -174,6 +175,8 @@ def block(folder: Path, parts: list, name: str = "case_block", device_in_top: bo
         x += box.width() + 5.0
     if device_in_top:
         draw.rect(top, "poly", x, 0.0, x + 0.15, 1.0)
+    if band:
+        draw_band(top, band, 0.0, x, -3.0)
     draw.write_gds(ly, folder / "gds" / f"{name}.gds")
     draw.write_json(folder / "pins" / f"{name}.json", {"cell": name, "primitive": "block", "instances": placed,
                                                       "ports": [], "size_um": [x, 1.0]})
