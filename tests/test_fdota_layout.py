@@ -98,3 +98,30 @@ def test_every_ring_is_tied_to_its_rail(drawn):
 def test_build_is_repeatable(drawn, tmp_path):
     again = fdota_layout.route_block(ROOT / "build", fdota.fdota())
     assert again.pins == drawn.pins
+
+
+def test_rows_of_ptap_cells_are_parted_by_an_nwell_band(drawn):
+    gaps = fdota_layout.guarded_gaps(drawn.placed)
+    assert gaps == [0, 1, 2, 3, 4]
+    layout = drawn.layout
+    top = layout.cell("fdota")
+    wells = db.Region(top.shapes(layout.find_layer(*LAYERS["nwell"])))
+    ties = wells & db.Region(top.shapes(layout.find_layer(*LAYERS["tap"])))
+    for gap in gaps:
+        below = [drawn.placed[name].box for name in _row(gap)]
+        above = [drawn.placed[name].box for name in _row(gap + 1)]
+        low = max(box.top for box in below)
+        high = min(box.bottom for box in above)
+        left = min(box.left for box in below + above)
+        right = max(box.right for box in below + above)
+        across = db.Region(db.Box(round(left * 1000), round(low * 1000), round(right * 1000), round(high * 1000)))
+        # no stretch of open substrate runs from one row to the other
+        for polygon in (across - wells).each():
+            box = polygon.bbox()
+            assert not (box.bottom <= across.bbox().bottom and box.top >= across.bbox().top), gap
+        assert not (ties & across).is_empty(), gap
+
+
+def _row(index):
+    left, centre, right = fdota_layout.ROWS[index]
+    return (*left, centre, *right)

@@ -7,6 +7,7 @@ import klayout.db as db
 
 from .. import draw, route, views
 from ..pdk import LAYERS as KIT_LAYERS
+from ..primitives.guard_ring import draw_band
 from ..route import LAYERS as LAYER_OF, PITCH, Grid, RouteError
 from .fdota import PORTS
 
@@ -42,6 +43,15 @@ STRAP_WIDTH = 3.0
 VIA4 = 0.8
 VIA4_PAD_M4 = 1.2
 TAP_STEP = 6
+
+# Magic's resistance extraction takes the open substrate between two rows of p-tap rings for one sheet,
+# which joins the rings and bodies of every row into one dense mesh on vss. An n-well band on vdd across
+# each such gap parts the substrate there, and a met1 spine at either edge ties the bands to the lowest
+# vdd strap.
+BAND_WIDTH = 0.6
+BAND_INSET = 0.5
+SPINE_WIDTH = 1.0
+VIA3 = 0.2
 
 # ports led to the bottom edge, at these distances left (-) and right (+) of the axis
 EDGE_PORTS = {"inp": -12.0, "inn": 12.0, "outp": -28.0, "outn": 28.0, "cmsp": -44.0, "cmsn": 44.0,
@@ -314,6 +324,7 @@ def route_block(out: Path, module) -> Drawn:
 
     # supply straps and their taps
     straps = {}
+    strap_taps = {}
     for supply, gaps in STRAPS.items():
         net = grid.net(supply)
         for gap in gaps:
@@ -334,6 +345,7 @@ def route_block(out: Path, module) -> Drawn:
             if not taps:
                 raise RouteError(f"the {supply} strap at y = {y} has no room for a tap")
             net.tree.update(taps)
+            strap_taps[supply, gap] = [grid.xy(node) for node in taps]
 
     # straps of one supply joined at both edges; the supplies' straps do not interleave
     for supply, boxes in straps.items():
@@ -341,6 +353,8 @@ def route_block(out: Path, module) -> Drawn:
         high = max(box.top for box in boxes)
         draw.rect(top, "met5", area.left, low, area.left + STRAP_WIDTH, high)
         draw.rect(top, "met5", area.right - STRAP_WIDTH, low, area.right, high)
+
+    guard_bands(top, grid, placed, area, strap_taps["vdd", min(STRAPS["vdd"])])
 
     # terminals
     depths = {item.name: staircase(item, item.pins["ports"]) for item in placed.values()}
@@ -430,6 +444,39 @@ def route_block(out: Path, module) -> Drawn:
          "mirror": item.trans.is_mirror(), "nets": wired[item.name][1]} for item in placed.values()], "ports": ports,
         "size_um": [round(area.width(), 3), round(area.height(), 3)], "wiring": wiring(grid)}
     return Drawn(ly, pins, grid, placed)
+
+
+def guarded_gaps(placed: dict) -> list[int]:
+    """Gaps between two rows whose every cell sits in a p-tap ring."""
+    kinds = [{placed[name].pins["ring"] for name in (*left, centre, *right)} for left, centre, right in ROWS]
+    return [index for index in range(len(ROWS) - 1) if kinds[index] == kinds[index + 1] == {"ptap"}]
+
+
+def guard_bands(top: db.Cell, grid: Grid, placed: dict, area: db.DBox, taps: list) -> None:
+    """Draw the n-well bands and their spines, each spine up to the outermost tap of a vdd strap."""
+    ys = [strap_y(placed, gap) for gap in guarded_gaps(placed)]
+    if not ys:
+        return
+    for y in ys:
+        draw_band(top, "ntap", area.left + BAND_INSET, area.right - BAND_INSET, y, BAND_WIDTH)
+
+    # via stacks up to the strap's met4 pad, their grid nodes held for vdd before any routing
+    vdd = grid.net("vdd")
+    half = SPINE_WIDTH / 2
+    for x, y in (taps[0], taps[-1]):
+        draw.rect(top, "met1", x - half, min(ys) - BAND_WIDTH / 2, x + half, y + half)
+        draw.via1(top, x, y)
+        draw.via2(top, x, y)
+        draw.square(top, "met3", x, y, route.PAD)
+        draw.square(top, "via3", x, y, VIA3)
+        i, j = grid.column(x), grid.row(y)
+        for k in (0, 1):
+            for di in (-1, 0, 1):
+                for dj in (-1, 0, 1):
+                    node = grid.node(i + di, j + dj, k)
+                    if grid.owner[node] != route.FREE:
+                        raise RouteError(f"the vdd spine at x = {x} has no room for its vias at y = {y}")
+                    grid.owner[node] = vdd.index
 
 
 def strap_y(placed: dict, gap: int) -> float:

@@ -108,6 +108,8 @@ The benches are the `[[bench]]` entries of `signoff/fdota.toml`, and the corners
 
 The amplifier `fdota` is drawn from the instances above by `guidra/blocks/fdota_layout.py`, which places them in rows about a vertical axis and routes the top level with `guidra/route.py`. Its gain and loop rows are held on its extracted netlist. The gain-10 stage `fdota_g10` in `guidra/blocks/fdota.py` is a schematic until it is laid out, so its rows are held on the schematic and stay open in `signoff/pending`. `make pictures` redraws the floorplan picture of the datasheet from the GDS. The datasheet with every row at every corner and crossing is `doc/fdota.rst`, and the hand budget is `guidra/sizing.py`.
 
+Every gap between two rows of p-tap cells holds an n-well band on `vdd`, tied by a met1 spine at either edge to the lowest `vdd` strap. Without the bands, Magic's resistance extraction takes the substrate between the rows for one sheet and joins the rings and bodies of all those rows into one dense mesh of resistors on `vss`.
+
 Areas and parameters of the primitives are in `doc/primitives.rst`, and the review of the plan in `doc/design_review.rst`. The crossings of the specification's ranges are run outside CI with `signoff/fdota_crossings.toml`.
 
 ## Own instances
