@@ -10,6 +10,10 @@ cvo vocm 0 1p
 clp outp 0 2p
 cln outn 0 2p
 
+* the extracted fdota_g10 has some 50,000 resistor pieces; klu solves that matrix many times
+* faster than the default sparse solver, to the same figures
+.option klu
+
 .control
 * the kit resistor's expression has false solutions, and with en low the cmfb tails float between
 * off devices, so a point that draws more than 1 uA or has an output outside the rails is solved

@@ -21,6 +21,10 @@ cln outn 0 2p
 .nodeset v(xdut.xamp.x1)={vdd-0.57} v(xdut.xamp.x2)={vdd-0.57} v(xdut.xamp.start)=0
 .nodeset v(xdut.inp)=0.9 v(xdut.inn)=0.9 v(outp)={vdd/2} v(outn)={vdd/2}
 
+* the extracted fdota_g10 has some 50,000 resistor pieces; klu solves that matrix many times
+* faster than the default sparse solver, to the same figures
+.option klu
+
 .control
 * a plain newton start can settle on a false solution with the resistor string hundreds of
 * volts off; such a point is outside the rails, and source stepping then finds the real one.

@@ -14,6 +14,10 @@ cln outn 0 2p
 * trapezoidal integration jumped to a state outside the rails at sf_hot_high; gear does not
 .option method=gear
 
+* the extracted fdota_g10 has some 50,000 resistor pieces; klu solves that matrix many times
+* faster than the default sparse solver, to the same figures
+.option klu
+
 .control
 * the kit resistor's expression has false solutions. a starting point with en low that draws
 * more than 1 uA or has an output outside the rails is one, and source stepping solves it again.

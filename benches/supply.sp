@@ -13,6 +13,10 @@ clp outp 0 2p
 cln outn 0 2p
 .option method=gear
 
+* the extracted fdota_g10 has some 50,000 resistor pieces; klu solves that matrix many times
+* faster than the default sparse solver, to the same figures
+.option klu
+
 .control
 * the kit resistor's expression has false solutions. a starting point with en low that draws
 * more than 1 uA or has an output outside the rails is one, and source stepping solves it again.
