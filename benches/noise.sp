@@ -25,9 +25,8 @@ cln outn 0 2p
 * voltage, no thermal noise, so guidra.bench.noise puts 4kT/R back across every unit in this file
 .include bodies.spice
 
-* the extracted fdota_g10 has some 50,000 resistor pieces; klu solves that matrix many times
-* faster than the default sparse solver, to the same figures
-.option klu
+* the sparse solver stays, unlike the other fdota_g10 benches, because ngspice 45 refuses a noise
+* analysis under klu
 
 .control
 * a plain newton start can settle on a false solution with the resistor string hundreds of

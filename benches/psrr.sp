@@ -4,11 +4,11 @@ xdut vip vin outp outn vocm en vdd vss fdota_g10
 vdd vdd 0 dc {vdd} ac 0
 vss vss 0 0
 ven en 0 {vdd}
-* one source drives the input difference, half to each side about the common-mode source
-vsig sig 0 dc 0 ac 1
+* half the input difference on each side, in opposite phase, about the common-mode source. klu
+* found no operating point on the extracted netlist with controlled sources driving the inputs
 vcm cm 0 dc 0.9 ac 0
-evp vip cm sig 0 0.5
-evn vin cm sig 0 -0.5
+vdp vip cm dc 0 ac 0.5
+vdn vin cm dc 0 ac 0.5 180
 cvo vocm 0 1p
 clp outp 0 2p
 cln outn 0 2p
@@ -41,7 +41,8 @@ if off_rails > 0
   echo failed run: the operating point is outside the rails or draws more than 1 mA after source stepping
 else
   ac lin 1 500 500
-  alter @vsig[acmag] = 0
+  alter @vdp[acmag] = 0
+  alter @vdn[acmag] = 0
   alter @vdd[acmag] = 1
   ac lin 1 500 500
   let gain_dm = mag(ac1.v(outp) - ac1.v(outn))
