@@ -3,7 +3,7 @@ residual: 500 Hz differential residual of fdota_g10 for a 100 mV common-mode ton
 xdut vip vin outp outn vocm en vdd vss fdota_g10
 vdd vdd 0 {vdd}
 vss vss 0 0
-* powered up from en low, then two periods of the tone from 40 us
+* powered up from en low, then one period of the tone from 40 us
 ven en 0 pwl(0 0 1u 0 1.01u {vdd})
 vcm vip 0 sin(0.9 0.1 500 40u)
 vtie vin vip 0
@@ -33,7 +33,7 @@ end
 let sane = 0
 foreach step 2u 0.5u
   if sane = 0
-    tran 2u 4.04m 0 $step
+    tran 2u 2.04m 0 $step
     let last = length(time) - 1
     let lowest = (vecmin(v(outp)) lt vecmin(v(outn)) ? vecmin(v(outp)) : vecmin(v(outn)))
     let highest = (vecmax(v(outp)) gt vecmax(v(outn)) ? vecmax(v(outp)) : vecmax(v(outn)))
@@ -47,11 +47,11 @@ if sane = 0
 else
   linearize v(outp) v(outn)
   wrdata residual.txt v(outp) v(outn)
-  * the window starts with the tone and holds two whole periods at the 2 us step; a last point
+  * the window starts with the tone and holds one whole period at the 2 us step; a last point
   * one period on would repeat the first and let the output offset leak into the sum
   let step = time[1] - time[0]
   let first = 40e-6 / step
-  let stop = first + 2 / (500 * step) - 1
+  let stop = first + 1 / (500 * step) - 1
   let t = time[first,stop]
   let vod = v(outp)[first,stop] - v(outn)[first,stop]
   let phase = 2 * pi * 500 * (t - 40e-6)

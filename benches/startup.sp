@@ -30,7 +30,7 @@ if false_start > 0
   option noopiter
 end
 let sane = 0
-foreach step 20n 5n
+foreach step 100n 10n
   if sane = 0
     tran 10n 101u 0 $step
     let last = length(time) - 1
@@ -48,9 +48,22 @@ else
   let edge = 1.005e-6
   let fp = v(outp)[length(time) - 1]
   let fn = v(outn)[length(time) - 1]
-  let off_p = time * (abs(v(outp) - fp) gt 1e-3)
-  let off_n = time * (abs(v(outn) - fn) gt 1e-3)
-  let settle = (vecmax(off_p) > vecmax(off_n) ? vecmax(off_p) : vecmax(off_n)) - edge
+
+  * the last exit from the 1 mV band is interpolated between the time points on either side of
+  * it, because the last point outside alone reads up to one 100 ns step early
+  let index = vector(length(time))
+  let k = vecmax(index * (abs(v(outp) - fp) gt 1e-3))
+  let outside = v(outp)[k] - fp
+  let inside = v(outp)[k + 1] - fp
+  let band = outside gt 0 ? 1e-3 : -1e-3
+  let cross_p = time[k] + (time[k + 1] - time[k]) * (outside - band) / (outside - inside)
+  let k = vecmax(index * (abs(v(outn) - fn) gt 1e-3))
+  let outside = v(outn)[k] - fn
+  let inside = v(outn)[k + 1] - fn
+  let band = outside gt 0 ? 1e-3 : -1e-3
+  let cross_n = time[k] + (time[k + 1] - time[k]) * (outside - band) / (outside - inside)
+  let settle = (cross_p > cross_n ? cross_p : cross_n) - edge
+
   let vod = fp - fn
   let cm_error = (fp + fn) / 2 - v(vocm)[length(time) - 1]
   let idd_end = -i(vdd)[length(time) - 1]

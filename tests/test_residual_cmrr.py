@@ -62,8 +62,8 @@ def fitted_amplitude(path, start: float, stop: float) -> float:
 def test_residual_against_a_fitted_sine(two_samples, sample):
     folder = two_samples / "residual" / f"tt_sample_{sample}"
     residual = value(folder / "run.log", "vres_uv")
-    # the last one and a half periods, which is no whole number of periods
-    fitted = fitted_amplitude(folder / "residual.txt", 1.04e-3, 4.04e-3) * 1e6
+    # the last three quarters of the period, which is no whole number of periods
+    fitted = fitted_amplitude(folder / "residual.txt", 0.54e-3, 2.04e-3) * 1e6
     assert residual == pytest.approx(fitted, rel=0.05)
 
 
