@@ -25,6 +25,9 @@ cln outn 0 2p
 * voltage, no thermal noise, so guidra.bench.noise puts 4kT/R back across every unit in this file
 .include bodies.spice
 
+* the sparse solver stays, unlike the other fdota_g10 benches, because ngspice 45 refuses a noise
+* analysis under klu
+
 .control
 * a plain newton start can settle on a false solution with the resistor string hundreds of
 * volts off; such a point is outside the rails, and source stepping then finds the real one.
