@@ -52,17 +52,16 @@ else
   * the last exit from the 1 mV band is interpolated between the time points on either side of
   * it, because the last point outside alone reads up to one 100 ns step early
   let index = vector(length(time))
-  let k = vecmax(index * (abs(v(outp) - fp) gt 1e-3))
-  let outside = v(outp)[k] - fp
-  let inside = v(outp)[k + 1] - fp
-  let band = outside gt 0 ? 1e-3 : -1e-3
-  let cross_p = time[k] + (time[k + 1] - time[k]) * (outside - band) / (outside - inside)
-  let k = vecmax(index * (abs(v(outn) - fn) gt 1e-3))
-  let outside = v(outn)[k] - fn
-  let inside = v(outn)[k + 1] - fn
-  let band = outside gt 0 ? 1e-3 : -1e-3
-  let cross_n = time[k] + (time[k + 1] - time[k]) * (outside - band) / (outside - inside)
-  let settle = (cross_p > cross_n ? cross_p : cross_n) - edge
+  let settle = 0 - edge
+  foreach node outp outn
+    let deviation = v($node) - v($node)[length(time) - 1]
+    let k = vecmax(index * (abs(deviation) gt 1e-3))
+    if abs(deviation[k]) gt 1e-3
+      let band = deviation[k] gt 0 ? 1e-3 : -1e-3
+      let leaves = time[k] + (time[k + 1] - time[k]) * (deviation[k] - band) / (deviation[k] - deviation[k + 1])
+      let settle = (leaves - edge gt settle ? leaves - edge : settle)
+    end
+  end
 
   let vod = fp - fn
   let cm_error = (fp + fn) / 2 - v(vocm)[length(time) - 1]
