@@ -55,7 +55,7 @@ Findings R1 to R10 come from Design review of the plan, which was written before
    * - R9
      - The CI work had no time budget and counted 47 to 63 minutes on two cores.
      - moderate
-     - The residual bench runs two 500 Hz periods at a 2 us step, each fault rebuilds only what it touches, both sign-off runs start at once and ``.ci/run`` prints each phase's time.
+     - The residual bench runs one 500 Hz period at a 2 us step, each fault rebuilds only what it touches, both sign-off runs start at once and ``.ci/run`` prints each phase's time.
      - ``.ci/run`` phase times
    * - R10
      - Hand constants were off: the output pole, the PMOS pair's mismatch (15.4 mV um), the resistor unit (108.8 kohm) and the MiM density (2.00 fF/um2).

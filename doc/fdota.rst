@@ -264,7 +264,7 @@ The table gives every row that the schematic is held to, at the eleven corners o
 
 ``fullscale_gain`` and ``fullscale_common_mode`` are the project's own rows for the full-scale input, from case C1 of ``doc/design_review.rst``. Both are judged at nominal. Over 40 mismatch samples at tt, the run on commit 4451544 above put the output common mode up to 51.5 mV from ``vocm`` (sigma 13.0 mV, mean 21.5 mV, 22 samples over 20 mV) and the gain error up to 5.65 %, which counts the input offset that ``offset_sigma`` holds. On commit 012d9f0, before the diode branch, the same command gave 48.9 mV (sigma 13.3 mV, 18 samples over 20 mV) and 4.22 %. The common-mode spread is open in ``signoff/pending`` as ``open:fullscale_mismatch`` and its cause is not analysed yet.
 
-The start-up bench starts from the operating point with ``en`` low, raises ``en`` at 1 us, runs 100 us with 1 pF on ``vocm`` and 2 pF on each output, and takes the time until both outputs stay within 1 mV of their final values. It prints 999 unless the final differential output is within 2 % of 100 mV, the output common mode within 20 mV of ``vocm`` and the supply current above 5 uA.
+The start-up bench starts from the operating point with ``en`` low, raises ``en`` at 1 us, runs 100 us with 1 pF on ``vocm`` and 2 pF on each output, and takes the time until both outputs stay within 1 mV of their final values. It runs at a maximum step of 100 ns, and the last exit from the 1 mV band is interpolated between the two time points about it. It prints 999 unless the final differential output is within 2 % of 100 mV, the output common mode within 20 mV of ``vocm`` and the supply current above 5 uA.
 
 Layout
 ------
@@ -696,9 +696,9 @@ The stretch rows are printed and gate nothing. Every one of them is met on the s
      - fs_hot_low
      - at most 100 nA
 
-The CMRR bench drives the input difference and then the input common mode at 500 Hz and takes the ratio of the two differential output gains. The residual bench reproduces the balancing test of the paper (section V): after power-up it applies a 100 mV, 500 Hz tone to both inputs for two periods at a 2 us step and takes the 500 Hz component of the differential output by a discrete Fourier sum. A 100 mV tone at a closed-loop CMRR of C dB leaves 100 mV x 10 / 10^(C/20), so 1 mV is the same 60 dB. The worst CMRR sample lies close to what the resistor array alone gives at its own worst sample (0.546 % common-mode to differential gain in ``fdota_rnet`` is 65.3 dB at a gain of 10), so the amplifier's own mismatch adds little. The power-down current is leakage with ``en`` low, highest at fs_hot_low.
+The CMRR bench drives the input difference and then the input common mode at 500 Hz and takes the ratio of the two differential output gains. The residual bench reproduces the balancing test of the paper (section V): after power-up it applies a 100 mV, 500 Hz tone to both inputs for one period at a 2 us step and takes the 500 Hz component of the differential output by a discrete Fourier sum. A 100 mV tone at a closed-loop CMRR of C dB leaves 100 mV x 10 / 10^(C/20), so 1 mV is the same 60 dB. The worst CMRR sample lies close to what the resistor array alone gives at its own worst sample (0.546 % common-mode to differential gain in ``fdota_rnet`` is 65.3 dB at a gain of 10), so the amplifier's own mismatch adds little. The power-down current is leakage with ``en`` low, highest at fs_hot_low.
 
-The Fourier sum runs over exactly two periods, the 2000 points from the start of the tone, and the bench prints the number of periods in its window (``window_periods``). Until commit c0a9cbc the window held 2001 points, so its last point repeated the first and about 1/1000 of the output offset leaked into the sum. That was the floor of about 20 uV that the residual bench showed before. ``tests/test_residual_cmrr.py`` checks that the window holds whole periods and holds the figure of two samples within 5 % of a sine fitted by least squares, with an offset and a drift, over the last one and a half periods of the same run, and within 1 dB of the CMRR bench. In the run on commit c0a9cbc all 40 samples at tt agreed with the CMRR bench within 0.06 dB, and in the run on commit 4451544 within 0.093 dB.
+The Fourier sum runs over exactly one period, the 1000 points from the start of the tone, and the bench prints the number of periods in its window (``window_periods``). Until commit c0a9cbc the window of two periods held 2001 points, so its last point repeated the first and about 1/1000 of the output offset leaked into the sum. That was the floor of about 20 uV that the residual bench showed before. ``tests/test_residual_cmrr.py`` checks that the window holds whole periods and holds the figure of two samples within 5 % of a sine fitted by least squares, with an offset and a drift, over the last three quarters of the period in the same run, and within 1 dB of the CMRR bench. In the run on commit c0a9cbc all 40 samples at tt agreed with the CMRR bench within 0.06 dB, and in the run on commit 4451544 within 0.093 dB.
 
 .. list-table:: Residual against the CMRR bench and a fitted sine, tt, commit c0a9cbc
    :header-rows: 1
@@ -1403,4 +1403,194 @@ Simulator notes
 
 The kit's ``res_xhigh_po`` body has a voltage coefficient, 1 - bp2 + bp2 sqrt(1 + (bq2 V Efac)^2) with bp2 negative, that crosses zero a few hundred volts across a unit. A plain Newton start can settle on a false operating point with the resistor string hundreds of volts off, and gmin or source stepping can drive the same expression out of range, which is an ngspice error. The supply, offset, full-scale and start-up benches therefore power the amplifier up from its ``en``-low state in a transient with Gear integration (trapezoidal integration jumped out of the rails at sf_hot_high). The loop benches need an operating point, so ``signoff/fdota.toml`` turns gmin stepping off, the benches give node hints, and a point outside the rails is solved again by source stepping. The hints cover every node at a resistor body too (``rb``, ``za``, ``zb``, ``vtop``, ``vocm`` and the CMFB tails). With the devices in rows and hints at the bias nodes only, the first Newton step overflowed the body expression of R_B at sf_cold_low and of Rz at ss_cold_low, which voided those runs although they printed the right figures.
 
-A transient bench first solves its starting point with ``en`` low. A point that draws more than 1 uA or has an output outside the rails is a false solution, met at a few mismatch samples of the offset and residual benches (Resistor drift), and it is solved again by source stepping. A run that ends in a false state is reported as a failed run and prints no figure, so its row reads as not measured and fails. A transient bench counts a run as false when either output leaves the rails by more than 0.1 V at any time or the supply current ends above 1 mA, and it runs once more from a source-stepped start at a finer maximum step first (10 ns in place of 100 ns, 5 ns in place of 20 ns for the start-up, 0.5 us in place of 2 us for the residual). An ngspice error in the first try, such as a time step too small, still voids the run, so the second try serves runs that finish in a false state. The residual bench also sets 1 Tohm from every node to ground (``rshunt``), because at its 2 us step the enable edge stopped mismatch sample 12 at ff_cold_high_rhi on a time step too small, which voids the run; in a hand run of that sample's deck it moved the residual by 0.004 % (92.4841 uV with it, 92.4876 uV from the second try without it), and ``tests/test_residual_cmrr.py`` keeps the sample as a case, on the netlists of commit 012d9f0 for the same reason as sample 27 (Resistor drift). An operating-point bench counts a point as false when an output or the feedback node is outside the rails or more than 1 mA is drawn after source stepping. ``tests/test_failed_runs.py`` plants an ideal source that holds ``outp`` 0.11 V under ``vss`` (just past the margin), one at 0.09 V (just inside), 1.7 kohm across the supply (just over 1 mA) and 2.2 kohm (0.82 mA) in the schematic of ``fdota`` and runs every ``fdota_g10`` bench on each.
+A transient bench first solves its starting point with ``en`` low. A point that draws more than 1 uA or has an output outside the rails is a false solution, met at a few mismatch samples of the offset and residual benches (Resistor drift), and it is solved again by source stepping. A run that ends in a false state is reported as a failed run and prints no figure, so its row reads as not measured and fails. A transient bench counts a run as false when either output leaves the rails by more than 0.1 V at any time or the supply current ends above 1 mA, and it runs once more from a source-stepped start at a finer maximum step first (10 ns in place of 100 ns, 0.5 us in place of 2 us for the residual). An ngspice error in the first try, such as a time step too small, still voids the run, so the second try serves runs that finish in a false state. The residual bench also sets 1 Tohm from every node to ground (``rshunt``), because at its 2 us step the enable edge stopped mismatch sample 12 at ff_cold_high_rhi on a time step too small, which voids the run; in a hand run of that sample's deck it moved the residual by 0.004 % (92.4841 uV with it, 92.4876 uV from the second try without it), and ``tests/test_residual_cmrr.py`` keeps the sample as a case, on the netlists of commit 012d9f0 for the same reason as sample 27 (Resistor drift). An operating-point bench counts a point as false when an output or the feedback node is outside the rails or more than 1 mA is drawn after source stepping. ``tests/test_failed_runs.py`` plants an ideal source that holds ``outp`` 0.11 V under ``vss`` (just past the margin), one at 0.09 V (just inside), 1.7 kohm across the supply (just over 1 mA) and 2.2 kohm (0.82 mA) in the schematic of ``fdota`` and runs every ``fdota_g10`` bench on each.
+
+Once ``fdota_g10`` is laid out, its rows are held on its extracted netlist, which contains some 49,000 resistor pieces and 4,800 capacitors. Its benches were timed on a stand-in for that netlist, the extracted ``fdota`` and the extracted ``fdota_rnet`` under the schematic ``fdota_g10``, with ``signoff sim signoff/fdota.toml BENCH --schematic -D netlists=DIR --out DIR/runs/NAME``, where DIR holds the stand-in. Each time is the wall time of one ngspice run, from the writing of its deck to the last line of its log, with two to four runs sharing the machine.
+
+Every ``fdota_g10`` bench except the noise bench selects the KLU solver. ngspice 45 refuses a noise analysis under KLU ("Noise simulation is not (yet) supported with 'option KLU'"), so ``benches/noise.sp`` keeps the sparse solver. With the two controlled sources that drove the inputs, KLU found no operating point for the CMRR and PSRR benches: Newton and source stepping failed, and the transient operating point ran for more than 14 minutes before the runs were stopped. Those benches therefore drive each input from its own source, half the difference in opposite phase about the common-mode source. The table compares one run of each bench at tt without KLU (commit cac74c8) and with it (commit aab05ee, and 49ab8e9 for the CMRR and PSRR benches). The mismatch benches were run with ``--corner tt --samples 2 -j 2``, and the others with ``--corner tt``. Apart from two, every figure that the benches print is the same with KLU to every digit. The power-down current moved by 8 fA, below ngspice's default current tolerance of 1 pA, and the residual of sample 1, under 1 uV on outputs near 0.9 V, moved by 0.05 nV.
+
+.. list-table:: KLU on the stand-in, tt
+   :header-rows: 1
+
+   * - bench
+     - figure
+     - sparse
+     - KLU
+     - time, sparse (s)
+     - time, KLU (s)
+   * - supply
+     - idd_ua
+     - 31.468
+     - 31.468
+     - 183
+     - 22
+   * - startup
+     - settle_us
+     - 6.00634
+     - 6.00634
+     - 1,594
+     - 182
+   * - fullscale
+     - gain_error_pct
+     - 0.369722
+     - 0.369722
+     - 177
+     - 24
+   * - powerdown
+     - ipd_na
+     - 0.523139
+     - 0.523147
+     - 11
+     - 4
+   * - offset
+     - vos_mv, samples 1 and 2
+     - 1.1604, 0.441561
+     - 1.1604, 0.441561
+     - 180, 175
+     - 27, 27
+   * - cmrr
+     - cmrr_db, samples 1 and 2
+     - 120.907, 95.5413
+     - 120.907, 95.5413
+     - 26, 25
+     - 8, 9
+   * - psrr
+     - psrr_db, samples 1 and 2
+     - 85.5164, 97.4151
+     - 85.5164, 97.4151
+     - 20, 20
+     - 9, 9
+   * - residual
+     - vres_uv, samples 1 and 2
+     - 0.898107, 16.6763
+     - 0.898152, 16.6763
+     - 935, 946
+     - 143, 145
+   * - noise
+     - vn_nv
+     - 71.7581
+     - refused
+     - 25
+     -
+
+The start-up bench runs at a maximum step of 100 ns with a retry at 10 ns, in place of 20 ns and 5 ns. The last point outside the 1 mV band alone would read up to one step early, so the bench interpolates the exit from the band between the points on either side of it. The residual bench sums one period of the tone in place of two and stops at 2.04 ms. Both cuts were run at the old setting (commit 49ab8e9) and at the new one (commit c40fffd), the start-up bench at all eleven corners (``--corner`` with every corner named, ``-j 2``) and the residual bench over all 40 samples (``--corner tt --samples 40 -j 2``). Commit 7a3364d, which leaves out the interpolation for an output that never leaves the band, prints the same start-up figures at tt and ss_cold_low. The start-up time is longest at ss_cold_low. It moved by at most 0.72 % at any corner (fs_hot_low, 5.759 to 5.801 us). The residual moved by 0.048 % at sample 1, whose residual is under 1 uV, and by 0.0006 % at sample 2, and the other 38 samples printed the same six digits. Sample 18 is the worst on the schematic. Sample 38 is the worst on the stand-in, and at 1007.38 uV it is over the 1000 uV of the stretch row ``residual_500hz``. On the schematic at the eleven corners (commits cac74c8 and c40fffd) the start-up time moved by at most 0.78 % (ss_hot_high_rlo) and by 0.10 % at its worst corner, ff_cold_high_rhi (7.0779 to 7.0707 us). There the power-down current moved in its fifth digit, by at most 40 fA, and the supply and full-scale figures did not move. The 40 samples at tt of the offset, CMRR, PSRR and residual benches printed the same figures to every digit on the schematic before and after, sample 18 with the worst residual of 579.496 uV among them.
+
+.. list-table:: Start-up step and residual window on the stand-in
+   :header-rows: 1
+
+   * - bench
+     - corner or sample
+     - figure, old
+     - figure, new
+     - time, old (s)
+     - time, new (s)
+   * - startup
+     - tt
+     - 6.00634 us
+     - 5.97526 us
+     - 205
+     - 65
+   * - startup
+     - ss_cold_low
+     - 7.72092 us
+     - 7.71605 us
+     - 199
+     - 61
+   * - residual
+     - tt, sample 38
+     - 1007.38 uV
+     - 1007.38 uV
+     - 128
+     - 76
+   * - residual
+     - tt, sample 18
+     - 343.436 uV
+     - 343.436 uV
+     - 149
+     - 90
+   * - residual
+     - tt, sample 10
+     - 500.167 uV
+     - 500.167 uV
+     - 115
+     - 96
+   * - residual
+     - tt, sample 1
+     - 0.898152 uV
+     - 0.897725 uV
+     - 129
+     - 95
+
+``signoff run signoff/fdota.toml`` runs each mismatch bench for 40 samples at tt and each other bench at the eleven corners. The table sums these runs on the stand-in. The time of a run at another corner is taken as that at tt, except for the start-up bench after the cut, which was timed at every corner, and the residual bench after the cut, which was timed for all 40 samples.
+
+.. list-table:: Cost of the fdota_g10 benches on the stand-in
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - before, per run (s)
+     - after, per run (s)
+     - before (s)
+     - after (s)
+   * - supply
+     - 11
+     - 183
+     - 22
+     - 2,013
+     - 242
+   * - startup
+     - 11
+     - 1,594
+     - 66
+     - 17,534
+     - 721
+   * - fullscale
+     - 11
+     - 177
+     - 24
+     - 1,947
+     - 264
+   * - powerdown
+     - 11
+     - 11
+     - 4
+     - 121
+     - 44
+   * - noise
+     - 11
+     - 25
+     - 25
+     - 275
+     - 275
+   * - offset
+     - 40
+     - 178
+     - 27
+     - 7,120
+     - 1,080
+   * - cmrr
+     - 40
+     - 26
+     - 8.5
+     - 1,040
+     - 340
+   * - psrr
+     - 40
+     - 20
+     - 9
+     - 800
+     - 360
+   * - residual
+     - 40
+     - 941
+     - 88
+     - 37,640
+     - 3,502
+   * - total
+     -
+     -
+     -
+     - 68,490
+     - 6,828
+
+On two cores the set takes about 9.5 hours before the cuts and 57 minutes after them. Together with the rest of ``.ci/run`` that is still more than the 60 minutes that CI may take, and the fault ``no_startup`` runs the start-up bench at every corner once more.
