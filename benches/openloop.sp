@@ -29,7 +29,7 @@ ipn 0 cn dc 0 ac 0
 .nodeset v(xamp.t1a)=0.35 v(xamp.t1b)=0.35 v(xamp.t2a)=0.35 v(xamp.t2b)=0.35
 
 .nodeset v(inp)=0.9 v(inn)=0.9 v(ap)={vdd/2} v(an)={vdd/2} v(cp)={vdd/2} v(cn)={vdd/2}
-* the extracted fdota has some 50,000 resistor pieces; klu solves that matrix many times faster
+* the extracted fdota has thousands of resistor pieces; klu solves that matrix many times faster
 * than the default sparse solver, to the same figures
 .option klu
 

@@ -10,7 +10,7 @@ cvo vocm 0 1p
 clp outp 0 2p
 cln outn 0 2p
 
-* the extracted fdota_g10 has some 50,000 resistor pieces; klu solves that matrix many times
+* the extracted fdota_g10 has thousands of resistor pieces; klu solves that matrix many times
 * faster than the default sparse solver, to the same figures
 .option klu
 

@@ -4,8 +4,7 @@ xdut vip vin outp outn vocm en vdd vss fdota_g10
 vdd vdd 0 dc {vdd} ac 0
 vss vss 0 0
 ven en 0 {vdd}
-* half the input difference on each side, in opposite phase, about the common-mode source. klu
-* found no operating point on the extracted netlist with controlled sources driving the inputs
+* half the input difference on each side, in opposite phase, about the common-mode source
 vcm cm 0 dc 0.9 ac 0
 vdp vip cm dc 0 ac 0.5
 vdn vin cm dc 0 ac 0.5 180
@@ -21,9 +20,8 @@ cln outn 0 2p
 .nodeset v(xdut.xamp.x1)={vdd-0.57} v(xdut.xamp.x2)={vdd-0.57} v(xdut.xamp.start)=0
 .nodeset v(xdut.inp)=0.9 v(xdut.inn)=0.9 v(outp)={vdd/2} v(outn)={vdd/2}
 
-* the extracted fdota_g10 has some 50,000 resistor pieces; klu solves that matrix many times
-* faster than the default sparse solver, to the same figures
-.option klu
+* this deck keeps the default sparse solver: on the extracted fdota_g10 klu found no operating
+* point at most mismatch samples and fell back to a transient operating point of many minutes
 
 .control
 * a plain newton start can settle on a false solution with the resistor string hundreds of

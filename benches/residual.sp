@@ -15,7 +15,7 @@ cln outn 0 2p
 * too small; 1 Tohm from every node to ground carries it through and moves the residual by 0.004 %
 .option method=gear reltol=1e-5 vntol=1e-9 abstol=1e-15 rshunt=1e12
 
-* the extracted fdota_g10 has some 50,000 resistor pieces; klu solves that matrix many times
+* the extracted fdota_g10 has thousands of resistor pieces; klu solves that matrix many times
 * faster than the default sparse solver, to the same figures
 .option klu
 

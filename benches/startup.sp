@@ -14,7 +14,7 @@ cln outn 0 2p
 * trapezoidal integration jumped to a state outside the rails at sf_hot_high; gear does not
 .option method=gear
 
-* the extracted fdota_g10 has some 50,000 resistor pieces; klu solves that matrix many times
+* the extracted fdota_g10 has thousands of resistor pieces; klu solves that matrix many times
 * faster than the default sparse solver, to the same figures
 .option klu
 
