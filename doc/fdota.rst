@@ -1,7 +1,7 @@
 fdota
 =====
 
-``fdota`` is a two-stage Miller-compensated fully differential amplifier for the current-sensor readout, and ``fdota_g10`` is the same amplifier closed at a gain of 10 by the resistor array ``fdota_rnet``. It amplifies the difference of the two Hall front-end outputs and rejects their common mode, as the instrumentation stage of CMOS Microsystem for AC Current Measurement with Galvanic Isolation, section IV. The readout runs in short bursts, so the amplifier has an enable input, starts in a few microseconds and draws no bias current when disabled. Both cells are built in ``guidra/blocks/fdota.py`` from the primitives' schematic views. ``fdota`` is laid out from the primitives (Layout), and ``fdota_g10`` is a schematic until its own layout.
+``fdota`` is a two-stage Miller-compensated fully differential amplifier for the current-sensor readout, and ``fdota_g10`` is the same amplifier closed at a gain of 10 by the resistor array ``fdota_rnet``. It amplifies the difference of the two Hall front-end outputs and rejects their common mode, as the instrumentation stage of CMOS Microsystem for AC Current Measurement with Galvanic Isolation, section IV. The readout runs in short bursts, so the amplifier has an enable input, starts in a few microseconds and draws no bias current when disabled. Both cells are built in ``guidra/blocks/fdota.py`` from the primitives' schematic views. ``fdota`` is laid out from the primitives, and ``fdota_g10`` places the laid-out ``fdota`` and ``fdota_rnet`` (Layout).
 
 Circuit
 -------
@@ -404,6 +404,42 @@ The first net of each differential pair is routed left of the axis, and the seco
      - 252.0
      - 16.8
      - 9
+
+Every gap between two rows of p-tap cells (from ``mirror_n_tail`` up to ``pair_nlvt_in``) holds a band of n-tap, 0.6 um wide in its own n-well and tied to ``vdd``, across the width of the cell. A met1 spine at either edge ties the bands to the lowest ``vdd`` strap. The band edge keeps at least 3.3 um from every ring tap. The bands exist for the extraction. Magic's resistance extraction joins two runs of p-tap that face each other across open substrate contact by contact, each link at one licon's resistance (585 ohm) whatever the distance up to about 20 um, so without the bands the rings and NMOS bodies of every row became one sheet on ``vss``, and ``signoff``'s reduction of that sheet left 45,680 pieces among 944 nodes, up to 9.9e14 ohm. With the bands the extracted ``fdota`` holds 4,554 pieces on ``vss`` among 474 nodes and 8,365 in all (``signoff extract signoff/fdota.toml fdota`` on commit a2d8ada), the loop bench at tt runs about three times faster, and pm_diff moves from 78.590 to 78.580 deg. The bands add 0.37 pF between ``vdd`` and ``vss`` and at most 2.9 fF to a signal net, the same on both nets of each pair. The pieces that remain lie inside the primitives, between the two long sides of each ring, which no layout outside the cells can part.
+
+fdota_g10
+~~~~~~~~~
+
+``fdota_g10`` is drawn by ``guidra/blocks/fdota_g10_layout.py``. It places ``fdota`` above ``fdota_rnet``, both as instances of their own cells on one axis. The array is turned upside down, so that the ends of R2 face the amplifier's output wires at its lower edge and the ends of R1 lie at the lower edge of the block. The layout check judges every primitive inside ``fdota`` and the array inside ``fdota_g10`` as it judges the lone cells.
+
+.. image:: pictures/fdota_g10.png
+   :width: 40 %
+
+The wires of each pair are exact mirror images about the axis, on the same layers and of the same lengths. R2's ends rise on met3 to an output row 8 um above the array, run along it on met2 to the amplifier's ``outp`` and ``cmsp`` wires, which ``fdota_g10`` ties together, and go on to the side of the block, where ``outp`` and ``outn`` are labelled. The inputs leave the array's side rails at 150 um, climb outside its ring and run on met2 along an input row 4 um below the output row to ``inp`` and ``inn`` of ``fdota``. Each input crosses its own side's output once, at right angles, and runs 4 um from it over 26 um. R1's ends drop straight to the lower edge, where ``vip`` and ``vin`` are labelled, and ``vocm`` and ``en`` come down beside the array, 24 um outside it, to the same edge. No top-level wire crosses a resistor body. The array's ring is tied at 20 um either side of the axis to a met5 ``vss`` strap that runs over its upper ring side, and the strap joins ``fdota``'s ``vss`` straps at both edges of the block. ``vdd`` is labelled on ``fdota``'s upper strap. The block covers 124,750 um2 (``fdota_g10.area_um2`` of ``signoff run signoff/fdota.toml --only drc,lvs,pex`` on commit 114f50d), of which ``fdota`` is 86,063 um2 and ``fdota_rnet`` 11,666 um2.
+
+.. list-table:: Top-level wiring of fdota_g10 (um, from ``views/pins/fdota_g10.json``)
+   :header-rows: 1
+
+   * - net
+     - met2
+     - met3
+     - vias
+   * - outp, outn
+     - 100.8
+     - 15.5
+     - 3
+   * - inp, inn
+     - 25.6
+     - 26.0
+     - 2
+   * - vip, vin
+     - 0
+     - 5.3
+     - 0
+   * - vocm, en
+     - 0
+     - 173.9
+     - 0
 
 Extraction
 ~~~~~~~~~~

@@ -35,6 +35,21 @@ def test_quoted_values_with_spaces_stay_whole():
     assert switch.params["ad"] == "int((nf+1)/2) * w/nf * 0.29"
 
 
+DECK_HINTS = ".nodeset v(xdut.xamp.top)=0.9 v(xdut.xstage.top)=0.8 v(xdut.in)=0.9\n"
+
+
+def test_hints_take_the_flat_names_of_an_extracted_netlist():
+    flat = netlist.read_file(CASES / "flat.spice")
+    assert noise.flat_names(DECK_HINTS, flat, "amp", "xdut") == \
+        ".nodeset v(xdut.xamp_top)=0.9 v(xdut.xstage_top)=0.8 v(xdut.in)=0.9\n"
+
+
+def test_hints_keep_the_names_of_a_schematic():
+    nested = netlist.read_file(CASES / "nested.spice")
+    renamed = noise.flat_names(DECK_HINTS, nested, "amp", "xdut")
+    assert "v(xdut.xstage.top)" in renamed and "v(xdut.xamp_top)" in renamed
+
+
 def test_shorted_dummies_get_no_noise_source():
     bodies = noise.noisy_bodies_of(netlist.read_file(CASES / "nested.spice"), "amp", "xdut",
                                    ["vip", "outp", "en", "vdd", "vss"])

@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -41,6 +42,21 @@ def injectors(bodies: list[netlist.Body], ohms: list[float]) -> str:
     return "\n".join(lines) + "\n"
 
 
+def flat_names(deck: str, subckts: dict, cell: str, instance: str) -> str:
+    """The deck's inner nodes (xdut.xamp.nb) under the names of a flat extracted netlist (xdut.xamp_nb).
+
+    signoff renames these in the decks it runs itself, but this bench writes its own."""
+    top = subckts[cell.lower()]
+    inner = {inst.name for inst in top.instances if inst.cell in subckts}
+    pattern = re.compile(rf"\b{re.escape(instance)}\.(x\w+)\.", re.IGNORECASE)
+
+    def rename(match):
+        name = match.group(1).lower()
+        return match.group(0) if name in inner else f"{instance}.{name}_"
+
+    return pattern.sub(rename, deck)
+
+
 def with_includes(deck: str, *paths: str) -> str:
     title, _, rest = deck.partition("\n")
     return "\n".join([title, *(f".include {path}" for path in paths), rest])
@@ -52,7 +68,9 @@ def run() -> dict[str, float]:
     deck = Path(sys.argv[1]).read_text()
 
     instance, cell, nodes = DUT
-    bodies = noisy_bodies_of(netlist.read_file(Path(cells)), cell, instance, nodes)
+    subckts = netlist.read_file(Path(cells))
+    deck = flat_names(deck, subckts, cell, instance)
+    bodies = noisy_bodies_of(subckts, cell, instance, nodes)
     twins = ngspice(twin_deck(header, cells, bodies), folder, "twins")
     ohms = []
     for index, body in enumerate(bodies):
