@@ -1441,9 +1441,9 @@ The kit's ``res_xhigh_po`` body has a voltage coefficient, 1 - bp2 + bp2 sqrt(1 
 
 A transient bench first solves its starting point with ``en`` low. A point that draws more than 1 uA or has an output outside the rails is a false solution, met at a few mismatch samples of the offset and residual benches (Resistor drift), and it is solved again by source stepping. A run that ends in a false state is reported as a failed run and prints no figure, so its row reads as not measured and fails. A transient bench counts a run as false when either output leaves the rails by more than 0.1 V at any time or the supply current ends above 1 mA, and it runs once more from a source-stepped start at a finer maximum step first (10 ns in place of 100 ns, 0.5 us in place of 2 us for the residual). An ngspice error in the first try, such as a time step too small, still voids the run, so the second try serves runs that finish in a false state. The residual bench also sets 1 Tohm from every node to ground (``rshunt``), because at its 2 us step the enable edge stopped mismatch sample 12 at ff_cold_high_rhi on a time step too small, which voids the run; in a hand run of that sample's deck it moved the residual by 0.004 % (92.4841 uV with it, 92.4876 uV from the second try without it), and ``tests/test_residual_cmrr.py`` keeps the sample as a case, on the netlists of commit 012d9f0 for the same reason as sample 27 (Resistor drift). An operating-point bench counts a point as false when an output or the feedback node is outside the rails or more than 1 mA is drawn after source stepping. ``tests/test_failed_runs.py`` plants an ideal source that holds ``outp`` 0.11 V under ``vss`` (just past the margin), one at 0.09 V (just inside), 1.7 kohm across the supply (just over 1 mA) and 2.2 kohm (0.82 mA) in the schematic of ``fdota`` and runs every ``fdota_g10`` bench on each.
 
-Once ``fdota_g10`` is laid out, its rows are held on its extracted netlist, which contains some 49,000 resistor pieces and 4,800 capacitors. Its benches were timed on a stand-in for that netlist, the extracted ``fdota`` and the extracted ``fdota_rnet`` under the schematic ``fdota_g10``, with ``signoff sim signoff/fdota.toml BENCH --schematic -D netlists=DIR --out DIR/runs/NAME``, where DIR holds the stand-in. Each time is the wall time of one ngspice run, from the writing of its deck to the last line of its log, with two to four runs sharing the machine.
+The rows of ``fdota_g10`` are held on its extracted netlist. Before the n-well bands of Layout, ``fdota`` alone extracted with some 49,000 resistor pieces, and the cuts below were measured then. Its benches were timed on a stand-in for that netlist, the extracted ``fdota`` and the extracted ``fdota_rnet`` under the schematic ``fdota_g10``, with ``signoff sim signoff/fdota.toml BENCH --schematic -D netlists=DIR --out DIR/runs/NAME``, where DIR holds the stand-in. Each time is the wall time of one ngspice run, from the writing of its deck to the last line of its log, with two to four runs sharing the machine.
 
-Every ``fdota_g10`` bench except the noise bench selects the KLU solver. ngspice 45 refuses a noise analysis under KLU ("Noise simulation is not (yet) supported with 'option KLU'"), so ``benches/noise.sp`` keeps the sparse solver. With the two controlled sources that drove the inputs, KLU found no operating point for the CMRR and PSRR benches: Newton and source stepping failed, and the transient operating point ran for more than 14 minutes before the runs were stopped. Those benches therefore drive each input from its own source, half the difference in opposite phase about the common-mode source. The table compares one run of each bench at tt without KLU (commit cac74c8) and with it (commit aab05ee, and 49ab8e9 for the CMRR and PSRR benches). The mismatch benches were run with ``--corner tt --samples 2 -j 2``, and the others with ``--corner tt``. Apart from two, every figure that the benches print is the same with KLU to every digit. The power-down current moved by 8 fA, below ngspice's default current tolerance of 1 pA, and the residual of sample 1, under 1 uV on outputs near 0.9 V, moved by 0.05 nV.
+The transient ``fdota_g10`` benches (supply, start-up, full scale, power-down, offset and residual) select the KLU solver. ngspice 45 refuses a noise analysis under KLU ("Noise simulation is not (yet) supported with 'option KLU'"), so ``benches/noise.sp`` keeps the sparse solver. The CMRR and PSRR benches keep it too. With the two controlled sources that drove the inputs, KLU found no operating point for them on the stand-in, and they were given a source on each input, half the difference in opposite phase about the common-mode source. On the extracted ``fdota_g10`` itself, under KLU, Newton and source stepping failed at most CMRR samples at tt and the transient operating point took over. The kit resistor's expression went out of range at 9 of the first 11 samples, which voids a run, and 3 had printed a figure when the run was stopped after 27 minutes (``signoff run signoff/fdota.toml`` on commit 3ead97d). The sparse solver solved the same decks of samples 1, 2, 5 and 18 in about 12 s each with no error (75.28, 83.94, 72.82 and 77.67 dB). The table compares one run of each bench at tt without KLU (commit cac74c8) and with it (commit aab05ee, and 49ab8e9 for the CMRR and PSRR benches). The mismatch benches were run with ``--corner tt --samples 2 -j 2``, and the others with ``--corner tt``. Apart from two, every figure that the benches print is the same with KLU to every digit. The power-down current moved by 8 fA, below ngspice's default current tolerance of 1 pA, and the residual of sample 1, under 1 uV on outputs near 0.9 V, moved by 0.05 nV.
 
 .. list-table:: KLU on the stand-in, tt
    :header-rows: 1
@@ -1556,6 +1556,8 @@ The start-up bench runs at a maximum step of 100 ns with a retry at 10 ns, in pl
      - 0.897725 uV
      - 129
      - 95
+
+KLU is not always as good on the residual. The kept case of ``tests/test_residual_cmrr.py`` (sample 12 at ff_cold_high_rhi on the schematic netlists of commit 012d9f0) first runs the nominal deck, and there the residual bench under KLU took 240 s and printed 12.35 uV, where the same deck on the sparse solver took 5.5 s and printed 1.2e-7 uV, the figure expected of a circuit with no mismatch (hand runs of the deck that ``signoff sim`` left on commit 6f3b854, one core each). At tt the two solvers agree to 0.05 nV on the stand-in (table above), and the rows run the residual at tt only, but a residual under KLU at the cold ff corner is not to be trusted to better than about 12 uV. It is open in ``signoff/pending`` as ``open:residual_klu``.
 
 ``signoff run signoff/fdota.toml`` runs each mismatch bench for 40 samples at tt and each other bench at the eleven corners. The table sums these runs on the stand-in. The time of a run at another corner is taken as that at tt, except for the start-up bench after the cut, which was timed at every corner, and the residual bench after the cut, which was timed for all 40 samples.
 

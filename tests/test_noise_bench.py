@@ -44,6 +44,12 @@ def test_hints_take_the_flat_names_of_an_extracted_netlist():
         ".nodeset v(xdut.xamp_top)=0.9 v(xdut.xstage_top)=0.8 v(xdut.in)=0.9\n"
 
 
+def test_a_unit_between_two_pieces_of_one_net_gets_no_noise_source():
+    bodies = noise.noisy_bodies_of(netlist.read_file(CASES / "flat.spice"), "amp", "xdut",
+                                   ["vip", "outp", "en", "vdd", "vss"])
+    assert sorted(body.path for body in bodies) == ["xdut.x1", "xdut.x2"]
+
+
 def test_hints_keep_the_names_of_a_schematic():
     nested = netlist.read_file(CASES / "nested.spice")
     renamed = noise.flat_names(DECK_HINTS, nested, "amp", "xdut")

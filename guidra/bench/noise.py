@@ -7,14 +7,17 @@ from .run import BenchError, main, ngspice, setting
 
 DUT = ("xdut", "fdota_g10", ["vip", "vin", "outp", "outn", "vocm", "en", "vdd", "vss"])
 PROBE_VOLTS = 1e-3
+PIECE = "__"
 
 
 def noisy_bodies_of(subckts: dict, cell: str, instance: str, nodes: list[str]) -> list[netlist.Body]:
-    """Every res_xhigh_po unit under an instance with its two ends apart."""
+    """Every res_xhigh_po unit under an instance with its two ends on different nets."""
     found = netlist.bodies(subckts, cell, instance, nodes)
     if not found:
         raise BenchError(f"no res_xhigh_po body under {cell}")
-    return [body for body in found if body.r0 != body.r1]
+    # an extracted net comes in pieces (vss, vss__label5xt51), and a unit between two pieces of one
+    # net is a shorted dummy as well
+    return [body for body in found if body.r0.split(PIECE)[0] != body.r1.split(PIECE)[0]]
 
 
 def twin_deck(header: str, cells: str, bodies: list[netlist.Body]) -> str:
