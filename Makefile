@@ -26,10 +26,8 @@ $(BUILD)/built: $(VENV)/installed $(SOURCES)
 	$(PY) -m guidra build --out $(BUILD)
 	touch $@
 
-# two pytest workers with each test file kept on one of them, because the tests of one file share
-# run folders and those of different files do not
 test: views
-	$(PY) -m pytest -q -n 2 --dist loadfile
+	$(PY) -m pytest -q
 	$(MAKE) --no-print-directory check-layout
 	$(MAKE) --no-print-directory check-resistors
 	$(MAKE) --no-print-directory check-symmetry
