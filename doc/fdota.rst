@@ -650,6 +650,122 @@ The DC gain moves by at most 0.04 dB and the common-mode margin rises by 0.8 to 
 
 ``quarter_comp_cap`` is caught at every corner on the extracted ``fdota``, with 42.7 to 54.6 deg against at least 60, where the schematic gave 55.7 to 64.8 deg and four corners under 60. With Cc quartered the loop crosses over at 1.2 to 1.5 MHz, about four times higher than with the full Cc, where the poles of the extracted first-stage and output nets take more phase. The faulted loop was not analysed beyond that. ``drop_pair_finger`` leaves the first A finger of the input pair out of its layout only, and ``signoff run`` catches it in lvs: ``xpair_in/xma_r0_c1 is nfet_01v8_lvt W=32 L=2 in the schematic and W=24 L=2 in the layout``.
 
+Rows of fdota_g10 after extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every row held on ``fdota_g10`` runs on its extracted netlist in ``signoff run signoff/fdota.toml``, and on commit 4e1161d every binding row was met at every corner there (SIGNOFF PASS for the configuration, with the faults caught). Each cell of the first table gives the schematic figure and then the extracted one. The schematic figures are ``signoff sim signoff/fdota.toml supply startup fullscale powerdown noise --schematic --samples 0`` with the eleven corners and ``signoff sim signoff/fdota.toml offset cmrr psrr residual --schematic --samples 40 --corner tt`` on commit 6f3b854, whose design equals that of 4e1161d. The extracted figures are the ``signoff run`` on commit 4e1161d, apart from noise, which failed there for the bench's own hint names (Simulator notes) and comes from ``signoff sim signoff/fdota.toml noise --samples 0`` with the eleven corners on commit 6f3b854. At ss_cold_low that noise run was voided by the kit resistor's expression going out of range in the operating point, the trouble open as ``open:ac_operating_point``.
+
+.. list-table:: Rows of fdota_g10 on the schematic and on the extracted netlist, each corner
+   :header-rows: 1
+
+   * - corner
+     - supply (uA)
+     - start-up (us)
+     - full-scale gain error (%)
+     - full-scale common mode (mV)
+     - power-down (nA)
+     - noise (nV/rtHz)
+   * - tt
+     - 31.45, 31.51
+     - 5.553, 6.012
+     - 0.373, 0.392
+     - 2.15, 1.66
+     - 0.523, 0.523
+     - 71.75, 71.79
+   * - ss_cold_low
+     - 22.86, 22.9
+     - 7.036, 7.772
+     - 0.409, 0.426
+     - 1.16, 1.78
+     - 0.0817, 0.0817
+     - 70.18, no figure
+   * - ss_hot_low
+     - 28.83, 28.87
+     - 6.917, 7.586
+     - 0.385, 0.401
+     - 1.52, 2.08
+     - 1.29, 1.32
+     - 82.35, 82.39
+   * - ss_hot_high_rlo
+     - 43.21, 43.3
+     - 4.366, 4.754
+     - 0.358, 0.38
+     - 1.98, 1.37
+     - 1.82, 1.88
+     - 74.64, 74.7
+   * - ff_hot_low
+     - 41.07, 41.18
+     - 4.2, 4.598
+     - 0.519, 0.538
+     - 4.24, 4.9
+     - 43.4, 42.5
+     - 74, 74.03
+   * - ff_hot_high
+     - 44.09, 44.2
+     - 4.303, 4.666
+     - 0.474, 0.493
+     - 1.5, 2.07
+     - 65.5, 63.4
+     - 73.48, 73.52
+   * - ff_cold_high_rhi
+     - 26.01, 26.05
+     - 7.071, 7.589
+     - 0.358, 0.373
+     - 2.71, 2.34
+     - 0.425, 0.405
+     - 68.17, 68.19
+   * - sf_cold_low
+     - 26.54, 26.59
+     - 5.6, 6.252
+     - 0.428, 0.446
+     - 1.34, 0.804
+     - 0.0836, 0.0836
+     - 67.55, 67.59
+   * - sf_hot_high
+     - 36.08, 36.15
+     - 5.638, 6.12
+     - 0.348, 0.366
+     - 1.99, 1.48
+     - 2.16, 2.16
+     - 78.38, 78.42
+   * - fs_cold_high
+     - 30.22, 30.28
+     - 5.588, 6.024
+     - 0.367, 0.386
+     - 2.81, 2.33
+     - 0.446, 0.446
+     - 65.15, 65.2
+   * - fs_hot_low
+     - 34.54, 34.61
+     - 5.382, 5.831
+     - 0.644, 0.661
+     - 10.7, 11.4
+     - 91.3, 91.3
+     - 77.33, 77.37
+
+.. list-table:: Mismatch rows of fdota_g10 at tt, 40 samples, schematic and extracted
+   :header-rows: 1
+
+   * - row
+     - schematic
+     - extracted
+   * - offset sigma (mV)
+     - 1.281
+     - 1.366
+   * - CMRR, worst sample and sigma (dB)
+     - 64.69, 8.82
+     - 65.46, 8.15
+   * - PSRR, worst sample and sigma (dB)
+     - 71.43, 11
+     - 70.59, 8.44
+   * - residual, worst sample and sigma (uV)
+     - 579.5, 149
+     - 531.8, 142
+
+The supply current rises by 0.14 to 0.26 %, the power-down current moves by at most 4.7 % of figures under 100 nA, and the noise by at most 0.06 %. The mismatch rows are compared by their sigma and worst sample, because extraction renumbers the devices and the same seed then draws differently. The offset sigma rises by 6.6 %, inside the spread of a sigma taken from 40 samples (about 1/sqrt(78), 11 %), and the worst CMRR, PSRR and residual samples move by under 1 dB.
+
+Three changes are beyond 5 % and are not explained yet, so they stand in ``signoff/pending`` as ``open:extraction_changes``. The start-up time grows by 7.3 to 11.6 % (5.553 to 6.012 us at tt, 7.772 us at ss_cold_low against at most 20). The extracted outputs carry 362 fF besides the bench's 2 pF (Routing symmetry), but the schematic bench at tt with 2.362 pF on each output gave 5.539 us (a hand run of the deck that ``signoff sim`` left on commit 6f3b854), so the output load is not the cause. The full-scale gain error grows by 0.015 to 0.022 points (2.7 to 6.1 % of a figure under 0.7 %), and the full-scale common mode moves by at most 0.7 mV either way on figures of 0.8 to 11.4 mV against at most 20. Both are DC figures, which capacitance does not move, so they come from the extracted resistance. A gain error 0.018 points higher is a ratio R2/R1 lower by 1.8e-4, which about 9 ohm in series with each R1 (51 kohm) would give, but that wiring was not traced.
+
 Routing symmetry
 ~~~~~~~~~~~~~~~~
 
