@@ -80,13 +80,13 @@ Findings R1 to R10 come from Design review of the plan, which was written before
    * - L1
      - With only the six MOS primitives extracted, the loop benches ran 6 to 7 times and the start-up and residual benches 10 to 11 times slower than on the schematic, about 57 minutes on two cores for the ``fdota`` run.
      - serious
-     - The budget is set from the first measured run of the laid-out ``fdota``. The extracted ``fdota`` has about 50,000 resistor pieces, and ngspice's default sparse solver took 7 min 56 s for the three AC benches at tt where klu takes 38 s, with the same printed figures, so the loop benches select klu. No corner, sample or bench was dropped.
-     - ``.ci/run`` phase times in ``README.md``; the solver runs in ``doc/fdota.rst`` (Layout). The start-up and residual benches still run on the ``fdota_g10`` schematic, so their cut belongs to its layout (``unbuilt:fdota_g10_layout``)
+     - The budget is set from measured runs of the laid-out ``fdota`` and ``fdota_g10``. The loop benches and the transient ``fdota_g10`` benches select klu, which gave the same printed figures at tt. The start-up bench runs at a 100 ns maximum step with the band exit interpolated, and the residual bench sums one period of the tone. n-well bands between the p-tap rows of ``fdota`` cut its extracted resistor pieces from 49,095 to 8,365. No corner, sample or bench was dropped.
+     - ``.ci/run`` phase times in ``README.md``; the proof runs of each cut in ``doc/fdota.rst`` (Simulator notes) and the bands in ``doc/fdota.rst`` (Layout)
    * - L2
      - The routing-symmetry check compared whole nets, but ``mirror_p_load`` alone gave ``x1`` and ``x2`` 6.3 fF apart (out4 and out5 17 % apart), so it would fail however the top level was mirrored.
      - serious
      - The bound applies to what the top level adds, each cell lists its own pairs, and the primitives' own differences go into the datasheet. Pairs and mirrors place the rails of each pair of nets at mirrored places, and the router draws the second net of a pair as the image of the first. ``mirror_p_load`` closes its output buses with a source bus, which brings out4 and out5 to 27.69 and 27.70 fF.
-     - ``make check-symmetry`` on ``fdota`` in ``make test`` with ``tests/test_symmetry.py``, every pair within its bound (``doc/fdota.rst``, Routing symmetry); port capacitances in ``doc/primitives.rst``; the pairs of ``fdota_g10`` with its layout (``unbuilt:fdota_g10_layout``)
+     - ``make check-symmetry`` on ``fdota`` and ``fdota_g10`` in ``make test`` with ``tests/test_symmetry.py``, every pair within its bound (``doc/fdota.rst``, Routing symmetry); port capacitances in ``doc/primitives.rst``
    * - L3
      - ``quarter_comp_cap`` gave 55.7 deg on the schematic, and 116 fF of plate-to-plate wiring across each quartered Cc would raise it to 62.5 deg, so the fault could escape after extraction.
      - serious

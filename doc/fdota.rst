@@ -112,7 +112,7 @@ When ``en`` is low every PMOS gate is pulled to VDD and every NMOS gate to VSS, 
 Specification on the schematic
 ------------------------------
 
-The table gives every row that the schematic is held to, at the eleven corners of ``signoff/fdota.limits.toml``. It was made on commit 5badc70 by ``signoff sim signoff/fdota.toml openloop loopdiff loopcm supply startup fullscale powerdown noise --schematic --samples 0 -j 4 --corner`` with the eleven corners named. Offset is a mismatch row. Over 40 fixed-seed samples at tt its sigma is 1.327 mV against at most 2 mV, from ``signoff sim signoff/fdota.toml offset cmrr psrr residual fullscale --schematic --samples 40 --corner tt -j 4`` on commit 4451544, whose netlists of ``fdota`` and ``fdota_g10`` are those of 5badc70. Every row is met at every corner. ``signoff run`` holds the rows on the extracted netlists. The gain and loop rows are judged on the extracted ``fdota`` (Layout), and the other rows stay in ``signoff/pending`` until ``fdota_g10`` is laid out.
+The table gives every row that the schematic is held to, at the eleven corners of ``signoff/fdota.limits.toml``. It was made on commit 5badc70 by ``signoff sim signoff/fdota.toml openloop loopdiff loopcm supply startup fullscale powerdown noise --schematic --samples 0 -j 4 --corner`` with the eleven corners named. Offset is a mismatch row. Over 40 fixed-seed samples at tt its sigma is 1.327 mV against at most 2 mV, from ``signoff sim signoff/fdota.toml offset cmrr psrr residual fullscale --schematic --samples 40 --corner tt -j 4`` on commit 4451544, whose netlists of ``fdota`` and ``fdota_g10`` are those of 5badc70. Every row is met at every corner. ``signoff run`` holds the rows on the extracted netlists, the gain and loop rows on the extracted ``fdota`` and the others on the extracted ``fdota_g10`` (Layout).
 
 .. list-table::
    :header-rows: 1
@@ -444,7 +444,7 @@ The wires of each pair are exact mirror images about the axis, on the same layer
 Extraction
 ~~~~~~~~~~
 
-``signoff/fdota.toml`` lists the layout of ``fdota`` with "rc" parasitics and ``fdota_rnet`` with "c". The open-loop and both loop benches use the extracted ``fdota`` with the extracted ``fdota_rnet``, and ``fdota_g10`` stays a schematic until it is laid out. The extracted ``fdota`` holds some 50,000 resistor pieces, most of them on ``vss`` and ``vdd``. On the layout of commit 8bc6c80, ngspice's default sparse solver took 7 min 56 s for the three benches at tt, with klu they took 38 s, and both printed the same figures to every digit (69.87 dB, 80.353 deg and 86.526 deg), so the three decks select klu. On the schematic at every corner klu gives the figures of the table in Specification on the schematic to every digit shown.
+``signoff/fdota.toml`` lists the layouts of ``fdota`` and ``fdota_g10`` with "rc" parasitics and ``fdota_rnet`` with "c". The open-loop and both loop benches use the extracted ``fdota`` with the extracted ``fdota_rnet``, and every other bench the extracted ``fdota_g10``, which is flat, so the array's wires carry resistance there too. Since the n-well bands (Layout) the extracted ``fdota`` holds 8,365 resistor pieces and ``fdota_g10`` 10,755, of which 6,929 on ``vss`` and 2,469 on ``vdd`` (``signoff extract signoff/fdota.toml fdota fdota_g10`` on commit a8c580e). Before the bands ``fdota`` alone held some 50,000. On the layout of commit 8bc6c80, ngspice's default sparse solver took 7 min 56 s for the three benches at tt, with klu they took 38 s, and both printed the same figures to every digit (69.87 dB, 80.353 deg and 86.526 deg), so the three decks select klu. On the schematic at every corner klu gives the figures of the table in Specification on the schematic to every digit shown.
 
 The table gives the extracted capacitance of the nets of the pairs and of every net that the benches hint, from ``signoff extract signoff/fdota.toml fdota`` and ``python -m guidra.checks.capacitance fdota --nets ...`` on commit 81d3243. The primitives' own figure is the sum over the net's pins of each instance's own extraction (``signoff extract signoff/primitives.toml``), and the difference is the part the top level adds, its wires and the coupling between instances.
 
@@ -769,50 +769,96 @@ Three changes are beyond 5 % and are not explained yet, so they stand in ``signo
 Routing symmetry
 ~~~~~~~~~~~~~~~~
 
-``make check-symmetry`` (part of ``make test``) extracts ``fdota`` and the cells of its instances with ``signoff extract`` and runs ``python -m guidra.checks.symmetry fdota``. For each differential pair of nets it takes the net's extracted total less what the instances' own extractions give on the same pins, which is the wiring the top level adds, and the two nets of a pair may differ by at most 3 % of the larger or 2 fF, whichever is larger. The primitives' own figures are given beside it, and ``inp`` and ``inn`` differ by 1.3 fF inside ``pair_nlvt_in``. The table is from commit 431c2da. At ``cmsp`` and ``cmsn``, whose wires run mostly free of other nets, ``tests/test_symmetry.py`` holds the added figure against a hand sum of each wire's area and fringe capacitance from the kit's Magic extraction rules (0.4 um wide, 17.5 aF/um2 and 37.76 aF/um on met2, 12.37 and 40.99 on met3, 8.42 and 36.68 on met4) within a factor of 1.5; it gives 33.4 fF extracted against 29.6 fF by hand.
+``make check-symmetry`` (part of ``make test``) extracts ``fdota``, ``fdota_g10`` and the cells of their instances with ``signoff extract`` and runs ``python -m guidra.checks.symmetry fdota fdota_g10``. For each differential pair of nets it takes the net's extracted total less what the instances' own extractions give on the same pins, which is the wiring the top level adds, and the two nets of a pair may differ by at most 3 % of the larger or 2 fF, whichever is larger. In ``fdota_g10`` the instances are ``fdota`` and ``fdota_rnet``, and an inner net of ``fdota`` (``xamp_x1``) is held against that net in ``fdota``'s own extraction. The instances' own figures are given beside it. ``inp`` and ``inn`` differ by 1.3 fF inside ``pair_nlvt_in`` and by 3.9 fF in ``fdota`` and ``fdota_rnet`` together, most of it from the array, whose two side rails meet its buses on different tracks. The tables are from ``make check-symmetry`` on commit a8c580e.
+
+At ``cmsp`` and ``cmsn`` of ``fdota``, whose wires run mostly free of other nets, ``tests/test_symmetry.py`` holds the added figure against a hand sum of each wire's area and fringe capacitance from the kit's Magic extraction rules (0.4 um wide, 17.5 aF/um2 and 37.76 aF/um on met2, 12.37 and 40.99 on met3, 8.42 and 36.68 on met4) within a factor of 1.5. The same sum for ``outp`` of ``fdota_g10`` (100.8 um of met2 and 15.5 um of met3) gives 9.67 fF against 11.01 fF extracted.
 
 .. list-table:: Routing symmetry of fdota (fF)
    :header-rows: 1
 
    * - pair
-     - primitives' own
+     - instances' own
      - added by the top level
      - apart
      - bound
    * - inp, inn
      - 16.57, 17.85
-     - 64.77, 64.19
+     - 65.06, 64.49
      - 0.57
      - 2.00
    * - x1, x2
      - 74.59, 74.71
-     - 28.36, 27.92
-     - 0.44
+     - 28.47, 28.01
+     - 0.46
      - 2.00
    * - za, zb
      - 159.06, 159.12
-     - 10.92, 10.67
+     - 10.95, 10.70
      - 0.25
      - 2.00
    * - outp, outn
      - 247.72, 246.70
-     - 60.99, 61.23
-     - 0.24
+     - 61.38, 61.63
+     - 0.25
      - 2.00
    * - cmsp, cmsn
      - 8.38, 8.38
-     - 33.35, 32.33
-     - 1.02
+     - 33.64, 32.63
+     - 1.01
      - 2.00
    * - t1a, t2a
      - 52.17, 52.03
-     - 64.42, 64.50
-     - 0.08
+     - 65.52, 65.62
+     - 0.10
      - 2.00
    * - t1b, t2b
      - 51.34, 51.25
-     - 52.16, 51.77
-     - 0.38
+     - 55.04, 54.68
+     - 0.36
+     - 2.00
+
+.. list-table:: Routing symmetry of fdota_g10 (fF)
+   :header-rows: 1
+
+   * - pair
+     - instances' own
+     - added by the top level
+     - apart
+     - bound
+   * - vip, vin
+     - 15.02, 15.17
+     - 0.99, 0.99
+     - 0.00
+     - 2.00
+   * - inp, inn
+     - 122.37, 126.31
+     - 4.60, 4.50
+     - 0.10
+     - 2.00
+   * - outp, outn
+     - 362.45, 362.74
+     - 11.01, 10.58
+     - 0.43
+     - 2.00
+   * - xamp_x1, xamp_x2
+     - 103.06, 102.72
+     - 0.00, 0.00
+     - 0.00
+     - 2.00
+   * - xamp_za, xamp_zb
+     - 170.01, 169.83
+     - 0.00, 0.00
+     - 0.00
+     - 2.00
+   * - xamp_t1a, xamp_t2a
+     - 117.69, 117.65
+     - 0.00, 0.00
+     - 0.00
+     - 2.00
+   * - xamp_t1b, xamp_t2b
+     - 106.38, 105.93
+     - 0.00, 0.00
+     - 0.00
      - 2.00
 
 Stretch rows
@@ -1527,7 +1573,7 @@ Two cases of the stand-in are kept in ``tests/test_drift.py``. A full-scale run 
 Faults
 ------
 
-The faults of the plan are patches in ``tests/faults/``, planted by ``signoff run signoff/fdota.toml`` in a copy of the project. The results below are from that run on commit 81d3243, and every ``.ci/run`` repeats them. ``quarter_comp_cap`` and ``half_tail`` are judged on the extracted ``fdota``, and ``no_startup`` on the schematic of ``fdota_g10``.
+The faults of the plan are patches in ``tests/faults/``, planted by ``signoff run signoff/fdota.toml`` in a copy of the project. The results below are from that run on commit 4e1161d, and every ``.ci/run`` repeats them. ``quarter_comp_cap`` and ``half_tail`` are judged on the extracted ``fdota``, and ``no_startup`` on the extracted ``fdota_g10``. They give the figures of the run on commit 81d3243 before the n-well bands, apart from ``no_startup``, which on the schematic started from leakage after 36 us and on the extracted ``fdota_g10`` settles at 45.3 us at best and not at all (999) at tt.
 
 .. list-table::
    :header-rows: 1
@@ -1543,7 +1589,7 @@ The faults of the plan are patches in ``tests/faults/``, planted by ``signoff ru
      - caught by ``dc_gain``: 6 of 11 corners under 60 dB, down to -23.6 dB at sf_cold_low
    * - no_startup
      - both start-up pull devices removed from ``row_n_right``
-     - caught by ``startup``: every corner fails, the only start comes from leakage after 36 us
+     - caught by ``startup``: every corner fails, 45.3 us at best and no start at tt
    * - drop_pair_finger
      - the first A finger of ``pair_nlvt_in`` left out of its layout only
      - caught by ``lvs`` of ``fdota`` (Layout)
