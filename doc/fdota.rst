@@ -1671,7 +1671,7 @@ The transient ``fdota_g10`` benches (supply, start-up, full scale, power-down, o
      - 25
      -
 
-The start-up bench runs at a maximum step of 100 ns with a retry at 10 ns, in place of 20 ns and 5 ns. The last point outside the 1 mV band alone would read up to one step early, so the bench interpolates the exit from the band between the points on either side of it. The residual bench sums one period of the tone in place of two and stops at 2.04 ms. Both cuts were run at the old setting (commit 49ab8e9) and at the new one (commit c40fffd), the start-up bench at all eleven corners (``--corner`` with every corner named, ``-j 2``) and the residual bench over all 40 samples (``--corner tt --samples 40 -j 2``). Commit 7a3364d, which leaves out the interpolation for an output that never leaves the band, prints the same start-up figures at tt and ss_cold_low. The start-up time is longest at ss_cold_low. It moved by at most 0.72 % at any corner (fs_hot_low, 5.759 to 5.801 us). The residual moved by 0.048 % at sample 1, whose residual is under 1 uV, and by 0.0006 % at sample 2, and the other 38 samples printed the same six digits. Sample 18 is the worst on the schematic. Sample 38 is the worst on the stand-in, and at 1007.38 uV it is over the 1000 uV of the stretch row ``residual_500hz``. On the schematic at the eleven corners (commits cac74c8 and c40fffd) the start-up time moved by at most 0.78 % (ss_hot_high_rlo) and by 0.10 % at its worst corner, ff_cold_high_rhi (7.0779 to 7.0707 us). There the power-down current moved in its fifth digit, by at most 40 fA, and the supply and full-scale figures did not move. The 40 samples at tt of the offset, CMRR, PSRR and residual benches printed the same figures to every digit on the schematic before and after, sample 18 with the worst residual of 579.496 uV among them.
+The start-up bench runs at a maximum step of 100 ns with a retry at 10 ns, in place of 20 ns and 5 ns. The last point outside the 1 mV band alone would read up to one step early, so the bench interpolates the exit from the band between the points on either side of it. The residual bench sums one period of the tone in place of two and stops at 2.04 ms. Both cuts were run at the old setting (commit 49ab8e9) and at the new one (commit c40fffd), the start-up bench at all eleven corners (``--corner`` with every corner named, ``-j 2``) and the residual bench over all 40 samples (``--corner tt --samples 40 -j 2``). Commit 7a3364d, which leaves out the interpolation for an output that never leaves the band, prints the same start-up figures at tt and ss_cold_low. The start-up time is longest at ss_cold_low. It moved by at most 0.72 % at any corner (fs_hot_low, 5.759 to 5.801 us). The residual moved by 0.048 % at sample 1, whose residual is under 1 uV, and by 0.0006 % at sample 2, and the other 38 samples printed the same six digits. Sample 18 is the worst on the schematic. Sample 38 is the worst on the stand-in, and at 1007.38 uV it is over the 1000 uV of the stretch row ``residual_500hz``. On the extracted ``fdota_g10`` itself, with the n-well bands, the worst of the 40 samples is 531.8 uV at sample 28 (Rows of fdota_g10 after extraction). On the schematic at the eleven corners (commits cac74c8 and c40fffd) the start-up time moved by at most 0.78 % (ss_hot_high_rlo) and by 0.10 % at its worst corner, ff_cold_high_rhi (7.0779 to 7.0707 us). There the power-down current moved in its fifth digit, by at most 40 fA, and the supply and full-scale figures did not move. The 40 samples at tt of the offset, CMRR, PSRR and residual benches printed the same figures to every digit on the schematic before and after, sample 18 with the worst residual of 579.496 uV among them.
 
 .. list-table:: Start-up step and residual window on the stand-in
    :header-rows: 1

@@ -1,11 +1,10 @@
-import json
-from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
 
 from .. import draw, views
 from ..route import RouteError, WIRE
+from .fdota_layout import Placed, connections, load_cell
 
 # rows of the channel between fdota_rnet and fdota, above the resistor array's outline
 INPUT_ROW = 4.0
@@ -35,15 +34,6 @@ AMP_NETS = {"inp": "inp", "inn": "inn", "outp": "outp", "outn": "outn", "cmsp": 
 PAIRS = (("vip", "vin"), ("inp", "inn"), ("outp", "outn"))
 # the ports led to the lower edge
 LOWER_PORTS = ("vip", "vin", "vocm", "en")
-
-
-@dataclass
-class Placed:
-    name: str
-    cell: str
-    trans: db.DTrans
-    box: db.DBox
-    pins: dict
 
 
 class Wiring:
@@ -80,12 +70,6 @@ class Wiring:
         self.path(twin, [(-x, y, layer) for x, y, layer in points])
 
 
-def load(build: Path, cell: str) -> tuple[db.Layout, dict]:
-    layout = db.Layout()
-    layout.read(str(build / "gds" / f"{cell}.gds"))
-    return layout, json.loads((build / "pins" / f"{cell}.json").read_text())
-
-
 def port_box(placed: Placed, name: str, key: str = "ports") -> db.DBox:
     for port in placed.pins[key]:
         if port["name"] == name:
@@ -97,25 +81,20 @@ def centre(box: db.DBox) -> tuple[float, float]:
     return draw.snap(box.center().x), draw.snap(box.center().y)
 
 
-def connections(module) -> dict:
-    return {name: (instance.of.name, {port: signal.name for port, signal in instance.conns.items()})
-            for name, instance in module.instances.items()}
-
-
 def build(out: Path, module) -> tuple[db.Layout, dict]:
     out = Path(out)
     wired = connections(module)
     by_cell = {cell: name for name, (cell, _) in wired.items()}
     if set(by_cell) != {"fdota", "fdota_rnet"}:
         raise RouteError(f"fdota_g10 places fdota and fdota_rnet, not {', '.join(sorted(by_cell))}")
-    amp_layout, amp_pins = load(out, "fdota")
-    net_layout, net_pins = load(out, "fdota_rnet")
+    amp_layout, amp_pins = load_cell(out, "fdota")
+    net_layout, net_pins = load_cell(out, "fdota_rnet")
 
     # the array turned upside down, so its R2 ends face fdota's outputs and R1's ends lie at the
     # lower edge; both cells share the axis x = 0
     net_box = net_layout.top_cell().dbbox()
-    axis = (port_box(Placed("", "fdota_rnet", db.DTrans(), net_box, net_pins), "vip").center().x
-            + port_box(Placed("", "fdota_rnet", db.DTrans(), net_box, net_pins), "vin").center().x) / 2
+    unplaced = Placed("", "fdota_rnet", db.DTrans(), net_box, net_pins)
+    axis = (port_box(unplaced, "vip").center().x + port_box(unplaced, "vin").center().x) / 2
     net_trans = db.DTrans(db.DTrans.M0, -draw.snap(axis), draw.snap(net_box.top))
     rnet = Placed(by_cell["fdota_rnet"], "fdota_rnet", net_trans, net_trans * net_box, net_pins)
 

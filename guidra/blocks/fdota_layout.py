@@ -1,6 +1,6 @@
 import json
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as db
@@ -78,7 +78,7 @@ class Placed:
     trans: db.DTrans
     box: db.DBox
     pins: dict
-    shapes: dict
+    shapes: dict = field(default_factory=dict)
 
 
 def load_cell(build: Path, cell: str) -> tuple[db.Layout, dict]:
