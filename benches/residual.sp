@@ -10,10 +10,12 @@ vtie vin vip 0
 cvo vocm 0 1p
 clp outp 0 2p
 cln outn 0 2p
-* the residual is microvolts on 0.9 V nodes, so the tolerances are set well below the default.
+* the residual is microvolts on 0.9 V nodes, so the voltage tolerances are set well below the
+* default. the current tolerance keeps its default: at 1e-15 A klu ran seven times longer at
+* ff_cold_high_rhi, and at tt the figures were the same.
 * at the 2 us step the enable edge stopped one mismatch sample at ff_cold_high_rhi on a time step
 * too small; 1 Tohm from every node to ground carries it through and moves the residual by 0.004 %
-.option method=gear reltol=1e-5 vntol=1e-9 abstol=1e-15 rshunt=1e12
+.option method=gear reltol=1e-5 vntol=1e-9 rshunt=1e12
 
 * the extracted fdota_g10 has thousands of resistor pieces; klu solves that matrix many times
 * faster than the default sparse solver, to the same figures

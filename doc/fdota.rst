@@ -1719,7 +1719,7 @@ The start-up bench runs at a maximum step of 100 ns with a retry at 10 ns, in pl
      - 129
      - 95
 
-KLU is not always as good on the residual. The kept case of ``tests/test_residual_cmrr.py`` (sample 12 at ff_cold_high_rhi on the schematic netlists of commit 012d9f0) first runs the nominal deck, and there the residual bench under KLU took 240 s and printed 12.35 uV, where the same deck on the sparse solver took 5.5 s and printed 1.2e-7 uV, the figure expected of a circuit with no mismatch (hand runs of the deck that ``signoff sim`` left on commit 6f3b854, one core each). At tt the two solvers agree to 0.05 nV on the stand-in (table above), and the rows run the residual at tt only, but a residual under KLU at the cold ff corner is not to be trusted to better than about 12 uV. It is open in ``signoff/pending`` as ``open:residual_klu``.
+KLU is not always as good on the residual. The kept case of ``tests/test_residual_cmrr.py`` (sample 12 at ff_cold_high_rhi on the schematic netlists of commit 012d9f0) first runs the nominal deck, and there the residual bench under KLU took 240 s and printed 12.35 uV, where the same deck on the sparse solver took 5.5 s and printed 1.2e-7 uV, the figure expected of a circuit with no mismatch (hand runs of the deck that ``signoff sim`` left on commit 6f3b854, one core each). Sample 12 itself gave 92.48 uV on the sparse solver in 6 s and 100.99 uV under KLU in 261 s. With the current tolerance back at its default (1 pA, where it had been 1e-15 A) KLU gave 97.25 uV, and the whole of ``tests/test_residual_cmrr.py`` took 77 s where it had taken over 7 minutes. At tt the two solvers agree to 0.05 nV on the stand-in (table above), and on the extracted ``fdota_g10`` the default current tolerance printed the same residual as 1e-15 A at samples 28 (the worst, 531.775 uV), 1, 10 and 18 to six digits but one (357.217 against 357.216 uV at sample 1), in hand runs of the decks of the ``signoff run`` on commit 4e1161d. The rows run the residual at tt only, but a residual under KLU at the cold ff corner is not to be trusted to better than about 10 uV. It is open in ``signoff/pending`` as ``open:residual_klu``.
 
 ``signoff run signoff/fdota.toml`` runs each mismatch bench for 40 samples at tt and each other bench at the eleven corners. The table sums these runs on the stand-in. The time of a run at another corner is taken as that at tt, except for the start-up bench after the cut, which was timed at every corner, and the residual bench after the cut, which was timed for all 40 samples.
 
