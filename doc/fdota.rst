@@ -417,7 +417,7 @@ fdota_g10
 
 The wires of each pair are exact mirror images about the axis, on the same layers and of the same lengths. R2's ends rise on met3 to an output row 8 um above the array, run along it on met2 to the amplifier's ``outp`` and ``cmsp`` wires, which ``fdota_g10`` ties together, and go on to the side of the block, where ``outp`` and ``outn`` are labelled. The inputs leave the array's side rails at 150 um, climb outside its ring and run on met2 along an input row 4 um below the output row to ``inp`` and ``inn`` of ``fdota``. Each input crosses its own side's output once, at right angles, and runs 4 um from it over 26 um. R1's ends drop straight to the lower edge, where ``vip`` and ``vin`` are labelled, and ``vocm`` and ``en`` come down beside the array, 24 um outside it, to the same edge. No top-level wire crosses a resistor body. The array's ring is tied at 20 um either side of the axis to a met5 ``vss`` strap that runs over its upper ring side, and the strap joins ``fdota``'s ``vss`` straps at both edges of the block. ``vdd`` is labelled on ``fdota``'s upper strap. The block covers 124,750 um2 (``fdota_g10.area_um2`` of ``signoff run signoff/fdota.toml --only drc,lvs,pex`` on commit 114f50d), of which ``fdota`` is 86,063 um2 and ``fdota_rnet`` 11,666 um2.
 
-.. list-table:: Top-level wiring of fdota_g10 (um, from ``views/pins/fdota_g10.json``)
+.. list-table:: Top-level wiring of fdota_g10 (um, from ``views/pins/fdota_g10.json`` on commit 114f50d, unchanged since)
    :header-rows: 1
 
    * - net
@@ -1721,7 +1721,7 @@ The start-up bench runs at a maximum step of 100 ns with a retry at 10 ns, in pl
 
 KLU is not always as good on the residual. The kept case of ``tests/test_residual_cmrr.py`` (sample 12 at ff_cold_high_rhi on the schematic netlists of commit 012d9f0) first runs the nominal deck, and there the residual bench under KLU took 240 s and printed 12.35 uV, where the same deck on the sparse solver took 5.5 s and printed 1.2e-7 uV, the figure expected of a circuit with no mismatch (hand runs of the deck that ``signoff sim`` left on commit 6f3b854, one core each). Sample 12 itself gave 92.48 uV on the sparse solver in 6 s and 100.99 uV under KLU in 261 s. With the current tolerance back at its default (1 pA, where it had been 1e-15 A) KLU gave 97.25 uV, and the whole of ``tests/test_residual_cmrr.py`` took 77 s where it had taken over 7 minutes. At tt the two solvers agree to 0.05 nV on the stand-in (table above), and on the extracted ``fdota_g10`` the default current tolerance printed the same residual as 1e-15 A at samples 28 (the worst, 531.775 uV), 1, 10 and 18 to six digits but one (357.217 against 357.216 uV at sample 1), in hand runs of the decks of the ``signoff run`` on commit 4e1161d. The rows run the residual at tt only, but a residual under KLU at the cold ff corner is not to be trusted to better than about 10 uV. It is open in ``signoff/pending`` as ``open:residual_klu``.
 
-``signoff run signoff/fdota.toml`` runs each mismatch bench for 40 samples at tt and each other bench at the eleven corners. The table sums these runs on the stand-in. The time of a run at another corner is taken as that at tt, except for the start-up bench after the cut, which was timed at every corner, and the residual bench after the cut, which was timed for all 40 samples.
+On the extracted ``fdota_g10`` itself, with the n-well bands, the whole ``signoff run signoff/fdota.toml`` took 2,176 s beside the primitives run in ``.ci/run`` on two cores (commit f3bc392, ``README.md``), of which 1,844 s were the rows and 330 s the faults. ``signoff run signoff/fdota.toml`` runs each mismatch bench for 40 samples at tt and each other bench at the eleven corners. The table sums these runs on the stand-in. The time of a run at another corner is taken as that at tt, except for the start-up bench after the cut, which was timed at every corner, and the residual bench after the cut, which was timed for all 40 samples.
 
 .. list-table:: Cost of the fdota_g10 benches on the stand-in
    :header-rows: 1
