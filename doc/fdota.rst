@@ -274,7 +274,7 @@ Layout
 .. image:: pictures/fdota.png
    :width: 60 %
 
-The picture is drawn from the GDS by ``make pictures`` (``doc/pictures/floorplan.py`` under ``klayout -zz``), with each instance as a named box and the top-level wiring.
+The picture, and that of ``fdota_g10`` below, are drawn from the GDS by ``make pictures`` (``doc/pictures/floorplan.py`` under ``klayout -zz``), with each instance as a named box and the top-level wiring.
 
 The instances stand in rows about one vertical axis, each row centred on it. The CMFB pair and the ``x2`` switch on the right are mirror images of the cells on the left, and the pairs and mirrors on the axis have their rails of each differential pair of nets at mirrored places.
 
