@@ -11,7 +11,7 @@ from .primitives.res_ratio_array import ResBranch, ResRatioArray
 RNET_ORDER = ("r2p", "r2n", "r1p", "r1n", "r2p", "r2n", "r2p", "r2n", "r2p", "r2n", "r1p", "r1n", "r2p", "r2n")
 
 INSTANCES = [
-    DiffPair("pair_nlvt_in", "nfet_01v8_lvt", w=8.0, l=2.0, fingers=4, rows=2),
+    DiffPair("pair_nlvt_in", "nfet_01v8_lvt", w=8.0, l=2.0, fingers=4, rows=2, shield=True, gate_exit="bottom"),
     DiffPair("pair_nlvt_cm", "nfet_01v8_lvt", w=8.0, l=2.0, fingers=2, split_source=True),
     DiffPair("pair_plvt_cs", "pfet_01v8_lvt", w=8.0, l=1.0, fingers=2),
     DiffPair("pair_n_small", "nfet_01v8", w=1.0, l=0.5, fingers=2),
@@ -38,9 +38,11 @@ INSTANCES = [
         ResBranch("upper", 4, "series", "top", "mid"),
         ResBranch("lower", 4, "series", "mid", "bot"),
     )),
-    ResRatioArray("res_cmdeg", "0p35", l=34.0, order=("p", "n"), branches=(
-        ResBranch("p", 1, "series", "pa", "pb"),
-        ResBranch("n", 1, "series", "na", "nb"),
+    # two half-length units a side keep the cell short, and p, n, p, n keeps the sides mirror images
+    ResRatioArray("res_cmdeg", "0p35", l=17.0, order=("p", "n", "p", "n"), ports=("pb", "pa", "na", "nb", "vss"),
+                  branches=(
+        ResBranch("p", 2, "series", "pa", "pb"),
+        ResBranch("n", 2, "series", "na", "nb"),
     )),
     ResRatioArray("res_bias", "0p69", l=9.0, branches=(
         ResBranch("rb", 2, "series", "a", "b"),
@@ -49,7 +51,7 @@ INSTANCES = [
         ResBranch("rza", 2, "parallel", "xa", "za"),
         ResBranch("rzb", 2, "parallel", "xb", "zb"),
     )),
-    CapArray("cap_cc", w=11.0, l=11.0, core=("ABBA", "BAAB", "ABBA", "BAAB")),
+    CapArray("cap_cc", w=11.0, l=11.0, core=("ABBAABBA", "BAABBAAB")),
     CapArray("cap_4x4", w=5.0, l=5.0, core=("AB", "BA")),
     PnpArray("pnp_1to8", "W3p40L3p40", rows=5, columns=5, centre=3),
     RingCell("ring_ptap", "ptap"),

@@ -11,8 +11,8 @@ from guidra.primitives.cap_array import DUMMY, CapArray
 def test_cc_array_is_two_branches_of_eight_in_a_dummy_ring():
     cc = next(p for p in INSTANCES if p.name == "cap_cc")
     grid = cc.grid()
-    assert len(grid) == 6 and all(len(row) == 6 for row in grid)
-    assert grid[0] == grid[-1] == DUMMY * 6
+    assert len(grid) == 4 and all(len(row) == 10 for row in grid)
+    assert grid[0] == grid[-1] == DUMMY * 10
     assert all(row[0] == row[-1] == DUMMY for row in grid)
     assert cc.units("A") == cc.units("B") == 8
 

@@ -6,7 +6,7 @@ import klayout.db as db
 import sky130_hdl21 as sky130
 
 from .. import draw, magic, views
-from ..pdk import KIT, ParameterError, check_cell_name, check_flag, check_number, mos_device
+from ..pdk import KIT, ParameterError, check_cell_name, check_choice, check_flag, check_number, mos_device
 from . import rows
 from .guard_ring import check_ring_width
 
@@ -18,6 +18,8 @@ PRIMITIVES = {
 }
 FINGERS_MAX = 32
 ROWS_MAX = 8
+GATE_EXITS = ("top", "bottom")
+SHIELD = "shield"
 
 
 @dataclass(frozen=True)
@@ -30,6 +32,8 @@ class DiffPair(rows.MatchedCell):
     rows: int = 1
     dummies: int = 1
     split_source: bool = False
+    shield: bool = False
+    gate_exit: str = "top"
     ring_width: float = 0.6
     kit: str = KIT
 
@@ -50,6 +54,8 @@ class DiffPair(rows.MatchedCell):
                                  f"{2 * self.fingers} fingers do not fill {self.rows} ABBA rows of a multiple of four")
         rows.check_dummies(cell, self.dummies)
         check_flag(cell, "split_source", self.split_source)
+        check_flag(cell, "shield", self.shield)
+        check_choice(cell, "gate_exit", self.gate_exit, GATE_EXITS)
         check_ring_width(cell, self.ring_width)
 
     def limits(self) -> dict:
@@ -67,6 +73,22 @@ class DiffPair(rows.MatchedCell):
 
     def source_of(self, side: str) -> str:
         return f"s{side.lower()}" if self.split_source else "s"
+
+    @property
+    def rail_order(self) -> list[str]:
+        """Rails left to right, each side the mirror image of the other; a shield rail on the ring's net
+        parts each gate from its drain."""
+        if self.shield:
+            return ["ga", SHIELD, "da", *self.sources, "db", SHIELD, "gb"]
+        return ["ga", "da", *self.sources, "db", "gb"]
+
+    @property
+    def bus_order(self) -> tuple[str, ...]:
+        """Source and drain buses of a row, bottom up. A shielded pair puts its sources lowest, so the
+        gate buses of the row below face a source, not a drain."""
+        if self.shield:
+            return (*self.sources, "db", "da")
+        return ("db", "da", *self.sources)
 
     def row_patterns(self) -> list[str]:
         per_row = 2 * self.fingers // self.rows
@@ -118,9 +140,9 @@ def layout(params: DiffPair, devices: Path) -> tuple[db.Layout, dict]:
     y = 0.0
     for pattern in patterns:
         level = {}
-        for index, net in enumerate(("db", "da", *params.sources)):
+        for index, net in enumerate(params.bus_order):
             level[net] = rows.bus(top, y + rows.BUS_WIDTH / 2 + index * rows.BUS_PITCH, bus_x0, bus_x1)
-        device_y = draw.snap(level[params.sources[-1]] + rows.BUS_WIDTH / 2 + 0.5 - unit.diff.bottom)
+        device_y = draw.snap(max(level.values()) + rows.BUS_WIDTH / 2 + 0.5 - unit.diff.bottom)
         level["ga"] = rows.bus(top, device_y + unit.gate.top + 0.5, bus_x0, bus_x1)
         level["gb"] = rows.bus(top, level["ga"] + rows.BUS_PITCH, bus_x0, bus_x1)
         for net, bus_y in level.items():
@@ -140,8 +162,11 @@ def layout(params: DiffPair, devices: Path) -> tuple[db.Layout, dict]:
         y = draw.snap(level["gb"] + rows.BUS_WIDTH / 2 + 0.4)
 
     # each side's rail is the mirror image of the other's about the cell's centre
-    rail_boxes = rows.rails(top, buses, ["ga", "da", *params.sources, "db", "gb"], bus_x0, bus_x1)
-    _, ring_pin = rows.ring_around(top, params.ring_kind, params.ring_width, blankets)
+    rail_boxes = rows.rails(top, buses, params.rail_order, bus_x0, bus_x1)
+    ring, ring_pin = rows.ring_around(top, params.ring_kind, params.ring_width, blankets)
+    shields = rail_boxes.pop(SHIELD, [])
+    for rail in shields:
+        rows.tie_to_ring(top, rail, ring)
 
     bbox = top.dbbox()
     pins = {
@@ -153,7 +178,8 @@ def layout(params: DiffPair, devices: Path) -> tuple[db.Layout, dict]:
         "branches": rows.branches(patterns, [
             (side, [f"d{side.lower()}", f"g{side.lower()}", params.source_of(side)], params.fingers)
             for side in "AB"]),
-        "ports": rows.ports(top, rail_boxes, ring_pin, params.port_names),
+        "ports": rows.ports(top, rail_boxes, ring_pin, params.port_names,
+                            bottom=("ga", "gb") if params.gate_exit == "bottom" else ()),
         "size_um": [round(bbox.width(), 3), round(bbox.height(), 3)],
     }
     return ly, pins

@@ -130,18 +130,35 @@ def covers(top: db.Cell, unit: Body, x0: float, x1: float, y: float) -> None:
 
 
 def rails(top: db.Cell, buses: dict, nets: list, x0: float, x1: float) -> dict:
-    """One met3 rail per net over the middle of the buses, with a via2 on each of its buses."""
+    """One met3 rail per net over the middle of the buses, with a via2 on each of its buses.
+
+    A name in nets that has no buses is a shield, drawn as often as it is named and returned as a list."""
     centre = (x0 + x1) / 2
-    ys = [y for net in nets for y in buses[net]]
+    ys = [y for net in nets for y in buses.get(net, ())]
     y0 = min(ys) - BUS_WIDTH / 2
     y1 = max(ys) + BUS_WIDTH / 2
     boxes = {}
     for index, net in enumerate(nets):
         rx = draw.snap(centre + (index - (len(nets) - 1) / 2) * RAIL_PITCH)
-        boxes[net] = draw.rect(top, "met3", rx - RAIL_WIDTH / 2, y0, rx + RAIL_WIDTH / 2, y1)
+        box = draw.rect(top, "met3", rx - RAIL_WIDTH / 2, y0, rx + RAIL_WIDTH / 2, y1)
+        if net not in buses:
+            boxes.setdefault(net, []).append(box)
+            continue
+        boxes[net] = box
         for y in buses[net]:
             draw.via2(top, rx, y)
     return boxes
+
+
+def tie_to_ring(top: db.Cell, rail: db.DBox, ring: GuardRing) -> None:
+    """Run a shield rail on to the ring's lower and upper sides and drop it there to met1."""
+    x = rail.center().x
+    left, bottom, right, upper = ring.inner
+    half = ring.width / 2
+    for y in (bottom - half, upper + half):
+        draw.rect(top, "met3", rail.left, min(y, rail.bottom), rail.right, max(y, rail.top))
+        draw.via2(top, x, y)
+        draw.via1(top, x, y)
 
 
 def ring_around(top: db.Cell, kind: str, width: float, dummies: list,
