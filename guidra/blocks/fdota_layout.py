@@ -15,31 +15,34 @@ from .fdota import PORTS
 KEEP = 0.6
 # met3 of another net must stay 1.2 um from a MiM bottom plate (capm.2b) and 1.34 um from the plate (capm.11)
 CAP_KEEP = 1.6
-ROW_GAP = 8.0
+ROW_GAP = 6.4
 SIDE_GAP = 6.4
-MARGIN = 12.0
+MARGIN = 3.2
+# corridor beside the widest cell, for the nets that leave cap_cc's side straps
+SIDE_MARGIN = 6.4
 
 # met4 may cross mirrors, pairs and device rows, never the input pair, cap_cc or a resistor body
 NO_CROSSING = ("pair_in", "c_comp", "r_zero", "r_degenerate", "r_bias", "r_vocm")
 
-# rows of instances bottom up: (left of the axis, outward), on the axis, (right of the axis, outward)
+# bands of instances bottom up: (columns left of the axis, outward), the column on the axis,
+# (columns right of the axis, outward); a column is one cell or a stack of cells, bottom up
 ROWS = (
-    ((), "mirror_n", ()),
-    (("r_bias", "r_vocm", "row_n_left"), "row_bias", ("row_sense", "row_n_right")),
-    ((), "c_comp", ()),
-    ((), "r_zero", ()),
-    ((), "r_degenerate", ()),
-    (("pair_cm1",), "pair_in", ("pair_cm2",)),
-    (("row_cascode_p",), "pair_cs", ()),
-    (("switch_x1", "row_p_left"), "mirror_cm", ("switch_x2", "row_p_right")),
+    (("pair_cm1", "row_n_left"), "pair_in", ("pair_cm2", "row_n_right")),
+    (("r_vocm",), ("r_degenerate", "mirror_n"), (("row_bias", "r_bias", "row_sense"),)),
+    (("row_cascode_p", "row_p_left"), ("pair_cs", "r_zero"), ("row_p_right",)),
+    (("switch_x1",), "mirror_cm", ("switch_x2",)),
     ((), "mirror_p", ()),
+    ((), "c_comp", ()),
 )
-# instances drawn as the mirror image of their cell
+# instances drawn as the mirror image of their cell, and upside down
 MIRRORED = ("pair_cm2", "switch_x2")
+FLIPPED = ("mirror_n",)
+STACK_GAP = 4.8
 
 # met5 supply straps, each in the gap above the row of that index (-1: below the first row)
-STRAPS = {"vss": (-1, 1, 5), "vdd": (6, 8)}
+STRAPS = {"vss": (0, 1, 4), "vdd": (2, 3)}
 STRAP_WIDTH = 3.0
+BAR_INSET = {"vss": 0.0, "vdd": STRAP_WIDTH + 1.0}
 VIA4 = 0.8
 VIA4_PAD_M4 = 1.2
 TAP_STEP = 6
@@ -54,8 +57,8 @@ SPINE_WIDTH = 1.0
 VIA3 = 0.2
 
 # ports led to the bottom edge, at these distances left (-) and right (+) of the axis
-EDGE_PORTS = {"inp": -12.0, "inn": 12.0, "outp": -28.0, "outn": 28.0, "cmsp": -44.0, "cmsn": 44.0,
-              "vocm": -60.0, "en": 60.0}
+EDGE_PORTS = {"inp": -2.4, "inn": 2.4, "cmsp": -24.0, "cmsn": 24.0, "outp": -40.0, "outn": 40.0,
+              "vocm": -56.0, "en": 56.0}
 
 # nets of each differential pair, routed one after the other so the second sees the first
 PAIRS = (("x1", "x2"), ("za", "zb"), ("outp", "outn"), ("inp", "inn"), ("cmsp", "cmsn"),
@@ -104,30 +107,86 @@ def snap_to_grid(value: float) -> float:
     return round(value / PITCH) * PITCH
 
 
+def column_names(column) -> tuple:
+    return (column,) if isinstance(column, str) else tuple(column)
+
+
+def band_names(band) -> list:
+    left, centre, right = band
+    return [name for column in (*left, centre, *right) for name in column_names(column)]
+
+
+def turned_box(name: str, cell: str, cells: dict) -> db.DBox:
+    return transform(name) * cells[cell][0].top_cell().dbbox()
+
+
+def transform(name: str, x: float = 0.0, y: float = 0.0) -> db.DTrans:
+    mirror, flip = name in MIRRORED, name in FLIPPED
+    rotation = db.DTrans.R180 if mirror and flip else db.DTrans.M90 if mirror else db.DTrans.M0 if flip \
+        else db.DTrans.R0
+    return db.DTrans(rotation, x, y)
+
+
+def stack_height(names: tuple, instances: dict, cells: dict) -> float:
+    heights = [turned_box(name, instances[name], cells).height() for name in names]
+    gaps = [stack_gap(below, above, instances, cells) for below, above in zip(names, names[1:])]
+    return sum(heights) + sum(gaps)
+
+
+def exit_depth(name: str, cell: str, cells: dict, up: bool) -> int:
+    """Deepest staircase step of the cell's met3 rails that leave it upward (or downward)."""
+    box = cells[cell][0].top_cell().dbbox()
+    item = Placed(name, cell, transform(name), transform(name) * box, cells[cell][1])
+    ports = [port for port in item.pins["ports"] if port["layer"] == "met3" and rail_up(item, port) == up]
+    return max(staircase(item, ports).values(), default=-1) + 1
+
+
+def stack_gap(below: str, above: str, instances: dict, cells: dict) -> float:
+    """Room between two stacked cells for the staircases of both and two free tracks."""
+    steps = exit_depth(below, instances[below], cells, True) + exit_depth(above, instances[above], cells, False)
+    return max(STACK_GAP, draw.snap((steps + 2) * PITCH + 2 * KEEP))
+
+
 def place(instances: dict, cells: dict) -> dict:
-    """Rows bottom up, each centred on the axis at x = 0, rails of every cell on the routing grid."""
+    """Bands bottom up, each centred on the axis at x = 0, rails of every cell on the routing grid.
+
+    A column is one cell or a stack of cells, bottom up, centred in its band's height."""
     placed = {}
     y = 0.0
     for left, centre, right in ROWS:
-        height = max(cells[instances[name]][0].top_cell().dbbox().height() for name in (*left, centre, *right))
+        columns = [column_names(column) for column in (*left, centre, *right)]
+        height = max(stack_height(names, instances, cells) for names in columns)
         bottom = y
-        placed[centre] = position(centre, instances[centre], cells, bottom, height, 0, None)
-        for side, names in ((-1, left), (1, right)):
-            edge = placed[centre].box.left if side < 0 else placed[centre].box.right
-            for name in names:
-                placed[name] = position(name, instances[name], cells, bottom, height, side, edge)
-                edge = placed[name].box.left if side < 0 else placed[name].box.right
+        found = stacked(column_names(centre), instances, cells, bottom, height, 0, None)
+        placed.update(found)
+        for side, group in ((-1, left), (1, right)):
+            edge = min(item.box.left for item in found.values()) if side < 0 else \
+                max(item.box.right for item in found.values())
+            for column in group:
+                items = stacked(column_names(column), instances, cells, bottom, height, side, edge)
+                placed.update(items)
+                edge = min(item.box.left for item in items.values()) if side < 0 else \
+                    max(item.box.right for item in items.values())
         y = bottom + height + ROW_GAP
     return placed
 
 
-def position(name: str, cell: str, cells: dict, bottom: float, height: float, side: int, edge) -> Placed:
+def stacked(names: tuple, instances: dict, cells: dict, bottom: float, height: float, side: int, edge) -> dict:
+    y = bottom + (height - stack_height(names, instances, cells)) / 2
+    found = {}
+    for index, name in enumerate(names):
+        item = position(name, instances[name], cells, y, side, edge)
+        found[name] = item
+        if index + 1 < len(names):
+            y = item.box.top + stack_gap(name, names[index + 1], instances, cells)
+    return found
+
+
+def position(name: str, cell: str, cells: dict, low: float, side: int, edge) -> Placed:
     layout, pins = cells[cell]
     box = layout.top_cell().dbbox()
-    mirror = name in MIRRORED
-    flip = db.DTrans(db.DTrans.M90) if mirror else db.DTrans()
-    turned = flip * box
-    rail = rail_offset(pins, mirror)
+    turned = transform(name) * box
+    rail = rail_offset(pins, name in MIRRORED)
     if side == 0:
         # a cell on the axis whose rails straddle it by half a track keeps its first rails left of it
         x = -turned.center().x
@@ -135,9 +194,8 @@ def position(name: str, cell: str, cells: dict, bottom: float, height: float, si
     else:
         x = edge - SIDE_GAP - turned.right if side < 0 else edge + SIDE_GAP - turned.left
         x = snap_to_grid(x + rail) - rail
-    y = bottom + (height - turned.height()) / 2 - turned.bottom
-    y = draw.snap(y)
-    trans = db.DTrans(db.DTrans.M90 if mirror else db.DTrans.R0, x, y)
+    y = draw.snap(low - turned.bottom)
+    trans = transform(name, x, y)
     return Placed(name, cell, trans, trans * box, pins, shapes_by_layer(layout))
 
 
@@ -303,7 +361,7 @@ def route_block(out: Path, module) -> Drawn:
     extent = db.DBox()
     for item in placed.values():
         extent += item.box
-    area = extent.enlarged(MARGIN, MARGIN)
+    area = extent.enlarged(SIDE_MARGIN, MARGIN)
     grid = Grid(area)
 
     for item in placed.values():
@@ -329,7 +387,9 @@ def route_block(out: Path, module) -> Drawn:
         net = grid.net(supply)
         for gap in gaps:
             y = strap_y(placed, gap)
-            box = draw.rect(top, "met5", area.left, y - STRAP_WIDTH / 2, area.right, y + STRAP_WIDTH / 2)
+            inset = BAR_INSET[supply]
+            box = draw.rect(top, "met5", area.left + inset, y - STRAP_WIDTH / 2, area.right - inset,
+                            y + STRAP_WIDTH / 2)
             straps.setdefault(supply, []).append(box)
             taps = []
             j = grid.row(y)
@@ -347,12 +407,13 @@ def route_block(out: Path, module) -> Drawn:
             net.tree.update(taps)
             strap_taps[supply, gap] = [grid.xy(node) for node in taps]
 
-    # straps of one supply joined at both edges; the supplies' straps do not interleave
+    # straps of one supply joined by a bar at either edge, the vdd bars inside the vss bars
     for supply, boxes in straps.items():
         low = min(box.bottom for box in boxes)
         high = max(box.top for box in boxes)
-        draw.rect(top, "met5", area.left, low, area.left + STRAP_WIDTH, high)
-        draw.rect(top, "met5", area.right - STRAP_WIDTH, low, area.right, high)
+        inset = BAR_INSET[supply]
+        for x in (area.left + inset, area.right - inset - STRAP_WIDTH):
+            draw.rect(top, "met5", x, low, x + STRAP_WIDTH, high)
 
     guard_bands(top, grid, placed, area, strap_taps["vdd", min(STRAPS["vdd"])])
 
@@ -368,7 +429,11 @@ def route_block(out: Path, module) -> Drawn:
                 share = (0.6, 1.0) if port["layer"] == "met4" else (0.0, 0.4)
                 found = side_terminals(grid, item, port, share)
                 sides.append((net, found))
-                net.terminals.append([node for node, *_ in found if grid.owner[node] == route.FREE])
+                # held for the net from the start, so that a plate's track does not wall in the other's
+                free = [node for node, *_ in found if grid.owner[node] == route.FREE]
+                for node in free:
+                    grid.claim(node, net)
+                net.terminals.append(free)
             elif port["layer"] == "met3":
                 net.terminals.append(rail_terminal(grid, top, item, port, net, depths[item.name][port["name"]]))
             elif port["layer"] == "met1":
@@ -455,7 +520,7 @@ def route_block(out: Path, module) -> Drawn:
 
 def guarded_gaps(placed: dict) -> list[int]:
     """Gaps between two rows whose every cell sits in a p-tap ring."""
-    kinds = [{placed[name].pins["ring"] for name in (*left, centre, *right)} for left, centre, right in ROWS]
+    kinds = [{placed[name].pins["ring"] for name in band_names(band)} for band in ROWS]
     return [index for index in range(len(ROWS) - 1) if kinds[index] == kinds[index + 1] == {"ptap"}]
 
 
@@ -489,8 +554,8 @@ def guard_bands(top: db.Cell, grid: Grid, placed: dict, area: db.DBox, taps: lis
 def strap_y(placed: dict, gap: int) -> float:
     """Middle of the gap above row gap (below the first row for -1)."""
     tops = []
-    for index, (left, centre, right) in enumerate(ROWS):
-        names = (*left, centre, *right)
+    for band in ROWS:
+        names = band_names(band)
         tops.append((min(placed[n].box.bottom for n in names), max(placed[n].box.top for n in names)))
     if gap < 0:
         return snap_to_grid(tops[0][0] - ROW_GAP / 2)
