@@ -17,11 +17,12 @@ from guidra.primitives.guard_ring import INNER_MAX, MAX_WIDTH, MIN_INNER, GuardR
 from guidra.primitives.pnp_array import GRID_MAX, PnpArray
 from guidra.primitives.res_ratio_array import BRANCHES_MAX, ResBranch, ResRatioArray
 
-# one valid instance of each primitive, from which every bad case differs in one parameter
+# one valid instance of each primitive, from which every bad case differs in one parameter; the
+# mirror's branches are even so that it takes two rows, and its odd diode case adds an odd reference
 BASES = {
     "diff_pair": DiffPair("case_pair", "nfet_01v8", w=1.0, l=0.5, fingers=16),
     "cascode_mirror": CascodeMirror("case_mirror", "nfet_01v8", w=1.0, l=1.0, ratios=(2,), cascode_w=1.0,
-                                    cascode_l=0.5),
+                                    cascode_l=0.5, ref_units=2),
     "res_ratio_array": ResRatioArray("case_res", "0p69", l=9.0, branches=(ResBranch("rb", 2, "series", "a", "b"),)),
     "res_branch": ResBranch("rb", 2, "series", "a", "b"),
     "cap_array": CapArray("case_caps", w=3.0, l=3.0, core=("AB", "BA")),
@@ -78,7 +79,7 @@ def numeric_fields(kind) -> list[str]:
         ("cascode_mirror", dict(diode_units="4"), "diode_units"),
         ("cascode_mirror", dict(diode_units=4.0), "diode_units"),
         ("cascode_mirror", dict(diode_units=True), "diode_units"),
-        ("cascode_mirror", dict(diode_units=3), "diode_units"),
+        ("cascode_mirror", dict(diode_units=3, ref_units=1), "diode_units"),
         ("res_ratio_array", dict(ring_width=0.40), "ring_width"),
         ("res_ratio_array", dict(l="9"), "l"),
         ("res_ratio_array", dict(branches=(("rb", 2, "series", "a", "b"),)), "branches[0]"),

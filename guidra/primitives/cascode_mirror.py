@@ -19,6 +19,9 @@ OUTPUTS_MAX = 16
 RATIO_MAX = 16
 # units of all branches together, the columns of the row
 UNITS_MAX = 64
+ROWS_MAX = 2
+# met2 spacing between the cascode gate bus of one tier and the lowest gate bus of the next
+TIER_SPACE = 0.14
 
 
 @dataclass(frozen=True)
@@ -36,6 +39,7 @@ class CascodeMirror(rows.MatchedCell):
     dummies: int = 1
     ring_width: float = 0.6
     kit: str = KIT
+    rows: int = 1
 
     def __post_init__(self):
         cell = check_cell_name(self.name)
@@ -90,13 +94,20 @@ class CascodeMirror(rows.MatchedCell):
             raise ParameterError(cell, "mirrored", self.mirrored, "each output at most once",
                                  "an output is named twice")
 
+        check_number(cell, "rows", self.rows, *limits["rows"], integer=True)
+        if self.rows > 1 and odd:
+            raise ParameterError(
+                cell, "rows", self.rows, f"an int from 1 to {ROWS_MAX}, above 1 only with an even unit count in "
+                "every branch", f"branch {odd[0]} has {self.units()[odd[0]]} units and cannot be split evenly "
+                f"over {self.rows} rows, each of which takes half of every branch")
+
         rows.check_dummies(cell, self.dummies)
         check_ring_width(cell, self.ring_width)
 
     def limits(self) -> dict:
         """Bounds of every numeric parameter, the kit's minimum device below; ratios are checked on their own."""
         return {**self.device_limits("", "cascode_"), "ref_units": (1, REF_UNITS_MAX),
-                "diode_units": (0, REF_UNITS_MAX)}
+                "diode_units": (0, REF_UNITS_MAX), "rows": (1, ROWS_MAX)}
 
     @property
     def outputs(self) -> list[str]:
@@ -135,18 +146,31 @@ class CascodeMirror(rows.MatchedCell):
             counts[name] = int(round(ratio * self.ref_units))
         return counts
 
-    def sequence(self) -> list[str]:
-        """Branch of every column: halves mirrored about the centre, interleaved by share."""
-        counts = self.units()
-        order = list(counts)
-        half = []
-        for rank, (name, count) in enumerate(counts.items()):
+    def half(self) -> list[str]:
+        """Half the units of every branch, interleaved by share."""
+        places = []
+        for rank, (name, count) in enumerate(self.units().items()):
             for index in range(count // 2):
-                half.append(((index + 0.5) / (count // 2), rank, name))
-        left = [name for _, _, name in sorted(half)]
-        centre = [name for name in order if counts[name] % 2]
+                places.append(((index + 0.5) / (count // 2), rank, name))
+        return [name for _, _, name in sorted(places)]
+
+    def sequence(self) -> list[str]:
+        """Branch of every column of a one-row mirror: two halves mirrored about the centre."""
+        counts = self.units()
+        left = self.half()
+        centre = [name for name in counts if counts[name] % 2]
         ends = [DUMMY] * self.dummies
         return ends + left + centre + left[::-1] + ends
+
+    def row_sequences(self) -> list[list[str]]:
+        """Branch of every column of each row, bottom row first.
+
+        Two rows hold one half each, the upper one reversed, so every branch is centred in x and y."""
+        if self.rows == 1:
+            return [self.sequence()]
+        ends = [DUMMY] * self.dummies
+        left = self.half()
+        return [ends + left + ends, ends + left[::-1] + ends]
 
 
 def gate_net(branch: str) -> str:
@@ -161,43 +185,29 @@ def schematic(params: CascodeMirror) -> h.Module:
     unit = sky130.Sky130MosParams(w=params.w, l=params.l, nf=1)
     cascode = sky130.Sky130MosParams(w=params.cascode_w, l=params.cascode_l, nf=1)
     b = module.b
-    for column, branch in enumerate(params.sequence()):
-        if branch == DUMMY:
-            setattr(module, f"mu_d_c{column}", prim(unit)(d=b, g=b, s=b, b=b))
-            setattr(module, f"mc_d_c{column}", prim(cascode)(d=b, g=b, s=b, b=b))
-            continue
-        node = h.Signal(name=f"x{column}")
-        setattr(module, node.name, node)
-        gate = getattr(module, gate_net(branch))
-        setattr(module, f"mu_{branch}_c{column}", prim(unit)(d=node, g=gate, s=module.s, b=b))
-        out = getattr(module, branch)
-        setattr(module, f"mc_{branch}_c{column}", prim(cascode)(d=out, g=module.vc, s=node, b=b))
+    for row, sequence in enumerate(params.row_sequences()):
+        for column, branch in enumerate(sequence):
+            # a one-row mirror keeps the names it had before rows were added
+            place = f"c{column}" if params.rows == 1 else f"r{row}_c{column}"
+            if branch == DUMMY:
+                setattr(module, f"mu_d_{place}", prim(unit)(d=b, g=b, s=b, b=b))
+                setattr(module, f"mc_d_{place}", prim(cascode)(d=b, g=b, s=b, b=b))
+                continue
+            node = h.Signal(name=f"x{column}" if params.rows == 1 else f"x_{place}")
+            setattr(module, node.name, node)
+            gate = getattr(module, gate_net(branch))
+            setattr(module, f"mu_{branch}_{place}", prim(unit)(d=node, g=gate, s=module.s, b=b))
+            out = getattr(module, branch)
+            setattr(module, f"mc_{branch}_{place}", prim(cascode)(d=out, g=module.vc, s=node, b=b))
     return module
 
 
-def layout(params: CascodeMirror, devices: Path) -> tuple[db.Layout, dict]:
-    mos = params.mos
-    unit_name = magic.body_name(mos, params.w, params.l, "bottom")
-    cascode_name = magic.body_name(mos, params.cascode_w, params.cascode_l, "top")
-    bodies = magic.generate_mos_bodies(
-        [(mos, params.w, params.l, "bottom"), (mos, params.cascode_w, params.cascode_l, "top")], devices)
-
-    ly = draw.new_layout()
-    top = ly.create_cell(params.name)
-    unit = rows.body(draw.import_cell(ly, bodies[unit_name], unit_name))
-    cascode = rows.body(draw.import_cell(ly, bodies[cascode_name], cascode_name))
-
-    sequence = params.sequence()
-    columns = len(sequence)
-    pitch = draw.snap(max(unit.diff.width(), cascode.diff.width()) + rows.UNIT_GAP)
-    active = [c for c, name in enumerate(sequence) if name != DUMMY]
-    reach = max(unit.right.right, cascode.right.right)
-    bus_x0 = draw.snap(active[0] * pitch - reach - 0.3)
-    bus_x1 = draw.snap(active[-1] * pitch + reach + 0.3)
+def draw_tier(top: db.Cell, params: CascodeMirror, unit: rows.Body, cascode: rows.Body, sequence: list,
+              pitch: float, bus_x0: float, bus_x1: float, gate_y: float, buses: dict, blankets: list) -> float:
+    """One unit row with its cascode row, the reference gate bus at gate_y; gives the cascode gate bus."""
 
     # bottom up: gate buses, unit row, source and branch buses, jog level, cascode row, cascode gate bus
-    buses = {net: [] for net in params.port_names if net != "b"}
-    gate_y = rows.bus(top, rows.BUS_WIDTH / 2, bus_x0, bus_x1)
+    gate_y = rows.bus(top, gate_y, bus_x0, bus_x1)
     buses[REF].append(gate_y)
     gates = {REF: gate_y}
     for index, net in enumerate(params.diodes):
@@ -215,9 +225,9 @@ def layout(params: CascodeMirror, devices: Path) -> tuple[db.Layout, dict]:
         buses["s"].append(stack_top)
     jog_y = draw.snap(stack_top + rows.BUS_PITCH)
     cascode_y = draw.snap(jog_y + 0.5 - cascode.right.bottom)
-    buses["vc"].append(rows.bus(top, cascode_y + cascode.gate.top + 0.5, bus_x0, bus_x1))
+    vc_y = rows.bus(top, cascode_y + cascode.gate.top + 0.5, bus_x0, bus_x1)
+    buses["vc"].append(vc_y)
 
-    blankets = []
     for column, branch in enumerate(sequence):
         x = column * pitch
         rows.place(top, unit, x, unit_y)
@@ -229,7 +239,7 @@ def layout(params: CascodeMirror, devices: Path) -> tuple[db.Layout, dict]:
         rows.gate_strap(top, unit, x, unit_y, gates.get(branch, gate_y))
         rows.strap(top, unit.left, x, unit_y, level["s"])
         rows.strap(top, cascode.left, x, cascode_y, level[branch])
-        rows.gate_strap(top, cascode, x, cascode_y, buses["vc"][0])
+        rows.gate_strap(top, cascode, x, cascode_y, vc_y)
 
         # unit drain up to the cascode source, with a jog where their stripes differ
         half = rows.GATE_STRAP / 2
@@ -240,16 +250,48 @@ def layout(params: CascodeMirror, devices: Path) -> tuple[db.Layout, dict]:
         draw.rect(top, "met1", x + cascode.right.left, jog_y - half, x + cascode.right.right,
                   cascode_y + cascode.right.bottom)
 
-    rows.covers(top, unit, 0.0, (columns - 1) * pitch, unit_y)
-    rows.covers(top, cascode, 0.0, (columns - 1) * pitch, cascode_y)
+    rows.covers(top, unit, 0.0, (len(sequence) - 1) * pitch, unit_y)
+    rows.covers(top, cascode, 0.0, (len(sequence) - 1) * pitch, cascode_y)
+    return vc_y
+
+
+def layout(params: CascodeMirror, devices: Path) -> tuple[db.Layout, dict]:
+    mos = params.mos
+    unit_name = magic.body_name(mos, params.w, params.l, "bottom")
+    cascode_name = magic.body_name(mos, params.cascode_w, params.cascode_l, "top")
+    bodies = magic.generate_mos_bodies(
+        [(mos, params.w, params.l, "bottom"), (mos, params.cascode_w, params.cascode_l, "top")], devices)
+
+    ly = draw.new_layout()
+    top = ly.create_cell(params.name)
+    unit = rows.body(draw.import_cell(ly, bodies[unit_name], unit_name))
+    cascode = rows.body(draw.import_cell(ly, bodies[cascode_name], cascode_name))
+
+    grid = params.row_sequences()
+    pitch = draw.snap(max(unit.diff.width(), cascode.diff.width()) + rows.UNIT_GAP)
+    active = [c for c, name in enumerate(grid[0]) if name != DUMMY]
+    reach = max(unit.right.right, cascode.right.right)
+    bus_x0 = draw.snap(active[0] * pitch - reach - 0.3)
+    bus_x1 = draw.snap(active[-1] * pitch + reach + 0.3)
+
+    # each tier's lowest gate bus at met2 spacing above the cascode gate bus below it
+    buses = {net: [] for net in params.port_names if net != "b"}
+    blankets = []
+    gate_y = rows.BUS_WIDTH / 2
+    for sequence in grid:
+        vc_y = draw_tier(top, params, unit, cascode, sequence, pitch, bus_x0, bus_x1, gate_y, buses, blankets)
+        gate_y = vc_y + rows.BUS_WIDTH + TIER_SPACE + len(params.diodes) * rows.BUS_PITCH
+
     rail_boxes = rows.rails(top, buses, params.rail_order, bus_x0, bus_x1)
     _, ring_pin = rows.ring_around(top, params.ring_kind, params.ring_width, blankets)
 
     bbox = top.dbbox()
     params_view = {k: v for k, v in asdict(params).items() if k != "name"}
-    # only a mirror that draws the diode branch names it
+    # only a mirror that draws the diode branch names it, and only a two-row mirror its rows
     if not params.diode_units:
         del params_view["diode_units"]
+    if params.rows == 1:
+        del params_view["rows"]
     if params.mirrored:
         params_view["mirrored"] = list(params.mirrored)
     else:
@@ -260,8 +302,9 @@ def layout(params: CascodeMirror, devices: Path) -> tuple[db.Layout, dict]:
         "primitive": "cascode_mirror",
         "params": params_view,
         "ring": params.ring_kind,
-        "rows": [sequence, sequence],
-        "branches": rows.branches([sequence], [
+        # unit and cascode row of each tier
+        "rows": [line for line in grid for _ in range(2)],
+        "branches": rows.branches(grid, [
             (branch, [gate_net(branch), "vc", "s", branch], 2 * count) for branch, count in params.units().items()]),
         "ports": rows.ports(top, rail_boxes, ring_pin, params.port_names),
         "size_um": [round(bbox.width(), 3), round(bbox.height(), 3)],
