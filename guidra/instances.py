@@ -17,7 +17,7 @@ INSTANCES = [
     DiffPair("pair_n_small", "nfet_01v8", w=1.0, l=0.5, fingers=2),
     DiffPair("pair_plvt", "pfet_01v8_lvt", w=5.0, l=2.0, fingers=2),
     CascodeMirror("mirror_n_tail", "nfet_01v8", w=2.0, l=2.0, ratios=(4, 1, 1, 1, 1, 8, 8, 2),
-                  cascode_w=2.0, cascode_l=0.5, ref_units=2,
+                  cascode_w=2.0, cascode_l=0.5, ref_units=2, rows=2,
                   mirrored=("out2", "out4", "out3", "out5", "out6", "out7")),
     CascodeMirror("mirror_p_load", "pfet_01v8_lvt", w=4.0, l=8.0, ratios=(1, 1, 1, 1, 1),
                   cascode_w=4.0, cascode_l=1.0, ref_units=2, mirrored=("out4", "out5")),

@@ -97,9 +97,9 @@ class CascodeMirror(rows.MatchedCell):
         check_number(cell, "rows", self.rows, *limits["rows"], integer=True)
         if self.rows > 1 and odd:
             raise ParameterError(
-                cell, "rows", self.rows, f"an int from 1 to {ROWS_MAX}, above 1 only with an even unit count in "
-                "every branch", f"branch {odd[0]} has {self.units()[odd[0]]} units and cannot be split evenly "
-                f"over {self.rows} rows, each of which takes half of every branch")
+                cell, "rows", self.rows, f"an int from 1 to {ROWS_MAX}, 2 only with an even unit count in every branch",
+                f"rows = {self.rows} needs an even unit count in branch {odd[0]}, which has "
+                f"{self.units()[odd[0]]}, because each row takes half of every branch")
 
         rows.check_dummies(cell, self.dummies)
         check_ring_width(cell, self.ring_width)
