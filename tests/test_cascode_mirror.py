@@ -1,3 +1,5 @@
+import dataclasses
+import json
 import re
 
 import pytest
@@ -5,9 +7,11 @@ import pytest
 from guidra.__main__ import build
 from guidra.instances import INSTANCES
 from guidra.pdk import ParameterError
-from guidra.primitives.cascode_mirror import DUMMY, CascodeMirror
+from guidra.primitives.cascode_mirror import DUMMY, ROWS_MAX, CascodeMirror
 
 MIRRORS = [p for p in INSTANCES if isinstance(p, CascodeMirror)]
+# every instance whose branches split evenly, drawn in two rows
+TWO_ROWS = [dataclasses.replace(p, rows=2) for p in MIRRORS if not any(n % 2 for n in p.units().values())]
 
 
 @pytest.mark.parametrize("params", MIRRORS, ids=lambda p: p.name)
@@ -20,6 +24,25 @@ def test_every_branch_shares_the_centroid(params):
         places = [i for i, name in enumerate(sequence) if name == branch]
         assert len(places) == count
         assert sum(places) / count == pytest.approx(centre)
+
+
+@pytest.mark.parametrize("params", TWO_ROWS, ids=lambda p: p.name)
+def test_two_rows_share_the_centroid_in_x_and_y(params):
+    grid = params.row_sequences()
+    ends = [DUMMY] * params.dummies
+    half = params.sequence()[params.dummies:][:len(grid[0]) - 2 * params.dummies]
+    assert grid == [ends + half + ends, ends + half[::-1] + ends]
+    centre = (len(grid[0]) - 1) / 2
+    for branch, count in params.units().items():
+        places = [(column, row) for row, line in enumerate(grid) for column, name in enumerate(line) if name == branch]
+        assert len(places) == count
+        assert sum(column for column, _ in places) / count == pytest.approx(centre)
+        assert sum(row for _, row in places) / count == pytest.approx(0.5)
+
+
+def test_two_row_cases_cover_every_mirror():
+    assert [p.name for p in TWO_ROWS] == [p.name for p in MIRRORS]
+    assert next(p for p in MIRRORS if p.name == "mirror_n_tail").rows == ROWS_MAX
 
 
 def test_tail_mirror_is_the_plans():
@@ -53,6 +76,12 @@ def test_large_branches_are_spread_over_the_row():
         (dict(ratios=(2,), ref_units=1, diode_units=1), "diode_units = 1 is odd, as is branch ref"),
         (dict(ratios=(2,), diode_units=-1), "diode_units = -1 is under the minimum 0"),
         (dict(ratios=(2,), diode_units=17), "diode_units = 17 is over the maximum 16"),
+        (dict(ratios=(2,), rows=0), "rows = 0 is under the minimum 1; rows takes an int from 1 to 2"),
+        (dict(ratios=(2,), rows=ROWS_MAX + 1), "rows = 3 is over the maximum 2"),
+        (dict(ratios=(2,), rows=2.0), "rows = 2.0 is not an int"),
+        (dict(ratios=(1.5,), ref_units=2, rows=2), "branch out1, which has 3, because each row takes half of every branch"),
+        (dict(ratios=(2,), ref_units=1, rows=2), "even unit count in branch ref, which has 1"),
+        (dict(ratios=(1, 1), ref_units=2, diode_units=1, rows=2), "even unit count in branch diode, which has 1"),
     ],
 )
 def test_bad_mirror_parameters(tmp_path, kwargs, words):
@@ -102,3 +131,35 @@ def test_cmfb_load_carries_the_vocm_side_diodes():
 def test_closing_bus_only_where_the_last_output_has_a_twin():
     closed = sorted(p.name for p in MIRRORS if p.closed_top)
     assert closed == ["mirror_p_cmfb", "mirror_p_load"]
+
+
+def test_two_row_mirror_just_inside_the_even_bound_builds(tmp_path):
+    odd = dict(ratios=(1.5,), ref_units=2, rows=2)
+    with pytest.raises(ParameterError) as caught:
+        CascodeMirror("mirror_case", "nfet_01v8", w=1.0, l=1.0, cascode_w=1.0, cascode_l=0.5, **odd)
+    assert (caught.value.parameter, caught.value.value) == ("rows", 2)
+
+    params = CascodeMirror("mirror_case", "nfet_01v8", w=1.0, l=1.0, ratios=(1,), cascode_w=1.0, cascode_l=0.5,
+                           ref_units=2, rows=2)
+    paths = build(params, tmp_path)
+    spice = paths["spice"].read_text()
+    names = re.findall(r"^x(m[uc]_\w+)$", spice, re.M)
+    assert len(names) == 4 * len(params.row_sequences()[0])
+    assert all(re.fullmatch(r"m[uc]_(d|ref|out1)_r[01]_c\d+", name) for name in names)
+
+
+def test_pin_list_of_a_two_row_mirror(tmp_path):
+    params = CascodeMirror("mirror_case", "pfet_01v8_lvt", w=1.0, l=1.0, ratios=(1, 1), cascode_w=1.0,
+                           cascode_l=0.5, ref_units=2, diode_units=2, rows=2)
+    pins = json.loads(build(params, tmp_path)["pins"].read_text())
+    low, high = params.row_sequences()
+    assert pins["params"]["rows"] == 2
+    assert pins["rows"] == [low, low, high, high]
+    assert {b["name"]: b["devices"] for b in pins["branches"]} == {"ref": 4, "diode": 4, "out1": 4, "out2": 4}
+    assert all(b["offset"] == [0.0, 0.0] for b in pins["branches"])
+
+
+def test_one_row_mirror_draws_its_sequence():
+    for params in MIRRORS:
+        if params.rows == 1:
+            assert params.row_sequences() == [params.sequence()]

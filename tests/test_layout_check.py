@@ -13,7 +13,7 @@ def devices(tmp_path_factory):
     return tmp_path_factory.mktemp("devices")
 
 
-CLEAN = [cases.PAIR, cases.PPAIR, cases.MIRROR, cases.CAPS, cases.PNPS, cases.ROW, cases.PROW]
+CLEAN = [cases.PAIR, cases.PPAIR, cases.MIRROR, cases.MIRROR_ROWS, cases.CAPS, cases.PNPS, cases.ROW, cases.PROW]
 
 
 @pytest.mark.parametrize("params", CLEAN, ids=lambda p: p.name)

@@ -16,6 +16,9 @@ CAPS = cap_array.CapArray("case_caps", w=3.0, l=3.0, core=("AB", "BA"))
 PNPS = pnp_array.PnpArray("case_pnps", "W0p68L0p68", rows=5, columns=5, centre=3)
 MIRROR = cascode_mirror.CascodeMirror("case_mirror", "nfet_01v8", w=1.0, l=1.0, ratios=(1,),
                                       cascode_w=1.0, cascode_l=0.5, ref_units=2)
+# two tiers in one n-well, with a diode branch
+MIRROR_ROWS = cascode_mirror.CascodeMirror("case_mirror_rows", "pfet_01v8_lvt", w=1.0, l=1.0, ratios=(1, 1),
+                                           cascode_w=1.0, cascode_l=0.5, ref_units=2, diode_units=2, rows=2)
 # three sizes, two of them in series through an inner net
 ROW = device_row.DeviceRow("case_row", "nfet_01v8", inner=("mid",), devices=(
     RowDevice("switch", 0.42, 0.15, d="x", g="ga", s="s"),
