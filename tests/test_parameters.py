@@ -333,12 +333,15 @@ def test_every_instance_is_accepted_unchanged(params):
 
 
 # the largest cell of each primitive, every bound that adds area at its maximum; a pair of
-# many rows outgrows one of a single row, and a mirror or resistor row is limited by its units
+# many rows outgrows one of a single row, and a mirror or resistor row is limited by its units;
+# a mirror in two rows has twice the dummies and outgrows the one-row mirror
 def largest_cells():
     mos = dict(w=MOS_W_MAX, l=MOS_L_MAX, dummies=rows.DUMMIES_MAX, ring_width=MAX_WIDTH)
     yield DiffPair("top_pair", "pfet_01v8", fingers=FINGERS_MAX, rows=ROWS_MAX, **mos)
     yield CascodeMirror("top_mirror", "pfet_01v8", ratios=ratios_of(15), ref_units=4,
                         cascode_w=MOS_W_MAX, cascode_l=MOS_L_MAX, **mos)
+    yield CascodeMirror("top_mirror_rows", "pfet_01v8", ratios=ratios_of(15), ref_units=4,
+                        cascode_w=MOS_W_MAX, cascode_l=MOS_L_MAX, rows=cascode_mirror.ROWS_MAX, **mos)
     units = [res_ratio_array.UNITS_MAX // BRANCHES_MAX] * BRANCHES_MAX
     yield ResRatioArray("top_res", "5p73", l=res_ratio_array.LMAX, dummies=rows.DUMMIES_MAX, ring_width=MAX_WIDTH,
                         branches=branches_of(*units))
