@@ -17,11 +17,12 @@ from guidra.primitives.guard_ring import INNER_MAX, MAX_WIDTH, MIN_INNER, GuardR
 from guidra.primitives.pnp_array import GRID_MAX, PnpArray
 from guidra.primitives.res_ratio_array import BRANCHES_MAX, ResBranch, ResRatioArray
 
-# one valid instance of each primitive, from which every bad case differs in one parameter
+# one valid instance of each primitive, from which every bad case differs in one parameter; the
+# mirror's branches are even so that it takes two rows, and its odd diode case adds an odd reference
 BASES = {
     "diff_pair": DiffPair("case_pair", "nfet_01v8", w=1.0, l=0.5, fingers=16),
     "cascode_mirror": CascodeMirror("case_mirror", "nfet_01v8", w=1.0, l=1.0, ratios=(2,), cascode_w=1.0,
-                                    cascode_l=0.5),
+                                    cascode_l=0.5, ref_units=2),
     "res_ratio_array": ResRatioArray("case_res", "0p69", l=9.0, branches=(ResBranch("rb", 2, "series", "a", "b"),)),
     "res_branch": ResBranch("rb", 2, "series", "a", "b"),
     "cap_array": CapArray("case_caps", w=3.0, l=3.0, core=("AB", "BA")),
@@ -81,7 +82,7 @@ def numeric_fields(kind) -> list[str]:
         ("cascode_mirror", dict(diode_units="4"), "diode_units"),
         ("cascode_mirror", dict(diode_units=4.0), "diode_units"),
         ("cascode_mirror", dict(diode_units=True), "diode_units"),
-        ("cascode_mirror", dict(diode_units=3), "diode_units"),
+        ("cascode_mirror", dict(diode_units=3, ref_units=1), "diode_units"),
         ("res_ratio_array", dict(ring_width=0.40), "ring_width"),
         ("res_ratio_array", dict(l="9"), "l"),
         ("res_ratio_array", dict(branches=(("rb", 2, "series", "a", "b"),)), "branches[0]"),
@@ -335,12 +336,15 @@ def test_every_instance_is_accepted_unchanged(params):
 
 
 # the largest cell of each primitive, every bound that adds area at its maximum; a pair of
-# many rows outgrows one of a single row, and a mirror or resistor row is limited by its units
+# many rows outgrows one of a single row, and a mirror or resistor row is limited by its units;
+# a mirror in two rows has twice the dummies and outgrows the one-row mirror
 def largest_cells():
     mos = dict(w=MOS_W_MAX, l=MOS_L_MAX, dummies=rows.DUMMIES_MAX, ring_width=MAX_WIDTH)
     yield DiffPair("top_pair", "pfet_01v8", fingers=FINGERS_MAX, rows=ROWS_MAX, **mos)
     yield CascodeMirror("top_mirror", "pfet_01v8", ratios=ratios_of(15), ref_units=4,
                         cascode_w=MOS_W_MAX, cascode_l=MOS_L_MAX, **mos)
+    yield CascodeMirror("top_mirror_rows", "pfet_01v8", ratios=ratios_of(15), ref_units=4,
+                        cascode_w=MOS_W_MAX, cascode_l=MOS_L_MAX, rows=cascode_mirror.ROWS_MAX, **mos)
     units = [res_ratio_array.UNITS_MAX // BRANCHES_MAX] * BRANCHES_MAX
     yield ResRatioArray("top_res", "5p73", l=res_ratio_array.LMAX, dummies=rows.DUMMIES_MAX, ring_width=MAX_WIDTH,
                         branches=branches_of(*units))
