@@ -47,9 +47,9 @@ INSTANCES = [
     ResRatioArray("res_bias", "0p69", l=9.0, branches=(
         ResBranch("rb", 2, "series", "a", "b"),
     )),
+    # one side's nulling resistor; fdota places it twice, mirrored, beside the cmfb load
     ResRatioArray("res_rz", "0p69", l=6.5, branches=(
-        ResBranch("rza", 2, "parallel", "xa", "za"),
-        ResBranch("rzb", 2, "parallel", "xb", "zb"),
+        ResBranch("rz", 2, "parallel", "x", "z"),
     )),
     CapArray("cap_cc", w=11.0, l=11.0, core=("ABBAABBA", "BAABBAAB")),
     CapArray("cap_4x4", w=5.0, l=5.0, core=("AB", "BA")),

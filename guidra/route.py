@@ -21,7 +21,6 @@ ALONG = (1.0, 1.0, 1.6)
 ACROSS = (4.0, 4.0, 1.6)
 HORIZONTAL = (True, False, None)
 VIA_COST = 5.0
-NEAR_COST = 3.0
 # a step beside a wire of a mirrored pair, so the two nets of the pair see the same neighbours
 CLEAR_COST = 12.0
 # a pair's second net is drawn to the mirror image of the first
@@ -200,9 +199,12 @@ class Grid:
                     continue
                 if axis is not None and step % columns >= axis and step not in goal and step not in own:
                     continue
+                # a plate's track never lies on or under the other plate's
+                if step in near and step not in goal:
+                    continue
                 if step in attract:
                     price *= ATTRACT
-                total = cost + price + (NEAR_COST if step in near else 0.0) + (CLEAR_COST if step in clear else 0.0)
+                total = cost + price + (CLEAR_COST if step in clear else 0.0)
                 if total < best.get(step, float("inf")):
                     best[step] = total
                     came[step] = node

@@ -42,11 +42,45 @@ def test_every_schematic_instance_is_placed_once(drawn):
 
 def test_rows_are_mirrored_about_the_axis(drawn):
     for left, centre, right in fdota_layout.ROWS:
-        assert abs(drawn.placed[centre].box.center().x) <= PITCH
-    one, other = drawn.placed["pair_cm1"].box, drawn.placed["pair_cm2"].box
-    assert other.left == pytest.approx(-one.right, abs=1e-3)
-    assert other.bottom == pytest.approx(one.bottom, abs=1e-3)
-    assert drawn.placed["pair_cm2"].trans.is_mirror()
+        for name in fdota_layout.column_names(centre):
+            assert abs(drawn.placed[name].box.center().x) <= PITCH, name
+    for first, second in (("pair_cm1", "pair_cm2"), ("switch_x1", "switch_x2"), ("r_zero_a", "r_zero_b")):
+        one, other = drawn.placed[first].box, drawn.placed[second].box
+        assert other.left == pytest.approx(-one.right, abs=1e-3)
+        assert other.bottom == pytest.approx(one.bottom, abs=1e-3)
+        assert drawn.placed[second].trans.is_mirror()
+
+
+def test_area_is_under_the_goal(drawn):
+    width, height = drawn.pins["size_um"]
+    assert width * height <= 45_000
+
+
+def test_inputs_enter_beside_the_input_pair(drawn):
+    pair = drawn.placed["pair_in"].box
+    for name in ("inp", "inn"):
+        x, _ = drawn.grid.xy(drawn.grid.nets[name].terminals[-1][0])
+        assert pair.left < x < pair.right
+        assert sum(v for key, v in drawn.pins["wiring"][name].items() if key != "vias") < 2 * (pair.bottom + 5)
+
+
+# nets that move with the outputs, which no input may run beside without a quiet track between
+MOVING = ("outp", "outn", "x1", "x2", "za", "zb", "t1a", "t2a", "t1b", "t2b", "cmsp", "cmsn")
+
+
+@pytest.mark.parametrize("name", ["inp", "inn"])
+def test_no_input_runs_beside_a_moving_net(drawn, name):
+    grid = drawn.grid
+    moving = {grid.nets[net].index for net in MOVING}
+    for node in grid.nets[name].tree:
+        i, j, k = grid.place(node)
+        for di in (-1, 0, 1):
+            for dj in (-1, 0, 1):
+                if 0 <= i + di < grid.columns and 0 <= j + dj < grid.rows:
+                    assert grid.owner[grid.node(i + di, j + dj, k)] not in moving, (grid.xy(node), di, dj)
+        for dk in (-1, 1):
+            if 0 <= k + dk < len(ROUTED):
+                assert grid.owner[grid.node(i, j, k + dk)] not in moving, (grid.xy(node), dk)
 
 
 def test_ports_and_hinted_nets_are_labelled_in_the_top_cell(drawn):
@@ -102,7 +136,7 @@ def test_build_is_repeatable(drawn, tmp_path):
 
 def test_rows_of_ptap_cells_are_parted_by_an_nwell_band(drawn):
     gaps = fdota_layout.guarded_gaps(drawn.placed)
-    assert gaps == [0, 1, 2, 3, 4]
+    assert gaps == [0]
     layout = drawn.layout
     top = layout.cell("fdota")
     wells = db.Region(top.shapes(layout.find_layer(*LAYERS["nwell"])))
@@ -123,5 +157,4 @@ def test_rows_of_ptap_cells_are_parted_by_an_nwell_band(drawn):
 
 
 def _row(index):
-    left, centre, right = fdota_layout.ROWS[index]
-    return (*left, centre, *right)
+    return fdota_layout.band_names(fdota_layout.ROWS[index])

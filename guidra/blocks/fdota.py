@@ -66,7 +66,8 @@ def fdota() -> h.Module:
 
     # second stage and compensation
     m.pair_cs = primitive("pair_plvt_cs")(da=m.outp, db=m.outn, ga=m.x1, gb=m.x2, s=vdd, b=vdd)
-    m.r_zero = primitive("res_rz")(xa=m.x1, za=m.za, xb=m.x2, zb=m.zb, vss=vss)
+    m.r_zero_a = primitive("res_rz")(x=m.x1, z=m.za, vss=vss)
+    m.r_zero_b = primitive("res_rz")(x=m.x2, z=m.zb, vss=vss)
     m.c_comp = primitive("cap_cc")(topa=m.za, bota=m.outp, topb=m.zb, botb=m.outn, vss=vss)
 
     # vocm divider, cut when disabled by its switch in row_p_left

@@ -22,29 +22,33 @@ MARGIN = 3.2
 SIDE_MARGIN = 6.4
 
 # met4 may cross mirrors, pairs and device rows, never the input pair, cap_cc or a resistor body
-NO_CROSSING = ("pair_in", "c_comp", "r_zero", "r_degenerate", "r_bias", "r_vocm")
+NO_CROSSING = ("pair_in", "c_comp", "r_zero_a", "r_zero_b", "r_degenerate", "r_bias", "r_vocm")
 
 # bands of instances bottom up: (columns left of the axis, outward), the column on the axis,
 # (columns right of the axis, outward); a column is one cell or a stack of cells, bottom up
 ROWS = (
-    (("pair_cm1", "row_n_left"), "pair_in", ("pair_cm2", "row_n_right")),
-    (("r_vocm",), ("r_degenerate", "mirror_n"), (("row_bias", "r_bias", "row_sense"),)),
-    (("row_cascode_p", "row_p_left"), ("pair_cs", "r_zero"), ("row_p_right",)),
-    (("switch_x1",), "mirror_cm", ("switch_x2",)),
+    ((("pair_cm1", "row_n_left"), "r_vocm"), ("pair_in", "r_degenerate"),
+     (("pair_cm2", "row_n_right"), ("row_bias", "r_bias", "row_sense"))),
+    ((), "mirror_n", ()),
+    ((("row_cascode_p", "row_p_left"),), "pair_cs", ("row_p_right",)),
+    (("switch_x1", "r_zero_a"), "mirror_cm", ("switch_x2", "r_zero_b")),
     ((), "mirror_p", ()),
     ((), "c_comp", ()),
 )
+
 # instances drawn as the mirror image of their cell, and upside down
-MIRRORED = ("pair_cm2", "switch_x2")
+MIRRORED = ("pair_cm2", "switch_x2", "r_zero_b")
+PARTNERS = (("pair_cm1", "pair_cm2"), ("switch_x1", "switch_x2"), ("r_zero_a", "r_zero_b"))
 FLIPPED = ("mirror_n",)
 STACK_GAP = 4.8
 
 # met5 supply straps, each in the gap above the row of that index (-1: below the first row)
 STRAPS = {"vss": (0, 1, 4), "vdd": (2, 3)}
 STRAP_WIDTH = 3.0
-BAR_INSET = {"vss": 0.0, "vdd": STRAP_WIDTH + 1.0}
+BAR_INSET = {"vss": 0.0, "vdd": STRAP_WIDTH + 2.0}
 VIA4 = 0.8
-VIA4_PAD_M4 = 1.2
+# the pad covers all nine nodes held for the tap, so a wire may join it at any of them
+VIA4_PAD_M4 = 2.0
 TAP_STEP = 6
 
 # Magic's resistance extraction takes the open substrate between two rows of p-tap rings for one sheet,
@@ -150,10 +154,13 @@ def stack_gap(below: str, above: str, instances: dict, cells: dict) -> float:
 def place(instances: dict, cells: dict) -> dict:
     """Bands bottom up, each centred on the axis at x = 0, rails of every cell on the routing grid.
 
-    A column is one cell or a stack of cells, bottom up, centred in its band's height."""
+    A column is one cell or a stack of cells, bottom up from the band's lower edge. The second cell of
+    each mirrored pair is placed as the exact mirror image of the first."""
     placed = {}
     y = 0.0
-    for left, centre, right in ROWS:
+    for index, (left, centre, right) in enumerate(ROWS):
+        if index:
+            y += band_gap(ROWS[index - 1], ROWS[index], instances, cells)
         columns = [column_names(column) for column in (*left, centre, *right)]
         height = max(stack_height(names, instances, cells) for names in columns)
         bottom = y
@@ -167,12 +174,28 @@ def place(instances: dict, cells: dict) -> dict:
                 placed.update(items)
                 edge = min(item.box.left for item in items.values()) if side < 0 else \
                     max(item.box.right for item in items.values())
-        y = bottom + height + ROW_GAP
+        for first, second in PARTNERS:
+            if first in found_names(placed, left) and second in found_names(placed, right):
+                image = placed[first]
+                placed[second] = position_at(second, instances[second], cells, -image.trans.disp.x,
+                                             image.trans.disp.y)
+        y = bottom + height
     return placed
 
 
+def found_names(placed: dict, group) -> list:
+    return [name for column in group for name in column_names(column) if name in placed]
+
+
+def band_gap(lower, upper, instances: dict, cells: dict) -> float:
+    """Room between two bands for the deepest staircases that meet there and two free tracks."""
+    up = max(exit_depth(name, instances[name], cells, True) for name in band_names(lower))
+    down = max(exit_depth(name, instances[name], cells, False) for name in band_names(upper))
+    return max(ROW_GAP, draw.snap((up + down + 2) * PITCH + 2 * KEEP))
+
+
 def stacked(names: tuple, instances: dict, cells: dict, bottom: float, height: float, side: int, edge) -> dict:
-    y = bottom + (height - stack_height(names, instances, cells)) / 2
+    y = bottom
     found = {}
     for index, name in enumerate(names):
         item = position(name, instances[name], cells, y, side, edge)
@@ -194,9 +217,13 @@ def position(name: str, cell: str, cells: dict, low: float, side: int, edge) -> 
     else:
         x = edge - SIDE_GAP - turned.right if side < 0 else edge + SIDE_GAP - turned.left
         x = snap_to_grid(x + rail) - rail
-    y = draw.snap(low - turned.bottom)
+    return position_at(name, cell, cells, x, draw.snap(low - turned.bottom))
+
+
+def position_at(name: str, cell: str, cells: dict, x: float, y: float) -> Placed:
+    layout, pins = cells[cell]
     trans = transform(name, x, y)
-    return Placed(name, cell, trans, trans * box, pins, shapes_by_layer(layout))
+    return Placed(name, cell, trans, trans * layout.top_cell().dbbox(), pins, shapes_by_layer(layout))
 
 
 def rail_offset(pins: dict, mirror: bool) -> float:
