@@ -61,7 +61,7 @@ SPINE_WIDTH = 1.0
 VIA3 = 0.2
 
 # ports led to the bottom edge, at these distances left (-) and right (+) of the axis
-EDGE_PORTS = {"inp": -2.4, "inn": 2.4, "cmsp": -24.0, "cmsn": 24.0, "outp": -40.0, "outn": 40.0,
+EDGE_PORTS = {"inp": -2.4, "inn": 2.4, "outp": -13.6, "outn": 13.6, "cmsp": -24.0, "cmsn": 24.0,
               "vocm": -56.0, "en": 56.0}
 
 # nets of each differential pair, routed one after the other so the second sees the first
@@ -316,18 +316,28 @@ def touches(region: db.Region, box: db.DBox) -> bool:
     return not (region & probe).is_empty()
 
 
+def strap_of(placed: Placed, port: dict) -> db.DBox:
+    box = placed.trans * db.DBox(*port["box"])
+    region = placed.shapes[port["layer"]].transformed(db.ICplxTrans(placed.trans.to_itype(0.001)))
+    strip = db.Region(db.Box(round(box.left * 1000), -10_000_000, round(box.right * 1000), 10_000_000))
+    return (region & strip).bbox().to_dtype(0.001)
+
+
 def side_terminals(grid: Grid, placed: Placed, port: dict, share: tuple) -> list:
-    """Exits beside a capacitor's plate strap, over part of the strap's height."""
+    """Exits beside a capacitor's plate strap, over part of the height that it shares with the other
+    branch's strap on the same layer, so the two sides leave at the same heights."""
     box = placed.trans * db.DBox(*port["box"])
     layer = port["layer"]
-    region = placed.shapes[layer].transformed(db.ICplxTrans(placed.trans.to_itype(0.001)))
-    strip = db.Region(db.Box(round(box.left * 1000), -10_000_000, round(box.right * 1000), 10_000_000))
-    strap = (region & strip).bbox().to_dtype(0.001)
+    straps = [strap_of(placed, other) for other in placed.pins["ports"] if other["layer"] == layer]
+    bottom = max(strap.bottom for strap in straps)
+    height = min(strap.top for strap in straps) - bottom
+    if height < 2.0 + PITCH:
+        raise RouteError(f"{placed.name}'s {layer} straps share no height to leave at")
     left = box.center().x < placed.box.center().x
     x = grid.x0 + (math.floor((placed.box.left - CAP_KEEP - grid.x0) / PITCH) if left
                    else math.ceil((placed.box.right + CAP_KEEP - grid.x0) / PITCH)) * PITCH
-    low = strap.bottom + 1.0 + share[0] * (strap.height() - 2.0)
-    high = strap.bottom + 1.0 + share[1] * (strap.height() - 2.0)
+    low = bottom + 1.0 + share[0] * (height - 2.0)
+    high = bottom + 1.0 + share[1] * (height - 2.0)
     found = []
     for j in range(math.ceil((low - grid.y0) / PITCH), math.floor((high - grid.y0) / PITCH) + 1):
         y = grid.y0 + j * PITCH

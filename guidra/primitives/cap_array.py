@@ -178,15 +178,18 @@ def layout(params: CapArray, devices: Path) -> tuple[db.Layout, dict]:
             tracks[f"top{branch.lower()}"].append(top_y)
             tracks[f"bot{branch.lower()}"].append(bottom_y)
 
-    # tracks run out to the rails of their own side, a on the left and b on the right
+    # tracks run out to the rails of their own side, a on the left and b on the right; every rail
+    # spans all the tracks, so the two sides are mirror images in length and a cell above can leave
+    # both at the same heights
     rail_boxes = {}
+    low = min(y for ys in tracks.values() for y in ys) - TRACK / 2
+    high = max(y for ys in tracks.values() for y in ys) + TRACK / 2
     for net, (metal, rail_x) in rails.items():
-        ys = sorted(set(tracks[net]))
         left_side = net.endswith("a")
-        for y in ys:
+        for y in sorted(set(tracks[net])):
             x0, x1 = (rail_x - 0.4, core_x1) if left_side else (core_x0, rail_x + 0.4)
             draw.rect(top, metal, x0, y - TRACK / 2, x1, y + TRACK / 2)
-        rail_boxes[net] = draw.rect(top, metal, rail_x - 0.4, ys[0] - TRACK / 2, rail_x + 0.4, ys[-1] + TRACK / 2)
+        rail_boxes[net] = draw.rect(top, metal, rail_x - 0.4, low, rail_x + 0.4, high)
 
     ring, ring_pin = rows.ring_around(top, "ptap", params.ring_width, [], params.body)
     inner = db.DBox(*ring.inner)
