@@ -79,7 +79,7 @@ def test_large_branches_are_spread_over_the_row():
         (dict(ratios=(2,), rows=0), "rows = 0 is under the minimum 1; rows takes an int from 1 to 2"),
         (dict(ratios=(2,), rows=ROWS_MAX + 1), "rows = 3 is over the maximum 2"),
         (dict(ratios=(2,), rows=2.0), "rows = 2.0 is not an int"),
-        (dict(ratios=(1.5,), ref_units=2, rows=2), "branch out1, which has 3, because each row takes half of every branch"),
+        (dict(ratios=(1.5,), ref_units=2, rows=2), "branch out1, which has 3, because each row takes half"),
         (dict(ratios=(2,), ref_units=1, rows=2), "even unit count in branch ref, which has 1"),
         (dict(ratios=(1, 1), ref_units=2, diode_units=1, rows=2), "even unit count in branch diode, which has 1"),
     ],

@@ -187,7 +187,7 @@ def schematic(params: CascodeMirror) -> h.Module:
     b = module.b
     for row, sequence in enumerate(params.row_sequences()):
         for column, branch in enumerate(sequence):
-            # a one-row mirror keeps the names it had before rows were added
+            # one-row names carry no row, so the committed netlists of those mirrors stay as they are
             place = f"c{column}" if params.rows == 1 else f"r{row}_c{column}"
             if branch == DUMMY:
                 setattr(module, f"mu_d_{place}", prim(unit)(d=b, g=b, s=b, b=b))
@@ -204,7 +204,7 @@ def schematic(params: CascodeMirror) -> h.Module:
 
 def draw_tier(top: db.Cell, params: CascodeMirror, unit: rows.Body, cascode: rows.Body, sequence: list,
               pitch: float, bus_x0: float, bus_x1: float, gate_y: float, buses: dict, blankets: list) -> float:
-    """One unit row with its cascode row, the reference gate bus at gate_y; gives the cascode gate bus."""
+    """Draw one unit row and its cascode row with the reference gate bus at gate_y, and return the cascode gate bus."""
 
     # bottom up: gate buses, unit row, source and branch buses, jog level, cascode row, cascode gate bus
     gate_y = rows.bus(top, gate_y, bus_x0, bus_x1)
