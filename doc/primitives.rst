@@ -121,6 +121,9 @@ Cascoded mirror
    * - dummies
      - int, default 1
      - dummies at each end of both rows
+   * - rows
+     - int, 1 or 2, default 1
+     - tiers of buses, unit row and cascode row, stacked under one set of rails in one ring. In two tiers the lower one holds the first half of the one-row order and the upper one the same half reversed, so every branch must have an even unit count and keeps its centroid in x and y.
    * - ring_width, kit
      - as for the pair
      -
@@ -154,7 +157,7 @@ The cascode gate must sit far enough above (NMOS) or below (PMOS) the reference 
 
 The diode branch is drawn as a copy of the reference branch on its own nets, so the two diodes match in unit, cascode and place. Its units share the centroid with every other branch, and their gates run on a met2 bus of their own below the reference gate bus. It mirrors nothing in the cell. A mirror without it has no ``diode`` port, and its pin list names no ``diode_units``. Only one branch may have an odd unit count, so with an odd reference ``diode_units`` must be even.
 
-Between the two rows the met2 buses are stacked in the order ``s``, ``ref``, ``diode`` and the outputs, 0.7 um apart and as long as the row. Most of an output's capacitance is to the buses on either side of it, and the last output has a bus only below it, so in ``mirror_p_load`` its ``out5`` (``x2`` in ``fdota``) carried 17 % less than ``out4`` (``x1``). Where the last output has the ratio of another output, a second ``s`` bus is therefore drawn above it and tied to the ``s`` rail, so every output lies between two buses. The other mirrors keep their stack, because their last output matches no other and the bus adds a pitch to the cell. ``out6`` and ``out7`` of ``mirror_n_tail``, which sink the two outputs of ``fdota``, lie inside the stack and carry 52.62 and 51.63 fF.
+Between the two rows the met2 buses are stacked in the order ``s``, ``ref``, ``diode`` and the outputs, 0.7 um apart and as long as the row. Most of an output's capacitance is to the buses on either side of it, and the last output has a bus only below it, so in ``mirror_p_load`` its ``out5`` (``x2`` in ``fdota``) carried 17 % less than ``out4`` (``x1``). Where the last output has the ratio of another output, a second ``s`` bus is therefore drawn above it and tied to the ``s`` rail, so every output lies between two buses. The other mirrors keep their stack, because their last output matches no other and the bus adds a pitch to the cell. ``out6`` and ``out7`` of ``mirror_n_tail``, which sink the two outputs of ``fdota``, lie inside the stack and carry 55.14 and 54.06 fF in two rows (``signoff extract signoff/primitives.toml mirror_n_tail --to build/extracted`` and ``python -m guidra.checks.capacitance mirror_n_tail`` on commit a1ab7ea).
 
 The table gives the extracted capacitance of every port of the two PMOS mirrors of ``fdota``, to every other net and the substrate, from ``signoff extract signoff/primitives.toml mirror_p_load mirror_p_cmfb --to build/extracted`` and ``python -m guidra.checks.capacitance mirror_p_load mirror_p_cmfb`` on three commits: 012d9f0 before the diode branch, 5badc70 with it, and 4451544 with the closing bus. ``tests/test_port_capacitance.py`` holds the outputs to ``x1`` and ``x2`` of each mirror within 2 % or 1 fF of each other.
 
@@ -563,7 +566,7 @@ The planted cases are made by the tests, from the generators, from copies of the
 Instances
 ---------
 
-Areas are the ``area_um2`` figures of ``signoff run signoff/primitives.toml`` on commit 1b7dd78, for ``fdota_rnet``, whose rails were moved off its bodies, on commit 567e1d4 (in ``.ci/run``), for ``mirror_p_load`` and ``mirror_p_cmfb``, with the diode branch and the closing bus, on commit 4451544, for the device rows on commit c7efbcd, and for ``row_p_left``, ``row_p_right`` and ``row_switch_x``, after the ``x1`` and ``x2`` switches left the first two, on commit 81d3243. The other instances kept their areas in those runs. Every instance passed both DRC decks and extraction in those runs, and every instance but the lone rings passed LVS. The lone rings hold no device, which ``signoff``'s LVS refuses. Their stand-in is ``make check-layout``, and they are listed in ``signoff/pending``.
+Areas are the ``area_um2`` figures of ``signoff run signoff/primitives.toml`` on commit 1b7dd78, for ``fdota_rnet``, whose rails were moved off its bodies, on commit 567e1d4 (in ``.ci/run``), for ``mirror_p_load`` and ``mirror_p_cmfb``, with the diode branch and the closing bus, on commit 4451544, for the device rows on commit c7efbcd, for ``row_p_left``, ``row_p_right`` and ``row_switch_x``, after the ``x1`` and ``x2`` switches left the first two, on commit 81d3243, and for ``mirror_n_tail`` in two rows on commit a1ab7ea (with ``--only drc,lvs,pex``). The other instances kept their areas in those runs. Every instance passed both DRC decks and extraction in those runs, and every instance but the lone rings passed LVS. The lone rings hold no device, which ``signoff``'s LVS refuses. Their stand-in is ``make check-layout``, and they are listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -601,8 +604,8 @@ Areas are the ``area_um2`` figures of ``signoff run signoff/primitives.toml`` on
    * - mirror_n_tail
      - nfet_01v8
      - units 2/2, cascodes 2/0.5; ref 2, outputs 8, 2, 2, 2, 2, 16, 16, 4
-     - 1 stack row
-     - 3107.9
+     - 2 stack rows
+     - 3019.9
    * - mirror_p_load
      - pfet_01v8_lvt
      - units 4/8, cascodes 4/1; ref 2, outputs 2, 2, 2, 2, 2

@@ -82,7 +82,7 @@ The benches are the `[[bench]]` entries of `signoff/fdota.toml`, and the corners
 | pair_plvt | diff_pair | pfet_01v8_lvt | 2 fingers of 5/2 a side, 1 row | ntap in n-well |
 | pair_nlvt_cm | diff_pair | nfet_01v8_lvt | 2 fingers of 8/2 a side, a source for each side | ptap |
 | pair_plvt_cs | diff_pair | pfet_01v8_lvt | 2 fingers of 8/1 a side | ntap in n-well |
-| mirror_n_tail | cascode_mirror | nfet_01v8 | 1 uA reference, outputs 4, 1, 1, 1, 1, 8, 8, 2 uA | ptap |
+| mirror_n_tail | cascode_mirror | nfet_01v8 | 1 uA reference, outputs 4, 1, 1, 1, 1, 8, 8, 2 uA, in two rows | ptap |
 | mirror_p_load | cascode_mirror | pfet_01v8_lvt | 1 uA reference, five outputs of 1 uA | ntap in n-well |
 | mirror_p_cmfb | cascode_mirror | pfet_01v8_lvt | 2 uA reference, outputs 1, 1 uA, a 2 uA diode branch on its own port | ntap in n-well |
 | mirror_n_1to1 | cascode_mirror | nfet_01v8 | 1:1 | ptap |
@@ -179,6 +179,7 @@ The upper bounds keep one cell under 0.25 mm² (`MAX_CELL_AREA_UM2` in `guidra/p
 | `diff_pair` | `rows` | 1 to 8, each row a multiple of four fingers |
 | `cascode_mirror` | `ref_units` | 1 to 16 |
 | `cascode_mirror` | `ratios` | 1 to 16 outputs, each from 1/`ref_units` to 16 and a whole number of units; at most 64 units with the reference |
+| `cascode_mirror` | `rows` | 1 or 2, and 2 only with an even unit count in every branch |
 | `res_ratio_array` | `l` | 0.5 to 200 um |
 | `res_ratio_array` | `branches` | 1 to 8 branches of 1 to 64 units, at most 64 units in all |
 | `cap_array` | `w`, `l` | 2 to 30 um, the kit's range |
