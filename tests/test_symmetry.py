@@ -89,21 +89,20 @@ WIRE_CAPACITANCE = {"met2": (17.5, 37.76), "met3": (12.37, 40.99), "met4": (8.42
 ROOT = Path(__file__).resolve().parents[1]
 
 
-def test_added_capacitance_of_cmsp_and_cmsn_against_a_hand_sum(tmp_path):
+def test_added_capacitance_of_the_gain_stage_outputs_against_a_hand_sum(tmp_path):
     import json
     import subprocess
 
     from guidra.route import WIRE
 
-    pins = ROOT / "build" / "pins" / "fdota.json"
+    pins = ROOT / "build" / "pins" / "fdota_g10.json"
     if not pins.is_file():
         pytest.fail("build/ holds no views; run make views first")
-    for config, cells in (("signoff/fdota.toml", ["fdota"]), ("signoff/primitives.toml", ["pair_nlvt_cm"])):
-        subprocess.run(["signoff", "extract", config, *cells, "--to", str(tmp_path)], cwd=ROOT, check=True,
-                       capture_output=True, timeout=600)
-    figures = symmetry.added("fdota", tmp_path, pins, ["cmsp", "cmsn"])
+    subprocess.run(["signoff", "extract", "signoff/fdota.toml", "fdota", "fdota_rnet", "fdota_g10", "--to",
+                    str(tmp_path)], cwd=ROOT, check=True, capture_output=True, timeout=600)
+    figures = symmetry.added("fdota_g10", tmp_path, pins, ["outp", "outn"])
     wiring = json.loads(pins.read_text())["wiring"]
-    for net in ("cmsp", "cmsn"):
+    for net in ("outp", "outn"):
         # the wire alone, its ends, stubs and neighbours left out
         hand = sum(wiring[net][layer] * (WIRE * area + 2 * fringe)
                    for layer, (area, fringe) in WIRE_CAPACITANCE.items()) / 1000
