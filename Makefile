@@ -10,7 +10,7 @@ RESISTOR_CELLS := fdota_rnet res_vocm res_bias res_cmdeg res_rz
 space := $(subst ,, )
 comma := ,
 
-.PHONY: all views test check-layout check-resistors check-symmetry signoff drift pictures pending clean
+.PHONY: all views test check-layout check-resistors extract-fdota check-symmetry check-coupling signoff drift pictures pending clean
 
 all: views
 
@@ -30,7 +30,7 @@ test: views
 	$(PY) -m pytest -q
 	$(MAKE) --no-print-directory check-layout
 	$(MAKE) --no-print-directory check-resistors
-	$(MAKE) --no-print-directory check-symmetry
+	$(MAKE) --no-print-directory check-symmetry check-coupling
 
 check-layout: views
 	$(PY) -m guidra.checks.layout $(BUILD)/pins
@@ -44,10 +44,16 @@ check-resistors: views
 # extraction less the extractions of its instances' own cells
 FDOTA_CELLS = $(shell $(PY) -c 'import json; print(" ".join(sorted({i["cell"] for i in json.load(open("$(BUILD)/pins/fdota.json"))["instances"]})))')
 
-check-symmetry: views
+extract-fdota: views
 	signoff extract signoff/fdota.toml fdota fdota_rnet fdota_g10 --to $(BUILD)/extracted
 	signoff extract signoff/primitives.toml $(FDOTA_CELLS) --to $(BUILD)/extracted
+
+check-symmetry: extract-fdota
 	$(PY) -m guidra.checks.symmetry fdota fdota_g10 --extracted $(BUILD)/extracted --pins $(BUILD)/pins
+
+# each input's coupling to the nets that move with the outputs, less what the instances hold inside
+check-coupling: extract-fdota
+	$(PY) -m guidra.checks.coupling fdota --extracted $(BUILD)/extracted --pins $(BUILD)/pins
 
 # both runs at once; each keeps its own log
 signoff: views

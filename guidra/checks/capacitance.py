@@ -44,6 +44,18 @@ def read_capacitance(path: Path, cell: str) -> tuple[list[str], dict[str, float]
 
     A capacitor between two pieces of the same net adds nothing.
     """
+    ports, couplings = read_couplings(path, cell)
+    total = defaultdict(float)
+    for (a, b), value in couplings.items():
+        total[a] += value
+        total[b] += value
+    return ports, dict(total)
+
+
+def read_couplings(path: Path, cell: str) -> tuple[list[str], dict[tuple[str, str], float]]:
+    """Ports of the cell and the capacitance between every two of its nets in fF, keyed by the two
+    names in sorted order.
+    """
     path = Path(path)
     try:
         text = netlist.text_of(path)
@@ -74,11 +86,10 @@ def read_capacitance(path: Path, cell: str) -> tuple[list[str], dict[str, float]
         a, b = net_of(tokens[1]), net_of(tokens[2])
         value = farads(tokens[3], where)
         if a != b:
-            total[a] += value
-            total[b] += value
+            total[min(a, b), max(a, b)] += value
     if ports is None or not closed:
         raise CheckError(f"{path}: no complete subcircuit {cell}")
-    return ports, {net: value * 1e15 for net, value in total.items()}
+    return ports, {pair: value * 1e15 for pair, value in total.items()}
 
 
 def main(argv=None) -> int:
