@@ -10,7 +10,7 @@ RESISTOR_CELLS := fdota_rnet res_vocm res_bias res_cmdeg res_rz
 space := $(subst ,, )
 comma := ,
 
-.PHONY: all views test check-layout check-resistors check-symmetry signoff drift pictures pending clean
+.PHONY: all views test check-layout check-resistors check-symmetry check-antenna signoff drift pictures pending clean
 
 all: views
 
@@ -31,6 +31,7 @@ test: views
 	$(MAKE) --no-print-directory check-layout
 	$(MAKE) --no-print-directory check-resistors
 	$(MAKE) --no-print-directory check-symmetry
+	$(MAKE) --no-print-directory check-antenna
 
 check-layout: views
 	$(PY) -m guidra.checks.layout $(BUILD)/pins
@@ -48,6 +49,10 @@ check-symmetry: views
 	signoff extract signoff/fdota.toml fdota fdota_rnet fdota_g10 --to $(BUILD)/extracted
 	signoff extract signoff/primitives.toml $(FDOTA_CELLS) --to $(BUILD)/extracted
 	$(PY) -m guidra.checks.symmetry fdota fdota_g10 --extracted $(BUILD)/extracted --pins $(BUILD)/pins
+
+# signoff has no antenna check, so the kit's Magic antenna rules are run here
+check-antenna: views
+	$(PY) -m guidra.checks.antenna $(BUILD)/gds/fdota.gds fdota $(BUILD)/gds/fdota_g10.gds fdota_g10 --runs $(BUILD)/antenna
 
 # both runs at once; each keeps its own log
 signoff: views
