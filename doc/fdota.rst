@@ -861,6 +861,11 @@ At ``cmsp`` and ``cmsn`` of ``fdota``, whose wires run mostly free of other nets
      - 0.00
      - 2.00
 
+Antenna check
+~~~~~~~~~~~~~
+
+``make check-antenna`` (part of ``make test``) runs ``python -m guidra.checks.antenna`` on ``fdota`` and ``fdota_g10``, which extracts each cell in Magic under the kit's ``sky130A.magicrc`` and runs ``antennacheck`` with the ``antenna`` rules of ``sky130A.tech``. In their partial model a gate net that reaches no diffusion may carry at most 400 times its gate area in the sidewall of any one of met1 to met5, and 75 times in li. Neither cell has a violation, and the two runs took 89 s in all on commit a0ee276. ``tests/test_antenna_check.py`` joins a 500 um met4 wire to the gate of ``invert_n`` in a copy of ``fdota``, and the check rejects it with a ratio of 859.637 on ``en`` (commit b45242f).
+
 Stretch rows
 ------------
 

@@ -11,7 +11,7 @@ A fresh machine needs two commands, run from the repository's root:
 | command | what it does |
 |---|---|
 | `make` | makes the venv `.venv` with the pinned dependencies and builds every layout and netlist from source |
-| `make test` | runs pytest (with the hand budget held against `signoff sim` on the schematic), the layout check on every built cell, the resistor-size check and the routing-symmetry check of `fdota` and `fdota_g10` |
+| `make test` | runs pytest (with the hand budget held against `signoff sim` on the schematic), the layout check on every built cell, the resistor-size check, and the routing-symmetry and antenna checks of `fdota` and `fdota_g10` |
 
 `make drift` is run outside CI. It simulates the rows that hang on resistor values at every hot and cold corner with the `res_xhigh_po` bodies scaled for the corner's temperature, because ngspice leaves out their drift, and writes `doc/drift_table.rst` (`doc/fdota.rst`, Resistor drift).
 
@@ -19,7 +19,7 @@ The tools below must be on the PATH. They are not installed by the project.
 
 | tool | used for |
 |---|---|
-| `magic` with the sky130A kit under `PDK_ROOT` | device bodies |
+| `magic` with the sky130A kit under `PDK_ROOT` | device bodies and the antenna check |
 | `signoff` | DRC, LVS, extraction, the specification table, rebuilt views and faults |
 | `ngspice`, `netgen`, `klayout` | called by `signoff` |
 
