@@ -10,7 +10,8 @@ RESISTOR_CELLS := fdota_rnet res_vocm res_bias res_cmdeg res_rz
 space := $(subst ,, )
 comma := ,
 
-.PHONY: all views test check-layout check-resistors extract-fdota check-symmetry check-coupling signoff drift pictures pending clean
+.PHONY: all views test check-layout check-resistors extract-fdota check-symmetry check-coupling check-antenna signoff \
+	drift pictures pending clean
 
 all: views
 
@@ -31,6 +32,7 @@ test: views
 	$(MAKE) --no-print-directory check-layout
 	$(MAKE) --no-print-directory check-resistors
 	$(MAKE) --no-print-directory check-symmetry check-coupling
+	$(MAKE) --no-print-directory check-antenna
 
 check-layout: views
 	$(PY) -m guidra.checks.layout $(BUILD)/pins
@@ -54,6 +56,10 @@ check-symmetry: extract-fdota
 # each input's coupling to the nets that move with the outputs, less what the instances hold inside
 check-coupling: extract-fdota
 	$(PY) -m guidra.checks.coupling fdota --extracted $(BUILD)/extracted --pins $(BUILD)/pins
+
+# signoff has no antenna check, so the kit's Magic antenna rules are run here
+check-antenna: views
+	$(PY) -m guidra.checks.antenna $(BUILD)/gds/fdota.gds fdota $(BUILD)/gds/fdota_g10.gds fdota_g10 --runs $(BUILD)/antenna
 
 # both runs at once; each keeps its own log
 signoff: views
