@@ -107,7 +107,8 @@ def test_bench_at_tt_agrees_with_the_hand_sum(noise_runs):
     hand = math.hypot(figures["vn_devices_nv"], hand_resistors)
     assert figures["vn_nv"] == pytest.approx(hand, rel=0.10)
     assert figures["vn_bodies_nv"] == pytest.approx(hand_resistors, rel=0.05)
-    assert figures["bodies"] == 30
+    # 14 in fdota_rnet, 8 in res_vocm, 4 in res_cmdeg, 2 in each res_rz and 2 in res_bias
+    assert figures["bodies"] == 32
 
 
 def test_bodies_add_more_noise_where_it_is_hot(noise_runs):

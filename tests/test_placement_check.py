@@ -57,7 +57,7 @@ def test_cap_array_with_a_on_one_side(tmp_path, devices):
 
 @pytest.mark.parametrize("name, context", [
     ("mirror_n_1to1", cases.mirror_sequence(["D", "ref", "ref", "out1", "out1", "D"])),
-    ("res_rz", cases.resistor_sequence(["dummy", "rz", "rz", "dummy"])),
+    ("res_cmdeg", cases.resistor_sequence(["dummy", "p", "p", "n", "n", "dummy"])),
     ("pnp_1to8", cases.pnp_one_at_corner()),
 ], ids=["mirror", "resistors", "pnp"])
 def test_branches_redrawn_off_their_places(tmp_path, devices, name, context):
