@@ -158,3 +158,11 @@ def test_rows_of_ptap_cells_are_parted_by_an_nwell_band(drawn):
 
 def _row(index):
     return fdota_layout.band_names(fdota_layout.ROWS[index])
+
+
+def test_edge_ports_are_labelled_at_the_lower_edge(drawn):
+    ys = {port["name"]: (port["box"][1] + port["box"][3]) / 2 for port in drawn.pins["ports"]
+          if port["name"] in fdota_layout.EDGE_PORTS}
+    assert sorted(ys) == sorted(fdota_layout.EDGE_PORTS)
+    assert len({round(y, 3) for y in ys.values()}) == 1
+    assert max(ys.values()) < min(item.box.bottom for item in drawn.placed.values())

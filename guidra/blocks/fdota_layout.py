@@ -525,7 +525,7 @@ def route_block(out: Path, module) -> Drawn:
     # labels: ports at the edge and on the straps, inner nets at their first exit
     ports = []
     for name in EDGE_PORTS:
-        x, y = grid.xy(grid.nets[name].terminals[0][0])
+        x, y = grid.xy(grid.nets[name].terminals[-1][0])
         ports.append(label(top, "met3", name, x, y))
     for supply, boxes in straps.items():
         box = boxes[0]
