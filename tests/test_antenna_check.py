@@ -9,6 +9,8 @@ from guidra.checks.layout import Connectivity, flat_copy
 from guidra.checks.rings import CheckError
 from guidra.pdk import LAYERS
 
+# reports that Magic printed are fixtures; the garbled, cut-off and empty ones are made here from them
+FIXTURES = Path(__file__).parent / "fixtures" / "antenna"
 CASES = Path(__file__).parent / "cases" / "antenna"
 ROOT = Path(__file__).resolve().parents[1]
 FDOTA = ROOT / "build" / "gds" / "fdota.gds"
@@ -17,7 +19,8 @@ built = pytest.mark.skipif(not FDOTA.is_file(), reason="build/gds/fdota.gds is n
 
 
 def case(name: str) -> str:
-    return (CASES / name).read_text()
+    path = FIXTURES / name
+    return (path if path.is_file() else CASES / name).read_text()
 
 
 # parser
@@ -95,7 +98,7 @@ def test_missing_magic_fails(tmp_path, monkeypatch):
 
 
 def test_nonzero_exit_fails(tmp_path, monkeypatch):
-    fake_magic(tmp_path, f"cat '{CASES / 'clean.txt'}'\nexit 1")
+    fake_magic(tmp_path, f"cat '{FIXTURES / 'clean.txt'}'\nexit 1")
     monkeypatch.setenv("PATH", f"{tmp_path / 'bin'}:/usr/bin:/bin")
     with pytest.raises(CheckError, match="magic exited with status 1"):
         antenna.check(small_gds(tmp_path), "blank", tmp_path / "runs")
@@ -109,7 +112,7 @@ def test_crash_fails(tmp_path, monkeypatch):
 
 
 def test_clean_report_without_extracted_devices_fails(tmp_path, monkeypatch):
-    fake_magic(tmp_path, f"cat '{CASES / 'clean.txt'}'")
+    fake_magic(tmp_path, f"cat '{FIXTURES / 'clean.txt'}'")
     monkeypatch.setenv("PATH", f"{tmp_path / 'bin'}:/usr/bin:/bin")
     with pytest.raises(CheckError, match="extracted no device"):
         antenna.check(small_gds(tmp_path), "blank", tmp_path / "runs")
