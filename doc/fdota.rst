@@ -269,64 +269,56 @@ The start-up bench starts from the operating point with ``en`` low, raises ``en`
 Layout
 ------
 
-``fdota`` is drawn from primitive instances only, by ``guidra/blocks/fdota_layout.py``, and every device of the block sits in a primitive with its own guard ring. The block adds no ring and no device, which ``make check-layout`` confirms while it judges every instance inside ``build/gds/fdota.gds`` as it judges the lone cells. The cell covers 86,063 um2 (``fdota.area_um2`` of ``signoff run signoff/fdota.toml`` on commit 81d3243).
+``fdota`` is drawn from primitive instances only, by ``guidra/blocks/fdota_layout.py``, and every device of the block sits in a primitive with its own guard ring. The block adds no ring and no device, which ``make check-layout`` confirms while it judges every instance inside ``build/gds/fdota.gds`` as it judges the lone cells. The cell is 166.85 um wide and 260.14 um high and covers 42,912 um2 (``fdota.area_um2`` of ``signoff run signoff/fdota.toml`` on commit 4d6e94c), which the configuration holds at no more than 45,000 um2 as a goal. The first drawing (commit 7cba4eb) covered 86,063 um2 with a tail mirror of one row 180 um long.
 
 .. image:: pictures/fdota.png
    :width: 60 %
 
 The picture, and that of ``fdota_g10`` below, are drawn from the GDS by ``make pictures`` (``doc/pictures/floorplan.py`` under ``klayout -zz``), with each instance as a named box and the top-level wiring.
 
-The instances stand in rows about one vertical axis, each row centred on it. The CMFB pair and the ``x2`` switch on the right are mirror images of the cells on the left, and the pairs and mirrors on the axis have their rails of each differential pair of nets at mirrored places.
+The instances stand in bands about one vertical axis. A band holds one column on the axis and columns on either side, and a column is one cell or a stack of cells, placed from the band's lower edge. The CMFB pair, the ``x2`` switch and the ``zb`` resistor on the right are exact mirror images of the cells on the left, and the pairs and mirrors on the axis have their rails of each differential pair of nets at mirrored places. ``mirror_n_tail`` is drawn in two rows and turned upside down, so that its rails leave downward into the gap above ``res_cmdeg``, where the tails of the pairs and the degeneration resistor meet them. Rz is two one-branch ``res_rz`` cells beside the CMFB load, and ``res_cmdeg`` is two half-length units a side in the order p, n, p, n, so that both sides are mirror images.
 
 .. list-table::
    :header-rows: 1
 
-   * - row, top to bottom
-     - left of the axis
-     - on the axis
-     - right of the axis
+   * - band, top to bottom
+     - left of the axis, outward
+     - on the axis, bottom up
+     - right of the axis, outward
+   * - compensation
+     -
+     - ``cap_cc`` (two rows of eight)
+     -
    * - PMOS load
      -
      - ``mirror_p_load``
      -
    * - CMFB load
-     - ``row_switch_x`` (``x1``), ``row_p_left``
+     - ``row_switch_x`` (``x1``), ``res_rz`` (``za``)
      - ``mirror_p_cmfb``
-     - ``row_switch_x`` (``x2``, mirrored), ``row_p_right``
+     - ``row_switch_x`` (``x2``), ``res_rz`` (``zb``), both mirrored
    * - second stage
-     - ``row_cascode_p``
+     - ``row_cascode_p`` below ``row_p_left``
      - ``pair_plvt_cs``
-     -
-   * - pairs
-     - ``pair_nlvt_cm``
-     - ``pair_nlvt_in``
-     - ``pair_nlvt_cm``, mirrored
-   * - CMFB degeneration
-     -
-     - ``res_cmdeg``
-     -
-   * - zero resistors
-     -
-     - ``res_rz``
-     -
-   * - compensation
-     -
-     - ``cap_cc``
-     -
-   * - bias
-     - ``res_bias``, ``res_vocm``, ``row_n_left``
-     - ``row_bias``
-     - ``row_sense``, ``row_n_right``
+     - ``row_p_right``
    * - NMOS mirror
      -
-     - ``mirror_n_tail``
+     - ``mirror_n_tail``, upside down
      -
+   * - input
+     - ``pair_nlvt_cm`` below ``row_n_left``, then ``res_vocm``
+     - ``pair_nlvt_in``, ``res_cmdeg``
+     - ``pair_nlvt_cm`` (mirrored) below ``row_n_right``, then ``row_bias``, ``res_bias`` and ``row_sense`` bottom up
 
-The top level is routed on a grid of 0.8 um in met2, met3 and met4, with 0.4 um wires and 0.5 um via pads. met2 and met3 stay in the channels between instances, at least 0.6 um from any cell's outline, and met3 at least 1.6 um from ``cap_cc``'s, which keeps other nets 1.2 um from its bottom plates (capm.2b). A rail leaves its cell on met3 straight up or down from its label, and rails side by side leave in a staircase so that none is walled in. met4 crosses mirrors, pairs and device rows but never the input pair, ``cap_cc`` or a resistor array. ``za`` and ``zb`` reach the top-plate straps of ``cap_cc`` on met4 from beside the cell, and the outputs reach the bottom-plate straps on met3 lower down the same side, so the tracks to the two plates of each Cc lie side by side and never on one another. ``vdd`` and ``vss`` are met5 straps across the cell in the channels, two for ``vdd`` above and below the PMOS rows and three for ``vss``, joined at both edges and tied to met4 pads through via4. Every ring's port is routed to its rail like any other pin. The ports ``inp``, ``inn``, ``outp``, ``outn``, ``cmsp``, ``cmsn``, ``vocm`` and ``en`` are labelled on met3 at the lower edge, at mirrored places for each pair, ``vdd`` and ``vss`` on their straps, and every inner net at the end of its first rail, which covers the nets that the benches give node hints.
+The gap between two bands, and between two cells of a stack, is the room that the deepest rail staircases meeting there need, with two free tracks, and at least 6.4 um between bands and 4.8 um in a stack. The margin is 3.2 um above and below and 6.4 um at the sides, which is the corridor beside ``cap_cc`` for the wires to its plates.
+
+The top level is routed on a grid of 0.8 um in met2, met3 and met4, with 0.4 um wires and 0.5 um via pads. met2 and met3 stay in the channels between instances, at least 0.6 um from any cell's outline, and met3 at least 1.6 um from ``cap_cc``'s, which keeps other nets 1.2 um from its bottom plates (capm.2b). A rail leaves its cell on met3 straight up or down from its label, and rails side by side leave in a staircase so that none is walled in. met4 crosses mirrors, pairs and device rows but never the input pair, ``cap_cc`` or a resistor array. ``za`` and ``zb`` reach the top-plate straps of ``cap_cc`` on met4 from beside the cell, and the outputs reach the bottom-plate straps on met3 lower down the same side. Both sides leave their straps at the same heights, because every strap of ``cap_cc`` spans all of its tracks, and the exits of each strap are held for its net before any routing. A plate's track never lies on, under or over a track of the other plate of the same Cc. ``vdd`` and ``vss`` are met5 straps across the cell in the gaps, ``vss`` in the two gaps of the NMOS bands and below ``cap_cc``, ``vdd`` in the two gaps of the PMOS bands. Each supply's straps are joined by a bar at either edge, the ``vdd`` bars 5 um inside the ``vss`` bars, and tied to met4 pads of 2 um through via4. Every ring's port is routed to its rail like any other pin.
+
+The inputs enter at the lower edge straight below the gate rails of ``pair_nlvt_in``, 1.6 um of met3 each. That pair is drawn with its gates labelled at the lower end of their rails and a shield rail on its ring's net between each gate rail and its drain rail (``doc/primitives.rst``, diff_pair), and its rows put their source bus next to the gate buses of the row below. The ports ``inp``, ``inn``, ``outp``, ``outn``, ``cmsp``, ``cmsn``, ``vocm`` and ``en`` are labelled on met3 where their wires meet the lower edge, at mirrored places for each pair (``inp`` at -2.4 um, ``outp`` at -13.6 um between the input pair and the CMFB pair, ``cmsp`` at -24 um), ``vdd`` and ``vss`` on their straps, and every inner net at the end of its first rail, which covers the nets that the benches give node hints.
 
 The first net of each differential pair is routed left of the axis, and the second is drawn as its mirror image. A cell on the axis whose rails straddle it by half a track sits half a track left, so the second net's pin lies one track off the image and a jog of one track joins it. The nets routed after the pairs pay a cost for every step within two tracks of a pair's wire on any layer, so that both nets of a pair see the same neighbours. The committed pin list ``views/pins/fdota.json`` gives every net's length on each layer.
 
-.. list-table:: Top-level wiring of the differential pairs (um, from ``views/pins/fdota.json`` on commit 81d3243)
+.. list-table:: Top-level wiring of the differential pairs (um, from ``views/pins/fdota.json`` on commit 4088684)
    :header-rows: 1
 
    * - net
@@ -335,89 +327,116 @@ The first net of each differential pair is routed left of the axis, and the seco
      - met4
      - vias
    * - x1
-     - 68.0
-     - 112.0
-     - 63.2
-     - 12
+     - 75.2
+     - 96.0
+     - 79.2
+     - 13
    * - x2
-     - 68.0
-     - 115.2
-     - 63.2
-     - 12
-   * - za
-     - 50.4
-     - 38.4
-     - 0.0
+     - 75.2
+     - 97.6
+     - 79.2
+     - 13
+   * - za, zb
+     - 17.6
+     - 88.0
+     - 0.8
      - 3
-   * - zb
-     - 50.4
-     - 39.2
-     - 0.0
-     - 3
-   * - outp
-     - 122.4
-     - 308.0
-     - 19.2
-     - 10
-   * - outn
-     - 122.4
-     - 308.8
-     - 19.2
-     - 10
-   * - inp
-     - 89.6
-     - 284.0
-     - 21.6
-     - 6
-   * - inn
-     - 89.6
-     - 284.0
-     - 21.6
-     - 6
-   * - cmsp
-     - 48.0
-     - 277.6
-     - 19.2
-     - 6
-   * - cmsn
-     - 48.0
-     - 277.6
-     - 19.2
-     - 6
+   * - outp, outn
+     - 88.0
+     - 155.2
+     - 58.4
+     - 8
+   * - inp, inn
+     - 0
+     - 1.6
+     - 0
+     - 0
+   * - cmsp, cmsn
+     - 0
+     - 1.6
+     - 23.2
+     - 2
    * - t1a
-     - 104.0
-     - 250.4
-     - 16.8
-     - 9
+     - 27.2
+     - 52.8
+     - 0
+     - 4
    * - t2a
-     - 104.0
-     - 251.2
-     - 16.8
-     - 9
+     - 27.2
+     - 53.6
+     - 0
+     - 4
    * - t1b
-     - 104.8
-     - 251.2
-     - 16.8
-     - 9
+     - 25.6
+     - 53.6
+     - 0
+     - 4
    * - t2b
-     - 104.8
-     - 252.0
-     - 16.8
-     - 9
+     - 25.6
+     - 54.4
+     - 0
+     - 4
 
-Every gap between two rows of p-tap cells (from ``mirror_n_tail`` up to ``pair_nlvt_in``) holds a band of n-tap, 0.6 um wide in its own n-well and tied to ``vdd``, across the width of the cell. A met1 spine at either edge ties the bands to the lowest ``vdd`` strap. The band edge keeps at least 3.3 um from every ring tap. The bands exist for the extraction. Magic's resistance extraction joins two runs of p-tap that face each other across open substrate contact by contact, each link at one licon's resistance (585 ohm) whatever the distance up to about 20 um, so without the bands the rings and NMOS bodies of every row became one sheet on ``vss``, and ``signoff``'s reduction of that sheet left 45,680 pieces among 944 nodes, up to 9.9e14 ohm. With the bands the extracted ``fdota`` holds 4,554 pieces on ``vss`` among 474 nodes and 8,365 in all (``signoff extract signoff/fdota.toml fdota`` on commit a2d8ada), the loop bench at tt runs about three times faster, and pm_diff moves from 78.590 to 78.580 deg. The bands add 0.37 pF between ``vdd`` and ``vss`` and at most 2.9 fF to a signal net, the same on both nets of each pair. The pieces that remain lie inside the primitives, between the two long sides of each ring, which no layout outside the cells can part.
+The gap between the input band and the NMOS mirror, the only gap between two bands of p-tap cells, holds a band of n-tap 0.6 um wide in its own n-well and tied to ``vdd``, across the width of the cell. A met1 spine at either edge ties it to the lowest ``vdd`` strap. The band exists for the extraction. Magic's resistance extraction joins two runs of p-tap that face each other across open substrate contact by contact, each link at one licon's resistance (585 ohm) whatever the distance up to about 20 um, so without such bands the rings and NMOS bodies of the first drawing became one sheet on ``vss``, whose reduction by ``signoff`` left 45,680 pieces among 944 nodes. With the bands that drawing held 8,365 pieces (commit a2d8ada), and pm_diff moved by 0.01 deg. The present ``fdota`` holds FDOTA_PIECES resistor pieces (Extraction).
+
+Input coupling
+~~~~~~~~~~~~~~
+
+No input runs beside a net that moves with the outputs (``outp``, ``outn``, ``x1``, ``x2``, ``za``, ``zb``, ``t1a``, ``t2a``, ``t1b``, ``t2b``, ``cmsp``, ``cmsn``) without a free track between them, which ``tests/test_fdota_layout.py`` holds on the routing grid. ``make check-coupling`` (part of ``make test``) runs ``python -m guidra.checks.coupling fdota`` on the extractions of ``make check-symmetry``. For each input and each of those nets it prints the extracted coupling, the part of it that lies inside the instances' own extractions between the pins on those two nets, and the rest, which the top level adds. The top level may add at most 2 fF to any of them. The table is from that command on commit 4088684, with every coupling that is not zero to two places.
+
+.. list-table::
+   :header-rows: 1
+
+   * - input, net
+     - in all (fF)
+     - inside the instances (fF)
+     - added by the top level (fF)
+   * - ``inp``, ``x1``
+     - 3.03
+     - 3.02
+     - 0.00
+   * - ``inp``, ``x2``
+     - 0.47
+     - 0.47
+     - 0.00
+   * - ``inp``, ``outp``
+     - 0.01
+     - 0.00
+     - 0.01
+   * - ``inp``, ``outn``
+     - 0.01
+     - 0.00
+     - 0.01
+   * - ``inn``, ``x2``
+     - 2.79
+     - 2.77
+     - 0.02
+   * - ``inn``, ``x1``
+     - 0.80
+     - 0.74
+     - 0.07
+   * - ``inn``, ``t1a`` and ``t2a``
+     - 0.03
+     - 0.00
+     - 0.03
+   * - every other pair
+     - 0.00
+     - 0.00
+     - 0.00
+
+Two couplings exceed 2 fF in all, and both lie inside ``pair_nlvt_in``. Its extraction alone gives 3.02 fF between ``ga`` and ``da``, four capacitors of 0.755 fF, one for each A finger, between the finger's gate and its own drain contacts as the kit's Magic generator draws them (the drain's li and met1 stripe run 0.06 um from the 8 um poly edge). The shield rails took that coupling from 5.04 fF to 3.02 fF, and a smaller figure needs a narrower gate or a device body with its drain contacts set back, so it is open in ``signoff/pending`` as ``open:input_coupling_in_pair``. The first drawing coupled 24.9 fF from ``inp`` to ``outp`` and 21.9 fF to ``t1a``, on met3 wires side by side over 251 and 234 um.
 
 fdota_g10
 ~~~~~~~~~
 
-``fdota_g10`` is drawn by ``guidra/blocks/fdota_g10_layout.py``. It places ``fdota`` above ``fdota_rnet``, both as instances of their own cells on one axis. The array is turned upside down, so that the ends of R2 face the amplifier's output wires at its lower edge and the ends of R1 lie at the lower edge of the block. The layout check judges every primitive inside ``fdota`` and the array inside ``fdota_g10`` as it judges the lone cells.
+``fdota_g10`` is drawn by ``guidra/blocks/fdota_g10_layout.py``. It places ``fdota`` above ``fdota_rnet``, both as instances of their own cells on one axis. The array is turned upside down, so that the ends of R2 face the amplifier's port wires at its lower edge and the ends of R1 lie at the lower edge of the block. The layout check judges every primitive inside ``fdota`` and the array inside ``fdota_g10`` as it judges the lone cells.
 
 .. image:: pictures/fdota_g10.png
    :width: 40 %
 
-The wires of each pair are exact mirror images about the axis, on the same layers and of the same lengths. R2's ends rise on met3 to an output row 8 um above the array, run along it on met2 to the amplifier's ``outp`` and ``cmsp`` wires, which ``fdota_g10`` ties together, and go on to the side of the block, where ``outp`` and ``outn`` are labelled. The inputs leave the array's side rails at 150 um, climb outside its ring and run on met2 along an input row 4 um below the output row to ``inp`` and ``inn`` of ``fdota``. Each input crosses its own side's output once, at right angles, and runs 4 um from it over 26 um. R1's ends drop straight to the lower edge, where ``vip`` and ``vin`` are labelled, and ``vocm`` and ``en`` come down beside the array, 24 um outside it, to the same edge. No top-level wire crosses a resistor body. The array's ring is tied at 20 um either side of the axis to a met5 ``vss`` strap that runs over its upper ring side, and the strap joins ``fdota``'s ``vss`` straps at both edges of the block. ``vdd`` is labelled on ``fdota``'s upper strap. The block covers 124,750 um2 (``fdota_g10.area_um2`` of ``signoff run signoff/fdota.toml --only drc,lvs,pex`` on commit 114f50d), of which ``fdota`` is 86,063 um2 and ``fdota_rnet`` 11,666 um2.
+The wires of each pair are exact mirror images about the axis, on the same layers and of the same lengths. R2's ends rise on met3 beside the axis to an output row 8 um above the array and run along it on met2, past the amplifier's ``outp`` and ``cmsp`` wires, which ``fdota_g10`` ties together, to the side of the block, where ``outp`` and ``outn`` are labelled. The inputs leave the array's side rails at 150 um, climb outside its ring, run on met2 along an input row 4 um below the output row and rise on met3 across the output row to ``inp`` and ``inn`` of ``fdota``. Each input runs 4 um from its own side's output row over 35 um and crosses it once at right angles, which gives 1.06 fF from ``inp`` to ``outp`` and 0.98 fF from ``inn`` to ``outn`` in the extracted ``fdota_g10`` (``signoff extract signoff/fdota.toml fdota_g10`` on commit 4088684). R1's ends drop straight to the lower edge, where ``vip`` and ``vin`` are labelled, and ``vocm`` and ``en`` come down beside the array, 24 um outside it, to the same edge. No top-level wire crosses a resistor body. The array's ring is tied at 20 um either side of the axis to a met5 ``vss`` strap that runs over its upper ring side, and the strap joins ``fdota``'s ``vss`` straps at both edges of the block. ``vdd`` is labelled on ``fdota``'s lowest ``vdd`` strap. The block covers 71,787 um2 (``fdota_g10.area_um2`` of ``signoff run signoff/fdota.toml`` on commit 4d6e94c), of which ``fdota`` is 42,912 um2 and ``fdota_rnet`` 11,666 um2.
 
-.. list-table:: Top-level wiring of fdota_g10 (um, from ``views/pins/fdota_g10.json`` on commit 114f50d, unchanged since)
+.. list-table:: Top-level wiring of fdota_g10 (um, from ``views/pins/fdota_g10.json`` on commit 4088684)
    :header-rows: 1
 
    * - net
@@ -425,11 +444,11 @@ The wires of each pair are exact mirror images about the axis, on the same layer
      - met3
      - vias
    * - outp, outn
-     - 100.8
+     - 81.9
      - 15.5
      - 3
    * - inp, inn
-     - 25.6
+     - 35.2
      - 26.0
      - 2
    * - vip, vin

@@ -31,6 +31,8 @@ Common-centroid pair
 
 ``guidra.primitives.diff_pair.DiffPair`` places single-finger devices drawn by Magic's kit generator (guard off, gate contact on top) in ABBA rows. Odd rows are mirrored to BAAB, so both sides share the centroid in x and y. Every row ends in a dummy at each side, whose gate, source and drain are tied to the ring. Source and drain straps run down on met1 to met2 buses below each row (``s``, ``da``, ``db``), and gate straps run up to met2 buses above it (``ga``, ``gb``). One met3 rail per net joins the rows and carries the port label. The rails stand in the order ``ga``, ``da``, the sources, ``db``, ``gb``, so each side's rail is the mirror image of the other's about the cell's centre, which lets a block route the two sides as mirror images.
 
+A shielded pair (``shield``) draws a rail on the ring's net between each gate rail and its drain rail, tied to the ring's lower and upper sides, and puts its sources lowest among the buses of a row, so the gate buses of the row below face a source bus and not a drain. ``gate_exit = "bottom"`` labels the gate rails at their lower ends, so a block can lead the gates out below the cell while the drains and sources leave above it. ``pair_nlvt_in`` is drawn both ways, because ``fdota``'s inputs enter below it. Its extraction gives 3.02 fF between ``ga`` and ``da`` on commit 4d6e94c against 5.04 fF unshielded on commit 4eee0cd (``signoff extract signoff/primitives.toml pair_nlvt_in`` and ``python -m guidra.checks.capacitance pair_nlvt_in --couplings ga`` on each), and all of the 3.02 fF lies inside the fingers, between each gate and its own drain contacts as the kit's generator draws them.
+
 .. list-table::
    :header-rows: 1
 
@@ -55,6 +57,15 @@ Common-centroid pair
    * - dummies
      - int, default 1
      - dummies at each end of every row, at least one
+   * - split_source
+     - bool, default False
+     - a source port for each side (``sa``, ``sb``) in place of ``s``
+   * - shield
+     - bool, default False
+     - a rail on the ring's net between each gate rail and its drain rail
+   * - gate_exit
+     - ``top`` or ``bottom``, default ``top``
+     - the end of the rail where ``ga`` and ``gb`` are labelled
    * - ring_width
      - um, default 0.6
      - width of the guard ring
@@ -290,7 +301,7 @@ The ring is a p-tap ring on ``body``, which is also the third terminal of every 
 Cap array
 ---------
 
-``guidra.primitives.cap_array.CapArray`` places ``cap_mim_m3_1`` units from Magic's generator on a grid, with a core of two branches (A and B) that must share the centroid and one full ring of dummy units around it. The dummies have both plates tied together and to the ring. Branch A is wired from each unit to the channel below its row and branch B to the channel above, the top plate on met4 and the bottom plate on met3. The tracks of A run to met4 and met3 rails on the left, those of B to rails on the right. Tracks stay 1.3 um from the units, because capm must be 1.34 um from met3 of another net.
+``guidra.primitives.cap_array.CapArray`` places ``cap_mim_m3_1`` units from Magic's generator on a grid, with a core of two branches (A and B) that must share the centroid and one full ring of dummy units around it. The dummies have both plates tied together and to the ring. Branch A is wired from each unit to the channel below its row and branch B to the channel above, the top plate on met4 and the bottom plate on met3. The tracks of A run to met4 and met3 rails on the left, those of B to rails on the right. Every rail spans the tracks of both branches, so the two sides are mirror images in length and a block can leave both at the same heights. Tracks stay 1.3 um from the units, because capm must be 1.34 um from met3 of another net.
 
 .. list-table::
    :header-rows: 1
@@ -489,9 +500,9 @@ A pair, mirror, resistor array or device row passes when one closed tap ring of 
 
 The unit pitch is measured in the drawing. In x it is the median step between neighbouring active devices of a row. In y it is the step between rows of the same unit size where a cell has several (two ABBA rows, or a grid), and otherwise the x pitch. A missing, truncated or unreadable GDS or pin list, a pin list without readable branches, a cell missing from its GDS and an unknown primitive fail the run. On the twenty instances of commit 567e1d4 the check took 6.6 s to 6.7 s over three runs on one core.
 
-The pin list's ``branches`` are written by each generator from its own pattern. Each entry gives the branch name, its labelled nets, its number of devices and its centroid offset from the first branch in unit pitches (x, y). In the library, every pair, mirror and cap or pnp array gives zero. ``fdota_rnet`` gives r1p, r2p, r1n and r2n offsets of 0, 0, 1 and 1 pitch in x, because each side's R1 and R2 share one centroid and the sides alternate unit by unit. ``res_cmdeg`` gives its n unit 1 pitch from its p unit. A device row gives its offsets in um, and ``row_bias`` gives zero for its diode against its wide units. A change of pattern therefore shows in the committed pin list as a diff.
+The pin list's ``branches`` are written by each generator from its own pattern. Each entry gives the branch name, its labelled nets, its number of devices and its centroid offset from the first branch in unit pitches (x, y). In the library, every pair, mirror and cap or pnp array gives zero. ``fdota_rnet`` gives r1p, r2p, r1n and r2n offsets of 0, 0, 1 and 1 pitch in x, because each side's R1 and R2 share one centroid and the sides alternate unit by unit. ``res_cmdeg`` gives its n units 1 pitch from its p units. A device row gives its offsets in um, and ``row_bias`` gives zero for its diode against its wide units. A change of pattern therefore shows in the committed pin list as a diff.
 
-The planted cases are made by the tests, from the generators, from copies of the library's own built cells (``pair_nlvt_in``, ``cap_4x4``, ``res_cmdeg``, ``res_rz``, ``mirror_n_1to1``, ``mirror_p_cmfb``, ``pnp_1to8``) and from small case cells. A layout-only case redraws the cell under a patch and keeps the pin list of the clean generator. The helpers are in ``tests/cases/layout_cases.py`` and ``tests/cases/placement_cases.py``. Each case below gives the stated result, and the fault ``no_guard_ring`` turns the check from pass to fail in ``signoff run signoff/primitives.toml``.
+The planted cases are made by the tests, from the generators, from copies of the library's own built cells (``pair_nlvt_in``, ``cap_4x4``, ``res_cmdeg``, ``mirror_n_1to1``, ``mirror_p_cmfb``, ``pnp_1to8``) and from small case cells. A layout-only case redraws the cell under a patch and keeps the pin list of the clean generator. The helpers are in ``tests/cases/layout_cases.py`` and ``tests/cases/placement_cases.py``. Each case below gives the stated result, and the fault ``no_guard_ring`` turns the check from pass to fail in ``signoff run signoff/primitives.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -532,7 +543,7 @@ The planted cases are made by the tests, from the generators, from copies of the
      - rejected, 1 and 2 pitches off centroid; rows AABB and BBAA (a crossed quad) pass
    * - ``cap_4x4`` redrawn with both A units on one side
      - rejected, 1 pitch off in x
-   * - ``mirror_n_1to1``, ``res_rz`` and ``pnp_1to8`` redrawn with their branches moved (the pnp's single unit to a corner of the centre block)
+   * - ``mirror_n_1to1``, ``res_cmdeg`` and ``pnp_1to8`` redrawn with their branches moved (the pnp's single unit to a corner of the centre block)
      - rejected
    * - ``mirror_p_cmfb`` redrawn with two units of its diode branch swapped with their reference neighbours
      - rejected, the diode branch 1 pitch off in x
@@ -578,7 +589,7 @@ Areas are the ``area_um2`` figures of ``signoff run signoff/primitives.toml`` on
      - area (um2)
    * - pair_nlvt_in
      - nfet_01v8_lvt
-     - 4 x 8/2
+     - 4 x 8/2, shielded, gates labelled below
      - 2 (ABBA, BAAB)
      - 582.18
    * - pair_n_small
@@ -643,19 +654,19 @@ Areas are the ``area_um2`` figures of ``signoff run signoff/primitives.toml`` on
      - 207.2
    * - res_rz
      - res_xhigh_po_0p69
-     - 2 x 2 units of l = 6.5 in parallel
+     - 2 units of l = 6.5 in parallel
      - 1
-     - 267.4
+     - RZ_AREA
    * - res_cmdeg
      - res_xhigh_po_0p35
-     - 2 x 1 unit of l = 34
+     - 2 x 2 units of l = 17 in series, order p n p n
      - 1
-     - 483.0
+     - 449.09
    * - cap_cc
      - cap_mim_m3_1
-     - 11 x 11 units, core ABBA BAAB ABBA BAAB
-     - 6 x 6
-     - 9331.1
+     - 11 x 11 units, core ABBAABBA BAABBAAB
+     - 4 x 10
+     - 9705.1
    * - cap_4x4
      - cap_mim_m3_1
      - 5 x 5 units, core AB BA
@@ -742,7 +753,7 @@ The input pair ``pair_nlvt_in`` is measured with the bench ``benches/pair_offset
 
 The tail mirror printed 4.0045 uA on ``out1`` at ss_cold_low and 4.0065 uA at ff_hot_high, against 4 uA from the unit ratio. The run on commit 4451544, with the closing bus in ``mirror_p_load``, gave the same figures to the digits shown.
 
-``fdota_rnet`` is the feedback network of ``fdota_g10``. On each side R1 is two units in parallel (about 51 kohm) and R2 five in series (about 510 kohm), so the gain is 10 with identical units. In its order each side's R1 and R2 share the centroid (columns 2 and 10 against 0, 4, 6, 8 and 12 for side p), so a linear gradient cancels in each side's ratio, and the sides alternate unit by unit. ``res_vocm`` is the VOCM divider, 4 units of 249.8 kohm in each half, and ``res_bias`` is R_B of the beta multiplier, 2 units of 28.3 kohm. ``res_rz`` holds the two nulling resistors, 2 units of 20.4 kohm in parallel a side, and ``res_cmdeg`` the two CMFB degeneration resistors, one unit of 249.8 kohm each. These unit values are the kit model's equations at 27 C, as ``guidra.sizing.resistor_unit`` evaluates them. For the ``fdota_rnet`` unit that function gives 101.75 kohm, 0.3 % under the 102.1 kohm that the plan measured with the kit's model (Guidra architecture, Device choices).
+``fdota_rnet`` is the feedback network of ``fdota_g10``. On each side R1 is two units in parallel (about 51 kohm) and R2 five in series (about 510 kohm), so the gain is 10 with identical units. In its order each side's R1 and R2 share the centroid (columns 2 and 10 against 0, 4, 6, 8 and 12 for side p), so a linear gradient cancels in each side's ratio, and the sides alternate unit by unit. ``res_vocm`` is the VOCM divider, 4 units of 249.8 kohm in each half, and ``res_bias`` is R_B of the beta multiplier, 2 units of 28.3 kohm. ``res_rz`` is one nulling resistor, 2 units of 20.4 kohm in parallel, which ``fdota`` places twice as mirror images, and ``res_cmdeg`` holds the two CMFB degeneration resistors, 2 units of 124.6 kohm in series each, in the order p, n, p, n so that the two sides are mirror images. These unit values are the kit model's equations at 27 C, as ``guidra.sizing.resistor_unit`` evaluates them. For the ``fdota_rnet`` unit that function gives 101.75 kohm, 0.3 % under the 102.1 kohm that the plan measured with the kit's model (Guidra architecture, Device choices).
 
 The bench ``benches/rnet_cmdm.sp`` closes ``fdota_rnet`` around an ideal amplifier, prints each side's R1 and R2 at its operating point and the common-mode to differential gain from a 0.2 V common-mode step. Over 40 fixed-seed samples at tt (``signoff sim signoff/primitives.toml rnetcm`` on commit 9e349fd) the gain has a sigma of 0.236 %, against 0.26 % in the plan, and its largest magnitude is 0.546 % (65.3 dB at a gain of 10). ``signoff sim signoff/primitives.toml rnetcm`` on the layout of commit 567e1d4, with the rails off the bodies, gave the same sigma and a largest magnitude of 0.5455 %. The row ``rnet_cm_to_dm`` holds every sample at 1 %, which is the 60 dB CMRR of the specification at a gain of 10. In sample 1 the printed resistances give k_p = R2p/R1p = 10.0229 and k_n = 9.9905, and the hand formula 2 (k_p - k_n) / (2 + k_p + k_n) gives 0.294 %, against 0.293 % from the step. ``tests/test_rnet_hand.py`` repeats that comparison in every test run.
 

@@ -57,3 +57,12 @@ def test_mirror_outputs_to_x1_and_x2_carry_equal_capacitance(tmp_path, cell, por
     first, second = (found[port] for port in ports)
     print(f"{cell} {ports[0]} {first:.2f} fF, {ports[1]} {second:.2f} fF")
     assert abs(first - second) <= max(0.02 * max(first, second), 1.0)
+
+
+def test_couplings_of_a_net_largest_first(tmp_path, capsys):
+    (tmp_path / "ccase.spice").write_text((CASES / "caps_clean.spice").read_text())
+    assert main(["--extracted", str(tmp_path), "--couplings", "b", "ccase"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    values = [float(line.split()[2]) for line in lines]
+    assert values == sorted(values, reverse=True) and sum(values) == pytest.approx(4.0)
+    assert main(["--extracted", str(tmp_path), "--couplings", "x1", "ccase"]) == 1

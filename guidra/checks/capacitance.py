@@ -97,17 +97,36 @@ def main(argv=None) -> int:
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--extracted", type=Path, default=Path("build/extracted"))
     parser.add_argument("--nets", help="comma-separated nets in place of the ports, inner ones too")
+    parser.add_argument("--couplings", help="comma-separated nets whose capacitance to every other net is printed")
     args = parser.parse_args(argv)
     for cell in args.cells:
         try:
             path = args.extracted / f"{cell}.spice"
-            found = net_capacitance(path, cell, args.nets.split(",")) if args.nets else port_capacitance(path, cell)
+            if args.couplings:
+                lines = couplings_of(path, cell, args.couplings.split(","))
+            else:
+                found = net_capacitance(path, cell, args.nets.split(",")) if args.nets else \
+                    port_capacitance(path, cell)
+                lines = [f"{port} {value:.2f} fF" for port, value in found.items()]
         except CheckError as error:
             print(f"ERROR {cell}: {error}")
             return 1
-        for port, value in found.items():
-            print(f"{cell} {port} {value:.2f} fF")
+        for line in lines:
+            print(f"{cell} {line}")
     return 0
+
+
+def couplings_of(path: Path, cell: str, nets: list[str]) -> list[str]:
+    """One line for each named net and each other net it couples to, largest first."""
+    _, found = read_couplings(path, cell)
+    lines = []
+    for net in nets:
+        row = sorted(((value, b if a == net else a) for (a, b), value in found.items() if net in (a, b)),
+                     key=lambda item: (-item[0], item[1]))
+        if not row:
+            raise CheckError(f"{path}: no capacitance on {net} in {cell}")
+        lines += [f"{net}-{other} {value:.2f} fF" for value, other in row]
+    return lines
 
 
 if __name__ == "__main__":
