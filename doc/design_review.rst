@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings R1 to R10 come from Design review of the plan, which was written before any block was drawn, and are given here in the project's words. Each gives the case that fails, its severity, the change made to the plan, and what now covers it. Where the part is not built yet, the row of ``signoff/pending`` that stands for it is named instead. Cases C1 and C2 come from a second reading of the plan, by hand calculation. C1 has since been simulated on the schematic of ``fdota_g10`` and fixed. For C2 the four mismatch benches have been run at every corner; the PSRR figures at the cold corners are not yet trustworthy. Case P1 comes from faults planted into copies of the built primitives, which the layout check and LVS both passed before the check was extended. Findings L1 to L5 come from the second round of Design review of the plan, on its section Layout, and are given with the runs made since ``fdota`` was laid out.
+Findings R1 to R10 come from Design review of the plan, which was written before any block was drawn, and are given here in the project's words. Each gives the case that fails, its severity, the change made to the plan, and what now covers it. Where the part is not built yet, the row of ``signoff/pending`` that stands for it is named instead. Cases C1 and C2 come from a second reading of the plan, by hand calculation. C1 has since been simulated on the schematic of ``fdota_g10`` and fixed. For C2 the four mismatch benches have been run at every corner; the PSRR figures at the cold corners are not yet trustworthy. Case P1 comes from faults planted into copies of the built primitives, which the layout check and LVS both passed before the check was extended. Findings L1 to L5 come from the second round of Design review of the plan, on its section Layout, and are given with the runs made since ``fdota`` was laid out. Findings F1, F2 and F5 come from its fourth round, a reading of the first ``fdota`` layout (commit 7cba4eb) with its extracted netlist. F3, F4 and F6 to F8 of that round belong to later work and are not listed yet, apart from the supply-network pieces of F4, which the n-well bands of L1 removed.
 
 .. list-table::
    :header-rows: 1
@@ -102,3 +102,18 @@ Findings R1 to R10 come from Design review of the plan, which was written before
      - serious
      - DC is removed ahead of the comparator, by AC coupling well below 500 Hz or by comparing half periods, and the offset that remains enters the comparator's threshold budget.
      - the comparator's threshold and hysteresis benches and the balancing-loop bench of the next release, open as ``unbuilt:next:comparator`` and ``unbuilt:next:balancing_loop``
+   * - F1
+     - ``inp`` ran 251 um beside ``outp`` and 234 um beside ``t1a`` on met3 (24.9 and 21.9 fF), and with those four couplings moved to ``vss`` pm_diff at tt rose from 78.59 to 80.05 deg.
+     - serious
+     - The inputs enter at the lower edge straight below ``pair_nlvt_in``, whose gates are labelled at the lower end of their rails and parted from its drains by shield rails on ``vss``. No input runs beside a net that moves with the outputs without a free track between them, and the top level adds at most 2 fF to any such coupling. ``inp`` to ``x1`` and ``inn`` to ``x2`` stay over 2 fF in all, inside the pair's own fingers (``open:input_coupling_in_pair``).
+     - ``make check-coupling`` in ``make test`` with ``tests/test_coupling.py``, the input-coupling table of ``doc/fdota.rst`` (Input coupling), ``tests/test_fdota_layout.py`` (no input beside a moving net), and pm_diff at tt on the extracted ``fdota`` against the schematic ``fdota`` with the extracted ``fdota_rnet`` (``doc/fdota.rst``, Extraction)
+   * - F2
+     - 1.8 deg of the extracted margin loss came from ``fdota_rnet``'s own capacitance (schematic ``fdota`` with extracted ``fdota_rnet``: 80.76 deg), which the datasheet had charged to ``fdota``'s layout.
+     - moderate
+     - The datasheet's Extraction section gives pm_diff for the schematic, for the schematic ``fdota`` with the extracted ``fdota_rnet`` and for both extracted, at every corner, and ``open:pm_diff_rail_order`` is closed with its cause.
+     - the pm_diff table of ``doc/fdota.rst`` (Extraction) from ``signoff run signoff/fdota.toml`` and ``signoff sim signoff/fdota.toml loopdiff --schematic -D netlists=build/mixed`` on commit 4d6e94c
+   * - F5
+     - ``fdota`` covered 86,063 um2, with its instances on 25 % of it and its drawn devices on 8.5 %.
+     - moderate
+     - A floorplan of bands with stacked columns, the tail mirror in two rows and upside down over the degeneration resistor, Rz split beside the CMFB load, ``cap_cc`` as two rows of eight on top, and margins of 3.2 and 6.4 um. ``fdota.area_um2`` is held at no more than 45,000 um2 as a goal.
+     - the goal in ``signoff/fdota.toml``, met with 42,912 um2 in ``signoff run signoff/fdota.toml`` on commit 4d6e94c; ``tests/test_fdota_layout.py`` (area under the goal)
