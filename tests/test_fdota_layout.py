@@ -166,3 +166,31 @@ def test_edge_ports_are_labelled_at_the_lower_edge(drawn):
     assert sorted(ys) == sorted(fdota_layout.EDGE_PORTS)
     assert len({round(y, 3) for y in ys.values()}) == 1
     assert max(ys.values()) < min(item.box.bottom for item in drawn.placed.values())
+
+
+def test_cells_of_the_input_band_are_fenced_apart(drawn):
+    layout = drawn.layout
+    top = layout.cell("fdota")
+    wells = db.Region(top.shapes(layout.find_layer(*LAYERS["nwell"])))
+    left, centre, right = fdota_layout.ROWS[0]
+    columns = [fdota_layout.column_names(column) for column in (*reversed(left), centre, *right)]
+    boxes = [[drawn.placed[name].box for name in names] for names in columns]
+
+    def parted(x0, y0, x1, y1, across_x):
+        gap = db.Region(db.Box(round(x0 * 1000), round(y0 * 1000), round(x1 * 1000), round(y1 * 1000)))
+        for polygon in (gap - wells).each():
+            box = polygon.bbox()
+            if across_x and box.left <= gap.bbox().left and box.right >= gap.bbox().right:
+                return False
+            if not across_x and box.bottom <= gap.bbox().bottom and box.top >= gap.bbox().top:
+                return False
+        return True
+
+    low = min(box.bottom for column in boxes for box in column)
+    high = max(box.top for column in boxes for box in column)
+    for first, second in zip(boxes, boxes[1:]):
+        assert parted(max(box.right for box in first), low, min(box.left for box in second), high, True)
+    for column in boxes:
+        cells = sorted(column, key=lambda box: box.bottom)
+        for below, above in zip(cells, cells[1:]):
+            assert parted(max(below.left, above.left), below.top, min(below.right, above.right), above.bottom, False)

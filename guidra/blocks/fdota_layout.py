@@ -7,7 +7,7 @@ import klayout.db as db
 
 from .. import draw, route, views
 from ..pdk import LAYERS as KIT_LAYERS
-from ..primitives.guard_ring import draw_band
+from ..primitives.guard_ring import draw_band, draw_fence
 from ..route import LAYERS as LAYER_OF, PITCH, Grid, RouteError
 from .fdota import PORTS
 
@@ -453,6 +453,7 @@ def route_block(out: Path, module) -> Drawn:
             draw.rect(top, "met5", x, low, x + STRAP_WIDTH, high)
 
     guard_bands(top, grid, placed, area, strap_taps["vdd", min(STRAPS["vdd"])])
+    guard_fences(top, placed)
 
     # terminals
     depths = {item.name: staircase(item, item.pins["ports"]) for item in placed.values()}
@@ -586,6 +587,36 @@ def guard_bands(top: db.Cell, grid: Grid, placed: dict, area: db.DBox, taps: lis
                     if grid.owner[node] != route.FREE:
                         raise RouteError(f"the vdd spine at x = {x} has no room for its vias at y = {y}")
                     grid.owner[node] = vdd.index
+
+
+def guard_fences(top: db.Cell, placed: dict) -> None:
+    """n-well fences on vdd between the cells of a band of p-tap cells, upright between its columns
+    and across each stack between its cells, each joined to the band above the band of cells."""
+    guarded = set(guarded_gaps(placed))
+    for index, (left, centre, right) in enumerate(ROWS):
+        if index not in guarded:
+            continue
+        columns = [column_names(column) for column in (*reversed(left), centre, *right)]
+        spans = [(min(placed[name].box.left for name in names), max(placed[name].box.right for name in names))
+                 for names in columns]
+        low = min(placed[name].box.bottom for names in columns for name in names)
+        high = strap_y(placed, index)
+        fences = [draw.snap((a[1] + b[0]) / 2) for a, b in zip(spans, spans[1:])]
+
+        # across each stack, from the fence on its left to the one on its right
+        crossings = {x: [high] for x in fences}
+        for position, names in enumerate(columns):
+            x0 = fences[position - 1] if position > 0 else spans[position][0]
+            x1 = fences[position] if position < len(fences) else spans[position][1]
+            cells = sorted((placed[name].box for name in names), key=lambda box: box.bottom)
+            for below, above in zip(cells, cells[1:]):
+                y = draw.snap((below.top + above.bottom) / 2)
+                draw_band(top, "ntap", x0, x1, y, BAND_WIDTH)
+                for x in (x0, x1):
+                    if x in crossings:
+                        crossings[x].append(y)
+        for x in fences:
+            draw_fence(top, "ntap", x, low, high, BAND_WIDTH, tuple(crossings[x]))
 
 
 def strap_y(placed: dict, gap: int) -> float:

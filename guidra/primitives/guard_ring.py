@@ -105,6 +105,29 @@ class GuardRing:
         return pin
 
 
+def draw_fence(cell: db.Cell, kind: str, x: float, y0: float, y1: float, width: float = 0.6,
+               crossings: tuple = ()) -> db.DBox:
+    """A straight upright tap of a ring's build, centred on x, and return the box of its met1. Where
+    another tap crosses it (crossings, as y), it leaves the contacts to the other."""
+    implant = "psdm" if kind == "ptap" else "nsdm"
+    x0, x1 = x - width / 2, x + width / 2
+    for name in ("tap", "li", "met1"):
+        box = draw.rect(cell, name, x0, y0, x1, y1)
+    draw.rect(cell, implant, x0 - IMPLANT_ENCLOSURE, y0 - IMPLANT_ENCLOSURE, x1 + IMPLANT_ENCLOSURE,
+              y1 + IMPLANT_ENCLOSURE)
+    half = width / 2
+    for y in draw.spread(y0 + half, y1 - half, draw.LICON, draw.LICON_SPACE):
+        if all(abs(y - other) > width for other in crossings):
+            draw.square(cell, "licon", x, y, draw.LICON)
+    for y in draw.spread(y0 + half, y1 - half, draw.MCON, draw.MCON_SPACE):
+        if all(abs(y - other) > width for other in crossings):
+            draw.square(cell, "mcon", x, y, draw.MCON)
+    if kind == "ntap":
+        draw.rect(cell, "nwell", x0 - NWELL_ENCLOSURE, y0 - NWELL_ENCLOSURE, x1 + NWELL_ENCLOSURE,
+                  y1 + NWELL_ENCLOSURE)
+    return box
+
+
 def draw_band(cell: db.Cell, kind: str, x0: float, x1: float, y: float, width: float = 0.6) -> db.DBox:
     """A straight tap of a ring's build, centred on y, and return the box of its met1."""
     implant = "psdm" if kind == "ptap" else "nsdm"
