@@ -382,7 +382,7 @@ The gap between the input band and the NMOS mirror, the only gap between two ban
 Input coupling
 ~~~~~~~~~~~~~~
 
-No input runs beside a net that moves with the outputs (``outp``, ``outn``, ``x1``, ``x2``, ``za``, ``zb``, ``t1a``, ``t2a``, ``t1b``, ``t2b``, ``cmsp``, ``cmsn``) without a free track between them, which ``tests/test_fdota_layout.py`` holds on the routing grid. ``make check-coupling`` (part of ``make test``) runs ``python -m guidra.checks.coupling fdota`` on the extractions of ``make check-symmetry``. For each input and each of those nets it prints the extracted coupling, the part of it that lies inside the instances' own extractions between the pins on those two nets, and the rest, which the top level adds. The top level may add at most 2 fF to any of them. The table is from that command on commit 4088684, with every coupling that is not zero to two places.
+No input runs beside a net that moves with the outputs (``outp``, ``outn``, ``x1``, ``x2``, ``za``, ``zb``, ``t1a``, ``t2a``, ``t1b``, ``t2b``, ``cmsp``, ``cmsn``) without a free track between them, which ``tests/test_fdota_layout.py`` holds on the routing grid. ``make check-coupling`` (part of ``make test``) runs ``python -m guidra.checks.coupling fdota`` on the extractions of ``make check-symmetry``. For each input and each of those nets it prints the extracted coupling, the part of it that lies inside the instances' own extractions between the pins on those two nets, and the rest, which the top level adds. The top level may add at most 2 fF to any of them. The table is from that command on commit 3c9b21b, with every coupling that is not zero to two places.
 
 .. list-table::
    :header-rows: 1
@@ -392,7 +392,7 @@ No input runs beside a net that moves with the outputs (``outp``, ``outn``, ``x1
      - inside the instances (fF)
      - added by the top level (fF)
    * - ``inp``, ``x1``
-     - 3.03
+     - 3.02
      - 3.02
      - 0.00
    * - ``inp``, ``x2``
@@ -788,9 +788,9 @@ Three changes are beyond 5 % and are not explained yet, so they stand in ``signo
 Routing symmetry
 ~~~~~~~~~~~~~~~~
 
-``make check-symmetry`` (part of ``make test``) extracts ``fdota``, ``fdota_g10`` and the cells of their instances with ``signoff extract`` and runs ``python -m guidra.checks.symmetry fdota fdota_g10``. For each differential pair of nets it takes the net's extracted total less what the instances' own extractions give on the same pins, which is the wiring the top level adds, and the two nets of a pair may differ by at most 3 % of the larger or 2 fF, whichever is larger. In ``fdota_g10`` the instances are ``fdota`` and ``fdota_rnet``, and an inner net of ``fdota`` (``xamp_x1``) is held against that net in ``fdota``'s own extraction. The instances' own figures are given beside it. ``inp`` and ``inn`` differ by 1.3 fF inside ``pair_nlvt_in`` and by 3.9 fF in ``fdota`` and ``fdota_rnet`` together, most of it from the array, whose two side rails meet its buses on different tracks. The tables are from ``make check-symmetry`` on commit a8c580e.
+``make check-symmetry`` (part of ``make test``) extracts ``fdota``, ``fdota_g10`` and the cells of their instances with ``signoff extract`` and runs ``python -m guidra.checks.symmetry fdota fdota_g10``. For each differential pair of nets it takes the net's extracted total less what the instances' own extractions give on the same pins, which is the wiring the top level adds, and the two nets of a pair may differ by at most 3 % of the larger or 2 fF, whichever is larger. In ``fdota_g10`` the instances are ``fdota`` and ``fdota_rnet``, and an inner net of ``fdota`` (``xamp_x1``) is held against that net in ``fdota``'s own extraction. The instances' own figures are given beside it. ``inp`` and ``inn`` differ by 1.3 fF inside ``pair_nlvt_in`` and by 4.6 fF in ``fdota`` and ``fdota_rnet`` together, most of it from the array, whose two side rails meet its buses on different tracks. The tables are from ``make check-symmetry`` on commit 3c9b21b.
 
-At ``cmsp`` and ``cmsn`` of ``fdota``, whose wires run mostly free of other nets, ``tests/test_symmetry.py`` holds the added figure against a hand sum of each wire's area and fringe capacitance from the kit's Magic extraction rules (0.4 um wide, 17.5 aF/um2 and 37.76 aF/um on met2, 12.37 and 40.99 on met3, 8.42 and 36.68 on met4) within a factor of 1.5. The same sum for ``outp`` of ``fdota_g10`` (100.8 um of met2 and 15.5 um of met3) gives 9.67 fF against 11.01 fF extracted.
+At ``outp`` and ``outn`` of ``fdota_g10``, whose wires run free of other nets, ``tests/test_symmetry.py`` holds the added figure against a hand sum of each wire's area and fringe capacitance from the kit's Magic extraction rules (0.4 um wide, 17.5 aF/um2 and 37.76 aF/um on met2, 12.37 and 40.99 on met3, 8.42 and 36.68 on met4) within a factor of 1.5. For 81.9 um of met2 and 15.5 um of met3 the sum gives 8.11 fF against 9.88 and 9.24 fF extracted. The wires of ``fdota`` itself now run beside other nets over most of their length, so the sum without the neighbours falls short there, by a factor of 1.46 at ``x1`` (20.6 fF against 30.1 fF) and 1.74 at ``outp`` (25.2 fF against 43.8 fF).
 
 .. list-table:: Routing symmetry of fdota (fF)
    :header-rows: 1
@@ -801,39 +801,39 @@ At ``cmsp`` and ``cmsn`` of ``fdota``, whose wires run mostly free of other nets
      - apart
      - bound
    * - inp, inn
-     - 16.57, 17.85
-     - 65.06, 64.49
-     - 0.57
+     - 17.16, 18.43
+     - 0.54, 0.63
+     - 0.09
      - 2.00
    * - x1, x2
-     - 74.59, 74.71
-     - 28.47, 28.01
-     - 0.46
+     - 72.20, 74.17
+     - 30.11, 30.36
+     - 0.24
      - 2.00
    * - za, zb
-     - 159.06, 159.12
-     - 10.95, 10.70
-     - 0.25
+     - 148.14, 148.17
+     - 14.59, 14.56
+     - 0.03
      - 2.00
    * - outp, outn
-     - 247.72, 246.70
-     - 61.38, 61.63
-     - 0.25
+     - 239.41, 238.29
+     - 43.78, 42.84
+     - 0.95
      - 2.00
    * - cmsp, cmsn
      - 8.38, 8.38
-     - 33.64, 32.63
-     - 1.01
+     - 3.48, 2.98
+     - 0.50
      - 2.00
    * - t1a, t2a
-     - 52.17, 52.03
-     - 65.52, 65.62
-     - 0.10
+     - 57.75, 57.78
+     - 16.59, 16.89
+     - 0.30
      - 2.00
    * - t1b, t2b
-     - 51.34, 51.25
-     - 55.04, 54.68
-     - 0.36
+     - 57.43, 56.71
+     - 17.64, 18.07
+     - 0.42
      - 2.00
 
 .. list-table:: Routing symmetry of fdota_g10 (fF)
@@ -850,32 +850,32 @@ At ``cmsp`` and ``cmsn`` of ``fdota``, whose wires run mostly free of other nets
      - 0.00
      - 2.00
    * - inp, inn
-     - 122.37, 126.31
-     - 4.60, 4.50
-     - 0.10
+     - 58.44, 63.02
+     - 5.47, 5.36
+     - 0.11
      - 2.00
    * - outp, outn
-     - 362.45, 362.74
-     - 11.01, 10.58
-     - 0.43
+     - 306.40, 305.88
+     - 9.88, 9.24
+     - 0.64
      - 2.00
    * - xamp_x1, xamp_x2
-     - 103.06, 102.72
+     - 102.32, 104.53
      - 0.00, 0.00
      - 0.00
      - 2.00
    * - xamp_za, xamp_zb
-     - 170.01, 169.83
+     - 162.73, 162.72
      - 0.00, 0.00
      - 0.00
      - 2.00
    * - xamp_t1a, xamp_t2a
-     - 117.69, 117.65
+     - 74.35, 74.67
      - 0.00, 0.00
      - 0.00
      - 2.00
    * - xamp_t1b, xamp_t2b
-     - 106.38, 105.93
+     - 75.08, 74.77
      - 0.00, 0.00
      - 0.00
      - 2.00
@@ -883,7 +883,9 @@ At ``cmsp`` and ``cmsn`` of ``fdota``, whose wires run mostly free of other nets
 Antenna check
 ~~~~~~~~~~~~~
 
-``make check-antenna`` (part of ``make test``) runs ``python -m guidra.checks.antenna`` on ``fdota`` and ``fdota_g10``, which extracts each cell in Magic under the kit's ``sky130A.magicrc`` and runs ``antennacheck`` with the ``antenna`` rules of ``sky130A.tech``. In their partial model a gate net that reaches no diffusion may carry at most 400 times its gate area in the sidewall of any one of met1 to met5, and 75 times in li. Neither cell has a violation, and the two runs took 89 s in all on commit a0ee276. ``tests/test_antenna_check.py`` joins a 500 um met4 wire to the gate of ``invert_n`` in a copy of ``fdota``, and the check rejects it with a ratio of 859.637 on ``en`` (commit b45242f).
+``make check-antenna`` (part of ``make test``) runs ``python -m guidra.checks.antenna`` on ``fdota`` and ``fdota_g10``, which extracts each cell in Magic under the kit's ``sky130A.magicrc`` and runs ``antennacheck`` with the ``antenna`` rules of ``sky130A.tech``. In their partial model a gate net that reaches no diffusion may carry at most 400 times its gate area in the sidewall of any one of met1 to met5, and 75 times in li. Neither cell has a violation on the first floorplan (commit a0ee276) or on the present one (``make check-antenna`` on commit 3c9b21b, ANTENNA_TIME). ``tests/test_antenna_check.py`` joins a 500 um met4 wire to the gate of ``invert_n`` in a copy of ``fdota``, and the check rejects it with a ratio of 859.637 on ``en`` (commit b45242f).
+
+Two parts of the kit's rules have no effect in Magic's check, so they are not judged. A gate net that also reaches diffusion gets the diode ratio (400 plus 2200 per um2 of diffusion), but Magic counts that area in its internal units, so in practice such a net is never flagged, and the kit's tech file itself says that diode checks are not modelled. The ``poly sidewall 50`` rule is never applied, because Magic's loop starts above the gate's own plane.
 
 Stretch rows
 ------------

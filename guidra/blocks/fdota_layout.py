@@ -430,7 +430,14 @@ def route_block(out: Path, module) -> Drawn:
             straps.setdefault(supply, []).append(box)
             taps = []
             j = grid.row(y)
-            for i in range(2, grid.columns - 2, TAP_STEP):
+            # taps only where the strap's met5 encloses the via4 with room to spare
+            # and at places mirrored about the axis, so the two nets of a pair find the same room
+            first = max(2, math.ceil((box.left + VIA4_PAD_M4 - grid.x0) / PITCH))
+            last = min(grid.columns - 3, math.floor((box.right - VIA4_PAD_M4 - grid.x0) / PITCH))
+            axis = grid.column(0.0)
+            reach = max(axis - first, last - axis) // TAP_STEP
+            columns = [axis + step * TAP_STEP for step in range(-reach, reach + 1)]
+            for i in [column for column in columns if first <= column <= last]:
                 nodes = [grid.node(i + di, j + dj, 2) for di in (-1, 0, 1) for dj in (-1, 0, 1)]
                 if all(grid.owner[n] == route.FREE for n in nodes):
                     for n in nodes:
