@@ -377,7 +377,7 @@ The first net of each differential pair is routed left of the axis, and the seco
      - 0
      - 4
 
-The gap between the input band and the NMOS mirror, the only gap between two bands of p-tap cells, holds a band of n-tap 0.6 um wide in its own n-well and tied to ``vdd``, across the width of the cell. A met1 spine at either edge ties it to the lowest ``vdd`` strap. The band exists for the extraction. Magic's resistance extraction joins two runs of p-tap that face each other across open substrate contact by contact, each link at one licon's resistance (585 ohm) whatever the distance up to about 20 um, so without such bands the rings and NMOS bodies of the first drawing became one sheet on ``vss``, whose reduction by ``signoff`` left 45,680 pieces among 944 nodes. With the bands that drawing held 8,365 pieces (commit a2d8ada), and pm_diff moved by 0.01 deg. The present ``fdota`` holds FDOTA_PIECES resistor pieces (Extraction).
+The gap between the input band and the NMOS mirror, the only gap between two bands of p-tap cells, holds a band of n-tap 0.6 um wide in its own n-well and tied to ``vdd``, across the width of the cell. A met1 spine at either edge ties it to the lowest ``vdd`` strap. The band exists for the extraction. Magic's resistance extraction joins two runs of p-tap that face each other across open substrate contact by contact, each link at one licon's resistance (585 ohm) whatever the distance up to about 20 um, so without such bands the rings and NMOS bodies of the first drawing became one sheet on ``vss``, whose reduction by ``signoff`` left 45,680 pieces among 944 nodes. With the bands that drawing held 8,365 pieces (commit a2d8ada), and pm_diff moved by 0.01 deg. The input band packs its cells in stacks side by side, so n-well fences on ``vdd`` of the same build part every two neighbours inside it, one upright between each two columns up to the band above and one across each stack between its cells. The present ``fdota`` holds 8,417 pieces, against 11,158 without the fences (Extraction). ``tests/test_fdota_layout.py`` holds every gap between two bands of p-tap cells and every gap between neighbours in the input band closed by n-well.
 
 Input coupling
 ~~~~~~~~~~~~~~
@@ -463,9 +463,9 @@ The wires of each pair are exact mirror images about the axis, on the same layer
 Extraction
 ~~~~~~~~~~
 
-``signoff/fdota.toml`` lists the layouts of ``fdota`` and ``fdota_g10`` with "rc" parasitics and ``fdota_rnet`` with "c". The open-loop and both loop benches use the extracted ``fdota`` with the extracted ``fdota_rnet``, and every other bench the extracted ``fdota_g10``, which is flat, so the array's wires carry resistance there too. Since the n-well bands (Layout) the extracted ``fdota`` holds 8,365 resistor pieces and ``fdota_g10`` 10,755, of which 6,929 on ``vss`` and 2,469 on ``vdd`` (``signoff extract signoff/fdota.toml fdota fdota_g10`` on commit a8c580e). Before the bands ``fdota`` alone held some 50,000. On the layout of commit 8bc6c80, ngspice's default sparse solver took 7 min 56 s for the three benches at tt, with klu they took 38 s, and both printed the same figures to every digit (69.87 dB, 80.353 deg and 86.526 deg), so the three decks select klu. On the schematic at every corner klu gives the figures of the table in Specification on the schematic to every digit shown.
+``signoff/fdota.toml`` lists the layouts of ``fdota`` and ``fdota_g10`` with "rc" parasitics and ``fdota_rnet`` with "c". The open-loop and both loop benches use the extracted ``fdota`` with the extracted ``fdota_rnet``, and every other bench the extracted ``fdota_g10``, which is flat, so the array's wires carry resistance there too. The extracted ``fdota`` holds 8,417 resistor pieces, 4,868 of them on ``vss`` and 2,146 on ``vdd``, and ``fdota_g10`` 9,122 (``signoff extract signoff/fdota.toml fdota fdota_g10`` on commit c3d3fbc). Without the fences between the cells of the input band (Layout) the same floorplan gave 11,158 and 16,481 (commit 4088684), and the first floorplan with its bands 8,365 and 10,755. On the layout of commit 8bc6c80, ngspice's default sparse solver took 7 min 56 s for the three benches at tt, with klu they took 38 s, and both printed the same figures to every digit (69.87 dB, 80.353 deg and 86.526 deg), so the three decks select klu. On the schematic at every corner klu gives the figures of the table in Specification on the schematic to every digit shown.
 
-The table gives the extracted capacitance of the nets of the pairs and of every net that the benches hint, from ``signoff extract signoff/fdota.toml fdota`` and ``python -m guidra.checks.capacitance fdota --nets ...`` on commit 81d3243. The primitives' own figure is the sum over the net's pins of each instance's own extraction (``signoff extract signoff/primitives.toml``), and the difference is the part the top level adds, its wires and the coupling between instances.
+The table gives the extracted capacitance of the nets of the pairs and of every net that the benches hint, from ``signoff extract signoff/fdota.toml fdota`` and ``python -m guidra.checks.capacitance fdota --nets ...`` on commit c3d3fbc. The primitives' own figure is the sum over the net's pins of each instance's own extraction (``signoff extract signoff/primitives.toml``), and the difference is the part the top level adds, its wires and the coupling between instances.
 
 .. list-table::
    :header-rows: 1
@@ -475,83 +475,83 @@ The table gives the extracted capacitance of the nets of the pairs and of every 
      - primitives' own (fF)
      - added by the top level (fF)
    * - x1
-     - 102.9
-     - 74.6
-     - 28.4
+     - 102.3
+     - 72.2
+     - 30.1
    * - x2
-     - 102.6
-     - 74.7
-     - 27.9
+     - 104.5
+     - 74.2
+     - 30.4
    * - za
-     - 170.0
-     - 159.1
-     - 10.9
+     - 162.6
+     - 148.1
+     - 14.5
    * - zb
-     - 169.8
-     - 159.1
-     - 10.7
+     - 162.6
+     - 148.2
+     - 14.4
    * - outp
-     - 308.7
-     - 247.7
-     - 61.0
+     - 283.2
+     - 239.4
+     - 43.8
    * - outn
-     - 307.9
-     - 246.7
-     - 61.2
+     - 281.1
+     - 238.3
+     - 42.8
    * - inp
-     - 81.3
-     - 16.6
-     - 64.8
+     - 17.7
+     - 17.2
+     - 0.5
    * - inn
-     - 82.0
-     - 17.9
-     - 64.2
+     - 19.1
+     - 18.4
+     - 0.6
    * - cmsp
-     - 41.7
+     - 11.9
      - 8.4
-     - 33.4
+     - 3.5
    * - cmsn
-     - 40.7
+     - 11.4
      - 8.4
-     - 32.3
+     - 3.0
    * - nb
-     - 110.5
+     - 94.7
      - 47.5
-     - 63.0
+     - 47.2
    * - nref
-     - 220.9
-     - 142.0
-     - 78.9
+     - 191.6
+     - 153.6
+     - 37.9
    * - vcn
-     - 136.4
-     - 75.1
-     - 61.3
+     - 123.8
+     - 85.5
+     - 38.3
    * - tail
-     - 125.9
-     - 73.8
-     - 52.1
+     - 94.8
+     - 80.4
+     - 14.5
    * - pbias
-     - 158.4
+     - 135.3
      - 90.9
-     - 67.5
+     - 44.4
    * - ns
-     - 124.3
+     - 132.5
      - 72.4
-     - 51.9
+     - 60.1
    * - nv
-     - 122.3
+     - 111.3
      - 65.3
-     - 56.9
+     - 46.0
    * - vcp
-     - 168.3
-     - 91.6
-     - 76.6
+     - 141.2
+     - 95.8
+     - 45.4
    * - start
-     - 56.7
+     - 39.4
      - 17.4
-     - 39.3
+     - 22.0
 
-The table below gives the gain and loop rows before and after extraction, from ``signoff sim signoff/fdota.toml openloop loopdiff loopcm --schematic -j 3`` and ``signoff run signoff/fdota.toml`` on commit 81d3243, with the phase margin of the fault ``quarter_comp_cap`` on the schematic (the same command on a copy with its patch) and on the extracted ``fdota`` (the fault's run in ``signoff run``). Every row is met at every corner after extraction.
+The table below gives the gain and loop rows on the schematic, with only ``fdota_rnet`` extracted (the schematic ``fdota`` inside the extracted array), and with both extracted. The schematic figures are ``signoff sim signoff/fdota.toml openloop loopdiff loopcm --schematic --samples 0`` on commit 4088684, whose schematic equals that of c3d3fbc. The middle column is ``signoff sim signoff/fdota.toml loopdiff --schematic --samples 0 -D netlists=build/mixed``, where ``build/mixed`` holds the schematic ``fdota`` and ``fdota_g10`` beside the extracted ``fdota_rnet``, on the same commit. The extracted figures are ``signoff run signoff/fdota.toml`` on commit c3d3fbc. Every row is met at every corner after extraction.
 
 .. list-table::
    :header-rows: 1
@@ -560,119 +560,107 @@ The table below gives the gain and loop rows before and after extraction, from `
      - dc_gain schematic (dB)
      - dc_gain extracted (dB)
      - pm_diff schematic (deg)
+     - pm_diff with the extracted fdota_rnet (deg)
      - pm_diff extracted (deg)
      - pm_cm schematic (deg)
      - pm_cm extracted (deg)
-     - quarter_comp_cap schematic (deg)
-     - quarter_comp_cap extracted (deg)
    * - tt
      - 69.88
-     - 69.88
+     - 69.87
      - 82.56
-     - 78.59
+     - 80.76
+     - 80.66
      - 85.54
-     - 86.47
-     - 61.31
-     - 49.38
+     - 85.86
    * - ss_cold_low
      - 68.99
-     - 68.97
+     - 68.96
      - 83.45
-     - 80.16
-     - 86.47
-     - 87.26
-     - 64.78
-     - 54.58
+     - 81.94
+     - 81.85
+     - 86.46
+     - 86.73
    * - ss_hot_low
      - 69.55
-     - 69.52
+     - 69.51
      - 83.23
-     - 79.85
+     - 81.69
+     - 81.58
      - 86.17
-     - 86.95
-     - 64.06
-     - 53.68
+     - 86.42
    * - ss_hot_high_rlo
      - 70.35
-     - 70.32
+     - 70.31
      - 81.94
-     - 77.34
+     - 79.86
+     - 79.76
      - 84.76
-     - 85.86
-     - 58.37
-     - 44.99
+     - 85.16
    * - ff_hot_low
-     - 67.01
-     - 67.05
+     - 67.02
+     - 67.04
      - 81.37
-     - 76.78
-     - 83.78
-     - 84.79
-     - 56.04
-     - 43.53
+     - 79.34
+     - 79.19
+     - 83.77
+     - 84.12
    * - ff_hot_high
      - 67.89
-     - 67.93
+     - 67.92
      - 81.37
-     - 76.65
-     - 83.94
-     - 85.01
-     - 55.70
-     - 42.74
+     - 79.26
+     - 79.14
+     - 83.93
+     - 84.32
    * - ff_cold_high_rhi
      - 70.32
-     - 70.35
+     - 70.34
      - 83.09
-     - 79.52
+     - 81.45
+     - 81.38
      - 86.35
-     - 87.19
-     - 63.28
-     - 52.34
+     - 86.65
    * - sf_cold_low
      - 68.60
-     - 68.60
+     - 68.59
      - 83.03
-     - 79.29
+     - 81.31
+     - 81.24
      - 85.95
-     - 86.89
-     - 62.89
-     - 51.47
+     - 86.28
    * - sf_hot_high
      - 70.58
-     - 70.58
+     - 70.57
      - 82.76
-     - 78.78
+     - 80.94
+     - 80.86
      - 85.77
-     - 86.74
-     - 61.72
-     - 49.67
+     - 86.12
    * - fs_cold_high
      - 70.12
      - 70.11
      - 82.32
-     - 78.21
+     - 80.46
+     - 80.36
      - 85.46
-     - 86.40
-     - 60.34
-     - 48.11
+     - 85.78
    * - fs_hot_low
      - 65.18
-     - 65.18
+     - 65.17
      - 82.06
-     - 78.09
+     - 80.29
+     - 80.15
      - 84.74
-     - 85.59
-     - 58.94
-     - 47.70
+     - 85.01
 
-The DC gain moves by at most 0.04 dB and the common-mode margin rises by 0.8 to 1.1 deg. The differential margin falls by 3.3 to 4.7 deg, beyond the 3 deg the plan allows without an explanation, and the explanation is incomplete. On commit 55b2139, with the same placement and the pairs routed only towards mirror images, it fell by 1.8 to 2.6 deg. That part matches the plan's hand estimate, which gave under 2 deg for 50 fF of wiring on each of ``x1`` and ``x2`` and 5 % of the load for 100 fF on each output: the outputs now carry 309 and 308 fF, 15 % of the 2 pF load, of which 248 fF come from the primitives, most of it the bottom plates of ``cap_cc``, and the larger load lowers the output pole. The further 1.8 deg at tt came with the mirrored rail order of ``mirror_n_tail``. Hand runs of ``signoff sim signoff/fdota.toml loopdiff --corner tt`` on copies of commit 81d3243 gave 78.59 deg as built, 78.77 deg without the cost that keeps other nets off the pairs, 78.61 deg without the mirrored copies, 78.58 deg with the pairs' old rail order, and 80.76 deg with ``mirror_n_tail``'s old rail order. The extracted totals of the nets differ by at most 3 fF between the last run and the built cell apart from the CMFB nodes ``ns`` and ``nv``, so the loss is not explained by capacitance to ground, and its cause is open in ``signoff/pending`` as ``open:pm_diff_rail_order``.
+The DC gain moves by at most 0.04 dB and the common-mode margin rises by 0.25 to 0.40 deg. The differential margin falls by 1.60 to 2.23 deg in all. Of that, 1.52 to 2.10 deg is ``fdota_rnet``'s own capacitance, which the first column against the second shows alone, and the extracted ``fdota`` takes 0.07 to 0.16 deg more (0.10 deg at tt, against at most 1 deg). The array's own extraction puts 40.7 and 44.0 fF on its summing nodes, which sit at 45.5 kohm (``python -m guidra.checks.capacitance fdota_rnet`` on commit c3d3fbc). The first floorplan lost 3.3 to 4.7 deg, which this section then charged to ``fdota``'s layout. 1.8 deg of that, as here, was the array's, and most of the rest came from its inputs, which ran beside ``outp`` and ``t1a`` for some 250 um (Input coupling). That layout gave 78.59 deg at tt, and a copy of its extracted netlist with only the inputs' four couplings to ``outp`` and ``t1a`` moved to ``vss`` gave 80.05 deg (Design review of the plan, fourth round, F1). The cause of the loss that was open as ``open:pm_diff_rail_order`` is therefore the inputs' coupling and the array, not the tail mirror's rail order.
 
-``quarter_comp_cap`` is caught at every corner on the extracted ``fdota``, with 42.7 to 54.6 deg against at least 60, where the schematic gave 55.7 to 64.8 deg and four corners under 60. With Cc quartered the loop crosses over at 1.2 to 1.5 MHz, about four times higher than with the full Cc, where the poles of the extracted first-stage and output nets take more phase. The faulted loop was not analysed beyond that. ``drop_pair_finger`` leaves the first A finger of the input pair out of its layout only, and ``signoff run`` catches it in lvs: ``xpair_in/xma_r0_c1 is nfet_01v8_lvt W=32 L=2 in the schematic and W=24 L=2 in the layout``.
+The fault ``quarter_comp_cap`` is caught at every corner on the extracted ``fdota``, with 48.40 to 58.96 deg against at least 60 and the loop crossing over at 0.83 to 1.48 MHz (the fault's run in ``signoff run`` on commit c3d3fbc). Its layout has a narrower ``cap_cc``, so the block is 151.3 um wide. The first version of this floorplan placed supply taps where that narrower block's ``vdd`` straps had already ended, which shorted ``vdd`` to ``vss`` in the fault's layout only, so the taps now stay inside their strap (commit c3d3fbc). ``drop_pair_finger`` leaves the first A finger of the input pair out of its layout only, and ``signoff run`` catches it in lvs: ``xpair_in/xma_r0_c1 is nfet_01v8_lvt W=32 L=2 in the schematic and W=24 L=2 in the layout``.
 
 Rows of fdota_g10 after extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Every row held on ``fdota_g10`` runs on its extracted netlist in ``signoff run signoff/fdota.toml``, and on commit 4e1161d every binding row was met at every corner there (SIGNOFF PASS for the configuration, with the faults caught). Each cell of the first table gives the schematic figure and then the extracted one. The schematic figures are ``signoff sim signoff/fdota.toml supply startup fullscale powerdown noise --schematic --samples 0`` with the eleven corners and ``signoff sim signoff/fdota.toml offset cmrr psrr residual --schematic --samples 40 --corner tt`` on commit 6f3b854, whose design equals that of 4e1161d. The extracted figures are the ``signoff run`` on commit 4e1161d, apart from noise, which failed there for the bench's own hint names (Simulator notes) and comes from ``signoff sim signoff/fdota.toml noise --samples 0`` with the eleven corners on commit 6f3b854. At ss_cold_low that noise run was voided by the kit resistor's expression going out of range in the operating point, the trouble open as ``open:ac_operating_point``.
+Every row held on ``fdota_g10`` runs on its extracted netlist in ``signoff run signoff/fdota.toml``, and on commit c3d3fbc every binding row was met at every corner there (SIGNOFF PASS for the configuration, with the four faults caught). Each cell of the first table gives the schematic figure and then the extracted one. The schematic figures are ``signoff sim signoff/fdota.toml supply startup fullscale powerdown noise --schematic --samples 0`` with the eleven corners and ``signoff sim signoff/fdota.toml offset cmrr psrr residual --schematic --samples 40 --corner tt`` on commit 4088684, whose design equals that of c3d3fbc. The extracted figures are the ``signoff run`` on commit c3d3fbc. The noise row now has a figure at ss_cold_low on the extracted netlist too.
 
 .. list-table:: Rows of fdota_g10 on the schematic and on the extracted netlist, each corner
    :header-rows: 1
@@ -685,82 +673,82 @@ Every row held on ``fdota_g10`` runs on its extracted netlist in ``signoff run s
      - power-down (nA)
      - noise (nV/rtHz)
    * - tt
-     - 31.45, 31.51
-     - 5.553, 6.012
-     - 0.373, 0.392
-     - 2.15, 1.66
+     - 31.45, 31.38
+     - 5.551, 5.893
+     - 0.373, 0.393
+     - 2.17, 2.80
      - 0.523, 0.523
      - 71.75, 71.79
    * - ss_cold_low
-     - 22.86, 22.9
-     - 7.036, 7.772
-     - 0.409, 0.426
-     - 1.16, 1.78
+     - 22.86, 22.82
+     - 7.032, 7.556
+     - 0.409, 0.427
+     - 1.13, 0.68
      - 0.0817, 0.0817
-     - 70.18, no figure
+     - 70.18, 70.23
    * - ss_hot_low
-     - 28.83, 28.87
-     - 6.917, 7.586
-     - 0.385, 0.401
-     - 1.52, 2.08
+     - 28.83, 28.77
+     - 6.914, 7.379
+     - 0.385, 0.403
+     - 1.50, 1.02
      - 1.29, 1.32
-     - 82.35, 82.39
+     - 82.35, 82.41
    * - ss_hot_high_rlo
-     - 43.21, 43.3
-     - 4.366, 4.754
-     - 0.358, 0.38
-     - 1.98, 1.37
+     - 43.21, 43.10
+     - 4.364, 4.643
+     - 0.358, 0.382
+     - 1.99, 2.75
      - 1.82, 1.88
-     - 74.64, 74.7
+     - 74.64, 74.70
    * - ff_hot_low
-     - 41.07, 41.18
-     - 4.2, 4.598
-     - 0.519, 0.538
-     - 4.24, 4.9
+     - 41.07, 40.99
+     - 4.199, 4.474
+     - 0.519, 0.541
+     - 4.22, 3.45
      - 43.4, 42.5
-     - 74, 74.03
+     - 74.00, 74.04
    * - ff_hot_high
-     - 44.09, 44.2
-     - 4.303, 4.666
-     - 0.474, 0.493
-     - 1.5, 2.07
+     - 44.09, 44.00
+     - 4.301, 4.559
+     - 0.474, 0.496
+     - 1.48, 0.64
      - 65.5, 63.4
      - 73.48, 73.52
    * - ff_cold_high_rhi
-     - 26.01, 26.05
-     - 7.071, 7.589
-     - 0.358, 0.373
-     - 2.71, 2.34
+     - 26.01, 25.96
+     - 7.067, 7.469
+     - 0.358, 0.374
+     - 2.72, 3.37
      - 0.425, 0.405
-     - 68.17, 68.19
+     - 68.17, 68.20
    * - sf_cold_low
-     - 26.54, 26.59
-     - 5.6, 6.252
-     - 0.428, 0.446
-     - 1.34, 0.804
+     - 26.54, 26.49
+     - 5.598, 6.091
+     - 0.428, 0.448
+     - 1.35, 1.97
      - 0.0836, 0.0836
      - 67.55, 67.59
    * - sf_hot_high
-     - 36.08, 36.15
-     - 5.638, 6.12
-     - 0.348, 0.366
-     - 1.99, 1.48
+     - 36.08, 36.01
+     - 5.635, 5.995
+     - 0.348, 0.368
+     - 2.00, 2.67
      - 2.16, 2.16
-     - 78.38, 78.42
+     - 78.38, 78.43
    * - fs_cold_high
-     - 30.22, 30.28
-     - 5.588, 6.024
-     - 0.367, 0.386
-     - 2.81, 2.33
+     - 30.22, 30.16
+     - 5.586, 5.906
+     - 0.367, 0.388
+     - 2.82, 3.48
      - 0.446, 0.446
-     - 65.15, 65.2
+     - 65.15, 65.20
    * - fs_hot_low
-     - 34.54, 34.61
-     - 5.382, 5.831
-     - 0.644, 0.661
-     - 10.7, 11.4
+     - 34.54, 34.47
+     - 5.379, 5.714
+     - 0.644, 0.664
+     - 10.70, 10.11
      - 91.3, 91.3
-     - 77.33, 77.37
+     - 77.33, 77.38
 
 .. list-table:: Mismatch rows of fdota_g10 at tt, 40 samples, schematic and extracted
    :header-rows: 1
@@ -769,21 +757,21 @@ Every row held on ``fdota_g10`` runs on its extracted netlist in ``signoff run s
      - schematic
      - extracted
    * - offset sigma (mV)
-     - 1.281
-     - 1.366
-   * - CMRR, worst sample and sigma (dB)
-     - 64.69, 8.82
-     - 65.46, 8.15
-   * - PSRR, worst sample and sigma (dB)
-     - 71.43, 11
-     - 70.59, 8.44
-   * - residual, worst sample and sigma (uV)
-     - 579.5, 149
-     - 531.8, 142
+     - 1.329
+     - 1.419
+   * - CMRR (dB), worst, mean and sigma
+     - 65.37, 77.30, 8.60
+     - 64.34, 76.37, 6.52
+   * - PSRR (dB), worst, mean and sigma
+     - 70.54, 83.13, 8.77
+     - 70.62, 82.69, 7.64
+   * - residual (uV), worst, mean and sigma
+     - 536.8, 192.1, 140.6
+     - 604.3, 191.9, 128.9
 
-The supply current rises by 0.14 to 0.26 %, the power-down current moves by at most 4.7 % of figures under 100 nA, and the noise by at most 0.06 %. The mismatch rows are compared by their sigma and worst sample, because extraction renumbers the devices and the same seed then draws differently. The offset sigma rises by 6.6 %, inside the spread of a sigma taken from 40 samples (about 1/sqrt(78), 11 %), and the worst CMRR, PSRR and residual samples move by under 1 dB.
+The supply current falls by 0.16 to 0.26 %, the power-down current moves by at most 4.7 % of figures under 100 nA, and the noise by at most 0.08 %. The mismatch rows are compared by their sigma and worst sample, because extraction renumbers the devices and the same seed then draws differently. The offset sigma rises by 6.8 %, inside the spread of a sigma taken from 40 samples (about 1/sqrt(78), 11 %). The means of CMRR and PSRR agree within 1 dB and that of the residual within 0.1 % between the two netlists, their sigmas are 11 to 24 % lower on the extracted one, and the worst samples move by about 1 dB in CMRR and PSRR and by 13 % in the residual, one sample of that spread. Against the first floorplan (commit 4e1161d) the worst residual rose from 531.8 to 604.3 uV, while the schematic run of the same commits fell from 579.5 to 536.8 uV, because the redrawn cells (the two-row tail mirror, the four units of ``res_cmdeg`` and the two ``res_rz`` cells) renumber the devices that the seed draws for, so no margin is lost beyond the draw. The offset sigma rose from 1.366 to 1.419 mV for the same reason (1.281 to 1.329 mV on the schematic).
 
-Three changes are beyond 5 % and are not explained yet, so they stand in ``signoff/pending`` as ``open:extraction_changes``. The start-up time grows by 7.3 to 11.6 % (5.553 to 6.012 us at tt, 7.772 us at ss_cold_low against at most 20). The extracted outputs carry 362 fF besides the bench's 2 pF (Routing symmetry), but the schematic bench at tt with 2.362 pF on each output gave 5.539 us (a hand run of the deck that ``signoff sim`` left on commit 6f3b854), so the output load is not the cause. The full-scale gain error grows by 0.015 to 0.022 points (2.7 to 6.1 % of a figure under 0.7 %), and the full-scale common mode moves by at most 0.7 mV either way on figures of 0.8 to 11.4 mV against at most 20. Both are DC figures, which capacitance does not move, so they come from the extracted resistance. A gain error 0.018 points higher is a ratio R2/R1 lower by 1.8e-4, which about 9 ohm in series with each R1 (51 kohm) would give, but that wiring was not traced.
+Four changes are beyond 5 % or not traced, so they stand in ``signoff/pending`` as ``open:extraction_changes``. The fourth is in the loop table above: pm_cm rises by 0.25 to 0.40 deg on extraction, where the first floorplan gave 0.8 to 1.1 deg, so its worst figure fell from 84.79 to 84.12 deg, which was not traced. The start-up time grows by 5.7 to 8.8 % (5.551 to 5.893 us at tt, 7.553 us at ss_cold_low against at most 20). On the first floorplan it grew by 7.3 to 11.6 %, and a schematic bench at tt with that floorplan's 2.362 pF on each output gave 5.539 us (a hand run of the deck that ``signoff sim`` left on commit 6f3b854), so the output load is not the cause. The full-scale gain error grows by 0.017 to 0.024 points, and the full-scale common mode moves by at most 0.84 mV either way on figures of 0.6 to 10.7 mV against at most 20. Both are DC figures, which capacitance does not move, so they come from the extracted resistance. A gain error 0.02 points higher is a ratio R2/R1 lower by 2e-4, which about 10 ohm in series with each R1 (51 kohm) would give, but that wiring was not traced.
 
 Routing symmetry
 ~~~~~~~~~~~~~~~~
@@ -883,7 +871,7 @@ At ``outp`` and ``outn`` of ``fdota_g10``, whose wires run free of other nets, `
 Antenna check
 ~~~~~~~~~~~~~
 
-``make check-antenna`` (part of ``make test``) runs ``python -m guidra.checks.antenna`` on ``fdota`` and ``fdota_g10``, which extracts each cell in Magic under the kit's ``sky130A.magicrc`` and runs ``antennacheck`` with the ``antenna`` rules of ``sky130A.tech``. In their partial model a gate net that reaches no diffusion may carry at most 400 times its gate area in the sidewall of any one of met1 to met5, and 75 times in li. Neither cell has a violation on the first floorplan (commit a0ee276) or on the present one (``make check-antenna`` on commit 3c9b21b, ANTENNA_TIME). ``tests/test_antenna_check.py`` joins a 500 um met4 wire to the gate of ``invert_n`` in a copy of ``fdota``, and the check rejects it with a ratio of 859.637 on ``en`` (commit b45242f).
+``make check-antenna`` (part of ``make test``) runs ``python -m guidra.checks.antenna`` on ``fdota`` and ``fdota_g10``, which extracts each cell in Magic under the kit's ``sky130A.magicrc`` and runs ``antennacheck`` with the ``antenna`` rules of ``sky130A.tech``. In their partial model a gate net that reaches no diffusion may carry at most 400 times its gate area in the sidewall of any one of met1 to met5, and 75 times in li. Neither cell has a violation on the first floorplan (commit a0ee276) or on the present one (``make check-antenna`` on commit c3d3fbc, 35 s for both cells with the views built). ``tests/test_antenna_check.py`` joins a 500 um met4 wire to the gate of ``invert_n`` in a copy of ``fdota``, and the check rejects it with a ratio of 859.637 on ``en`` (commit b45242f).
 
 Two parts of the kit's rules have no effect in Magic's check, so they are not judged. A gate net that also reaches diffusion gets the diode ratio (400 plus 2200 per um2 of diffusion), but Magic counts that area in its internal units, so in practice such a net is never flagged, and the kit's tech file itself says that diode checks are not modelled. The ``poly sidewall 50`` rule is never applied, because Magic's loop starts above the gate's own plane.
 

@@ -577,7 +577,7 @@ The planted cases are made by the tests, from the generators, from copies of the
 Instances
 ---------
 
-Areas are the ``area_um2`` figures of ``signoff run signoff/primitives.toml`` on commit 1b7dd78, for ``fdota_rnet``, whose rails were moved off its bodies, on commit 567e1d4 (in ``.ci/run``), for ``mirror_p_load`` and ``mirror_p_cmfb``, with the diode branch and the closing bus, on commit 4451544, for the device rows on commit c7efbcd, for ``row_p_left``, ``row_p_right`` and ``row_switch_x``, after the ``x1`` and ``x2`` switches left the first two, on commit 81d3243, and for ``mirror_n_tail`` in two rows on commit a1ab7ea (with ``--only drc,lvs,pex``). The other instances kept their areas in those runs. Every instance passed both DRC decks and extraction in those runs, and every instance but the lone rings passed LVS. The lone rings hold no device, which ``signoff``'s LVS refuses. Their stand-in is ``make check-layout``, and they are listed in ``signoff/pending``.
+Areas are the ``area_um2`` figures of ``signoff run signoff/primitives.toml`` on commit 1b7dd78, for ``fdota_rnet``, whose rails were moved off its bodies, on commit 567e1d4 (in ``.ci/run``), for ``mirror_p_load`` and ``mirror_p_cmfb``, with the diode branch and the closing bus, on commit 4451544, for the device rows on commit c7efbcd, for ``row_p_left``, ``row_p_right`` and ``row_switch_x``, after the ``x1`` and ``x2`` switches left the first two, on commit 81d3243, for ``mirror_n_tail`` in two rows on commit a1ab7ea (with ``--only drc,lvs,pex``), and for ``res_rz`` as one branch, ``res_cmdeg`` in half-length units and ``cap_cc`` in two rows of eight on commit c3d3fbc. The other instances kept their areas in those runs, ``pair_nlvt_in`` too with its shield rails. Every instance passed both DRC decks and extraction in those runs, and every instance but the lone rings passed LVS. The lone rings hold no device, which ``signoff``'s LVS refuses. Their stand-in is ``make check-layout``, and they are listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -656,7 +656,7 @@ Areas are the ``area_um2`` figures of ``signoff run signoff/primitives.toml`` on
      - res_xhigh_po_0p69
      - 2 units of l = 6.5 in parallel
      - 1
-     - RZ_AREA
+     - 177.15
    * - res_cmdeg
      - res_xhigh_po_0p35
      - 2 x 2 units of l = 17 in series, order p n p n
@@ -759,4 +759,4 @@ The bench ``benches/rnet_cmdm.sp`` closes ``fdota_rnet`` around an ideal amplifi
 
 ``make check-resistors`` extracts the three resistor cells with ``signoff extract`` and holds the model, W and L of every kit resistor against the schematic within 5 nm, because LVS does not compare resistor bodies. Its cases are in ``tests/cases/resistor_sizes``: a unit 1 % long, a unit 10 nm long, a narrower unit, a missing and an extra unit are rejected, a unit 5 nm long passes, and a truncated netlist, an unreadable length or line and a missing file fail the run.
 
-``cap_cc`` holds both compensation capacitors of ``fdota``, 8 units a side. The bench ``benches/cap_cc.sp`` measures each branch plate to plate at 100 kHz on the extracted netlist: 2.108 pF a side at tt (``signoff run signoff/primitives.toml`` on commit 9e349fd), 2.374 pF at ss_cold_low and 1.859 pF at ff_hot_high (``signoff sim``, same commit). By hand, the kit's model adds 0.15 um to each plate side, so 8 x 2.00 fF/um2 x 11.15 um x 11.15 um = 1.989 pF, and the extracted netlist holds another 116 fF between ``topa`` and ``bota`` (met4 over met3 beside the plates and in the stacked tracks), 2.105 pF in all. The rows ``cc_side_a`` and ``cc_side_b`` hold each branch within 10 % of 2 pF at tt.
+``cap_cc`` holds both compensation capacitors of ``fdota``, 8 units a side. The bench ``benches/cap_cc.sp`` measures each branch plate to plate at 100 kHz on the extracted netlist: 2.105 pF a side at tt (``signoff run signoff/primitives.toml`` on commit c3d3fbc, with the units in two rows of eight), 2.372 pF at ss_cold_low and 1.857 pF at ff_hot_high (``signoff sim``, same commit). By hand, the kit's model adds 0.15 um to each plate side, so 8 x 2.00 fF/um2 x 11.15 um x 11.15 um = 1.989 pF, and the extracted netlist holds another 116 fF between ``topa`` and ``bota`` (met4 over met3 beside the plates and in the stacked tracks), 2.105 pF in all. The array of four rows of four (commit 9e349fd) gave 2.108 pF. The rows ``cc_side_a`` and ``cc_side_b`` hold each branch within 10 % of 2 pF at tt.
