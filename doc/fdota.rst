@@ -936,7 +936,7 @@ The netlists of commit 4451544 draw these samples afresh. Samples 1 and 2 read 2
 Resistor noise
 ~~~~~~~~~~~~~~
 
-ngspice gives the kit's ``res_xhigh_po`` body no thermal noise, because the body is a resistor whose value is an expression of its own voltage. The noise bench therefore puts it back. ``guidra/bench/noise.py`` reads the netlist that ``signoff`` hands it, measures every unit alone at the corner with 1 mV across it, and places a noise current of 4kT/R across each unit whose two ends are apart, at the corner's temperature. That covers all 30 units of ``fdota_g10``: R1 and R2, the CMFB degeneration, Rz, R_B and the VOCM divider. The current comes from a plain resistor of the same value whose own noise current is copied across the unit, so it carries no DC or signal current. The kit's head resistors already carry noise, so they are counted twice. By hand that is under 1 % of the noise power of any unit, the most being 2 x 92 ohm of heads on the 20.3 kohm body of an Rz unit. The bench drives the input difference from one source, refers the differential output noise to it, and prints the density with the bodies (``vn_nv``, the row's figure) and without them (``vn_devices_nv``).
+ngspice gives the kit's ``res_xhigh_po`` body no thermal noise, because the body is a resistor whose value is an expression of its own voltage. The noise bench therefore puts it back. ``guidra/bench/noise.py`` reads the netlist that ``signoff`` hands it, measures every unit alone at the corner with 1 mV across it, and places a noise current of 4kT/R across each unit whose two ends are apart, at the corner's temperature. That covers all 32 units of ``fdota_g10``: R1 and R2, the CMFB degeneration, Rz, R_B and the VOCM divider. The current comes from a plain resistor of the same value whose own noise current is copied across the unit, so it carries no DC or signal current. The kit's head resistors already carry noise, so they are counted twice. By hand that is under 1 % of the noise power of any unit, the most being 2 x 92 ohm of heads on the 20.3 kohm body of an Rz unit. The bench drives the input difference from one source, refers the differential output noise to it, and prints the density with the bodies (``vn_nv``, the row's figure) and without them (``vn_devices_nv``).
 
 .. list-table:: Input-referred noise at 1 kHz (nV/rtHz), ``signoff sim signoff/fdota.toml noise --schematic`` on commit c0a9cbc, and the same to the digits shown on commit 5badc70
    :header-rows: 1
@@ -990,7 +990,7 @@ ngspice gives the kit's ``res_xhigh_po`` body no thermal noise, because the body
      - 61.6
      - 46.8
 
-The figure without the bodies is the one this row printed until commit c0a9cbc (65.3 nV/rtHz at worst). At tt the bench gives 71.7 nV/rtHz against a hand sum of 71.7, which adds the 57.3 nV/rtHz of the devices to the 43.0 nV/rtHz of R1 and R2 from ``guidra.sizing.resistor_noise``, so the other 26 units add little. ``tests/test_noise_bench.py`` holds the figure at tt within 10 % of that hand sum and the bodies' share within 5 % of the hand figure for R1 and R2, holds the bodies' share at ss_hot_low against tt by the ratio of 4kTR (15 % more R at 353 K against 300 K), and holds one unit with its noise current against 4kT/R at 80 C within 1 %.
+The figure without the bodies is the one this row printed until commit c0a9cbc (65.3 nV/rtHz at worst). At tt the bench gives 71.7 nV/rtHz against a hand sum of 71.7, which adds the 57.3 nV/rtHz of the devices to the 43.0 nV/rtHz of R1 and R2 from ``guidra.sizing.resistor_noise``, so the other 18 units add little. ``tests/test_noise_bench.py`` holds the figure at tt within 10 % of that hand sum and the bodies' share within 5 % of the hand figure for R1 and R2, holds the bodies' share at ss_hot_low against tt by the ratio of 4kTR (15 % more R at 353 K against 300 K), and holds one unit with its noise current against 4kT/R at 80 C within 1 %.
 
 Hand budget
 -----------
@@ -1034,7 +1034,7 @@ Hand budget
      - drawn at least needed
    * - resistor noise of R1 and R2
      - 43.0 nV/rtHz
-     - 43.1 nV/rtHz, all 30 units (noise bench)
+     - 43.1 nV/rtHz, all 32 units (noise bench)
      - 5 %
 
 The hand gain multiplies the first stage (gm1 over the pair's output conductance, 40.8 dB) by the second (gm6 over its output conductance and the 561 kohm of R1 and R2, 29.6 dB). The open-loop bench takes the gain as the loop gain over the measured feedback factor (1/11.0), because with the probe's series source alone the network's load current is hidden from the second stage, which then reads about 7 dB high. The hand start-up time leaves out the common-mode settling of the degenerated CMFB, so it reads low.
@@ -1587,7 +1587,7 @@ Two cases of the stand-in are kept in ``tests/test_drift.py``. A full-scale run 
 Faults
 ------
 
-The faults of the plan are patches in ``tests/faults/``, planted by ``signoff run signoff/fdota.toml`` in a copy of the project. The results below are from that run on commit 4e1161d, and every ``.ci/run`` repeats them. ``quarter_comp_cap`` and ``half_tail`` are judged on the extracted ``fdota``, and ``no_startup`` on the extracted ``fdota_g10``. They give the figures of the run on commit 81d3243 before the n-well bands, apart from ``no_startup``, which on the schematic started from leakage after 36 us and on the extracted ``fdota_g10`` settles at 45.3 us at best and not at all (999) at tt.
+The faults of the plan are patches in ``tests/faults/``, planted by ``signoff run signoff/fdota.toml`` in a copy of the project. The results below are from that run on commit c3d3fbc, and every ``.ci/run`` repeats them. ``quarter_comp_cap`` and ``half_tail`` are judged on the extracted ``fdota``, and ``no_startup`` on the extracted ``fdota_g10``, which on the schematic started from leakage after 36 us and on the extracted netlist settles at 48.3 us at best and not at all (999) at tt. Each fault is built into its own layout, so the floorplan is redrawn for it. The narrower ``cap_cc`` of ``quarter_comp_cap`` once left that layout with its ``vdd`` and ``vss`` shorted (Extraction).
 
 .. list-table::
    :header-rows: 1
@@ -1597,13 +1597,13 @@ The faults of the plan are patches in ``tests/faults/``, planted by ``signoff ru
      - result
    * - quarter_comp_cap
      - Cc units at half their width and length
-     - caught by ``pm_diff``: 42.7 deg at ff_hot_high, all 11 corners under 60 deg (55.7 deg and 4 corners on the schematic, Layout)
+     - caught by ``pm_diff``: 48.4 deg at ff_hot_high, all 11 corners under 60 deg (Extraction)
    * - half_tail
      - the tail branch of ``mirror_n_tail`` at half its units
-     - caught by ``dc_gain``: 6 of 11 corners under 60 dB, down to -23.6 dB at sf_cold_low
+     - caught by ``dc_gain``: 8 of 11 corners under 60 dB, down to -28.5 dB at sf_cold_low
    * - no_startup
      - both start-up pull devices removed from ``row_n_right``
-     - caught by ``startup``: every corner fails, 45.3 us at best and no start at tt
+     - caught by ``startup``: every corner fails, 48.3 us at best and no start at tt
    * - drop_pair_finger
      - the first A finger of ``pair_nlvt_in`` left out of its layout only
      - caught by ``lvs`` of ``fdota`` (Layout)
