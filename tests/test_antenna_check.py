@@ -97,24 +97,15 @@ def test_missing_magic_fails(tmp_path, monkeypatch):
         antenna.check(small_gds(tmp_path), "blank", tmp_path / "runs")
 
 
-def test_nonzero_exit_fails(tmp_path, monkeypatch):
-    fake_magic(tmp_path, f"cat '{FIXTURES / 'clean.txt'}'\nexit 1")
+@pytest.mark.parametrize("script, words", [
+    (f"cat '{FIXTURES / 'clean.txt'}'\nexit 1", "magic exited with status 1"),
+    ("kill -SEGV $$", "killed by signal 11"),
+    (f"cat '{FIXTURES / 'clean.txt'}'", "extracted no device"),
+], ids=["nonzero exit", "crash", "no device extracted"])
+def test_a_run_that_cannot_judge_fails(tmp_path, monkeypatch, script, words):
+    fake_magic(tmp_path, script)
     monkeypatch.setenv("PATH", f"{tmp_path / 'bin'}:/usr/bin:/bin")
-    with pytest.raises(CheckError, match="magic exited with status 1"):
-        antenna.check(small_gds(tmp_path), "blank", tmp_path / "runs")
-
-
-def test_crash_fails(tmp_path, monkeypatch):
-    fake_magic(tmp_path, "kill -SEGV $$")
-    monkeypatch.setenv("PATH", f"{tmp_path / 'bin'}:/usr/bin:/bin")
-    with pytest.raises(CheckError, match="killed by signal 11"):
-        antenna.check(small_gds(tmp_path), "blank", tmp_path / "runs")
-
-
-def test_clean_report_without_extracted_devices_fails(tmp_path, monkeypatch):
-    fake_magic(tmp_path, f"cat '{FIXTURES / 'clean.txt'}'")
-    monkeypatch.setenv("PATH", f"{tmp_path / 'bin'}:/usr/bin:/bin")
-    with pytest.raises(CheckError, match="extracted no device"):
+    with pytest.raises(CheckError, match=words):
         antenna.check(small_gds(tmp_path), "blank", tmp_path / "runs")
 
 

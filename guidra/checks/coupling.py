@@ -1,10 +1,9 @@
-import argparse
 import sys
 from pathlib import Path
 
 from .capacitance import read_couplings
 from .rings import CheckError
-from .symmetry import instances_of
+from .symmetry import instances_of, run
 
 # the inputs of each laid-out cell and the nets that move with its outputs
 INPUTS = {"fdota": ("inp", "inn")}
@@ -62,23 +61,7 @@ def judge(cell: str, extracted: Path, pins: Path) -> list[tuple[str, bool]]:
 
 
 def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(prog="python -m guidra.checks.coupling")
-    parser.add_argument("cells", nargs="+")
-    parser.add_argument("--extracted", type=Path, default=Path("build/extracted"))
-    parser.add_argument("--pins", type=Path, default=Path("build/pins"))
-    args = parser.parse_args(argv)
-    status = 0
-    for cell in args.cells:
-        try:
-            lines = judge(cell, args.extracted, args.pins / f"{cell}.json")
-        except CheckError as error:
-            print(f"ERROR {cell}: {error}")
-            status = 1
-            continue
-        for text, ok in lines:
-            print(("PASS  " if ok else "FAIL  ") + text)
-            status |= 0 if ok else 1
-    return status
+    return run("python -m guidra.checks.coupling", judge, argv)
 
 
 if __name__ == "__main__":

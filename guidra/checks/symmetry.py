@@ -81,8 +81,9 @@ def judge(cell: str, extracted: Path, pins: Path) -> list[tuple[str, bool]]:
     return lines
 
 
-def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(prog="python -m guidra.checks.symmetry")
+def run(prog: str, judge_cell, argv=None) -> int:
+    """Judge each named cell from its extraction and pin list, one line for each item."""
+    parser = argparse.ArgumentParser(prog=prog)
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--extracted", type=Path, default=Path("build/extracted"))
     parser.add_argument("--pins", type=Path, default=Path("build/pins"))
@@ -90,7 +91,7 @@ def main(argv=None) -> int:
     status = 0
     for cell in args.cells:
         try:
-            lines = judge(cell, args.extracted, args.pins / f"{cell}.json")
+            lines = judge_cell(cell, args.extracted, args.pins / f"{cell}.json")
         except CheckError as error:
             print(f"ERROR {cell}: {error}")
             status = 1
@@ -99,6 +100,10 @@ def main(argv=None) -> int:
             print(("PASS  " if ok else "FAIL  ") + text)
             status |= 0 if ok else 1
     return status
+
+
+def main(argv=None) -> int:
+    return run("python -m guidra.checks.symmetry", judge, argv)
 
 
 if __name__ == "__main__":

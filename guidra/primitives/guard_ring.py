@@ -105,46 +105,37 @@ class GuardRing:
         return pin
 
 
+def draw_strip(cell: db.Cell, kind: str, box: db.DBox, upright: bool, crossings: tuple = ()) -> db.DBox:
+    """A straight tap of a ring's build over box, its contacts along its length, and return the box
+    of its met1. Where another tap crosses it (crossings, along its length), the contacts are left to
+    the other."""
+    implant = "psdm" if kind == "ptap" else "nsdm"
+    for name in ("tap", "li", "met1"):
+        drawn = draw.rect(cell, name, box.left, box.bottom, box.right, box.top)
+    draw.rect(cell, implant, box.left - IMPLANT_ENCLOSURE, box.bottom - IMPLANT_ENCLOSURE,
+              box.right + IMPLANT_ENCLOSURE, box.top + IMPLANT_ENCLOSURE)
+    width = box.width() if upright else box.height()
+    start, stop = (box.bottom, box.top) if upright else (box.left, box.right)
+    middle = box.center().x if upright else box.center().y
+    for layer, size, space in (("licon", draw.LICON, draw.LICON_SPACE), ("mcon", draw.MCON, draw.MCON_SPACE)):
+        for along in draw.spread(start + width / 2, stop - width / 2, size, space):
+            if all(abs(along - other) > width for other in crossings):
+                draw.square(cell, layer, middle if upright else along, along if upright else middle, size)
+    if kind == "ntap":
+        draw.rect(cell, "nwell", box.left - NWELL_ENCLOSURE, box.bottom - NWELL_ENCLOSURE,
+                  box.right + NWELL_ENCLOSURE, box.top + NWELL_ENCLOSURE)
+    return drawn
+
+
 def draw_fence(cell: db.Cell, kind: str, x: float, y0: float, y1: float, width: float = 0.6,
                crossings: tuple = ()) -> db.DBox:
-    """A straight upright tap of a ring's build, centred on x, and return the box of its met1. Where
-    another tap crosses it (crossings, as y), it leaves the contacts to the other."""
-    implant = "psdm" if kind == "ptap" else "nsdm"
-    x0, x1 = x - width / 2, x + width / 2
-    for name in ("tap", "li", "met1"):
-        box = draw.rect(cell, name, x0, y0, x1, y1)
-    draw.rect(cell, implant, x0 - IMPLANT_ENCLOSURE, y0 - IMPLANT_ENCLOSURE, x1 + IMPLANT_ENCLOSURE,
-              y1 + IMPLANT_ENCLOSURE)
-    half = width / 2
-    for y in draw.spread(y0 + half, y1 - half, draw.LICON, draw.LICON_SPACE):
-        if all(abs(y - other) > width for other in crossings):
-            draw.square(cell, "licon", x, y, draw.LICON)
-    for y in draw.spread(y0 + half, y1 - half, draw.MCON, draw.MCON_SPACE):
-        if all(abs(y - other) > width for other in crossings):
-            draw.square(cell, "mcon", x, y, draw.MCON)
-    if kind == "ntap":
-        draw.rect(cell, "nwell", x0 - NWELL_ENCLOSURE, y0 - NWELL_ENCLOSURE, x1 + NWELL_ENCLOSURE,
-                  y1 + NWELL_ENCLOSURE)
-    return box
+    """An upright strip centred on x."""
+    return draw_strip(cell, kind, db.DBox(x - width / 2, y0, x + width / 2, y1), True, crossings)
 
 
 def draw_band(cell: db.Cell, kind: str, x0: float, x1: float, y: float, width: float = 0.6) -> db.DBox:
-    """A straight tap of a ring's build, centred on y, and return the box of its met1."""
-    implant = "psdm" if kind == "ptap" else "nsdm"
-    y0, y1 = y - width / 2, y + width / 2
-    for name in ("tap", "li", "met1"):
-        box = draw.rect(cell, name, x0, y0, x1, y1)
-    draw.rect(cell, implant, x0 - IMPLANT_ENCLOSURE, y0 - IMPLANT_ENCLOSURE, x1 + IMPLANT_ENCLOSURE,
-              y1 + IMPLANT_ENCLOSURE)
-    half = width / 2
-    for x in draw.spread(x0 + half, x1 - half, draw.LICON, draw.LICON_SPACE):
-        draw.square(cell, "licon", x, y, draw.LICON)
-    for x in draw.spread(x0 + half, x1 - half, draw.MCON, draw.MCON_SPACE):
-        draw.square(cell, "mcon", x, y, draw.MCON)
-    if kind == "ntap":
-        draw.rect(cell, "nwell", x0 - NWELL_ENCLOSURE, y0 - NWELL_ENCLOSURE, x1 + NWELL_ENCLOSURE,
-                  y1 + NWELL_ENCLOSURE)
-    return box
+    """A level strip centred on y."""
+    return draw_strip(cell, kind, db.DBox(x0, y - width / 2, x1, y + width / 2), False)
 
 
 @dataclass(frozen=True)
