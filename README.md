@@ -39,15 +39,15 @@ The tools below must be on the PATH. They are not installed by the project.
 
 Every item not yet met and every part not yet built stands in `signoff/pending` with its reason. `.ci/run` installs what it uses, builds, tests, builds the own-instance example below, runs both configurations and prints the pending list and the time of each phase.
 
-`.ci/run` took 2,775 s on a fresh clone of commit f3bc392 with an empty HOME and two cores (`taskset -c 0,1`), against the 60 minutes that CI may take. The run before it, on commit a8c580e, took 3,550 s; the residual bench's current tolerance then cut the kept sample-12 test from about 7 minutes to 77 s. Before `fdota_g10` was laid out (commit 5025fba) the run took 1,366 s.
+`.ci/run` took 2,984 s on a fresh clone of commit 1097ac7 with an empty HOME and two cores (`taskset -c 0,1`), against the 60 minutes that CI may take. That run has the floorplan of 42,912 um2 and the input-coupling and antenna checks. The run on commit f3bc392, with the first floorplan, took 2,775 s, and the one before it, on commit a8c580e, 3,550 s. Before `fdota_g10` was laid out (commit 5025fba) the run took 1,366 s.
 
 | phase | time (s) |
 |---|---|
 | install | 3 |
-| build | 76 |
-| test (pytest, layout check, resistor sizes, routing symmetry) | 520 |
-| signoff (both configurations at once) | 2,176 |
-| total | 2,775 |
+| build | 53 |
+| test (pytest, layout check, resistor sizes, routing symmetry, input coupling, antenna) | 567 |
+| signoff (both configurations at once) | 2,361 |
+| total | 2,984 |
 
 The last line of a run is its verdict.
 
