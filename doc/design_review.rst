@@ -111,9 +111,9 @@ Findings R1 to R10 come from Design review of the plan, which was written before
      - 1.8 deg of the extracted margin loss came from ``fdota_rnet``'s own capacitance (schematic ``fdota`` with extracted ``fdota_rnet``: 80.76 deg), which the datasheet had charged to ``fdota``'s layout.
      - moderate
      - The datasheet's Extraction section gives pm_diff for the schematic, for the schematic ``fdota`` with the extracted ``fdota_rnet`` and for both extracted, at every corner, and ``open:pm_diff_rail_order`` is closed with its cause.
-     - the pm_diff table of ``doc/fdota.rst`` (Extraction) from ``signoff run signoff/fdota.toml`` and ``signoff sim signoff/fdota.toml loopdiff --schematic -D netlists=build/mixed`` on commit 4d6e94c
+     - the pm_diff table of ``doc/fdota.rst`` (Extraction) from ``signoff run signoff/fdota.toml`` on commit c3d3fbc and ``signoff sim signoff/fdota.toml loopdiff --schematic -D netlists=build/mixed`` on commit 4088684
    * - F5
      - ``fdota`` covered 86,063 um2, with its instances on 25 % of it and its drawn devices on 8.5 %.
      - moderate
      - A floorplan of bands with stacked columns, the tail mirror in two rows and upside down over the degeneration resistor, Rz split beside the CMFB load, ``cap_cc`` as two rows of eight on top, and margins of 3.2 and 6.4 um. ``fdota.area_um2`` is held at no more than 45,000 um2 as a goal.
-     - the goal in ``signoff/fdota.toml``, met with 42,912 um2 in ``signoff run signoff/fdota.toml`` on commit 4d6e94c; ``tests/test_fdota_layout.py`` (area under the goal)
+     - the goal in ``signoff/fdota.toml``, met with 42,912 um2 in ``signoff run signoff/fdota.toml`` on commit c3d3fbc and in ``.ci/run`` on commit 1097ac7; ``tests/test_fdota_layout.py`` (area under the goal)

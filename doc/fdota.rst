@@ -269,7 +269,7 @@ The start-up bench starts from the operating point with ``en`` low, raises ``en`
 Layout
 ------
 
-``fdota`` is drawn from primitive instances only, by ``guidra/blocks/fdota_layout.py``, and every device of the block sits in a primitive with its own guard ring. The block adds no ring and no device, which ``make check-layout`` confirms while it judges every instance inside ``build/gds/fdota.gds`` as it judges the lone cells. The cell is 166.85 um wide and 260.14 um high and covers 42,912 um2 (``fdota.area_um2`` of ``signoff run signoff/fdota.toml`` on commit 4d6e94c), which the configuration holds at no more than 45,000 um2 as a goal. The first drawing (commit 7cba4eb) covered 86,063 um2 with a tail mirror of one row 180 um long.
+``fdota`` is drawn from primitive instances only, by ``guidra/blocks/fdota_layout.py``, and every device of the block sits in a primitive with its own guard ring. The block adds no ring and no device, which ``make check-layout`` confirms while it judges every instance inside ``build/gds/fdota.gds`` as it judges the lone cells. The cell is 166.85 um wide and 260.14 um high and covers 42,912 um2 (``fdota.area_um2`` of ``signoff run signoff/fdota.toml`` on commit c3d3fbc), which the configuration holds at no more than 45,000 um2 as a goal. The first drawing (commit 7cba4eb) covered 86,063 um2 with a tail mirror of one row 180 um long.
 
 .. image:: pictures/fdota.png
    :width: 60 %
@@ -434,7 +434,7 @@ fdota_g10
 .. image:: pictures/fdota_g10.png
    :width: 40 %
 
-The wires of each pair are exact mirror images about the axis, on the same layers and of the same lengths. R2's ends rise on met3 beside the axis to an output row 8 um above the array and run along it on met2, past the amplifier's ``outp`` and ``cmsp`` wires, which ``fdota_g10`` ties together, to the side of the block, where ``outp`` and ``outn`` are labelled. The inputs leave the array's side rails at 150 um, climb outside its ring, run on met2 along an input row 4 um below the output row and rise on met3 across the output row to ``inp`` and ``inn`` of ``fdota``. Each input runs 4 um from its own side's output row over 35 um and crosses it once at right angles, which gives 1.06 fF from ``inp`` to ``outp`` and 0.98 fF from ``inn`` to ``outn`` in the extracted ``fdota_g10`` (``signoff extract signoff/fdota.toml fdota_g10`` on commit 4088684). R1's ends drop straight to the lower edge, where ``vip`` and ``vin`` are labelled, and ``vocm`` and ``en`` come down beside the array, 24 um outside it, to the same edge. No top-level wire crosses a resistor body. The array's ring is tied at 20 um either side of the axis to a met5 ``vss`` strap that runs over its upper ring side, and the strap joins ``fdota``'s ``vss`` straps at both edges of the block. ``vdd`` is labelled on ``fdota``'s lowest ``vdd`` strap. The block covers 71,787 um2 (``fdota_g10.area_um2`` of ``signoff run signoff/fdota.toml`` on commit 4d6e94c), of which ``fdota`` is 42,912 um2 and ``fdota_rnet`` 11,666 um2.
+The wires of each pair are exact mirror images about the axis, on the same layers and of the same lengths. R2's ends rise on met3 beside the axis to an output row 8 um above the array and run along it on met2, past the amplifier's ``outp`` and ``cmsp`` wires, which ``fdota_g10`` ties together, to the side of the block, where ``outp`` and ``outn`` are labelled. The inputs leave the array's side rails at 150 um, climb outside its ring, run on met2 along an input row 4 um below the output row and rise on met3 across the output row to ``inp`` and ``inn`` of ``fdota``. Each input runs 4 um from its own side's output row over 35 um and crosses it once at right angles, which gives 1.06 fF from ``inp`` to ``outp`` and 0.98 fF from ``inn`` to ``outn`` in the extracted ``fdota_g10`` (``signoff extract signoff/fdota.toml fdota_g10`` on commit 4088684). R1's ends drop straight to the lower edge, where ``vip`` and ``vin`` are labelled, and ``vocm`` and ``en`` come down beside the array, 24 um outside it, to the same edge. No top-level wire crosses a resistor body. The array's ring is tied at 20 um either side of the axis to a met5 ``vss`` strap that runs over its upper ring side, and the strap joins ``fdota``'s ``vss`` straps at both edges of the block. ``vdd`` is labelled on ``fdota``'s lowest ``vdd`` strap. The block covers 71,787 um2 (``fdota_g10.area_um2`` of ``signoff run signoff/fdota.toml`` on commit c3d3fbc), of which ``fdota`` is 42,912 um2 and ``fdota_rnet`` 11,666 um2.
 
 .. list-table:: Top-level wiring of fdota_g10 (um, from ``views/pins/fdota_g10.json`` on commit 4088684)
    :header-rows: 1

@@ -31,7 +31,7 @@ Common-centroid pair
 
 ``guidra.primitives.diff_pair.DiffPair`` places single-finger devices drawn by Magic's kit generator (guard off, gate contact on top) in ABBA rows. Odd rows are mirrored to BAAB, so both sides share the centroid in x and y. Every row ends in a dummy at each side, whose gate, source and drain are tied to the ring. Source and drain straps run down on met1 to met2 buses below each row (``s``, ``da``, ``db``), and gate straps run up to met2 buses above it (``ga``, ``gb``). One met3 rail per net joins the rows and carries the port label. The rails stand in the order ``ga``, ``da``, the sources, ``db``, ``gb``, so each side's rail is the mirror image of the other's about the cell's centre, which lets a block route the two sides as mirror images.
 
-A shielded pair (``shield``) draws a rail on the ring's net between each gate rail and its drain rail, tied to the ring's lower and upper sides, and puts its sources lowest among the buses of a row, so the gate buses of the row below face a source bus and not a drain. ``gate_exit = "bottom"`` labels the gate rails at their lower ends, so a block can lead the gates out below the cell while the drains and sources leave above it. ``pair_nlvt_in`` is drawn both ways, because ``fdota``'s inputs enter below it. Its extraction gives 3.02 fF between ``ga`` and ``da`` on commit 4d6e94c against 5.04 fF unshielded on commit 4eee0cd (``signoff extract signoff/primitives.toml pair_nlvt_in`` and ``python -m guidra.checks.capacitance pair_nlvt_in --couplings ga`` on each), and all of the 3.02 fF lies inside the fingers, between each gate and its own drain contacts as the kit's generator draws them.
+A shielded pair (``shield``) draws a rail on the ring's net between each gate rail and its drain rail, tied to the ring's lower and upper sides, and puts its sources lowest among the buses of a row, so the gate buses of the row below face a source bus and not a drain. ``gate_exit = "bottom"`` labels the gate rails at their lower ends, so a block can lead the gates out below the cell while the drains and sources leave above it. ``pair_nlvt_in`` is drawn both ways, because ``fdota``'s inputs enter below it. Its extraction gives 3.02 fF between ``ga`` and ``da`` on commit cd7091e against 5.04 fF unshielded on commit 4eee0cd (``signoff extract signoff/primitives.toml pair_nlvt_in`` and ``python -m guidra.checks.capacitance pair_nlvt_in --couplings ga`` on each), and all of the 3.02 fF lies inside the fingers, between each gate and its own drain contacts as the kit's generator draws them.
 
 .. list-table::
    :header-rows: 1
