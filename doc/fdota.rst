@@ -424,7 +424,7 @@ No input runs beside a net that moves with the outputs (``outp``, ``outn``, ``x1
      - 0.00
      - 0.00
 
-Two couplings exceed 2 fF in all, and both lie inside ``pair_nlvt_in``. Its extraction alone gives 3.02 fF between ``ga`` and ``da``, four capacitors of 0.755 fF, one for each A finger, between the finger's gate and its own drain contacts as the kit's Magic generator draws them (the drain's li and met1 stripe run 0.06 um from the 8 um poly edge). The shield rails took that coupling from 5.04 fF to 3.02 fF, and a smaller figure needs a narrower gate or a device body with its drain contacts set back, so it is open in ``signoff/pending`` as ``open:input_coupling_in_pair``. The first drawing coupled 24.9 fF from ``inp`` to ``outp`` and 21.9 fF to ``t1a``, on met3 wires side by side over 251 and 234 um.
+Two couplings exceed 2 fF in all, and both lie inside ``pair_nlvt_in``. Its extraction alone gives 3.02 fF between ``ga`` and ``da``, four capacitors of 0.755 fF, one for each A finger, between the finger's gate and its own drain contacts as the kit's Magic generator draws them (the drain's li and met1 stripe run 0.06 um from the 8 um poly edge). The shield rails took that coupling from 5.04 fF to 3.02 fF (``doc/primitives.rst``, Common-centroid pair), and a smaller figure needs a narrower gate or a device body with its drain contacts set back, so it is open in ``signoff/pending`` as ``open:input_coupling_in_pair``. The first drawing coupled 24.9 fF from ``inp`` to ``outp`` and 21.9 fF to ``t1a``, on met3 wires side by side over 251 and 234 um (Design review of the plan, fourth round, F1).
 
 fdota_g10
 ~~~~~~~~~
@@ -434,7 +434,7 @@ fdota_g10
 .. image:: pictures/fdota_g10.png
    :width: 40 %
 
-The wires of each pair are exact mirror images about the axis, on the same layers and of the same lengths. R2's ends rise on met3 beside the axis to an output row 8 um above the array and run along it on met2, past the amplifier's ``outp`` and ``cmsp`` wires, which ``fdota_g10`` ties together, to the side of the block, where ``outp`` and ``outn`` are labelled. The inputs leave the array's side rails at 150 um, climb outside its ring, run on met2 along an input row 4 um below the output row and rise on met3 across the output row to ``inp`` and ``inn`` of ``fdota``. Each input runs 4 um from its own side's output row over 35 um and crosses it once at right angles, which gives 1.06 fF from ``inp`` to ``outp`` and 0.98 fF from ``inn`` to ``outn`` in the extracted ``fdota_g10`` (``signoff extract signoff/fdota.toml fdota_g10`` on commit 4088684). R1's ends drop straight to the lower edge, where ``vip`` and ``vin`` are labelled, and ``vocm`` and ``en`` come down beside the array, 24 um outside it, to the same edge. No top-level wire crosses a resistor body. The array's ring is tied at 20 um either side of the axis to a met5 ``vss`` strap that runs over its upper ring side, and the strap joins ``fdota``'s ``vss`` straps at both edges of the block. ``vdd`` is labelled on ``fdota``'s lowest ``vdd`` strap. The block covers 71,787 um2 (``fdota_g10.area_um2`` of ``signoff run signoff/fdota.toml`` on commit c3d3fbc), of which ``fdota`` is 42,912 um2 and ``fdota_rnet`` 11,666 um2.
+The wires of each pair are exact mirror images about the axis, on the same layers and of the same lengths. R2's ends rise on met3 beside the axis to an output row 8 um above the array and run along it on met2, past the amplifier's ``outp`` and ``cmsp`` wires, which ``fdota_g10`` ties together, to the side of the block, where ``outp`` and ``outn`` are labelled. The inputs leave the array's side rails at 150 um, climb outside its ring, run on met2 along an input row 4 um below the output row and rise on met3 across the output row to ``inp`` and ``inn`` of ``fdota``. Each input runs 4 um from its own side's output row over 35 um and crosses it once at right angles, which gives 1.06 fF from ``inp`` to ``outp`` and 0.98 fF from ``inn`` to ``outn`` in the extracted ``fdota_g10`` (``signoff extract signoff/fdota.toml fdota_g10`` and ``python -m guidra.checks.capacitance fdota_g10 --couplings inp,inn`` on commit ca7c4ef). R1's ends drop straight to the lower edge, where ``vip`` and ``vin`` are labelled, and ``vocm`` and ``en`` come down beside the array, 24 um outside it, to the same edge. No top-level wire crosses a resistor body. The array's ring is tied at 20 um either side of the axis to a met5 ``vss`` strap that runs over its upper ring side, and the strap joins ``fdota``'s ``vss`` straps at both edges of the block. ``vdd`` is labelled on ``fdota``'s lowest ``vdd`` strap. The block covers 71,787 um2 (``fdota_g10.area_um2`` of ``signoff run signoff/fdota.toml`` on commit c3d3fbc), of which ``fdota`` is 42,912 um2 and ``fdota_rnet`` 11,666 um2.
 
 .. list-table:: Top-level wiring of fdota_g10 (um, from ``views/pins/fdota_g10.json`` on commit 4088684)
    :header-rows: 1

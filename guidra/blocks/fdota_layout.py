@@ -145,10 +145,19 @@ def exit_depth(name: str, cell: str, cells: dict, up: bool) -> int:
     return max(staircase(item, ports).values(), default=-1) + 1
 
 
+def room(steps: int, least: float) -> float:
+    """A gap that holds this many staircase steps and two free tracks, and is at least least wide."""
+    return max(least, draw.snap((steps + 2) * PITCH + 2 * KEEP))
+
+
 def stack_gap(below: str, above: str, instances: dict, cells: dict) -> float:
-    """Room between two stacked cells for the staircases of both and two free tracks."""
+    """Room between two stacked cells for the staircases of both."""
     steps = exit_depth(below, instances[below], cells, True) + exit_depth(above, instances[above], cells, False)
-    return max(STACK_GAP, draw.snap((steps + 2) * PITCH + 2 * KEEP))
+    return room(steps, STACK_GAP)
+
+
+def outer_edge(items, side: int) -> float:
+    return min(item.box.left for item in items) if side < 0 else max(item.box.right for item in items)
 
 
 def place(instances: dict, cells: dict) -> dict:
@@ -167,13 +176,11 @@ def place(instances: dict, cells: dict) -> dict:
         found = stacked(column_names(centre), instances, cells, bottom, height, 0, None)
         placed.update(found)
         for side, group in ((-1, left), (1, right)):
-            edge = min(item.box.left for item in found.values()) if side < 0 else \
-                max(item.box.right for item in found.values())
+            edge = outer_edge(found.values(), side)
             for column in group:
                 items = stacked(column_names(column), instances, cells, bottom, height, side, edge)
                 placed.update(items)
-                edge = min(item.box.left for item in items.values()) if side < 0 else \
-                    max(item.box.right for item in items.values())
+                edge = outer_edge(items.values(), side)
         for first, second in PARTNERS:
             if first in found_names(placed, left) and second in found_names(placed, right):
                 image = placed[first]
@@ -188,10 +195,10 @@ def found_names(placed: dict, group) -> list:
 
 
 def band_gap(lower, upper, instances: dict, cells: dict) -> float:
-    """Room between two bands for the deepest staircases that meet there and two free tracks."""
+    """Room between two bands for the deepest staircases that meet there."""
     up = max(exit_depth(name, instances[name], cells, True) for name in band_names(lower))
     down = max(exit_depth(name, instances[name], cells, False) for name in band_names(upper))
-    return max(ROW_GAP, draw.snap((up + down + 2) * PITCH + 2 * KEEP))
+    return room(up + down, ROW_GAP)
 
 
 def stacked(names: tuple, instances: dict, cells: dict, bottom: float, height: float, side: int, edge) -> dict:
