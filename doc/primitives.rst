@@ -31,7 +31,7 @@ Common-centroid pair
 
 ``guidra.primitives.diff_pair.DiffPair`` places single-finger devices drawn by Magic's kit generator (guard off, gate contact on top) in ABBA rows. Odd rows are mirrored to BAAB, so both sides share the centroid in x and y. Every row ends in a dummy at each side, whose gate, source and drain are tied to the ring. Source and drain straps run down on met1 to met2 buses below each row (``s``, ``da``, ``db``), and gate straps run up to met2 buses above it (``ga``, ``gb``). One met3 rail per net joins the rows and carries the port label. The rails stand in the order ``ga``, ``da``, the sources, ``db``, ``gb``, so each side's rail is the mirror image of the other's about the cell's centre, which lets a block route the two sides as mirror images.
 
-A shielded pair (``shield``) draws a rail on the ring's net between each gate rail and its drain rail, tied to the ring's lower and upper sides, and puts its sources lowest among the buses of a row, so the gate buses of the row below face a source bus and not a drain. ``gate_exit = "bottom"`` labels the gate rails at their lower ends, so a block can lead the gates out below the cell while the drains and sources leave above it. ``pair_nlvt_in`` is drawn both ways, because ``fdota``'s inputs enter below it. Its extraction gives 3.02 fF between ``ga`` and ``da`` on commit cd7091e against 5.04 fF unshielded on commit 4eee0cd (``signoff extract signoff/primitives.toml pair_nlvt_in`` and ``python -m guidra.checks.capacitance pair_nlvt_in --couplings ga`` on each), and all of the 3.02 fF lies inside the fingers, between each gate and its own drain contacts as the kit's generator draws them.
+A shielded pair (``shield``) draws a rail on the ring's net between each gate rail and its drain rail, tied to the ring's lower and upper sides, and puts a source bus below and above the drain buses of each row. The gate buses of the row below then face a source bus and not a drain, and both drains have a source bus on one side and each other on the other (``da`` and ``db`` of ``pair_nlvt_in`` couple 8.43 and 8.58 fF to ``s`` on commit MIRROR_COMMIT, against 6.33 and 8.69 fF with one source bus below them on commit 54a00a3). ``gate_exit = "bottom"`` labels the gate rails at their lower ends, so a block can lead the gates out below the cell while the drains and sources leave above it. ``pair_nlvt_in`` is drawn both ways, because ``fdota``'s inputs enter below it. Its extraction gives 3.02 fF between ``ga`` and ``da`` on commit cd7091e against 5.04 fF unshielded on commit 4eee0cd (``signoff extract signoff/primitives.toml pair_nlvt_in`` and ``python -m guidra.checks.capacitance pair_nlvt_in --couplings ga`` on each), and all of the 3.02 fF lies inside the fingers, between each gate and its own drain contacts as the kit's generator draws them. With the second source bus it is 2.76 fF (commit MIRROR_COMMIT).
 
 .. list-table::
    :header-rows: 1
@@ -134,7 +134,7 @@ Cascoded mirror
      - dummies at each end of both rows
    * - rows
      - int, 1 or 2, default 1
-     - tiers of buses, unit row and cascode row, stacked under one set of rails in one ring. In two tiers the lower one holds the first half of the one-row order and the upper one the same half reversed, so every branch must have an even unit count and keeps its centroid in x and y.
+     - tiers of buses, unit row and cascode row, stacked under one set of rails in one ring. In two tiers the lower one holds the first half of the one-row order and the upper one the same half reversed, so every branch must have an even unit count and keeps its centroid in x and y. A tap strip of the ring's kind runs between the tiers and is joined to the ring's sides in li and met1, because the middle rows of ``mirror_n_tail`` lie farther than the kit's 15 um latch-up distance from the ring (LU.2, 80 marks without it on the taller stack of this commit).
    * - ring_width, kit
      - as for the pair
      -
@@ -168,7 +168,68 @@ The cascode gate must sit far enough above (NMOS) or below (PMOS) the reference 
 
 The diode branch is drawn as a copy of the reference branch on its own nets, so the two diodes match in unit, cascode and place. Its units share the centroid with every other branch, and their gates run on a met2 bus of their own below the reference gate bus. It mirrors nothing in the cell. A mirror without it has no ``diode`` port, and its pin list names no ``diode_units``. Only one branch may have an odd unit count, so with an odd reference ``diode_units`` must be even.
 
-Between the two rows the met2 buses are stacked in the order ``s``, ``ref``, ``diode`` and the outputs, 0.7 um apart and as long as the row. Most of an output's capacitance is to the buses on either side of it, and the last output has a bus only below it, so in ``mirror_p_load`` its ``out5`` (``x2`` in ``fdota``) carried 17 % less than ``out4`` (``x1``). Where the last output has the ratio of another output, a second ``s`` bus is therefore drawn above it and tied to the ``s`` rail, so every output lies between two buses. The other mirrors keep their stack, because their last output matches no other and the bus adds a pitch to the cell. ``out6`` and ``out7`` of ``mirror_n_tail``, which sink the two outputs of ``fdota``, lie inside the stack and carry 55.14 and 54.06 fF in two rows (``signoff extract signoff/primitives.toml mirror_n_tail --to build/extracted`` and ``python -m guidra.checks.capacitance mirror_n_tail`` on commit a1ab7ea).
+Between the two rows the met2 buses are stacked 0.7 um apart and as long as the row. Most of a bus's capacitance is to the buses on either side of it, so the nets of a matched pair (the mirrored outputs, and ``ref`` with ``diode`` where they have as many units) are stacked so that each has the partner of the other's neighbour beside it. The stack starts with ``s`` and the unpaired branches. ``ref`` and ``diode`` of a matched pair follow between two ``s`` buses. The mirrored outputs then nest between two more ``s`` buses, as ``out3 out2 out6 out7 out4 out5`` in ``mirror_n_tail``, where the pair with the most units lies innermost because a lower net's cascode straps cross the buses up to its partner. A mirror without pairs keeps the order ``s``, ``ref``, ``diode``, outputs, with a closing ``s`` bus above the last output where that output has the ratio of another. The rails follow the same rule. A matched pair's rails stand either side of the middle, and an ``s`` rail closes the middle on both sides, so the innermost outputs have ``s`` beside them, and in ``mirror_p_cmfb`` the order is ``out1 s ref vc diode s out2``. The table gives the couplings of each pair before and after this stacking (``signoff extract signoff/primitives.toml`` and ``python -m guidra.checks.capacitance CELL --couplings NETS`` on commits 54a00a3 and MIRROR_COMMIT).
+
+.. list-table:: Couplings of matched nets in the mirrors (fF)
+   :header-rows: 1
+
+   * - cell
+     - pair
+     - neighbour
+     - 54a00a3
+     - MIRROR_COMMIT
+   * - mirror_p_load
+     - out4 / out5 (``x1`` / ``x2``)
+     - s
+     - 0.34 / 11.14
+     - 11.29 / 11.31
+   * -
+     -
+     - out3 (``nref``)
+     - 9.42 / 0.24
+     - 0.23 / 0.24
+   * - mirror_p_cmfb
+     - out1 / out2 (``x1`` / ``x2``)
+     - s
+     - 0.36 / 7.07
+     - 7.24 / 7.24
+   * -
+     -
+     - diode / ref against ref / diode
+     - 5.87 / 0.53
+     - 0.69 / 0.53
+   * -
+     - ref / diode (``ns`` / ``nv``)
+     - s
+     - 9.92 / 2.44
+     - 11.93 / 9.80
+   * -
+     -
+     - b
+     - 14.09 / 10.10
+     - 14.26 / 10.24
+   * - mirror_n_tail
+     - out2 / out4 (``t1a`` / ``t2a``)
+     - out1 (``tail``)
+     - 14.96 / 0.65
+     - 0.65 / 0.65
+   * -
+     -
+     - s
+     - 0.26 / 3.00
+     - 3.65 / 3.65
+   * -
+     - out6 / out7 (``outp`` / ``outn``)
+     - out5 / out3 (``t2b`` / ``t1b``)
+     - 14.70 / 0.34
+     - 1.15 / 0.34
+   * -
+     -
+     - out8 (``vcp``)
+     - 1.30 / 15.62
+     - 0.45 / 0.45
+
+``ref`` and ``diode`` of ``mirror_p_cmfb`` still differ by 2.1 fF to ``s`` and 4.0 fF to ``b``. Their buses now have the same neighbours, and the difference comes from the gates, because ``ref`` is the gate of 8 units (its own 4 and the 2 of each output) and ``diode`` of its own 4 only, each with its gate strap and poly over the n-well. The routing-symmetry check therefore holds ``ref`` and ``diode`` to their totals only and not neighbour by neighbour.
 
 The table gives the extracted capacitance of every port of the two PMOS mirrors of ``fdota``, to every other net and the substrate, from ``signoff extract signoff/primitives.toml mirror_p_load mirror_p_cmfb --to build/extracted`` and ``python -m guidra.checks.capacitance mirror_p_load mirror_p_cmfb`` on three commits: 012d9f0 before the diode branch, 5badc70 with it, and 4451544 with the closing bus. ``tests/test_port_capacitance.py`` holds the outputs to ``x1`` and ``x2`` of each mirror within 2 % or 1 fF of each other.
 
@@ -261,7 +322,7 @@ The table gives the extracted capacitance of every port of the two PMOS mirrors 
      - 232.55
      - 240.64
 
-Together the two mirrors put 41.20 fF on ``x1`` and 34.46 fF on ``x2`` at 012d9f0, and 46.48 and 46.40 fF at 4451544. The diode branch lengthens the row of ``mirror_p_cmfb`` from 8 to 12 active columns, which adds about 5 fF to each of ``x1`` and ``x2``. ``ref`` carries 4.9 fF more than ``diode``, most of it to ``s`` and ``b``, since its buses lie next to the source bus and the unit row. The ``b`` figures hold the ring's capacitance to the substrate.
+Together the two mirrors put 41.20 fF on ``x1`` and 34.46 fF on ``x2`` at 012d9f0, and 46.48 and 46.40 fF at 4451544. The diode branch lengthens the row of ``mirror_p_cmfb`` from 8 to 12 active columns, which adds about 5 fF to each of ``x1`` and ``x2``. ``ref`` carries 4.9 fF more than ``diode``, most of it to ``s`` and ``b``. At 4451544 its drain bus lay on the source bus, and the rest comes from the gates of the output units, which ``ref`` drives and ``diode`` does not (see the stacking above). The ``b`` figures hold the ring's capacitance to the substrate.
 
 Resistor ratio array
 --------------------
@@ -292,11 +353,16 @@ Resistor ratio array
    * - ports
      - tuple of net names, optional
      - port order of the subcircuit
+   * - mirrored
+     - tuple of branch names in pairs, optional
+     - branches whose nets must see the same neighbours; the two of a pair need equal units and joining
    * - dummies, body, ring_width, kit
      - 1, ``vss``, 0.6, ``sky130A``
      - dummies at each end, name of the ring's port, ring width, kit
 
 The ring is a p-tap ring on ``body``, which is also the third terminal of every unit. No metal of the array's own wiring crosses a unit's body. A port net whose tracks all lie above the row gets its met3 rail above it, with the pin at the rail's top, and one whose tracks all lie below gets its rail below, with the pin at the rail's bottom. A net with tracks on both sides (``inp`` and ``inn`` in ``fdota_rnet``) crosses the row on a met3 rail 0.8 um beyond the end dummy, the first such net at the left end and the next at the right, and its met2 tracks are run out to that rail. The dummies' ties to the ring start at the ends of their bodies.
+
+The tracks on each side of the row are stacked outward in the order the columns first reach them. In an array with ``mirrored`` pairs, the nets of the pairs (both ends of each branch and each series join, as ``inp`` with ``inn``) nest between two tracks on ``body`` instead, the pair with the most straps innermost, so each net of a pair has the partner of the other's neighbour beside it and neither the row nor the ring lies beside one of them alone. The ``body`` tracks run on over the end dummies and are strapped to their terminals. ``fdota_rnet`` pairs ``r1p`` with ``r1n`` and ``r2p`` with ``r2n``, and ``res_cmdeg`` ``p`` with ``n``. Before the pairs were nested (commit 54a00a3) ``vip`` of ``fdota_rnet`` lay beside ``inn`` with 5.25 fF and ``vin`` beside a join of ``r2p``, and ``outp`` and ``outn`` differed by 3.0 fF to ``vss``. On commit MIRROR_COMMIT ``vip`` couples 0.27 fF to ``inn`` and ``vin`` 0.20 fF to ``inp``, and ``outn`` and ``outp`` 6.92 and 7.82 fF to ``vss``.
 
 Cap array
 ---------

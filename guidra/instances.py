@@ -27,7 +27,7 @@ INSTANCES = [
                   cascode_w=1.0, cascode_l=0.5, ref_units=2),
     CascodeMirror("mirror_p_1to1", "pfet_01v8_lvt", w=1.0, l=1.0, ratios=(1,),
                   cascode_w=1.0, cascode_l=0.5, ref_units=2),
-    ResRatioArray("fdota_rnet", "2p85", l=142.5, order=RNET_ORDER,
+    ResRatioArray("fdota_rnet", "2p85", l=142.5, order=RNET_ORDER, mirrored=("r1p", "r1n", "r2p", "r2n"),
                   ports=("vip", "vin", "inp", "inn", "outp", "outn", "vss"), branches=(
         ResBranch("r1p", 2, "parallel", "vip", "inp"),
         ResBranch("r2p", 5, "series", "inp", "outn"),
@@ -40,7 +40,7 @@ INSTANCES = [
     )),
     # two half-length units a side keep the cell short, and p, n, p, n keeps the sides mirror images
     ResRatioArray("res_cmdeg", "0p35", l=17.0, order=("p", "n", "p", "n"), ports=("pb", "pa", "na", "nb", "vss"),
-                  branches=(
+                  mirrored=("p", "n"), branches=(
         ResBranch("p", 2, "series", "pa", "pb"),
         ResBranch("n", 2, "series", "na", "nb"),
     )),

@@ -154,12 +154,17 @@ class Grid:
             for node in avoid.tree:
                 rest = node % self.plane
                 near.update(rest + k * self.plane for k in range(len(LAYERS)))
+        # beside a kept-clear net on its own layer is barred
+        barred = set()
         for name in net.keep_clear:
             for node in self.nets[name].tree:
                 rest = node % self.plane
                 for k in range(len(LAYERS)):
                     base = rest + k * self.plane
                     clear.update(base + di + dj * self.columns for di in (-2, -1, 0, 1, 2) for dj in (-2, -1, 0, 1, 2))
+                i, j, k = self.place(node)
+                barred.update(self.node(i + di, j + dj, k) for di, dj in ((1, 0), (-1, 0), (0, 1), (0, -1))
+                              if 0 <= i + di < self.columns and 0 <= j + dj < self.rows)
 
         places = [self.place(node) for node in goal]
         left = min(p[0] for p in places)
@@ -201,6 +206,8 @@ class Grid:
                     continue
                 # a plate's track never lies on or under the other plate's
                 if step in near and step not in goal:
+                    continue
+                if step in barred and step not in goal and step not in own:
                     continue
                 if step in attract:
                     price *= ATTRACT

@@ -133,6 +133,60 @@ def test_closing_bus_only_where_the_last_output_has_a_twin():
     assert closed == ["mirror_p_cmfb", "mirror_p_load"]
 
 
+def neighbours(order: list, net: str) -> list:
+    places = [i for i, name in enumerate(order) if name == net]
+    assert len(places) == 1
+    return [order[i] if 0 <= i < len(order) else None for i in (places[0] - 1, places[0] + 1)]
+
+
+def partner_of(params: CascodeMirror) -> dict:
+    found = {}
+    for first, second in params.matched:
+        found[first], found[second] = second, first
+    return found
+
+
+@pytest.mark.parametrize("params", [p for p in MIRRORS if p.matched], ids=lambda p: p.name)
+def test_matched_buses_and_rails_have_partnered_neighbours(params):
+    partner = partner_of(params)
+    for order in (params.bus_stack, params.rail_order):
+        for first, second in params.matched:
+            mapped = sorted(str(partner.get(net, net)) for net in neighbours(order, first))
+            assert mapped == sorted(str(net) for net in neighbours(order, second)), (params.name, first, order)
+
+
+def test_mirrors_with_pairs_stack_them_between_source_buses():
+    stacks = {p.name: p.bus_stack for p in MIRRORS if p.matched}
+    assert stacks["mirror_p_cmfb"] == ["s", "ref", "diode", "s", "out1", "out2", "s"]
+    assert stacks["mirror_p_load"] == ["s", "out4", "out5", "s", "ref", "out1", "out2", "out3"]
+    # outp and outn, 16 units each, innermost
+    assert stacks["mirror_n_tail"] == ["s", "out3", "out2", "out6", "out7", "out4", "out5", "s", "ref", "out1",
+                                       "out8"]
+
+
+def test_closing_bus_only_in_a_mirror_without_pairs():
+    params = CascodeMirror("mirror_case", "nfet_01v8", w=1.0, l=1.0, ratios=(1, 1), cascode_w=1.0,
+                           cascode_l=0.5, ref_units=2)
+    assert params.bus_stack == ["s", "ref", "out1", "out2", "s"]
+    paired = dataclasses.replace(params, mirrored=("out1", "out2"))
+    assert paired.bus_stack == ["s", "out1", "out2", "s", "ref"]
+
+
+def test_largest_pair_nests_innermost_in_either_order():
+    for mirrored in (("out1", "out2", "out3", "out4"), ("out3", "out4", "out1", "out2")):
+        params = CascodeMirror("mirror_case", "nfet_01v8", w=1.0, l=1.0, ratios=(1, 1, 3, 3), cascode_w=1.0,
+                               cascode_l=0.5, ref_units=2, mirrored=mirrored)
+        assert params.bus_stack == ["s", "out1", "out3", "out4", "out2", "s", "ref"]
+
+
+def test_unequal_reference_and_diode_are_not_matched():
+    params = CascodeMirror("mirror_case", "pfet_01v8_lvt", w=1.0, l=1.0, ratios=(1, 1), cascode_w=1.0,
+                           cascode_l=0.5, ref_units=2, diode_units=4)
+    assert params.matched == []
+    assert params.bus_stack == ["s", "ref", "diode", "out1", "out2", "s"]
+    assert params.rail_order == ["ref", "diode", "vc", "out1", "out2", "s"]
+
+
 def test_two_row_mirror_just_inside_the_even_bound_builds(tmp_path):
     odd = dict(ratios=(1.5,), ref_units=2, rows=2)
     with pytest.raises(ParameterError) as caught:

@@ -59,7 +59,7 @@ def rails_of(gds, cell):
 def test_shield_rails_part_each_gate_from_its_drain(tmp_path):
     params = DiffPair("pair_shield", "nfet_01v8_lvt", w=2.0, l=1.0, fingers=4, rows=2, shield=True, gate_exit="bottom")
     assert params.rail_order == ["ga", "shield", "da", "s", "db", "shield", "gb"]
-    assert params.bus_order == ("s", "db", "da")
+    assert params.bus_order == ("s", "db", "da", "s")
     paths = build(params, tmp_path)
     pins = json.loads(paths["pins"].read_text())
     ports = {p["name"]: p["box"] for p in pins["ports"]}

@@ -9,7 +9,7 @@ from .. import draw, magic, views
 from ..pdk import KIT, ParameterError, check_cell_name, check_number, check_tuple, mos_device
 from . import rows
 from .diff_pair import PRIMITIVES
-from .guard_ring import check_ring_width
+from .guard_ring import IMPLANT_ENCLOSURE, check_ring_width, draw_strip
 
 DUMMY = "D"
 REF = "ref"
@@ -20,8 +20,9 @@ RATIO_MAX = 16
 # units of all branches together, the columns of the row
 UNITS_MAX = 64
 ROWS_MAX = 2
-# met2 spacing between the cascode gate bus of one tier and the lowest gate bus of the next
-TIER_SPACE = 0.14
+# from a bus between two tiers to the tap strip there, clear of the met1 under the buses' vias
+TIER_TAP_CLEAR = 0.5
+TIER_TAP_GAP = 0.3
 
 
 @dataclass(frozen=True)
@@ -123,11 +124,20 @@ class CascodeMirror(rows.MatchedCell):
 
     @property
     def rail_order(self) -> list[str]:
-        """Rails left to right: the unpaired ones in the middle, each mirrored pair one either side of them."""
-        paired = list(zip(self.mirrored[::2], self.mirrored[1::2]))
-        order = [net for net in self.port_names if net != "b" and net not in self.mirrored]
-        for left, right in paired:
-            order = [left, *order, right]
+        """Rails left to right: the unpaired ones in the middle, each matched pair one either side of them.
+
+        Where there are pairs, the reference and diode pair wraps the middle, and a source rail on either
+        side parts it from the outputs, so no output's rail lies beside the reference or the diode alone."""
+        if not self.matched:
+            return [net for net in self.port_names if net != "b"]
+        paired = {net for pair in self.matched for net in pair}
+        order = [net for net in self.port_names if net not in ("b", "s") and net not in paired]
+        if self.matched[0] == (REF, DIODE):
+            order = [REF, *order, DIODE]
+        order = ["s", *order, "s"]
+        for left, right in self.matched:
+            if (left, right) != (REF, DIODE):
+                order = [left, *order, right]
         return order
 
     @property
@@ -137,6 +147,40 @@ class CascodeMirror(rows.MatchedCell):
         Drawn only where the last output must match another one of the same ratio, because it adds a bus
         pitch to the cell."""
         return self.ratios.count(self.ratios[-1]) > 1
+
+    @property
+    def matched(self) -> list[tuple[str, str]]:
+        """Branch pairs that must see the same neighbours: the mirrored outputs, and the reference and
+        diode branches where they have as many units."""
+        pairs = list(zip(self.mirrored[::2], self.mirrored[1::2]))
+        if self.diode_units and self.diode_units == self.ref_units:
+            pairs.insert(0, (REF, DIODE))
+        return pairs
+
+    @property
+    def bus_stack(self) -> list[str]:
+        """Source and drain buses bottom up.
+
+        The reference and diode pair lies between two source buses. The mirrored outputs nest between two
+        source buses (a3 a2 a1 b1 b2 b3), so each net of a pair has the partner of the other's neighbour beside
+        it. The cascode straps of a pair's lower net cross the buses between it and its partner, which the
+        upper net's straps do not, so the pair with the most units goes innermost, where that difference is
+        one bus. The unpaired branches come last, where every pair's straps cross them alike."""
+        groups = []
+        if self.matched and self.matched[0] == (REF, DIODE):
+            groups.append([REF, DIODE])
+        counts = self.units()
+        outputs = sorted(zip(self.mirrored[::2], self.mirrored[1::2]), key=lambda pair: -counts[pair[0]])
+        if outputs:
+            groups.append([first for first, _ in reversed(outputs)] + [second for _, second in outputs])
+        paired = {net for pair in self.matched for net in pair}
+        stack = ["s"]
+        for group in groups:
+            stack += [*group, "s"]
+        stack += [net for net in [REF, *self.diodes, *self.outputs] if net not in paired]
+        if not groups and stack[-1] != "s" and self.closed_top:
+            stack.append("s")
+        return stack
 
     def units(self) -> dict:
         counts = {REF: self.ref_units}
@@ -214,15 +258,13 @@ def draw_tier(top: db.Cell, params: CascodeMirror, unit: rows.Body, cascode: row
         gates[net] = rows.bus(top, gate_y - (index + 1) * rows.BUS_PITCH, bus_x0, bus_x1)
         buses[net].append(gates[net])
     unit_y = draw.snap(gate_y + rows.BUS_WIDTH / 2 + 0.5 - unit.gate.bottom)
-    level = {"s": rows.bus(top, unit_y + unit.left.top + 0.5 + rows.BUS_WIDTH / 2, bus_x0, bus_x1)}
-    for index, net in enumerate([REF, *params.diodes, *params.outputs]):
-        level[net] = rows.bus(top, level["s"] + (index + 1) * rows.BUS_PITCH, bus_x0, bus_x1)
-    for net, y in level.items():
+    level = {}
+    stack_y = unit_y + unit.left.top + 0.5 + rows.BUS_WIDTH / 2
+    for index, net in enumerate(params.bus_stack):
+        y = rows.bus(top, stack_y + index * rows.BUS_PITCH, bus_x0, bus_x1)
+        level.setdefault(net, y)
         buses[net].append(y)
-    stack_top = max(level.values())
-    if params.closed_top:
-        stack_top = rows.bus(top, stack_top + rows.BUS_PITCH, bus_x0, bus_x1)
-        buses["s"].append(stack_top)
+    stack_top = y
     jog_y = draw.snap(stack_top + rows.BUS_PITCH)
     cascode_y = draw.snap(jog_y + 0.5 - cascode.right.bottom)
     vc_y = rows.bus(top, cascode_y + cascode.gate.top + 0.5, bus_x0, bus_x1)
@@ -278,12 +320,27 @@ def layout(params: CascodeMirror, devices: Path) -> tuple[db.Layout, dict]:
     buses = {net: [] for net in params.port_names if net != "b"}
     blankets = []
     gate_y = rows.BUS_WIDTH / 2
-    for sequence in grid:
+    strips = []
+    for index, sequence in enumerate(grid):
         vc_y = draw_tier(top, params, unit, cascode, sequence, pitch, bus_x0, bus_x1, gate_y, buses, blankets)
-        gate_y = vc_y + rows.BUS_WIDTH + TIER_SPACE + len(params.diodes) * rows.BUS_PITCH
+        strips.append(draw.snap(vc_y + TIER_TAP_CLEAR + params.ring_width / 2))
+        gate_y = strips[-1] + params.ring_width / 2 + TIER_TAP_CLEAR + len(params.diodes) * rows.BUS_PITCH
 
     rail_boxes = rows.rails(top, buses, params.rail_order, bus_x0, bus_x1)
-    _, ring_pin = rows.ring_around(top, params.ring_kind, params.ring_width, blankets)
+    ring, ring_pin = rows.ring_around(top, params.ring_kind, params.ring_width, blankets)
+
+    # a tap strip between two tiers keeps every device of a tall mirror within the kit's latch-up
+    # distance of a tap. its tap stops short of the ring's, so the ring stays one closed band around the
+    # devices, and li and met1 join the two
+    left, _, right, _ = ring.inner
+    half = ring.width / 2
+    for y in strips[:-1]:
+        draw_strip(top, params.ring_kind, db.DBox(left + TIER_TAP_GAP, y - half, right - TIER_TAP_GAP, y + half),
+                   False)
+        for name in ("li", "met1"):
+            draw.rect(top, name, left - half, y - half, right + half, y + half)
+        implant = "psdm" if params.ring_kind == "ptap" else "nsdm"
+        draw.rect(top, implant, left, y - half - IMPLANT_ENCLOSURE, right, y + half + IMPLANT_ENCLOSURE)
 
     bbox = top.dbbox()
     params_view = {k: v for k, v in asdict(params).items() if k != "name"}

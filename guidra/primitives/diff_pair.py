@@ -85,9 +85,10 @@ class DiffPair(rows.MatchedCell):
     @property
     def bus_order(self) -> tuple[str, ...]:
         """Source and drain buses of a row, bottom up. A shielded pair puts its sources lowest, so the
-        gate buses of the row below face a source, not a drain."""
+        gate buses of the row below face a source, not a drain, and once more above the drains, so both
+        drains have a source bus on one side and each other on the other."""
         if self.shield:
-            return (*self.sources, "db", "da")
+            return (*self.sources, "db", "da", *self.sources)
         return ("db", "da", *self.sources)
 
     def row_patterns(self) -> list[str]:
@@ -139,9 +140,13 @@ def layout(params: DiffPair, devices: Path) -> tuple[db.Layout, dict]:
     blankets = []
     y = 0.0
     for pattern in patterns:
+        # straps land on a net's uppermost bus, and the rail takes the lower one too
         level = {}
         for index, net in enumerate(params.bus_order):
-            level[net] = rows.bus(top, y + rows.BUS_WIDTH / 2 + index * rows.BUS_PITCH, bus_x0, bus_x1)
+            bus_y = rows.bus(top, y + rows.BUS_WIDTH / 2 + index * rows.BUS_PITCH, bus_x0, bus_x1)
+            if net in level:
+                buses[net].append(level[net])
+            level[net] = bus_y
         device_y = draw.snap(max(level.values()) + rows.BUS_WIDTH / 2 + 0.5 - unit.diff.bottom)
         level["ga"] = rows.bus(top, device_y + unit.gate.top + 0.5, bus_x0, bus_x1)
         level["gb"] = rows.bus(top, level["ga"] + rows.BUS_PITCH, bus_x0, bus_x1)

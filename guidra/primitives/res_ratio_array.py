@@ -1,3 +1,4 @@
+from collections import Counter
 from dataclasses import dataclass, asdict
 from pathlib import Path
 
@@ -73,6 +74,7 @@ class ResRatioArray:
     body: str = "vss"
     ring_width: float = 0.6
     kit: str = KIT
+    mirrored: tuple[str, ...] = ()
 
     def __post_init__(self):
         cell = check_cell_name(self.name)
@@ -116,6 +118,23 @@ class ResRatioArray:
                 raise ParameterError(cell, "order", None, "a column order when more than one branch is odd",
                                      f"branches {', '.join(odd)} have odd unit counts and need an order")
 
+        # branches in pairs whose nets must see the same neighbours
+        check_tuple(cell, "mirrored", self.mirrored, 0, BRANCHES_MAX, "branch name")
+        if len(self.mirrored) % 2:
+            raise ParameterError(cell, "mirrored", self.mirrored, "branch names in pairs",
+                                 f"mirrored {self.mirrored!r} holds an odd number of branches")
+        found = {branch.name: branch for branch in self.branches}
+        for name in self.mirrored:
+            if name not in found:
+                raise ParameterError(cell, "mirrored", self.mirrored, f"branches of the array ({', '.join(found)})",
+                                     f"{name!r} is not a branch")
+        if len(set(self.mirrored)) != len(self.mirrored):
+            raise ParameterError(cell, "mirrored", self.mirrored, "each branch at most once", "a branch is named twice")
+        for first, second in zip(self.mirrored[::2], self.mirrored[1::2]):
+            if (found[first].units, found[first].joined) != (found[second].units, found[second].joined):
+                raise ParameterError(cell, "mirrored", self.mirrored, "pairs of branches with equal units and joining",
+                                     f"{first} and {second} differ in units or joining")
+
         rows.check_dummies(cell, self.dummies)
         if self.ports is not None:
             check_tuple(cell, "ports", self.ports, 1, 2 * BRANCHES_MAX + 1, "net")
@@ -153,6 +172,31 @@ class ResRatioArray:
     @property
     def port_names(self) -> list[str]:
         return list(self.ports) if self.ports is not None else self.nets()
+
+    def net_pairs(self) -> list[tuple[str, str]]:
+        """Nets of each mirrored branch pair that match: both ends and each inner join."""
+        found = {branch.name: branch for branch in self.branches}
+        pairs = []
+        for first, second in zip(self.mirrored[::2], self.mirrored[1::2]):
+            a, b = found[first], found[second]
+            joins = [(f"{a.name}_j{i}", f"{b.name}_j{i}") for i in range(1, a.units)] if a.joined == "series" else []
+            for pair in [(a.a, b.a), *joins, (a.b, b.b)]:
+                if pair not in pairs:
+                    pairs.append(pair)
+        return pairs
+
+    def bus_stack(self, nets: list[str], straps: dict) -> list[str]:
+        """Buses on one side of the row, from the row outward: unpaired nets first, then the pairs nested
+        (a2 a1 b1 b2) between two buses on the body net, so that neither the row nor the ring lies beside one
+        net of a pair alone. The pair with the most straps goes innermost, because the straps of a pair's
+        outer net cross the buses between it and the row."""
+        pairs = [pair for pair in self.net_pairs() if pair[0] in nets and pair[1] in nets]
+        paired = {net for pair in pairs for net in pair}
+        unpaired = [net for net in nets if net not in paired]
+        if not pairs:
+            return unpaired
+        pairs.sort(key=lambda pair: -straps[pair[0]])
+        return [*unpaired, self.body, *(a for a, _ in reversed(pairs)), *(b for _, b in pairs), self.body]
 
     def sequence(self) -> list[str]:
         if self.order is not None:
@@ -254,6 +298,7 @@ def layout(params: ResRatioArray, devices: Path) -> tuple[db.Layout, dict]:
     bus_x1 = draw.snap(active[-1] * pitch + top_pad.width() / 2 + 0.3)
 
     top_nets, bottom_nets = [], []
+    top_straps, bottom_straps = Counter(), Counter()
     for pair in ends:
         if pair is None:
             continue
@@ -261,6 +306,10 @@ def layout(params: ResRatioArray, devices: Path) -> tuple[db.Layout, dict]:
             top_nets.append(pair[0])
         if pair[1] not in bottom_nets:
             bottom_nets.append(pair[1])
+        top_straps[pair[0]] += 1
+        bottom_straps[pair[1]] += 1
+    top_nets = params.bus_stack(top_nets, top_straps)
+    bottom_nets = params.bus_stack(bottom_nets, bottom_straps)
     buses = {}
     for index, net in enumerate(top_nets):
         y = outline.top + 0.8 + rows.BUS_WIDTH / 2 + index * rows.BUS_PITCH
@@ -269,7 +318,20 @@ def layout(params: ResRatioArray, devices: Path) -> tuple[db.Layout, dict]:
         y = outline.bottom - 0.8 - rows.BUS_WIDTH / 2 - index * rows.BUS_PITCH
         buses.setdefault(net, []).append(rows.bus(top, y, bus_x0, bus_x1))
 
+    # body buses run on over the end dummies, whose pads tie them to the ring
     half = TERMINAL_STRAP / 2
+    dummies = [column for column, pair in enumerate(ends) if pair is None]
+    for y in buses.get(params.body, []):
+        draw.rect(top, "met2", min(dummies) * pitch - half, y - rows.BUS_WIDTH / 2, max(dummies) * pitch + half,
+                  y + rows.BUS_WIDTH / 2)
+        for column in dummies:
+            x = column * pitch
+            if y > 0:
+                draw.rect(top, "met1", x - half, top_pad.top, x + half, y)
+            else:
+                draw.rect(top, "met1", x - half, y, x + half, bottom_pad.bottom)
+            draw.via1(top, x, y)
+
     ties = []
     for column, (branch, pair) in enumerate(zip(sequence, ends)):
         x = column * pitch
@@ -301,6 +363,10 @@ def layout(params: ResRatioArray, devices: Path) -> tuple[db.Layout, dict]:
     params_view["branches"] = [asdict(branch) for branch in params.branches]
     params_view["order"] = list(params.order) if params.order else None
     params_view["ports"] = params.port_names
+    if params.mirrored:
+        params_view["mirrored"] = list(params.mirrored)
+    else:
+        del params_view["mirrored"]
     pins = {
         "cell": params.name,
         "primitive": "res_ratio_array",

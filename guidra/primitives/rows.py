@@ -132,7 +132,8 @@ def covers(top: db.Cell, unit: Body, x0: float, x1: float, y: float) -> None:
 def rails(top: db.Cell, buses: dict, nets: list, x0: float, x1: float) -> dict:
     """One met3 rail per net over the middle of the buses, with a via2 on each of its buses.
 
-    A name in nets that has no buses is a shield, drawn as often as it is named and returned as a list."""
+    A name in nets that has no buses is a shield, drawn as often as it is named and returned as a list.
+    A net with buses may be named twice, and its first rail carries the port."""
     centre = (x0 + x1) / 2
     ys = [y for net in nets for y in buses.get(net, ())]
     y0 = min(ys) - BUS_WIDTH / 2
@@ -144,7 +145,7 @@ def rails(top: db.Cell, buses: dict, nets: list, x0: float, x1: float) -> dict:
         if net not in buses:
             boxes.setdefault(net, []).append(box)
             continue
-        boxes[net] = box
+        boxes.setdefault(net, box)
         for y in buses[net]:
             draw.via2(top, rx, y)
     return boxes
