@@ -42,16 +42,22 @@ check-resistors: views
 	signoff extract signoff/primitives.toml $(RESISTOR_CELLS) --to $(BUILD)/extracted
 	$(PY) -m guidra.checks.resistors $(RESISTOR_CELLS) --schematic $(BUILD)/spice --extracted $(BUILD)/extracted
 
-# the wiring that the top level adds to each differential pair of fdota and fdota_g10, from each
-# extraction less the extractions of its instances' own cells
+# the wiring that the top level adds to each differential pair of fdota and fdota_g10 and to each of
+# its couplings, from each extraction less the extractions of its instances' own cells
 FDOTA_CELLS = $(shell $(PY) -c 'import json; print(" ".join(sorted({i["cell"] for i in json.load(open("$(BUILD)/pins/fdota.json"))["instances"]})))')
 
 extract-fdota: views
 	signoff extract signoff/fdota.toml fdota fdota_rnet fdota_g10 --to $(BUILD)/extracted
 	signoff extract signoff/primitives.toml $(FDOTA_CELLS) --to $(BUILD)/extracted
 
+# primitives whose ports come in matched pairs, each held on its own couplings; those that fdota and
+# fdota_g10 place are extracted by extract-fdota already
+MATCHED_CELLS := pair_nlvt_in pair_nlvt_cm pair_plvt_cs pair_n_small pair_plvt mirror_n_tail mirror_p_load \
+	mirror_p_cmfb fdota_rnet res_cmdeg cap_cc cap_4x4
+
 check-symmetry: extract-fdota
-	$(PY) -m guidra.checks.symmetry fdota fdota_g10 --extracted $(BUILD)/extracted --pins $(BUILD)/pins
+	signoff extract signoff/primitives.toml $(filter-out $(FDOTA_CELLS) fdota_rnet,$(MATCHED_CELLS)) --to $(BUILD)/extracted
+	$(PY) -m guidra.checks.symmetry fdota fdota_g10 $(MATCHED_CELLS) --extracted $(BUILD)/extracted --pins $(BUILD)/pins
 
 # each input's coupling to the nets that move with the outputs, less what the instances hold inside
 check-coupling: extract-fdota

@@ -776,7 +776,9 @@ Four changes are beyond 5 % or not traced, so they stand in ``signoff/pending`` 
 Routing symmetry
 ~~~~~~~~~~~~~~~~
 
-``make check-symmetry`` (part of ``make test``) extracts ``fdota``, ``fdota_g10`` and the cells of their instances with ``signoff extract`` and runs ``python -m guidra.checks.symmetry fdota fdota_g10``. For each differential pair of nets it takes the net's extracted total less what the instances' own extractions give on the same pins, which is the wiring the top level adds, and the two nets of a pair may differ by at most 3 % of the larger or 2 fF, whichever is larger. In ``fdota_g10`` the instances are ``fdota`` and ``fdota_rnet``, and an inner net of ``fdota`` (``xamp_x1``) is held against that net in ``fdota``'s own extraction. The instances' own figures are given beside it. ``inp`` and ``inn`` differ by 1.3 fF inside ``pair_nlvt_in`` and by 4.6 fF in ``fdota`` and ``fdota_rnet`` together, most of it from the array, whose two side rails meet its buses on different tracks. The tables are from ``make check-symmetry`` on commit 3c9b21b.
+``make check-symmetry`` (part of ``make test``) extracts ``fdota``, ``fdota_g10``, the cells of their instances and the other primitives with matched ports with ``signoff extract``, and runs ``python -m guidra.checks.symmetry`` on all of them. For each differential pair of nets it takes the net's extracted total less what the instances' own extractions give on the same pins, which is the wiring the top level adds, and the two nets of a pair may differ by at most 3 % of the larger or 2 fF, whichever is larger. In ``fdota_g10`` the instances are ``fdota`` and ``fdota_rnet``, and an inner net of ``fdota`` (``xamp_x1``) is held against that net in ``fdota``'s own extraction. The instances' own figures are given beside it. ``inp`` and ``inn`` differ by 1.3 fF inside ``pair_nlvt_in`` and by 4.6 fF in ``fdota`` and ``fdota_rnet`` together, most of it from the array, whose two side rails meet its buses on different tracks. The tables are from ``make check-symmetry`` on commit 3c9b21b.
+
+Each pair is also held neighbour by neighbour, with the same bound. The coupling of one net to every other net is held against that of its partner to the image of that net, which is the other net of a listed pair (``x1`` to ``outp`` against ``x2`` to ``outn``) and otherwise the net itself. Only nets that a pin list names are compared by name (ports, the nets of a block's wiring and instances, and named inner nets such as ``xrow_p_right_charge_1``). Magic names every other net by its place, and such a net has no image, so these are summed into one neighbour, ``unnamed nets``. In ``fdota`` and ``fdota_g10`` the couplings are what the top level adds. Each primitive with matched ports is held on its own extraction, with the pairs read from its pin list: ``da`` and ``db``, ``ga`` and ``gb`` and split sources of a differential pair, the ``mirrored`` outputs of a mirror and its ``ref`` and ``diode`` where their units are equal, the A and B ports of a cap array, and the ends of two resistor branches of equal units and join that share no net. ``ns`` and ``nv`` are not a pair of ``fdota``, because the CMFB pairs' gates differ by design, and are held as ``ref`` and ``diode`` of ``mirror_p_cmfb``.
 
 At ``outp`` and ``outn`` of ``fdota_g10``, whose wires run free of other nets, ``tests/test_symmetry.py`` holds the added figure against a hand sum of each wire's area and fringe capacitance from the kit's Magic extraction rules (0.4 um wide, 17.5 aF/um2 and 37.76 aF/um on met2, 12.37 and 40.99 on met3, 8.42 and 36.68 on met4) within a factor of 1.5. For 81.9 um of met2 and 15.5 um of met3 the sum gives 8.11 fF against 9.88 and 9.24 fF extracted. The wires of ``fdota`` itself now run beside other nets over most of their length, so the sum without the neighbours falls short there, by a factor of 1.46 at ``x1`` (20.6 fF against 30.1 fF) and 1.74 at ``outp`` (25.2 fF against 43.8 fF).
 

@@ -1,9 +1,10 @@
 import argparse
 import json
 import sys
+from collections import defaultdict
 from pathlib import Path
 
-from .capacitance import net_capacitance, port_capacitance
+from .capacitance import net_capacitance, port_capacitance, read_couplings
 from .rings import CheckError
 
 # the differential pairs of nets of each laid-out cell
@@ -16,6 +17,8 @@ PAIRS = {
 }
 # the extraction names an instance's inner net x<instance>_<net>
 INNER = "x{}_"
+# the one neighbour that stands for every net no pin list names; no net name holds a space
+UNNAMED = "unnamed nets"
 SHARE = 0.03
 FLOOR_FF = 2.0
 
@@ -24,19 +27,167 @@ def bound(first: float, second: float) -> float:
     return max(SHARE * max(first, second), FLOOR_FF)
 
 
-def instances_of(pins: Path) -> list[dict]:
-    path = Path(pins)
+def read_pins(path: Path) -> dict:
+    path = Path(path)
     if not path.is_file():
         raise CheckError(f"{path}: no such pin list")
     try:
-        placed = json.loads(path.read_text()).get("instances")
-    except (json.JSONDecodeError, UnicodeDecodeError, AttributeError) as error:
+        pins = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
         raise CheckError(f"{path}: unreadable pin list ({error})") from error
+    if not isinstance(pins, dict) or not isinstance(pins.get("primitive"), str):
+        raise CheckError(f"{path}: pin list names no primitive")
+    ports = pins.get("ports", [])
+    if not isinstance(ports, list) or not all(isinstance(port, dict) and isinstance(port.get("name"), str)
+                                              for port in ports):
+        raise CheckError(f"{path}: pin list has unreadable ports")
+    return pins
+
+
+def instances_of(pins: Path) -> list[dict]:
+    path = Path(pins)
+    placed = read_pins(path).get("instances")
     if not isinstance(placed, list) or not placed or not all(
-            isinstance(item, dict) and isinstance(item.get("cell"), str) and isinstance(item.get("nets"), dict)
-            for item in placed):
+            isinstance(item, dict) and isinstance(item.get("name"), str) and isinstance(item.get("cell"), str)
+            and isinstance(item.get("nets"), dict) for item in placed):
         raise CheckError(f"{path}: pin list has no instances with their nets")
     return placed
+
+
+def port_names(pins: dict) -> list[str]:
+    return [port["name"] for port in pins.get("ports", [])]
+
+
+def names_in(value, path: Path, field: str) -> set[str]:
+    if not isinstance(value, (list, dict)) or not all(isinstance(name, str) for name in value):
+        raise CheckError(f"{path}: {field} of the pin list is not a list of net names")
+    return set(value)
+
+
+def named_nets(folder: Path, cell: str) -> set[str]:
+    """Nets that the pin lists name, each held against its partner or itself.
+
+    These are the cell's ports and inner nets, the nets its wiring and instances join, and the named
+    inner nets of each instance under the instance's prefix. Magic names every other net by its place
+    (net_<x>_<y>), and such a net has no partner across the axis of symmetry, so all of them are
+    summed into the one neighbour UNNAMED.
+    """
+    path = Path(folder) / f"{cell}.json"
+    pins = read_pins(path)
+    params = pins.get("params", {})
+    names = set(port_names(pins)) | {net for pair in PAIRS.get(cell, ()) for net in pair}
+    names |= names_in(params.get("inner", []) if isinstance(params, dict) else [], path, "params.inner")
+    names |= names_in(pins.get("wiring", {}), path, "wiring")
+    for branch in pins.get("branches", []):
+        names |= names_in(branch.get("nets", []) if isinstance(branch, dict) else None, path, "branch nets")
+    if pins["primitive"] != "block":
+        return names
+
+    for item in instances_of(path):
+        names |= names_in(list(item["nets"].values()), path, f"nets of instance {item['name']}")
+        ports = set(port_names(read_pins(Path(folder) / f"{item['cell']}.json")))
+        names |= {INNER.format(item["name"]) + net for net in named_nets(folder, item["cell"]) - ports}
+    return names
+
+
+def matched_pairs(pins: dict) -> list[tuple[str, str]]:
+    """The ports that a primitive draws as mirror images of each other.
+
+    A resistor array pairs two branches of the same units and join that share no net, end for end,
+    and only where no third branch has those units and that join.
+    """
+    kind = pins["primitive"]
+    params = pins.get("params", {})
+    pairs = []
+    try:
+        if kind == "diff_pair":
+            pairs = [("da", "db"), ("ga", "gb")] + ([("sa", "sb")] if params.get("split_source") else [])
+        elif kind == "cascode_mirror":
+            mirrored = list(params.get("mirrored", []))
+            pairs = list(zip(mirrored[::2], mirrored[1::2]))
+            if params.get("diode_units") and params["diode_units"] == params.get("ref_units"):
+                pairs.append(("ref", "diode"))
+        elif kind == "res_ratio_array":
+            alike = defaultdict(list)
+            for branch in params.get("branches", []):
+                alike[branch["units"], branch["joined"]].append(branch)
+            for first, second in (group for group in alike.values() if len(group) == 2):
+                if not {first["a"], first["b"]} & {second["a"], second["b"]}:
+                    pairs += [(first["a"], second["a"]), (first["b"], second["b"])]
+        elif kind == "cap_array":
+            nets = {branch["name"]: branch["nets"] for branch in pins.get("branches", [])}
+            pairs = list(zip(nets.get("A", []), nets.get("B", [])))
+    except (AttributeError, KeyError, TypeError) as error:
+        raise CheckError(f"{pins.get('cell')}: unreadable {kind} parameters ({error!r})") from error
+
+    order = port_names(pins)
+    strays = sorted({net for pair in pairs for net in pair} - set(order))
+    if strays:
+        raise CheckError(f"{pins.get('cell')}: matched nets {', '.join(strays)} are not its ports")
+
+    # each pair once, in port order
+    unique = {}
+    for pair in pairs:
+        unique.setdefault(frozenset(pair), tuple(sorted(pair, key=order.index)))
+    return list(unique.values())
+
+
+def folded(found: dict, rename) -> dict[tuple[str, str], float]:
+    """Couplings under new net names; a coupling between two nets that fall together drops out."""
+    total = defaultdict(float)
+    for (first, second), value in found.items():
+        first, second = rename(first), rename(second)
+        if first != second:
+            total[min(first, second), max(first, second)] += value
+    return total
+
+
+def neighbours(cell: str, extracted: Path, pins: Path) -> tuple[dict, dict | None]:
+    """Every coupling of the cell between its named nets and UNNAMED, and for a block the part of
+    each that lies inside its instances' own extractions."""
+    named = named_nets(Path(pins).parent, cell)
+    _, found = read_couplings(Path(extracted) / f"{cell}.spice", cell)
+    whole = folded(found, lambda net: net if net in named else UNNAMED)
+    if read_pins(pins)["primitive"] != "block":
+        return whole, None
+
+    own = defaultdict(float)
+    cells = {}
+    for item in instances_of(pins):
+        if item["cell"] not in cells:
+            cells[item["cell"]] = read_couplings(Path(extracted) / f"{item['cell']}.spice", item["cell"])
+        ports, inner = cells[item["cell"]]
+        unwired = [port for port in ports if port not in item["nets"]]
+        if unwired:
+            raise CheckError(f"instance {item['name']} wires no net to {', '.join(unwired)} of {item['cell']}")
+
+        def rename(net, wired=item["nets"], prefix=INNER.format(item["name"])):
+            if net in wired:
+                return wired[net]
+            return prefix + net if prefix + net in named else UNNAMED
+
+        for pair, value in folded(inner, rename).items():
+            own[pair] += value
+    return whole, own
+
+
+def coupling(found: dict, first: str, second: str) -> float:
+    return found.get((min(first, second), max(first, second)), 0.0)
+
+
+def compare(found: dict, first: str, second: str, partner: dict) -> list[tuple[str, str, float, float]]:
+    """C(first, n) and C(second, n') for every other net n, where n' is n's partner or n itself."""
+    near = set()
+    for pair in found:
+        if first in pair:
+            near |= set(pair)
+        if second in pair:
+            near |= {partner.get(net, net) for net in pair}
+    rows = []
+    for net in sorted(near - {first, second}):
+        image = partner.get(net, net)
+        rows.append((net, image, coupling(found, first, net), coupling(found, second, image)))
+    return rows
 
 
 def added(cell: str, extracted: Path, pins: Path, nets: list[str]) -> dict[str, tuple[float, float]]:
@@ -65,11 +216,56 @@ def added(cell: str, extracted: Path, pins: Path, nets: list[str]) -> dict[str, 
     return {net: (total[net], own[net]) for net in nets}
 
 
+def judge_neighbours(cell: str, pairs, whole: dict, own: dict | None) -> dict[tuple[str, str], list]:
+    """For each pair a line for every neighbour past the bound and a summary line. In a block the
+    couplings are what the top level adds, and the whole figures are given beside them."""
+    present = {net for pair in whole for net in pair}
+    missing = [net for pair in pairs for net in pair if net not in present]
+    if missing:
+        raise CheckError(f"{cell}: no capacitance on {', '.join(missing)} in its extraction")
+    partner = {}
+    for first, second in pairs:
+        partner[first], partner[second] = second, first
+    top = {pair: whole.get(pair, 0.0) - (own or {}).get(pair, 0.0) for pair in set(whole) | set(own or {})}
+
+    lines = {}
+    for first, second in pairs:
+        rows = compare(top, first, second, partner)
+        found = []
+        worst = None
+        for net, image, one, other in rows:
+            apart = abs(one - other)
+            limit = bound(one, other)
+            where = f"{first}-{net} and {second}-{image}"
+            if worst is None or apart > worst[0]:
+                worst = (apart, limit, where)
+            if apart <= limit:
+                continue
+            figures = f"{one:.2f} and {other:.2f} fF, {apart:.2f} apart (at most {limit:.2f})"
+            if own is not None:
+                figures = (f"the top level adds {figures}; {coupling(whole, first, net):.2f} and "
+                           f"{coupling(whole, second, image):.2f} fF in all")
+            found.append((f"{cell} {where}: {figures}", False))
+        summary = (f"{cell} {first}/{second}: {len(rows)} neighbour{'' if len(rows) == 1 else 's'}, "
+                   f"{len(found)} past the bound")
+        if worst is not None:
+            summary += f", the widest gap {worst[0]:.2f} fF at {worst[2]} (at most {worst[1]:.2f})"
+        lines[first, second] = found + [(summary, not found)]
+    return lines
+
+
 def judge(cell: str, extracted: Path, pins: Path) -> list[tuple[str, bool]]:
     pairs = PAIRS.get(cell)
     if pairs is None:
-        raise CheckError(f"no pairs are listed for {cell}")
+        listed = read_pins(pins)
+        pairs = matched_pairs(listed) if listed["primitive"] != "block" else []
+        if not pairs:
+            raise CheckError(f"no pairs are listed for {cell}")
+        found = judge_neighbours(cell, pairs, *neighbours(cell, extracted, pins))
+        return [line for pair in pairs for line in found[pair]]
+
     figures = added(cell, extracted, pins, [net for pair in pairs for net in pair])
+    found = judge_neighbours(cell, pairs, *neighbours(cell, extracted, pins))
     lines = []
     for first, second in pairs:
         top = {net: figures[net][0] - figures[net][1] for net in (first, second)}
@@ -78,6 +274,7 @@ def judge(cell: str, extracted: Path, pins: Path) -> list[tuple[str, bool]]:
         lines.append((f"{cell} {first}/{second}: the top level adds {top[first]:.2f} and {top[second]:.2f} fF, "
                       f"{apart:.2f} fF apart (at most {limit:.2f}); the instances give "
                       f"{figures[first][1]:.2f} and {figures[second][1]:.2f} fF", apart <= limit))
+        lines += found[first, second]
     return lines
 
 

@@ -11,7 +11,7 @@ A fresh machine needs two commands, run from the repository's root:
 | command | what it does |
 |---|---|
 | `make` | makes the venv `.venv` with the pinned dependencies and builds every layout and netlist from source |
-| `make test` | runs pytest (with the hand budget held against `signoff sim` on the schematic), the layout check on every built cell, the resistor-size check, the routing-symmetry and antenna checks of `fdota` and `fdota_g10`, and the input-coupling check of `fdota` |
+| `make test` | runs pytest (with the hand budget held against `signoff sim` on the schematic), the layout check on every built cell, the resistor-size check, the routing-symmetry checks of `fdota`, `fdota_g10` and the primitives with matched ports, the antenna checks of `fdota` and `fdota_g10`, and the input-coupling check of `fdota` |
 
 `make drift` is run outside CI. It simulates the rows that hang on resistor values at every hot and cold corner with the `res_xhigh_po` bodies scaled for the corner's temperature, because ngspice leaves out their drift, and writes `doc/drift_table.rst` (`doc/fdota.rst`, Resistor drift).
 
