@@ -269,7 +269,7 @@ The start-up bench starts from the operating point with ``en`` low, raises ``en`
 Layout
 ------
 
-``fdota`` is drawn from primitive instances only, by ``guidra/blocks/fdota_layout.py``, and every device of the block sits in a primitive with its own guard ring. The block adds no ring and no device, which ``make check-layout`` confirms while it judges every instance inside ``build/gds/fdota.gds`` as it judges the lone cells. The cell is 166.85 um wide and 260.14 um high and covers 42,912 um2 (``fdota.area_um2`` of ``signoff run signoff/fdota.toml`` on commit c3d3fbc), which the configuration holds at no more than 45,000 um2 as a goal. The first drawing (commit 7cba4eb) covered 86,063 um2 with a tail mirror of one row 180 um long.
+``fdota`` is drawn from primitive instances only, by ``guidra/blocks/fdota_layout.py``, and every device of the block sits in a primitive with its own guard ring. The block adds no ring and no device, which ``make check-layout`` confirms while it judges every instance inside ``build/gds/fdota.gds`` as it judges the lone cells. The check walks the whole hierarchy of the block, and a diff, tap, poly, polyres or capm shape in any subcell that is not placed where the pin list gives fails it, reported with the subcell's name and place. The cell is 166.85 um wide and 260.14 um high and covers 42,912 um2 (``fdota.area_um2`` of ``signoff run signoff/fdota.toml`` on commit c3d3fbc), which the configuration holds at no more than 45,000 um2 as a goal. The first drawing (commit 7cba4eb) covered 86,063 um2 with a tail mirror of one row 180 um long.
 
 .. image:: pictures/fdota.png
    :width: 60 %

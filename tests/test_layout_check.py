@@ -202,7 +202,7 @@ def test_block_with_a_ptap_band_of_its_own(tmp_path, devices):
     assert faults == ["tap drawn in the block itself, outside every primitive"]
 
 
-@pytest.mark.parametrize("instances", [[], None, [{"cell": 3}]])
+@pytest.mark.parametrize("instances", [[], None, [{"cell": 3}], [{"cell": "case_pair", "name": "inst_case_pair"}]])
 def test_block_without_readable_instances_fails(tmp_path, devices, instances):
     manifest = cases.block(tmp_path, [cases.generate(cases.PAIR, tmp_path, devices)])
     data = json.loads(manifest.read_text())

@@ -15,7 +15,8 @@ ROWS = ("diff_pair", "cascode_mirror", "res_ratio_array", "device_row")
 ARRAYS = ("cap_array", "pnp_array")
 LONE_RING = ("guard_ring",)
 BLOCK = "block"
-# a block draws wiring only, so any of these in its own cell is a device no primitive checks
+# a block draws wiring only, so any of these in its own cell or in a subcell that its pin list does not
+# place is a device no primitive checks
 DEVICE_LAYERS = ("diff", "tap", "poly", "polyres", "capm")
 # these generators always place their branches on one centroid
 COMMON_CENTROID = ("diff_pair", "cap_array", "pnp_array")
@@ -574,10 +575,14 @@ def check(manifest_path: Path, gds_dir: Path | None = None) -> list[str]:
 
 def block_faults(gds: Path, manifest: dict, path: Path) -> list[str]:
     """Each primitive instance of a block judged as the lone cell is, from the block's own layout, and no
-    device drawn in the block outside them; an instance that is a block is judged the same way, inside it."""
+    device anywhere in the block's hierarchy outside them; an instance that is a block is judged the same
+    way, inside it."""
     placed = manifest.get("instances")
     if not isinstance(placed, list) or not placed or not all(
             isinstance(item, dict) and isinstance(item.get("cell"), str) and isinstance(item.get("name"), str)
+            and all(isinstance(item.get(axis), (int, float)) and not isinstance(item.get(axis), bool)
+                    for axis in "xy")
+            and isinstance(item.get("mirror"), bool)
             for item in placed):
         raise CheckError(f"{path}: manifest has no readable instances")
     faults = []
@@ -599,19 +604,69 @@ def block_faults(gds: Path, manifest: dict, path: Path) -> list[str]:
     top = layout.cell(manifest["cell"])
     if top is None:
         raise CheckError(f"{gds}: no cell named {manifest['cell']}")
+    return faults + hierarchy_faults(layout, top, placed)
 
-    def in_block(name):
+
+def hierarchy_faults(layout: db.Layout, top: db.Cell, placed: list[dict]) -> list[str]:
+    """Device shapes in the block's own cell and in every subcell placement that the pin list does not name."""
+    dbu = layout.dbu
+    listed = {}
+    for item in placed:
+        key = (item["cell"], round(item["x"], 3), round(item["y"], 3), item["mirror"])
+        listed.setdefault(key, []).append(item["name"])
+
+    # placements are matched to the pin list by cell, origin and mirroring, one array element at a time
+    others = []
+    for instance in top.each_inst():
+        child = layout.cell(instance.cell_index)
+        for trans in instance.cell_inst.each_cplx_trans():
+            key = (child.name, round(trans.disp.x * dbu, 3), round(trans.disp.y * dbu, 3), trans.is_mirror())
+            if listed.get(key):
+                listed[key].pop()
+            else:
+                others.append((child, trans))
+    faults = [f"{name} ({key[0]}) is not placed at ({key[1]:.3f}, {key[2]:.3f}) um as the pin list gives"
+              for key, names in sorted(listed.items()) for name in sorted(names)]
+
+    def own(name: str) -> db.Region:
         index = layout.find_layer(*LAYERS[name])
         return db.Region() if index is None else db.Region(top.shapes(index))
 
-    # an n-tap in the block's own n-well ties that well, and is no device
-    ties = in_block("nwell") & in_block("nsdm")
+    def below(child: db.Cell, trans: db.ICplxTrans, name: str) -> db.Region:
+        index = layout.find_layer(*LAYERS[name])
+        return db.Region() if index is None else db.Region(child.begin_shapes_rec(index)).transformed(trans)
+
+    # an n-tap in an n-well that the block draws ties that well, and is no device
+    wells, implants = own("nwell"), own("nsdm")
+    for child, trans in others:
+        wells += below(child, trans, "nwell")
+        implants += below(child, trans, "nsdm")
+    ties = wells & implants
+
     for name in DEVICE_LAYERS:
-        drawn = in_block(name)
+        drawn = own(name)
         if name == "tap":
             drawn -= ties
         if not drawn.is_empty():
             faults.append(f"{name} drawn in the block itself, outside every primitive")
+
+    for child, trans in others:
+        found = []
+        for name in DEVICE_LAYERS:
+            drawn = below(child, trans, name)
+            if name == "tap":
+                drawn -= ties
+            if not drawn.is_empty():
+                found.append(name)
+        if not found:
+            continue
+        holders = sorted(layout.cell(index).name for index in [child.cell_index(), *child.called_cells()]
+                         if any(not layout.cell(index).shapes(layout.find_layer(*LAYERS[name])).is_empty()
+                                for name in found))
+        where = f"subcell {child.name} at ({trans.disp.x * dbu:.3f}, {trans.disp.y * dbu:.3f}) um"
+        if holders != [child.name]:
+            where += f", drawn in {', '.join(holders)}"
+        faults.append(f"{', '.join(found)} in {where}, outside every primitive")
     return faults
 
 
