@@ -776,9 +776,11 @@ Four changes are beyond 5 % or not traced, so they stand in ``signoff/pending`` 
 Routing symmetry
 ~~~~~~~~~~~~~~~~
 
-``make check-symmetry`` (part of ``make test``) extracts ``fdota``, ``fdota_g10``, the cells of their instances and the other primitives with matched ports with ``signoff extract``, and runs ``python -m guidra.checks.symmetry`` on all of them. For each differential pair of nets it takes the net's extracted total less what the instances' own extractions give on the same pins, which is the wiring the top level adds, and the two nets of a pair may differ by at most 3 % of the larger or 2 fF, whichever is larger. In ``fdota_g10`` the instances are ``fdota`` and ``fdota_rnet``, and an inner net of ``fdota`` (``xamp_x1``) is held against that net in ``fdota``'s own extraction. The instances' own figures are given beside it. ``inp`` and ``inn`` differ by 1.3 fF inside ``pair_nlvt_in`` and by 4.6 fF in ``fdota`` and ``fdota_rnet`` together, most of it from the array, whose two side rails meet its buses on different tracks. The tables are from ``make check-symmetry`` on commit 3c9b21b.
+``make check-symmetry`` (part of ``make test``) extracts ``fdota``, ``fdota_g10``, the cells of their instances and the other primitives with matched ports with ``signoff extract``, and runs ``python -m guidra.checks.symmetry`` on all of them. For each differential pair of nets of a block it takes the net's extracted total less what the instances' own extractions give on the same pins, which is the wiring the top level adds, and the two nets of a pair may differ by at most 3 % of the larger or 2 fF, whichever is larger. In ``fdota_g10`` the instances are ``fdota`` and ``fdota_rnet``, and an inner net of ``fdota`` (``xamp_x1``) is held against that net in ``fdota``'s own extraction. The instances' own figures are given beside it. ``inp`` and ``inn`` of ``fdota_g10`` differ by 2.3 fF inside ``fdota`` and ``fdota_rnet`` together, of which 1.3 fF lies in ``pair_nlvt_in`` and the rest in the array, whose two side rails meet its buses on different tracks. The tables are from ``make check-symmetry`` on commit SYM_COMMIT.
 
-Each pair is also held neighbour by neighbour, with the same bound. The coupling of one net to every other net is held against that of its partner to the image of that net, which is the other net of a listed pair (``x1`` to ``outp`` against ``x2`` to ``outn``) and otherwise the net itself. Only nets that a pin list names are compared by name (ports, the nets of a block's wiring and instances, and named inner nets such as ``xrow_p_right_charge_1``). Magic names every other net by its place, and such a net has no image, so these are summed into one neighbour, ``unnamed nets``. In ``fdota`` and ``fdota_g10`` the couplings are what the top level adds. Each primitive with matched ports is held on its own extraction, with the pairs read from its pin list: ``da`` and ``db``, ``ga`` and ``gb`` and split sources of a differential pair, the ``mirrored`` outputs of a mirror and its ``ref`` and ``diode`` where their units are equal, the A and B ports of a cap array, and the ends of two resistor branches of equal units and join that share no net. ``ns`` and ``nv`` are not a pair of ``fdota``, because the CMFB pairs' gates differ by design, and are held as ``ref`` and ``diode`` of ``mirror_p_cmfb``.
+Each pair is also held neighbour by neighbour, with the same bound. The coupling of one net to every other net is held against that of its partner to the image of that net, which is the other net of a listed pair (``x1`` to ``outp`` against ``x2`` to ``outn``) and otherwise the net itself. Only nets that a pin list names are compared by name (ports, the nets of a block's wiring and instances, and named inner nets such as ``xrow_p_right_charge_1``). Magic names every other net by its place, and such a net has no image, so these are summed into one neighbour, ``unnamed nets``. In ``fdota`` and ``fdota_g10`` the couplings are the whole cell's, inside the instances too, because a pair is matched only if it sees the same neighbours wherever its pieces lie. Each primitive with matched ports is held on its own extraction, with the pairs read from its pin list: ``da`` and ``db``, ``ga`` and ``gb`` and split sources of a differential pair, the ``mirrored`` outputs of a mirror, the A and B ports of a cap array, and the ends of the branches that a resistor array's ``mirrored`` list pairs. ``ns`` and ``nv`` are not a pair of ``fdota``, because the CMFB pairs' gates differ by design. As ``ref`` and ``diode`` of ``mirror_p_cmfb`` their buses are stacked with the same neighbours (``tests/test_cascode_mirror.py``), but they are not held neighbour by neighbour, because ``ref`` is also the gate of the output units and couples 2.1 fF more to ``s`` and 4.0 fF more to ``b`` (doc/primitives.rst, Cascode mirror).
+
+On commit SYM_COMMIT every pair passes. The widest gaps are 1.78 fF (``za`` and ``zb`` to ``vss``), 1.74 fF (``x1`` and ``x2`` to ``vdd``) and 1.69 fF (``outp`` and ``outn`` of ``fdota_g10`` to ``vocm``), all from the top level's wiring. On commit 54a00a3, before the mirrors, the shielded pair and the resistor arrays were stacked for it, the comparison failed 22 items with a block's couplings taken as the top level's share, from 14.4 fF (``outp`` beside ``t2b`` in ``mirror_n_tail``) down to 2.3 fF. The router keeps a net that belongs to no pair off the tracks beside a paired net on the same layer, because such runs gave up to 3 fF to one side only (``vcp`` beside ``outn``).
 
 At ``outp`` and ``outn`` of ``fdota_g10``, whose wires run free of other nets, ``tests/test_symmetry.py`` holds the added figure against a hand sum of each wire's area and fringe capacitance from the kit's Magic extraction rules (0.4 um wide, 17.5 aF/um2 and 37.76 aF/um on met2, 12.37 and 40.99 on met3, 8.42 and 36.68 on met4) within a factor of 1.5. For 81.9 um of met2 and 15.5 um of met3 the sum gives 8.11 fF against 9.88 and 9.24 fF extracted. The wires of ``fdota`` itself now run beside other nets over most of their length, so the sum without the neighbours falls short there, by a factor of 1.46 at ``x1`` (20.6 fF against 30.1 fF) and 1.74 at ``outp`` (25.2 fF against 43.8 fF).
 
@@ -791,38 +793,38 @@ At ``outp`` and ``outn`` of ``fdota_g10``, whose wires run free of other nets, `
      - apart
      - bound
    * - inp, inn
-     - 17.16, 18.43
-     - 0.54, 0.63
-     - 0.09
+     - 17.43, 18.70
+     - 0.55, 0.61
+     - 0.07
      - 2.00
    * - x1, x2
-     - 72.20, 74.17
-     - 30.11, 30.36
-     - 0.24
+     - 74.63, 75.24
+     - 30.63, 30.50
+     - 0.13
      - 2.00
    * - za, zb
      - 148.14, 148.17
-     - 14.59, 14.56
-     - 0.03
+     - 14.69, 14.59
+     - 0.10
      - 2.00
    * - outp, outn
-     - 239.41, 238.29
-     - 43.78, 42.84
-     - 0.95
+     - 249.01, 247.74
+     - 43.11, 43.41
+     - 0.30
      - 2.00
    * - cmsp, cmsn
      - 8.38, 8.38
-     - 3.48, 2.98
-     - 0.50
+     - 3.45, 3.06
+     - 0.39
      - 2.00
    * - t1a, t2a
-     - 57.75, 57.78
-     - 16.59, 16.89
-     - 0.30
+     - 59.21, 60.04
+     - 17.26, 17.52
+     - 0.25
      - 2.00
    * - t1b, t2b
-     - 57.43, 56.71
-     - 17.64, 18.07
+     - 58.70, 59.11
+     - 18.88, 19.30
      - 0.42
      - 2.00
 
@@ -835,37 +837,37 @@ At ``outp`` and ``outn`` of ``fdota_g10``, whose wires run free of other nets, `
      - apart
      - bound
    * - vip, vin
-     - 15.02, 15.17
-     - 0.99, 0.99
+     - 15.40, 15.56
+     - 0.98, 0.98
      - 0.00
      - 2.00
    * - inp, inn
-     - 58.44, 63.02
-     - 5.47, 5.36
-     - 0.11
+     - 62.90, 65.16
+     - 5.53, 5.59
+     - 0.07
      - 2.00
    * - outp, outn
-     - 306.40, 305.88
-     - 9.88, 9.24
-     - 0.64
+     - 318.48, 316.99
+     - 9.53, 9.35
+     - 0.18
      - 2.00
    * - xamp_x1, xamp_x2
-     - 102.32, 104.53
+     - 105.26, 105.75
      - 0.00, 0.00
      - 0.00
      - 2.00
    * - xamp_za, xamp_zb
-     - 162.73, 162.72
+     - 162.82, 162.76
      - 0.00, 0.00
      - 0.00
      - 2.00
    * - xamp_t1a, xamp_t2a
-     - 74.35, 74.67
+     - 76.47, 77.56
      - 0.00, 0.00
      - 0.00
      - 2.00
    * - xamp_t1b, xamp_t2b
-     - 75.08, 74.77
+     - 77.59, 78.41
      - 0.00, 0.00
      - 0.00
      - 2.00

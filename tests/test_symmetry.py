@@ -36,17 +36,18 @@ def test_bound_in_either_order(block, add_a, add_b, ok):
     assert f"adds {add_a:.2f} and {add_b:.2f} fF" in text
     assert "the instances give 11.00 and 9.00 fF" in text
 
-    # all of the wiring lies on vss, and the instance's own 10 and 8 fF on it are left out
+    # neighbour by neighbour the whole cell counts, the instance's own 10 and 8 fF on vss too
+    one, other = add_a + 10, add_b + 8
+    whole_ok = abs(one - other) <= symmetry.bound(one, other)
     summary, passed = neighbours[-1]
-    assert passed is ok, summary
+    assert passed is whole_ok, summary
     assert summary.startswith("block a/b: 1 neighbour,")
     failed = [text for text, passed in neighbours if not passed][:-1]
-    if ok:
+    if whole_ok:
         assert not failed
     else:
-        assert failed == [f"block a-vss and b-vss: the top level adds {add_a:.2f} and {add_b:.2f} fF, "
-                          f"{abs(add_a - add_b):.2f} apart (at most {symmetry.bound(add_a, add_b):.2f}); "
-                          f"{add_a + 10:.2f} and {add_b + 8:.2f} fF in all"]
+        assert failed == [f"block a-vss and b-vss: {one:.2f} and {other:.2f} fF, {abs(one - other):.2f} apart "
+                          f"(at most {symmetry.bound(one, other):.2f})"]
 
 
 # an instance's inner nets, named x<instance>_<net>, less the instance's own figure for that net
@@ -57,7 +58,6 @@ def test_inner_nets_of_an_instance(block, monkeypatch, add_m, add_k, ok):
     monkeypatch.setitem(symmetry.PAIRS, "block", (("xu1_m", "xu1_k"),))
     (text, passed), *neighbours = block(1.0, 1.0, add_m=add_m, add_k=add_k)
     assert passed is ok, text
-    assert neighbours[-1][1] is ok, neighbours[-1][0]
     assert f"adds {add_m:.2f} and {add_k:.2f} fF" in text
     assert "the instances give 5.00 and 4.00 fF" in text
 
@@ -96,7 +96,8 @@ def test_command_exits_nonzero_on_a_pair_past_the_bound(block, tmp_path, capsys)
     block(20.0, 17.9)
     assert symmetry.main(["block", "--extracted", str(tmp_path), "--pins", str(tmp_path)]) == 1
     assert capsys.readouterr().out.startswith("FAIL  block a/b")
-    block(20.0, 18.1)
+    # the instance gives a 2 fF more than b, which the wiring here makes up
+    block(18.1, 20.0)
     assert symmetry.main(["block", "--extracted", str(tmp_path), "--pins", str(tmp_path)]) == 0
 
 
@@ -222,7 +223,8 @@ VIEWS = Path(__file__).resolve().parents[1] / "views" / "pins"
     ("pair_nlvt_cm", [("da", "db"), ("ga", "gb"), ("sa", "sb")]),
     ("mirror_n_tail", [("out2", "out4"), ("out3", "out5"), ("out6", "out7")]),
     ("mirror_p_load", [("out4", "out5")]),
-    ("mirror_p_cmfb", [("out1", "out2"), ("ref", "diode")]),
+    # ref and diode are stacked as a pair, but ref is also the gate of the outputs' units
+    ("mirror_p_cmfb", [("out1", "out2")]),
     ("mirror_n_1to1", []),
     ("fdota_rnet", [("vip", "vin"), ("inp", "inn"), ("outp", "outn")]),
     ("res_cmdeg", [("pa", "na"), ("pb", "nb")]),

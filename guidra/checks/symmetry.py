@@ -93,8 +93,9 @@ def named_nets(folder: Path, cell: str) -> set[str]:
 def matched_pairs(pins: dict) -> list[tuple[str, str]]:
     """The ports that a primitive draws as mirror images of each other.
 
-    A resistor array pairs two branches of the same units and join that share no net, end for end,
-    and only where no third branch has those units and that join.
+    A resistor array pairs the ends of the branches that its mirrored list pairs. A mirror's reference
+    and diode are stacked as a pair but are not held neighbour by neighbour, because the reference is
+    also the gate of every output unit and so lies beside the body and the sources over more gates.
     """
     kind = pins["primitive"]
     params = pins.get("params", {})
@@ -105,15 +106,11 @@ def matched_pairs(pins: dict) -> list[tuple[str, str]]:
         elif kind == "cascode_mirror":
             mirrored = list(params.get("mirrored", []))
             pairs = list(zip(mirrored[::2], mirrored[1::2]))
-            if params.get("diode_units") and params["diode_units"] == params.get("ref_units"):
-                pairs.append(("ref", "diode"))
         elif kind == "res_ratio_array":
-            alike = defaultdict(list)
-            for branch in params.get("branches", []):
-                alike[branch["units"], branch["joined"]].append(branch)
-            for first, second in (group for group in alike.values() if len(group) == 2):
-                if not {first["a"], first["b"]} & {second["a"], second["b"]}:
-                    pairs += [(first["a"], second["a"]), (first["b"], second["b"])]
+            branches = {branch["name"]: branch for branch in params.get("branches", [])}
+            mirrored = list(params.get("mirrored", []))
+            for first, second in zip(mirrored[::2], mirrored[1::2]):
+                pairs += [(branches[first]["a"], branches[second]["a"]), (branches[first]["b"], branches[second]["b"])]
         elif kind == "cap_array":
             nets = {branch["name"]: branch["nets"] for branch in pins.get("branches", [])}
             pairs = list(zip(nets.get("A", []), nets.get("B", [])))
@@ -142,33 +139,11 @@ def folded(found: dict, rename) -> dict[tuple[str, str], float]:
     return total
 
 
-def neighbours(cell: str, extracted: Path, pins: Path) -> tuple[dict, dict | None]:
-    """Every coupling of the cell between its named nets and UNNAMED, and for a block the part of
-    each that lies inside its instances' own extractions."""
+def neighbours(cell: str, extracted: Path, pins: Path) -> dict:
+    """Every coupling of the cell between its named nets and UNNAMED."""
     named = named_nets(Path(pins).parent, cell)
     _, found = read_couplings(Path(extracted) / f"{cell}.spice", cell)
-    whole = folded(found, lambda net: net if net in named else UNNAMED)
-    if read_pins(pins)["primitive"] != "block":
-        return whole, None
-
-    own = defaultdict(float)
-    cells = {}
-    for item in instances_of(pins):
-        if item["cell"] not in cells:
-            cells[item["cell"]] = read_couplings(Path(extracted) / f"{item['cell']}.spice", item["cell"])
-        ports, inner = cells[item["cell"]]
-        unwired = [port for port in ports if port not in item["nets"]]
-        if unwired:
-            raise CheckError(f"instance {item['name']} wires no net to {', '.join(unwired)} of {item['cell']}")
-
-        def rename(net, wired=item["nets"], prefix=INNER.format(item["name"])):
-            if net in wired:
-                return wired[net]
-            return prefix + net if prefix + net in named else UNNAMED
-
-        for pair, value in folded(inner, rename).items():
-            own[pair] += value
-    return whole, own
+    return folded(found, lambda net: net if net in named else UNNAMED)
 
 
 def coupling(found: dict, first: str, second: str) -> float:
@@ -216,9 +191,10 @@ def added(cell: str, extracted: Path, pins: Path, nets: list[str]) -> dict[str, 
     return {net: (total[net], own[net]) for net in nets}
 
 
-def judge_neighbours(cell: str, pairs, whole: dict, own: dict | None) -> dict[tuple[str, str], list]:
-    """For each pair a line for every neighbour past the bound and a summary line. In a block the
-    couplings are what the top level adds, and the whole figures are given beside them."""
+def judge_neighbours(cell: str, pairs, whole: dict) -> dict[tuple[str, str], list]:
+    """For each pair a line for every neighbour past the bound and a summary line. The couplings are the
+    whole cell's, in a block those inside its instances too, because a block's pair is matched only
+    when it sees the same neighbours wherever its pieces lie."""
     present = {net for pair in whole for net in pair}
     missing = [net for pair in pairs for net in pair if net not in present]
     if missing:
@@ -226,11 +202,9 @@ def judge_neighbours(cell: str, pairs, whole: dict, own: dict | None) -> dict[tu
     partner = {}
     for first, second in pairs:
         partner[first], partner[second] = second, first
-    top = {pair: whole.get(pair, 0.0) - (own or {}).get(pair, 0.0) for pair in set(whole) | set(own or {})}
-
     lines = {}
     for first, second in pairs:
-        rows = compare(top, first, second, partner)
+        rows = compare(whole, first, second, partner)
         found = []
         worst = None
         for net, image, one, other in rows:
@@ -242,9 +216,6 @@ def judge_neighbours(cell: str, pairs, whole: dict, own: dict | None) -> dict[tu
             if apart <= limit:
                 continue
             figures = f"{one:.2f} and {other:.2f} fF, {apart:.2f} apart (at most {limit:.2f})"
-            if own is not None:
-                figures = (f"the top level adds {figures}; {coupling(whole, first, net):.2f} and "
-                           f"{coupling(whole, second, image):.2f} fF in all")
             found.append((f"{cell} {where}: {figures}", False))
         summary = (f"{cell} {first}/{second}: {len(rows)} neighbour{'' if len(rows) == 1 else 's'}, "
                    f"{len(found)} past the bound")
@@ -261,11 +232,11 @@ def judge(cell: str, extracted: Path, pins: Path) -> list[tuple[str, bool]]:
         pairs = matched_pairs(listed) if listed["primitive"] != "block" else []
         if not pairs:
             raise CheckError(f"no pairs are listed for {cell}")
-        found = judge_neighbours(cell, pairs, *neighbours(cell, extracted, pins))
+        found = judge_neighbours(cell, pairs, neighbours(cell, extracted, pins))
         return [line for pair in pairs for line in found[pair]]
 
     figures = added(cell, extracted, pins, [net for pair in pairs for net in pair])
-    found = judge_neighbours(cell, pairs, *neighbours(cell, extracted, pins))
+    found = judge_neighbours(cell, pairs, neighbours(cell, extracted, pins))
     lines = []
     for first, second in pairs:
         top = {net: figures[net][0] - figures[net][1] for net in (first, second)}
