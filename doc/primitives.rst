@@ -31,7 +31,7 @@ Common-centroid pair
 
 ``guidra.primitives.diff_pair.DiffPair`` places single-finger devices drawn by Magic's kit generator (guard off, gate contact on top) in ABBA rows. Odd rows are mirrored to BAAB, so both sides share the centroid in x and y. Every row ends in a dummy at each side, whose gate, source and drain are tied to the ring. Source and drain straps run down on met1 to met2 buses below each row (``s``, ``da``, ``db``), and gate straps run up to met2 buses above it (``ga``, ``gb``). One met3 rail per net joins the rows and carries the port label. The rails stand in the order ``ga``, ``da``, the sources, ``db``, ``gb``, so each side's rail is the mirror image of the other's about the cell's centre, which lets a block route the two sides as mirror images.
 
-A shielded pair (``shield``) draws a rail on the ring's net between each gate rail and its drain rail, tied to the ring's lower and upper sides, and puts a source bus below and above the drain buses of each row. The gate buses of the row below then face a source bus and not a drain, and both drains have a source bus on one side and each other on the other (``da`` and ``db`` of ``pair_nlvt_in`` couple 8.43 and 8.58 fF to ``s`` on commit MIRROR_COMMIT, against 6.33 and 8.69 fF with one source bus below them on commit 54a00a3). ``gate_exit = "bottom"`` labels the gate rails at their lower ends, so a block can lead the gates out below the cell while the drains and sources leave above it. ``pair_nlvt_in`` is drawn both ways, because ``fdota``'s inputs enter below it. Its extraction gives 3.02 fF between ``ga`` and ``da`` on commit cd7091e against 5.04 fF unshielded on commit 4eee0cd (``signoff extract signoff/primitives.toml pair_nlvt_in`` and ``python -m guidra.checks.capacitance pair_nlvt_in --couplings ga`` on each), and all of the 3.02 fF lies inside the fingers, between each gate and its own drain contacts as the kit's generator draws them. With the second source bus it is 2.76 fF (commit MIRROR_COMMIT).
+A shielded pair (``shield``) draws a rail on the ring's net between each gate rail and its drain rail, tied to the ring's lower and upper sides, and puts a source bus below and above the drain buses of each row. The gate buses of the row below then face a source bus and not a drain, and both drains have a source bus on one side and each other on the other (``da`` and ``db`` of ``pair_nlvt_in`` couple 8.43 and 8.58 fF to ``s`` on commit 5a896f8, against 6.33 and 8.69 fF with one source bus below them on commit 54a00a3). ``gate_exit = "bottom"`` labels the gate rails at their lower ends, so a block can lead the gates out below the cell while the drains and sources leave above it. ``pair_nlvt_in`` is drawn both ways, because ``fdota``'s inputs enter below it. Its extraction gives 3.02 fF between ``ga`` and ``da`` on commit cd7091e against 5.04 fF unshielded on commit 4eee0cd (``signoff extract signoff/primitives.toml pair_nlvt_in`` and ``python -m guidra.checks.capacitance pair_nlvt_in --couplings ga`` on each), and all of the 3.02 fF lies inside the fingers, between each gate and its own drain contacts as the kit's generator draws them. With the second source bus it is 2.76 fF (commit 5a896f8).
 
 .. list-table::
    :header-rows: 1
@@ -134,7 +134,7 @@ Cascoded mirror
      - dummies at each end of both rows
    * - rows
      - int, 1 or 2, default 1
-     - tiers of buses, unit row and cascode row, stacked under one set of rails in one ring. In two tiers the lower one holds the first half of the one-row order and the upper one the same half reversed, so every branch must have an even unit count and keeps its centroid in x and y. A tap strip of the ring's kind runs between the tiers and is joined to the ring's sides in li and met1, because the middle rows of ``mirror_n_tail`` lie farther than the kit's 15 um latch-up distance from the ring (LU.2, 80 marks without it on the taller stack of this commit).
+     - tiers of buses, unit row and cascode row, stacked under one set of rails in one ring. In two tiers the lower one holds the first half of the one-row order and the upper one the same half reversed, so every branch must have an even unit count and keeps its centroid in x and y. A tap strip of the ring's kind runs between the tiers and is joined to the ring's sides in li and met1, because with the stacking below the middle rows of ``mirror_n_tail`` lie farther than the kit's 15 um latch-up distance from the ring (80 LU.2 marks in ``signoff run signoff/primitives.toml --only drc`` without the strip).
    * - ring_width, kit
      - as for the pair
      -
@@ -168,7 +168,7 @@ The cascode gate must sit far enough above (NMOS) or below (PMOS) the reference 
 
 The diode branch is drawn as a copy of the reference branch on its own nets, so the two diodes match in unit, cascode and place. Its units share the centroid with every other branch, and their gates run on a met2 bus of their own below the reference gate bus. It mirrors nothing in the cell. A mirror without it has no ``diode`` port, and its pin list names no ``diode_units``. Only one branch may have an odd unit count, so with an odd reference ``diode_units`` must be even.
 
-Between the two rows the met2 buses are stacked 0.7 um apart and as long as the row. Most of a bus's capacitance is to the buses on either side of it, so the nets of a matched pair (the mirrored outputs, and ``ref`` with ``diode`` where they have as many units) are stacked so that each has the partner of the other's neighbour beside it. The stack starts with ``s`` and the unpaired branches. ``ref`` and ``diode`` of a matched pair follow between two ``s`` buses. The mirrored outputs then nest between two more ``s`` buses, as ``out3 out2 out6 out7 out4 out5`` in ``mirror_n_tail``, where the pair with the most units lies innermost because a lower net's cascode straps cross the buses up to its partner. A mirror without pairs keeps the order ``s``, ``ref``, ``diode``, outputs, with a closing ``s`` bus above the last output where that output has the ratio of another. The rails follow the same rule. A matched pair's rails stand either side of the middle, and an ``s`` rail closes the middle on both sides, so the innermost outputs have ``s`` beside them, and in ``mirror_p_cmfb`` the order is ``out1 s ref vc diode s out2``. The table gives the couplings of each pair before and after this stacking (``signoff extract signoff/primitives.toml`` and ``python -m guidra.checks.capacitance CELL --couplings NETS`` on commits 54a00a3 and MIRROR_COMMIT).
+Between the two rows the met2 buses are stacked 0.7 um apart and as long as the row. Most of a bus's capacitance is to the buses on either side of it, so the nets of a matched pair (the mirrored outputs, and ``ref`` with ``diode`` where they have as many units) are stacked so that each has the partner of the other's neighbour beside it. The stack starts with ``s`` and the unpaired branches. ``ref`` and ``diode`` of a matched pair follow between two ``s`` buses. The mirrored outputs then nest between two more ``s`` buses, as ``out3 out2 out6 out7 out4 out5`` in ``mirror_n_tail``, where the pair with the most units lies innermost because a lower net's cascode straps cross the buses up to its partner. A mirror without pairs keeps the order ``s``, ``ref``, ``diode``, outputs, with a closing ``s`` bus above the last output where that output has the ratio of another. The rails follow the same rule. A matched pair's rails stand either side of the middle, and an ``s`` rail closes the middle on both sides, so the innermost outputs have ``s`` beside them, and in ``mirror_p_cmfb`` the order is ``out1 s ref vc diode s out2``. The table gives the couplings of each pair before and after this stacking (``signoff extract signoff/primitives.toml`` and ``python -m guidra.checks.capacitance CELL --couplings NETS`` on commits 54a00a3 and 5a896f8).
 
 .. list-table:: Couplings of matched nets in the mirrors (fF)
    :header-rows: 1
@@ -177,7 +177,7 @@ Between the two rows the met2 buses are stacked 0.7 um apart and as long as the 
      - pair
      - neighbour
      - 54a00a3
-     - MIRROR_COMMIT
+     - 5a896f8
    * - mirror_p_load
      - out4 / out5 (``x1`` / ``x2``)
      - s
@@ -362,7 +362,7 @@ Resistor ratio array
 
 The ring is a p-tap ring on ``body``, which is also the third terminal of every unit. No metal of the array's own wiring crosses a unit's body. A port net whose tracks all lie above the row gets its met3 rail above it, with the pin at the rail's top, and one whose tracks all lie below gets its rail below, with the pin at the rail's bottom. A net with tracks on both sides (``inp`` and ``inn`` in ``fdota_rnet``) crosses the row on a met3 rail 0.8 um beyond the end dummy, the first such net at the left end and the next at the right, and its met2 tracks are run out to that rail. The dummies' ties to the ring start at the ends of their bodies.
 
-The tracks on each side of the row are stacked outward in the order the columns first reach them. In an array with ``mirrored`` pairs, the nets of the pairs (both ends of each branch and each series join, as ``inp`` with ``inn``) nest between two tracks on ``body`` instead, the pair with the most straps innermost, so each net of a pair has the partner of the other's neighbour beside it and neither the row nor the ring lies beside one of them alone. The ``body`` tracks run on over the end dummies and are strapped to their terminals. ``fdota_rnet`` pairs ``r1p`` with ``r1n`` and ``r2p`` with ``r2n``, and ``res_cmdeg`` ``p`` with ``n``. Before the pairs were nested (commit 54a00a3) ``vip`` of ``fdota_rnet`` lay beside ``inn`` with 5.25 fF and ``vin`` beside a join of ``r2p``, and ``outp`` and ``outn`` differed by 3.0 fF to ``vss``. On commit MIRROR_COMMIT ``vip`` couples 0.27 fF to ``inn`` and ``vin`` 0.20 fF to ``inp``, and ``outn`` and ``outp`` 6.92 and 7.82 fF to ``vss``.
+The tracks on each side of the row are stacked outward in the order the columns first reach them. In an array with ``mirrored`` pairs, the nets of the pairs (both ends of each branch and each series join, as ``inp`` with ``inn``) nest between two tracks on ``body`` instead, the pair with the most straps innermost, so each net of a pair has the partner of the other's neighbour beside it and neither the row nor the ring lies beside one of them alone. The ``body`` tracks run on over the end dummies and are strapped to their terminals. ``fdota_rnet`` pairs ``r1p`` with ``r1n`` and ``r2p`` with ``r2n``, and ``res_cmdeg`` ``p`` with ``n``. Before the pairs were nested (commit 54a00a3) ``vip`` of ``fdota_rnet`` lay beside ``inn`` with 5.25 fF and ``vin`` beside a join of ``r2p``, and ``outp`` and ``outn`` differed by 3.0 fF to ``vss``. On commit 5a896f8 ``vip`` couples 0.27 fF to ``inn`` and ``vin`` 0.20 fF to ``inp``, and ``outn`` and ``outp`` 6.92 and 7.82 fF to ``vss``.
 
 Cap array
 ---------
