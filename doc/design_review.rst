@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings R1 to R10 come from Design review of the plan, which was written before any block was drawn, and are given here in the project's words. Each gives the case that fails, its severity, the change made to the plan, and what now covers it. Where the part is not built yet, the row of ``signoff/pending`` that stands for it is named instead. Cases C1 and C2 come from a second reading of the plan, by hand calculation. C1 has since been simulated on the schematic of ``fdota_g10`` and fixed. For C2 the four mismatch benches have been run at every corner; the PSRR figures at the cold corners are not yet trustworthy. Case P1 comes from faults planted into copies of the built primitives, which the layout check and LVS both passed before the check was extended. Findings L1 to L5 come from the second round of Design review of the plan, on its section Layout, and are given with the runs made since ``fdota`` was laid out. Findings F1, F2 and F5 come from its fourth round, a reading of the first ``fdota`` layout (commit 7cba4eb) with its extracted netlist. F3, F4 and F6 to F8 of that round belong to later work and are not listed yet, apart from the supply-network pieces of F4, which the n-well bands of L1 removed.
+Findings R1 to R10 come from Design review of the plan, which was written before any block was drawn, and are given here in the project's words. Each gives the case that fails, its severity, the change made to the plan, and what now covers it. Where the part is not built yet, the row of ``signoff/pending`` that stands for it is named instead. Cases C1 and C2 come from a second reading of the plan, by hand calculation. C1 has since been simulated on the schematic of ``fdota_g10`` and fixed. For C2 the four mismatch benches have been run at every corner; the PSRR figures at the cold corners are not yet trustworthy. Case P1 comes from faults planted into copies of the built primitives, which the layout check and LVS both passed before the check was extended. Findings L1 to L5 come from the second round of Design review of the plan, on its section Layout, and are given with the runs made since ``fdota`` was laid out. Findings F1 to F6 come from its fourth round, a reading of the first ``fdota`` layout (commit 7cba4eb) with its extracted netlist and faults planted in copies of the built cells. F7 and F8 of that round, on the primitives at a user's sizes, belong to later work and are not listed yet.
 
 .. list-table::
    :header-rows: 1
@@ -112,8 +112,18 @@ Findings R1 to R10 come from Design review of the plan, which was written before
      - moderate
      - The datasheet's Extraction section gives pm_diff for the schematic, for the schematic ``fdota`` with the extracted ``fdota_rnet`` and for both extracted, at every corner, and ``open:pm_diff_rail_order`` is closed with its cause.
      - the pm_diff table of ``doc/fdota.rst`` (Extraction) from ``signoff run signoff/fdota.toml`` on commit c3d3fbc and ``signoff sim signoff/fdota.toml loopdiff --schematic -D netlists=build/mixed`` on commit 4088684
+   * - F3
+     - The mirrors reordered only their met3 exits, and their met2 buses kept the order ``s``, ``ref``, ``out1`` and up, so ``x1`` coupled 9.45 fF to ``nref`` and ``x2`` 0.41 fF, and ``vdd`` 30.2 fF to ``x2`` and 11.9 fF to ``x1``. The totals balanced, so the symmetry check passed.
+     - serious
+     - Every matched pair of a mirror is stacked between source buses so that each net has its partner's neighbours, mirrored outputs nested with the pair of most units innermost, and their rails stand either side of a middle closed by ``s`` rails. The shielded pair gets a source bus above its drains too, and the resistor arrays nest their mirrored branches' nets between two body buses. A tap strip between the tiers of ``mirror_n_tail`` keeps its middle rows within the kit's latch-up distance. The symmetry check holds every pair neighbour by neighbour, in ``fdota``, ``fdota_g10`` and every primitive with matched ports.
+     - ``make check-symmetry`` in ``make test`` with ``tests/test_symmetry.py``, on commit c3259c7 every pair within 1.78 fF of its partner's neighbour; ``tests/test_cascode_mirror.py`` and ``tests/test_res_ratio_array.py`` (partnered neighbours of every stack); the coupling table of ``doc/primitives.rst`` (Cascode mirror)
    * - F5
      - ``fdota`` covered 86,063 um2, with its instances on 25 % of it and its drawn devices on 8.5 %.
      - moderate
      - A floorplan of bands with stacked columns, the tail mirror in two rows and upside down over the degeneration resistor, Rz split beside the CMFB load, ``cap_cc`` as two rows of eight on top, and margins of 3.2 and 6.4 um. ``fdota.area_um2`` is held at no more than 45,000 um2 as a goal.
      - the goal in ``signoff/fdota.toml``, met with 42,912 um2 in ``signoff run signoff/fdota.toml`` on commit c3d3fbc and in ``.ci/run`` on commit 1097ac7; ``tests/test_fdota_layout.py`` (area under the goal)
+   * - F6
+     - A device body instanced in ``fdota`` outside every primitive passed the layout check, which read only the shapes drawn in the block's own cell.
+     - moderate
+     - The layout check walks the block's whole hierarchy and fails a diff, tap, poly, polyres or capm shape in any subcell that the pin list does not place, with the subcell's name and place, an n-tap band in the block's n-well aside.
+     - ``make check-layout`` in ``make test``; ``tests/test_block_hierarchy_check.py`` (bodies planted at the top level and one and two cells down, an extra copy of a listed cell, a moved instance, a missing and a garbled GDS)
