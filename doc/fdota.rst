@@ -377,7 +377,7 @@ The first net of each differential pair is routed left of the axis, and the seco
      - 0
      - 4
 
-The gap between the input band and the NMOS mirror, the only gap between two bands of p-tap cells, holds a band of n-tap 0.6 um wide in its own n-well and tied to ``vdd``, across the width of the cell. A met1 spine at either edge ties it to the lowest ``vdd`` strap. The band exists for the extraction. Magic's resistance extraction joins two runs of p-tap that face each other across open substrate contact by contact, each link at one licon's resistance (585 ohm) whatever the distance up to about 20 um, so without such bands the rings and NMOS bodies of the first drawing became one sheet on ``vss``, whose reduction by ``signoff`` left 45,680 pieces among 944 nodes. With the bands that drawing held 8,365 pieces (commit a2d8ada), and pm_diff moved by 0.01 deg. The input band packs its cells in stacks side by side, so n-well fences on ``vdd`` of the same build part every two neighbours inside it, one upright between each two columns up to the band above and one across each stack between its cells. The present ``fdota`` holds 8,417 pieces, against 11,158 without the fences (Extraction). ``tests/test_fdota_layout.py`` holds every gap between two bands of p-tap cells and every gap between neighbours in the input band closed by n-well.
+Every gap beside a band that holds a p-tap cell holds a band of n-tap 0.6 um wide in its own n-well and tied to ``vdd``, across the width of the cell, which in the present floorplan is every gap. A met1 spine at either edge ties the bands to the lowest ``vdd`` strap. The bands exist for the extraction. Magic's resistance extraction joins two runs of p-tap that face each other across open substrate contact by contact, each link at one licon's resistance (585 ohm) whatever the distance up to about 20 um, so without such bands the rings and NMOS bodies of the first drawing became one sheet on ``vss``, whose reduction by ``signoff`` left 45,680 pieces among 944 nodes. With the bands between the two bands of p-tap cells that drawing held 8,365 pieces (commit a2d8ada), and pm_diff moved by 0.01 deg. Inside a band that holds a p-tap cell, n-well fences on ``vdd`` of the same build part every two neighbours, one upright between each two columns from the band below to the band above and one across each stack between its cells. The input band and the band of ``res_rz`` have such fences. ``tests/test_fdota_layout.py`` holds every gap beside a band of p-tap cells and every gap between neighbours in those two bands closed by n-well.
 
 Input coupling
 ~~~~~~~~~~~~~~
@@ -463,7 +463,9 @@ The wires of each pair are exact mirror images about the axis, on the same layer
 Extraction
 ~~~~~~~~~~
 
-``signoff/fdota.toml`` lists the layouts of ``fdota`` and ``fdota_g10`` with "rc" parasitics and ``fdota_rnet`` with "c". The open-loop and both loop benches use the extracted ``fdota`` with the extracted ``fdota_rnet``, and every other bench the extracted ``fdota_g10``, which is flat, so the array's wires carry resistance there too. The extracted ``fdota`` holds 8,417 resistor pieces, 4,868 of them on ``vss`` and 2,146 on ``vdd``, and ``fdota_g10`` 9,122 (``signoff extract signoff/fdota.toml fdota fdota_g10`` on commit c3d3fbc). Without the fences between the cells of the input band (Layout) the same floorplan gave 11,158 and 16,481 (commit 4088684), and the first floorplan with its bands 8,365 and 10,755. On the layout of commit 8bc6c80, ngspice's default sparse solver took 7 min 56 s for the three benches at tt, with klu they took 38 s, and both printed the same figures to every digit (69.87 dB, 80.353 deg and 86.526 deg), so the three decks select klu. On the schematic at every corner klu gives the figures of the table in Specification on the schematic to every digit shown.
+``signoff/fdota.toml`` lists the layouts of ``fdota`` and ``fdota_g10`` with "rc" parasitics and ``fdota_rnet`` with "c". The open-loop and both loop benches use the extracted ``fdota`` with the extracted ``fdota_rnet``, and every other bench the extracted ``fdota_g10``, which is flat, so the array's wires carry resistance there too. The extracted ``fdota`` holds 7,940 resistor pieces, 4,600 of them on ``vss`` and 1,937 on ``vdd``, and ``fdota_g10`` 8,259 (``signoff extract signoff/fdota.toml fdota fdota_g10``). With bands only between the two bands of p-tap cells and fences only in the input band (commit 54a00a3) the same floorplan gave 8,417 and 9,122, of which 4,868 and 2,146 on the supplies of ``fdota``. Without the fences between the cells of the input band (Layout) it gave 11,158 and 16,481 (commit 4088684), and the first floorplan with its bands 8,365 and 10,755. The pieces left lie almost all inside the cells' own rings, and each cell's own extraction holds as many (Supply pieces).
+
+On the layout of commit 8bc6c80, ngspice's default sparse solver took 7 min 56 s for the three benches at tt, with klu they took 38 s, and both printed the same figures to every digit (69.87 dB, 80.353 deg and 86.526 deg), so the three decks select klu. On the schematic at every corner klu gives the figures of the table in Specification on the schematic to every digit shown.
 
 The table gives the extracted capacitance of the nets of the pairs and of every net that the benches hint, from ``signoff extract signoff/fdota.toml fdota`` and ``python -m guidra.checks.capacitance fdota --nets ...`` on commit c3d3fbc. The primitives' own figure is the sum over the net's pins of each instance's own extraction (``signoff extract signoff/primitives.toml``), and the difference is the part the top level adds, its wires and the coupling between instances.
 
@@ -656,6 +658,15 @@ The table below gives the gain and loop rows on the schematic, with only ``fdota
 The DC gain moves by at most 0.04 dB and the common-mode margin rises by 0.25 to 0.40 deg. The differential margin falls by 1.60 to 2.23 deg in all. Of that, 1.52 to 2.10 deg is ``fdota_rnet``'s own capacitance, which the first column against the second shows alone, and the extracted ``fdota`` takes 0.07 to 0.16 deg more (0.10 deg at tt, against at most 1 deg). The array's own extraction puts 40.7 and 44.0 fF on its summing nodes, which sit at 45.5 kohm (``python -m guidra.checks.capacitance fdota_rnet`` on commit c3d3fbc). The first floorplan lost 3.3 to 4.7 deg, which this section then charged to ``fdota``'s layout. 1.8 deg of that, as here, was the array's, and most of the rest came from its inputs, which ran beside ``outp`` and ``t1a`` for some 250 um (Input coupling). That layout gave 78.59 deg at tt, and a copy of its extracted netlist with only the inputs' four couplings to ``outp`` and ``t1a`` moved to ``vss`` gave 80.05 deg (Design review of the plan, fourth round, F1). The cause of the loss that was open as ``open:pm_diff_rail_order`` is therefore the inputs' coupling and the array, not the tail mirror's rail order.
 
 The fault ``quarter_comp_cap`` is caught at every corner on the extracted ``fdota``, with 48.40 to 58.96 deg against at least 60 and the loop crossing over at 0.83 to 1.48 MHz (the fault's run in ``signoff run`` on commit c3d3fbc). Its layout has a narrower ``cap_cc``, so the block is 151.3 um wide. The first version of this floorplan placed supply taps where that narrower block's ``vdd`` straps had already ended, which shorted ``vdd`` to ``vss`` in the fault's layout only, so the taps now stay inside their strap (commit c3d3fbc). ``drop_pair_finger`` leaves the first A finger of the input pair out of its layout only, and ``signoff run`` catches it in lvs: ``xpair_in/xma_r0_c1 is nfet_01v8_lvt W=32 L=2 in the schematic and W=24 L=2 in the layout``.
+
+Supply pieces
+~~~~~~~~~~~~~
+
+Most resistor pieces of the extracted ``fdota`` lie on ``vss`` and ``vdd`` inside the rings of the cells, and each cell's own extraction (``signoff extract signoff/primitives.toml``, with "rc" for the arrays) holds about as many. The cells of ``fdota`` hold 2,175 pieces on the nets that ``fdota`` joins to ``vss`` in the MOS cells, 899 in ``cap_cc`` and 582 in the resistor arrays, against 4,600 on ``vss`` in ``fdota``, and 2,348 on the nets joined to ``vdd``, against 1,937. ``mirror_n_tail`` alone holds 957 pieces on its ring among 91 nodes.
+
+Magic takes the substrate inside a p-tap ring for one tile. It reduces the tile to a chain along its long side with a node at every tap contact of both long sides of the ring, each tied to its contact at one licon's resistance (585 ohm), and it ties the body of every device to the nearest node of the chain (5.7 ohm for a body 6.7 um from the ring in ``pair_nlvt_cm``). With the tap, li and met1 of the ring beside it the chain is a ladder on which every body, every source on the supply and every terminal of a dummy is a node that ``signoff`` must keep. Its reduction therefore leaves every two such nodes of a ring joined, through pieces that grow with their distance along the ladder, and those far apart are over 1 Mohm. A cell with more devices on the supply in one ring holds more pieces, and no drawing of the ring that keeps its contacts and its dummies changes this.
+
+The time of a run is set by the supply nodes rather than by the pieces. The loop_diff deck at tt of CI on commit 54a00a3, run three times one after the other on one core with ``ngspice -b``, took 7.4 to 8.5 s, and 7.8 to 8.5 s with the present ``fdota`` in its place. Without its 1,272 supply pieces over 1 Mohm, or without the 3,907 over 10 kohm, it took 6.4 to 9.2 s in two further runs each, within the spread of the unchanged deck in the same runs (7.0 to 8.9 s), and printed the same pm_diff. With every piece of each supply merged into one node it took 4.1 to 5.0 s, and pm_diff moved by 0.011 deg.
 
 Rows of fdota_g10 after extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -134,9 +134,9 @@ def test_build_is_repeatable(drawn, tmp_path):
     assert again.pins == drawn.pins
 
 
-def test_rows_of_ptap_cells_are_parted_by_an_nwell_band(drawn):
+def test_rows_beside_ptap_cells_are_parted_by_an_nwell_band(drawn):
     gaps = fdota_layout.guarded_gaps(drawn.placed)
-    assert gaps == [0]
+    assert gaps == [0, 1, 2, 3, 4]
     layout = drawn.layout
     top = layout.cell("fdota")
     wells = db.Region(top.shapes(layout.find_layer(*LAYERS["nwell"])))
@@ -168,11 +168,12 @@ def test_edge_ports_are_labelled_at_the_lower_edge(drawn):
     assert max(ys.values()) < min(item.box.bottom for item in drawn.placed.values())
 
 
-def test_cells_of_the_input_band_are_fenced_apart(drawn):
+@pytest.mark.parametrize("band", [0, 3])
+def test_cells_of_a_band_with_ptap_cells_are_fenced_apart(drawn, band):
     layout = drawn.layout
     top = layout.cell("fdota")
     wells = db.Region(top.shapes(layout.find_layer(*LAYERS["nwell"])))
-    left, centre, right = fdota_layout.ROWS[0]
+    left, centre, right = fdota_layout.ROWS[band]
     columns = [fdota_layout.column_names(column) for column in (*reversed(left), centre, *right)]
     boxes = [[drawn.placed[name].box for name in names] for names in columns]
 

@@ -51,10 +51,10 @@ VIA4 = 0.8
 VIA4_PAD_M4 = 2.0
 TAP_STEP = 6
 
-# Magic's resistance extraction takes the open substrate between two rows of p-tap rings for one sheet,
-# which joins the rings and bodies of every row into one dense mesh on vss. An n-well band on vdd across
-# each such gap parts the substrate there, and a met1 spine at either edge ties the bands to the lowest
-# vdd strap.
+# Magic's resistance extraction takes the open substrate beside a p-tap ring for one sheet with every
+# p-tap that it reaches, which joins the rings and bodies of several cells into one dense mesh on vss. An
+# n-well band on vdd across every gap beside a band of p-tap cells parts the substrate there, and a met1
+# spine at either edge ties the bands to the lowest vdd strap.
 BAND_WIDTH = 0.6
 BAND_INSET = 0.5
 SPINE_WIDTH = 1.0
@@ -571,9 +571,9 @@ def route_block(out: Path, module) -> Drawn:
 
 
 def guarded_gaps(placed: dict) -> list[int]:
-    """Gaps between two rows whose every cell sits in a p-tap ring."""
+    """Gaps between two bands of which either holds a p-tap cell."""
     kinds = [{placed[name].pins["ring"] for name in band_names(band)} for band in ROWS]
-    return [index for index in range(len(ROWS) - 1) if kinds[index] == kinds[index + 1] == {"ptap"}]
+    return [index for index in range(len(ROWS) - 1) if "ptap" in kinds[index] | kinds[index + 1]]
 
 
 def guard_bands(top: db.Cell, grid: Grid, placed: dict, area: db.DBox, taps: list) -> None:
@@ -588,7 +588,7 @@ def guard_bands(top: db.Cell, grid: Grid, placed: dict, area: db.DBox, taps: lis
     vdd = grid.net("vdd")
     half = SPINE_WIDTH / 2
     for x, y in (taps[0], taps[-1]):
-        draw.rect(top, "met1", x - half, min(ys) - BAND_WIDTH / 2, x + half, y + half)
+        draw.rect(top, "met1", x - half, min(ys + [y]) - BAND_WIDTH / 2, x + half, max(ys + [y]) + BAND_WIDTH / 2)
         draw.via1(top, x, y)
         draw.via2(top, x, y)
         draw.square(top, "met3", x, y, route.PAD)
@@ -604,21 +604,24 @@ def guard_bands(top: db.Cell, grid: Grid, placed: dict, area: db.DBox, taps: lis
 
 
 def guard_fences(top: db.Cell, placed: dict) -> None:
-    """n-well fences on vdd between the cells of a band of p-tap cells, upright between its columns
-    and across each stack between its cells, each joined to the band above the band of cells."""
-    guarded = set(guarded_gaps(placed))
+    """n-well fences on vdd between the columns of every band that holds a p-tap cell, upright from the
+    band below (or the cells' foot) to the band above (or their head), and across each stack between its
+    cells."""
     for index, (left, centre, right) in enumerate(ROWS):
-        if index not in guarded:
+        if "ptap" not in {placed[name].pins["ring"] for name in band_names(ROWS[index])}:
             continue
         columns = [column_names(column) for column in (*reversed(left), centre, *right)]
         spans = [(min(placed[name].box.left for name in names), max(placed[name].box.right for name in names))
                  for names in columns]
-        low = min(placed[name].box.bottom for names in columns for name in names)
-        high = strap_y(placed, index)
+        boxes = [placed[name].box for names in columns for name in names]
+        last = len(ROWS) - 1
+        low = strap_y(placed, index - 1) if index else min(box.bottom for box in boxes)
+        high = strap_y(placed, index) if index < last else max(box.top for box in boxes)
         fences = [draw.snap((a[1] + b[0]) / 2) for a, b in zip(spans, spans[1:])]
 
         # across each stack, from the fence on its left to the one on its right
-        crossings = {x: [high] for x in fences}
+        ends = [y for y, banded in ((low, index > 0), (high, index < last)) if banded]
+        crossings = {x: list(ends) for x in fences}
         for position, names in enumerate(columns):
             x0 = fences[position - 1] if position > 0 else spans[position][0]
             x1 = fences[position] if position < len(fences) else spans[position][1]
