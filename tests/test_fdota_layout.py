@@ -195,3 +195,17 @@ def test_cells_of_a_band_with_ptap_cells_are_fenced_apart(drawn, band):
         cells = sorted(column, key=lambda box: box.bottom)
         for below, above in zip(cells, cells[1:]):
             assert parted(max(below.left, above.left), below.top, min(below.right, above.right), above.bottom, False)
+
+
+def test_vdd_spines_run_clear_of_every_cell(drawn):
+    layout = drawn.layout
+    top = layout.cell("fdota")
+    met1 = db.Region(top.shapes(layout.find_layer(*LAYERS["met1"])))
+    spines = [polygon.bbox().to_dtype(layout.dbu) for polygon in met1.each()
+              if polygon.bbox().width() == round(fdota_layout.SPINE_WIDTH * 1000) and polygon.bbox().height() > 50000]
+    assert len(spines) == 2
+    # outside every cell, where a narrower block (as in the fault quarter_comp_cap) keeps them too
+    boxes = [item.box for item in drawn.placed.values()]
+    left, right = sorted(spines, key=lambda box: box.left)
+    assert left.right < min(box.left for box in boxes)
+    assert right.left > max(box.right for box in boxes)

@@ -577,18 +577,27 @@ def guarded_gaps(placed: dict) -> list[int]:
 
 
 def guard_bands(top: db.Cell, grid: Grid, placed: dict, area: db.DBox, taps: list) -> None:
-    """Draw the n-well bands and their spines, each spine up to the outermost tap of a vdd strap."""
+    """Draw the n-well bands and their spines, each spine joined to the outermost tap of a vdd strap."""
     ys = [strap_y(placed, gap) for gap in guarded_gaps(placed)]
     if not ys:
         return
     for y in ys:
         draw_band(top, "ntap", area.left + BAND_INSET, area.right - BAND_INSET, y, BAND_WIDTH)
 
-    # via stacks up to the strap's met4 pad, their grid nodes held for vdd before any routing
+    # spines at the cell's edges, clear of every cell whatever the taps' places, each with a jog along the
+    # strap's gap to a via stack up to the strap's met4 pad, whose grid nodes are held for vdd before any
+    # routing
     vdd = grid.net("vdd")
     half = SPINE_WIDTH / 2
-    for x, y in (taps[0], taps[-1]):
-        draw.rect(top, "met1", x - half, min(ys + [y]) - BAND_WIDTH / 2, x + half, max(ys + [y]) + BAND_WIDTH / 2)
+    edges = (area.left + BAND_INSET + half, area.right - BAND_INSET - half)
+    for (x, y), edge in zip((taps[0], taps[-1]), edges):
+        spine = db.DBox(edge - half, min(ys + [y]) - BAND_WIDTH / 2, edge + half, max(ys + [y]) + BAND_WIDTH / 2)
+        jog = db.DBox(min(edge, x) - half, y - half, max(edge, x) + half, y + half)
+        crossed = [name for name, item in placed.items() if item.box.overlaps(spine) or item.box.overlaps(jog)]
+        if crossed:
+            raise RouteError(f"the vdd spine at x = {edge} crosses {', '.join(crossed)}")
+        for box in (spine, jog):
+            draw.rect(top, "met1", box.left, box.bottom, box.right, box.top)
         draw.via1(top, x, y)
         draw.via2(top, x, y)
         draw.square(top, "met3", x, y, route.PAD)
