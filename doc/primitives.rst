@@ -26,6 +26,8 @@ Guard ring
 
 The implant extends 0.125 um beyond the tap on both edges, and the n-well 0.18 um beyond the outer edge. The single port ``b`` is labelled on the ring's met1.
 
+Where a side of the inner box is under 0.63 um, the hole in the implant would be narrower than the kit's implant spacing of 0.38 um (psdm.1, nsdm.1), so the implant is drawn over the whole inner box.
+
 Common-centroid pair
 --------------------
 
@@ -74,6 +76,8 @@ A shielded pair (``shield``) draws a rail on the ring's net between each gate ra
      - process kit under ``PDK_ROOT``
 
 An NMOS pair sits in a ``ptap`` ring and a PMOS pair in an ``ntap`` ring inside one n-well.
+
+Where the ring alone leaves some diffusion beyond the kit's latch-up distance from a tap contact (LU.2, LU.3), as tall fingers in a wide row do, the pair is drawn with a tap fence of the ring's kind between every two columns, 0.42 um wide and 0.3 um from the diffusion on either side, joined to the ring in li, met1 and implant, with its tap 0.3 um short of the ring's tap. A diffusion counts as reached within 14.0 um of a ring contact in x and y (Magic's p-tap reach is 14.075 um), so a pair of 8 fingers of L = 1 um is fenced from W = 22.5 um, while Magic passes it without fences up to 24 um.
 
 .. list-table:: Ports of a pair
    :header-rows: 1
@@ -342,7 +346,7 @@ Resistor ratio array
      - ``0p35``, ``0p69``, ``1p41``, ``2p85``, ``5p73``
      - kit width variant of every unit
    * - l
-     - um, at least 0.5
+     - um, at least 0.51
      - unit length
    * - branches
      - tuple of ``ResBranch(name, units, joined, a, b)``
@@ -361,6 +365,8 @@ Resistor ratio array
      - dummies at each end, name of the ring's port, ring width, kit
 
 The ring is a p-tap ring on ``body``, which is also the third terminal of every unit. No metal of the array's own wiring crosses a unit's body. A port net whose tracks all lie above the row gets its met3 rail above it, with the pin at the rail's top, and one whose tracks all lie below gets its rail below, with the pin at the rail's bottom. A net with tracks on both sides (``inp`` and ``inn`` in ``fdota_rnet``) crosses the row on a met3 rail 0.8 um beyond the end dummy, the first such net at the left end and the next at the right, and its met2 tracks are run out to that rail. The dummies' ties to the ring start at the ends of their bodies.
+
+Units under 0.51 um are refused (P+poly.1a), because Magic reads 0.08 um at either end of the kit's unit as contact head and the body left between the heads must be 0.35 um long. At 0.5 um every width fails the rule, and the kit's generator draws 0.505 um as 0.51 um.
 
 The tracks on each side of the row are stacked outward in the order the columns first reach them. In an array with ``mirrored`` pairs, the nets of the pairs (both ends of each branch and each series join, as ``inp`` with ``inn``) nest between two tracks on ``body`` instead, the pair with the most straps innermost, so each net of a pair has the partner of the other's neighbour beside it and neither the row nor the ring lies beside one of them alone. The ``body`` tracks run on over the end dummies and are strapped to their terminals. ``fdota_rnet`` pairs ``r1p`` with ``r1n`` and ``r2p`` with ``r2n``, and ``res_cmdeg`` ``p`` with ``n``. Before the pairs were nested (commit 54a00a3) ``vip`` of ``fdota_rnet`` lay beside ``inn`` with 5.25 fF and ``vin`` beside a join of ``r2p``, and ``outp`` and ``outn`` differed by 3.0 fF to ``vss``. On commit 5a896f8 ``vip`` couples 0.27 fF to ``inn`` and ``vin`` 0.20 fF to ``inp``, and ``outn`` and ``outp`` 6.92 and 7.82 fF to ``vss``.
 
@@ -476,6 +482,8 @@ Device row
    * - ring_width, kit
      - 0.6, ``sky130A``
      - ring width, kit
+
+A row with a device out of the ring's latch-up reach is drawn with a tap fence between every two columns, as the pair is, and its diffusions then stand 1.02 um apart.
 
 A net named in ``inner`` is no port. It joins devices inside the row, as the nodes of a series stack do, and keeps its buses. It is given an unlabelled rail only where it is both a gate and a source or drain. Net names follow the rule of cell names, and ``b``, the names that Hdl21 keeps for itself and the generator's instance names (``m_NAME_cN``) are refused. A device with its drain and source on one net is refused too.
 

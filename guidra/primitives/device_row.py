@@ -182,10 +182,17 @@ def schematic(params: DeviceRow) -> h.Module:
 
 
 def layout(params: DeviceRow, devices: Path) -> tuple[db.Layout, dict]:
+    sizes = sorted({(unit.w, unit.l) for unit, _ in params.columns()})
+    bodies = magic.generate_mos_bodies([(params.mos, w, l, "top") for w, l in sizes], devices)
+    return draw_row(params, bodies)
+
+
+def draw_row(params: DeviceRow, bodies: dict, fenced: bool = False) -> tuple[db.Layout, dict]:
+    """Draw the row, and draw it again with a tap fence between every two columns where the ring leaves a
+    device out of latch-up reach."""
     mos = params.mos
     columns = params.columns()
     sizes = sorted({(unit.w, unit.l) for unit, _ in columns})
-    bodies = magic.generate_mos_bodies([(mos, w, l, "top") for w, l in sizes], devices)
 
     ly = draw.new_layout()
     top = ly.create_cell(params.name)
@@ -195,13 +202,17 @@ def layout(params: DeviceRow, devices: Path) -> tuple[db.Layout, dict]:
         units[(w, l)] = rows.body(draw.import_cell(ly, bodies[name], name))
 
     # diffusions one gap apart, whatever their length
+    gap = rows.FENCE_GAP if fenced else rows.UNIT_GAP
     xs = []
+    gaps = []
     edge = 0.0
     for unit, _ in columns:
         body = units[(unit.w, unit.l)]
         x = draw.snap(edge - body.diff.left)
+        if xs:
+            gaps.append((edge - gap, x + body.diff.left))
         xs.append(x)
-        edge = x + body.diff.right + rows.UNIT_GAP
+        edge = x + body.diff.right + gap
 
     # source and drain buses below the row, nearest first, and gate buses above it
     lower, upper = [], []
@@ -233,6 +244,8 @@ def layout(params: DeviceRow, devices: Path) -> tuple[db.Layout, dict]:
         rows.gate_strap(top, body, x, device_y, upper_y[unit.g])
         upper_reach[unit.g].append(x + body.gate.center().x)
     for name in sorted({name for body in units.values() for name in body.covers}):
+        if fenced and name in rows.SD_IMPLANTS:
+            continue
         spread = None
         for (unit, _), x in zip(columns, xs):
             cover = units[(unit.w, unit.l)].covers.get(name)
@@ -256,7 +269,11 @@ def layout(params: DeviceRow, devices: Path) -> tuple[db.Layout, dict]:
             if net in rail_boxes:
                 x0, x1 = min(x0, rail_boxes[net].left), max(x1, rail_boxes[net].right)
             rows.bus(top, level[net], draw.snap(x0), draw.snap(x1))
-    _, ring_pin = rows.ring_around(top, params.ring_kind, params.ring_width, blankets, RING_PORT)
+    ring, ring_pin = rows.ring_around(top, params.ring_kind, params.ring_width, blankets, RING_PORT)
+    if not fenced and rows.out_of_reach(top, ring):
+        return draw_row(params, bodies, True)
+    if fenced:
+        rows.fences(top, ring, gaps)
 
     # branch offsets are in um, because the devices have no common pitch
     centres = [x for (_, dummy), x in zip(columns, xs) if not dummy]

@@ -122,12 +122,18 @@ def layout(params: DiffPair, devices: Path) -> tuple[db.Layout, dict]:
     mos = params.mos
     name = magic.body_name(mos, params.w, params.l)
     bodies = magic.generate_mos_bodies([(mos, params.w, params.l, "top")], devices)
+    return draw_pair(params, bodies[name], name)
 
+
+def draw_pair(params: DiffPair, body: Path, name: str, fenced: bool = False) -> tuple[db.Layout, dict]:
+    """Draw the pair, and draw it again with a tap fence between every two columns where the ring leaves a
+    finger out of latch-up reach."""
     ly = draw.new_layout()
     top = ly.create_cell(params.name)
-    unit = rows.body(draw.import_cell(ly, bodies[name], name))
+    unit = rows.body(draw.import_cell(ly, body, name))
 
-    pitch = draw.snap(unit.diff.width() + rows.UNIT_GAP)
+    gap = rows.FENCE_GAP if fenced else rows.UNIT_GAP
+    pitch = draw.snap(unit.diff.width() + gap)
     patterns = params.row_patterns()
     columns = len(patterns[0])
     active = [c for c, k in enumerate(patterns[0]) if k != "D"]
@@ -163,12 +169,17 @@ def layout(params: DiffPair, devices: Path) -> tuple[db.Layout, dict]:
             rows.strap(top, unit.left, x, device_y, level[params.source_of(kind)])
             rows.strap(top, unit.right, x, device_y, level["d" + side])
             rows.gate_strap(top, unit, x, device_y, level["g" + side])
-        rows.covers(top, unit, 0.0, (columns - 1) * pitch, device_y)
+        rows.covers(top, unit, 0.0, (columns - 1) * pitch, device_y, fenced)
         y = draw.snap(level["gb"] + rows.BUS_WIDTH / 2 + 0.4)
 
     # each side's rail is the mirror image of the other's about the cell's centre
     rail_boxes = rows.rails(top, buses, params.rail_order, bus_x0, bus_x1)
     ring, ring_pin = rows.ring_around(top, params.ring_kind, params.ring_width, blankets)
+    if not fenced and rows.out_of_reach(top, ring):
+        return draw_pair(params, body, name, True)
+    if fenced:
+        rows.fences(top, ring, [(column * pitch + unit.diff.right, (column + 1) * pitch + unit.diff.left)
+                                for column in range(columns - 1)])
     shields = rail_boxes.pop(SHIELD, [])
     for rail in shields:
         rows.tie_to_ring(top, rail, ring)

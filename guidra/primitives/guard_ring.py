@@ -10,6 +10,10 @@ NWELL_ENCLOSURE = 0.18
 MIN_WIDTH = 0.41
 MAX_WIDTH = 2.0
 MIN_INNER = 0.5
+# the kit's spacing of two pieces of one implant (nsdm.1, psdm.1)
+IMPLANT_SPACE = 0.38
+# a tap across the ring stops this short of the ring's tap, so the ring stays one closed band
+TIE_GAP = 0.3
 # sides and coordinates of a lone ring's inner box, which keep it under MAX_CELL_AREA_UM2
 INNER_MAX = 400.0
 KINDS = ("ptap", "ntap")
@@ -82,14 +86,42 @@ class GuardRing:
             centres += [(x, y) for y in draw.spread(y0 - half + pitch, y1 + half - pitch, size, space)]
         return centres
 
+    @property
+    def implant(self) -> str:
+        return "psdm" if self.kind == "ptap" else "nsdm"
+
+    def draw_tie(self, cell: db.Cell, middle: float, upright: bool, width: float) -> None:
+        """A tap of the ring's kind across its inner box, centred on middle, joined to the ring in li, met1
+        and implant."""
+        x0, y0, x1, y1 = self.inner
+        half = width / 2
+        band = self.width / 2
+        if upright:
+            tap = db.DBox(middle - half, y0 + TIE_GAP, middle + half, y1 - TIE_GAP)
+            joint = (middle - half, y0 - band, middle + half, y1 + band)
+            cover = (middle - half - IMPLANT_ENCLOSURE, y0, middle + half + IMPLANT_ENCLOSURE, y1)
+        else:
+            tap = db.DBox(x0 + TIE_GAP, middle - half, x1 - TIE_GAP, middle + half)
+            joint = (x0 - band, middle - half, x1 + band, middle + half)
+            cover = (x0, middle - half - IMPLANT_ENCLOSURE, x1, middle + half + IMPLANT_ENCLOSURE)
+        draw_strip(cell, self.kind, tap, upright)
+        for name in ("li", "met1"):
+            draw.rect(cell, name, *joint)
+        draw.rect(cell, self.implant, *cover)
+
     def draw(self, cell: db.Cell, port: str | None = "b") -> db.DBox | None:
         """Draw the ring and return the box of its port label."""
-        implant = "psdm" if self.kind == "ptap" else "nsdm"
         for side in self.sides():
             for name in ("tap", "li", "met1"):
                 draw.rect(cell, name, *side)
         for side in self.sides(IMPLANT_ENCLOSURE):
-            draw.rect(cell, implant, *side)
+            draw.rect(cell, self.implant, *side)
+
+        # an implant hole narrower than the implant spacing is filled
+        x0, y0, x1, y1 = self.inner
+        if round(min(x1 - x0, y1 - y0) - 2 * IMPLANT_ENCLOSURE, 6) < IMPLANT_SPACE:
+            draw.rect(cell, self.implant, x0, y0, x1, y1)
+
         for x, y in self.contact_centres(draw.LICON, draw.LICON_SPACE):
             draw.square(cell, "licon", x, y, draw.LICON)
         for x, y in self.contact_centres(draw.MCON, draw.MCON_SPACE):

@@ -19,7 +19,10 @@ WIDTHS = {
     "2p85": (2.85, sky130.primitives.PM_PREC_2p85),
     "5p73": (5.73, sky130.primitives.PM_PREC_5p73),
 }
-LMIN = 0.5
+# Magic reads 0.08 um at either end of the kit's body as contact head, and what is left must be 0.35 um
+# long (P+poly.1a)
+LMIN = 0.51
+BODY_MIN = 0.35
 LMAX = 200.0
 BRANCHES_MAX = 8
 # units of all branches together, the columns of the row
@@ -80,7 +83,12 @@ class ResRatioArray:
         cell = check_cell_name(self.name)
         check_kit(self.kit, cell)
         check_choice(cell, "width", self.width, tuple(WIDTHS), "res_xhigh_po width")
-        check_number(cell, "l", self.l, *self.limits()["l"], unit=" um", label="unit L =", kit_low=True)
+        check_number(cell, "l", self.l, label="unit L =")
+        if self.l < LMIN:
+            raise ParameterError(cell, "l", self.l, f"a number from {LMIN} to {LMAX} um",
+                                 f"P+poly.1a: unit L = {self.l} um is under {LMIN} um, which leaves the body "
+                                 f"between the kit's contact heads shorter than {BODY_MIN} um")
+        check_number(cell, "l", self.l, *self.limits()["l"], unit=" um", label="unit L =")
         rows.check_net(cell, "body", self.body, "body net", GENERATED)
 
         # branches

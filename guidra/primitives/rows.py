@@ -17,6 +17,14 @@ RAIL_PITCH = 0.8
 GATE_STRAP = 0.3
 MARGIN = 0.6
 DUMMIES_MAX = 4
+# a tap fence between two columns, and its clearance to the diffusion on either side
+FENCE_WIDTH = 0.42
+FENCE_CLEAR = 0.3
+FENCE_GAP = FENCE_WIDTH + 2 * FENCE_CLEAR
+# Magic flags diffusion beyond 14.075 um of a p-tap contact or 14.915 um of an n-tap contact (LU.2,
+# LU.3). The shorter reach is taken for both, with a small margin.
+LATCHUP_REACH = 14.0
+SD_IMPLANTS = ("nsdm", "psdm")
 
 # hdl21 keeps these as attributes of every module, so a net of that name would overwrite one
 RESERVED_NETS = frozenset(name for name in dir(h.Module(name="probe")) if not name.startswith("_"))
@@ -123,10 +131,31 @@ def dummy(top: db.Cell, unit: Body, x: float, y: float) -> db.DBox:
     return box
 
 
-def covers(top: db.Cell, unit: Body, x0: float, x1: float, y: float) -> None:
-    """Spread the unit's implants and wells over a row from unit centre x0 to x1."""
+def covers(top: db.Cell, unit: Body, x0: float, x1: float, y: float, fenced: bool = False) -> None:
+    """Spread the unit's implants and wells over a row from unit centre x0 to x1. Between fences the
+    source and drain implant stays each unit's own, because the fences carry the other one."""
     for name, cover in unit.covers.items():
+        if fenced and name in SD_IMPLANTS:
+            continue
         draw.rect(top, name, x0 + cover.left, y + cover.bottom, x1 + cover.right, y + cover.top)
+
+
+def out_of_reach(top: db.Cell, ring: GuardRing) -> bool:
+    """Whether any diffusion lies beyond the latch-up reach of the ring's tap contacts."""
+    layout = top.layout()
+    half = draw.LICON / 2
+    contacts = db.Region()
+    for x, y in ring.contact_centres(draw.LICON, draw.LICON_SPACE):
+        contacts.insert(db.DBox(x - half, y - half, x + half, y + half).to_itype(layout.dbu))
+    reach = contacts.sized(round(LATCHUP_REACH / layout.dbu))
+    diff = db.Region(top.begin_shapes_rec(draw.layer(layout, "diff")))
+    return not (diff - reach).is_empty()
+
+
+def fences(top: db.Cell, ring: GuardRing, gaps: list) -> None:
+    """An upright tap of the ring's kind in the middle of each gap (x0, x1) between two columns."""
+    for x0, x1 in gaps:
+        ring.draw_tie(top, draw.snap((x0 + x1) / 2), True, FENCE_WIDTH)
 
 
 def rails(top: db.Cell, buses: dict, nets: list, x0: float, x1: float) -> dict:
