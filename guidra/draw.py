@@ -5,10 +5,9 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .pdk import LAYERS, LABEL_DATATYPE, PIN_DATATYPE
+from .pdk import GRID, LAYERS, LABEL_DATATYPE, PIN_DATATYPE
 
 DBU = 0.001
-GRID = 0.005
 
 # contact and via sizes, spacings and enclosures of the kit's periphery rules
 LICON = 0.17

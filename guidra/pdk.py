@@ -6,6 +6,10 @@ from pathlib import Path
 
 KIT = "sky130A"
 
+# every length and width lies on the kit's manufacturing grid
+GRID = 0.005
+GRID_NM = 5
+
 # the upper bounds of every primitive keep one cell under this area (0.25 mm2)
 MAX_CELL_AREA_UM2 = 250_000.0
 
@@ -39,21 +43,32 @@ def check_name(cell, parameter: str, value, label: str | None = None, reserved=(
     return value
 
 
+def on_grid(value) -> bool:
+    """Whether a length in um lies on the grid, within what a decimal written as a float loses."""
+    return abs(value - round(value / GRID) * GRID) <= 1e-9
+
+
 def check_number(cell, parameter: str, value, low=None, high=None, integer: bool = False, unit: str = "",
-                 label: str | None = None, kit_low: bool = False, kit_high: bool = False):
-    """Type, finiteness and range of one number.
+                 label: str | None = None, kit_low: bool = False, kit_high: bool = False, grid: bool = False):
+    """Type, finiteness, grid and range of one number.
 
     An int field takes only int, and a float field int or float; bool is neither. The label is the
-    text before the value in the message, "W =" for example. Without bounds only the type is checked.
+    text before the value in the message, "W =" for example. Without bounds only the type and the grid
+    are checked.
     """
     label = label or f"{parameter} ="
     kind = "an int" if integer else "a number"
     allowed = kind if low is None else f"{kind} from {low} to {high}{unit}"
+    if grid:
+        allowed += f" on the {GRID_NM} nm grid"
     wanted = int if integer else (int, float)
     if isinstance(value, bool) or not isinstance(value, wanted):
         raise ParameterError(cell, parameter, value, allowed, f"{label} {value!r} is not {kind}")
     if not math.isfinite(value):
         raise ParameterError(cell, parameter, value, allowed, f"{label} {value!r} is not finite")
+    if grid and not on_grid(value):
+        raise ParameterError(cell, parameter, value, allowed,
+                             f"{label} {value}{unit} is off the {GRID_NM} nm grid")
     if low is None or low <= value <= high:
         return value
     if kit_low and kit_high:
@@ -63,6 +78,13 @@ def check_number(cell, parameter: str, value, low=None, high=None, integer: bool
     else:
         problem = f"is over the {'kit ' if kit_high else ''}maximum {high}{unit}"
     raise ParameterError(cell, parameter, value, allowed, f"{label} {value}{unit} {problem}")
+
+
+def check_length(cell, parameter: str, value, low=None, high=None, label: str | None = None,
+                 kit_low: bool = False, kit_high: bool = False):
+    """A length or width in um, which the layout draws as given, so it must lie on the grid."""
+    return check_number(cell, parameter, value, low, high, unit=" um", label=label, kit_low=kit_low,
+                        kit_high=kit_high, grid=True)
 
 
 def check_choice(cell, parameter: str, value, choices, label: str | None = None) -> str:

@@ -176,7 +176,9 @@ def options(params: dict) -> list[str]:
         (dict(w="two"), "w = 'two' is not a number; w takes a number"),
         (dict(w=""), "w = '' is not a number"),
         (dict(fingers="4.0"), "fingers = '4.0' is not an int"),
-        (dict(w="1000"), "W = 1000.0 um is over the maximum 50.0 um; w takes a number from 0.42 to 50.0 um"),
+        (dict(w="1000"), "W = 1000.0 um is over the maximum 50.0 um; w takes a number from 0.42 to 50.0 um on the "
+                         "5 nm grid"),
+        (dict(l="0.152"), "L = 0.152 um is off the 5 nm grid"),
         (dict(l="1e6"), "L = 1000000.0 um is over the maximum 20.0 um"),
         (dict(w="nan"), "W = nan is not finite"),
         (dict(l="nan"), "L = nan is not finite"),

@@ -7,7 +7,7 @@ import pytest
 
 from guidra.__main__ import build, main
 from guidra.instances import INSTANCES
-from guidra.pdk import MAX_CELL_AREA_UM2, MOS_L_MAX, MOS_W_MAX, ParameterError
+from guidra.pdk import MAX_CELL_AREA_UM2, MOS_L_MAX, MOS_W_MAX, ParameterError, on_grid
 from guidra.primitives import cascode_mirror, res_ratio_array, rows
 from guidra.primitives.cap_array import CORE_MAX, CapArray
 from guidra.primitives.cascode_mirror import CascodeMirror
@@ -224,7 +224,8 @@ def test_row_names_the_device_of_a_bad_field():
     error = refused(BASES["device_row"], device="pfet_01v8_lvt",
                     devices=(RowDevice("a", 1.0, math.nextafter(0.35, 0), d="x", g="g", s="s"),))
     assert (error.parameter, error.cell) == ("devices[0].l", "case_row")
-    assert "is under the kit minimum 0.35 um; devices[0].l takes a number from 0.35 to 20.0 um" in str(error)
+    assert ("is under the kit minimum 0.35 um; devices[0].l takes a number from 0.35 to 20.0 um on the 5 nm grid"
+            in str(error))
 
 
 # every numeric bound, from each primitive's own limits
@@ -315,6 +316,67 @@ def core_of(rows, columns):
 def test_tuple_bound_is_accepted_and_just_past_it_refused(base, good, bad, parameter):
     dataclasses.replace(BASES[base], **good)
     assert refused(BASES[base], **bad).parameter == parameter
+
+
+# every size in um on the kit's 5 nm grid: 1 nm off is refused, the grid point beside it is accepted
+@pytest.mark.parametrize(
+    "base, parameter, good, bad",
+    [
+        ("diff_pair", "w", 1.0, 1.001),
+        ("diff_pair", "l", 0.15, 0.152),
+        ("diff_pair", "ring_width", 0.6, 0.603),
+        ("cascode_mirror", "w", 1.0, 1.004),
+        ("cascode_mirror", "l", 1.0, 0.999),
+        ("cascode_mirror", "cascode_w", 1.0, 1.001),
+        ("cascode_mirror", "cascode_l", 0.5, 0.501),
+        ("cascode_mirror", "ring_width", 0.6, 0.601),
+        ("res_ratio_array", "l", 9.0, 9.001),
+        ("res_ratio_array", "ring_width", 0.6, 0.599),
+        ("cap_array", "w", 3.0, 3.001),
+        ("cap_array", "l", 3.0, 2.999),
+        ("pnp_array", "ring_width", 0.6, 0.601),
+        ("guard_ring", "width", 0.605, 0.603),
+        ("guard_ring", "inner", (0.0, 0.0, 4.0, 4.0), (0.0, 0.0, 4.001, 4.0)),
+        ("guard_ring", "inner", (-0.15, 0.0, 4.0, 4.0), (-0.151, 0.0, 4.0, 4.0)),
+        ("device_row", "ring_width", 0.6, 0.601),
+        ("row_device", "w", 1.0, 1.003),
+        ("row_device", "l", 0.5, 0.501),
+    ],
+)
+def test_size_off_the_grid_is_refused(base, parameter, good, bad):
+    assert getattr(dataclasses.replace(BASES[base], **{parameter: good}), parameter) == good
+    error = refused(BASES[base], **{parameter: bad})
+    offending = next(value for value in bad if not on_grid(value)) if isinstance(bad, tuple) else bad
+    assert (error.parameter, error.value) == (parameter, offending)
+    assert "off the 5 nm grid" in str(error)
+    assert error.allowed.endswith("on the 5 nm grid")
+
+
+def test_row_device_off_the_grid_is_named_in_the_row():
+    device = dataclasses.replace(BASES["row_device"])
+    object.__setattr__(device, "l", 0.152)
+    error = refused(BASES["device_row"], devices=(device,))
+    assert (error.parameter, error.cell) == ("devices[0].l", "case_row")
+    assert "L of device a = 0.152 um is off the 5 nm grid" in str(error)
+
+
+@pytest.mark.parametrize("base, parameter, value", [
+    ("diff_pair", "l", 0.1 + 0.05),
+    ("diff_pair", "w", 0.7 * 3),
+    ("res_ratio_array", "l", 142.5),
+    ("res_ratio_array", "l", 0.1 * 3 + 0.2),
+    ("guard_ring", "width", 0.41 + 0.195),
+])
+def test_grid_point_written_as_a_float_is_accepted(base, parameter, value):
+    assert getattr(dataclasses.replace(BASES[base], **{parameter: value}), parameter) == value
+
+
+def test_ring_inside_a_cell_is_held_to_the_grid():
+    with pytest.raises(ParameterError, match="off the 5 nm grid"):
+        GuardRing("ptap", (0, 0, 1.002, 1))
+    with pytest.raises(ParameterError, match="off the 5 nm grid"):
+        GuardRing("ptap", (0, 0, 1, 1), 0.412)
+    GuardRing("ptap", (0, 0, 1.005, 1), 0.415)
 
 
 def test_array_names_the_branch_of_a_bad_field():

@@ -6,7 +6,7 @@ import klayout.db as db
 import sky130_hdl21 as sky130
 
 from .. import draw, magic, views
-from ..pdk import KIT, ParameterError, check_cell_name, check_kit, check_number, check_tuple
+from ..pdk import KIT, ParameterError, check_cell_name, check_kit, check_length, check_tuple
 from . import rows
 from .guard_ring import MAX_WIDTH, MIN_WIDTH, check_ring_width
 
@@ -42,7 +42,7 @@ class CapArray:
         check_kit(self.kit, cell)
         limits = self.limits()
         for parameter, label in (("w", "unit W ="), ("l", "unit L =")):
-            check_number(cell, parameter, getattr(self, parameter), *limits[parameter], unit=" um", label=label,
+            check_length(cell, parameter, getattr(self, parameter), *limits[parameter], label=label,
                          kit_low=True, kit_high=True)
 
         # core

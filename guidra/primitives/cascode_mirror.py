@@ -6,7 +6,7 @@ import klayout.db as db
 import sky130_hdl21 as sky130
 
 from .. import draw, magic, views
-from ..pdk import KIT, ParameterError, check_cell_name, check_number, check_tuple, mos_device
+from ..pdk import KIT, ParameterError, check_cell_name, check_length, check_number, check_tuple, mos_device
 from . import rows
 from .diff_pair import PRIMITIVES
 from .guard_ring import IMPLANT_ENCLOSURE, check_ring_width, draw_strip
@@ -48,8 +48,7 @@ class CascodeMirror(rows.MatchedCell):
         limits = self.limits()
         for parameter, label in (("w", "unit W ="), ("l", "unit L ="),
                                  ("cascode_w", "cascode W ="), ("cascode_l", "cascode L =")):
-            check_number(cell, parameter, getattr(self, parameter), *limits[parameter], unit=" um", label=label,
-                         kit_low=True)
+            check_length(cell, parameter, getattr(self, parameter), *limits[parameter], label=label, kit_low=True)
         check_number(cell, "ref_units", self.ref_units, *limits["ref_units"], integer=True)
         check_number(cell, "diode_units", self.diode_units, *limits["diode_units"], integer=True)
 

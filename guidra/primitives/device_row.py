@@ -7,7 +7,7 @@ import klayout.db as db
 import sky130_hdl21 as sky130
 
 from .. import draw, magic, views
-from ..pdk import (KIT, MOS, MOS_L_MAX, MOS_W_MAX, ParameterError, check_cell_name, check_name, check_number,
+from ..pdk import (KIT, MOS, MOS_L_MAX, MOS_W_MAX, ParameterError, check_cell_name, check_length, check_name,
                    check_tuple, mos_device)
 from . import rows
 from .diff_pair import PRIMITIVES
@@ -48,10 +48,8 @@ class RowDevice:
     def check(self, cell, prefix: str = "", w_min: float = W_MIN, l_min: float = L_MIN) -> None:
         """Check the device on its own; the row passes its own model's minimum W and L."""
         check_name(cell, prefix + "name", self.name, "device name", reserved=(DUMMY,))
-        check_number(cell, prefix + "w", self.w, w_min, MOS_W_MAX, unit=" um", label=f"W of device {self.name} =",
-                     kit_low=True)
-        check_number(cell, prefix + "l", self.l, l_min, MOS_L_MAX, unit=" um", label=f"L of device {self.name} =",
-                     kit_low=True)
+        check_length(cell, prefix + "w", self.w, w_min, MOS_W_MAX, label=f"W of device {self.name} =", kit_low=True)
+        check_length(cell, prefix + "l", self.l, l_min, MOS_L_MAX, label=f"L of device {self.name} =", kit_low=True)
         for terminal in TERMINALS:
             check_row_net(cell, prefix + terminal, getattr(self, terminal), f"net {terminal} of device {self.name}")
         if self.d == self.s:

@@ -6,7 +6,8 @@ import klayout.db as db
 import sky130_hdl21 as sky130
 
 from .. import draw, magic, views
-from ..pdk import KIT, ParameterError, check_cell_name, check_choice, check_flag, check_number, mos_device
+from ..pdk import (KIT, ParameterError, check_cell_name, check_choice, check_flag, check_length, check_number,
+                   mos_device)
 from . import rows
 from .guard_ring import check_ring_width
 
@@ -41,8 +42,8 @@ class DiffPair(rows.MatchedCell):
         cell = check_cell_name(self.name)
         mos_device(self.device, self.kit, cell)
         limits = self.limits()
-        check_number(cell, "w", self.w, *limits["w"], unit=" um", label="W =", kit_low=True)
-        check_number(cell, "l", self.l, *limits["l"], unit=" um", label="L =", kit_low=True)
+        check_length(cell, "w", self.w, *limits["w"], label="W =", kit_low=True)
+        check_length(cell, "l", self.l, *limits["l"], label="L =", kit_low=True)
         check_number(cell, "fingers", self.fingers, *limits["fingers"], integer=True)
         if self.fingers % 2:
             raise ParameterError(cell, "fingers", self.fingers, f"an even int from 2 to {FINGERS_MAX}",

@@ -3,7 +3,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from .. import draw
-from ..pdk import ParameterError, check_cell_name, check_choice, check_number, check_tuple
+from ..pdk import ParameterError, check_cell_name, check_choice, check_length, check_tuple
 
 IMPLANT_ENCLOSURE = 0.125
 NWELL_ENCLOSURE = 0.18
@@ -16,7 +16,7 @@ KINDS = ("ptap", "ntap")
 
 
 def check_ring_width(cell, value, parameter: str = "ring_width") -> float:
-    return check_number(cell, parameter, value, MIN_WIDTH, MAX_WIDTH, unit=" um", label="guard ring width")
+    return check_length(cell, parameter, value, MIN_WIDTH, MAX_WIDTH, label="guard ring width")
 
 
 def check_inner(cell, inner, bound: float | None = None) -> tuple:
@@ -24,9 +24,9 @@ def check_inner(cell, inner, bound: float | None = None) -> tuple:
     check_tuple(cell, "inner", inner, 4, 4, "coordinate")
     for value in inner:
         if bound is None:
-            check_number(cell, "inner", value, label="inner coordinate")
+            check_length(cell, "inner", value, label="inner coordinate")
         else:
-            check_number(cell, "inner", value, -bound, bound, unit=" um", label="inner coordinate")
+            check_length(cell, "inner", value, -bound, bound, label="inner coordinate")
     x0, y0, x1, y1 = inner
     high = bound if bound is not None else float("inf")
     allowed = f"(x0, y0, x1, y1) in um, each side from {MIN_INNER} to {high} um"

@@ -7,8 +7,8 @@ import klayout.db as db
 import sky130_hdl21 as sky130
 
 from .. import draw, magic, views
-from ..pdk import (KIT, ParameterError, check_cell_name, check_choice, check_kit, check_name, check_number,
-                   check_tuple)
+from ..pdk import (KIT, ParameterError, check_cell_name, check_choice, check_kit, check_length, check_name,
+                   check_number, check_tuple)
 from . import rows
 from .guard_ring import MAX_WIDTH, MIN_WIDTH, check_ring_width
 
@@ -80,7 +80,7 @@ class ResRatioArray:
         cell = check_cell_name(self.name)
         check_kit(self.kit, cell)
         check_choice(cell, "width", self.width, tuple(WIDTHS), "res_xhigh_po width")
-        check_number(cell, "l", self.l, *self.limits()["l"], unit=" um", label="unit L =", kit_low=True)
+        check_length(cell, "l", self.l, *self.limits()["l"], label="unit L =", kit_low=True)
         rows.check_net(cell, "body", self.body, "body net", GENERATED)
 
         # branches

@@ -161,7 +161,7 @@ b = "bot"
 Every primitive checks each parameter when it is made, before any file is written. A value of the wrong type, out of range or not one of the known choices, an unknown parameter or primitive, a missing parameter or a kit that is not installed is refused with one line on stderr that names the cell, the parameter, its value and what it takes, and the command exits with status 2:
 
 ```
-guidra: my_pair: W = 1000.0 um is over the maximum 50.0 um; w takes a number from 0.42 to 50.0 um
+guidra: my_pair: W = 1000.0 um is over the maximum 50.0 um; w takes a number from 0.42 to 50.0 um on the 5 nm grid
 ```
 
 In Python the refusal is a `guidra.pdk.ParameterError`, whose attributes `cell`, `parameter`, `value` and `allowed` hold the same facts.
