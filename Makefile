@@ -25,6 +25,7 @@ views: $(BUILD)/built
 
 $(BUILD)/built: $(VENV)/installed $(SOURCES)
 	$(PY) -m guidra build --out $(BUILD)
+	$(PY) -m guidra build --ranges --out $(BUILD)/ranges
 	touch $@
 
 test: views
@@ -34,8 +35,10 @@ test: views
 	$(MAKE) --no-print-directory check-symmetry check-coupling
 	$(MAKE) --no-print-directory check-antenna
 
+# the range cells of guidra/ranges.py too, which only this check and signoff/ranges.toml judge
 check-layout: views
 	$(PY) -m guidra.checks.layout $(BUILD)/pins
+	$(PY) -m guidra.checks.layout $(BUILD)/ranges/pins --gds $(BUILD)/ranges/gds
 
 # lvs does not compare resistor bodies, so their sizes are held against the schematic here
 check-resistors: views
@@ -67,13 +70,14 @@ check-coupling: extract-fdota
 check-antenna: views
 	$(PY) -m guidra.checks.antenna $(BUILD)/gds/fdota.gds fdota $(BUILD)/gds/fdota_g10.gds fdota_g10 --runs $(BUILD)/antenna
 
-# both runs at once; each keeps its own log
+# the three runs at once; each keeps its own log
 signoff: views
 	signoff run signoff/primitives.toml > $(BUILD)/signoff-primitives.txt 2>&1 & p=$$!; \
+	signoff run signoff/ranges.toml > $(BUILD)/signoff-ranges.txt 2>&1 & r=$$!; \
 	signoff run signoff/fdota.toml > $(BUILD)/signoff-fdota.txt 2>&1; f=$$?; \
-	wait $$p; q=$$?; \
-	cat $(BUILD)/signoff-primitives.txt $(BUILD)/signoff-fdota.txt; \
-	test $$q -eq 0 -a $$f -eq 0
+	wait $$p; q=$$?; wait $$r; s=$$?; \
+	cat $(BUILD)/signoff-primitives.txt $(BUILD)/signoff-ranges.txt $(BUILD)/signoff-fdota.txt; \
+	test $$q -eq 0 -a $$s -eq 0 -a $$f -eq 0
 
 # stand-in for the resistor drift that ngspice leaves out, run outside CI: the rows that hang on
 # resistor values at every hot and cold corner, on netlists with the bodies scaled for the

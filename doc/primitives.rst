@@ -50,10 +50,10 @@ A shielded pair (``shield``) draws a rail on the ring's net between each gate ra
      - finger width and length, at least the kit minimum of the device
    * - fingers
      - even int
-     - fingers a side
+     - fingers of each side
    * - rows
      - int, default 1
-     - ABBA rows, each holding a multiple of four fingers
+     - ABBA rows, each holding 2 x fingers / rows devices of both sides, a multiple of four
    * - dummies
      - int, default 1
      - dummies at each end of every row, at least one
@@ -90,6 +90,9 @@ An NMOS pair sits in a ``ptap`` ring and a PMOS pair in an ``ntap`` ring inside 
    * - s
      - met3
      - common source
+   * - sa, sb
+     - met3
+     - sources of side A and side B, in place of ``s`` when ``split_source`` is set
    * - b
      - met1
      - body, through the guard ring; dummies are tied to it
@@ -121,7 +124,7 @@ Cascoded mirror
      - um
      - cascode unit width and length
    * - ref_units
-     - int, default 1
+     - int, default 2
      - units of the reference branch; each ratio times this must be a whole number
    * - diode_units
      - int, 0 to 16, default 0
@@ -409,7 +412,7 @@ The schematic names the top plate first, as the kit's model does.
 pnp array
 ---------
 
-``guidra.primitives.pnp_array.PnpArray`` places ``pnp_05v5`` bodies from Magic's generator (the kit's fixed device through ``magic::gencell``) on a square grid at the kit's own array step of 6.44 um, so neighbours share their collector ring. The centre block holds the 1:8 pair: its middle unit is ``one`` and the units around it are ``eight``. Every unit outside the centre block is a dummy whose emitter and base are tied to the ring. Emitters and bases run on met1 to met2 buses between the rows and to met3 rails.
+``guidra.primitives.pnp_array.PnpArray`` places ``pnp_05v5`` bodies from Magic's generator (the kit's fixed device through ``magic::gencell``) on a square grid at the step of the unit's collector ring (6.44 um for ``W3p40L3p40``), so neighbours share their collector ring. The centre block holds the pair: its middle unit is ``one`` and the other units of the block are ``eight``, so a block of side ``centre`` gives a ratio of 1 to centre² - 1 (1:8 at 3, 1:24 at 5). Every unit outside the centre block is a dummy whose emitter and base are tied to the ring. Emitters and bases run on met1 to met2 buses between the rows and to met3 rails.
 
 .. list-table::
    :header-rows: 1
@@ -441,9 +444,9 @@ pnp array
    * - e1
      - emitter of the centre unit
    * - e8
-     - emitters of the eight units around it
+     - emitters of the other units of the centre block, eight at ``centre = 3``
    * - bas
-     - bases of the nine active units
+     - bases of every unit of the centre block
    * - vss
      - collectors, which are the substrate and the ring
 

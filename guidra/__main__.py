@@ -215,13 +215,23 @@ def from_file(path: Path):
     return own_instance(primitive, cell, values, parse_file_value)
 
 
-# commands
-def list_instances() -> None:
-    from .instances import INSTANCES
+def catalogue(ranges: bool):
+    """The cells of guidra/ranges.py or of guidra/instances.py, with their lookup by name."""
+    if ranges:
+        from .ranges import RANGES, by_name
 
+        return RANGES, by_name
+    from .instances import INSTANCES, by_name
+
+    return INSTANCES, by_name
+
+
+# commands
+def list_instances(ranges: bool = False) -> None:
+    cells, _ = catalogue(ranges)
     rows = [(params.name, primitive_name(params),
              " ".join(f"{key}={show(value)}" for key, value in changed_parameters(params).items()))
-            for params in INSTANCES]
+            for params in cells]
     rows.insert(0, ("cell", "primitive", "parameters (defaults left out)"))
     cell_width = max(len(row[0]) for row in rows)
     kind_width = max(len(row[1]) for row in rows)
@@ -233,18 +243,21 @@ def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="guidra")
     sub = parser.add_subparsers(dest="command", required=True)
     make = sub.add_parser("build", help="build the views of every instance, of those named, or of an own instance")
-    make.add_argument("cells", nargs="*", help="instances of guidra/instances.py")
+    make.add_argument("cells", nargs="*", help="instances of guidra/instances.py, or of guidra/ranges.py with --ranges")
+    make.add_argument("--ranges", action="store_true",
+                      help="the cells at the edges of every primitive's range in place of the instances")
     make.add_argument("--out", default="build", type=Path)
     make.add_argument("--primitive", help="primitive of an own instance, e.g. diff_pair")
     make.add_argument("--cell", help="cell name of the own instance")
     make.add_argument("--param", action="append", default=[], metavar="NAME=VALUE",
                       help="one parameter of the own instance; lists are comma-separated")
     make.add_argument("--from", dest="source", type=Path, metavar="FILE.toml", help="an own instance from a TOML file")
-    sub.add_parser("list", help="list the instances")
+    listing = sub.add_parser("list", help="list the instances")
+    listing.add_argument("--ranges", action="store_true", help="list the cells of guidra/ranges.py")
     args = parser.parse_args(argv)
 
     if args.command == "list":
-        list_instances()
+        list_instances(args.ranges)
         return 0
 
     own = args.primitive is not None or args.source is not None
@@ -254,6 +267,8 @@ def main(argv=None) -> int:
         parser.error("an own instance is built alone; leave out the instance names")
     if not own and (args.cell is not None or args.param):
         parser.error("--cell and --param need --primitive")
+    if own and args.ranges:
+        parser.error("--ranges builds the range cells; leave out --primitive and --from")
 
     try:
         if args.source is not None:
@@ -261,14 +276,14 @@ def main(argv=None) -> int:
         elif args.primitive is not None:
             chosen = [from_options(args.primitive, args.cell, args.param)]
         else:
-            from .instances import INSTANCES, by_name
-
-            chosen = [by_name(name) for name in args.cells] if args.cells else INSTANCES
+            cells, by_name = catalogue(args.ranges)
+            chosen = [by_name(name) for name in args.cells] if args.cells else cells
     except ParameterError as error:
         print(f"guidra: {error}", file=sys.stderr)
         return 2
     except KeyError as error:
-        print(f"guidra: no instance named {error.args[0]}", file=sys.stderr)
+        kind = "range cell" if args.ranges else "instance"
+        print(f"guidra: no {kind} named {error.args[0]}", file=sys.stderr)
         return 2
 
     for params in chosen:
@@ -278,7 +293,7 @@ def main(argv=None) -> int:
             print(f"guidra: {error}", file=sys.stderr)
             return 2
         print(f"built {params.name}")
-    if not args.cells and not own:
+    if not args.cells and not own and not args.ranges:
         from .blocks import fdota
 
         for path in fdota.build(args.out):

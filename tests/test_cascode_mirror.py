@@ -92,6 +92,13 @@ def test_bad_mirror_parameters(tmp_path, kwargs, words):
     assert list(tmp_path.rglob("*")) == []
 
 
+def test_plain_one_to_one_mirror_takes_the_default_reference():
+    params = CascodeMirror("mirror_case", "nfet_01v8", w=1.0, l=1.0, ratios=(1,), cascode_w=1.0, cascode_l=0.5)
+    assert params.units() == {"ref": 2, "out1": 2}
+    with pytest.raises(ParameterError, match="branches ref, out1 have odd unit counts"):
+        dataclasses.replace(params, ref_units=1)
+
+
 def test_mirror_schematic_stacks_a_cascode_on_every_unit(tmp_path):
     params = CascodeMirror("mirror_case", "nfet_01v8", w=1.0, l=1.0, ratios=(1,),
                            cascode_w=1.0, cascode_l=0.5, ref_units=2)

@@ -34,7 +34,7 @@ class CascodeMirror(rows.MatchedCell):
     ratios: tuple[float, ...]
     cascode_w: float
     cascode_l: float
-    ref_units: int = 1
+    ref_units: int = 2
     diode_units: int = 0
     mirrored: tuple[str, ...] = ()
     dummies: int = 1

@@ -30,14 +30,15 @@ The tools below must be on the PATH. They are not installed by the project.
 
 ## Sign-off
 
-`signoff` is the project's sign-off. Only a run that ends in `SIGNOFF PASS` is signed off. `make signoff` runs both configurations at once.
+`signoff` is the project's sign-off. Only a run that ends in `SIGNOFF PASS` is signed off. `make signoff` runs the three configurations at once.
 
 | configuration | cells |
 |---|---|
 | `signoff/primitives.toml` | every primitive instance |
+| `signoff/ranges.toml` | the range cells of `guidra/ranges.py`, at the edges of every primitive's parameters (DRC, LVS and extraction only) |
 | `signoff/fdota.toml` | `fdota`, `fdota_rnet`, `fdota_g10` |
 
-Every item not yet met and every part not yet built stands in `signoff/pending` with its reason. `.ci/run` installs what it uses, builds, tests, builds the own-instance example below, runs both configurations and prints the pending list and the time of each phase.
+Every item not yet met and every part not yet built stands in `signoff/pending` with its reason. `.ci/run` installs what it uses, builds, tests, builds the own-instance example below, runs the three configurations and prints the pending list and the time of each phase.
 
 `.ci/run` took 2,984 s on a fresh clone of commit 1097ac7 with an empty HOME and two cores (`taskset -c 0,1`), against the 60 minutes that CI may take. That run has the floorplan of 42,912 um2 and the input-coupling and antenna checks. The run on commit f3bc392, with the first floorplan, took 2,775 s, and the one before it, on commit a8c580e, 3,550 s. Before `fdota_g10` was laid out (commit 5025fba) the run took 1,366 s.
 
@@ -166,29 +167,29 @@ guidra: my_pair: W = 1000.0 um is over the maximum 50.0 um; w takes a number fro
 
 In Python the refusal is a `guidra.pdk.ParameterError`, whose attributes `cell`, `parameter`, `value` and `allowed` hold the same facts.
 
-The upper bounds keep one cell under 0.25 mm² (`MAX_CELL_AREA_UM2` in `guidra/pdk.py`), and `tests/test_parameters.py` builds the largest cell of each primitive and holds its bounding box to that area.
-
-| primitive | parameter | range |
-|---|---|---|
-| every one | `name` | letters, digits and underscores, starting with a letter, at most 64 characters, not the name of a kit device body (`sky130_...`, `nfet_01v8_w...`, `res_xhigh_po_...`) |
-| every one | `ring_width` (`width` of a ring) | 0.41 to 2.0 um |
-| pair, mirror, device row | `w`, `cascode_w`, each device's `w` | kit minimum (0.42 um) to 50 um |
-| pair, mirror, device row | `l`, `cascode_l`, each device's `l` | kit minimum (0.15 um, 0.35 um for `pfet_01v8_lvt`) to 20 um |
-| pair, mirror, resistor array, device row | `dummies` | 1 to 4 |
-| `diff_pair` | `fingers` | even, 2 to 32 a side |
-| `diff_pair` | `rows` | 1 to 8, each row a multiple of four fingers |
-| `cascode_mirror` | `ref_units` | 1 to 16 |
-| `cascode_mirror` | `ratios` | 1 to 16 outputs, each from 1/`ref_units` to 16 and a whole number of units; at most 64 units with the reference |
-| `cascode_mirror` | `rows` | 1 or 2, and 2 only with an even unit count in every branch |
-| `res_ratio_array` | `l` | 0.5 to 200 um |
-| `res_ratio_array` | `branches` | 1 to 8 branches of 1 to 64 units, at most 64 units in all |
-| `cap_array` | `w`, `l` | 2 to 30 um, the kit's range |
-| `cap_array` | `core` | 1 to 8 rows of 1 to 8 units |
-| `pnp_array` | `rows`, `columns` | odd, 5 to 15 |
-| `pnp_array` | `centre` | odd, 3 to two less than `rows` and `columns` |
-| `guard_ring` | `inner` | sides of 0.5 to 400 um, coordinates within 400 um of the origin |
-| `device_row` | `devices` | 1 to 32 devices; devices of one name form one branch (the same nets, or joined by inner nets) |
-| `device_row` | `inner` | nets on two device terminals or more, which are then no ports |
+The bounds of every parameter, the 5 nm grid that every size in um must lie on and the rules that tie parameters together are given in `doc/primitives.rst`, section Ranges.
 
 Net names (`body`, the ends of a branch, the terminals of a row device) follow the rule of cell names, and must not be a name that Hdl21 keeps for itself (such as `ports` or `name`) or that the generator gives its own devices and nets. A device row refuses `b`, the port of its ring, as a net name.
 
+An own cell is judged as the library's cells are. A configuration like `signoff/ranges.toml` includes `signoff/primitives.limits.toml`, points its `[library]` at the folder given to `--out` and names the cell in a `[[cell]]`:
+
+```toml
+include = "signoff/primitives.limits.toml"
+name = "own"
+
+[library]
+layout = "build/own/gds/{cell}.gds"
+schematic = "build/own/spice/{cell}.spice"
+parasitics = "c"
+
+[[cell]]
+name = "my_pair"
+```
+
+Saved as `signoff/own.toml`, it is run with `signoff run signoff/own.toml --only drc,lvs,pex`, which runs DRC, LVS and extraction on the cell and ends in `SIGNOFF PARTIAL`, because the other checks need benches. Each of the three lines must read `PASS`. A lone ring fails LVS, because its schematic holds no device, and the layout check stands in for it. The layout check takes the folder's pin lists and layouts:
+
+```sh
+.venv/bin/python -m guidra.checks.layout build/own/pins --gds build/own/gds
+```
+
+The cells at the edges of every primitive's range are kept in `guidra/ranges.py`, and `make views` builds them into `build/ranges`. `signoff/ranges.toml` judges them, and `make check-layout` runs the layout check on that folder as well. That configuration has no bench for its spec check to run, which stands in `signoff/pending` as `ranges:spec:run`, so a clean run of it ends in `SIGNOFF OPEN`.
