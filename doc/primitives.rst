@@ -534,6 +534,231 @@ Devices joined through inner nets, and devices on the same port nets, form one b
 
 The ``x1`` and ``x2`` switches are two instances of ``row_switch_x``, the second mirrored, so that their pins are mirror images about the amplifier's axis as the wiring of ``x1`` and ``x2`` must be.
 
+Ranges
+------
+
+Every primitive checks its parameters against the bounds below when it is made, before any file is written. The numeric bounds are those that each class's ``limits()`` returns, and ``tests/test_parameters.py`` holds every refusal to them. The upper bounds keep one cell under 0.25 mm² (``MAX_CELL_AREA_UM2`` in ``guidra/pdk.py``), and the same tests build the largest cell of each primitive and hold its bounding box to that area.
+
+Every length and width in um must lie on the kit's 5 nm grid. This covers device W and L, cascode W and L, the resistor unit's ``l``, the plate's ``w`` and ``l``, every ring width and the inner box of a lone ring. The layout is drawn on that grid while the schematic takes the value as given, so an off-grid value would give a layout and a schematic of different sizes. A value counts as on the grid when it lies within 1e-9 um of a multiple of 0.005 um, so that 0.15 written as a float passes. Any other value is refused with a message such as ``L = 0.152 um is off the 5 nm grid``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 22 56
+
+   * - primitive
+     - parameter
+     - range
+   * - every one
+     - ``name``
+     - letters, digits and underscores, starting with a letter, at most 64 characters, not the name of a kit device body (``sky130_...``, ``nfet_01v8_w...``, ``res_xhigh_po_...``)
+   * - every one
+     - ``ring_width`` (``width`` of a lone ring)
+     - 0.41 to 2.0 um
+   * - pair, mirror, device row
+     - ``w``, ``cascode_w``, each device's ``w``
+     - 0.42 um (the kit minimum of every device) to 50 um
+   * - pair, mirror, device row
+     - ``l``, ``cascode_l``, each device's ``l``
+     - 0.15 um (0.35 um for ``pfet_01v8_lvt``) to 20 um
+   * - pair, mirror, resistor array, device row
+     - ``dummies``
+     - 1 to 4
+   * - ``diff_pair``
+     - ``fingers``
+     - even, 2 to 32 for each side
+   * - ``diff_pair``
+     - ``rows``
+     - 1 to 8, with 2 x ``fingers`` / ``rows`` a multiple of four
+   * - ``cascode_mirror``
+     - ``ref_units``
+     - 1 to 16, default 2
+   * - ``cascode_mirror``
+     - ``diode_units``
+     - 0 to 16, default 0
+   * - ``cascode_mirror``
+     - ``ratios``
+     - 1 to 16 outputs, each from 1/``ref_units`` to 16 and a whole number of units against ``ref_units``
+   * - ``cascode_mirror``
+     - unit counts
+     - at most 64 units with the reference and the diode branch, and at most one branch with an odd count
+   * - ``cascode_mirror``
+     - ``rows``
+     - 1 or 2, and 2 only with an even unit count in every branch
+   * - ``cascode_mirror``
+     - ``mirrored``
+     - up to 16 outputs, in pairs
+   * - ``res_ratio_array``
+     - ``l``
+     - 0.5 to 200 um
+   * - ``res_ratio_array``
+     - ``branches``
+     - 1 to 8 branches of 1 to 64 units, at most 64 units in all, and an ``order`` when more than one branch has an odd count
+   * - ``cap_array``
+     - ``w``, ``l``
+     - 2 to 30 um, the kit's range
+   * - ``cap_array``
+     - ``core``
+     - 1 to 8 rows of 1 to 8 units, branches A and B on one centroid
+   * - ``pnp_array``
+     - ``rows``, ``columns``
+     - odd, 5 to 15
+   * - ``pnp_array``
+     - ``centre``
+     - odd, 3 to 13 and at most two less than ``rows`` and ``columns``
+   * - ``guard_ring``
+     - ``inner``
+     - sides of 0.5 to 400 um, every coordinate from -400 to 400 um
+   * - ``device_row``
+     - ``devices``
+     - 1 to 32 devices; devices of one name form one branch (the same nets, or joined by inner nets)
+   * - ``device_row``
+     - ``inner``
+     - nets on two device terminals or more, which are then no ports
+
+``fingers`` counts the devices of one side. A row of a pair holds 2 x ``fingers`` / ``rows`` devices of both sides in ABBA groups, the odd rows turned to BAAB, so that number must be a multiple of four. Two fingers fill one row, and six fill one row or three. ``split_source`` gives each side a source of its own: the sources of side A are strapped to their own buses and rail, port ``sa``, and those of side B to port ``sb``, and there is no port ``s``. A block can then feed each side from its own current and degenerate the pair between the two, as ``fdota`` does with ``pair_nlvt_cm`` and ``res_cmdeg``.
+
+A mirror's row is mirrored about its centre, so a branch with an odd unit count must take the centre column, and only one branch may have one. The reference and the diode branch count as branches. A plain 1:1 mirror (``ratios=(1,)``) at ``ref_units = 1`` would have two branches of one unit and is refused. ``ref_units`` therefore defaults to 2, which draws that mirror with two units in each branch. For the same reason ``ratios=(0.5, 0.5)`` needs 4 reference units, as in ``mirror_p_cmfb``.
+
+A pnp array's ``centre`` sets the ratio of its pair to 1 : centre² - 1, which is 1:8 at 3, 1:24 at 5 and 1:168 at 13. The port of the larger side keeps the name ``e8`` whatever the ratio.
+
+Range cells
+~~~~~~~~~~~
+
+``guidra/ranges.py`` holds 30 cells at the edges of these ranges. Each numeric parameter is held at its lower and its upper bound, every MOS device appears in a pair, a mirror and a device row, every resistor width, pnp size and ring kind is drawn, and every count that may be odd or even is drawn both ways. Edges are combined in one cell where they do not add area together, so the largest cell stays under 0.025 mm². ``tests/test_ranges.py`` holds the list to every ``limits()`` and builds eight of the cells. ``make views`` builds them all into ``build/ranges``, ``make check-layout`` runs the layout check on that folder, and ``signoff/ranges.toml`` runs DRC, LVS and extraction on them. Its spec rows hold the area of the largest range cell of each primitive to 0.25 mm².
+
+``signoff run signoff/ranges.toml`` took 55 s on two cores (``taskset -c 2,3``) on commit e8dd34c. Every cell passed extraction and the layout check, and every cell but the lone rings passed LVS. The lone rings hold no device and are listed in ``signoff/pending``, as the library's rings are. Seven cells fail DRC, at the large devices and at the smallest resistor and ring, and their layouts are still to be mended.
+
+.. list-table:: Range cells, ``signoff run signoff/ranges.toml`` on commit e8dd34c
+   :header-rows: 1
+   :widths: 24 46 12 18
+
+   * - cell
+     - edges
+     - area (um2)
+     - DRC
+   * - edge_pair_n_min
+     - ``nfet_01v8`` 0.42/0.15, 2 fingers, 1 row, 1 dummy, ring 0.41 um
+     - 67.122
+     - passes
+   * - edge_pair_n_max
+     - ``nfet_01v8`` 50/20, 2 fingers
+     - 7341
+     - LU.2, 20 places
+   * - edge_pair_nlvt_wide
+     - ``nfet_01v8_lvt`` 30/1, 8 fingers, a source for each side
+     - 1555.3
+     - LU.2, 10 places
+   * - edge_pair_p_fingers
+     - ``pfet_01v8`` 0.42/0.15, 32 fingers in 8 rows, 4 dummies, ring 2.0 um, a source for each side, shielded, gates labelled below
+     - 1638.6
+     - passes
+   * - edge_pair_plvt_rows
+     - ``pfet_01v8_lvt`` 1/0.35, 6 fingers in 3 rows, 3 dummies
+     - 337.96
+     - passes
+   * - edge_mirror_n_min
+     - ``nfet_01v8`` units and cascodes 0.42/0.15, 1 reference unit, ratio 16, ring 0.41 um
+     - 239
+     - passes
+   * - edge_mirror_nlvt_counts
+     - ``nfet_01v8_lvt`` 0.42/0.15, 16 reference and 16 diode units, 16 outputs of 1/8 (64 units), 2 rows, every output mirrored, 4 dummies, ring 2.0 um
+     - 2780.3
+     - passes
+   * - edge_mirror_p_max
+     - ``pfet_01v8`` units and cascodes 50/20, plain 1:1 at the default ``ref_units``
+     - 14065
+     - LU.3, 20 places
+   * - edge_mirror_plvt_ratio
+     - ``pfet_01v8_lvt`` 0.42/0.35, ratios 1/2 and 16 against 2 reference units, 2 dummies
+     - 626.25
+     - passes
+   * - edge_mirror_n_diode
+     - ``nfet_01v8``, a diode branch of 3 units beside even branches, 3 outputs, 3 dummies
+     - 907
+     - passes
+   * - edge_res_0p35_min
+     - ``0p35``, l 0.5 um, one unit, 1 dummy, ring 0.41 um
+     - 81.85
+     - P+poly.1a, 3 places
+   * - edge_res_5p73_long
+     - ``5p73``, l 200 um, two parallel branches, 4 dummies, ring 2.0 um
+     - 19520
+     - passes
+   * - edge_res_1p41_units
+     - ``1p41``, one series branch of 64 units
+     - 10237
+     - passes
+   * - edge_res_2p85_branches
+     - ``2p85``, 8 branches of 2 units, series and parallel, all mirrored, 2 dummies
+     - 2427.1
+     - passes
+   * - edge_res_0p69_order
+     - ``0p69``, branches of 3 and 1 units in a given order, own port order and body, 3 dummies
+     - 444.83
+     - passes
+   * - edge_cap_min
+     - plates 2 x 2 um, a core of one row (ABBA), ring 0.41 um
+     - 859.91
+     - passes
+   * - edge_cap_max
+     - plates 30 x 30 um, a core of one column, ring 2.0 um
+     - 24454
+     - passes
+   * - edge_cap_core
+     - plates 3 x 2 um, a core of 8 x 8
+     - 5198.3
+     - passes
+   * - edge_cap_odd
+     - plates 2.5 x 4.5 um, a core of 3 x 3
+     - 1926.4
+     - passes
+   * - edge_pnp_min
+     - ``W3p40L3p40``, 5 x 5, centre 3, ring 0.41 um
+     - 1206.2
+     - passes
+   * - edge_pnp_max
+     - ``W0p68L0p68``, 15 x 15, centre 13, ring 2.0 um
+     - 3783.5
+     - passes
+   * - edge_pnp_wide
+     - ``W0p68L0p68``, 5 x 15
+     - 1262.9
+     - passes
+   * - edge_ring_ptap_min
+     - ``ptap``, inner box 0.5 x 0.5 um, width 0.41 um
+     - 2.4649
+     - psdm.1, 1 place
+   * - edge_ring_ntap_min
+     - ``ntap``, inner box 0.5 x 0.5 um, width 0.41 um
+     - 2.8224
+     - nsdm.1, 1 place
+   * - edge_ring_ptap_long
+     - ``ptap``, inner box 400 x 2 um reaching x = -400 um, width 2.0 um
+     - 2526.6
+     - passes
+   * - edge_ring_ntap_long
+     - ``ntap``, inner box 2 x 400 um reaching x = y = 400 um, width 1.0 um
+     - 1754.3
+     - passes
+   * - edge_row_n_min
+     - ``nfet_01v8``, one device 0.42/0.15, 1 dummy, ring 0.41 um
+     - 31.796
+     - passes
+   * - edge_row_p_max
+     - ``pfet_01v8``, one device 50/20, 4 dummies, ring 2.0 um
+     - 11422
+     - LU.3, 32 places
+   * - edge_row_nlvt_many
+     - ``nfet_01v8_lvt``, 32 devices 0.42/0.15 in 8 series legs of four
+     - 1377.9
+     - passes
+   * - edge_row_plvt_mixed
+     - ``pfet_01v8_lvt``, devices 0.42/0.35, 0.42/20 and 50/0.35, 3 dummies
+     - 2044.8
+     - passes
+
+LU.2 and LU.3 are Magic's latch-up rules, which want every diffusion within 15 um of a tap of the other type. Magic reports P+poly.1a as a ``res_xhigh_po`` body narrower than 0.35 um. psdm.1 and nsdm.1 are KLayout's 0.38 um implant spacing, and the implant of a ring reaches 0.125 um into a 0.5 um inner box from each side, which leaves 0.25 um. Cells drawn beside the list show the same rules: an ``nfet_01v8`` mirror at 50/20 fails LU.2, a ``pfet_01v8`` mirror at 20/20 and a ``pfet_01v8`` pair at 50/20 fail LU.3, and a ``5p73`` unit at l = 0.5 um fails P+poly.1a, while a ``0p35`` unit at l = 1 um passes.
+
 Layout check
 ------------
 
