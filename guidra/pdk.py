@@ -82,7 +82,8 @@ def check_number(cell, parameter: str, value, low=None, high=None, integer: bool
 
 def check_length(cell, parameter: str, value, low=None, high=None, label: str | None = None,
                  kit_low: bool = False, kit_high: bool = False):
-    """A length or width in um, which the layout draws as given, so it must lie on the grid."""
+    """A length or width in um. The layout is drawn on the grid and the schematic takes the value as given,
+    so an off-grid value would make the two differ."""
     return check_number(cell, parameter, value, low, high, unit=" um", label=label, kit_low=kit_low,
                         kit_high=kit_high, grid=True)
 

@@ -192,4 +192,4 @@ Saved as `signoff/own.toml`, it is run with `signoff run signoff/own.toml --only
 .venv/bin/python -m guidra.checks.layout build/own/pins --gds build/own/gds
 ```
 
-The cells at the edges of every primitive's range are kept in `guidra/ranges.py`, and `make views` builds them into `build/ranges`. `signoff/ranges.toml` judges them, and `make check-layout` runs the layout check on that folder as well. That configuration has no bench for its spec check to run, which stands in `signoff/pending` as `ranges:spec:run`, so a clean run of it ends in `SIGNOFF OPEN`.
+The cells at the edges of every primitive's range are kept in `guidra/ranges.py`, and `make views` builds them into `build/ranges` (`python -m guidra build --ranges --out build/ranges`, and `python -m guidra list --ranges` lists them). `signoff/ranges.toml` judges them, and `make check-layout` runs the layout check on that folder as well. That configuration has no bench for its spec check to run, which stands in `signoff/pending` as `ranges:spec:run`, so a clean run of it ends in `SIGNOFF OPEN`.
