@@ -7,8 +7,8 @@ import klayout.db as db
 import sky130_hdl21 as sky130
 
 from .. import draw, magic, views
-from ..pdk import (KIT, ParameterError, check_cell_name, check_choice, check_kit, check_name, check_number,
-                   check_tuple)
+from ..pdk import (KIT, ParameterError, check_cell_name, check_choice, check_kit, check_length, check_name,
+                   check_number, check_tuple)
 from . import rows
 from .guard_ring import MAX_WIDTH, MIN_WIDTH, check_ring_width
 
@@ -88,7 +88,7 @@ class ResRatioArray:
             raise ParameterError(cell, "l", self.l, f"a number from {LMIN} to {LMAX} um",
                                  f"P+poly.1a: unit L = {self.l} um is under {LMIN} um, which leaves the body "
                                  f"between the kit's contact heads shorter than {BODY_MIN} um")
-        check_number(cell, "l", self.l, *self.limits()["l"], unit=" um", label="unit L =")
+        check_length(cell, "l", self.l, *self.limits()["l"], label="unit L =", kit_low=True)
         rows.check_net(cell, "body", self.body, "body net", GENERATED)
 
         # branches
