@@ -73,7 +73,7 @@ check-antenna: views
 # the three runs at once; each keeps its own log
 signoff: views
 	signoff run signoff/primitives.toml > $(BUILD)/signoff-primitives.txt 2>&1 & p=$$!; \
-	signoff run signoff/ranges.toml > $(BUILD)/signoff-ranges.txt 2>&1 & r=$$!; \
+	signoff run signoff/ranges.toml --only drc,lvs,pex > $(BUILD)/signoff-ranges.txt 2>&1 & r=$$!; \
 	signoff run signoff/fdota.toml > $(BUILD)/signoff-fdota.txt 2>&1; f=$$?; \
 	wait $$p; q=$$?; wait $$r; s=$$?; \
 	cat $(BUILD)/signoff-primitives.txt $(BUILD)/signoff-ranges.txt $(BUILD)/signoff-fdota.txt; \

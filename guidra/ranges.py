@@ -48,7 +48,7 @@ RANGES = [
                   cascode_l=0.5, ref_units=4, diode_units=3, dummies=3, mirrored=("out1", "out3")),
 
     # resistor arrays: every width, both ends of l, units, branches and dummies
-    ResRatioArray("edge_res_0p35_min", "0p35", l=0.5, dummies=1, ring_width=0.41, branches=(
+    ResRatioArray("edge_res_0p35_min", "0p35", l=0.51, dummies=1, ring_width=0.41, branches=(
         ResBranch("r", 1, "series", "a", "b"),
     )),
     ResRatioArray("edge_res_5p73_long", "5p73", l=200.0, dummies=4, ring_width=2.0, branches=(

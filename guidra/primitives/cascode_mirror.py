@@ -9,7 +9,7 @@ from .. import draw, magic, views
 from ..pdk import KIT, ParameterError, check_cell_name, check_length, check_number, check_tuple, mos_device
 from . import rows
 from .diff_pair import PRIMITIVES
-from .guard_ring import IMPLANT_ENCLOSURE, check_ring_width, draw_strip
+from .guard_ring import check_ring_width
 
 DUMMY = "D"
 REF = "ref"
@@ -22,7 +22,6 @@ UNITS_MAX = 64
 ROWS_MAX = 2
 # from a bus between two tiers to the tap strip there, clear of the met1 under the buses' vias
 TIER_TAP_CLEAR = 0.5
-TIER_TAP_GAP = 0.3
 
 
 @dataclass(frozen=True)
@@ -246,7 +245,8 @@ def schematic(params: CascodeMirror) -> h.Module:
 
 
 def draw_tier(top: db.Cell, params: CascodeMirror, unit: rows.Body, cascode: rows.Body, sequence: list,
-              pitch: float, bus_x0: float, bus_x1: float, gate_y: float, buses: dict, blankets: list) -> float:
+              pitch: float, bus_x0: float, bus_x1: float, gate_y: float, buses: dict, blankets: list,
+              fenced: bool = False) -> float:
     """Draw one unit row and its cascode row with the reference gate bus at gate_y, and return the cascode gate bus."""
 
     # bottom up: gate buses, unit row, source and branch buses, jog level, cascode row, cascode gate bus
@@ -291,8 +291,8 @@ def draw_tier(top: db.Cell, params: CascodeMirror, unit: rows.Body, cascode: row
         draw.rect(top, "met1", x + cascode.right.left, jog_y - half, x + cascode.right.right,
                   cascode_y + cascode.right.bottom)
 
-    rows.covers(top, unit, 0.0, (len(sequence) - 1) * pitch, unit_y)
-    rows.covers(top, cascode, 0.0, (len(sequence) - 1) * pitch, cascode_y)
+    rows.covers(top, unit, 0.0, (len(sequence) - 1) * pitch, unit_y, fenced)
+    rows.covers(top, cascode, 0.0, (len(sequence) - 1) * pitch, cascode_y, fenced)
     return vc_y
 
 
@@ -303,13 +303,31 @@ def layout(params: CascodeMirror, devices: Path) -> tuple[db.Layout, dict]:
     bodies = magic.generate_mos_bodies(
         [(mos, params.w, params.l, "bottom"), (mos, params.cascode_w, params.cascode_l, "top")], devices)
 
+    return draw_mirror(params, bodies, unit_name, cascode_name)
+
+
+def out_of_reach(top: db.Cell) -> bool:
+    """Whether any diffusion lies beyond the latch-up reach of the tap contacts of the ring and the strips,
+    the only contacts drawn in the cell itself."""
+    layout = top.layout()
+    contacts = db.Region(top.shapes(draw.layer(layout, "licon"))) & db.Region(top.shapes(draw.layer(layout, "tap")))
+    reach = contacts.sized(round(rows.LATCHUP_REACH / layout.dbu))
+    diff = db.Region(top.begin_shapes_rec(draw.layer(layout, "diff")))
+    return not (diff - reach).is_empty()
+
+
+def draw_mirror(params: CascodeMirror, bodies: dict, unit_name: str, cascode_name: str,
+                fenced: bool = False) -> tuple[db.Layout, dict]:
+    """Draw the mirror, and draw it again with a tap fence between every two columns where the ring and
+    the strips between tiers leave a device out of latch-up reach."""
     ly = draw.new_layout()
     top = ly.create_cell(params.name)
     unit = rows.body(draw.import_cell(ly, bodies[unit_name], unit_name))
     cascode = rows.body(draw.import_cell(ly, bodies[cascode_name], cascode_name))
 
     grid = params.row_sequences()
-    pitch = draw.snap(max(unit.diff.width(), cascode.diff.width()) + rows.UNIT_GAP)
+    gap = rows.FENCE_GAP if fenced else rows.UNIT_GAP
+    pitch = draw.snap(max(unit.diff.width(), cascode.diff.width()) + gap)
     active = [c for c, name in enumerate(grid[0]) if name != DUMMY]
     reach = max(unit.right.right, cascode.right.right)
     bus_x0 = draw.snap(active[0] * pitch - reach - 0.3)
@@ -321,7 +339,8 @@ def layout(params: CascodeMirror, devices: Path) -> tuple[db.Layout, dict]:
     gate_y = rows.BUS_WIDTH / 2
     strips = []
     for index, sequence in enumerate(grid):
-        vc_y = draw_tier(top, params, unit, cascode, sequence, pitch, bus_x0, bus_x1, gate_y, buses, blankets)
+        vc_y = draw_tier(top, params, unit, cascode, sequence, pitch, bus_x0, bus_x1, gate_y, buses, blankets,
+                         fenced)
         strips.append(draw.snap(vc_y + TIER_TAP_CLEAR + params.ring_width / 2))
         gate_y = strips[-1] + params.ring_width / 2 + TIER_TAP_CLEAR + len(params.diodes) * rows.BUS_PITCH
 
@@ -329,17 +348,18 @@ def layout(params: CascodeMirror, devices: Path) -> tuple[db.Layout, dict]:
     ring, ring_pin = rows.ring_around(top, params.ring_kind, params.ring_width, blankets)
 
     # a tap strip between two tiers keeps every device of a tall mirror within the kit's latch-up
-    # distance of a tap. its tap stops short of the ring's, so the ring stays one closed band around the
-    # devices, and li and met1 join the two
-    left, _, right, _ = ring.inner
-    half = ring.width / 2
+    # distance of a tap. like the fences it stops short of the ring's tap, so the ring stays one closed
+    # band around the devices, and li and met1 join the two
+    right_edge = max(unit.diff.right, cascode.diff.right)
+    left_edge = min(unit.diff.left, cascode.diff.left)
+    fences = [draw.snap(((column * pitch + right_edge) + ((column + 1) * pitch + left_edge)) / 2)
+              for column in range(len(grid[0]) - 1)] if fenced else []
     for y in strips[:-1]:
-        draw_strip(top, params.ring_kind, db.DBox(left + TIER_TAP_GAP, y - half, right - TIER_TAP_GAP, y + half),
-                   False)
-        for name in ("li", "met1"):
-            draw.rect(top, name, left - half, y - half, right + half, y + half)
-        implant = "psdm" if params.ring_kind == "ptap" else "nsdm"
-        draw.rect(top, implant, left, y - half - IMPLANT_ENCLOSURE, right, y + half + IMPLANT_ENCLOSURE)
+        ring.draw_tie(top, y, False, ring.width)
+    for x in fences:
+        ring.draw_tie(top, x, True, rows.FENCE_WIDTH, crossings=strips[:-1])
+    if not fenced and out_of_reach(top):
+        return draw_mirror(params, bodies, unit_name, cascode_name, True)
 
     bbox = top.dbbox()
     params_view = {k: v for k, v in asdict(params).items() if k != "name"}

@@ -90,9 +90,10 @@ class GuardRing:
     def implant(self) -> str:
         return "psdm" if self.kind == "ptap" else "nsdm"
 
-    def draw_tie(self, cell: db.Cell, middle: float, upright: bool, width: float) -> None:
+    def draw_tie(self, cell: db.Cell, middle: float, upright: bool, width: float, crossings: tuple = ()) -> None:
         """A tap of the ring's kind across its inner box, centred on middle, joined to the ring in li, met1
-        and implant."""
+        and implant. Where another tie crosses it (crossings, along its length) its contacts are left to the
+        other."""
         x0, y0, x1, y1 = self.inner
         half = width / 2
         band = self.width / 2
@@ -104,7 +105,7 @@ class GuardRing:
             tap = db.DBox(x0 + TIE_GAP, middle - half, x1 - TIE_GAP, middle + half)
             joint = (x0 - band, middle - half, x1 + band, middle + half)
             cover = (x0, middle - half - IMPLANT_ENCLOSURE, x1, middle + half + IMPLANT_ENCLOSURE)
-        draw_strip(cell, self.kind, tap, upright)
+        draw_strip(cell, self.kind, tap, upright, tuple(crossings))
         for name in ("li", "met1"):
             draw.rect(cell, name, *joint)
         draw.rect(cell, self.implant, *cover)
