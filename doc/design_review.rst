@@ -117,11 +117,16 @@ Findings R1 to R10 come from Design review of the plan, which was written before
      - serious
      - Every matched pair of a mirror is stacked between source buses so that each net has its partner's neighbours, mirrored outputs nested with the pair of most units innermost, and their rails stand either side of a middle closed by ``s`` rails. The shielded pair gets a source bus above its drains too, and the resistor arrays nest their mirrored branches' nets between two body buses. A tap strip between the tiers of ``mirror_n_tail`` keeps its middle rows within the kit's latch-up distance. The symmetry check holds every pair neighbour by neighbour, in ``fdota``, ``fdota_g10`` and every primitive with matched ports.
      - ``make check-symmetry`` in ``make test`` with ``tests/test_symmetry.py``, on commit c3259c7 every pair within 1.78 fF of its partner's neighbour; ``tests/test_cascode_mirror.py`` and ``tests/test_res_ratio_array.py`` (partnered neighbours of every stack); the coupling table of ``doc/primitives.rst`` (Cascode mirror)
+   * - F4
+     - 45,680 of the 49,095 resistor pieces of the extracted ``fdota`` lay on ``vss``, among 944 nodes and up to 9.9e14 ohm, and with the supplies merged loopdiff ran in 4.1 s instead of 24 s while pm_diff moved by 0.03 deg.
+     - serious (CI budget)
+     - The open substrate between the cells was the cause, which Magic joins contact by contact across up to about 20 um. N-well bands on ``vdd`` fill every gap beside a band of p-tap cells, and n-well fences part the neighbours inside the input and ``res_rz`` bands. The pieces left lie inside the cells' own rings, where Magic's substrate tile and ``signoff``'s reduction join every two supply terminals of a ring, and stand as the ``tool:`` row ``open:supply_pieces``.
+     - the piece counts of ``doc/fdota.rst`` (Extraction, Supply pieces); ``tests/test_fdota_layout.py`` (every such gap and neighbour closed by n-well); the phase times of ``.ci/run`` in ``README.md``
    * - F5
      - ``fdota`` covered 86,063 um2, with its instances on 25 % of it and its drawn devices on 8.5 %.
      - moderate
      - A floorplan of bands with stacked columns, the tail mirror in two rows and upside down over the degeneration resistor, Rz split beside the CMFB load, ``cap_cc`` as two rows of eight on top, and margins of 3.2 and 6.4 um. ``fdota.area_um2`` is held at no more than 45,000 um2 as a goal.
-     - the goal in ``signoff/fdota.toml``, met with 42,912 um2 in ``signoff run signoff/fdota.toml`` on commit c3d3fbc and in ``.ci/run`` on commit 1097ac7; ``tests/test_fdota_layout.py`` (area under the goal)
+     - the goal in ``signoff/fdota.toml``, met with 42,912 um2 in ``signoff run signoff/fdota.toml`` on commit c3d3fbc and in ``.ci/run`` on commit 1097ac7, and with 44,140 um2 after the restacking of F3 (commit a65b06d); ``tests/test_fdota_layout.py`` (area under the goal)
    * - F6
      - A device body instanced in ``fdota`` outside every primitive passed the layout check, which read only the shapes drawn in the block's own cell.
      - moderate

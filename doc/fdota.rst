@@ -269,7 +269,7 @@ The start-up bench starts from the operating point with ``en`` low, raises ``en`
 Layout
 ------
 
-``fdota`` is drawn from primitive instances only, by ``guidra/blocks/fdota_layout.py``, and every device of the block sits in a primitive with its own guard ring. The block adds no ring and no device, which ``make check-layout`` confirms while it judges every instance inside ``build/gds/fdota.gds`` as it judges the lone cells. The check walks the whole hierarchy of the block, and a diff, tap, poly, polyres or capm shape in any subcell that is not placed where the pin list gives fails it, reported with the subcell's name and place. The cell is 166.85 um wide and 260.14 um high and covers 42,912 um2 (``fdota.area_um2`` of ``signoff run signoff/fdota.toml`` on commit c3d3fbc), which the configuration holds at no more than 45,000 um2 as a goal. The first drawing (commit 7cba4eb) covered 86,063 um2 with a tail mirror of one row 180 um long.
+``fdota`` is drawn from primitive instances only, by ``guidra/blocks/fdota_layout.py``, and every device of the block sits in a primitive with its own guard ring. The block adds no ring and no device, which ``make check-layout`` confirms while it judges every instance inside ``build/gds/fdota.gds`` as it judges the lone cells. The check walks the whole hierarchy of the block, and a diff, tap, poly, polyres or capm shape in any subcell that is not placed where the pin list gives fails it, reported with the subcell's name and place. The cell is 166.85 um wide and 267.50 um high and covers 44,140 um2 (``fdota.area_um2`` of ``signoff run signoff/fdota.toml`` on commit a65b06d), which the configuration holds at no more than 45,000 um2 as a goal. It covered 42,912 um2 (commit c3d3fbc) before the mirrors, the input pair and the arrays were restacked for matched neighbours and ``mirror_n_tail`` got its tap strip between tiers, which added 7.36 um of height. The first drawing (commit 7cba4eb) covered 86,063 um2 with a tail mirror of one row 180 um long.
 
 .. image:: pictures/fdota.png
    :width: 60 %
@@ -382,7 +382,7 @@ Every gap beside a band that holds a p-tap cell holds a band of n-tap 0.6 um wid
 Input coupling
 ~~~~~~~~~~~~~~
 
-No input runs beside a net that moves with the outputs (``outp``, ``outn``, ``x1``, ``x2``, ``za``, ``zb``, ``t1a``, ``t2a``, ``t1b``, ``t2b``, ``cmsp``, ``cmsn``) without a free track between them, which ``tests/test_fdota_layout.py`` holds on the routing grid. ``make check-coupling`` (part of ``make test``) runs ``python -m guidra.checks.coupling fdota`` on the extractions of ``make check-symmetry``. For each input and each of those nets it prints the extracted coupling, the part of it that lies inside the instances' own extractions between the pins on those two nets, and the rest, which the top level adds. The top level may add at most 2 fF to any of them. The table is from that command on commit 3c9b21b, with every coupling that is not zero to two places.
+No input runs beside a net that moves with the outputs (``outp``, ``outn``, ``x1``, ``x2``, ``za``, ``zb``, ``t1a``, ``t2a``, ``t1b``, ``t2b``, ``cmsp``, ``cmsn``) without a free track between them, which ``tests/test_fdota_layout.py`` holds on the routing grid. ``make check-coupling`` (part of ``make test``) runs ``python -m guidra.checks.coupling fdota`` on the extractions of ``make check-symmetry``. For each input and each of those nets it prints the extracted coupling, the part of it that lies inside the instances' own extractions between the pins on those two nets, and the rest, which the top level adds. The top level may add at most 2 fF to any of them. The table is from that command on commit a65b06d, with every coupling that is not zero to two places.
 
 .. list-table::
    :header-rows: 1
@@ -392,8 +392,8 @@ No input runs beside a net that moves with the outputs (``outp``, ``outn``, ``x1
      - inside the instances (fF)
      - added by the top level (fF)
    * - ``inp``, ``x1``
-     - 3.02
-     - 3.02
+     - 2.76
+     - 2.76
      - 0.00
    * - ``inp``, ``x2``
      - 0.47
@@ -412,19 +412,19 @@ No input runs beside a net that moves with the outputs (``outp``, ``outn``, ``x1
      - 2.77
      - 0.02
    * - ``inn``, ``x1``
-     - 0.80
-     - 0.74
-     - 0.07
+     - 0.53
+     - 0.48
+     - 0.06
    * - ``inn``, ``t1a`` and ``t2a``
-     - 0.03
+     - 0.04
      - 0.00
-     - 0.03
+     - 0.04
    * - every other pair
      - 0.00
      - 0.00
      - 0.00
 
-Two couplings exceed 2 fF in all, and both lie inside ``pair_nlvt_in``. Its extraction alone gives 3.02 fF between ``ga`` and ``da``, four capacitors of 0.755 fF, one for each A finger, between the finger's gate and its own drain contacts as the kit's Magic generator draws them (the drain's li and met1 stripe run 0.06 um from the 8 um poly edge). The shield rails took that coupling from 5.04 fF to 3.02 fF (``doc/primitives.rst``, Common-centroid pair), and a smaller figure needs a narrower gate or a device body with its drain contacts set back, so it is open in ``signoff/pending`` as ``open:input_coupling_in_pair``. The first drawing coupled 24.9 fF from ``inp`` to ``outp`` and 21.9 fF to ``t1a``, on met3 wires side by side over 251 and 234 um (Design review of the plan, fourth round, F1).
+Two couplings exceed 2 fF in all, and both lie inside ``pair_nlvt_in``. Its extraction alone gave 3.02 fF between ``ga`` and ``da``, four capacitors of 0.755 fF, one for each A finger, between the finger's gate and its own drain contacts as the kit's Magic generator draws them (the drain's li and met1 stripe run 0.06 um from the 8 um poly edge). The shield rails took that coupling from 5.04 fF to 3.02 fF, and the second source bus of each row to 2.76 fF (``doc/primitives.rst``, Common-centroid pair), and a smaller figure needs a narrower gate or a device body with its drain contacts set back, so it is open in ``signoff/pending`` as ``open:input_coupling_in_pair``. The first drawing coupled 24.9 fF from ``inp`` to ``outp`` and 21.9 fF to ``t1a``, on met3 wires side by side over 251 and 234 um (Design review of the plan, fourth round, F1).
 
 fdota_g10
 ~~~~~~~~~
@@ -463,7 +463,7 @@ The wires of each pair are exact mirror images about the axis, on the same layer
 Extraction
 ~~~~~~~~~~
 
-``signoff/fdota.toml`` lists the layouts of ``fdota`` and ``fdota_g10`` with "rc" parasitics and ``fdota_rnet`` with "c". The open-loop and both loop benches use the extracted ``fdota`` with the extracted ``fdota_rnet``, and every other bench the extracted ``fdota_g10``, which is flat, so the array's wires carry resistance there too. The extracted ``fdota`` holds 7,940 resistor pieces, 4,600 of them on ``vss`` and 1,937 on ``vdd``, and ``fdota_g10`` 8,259 (``signoff extract signoff/fdota.toml fdota fdota_g10``). With bands only between the two bands of p-tap cells and fences only in the input band (commit 54a00a3) the same floorplan gave 8,417 and 9,122, of which 4,868 and 2,146 on the supplies of ``fdota``. Without the fences between the cells of the input band (Layout) it gave 11,158 and 16,481 (commit 4088684), and the first floorplan with its bands 8,365 and 10,755. The pieces left lie almost all inside the cells' own rings, and each cell's own extraction holds as many (Supply pieces).
+``signoff/fdota.toml`` lists the layouts of ``fdota`` and ``fdota_g10`` with "rc" parasitics and ``fdota_rnet`` with "c". The open-loop and both loop benches use the extracted ``fdota`` with the extracted ``fdota_rnet``, and every other bench the extracted ``fdota_g10``, which is flat, so the array's wires carry resistance there too. The extracted ``fdota`` holds 9,498 resistor pieces, 5,790 of them on ``vss`` and 2,317 on ``vdd``, and ``fdota_g10`` 10,037 (``signoff extract signoff/fdota.toml fdota fdota_g10`` on commit a65b06d). With the ``vdd`` spines beside the outermost taps instead of at the cell's edges (commit ec22e08) it held 9,053, 5,790 and 1,872. With n-well bands in every gap and fences in the ``res_rz`` band too, and before the cells were restacked for matched neighbours (commit 69b842c), it held 7,940, 4,600 and 1,937, and ``fdota_g10`` 8,259. With bands only between the two bands of p-tap cells and fences only in the input band (commit 54a00a3) the same floorplan gave 8,417 and 9,122, of which 4,868 and 2,146 on the supplies of ``fdota``. Without the fences between the cells of the input band (Layout) it gave 11,158 and 16,481 (commit 4088684), and the first floorplan with its bands 8,365 and 10,755. The pieces left lie almost all inside the cells' own rings, and each cell's own extraction holds as many (Supply pieces).
 
 On the layout of commit 8bc6c80, ngspice's default sparse solver took 7 min 56 s for the three benches at tt, with klu they took 38 s, and both printed the same figures to every digit (69.87 dB, 80.353 deg and 86.526 deg), so the three decks select klu. On the schematic at every corner klu gives the figures of the table in Specification on the schematic to every digit shown.
 
@@ -662,7 +662,7 @@ The fault ``quarter_comp_cap`` is caught at every corner on the extracted ``fdot
 Supply pieces
 ~~~~~~~~~~~~~
 
-Most resistor pieces of the extracted ``fdota`` lie on ``vss`` and ``vdd`` inside the rings of the cells, and each cell's own extraction (``signoff extract signoff/primitives.toml``, with "rc" for the arrays) holds about as many. The cells of ``fdota`` hold 2,175 pieces on the nets that ``fdota`` joins to ``vss`` in the MOS cells, 899 in ``cap_cc`` and 582 in the resistor arrays, against 4,600 on ``vss`` in ``fdota``, and 2,348 on the nets joined to ``vdd``, against 1,937. ``mirror_n_tail`` alone holds 957 pieces on its ring among 91 nodes.
+Most resistor pieces of the extracted ``fdota`` lie on ``vss`` and ``vdd`` inside the rings of the cells, and each cell's own extraction (``signoff extract signoff/primitives.toml``, with "rc" for the arrays) holds about as many. On commit 69b842c the cells of ``fdota`` held 2,175 pieces on the nets that ``fdota`` joins to ``vss`` in the MOS cells, 899 in ``cap_cc`` and 582 in the resistor arrays, against 4,600 on ``vss`` in ``fdota``, and 2,348 on the nets joined to ``vdd``, against 1,937. ``mirror_n_tail`` alone held 957 pieces on its ring among 91 nodes. The tap strip between the tiers of ``mirror_n_tail`` and the source buses added for matched neighbours (doc/primitives.rst, Cascode mirror) put more tap contacts and terminals in the rings, and the whole extraction of ``mirror_n_tail`` grew from 1,902 to 2,504 pieces (commit ec22e08), which takes the ``vss`` of ``fdota`` to 5,790.
 
 Magic takes the substrate inside a p-tap ring for one tile. It reduces the tile to a chain along its long side with a node at every tap contact of both long sides of the ring, each tied to its contact at one licon's resistance (585 ohm), and it ties the body of every device to the nearest node of the chain (5.7 ohm for a body 6.7 um from the ring in ``pair_nlvt_cm``). With the tap, li and met1 of the ring beside it the chain is a ladder on which every body, every source on the supply and every terminal of a dummy is a node that ``signoff`` must keep. Its reduction therefore leaves every two such nodes of a ring joined, through pieces that grow with their distance along the ladder, and those far apart are over 1 Mohm. A cell with more devices on the supply in one ring holds more pieces, and no drawing of the ring that keeps its contacts and its dummies changes this.
 
