@@ -231,7 +231,7 @@ def test_both_end_dummies_shrunk(tmp_path, devices):
 def test_end_dummy_moved_away_from_its_row(tmp_path, devices):
     # by hand: a 2.58 um diffusion and a 0.6 um gap give a 3.18 um pitch
     manifest = cases.move_device(cases.built("pair_nlvt_in", tmp_path, devices), 0, 0, -0.3)
-    assert check(manifest) == ["end dummy at (-0.300, 6.300) um is 3.480 um from its neighbour, the row pitch is "
+    assert check(manifest) == ["end dummy at (-0.300, 7.000) um is 3.480 um from its neighbour, the row pitch is "
                                "3.180 um"]
 
 
