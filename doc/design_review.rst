@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings R1 to R10 come from Design review of the plan, which was written before any block was drawn, and are given here in the project's words. Each gives the case that fails, its severity, the change made to the plan, and what now covers it. Where the part is not built yet, the row of ``signoff/pending`` that stands for it is named instead. Cases C1 and C2 come from a second reading of the plan, by hand calculation. C1 has since been simulated on the schematic of ``fdota_g10`` and fixed. For C2 the four mismatch benches have been run at every corner; the PSRR figures at the cold corners are not yet trustworthy. Case P1 comes from faults planted into copies of the built primitives, which the layout check and LVS both passed before the check was extended. Findings L1 to L5 come from the second round of Design review of the plan, on its section Layout, and are given with the runs made since ``fdota`` was laid out. Findings F1 to F6 come from its fourth round, a reading of the first ``fdota`` layout (commit 7cba4eb) with its extracted netlist and faults planted in copies of the built cells. F7 and F8 of that round, on the primitives at a user's sizes, belong to later work and are not listed yet.
+Findings R1 to R10 come from Design review of the plan, which was written before any block was drawn, and are given here in the project's words. Each gives the case that fails, its severity, the change made to the plan, and what now covers it. Where the part is not built yet, the row of ``signoff/pending`` that stands for it is named instead. Cases C1 and C2 come from a second reading of the plan, by hand calculation. C1 has since been simulated on the schematic of ``fdota_g10`` and fixed. For C2 the four mismatch benches have been run at every corner; the PSRR figures at the cold corners are not yet trustworthy. Case P1 comes from faults planted into copies of the built primitives, which the layout check and LVS both passed before the check was extended. Findings L1 to L5 come from the second round of Design review of the plan, on its section Layout, and are given with the runs made since ``fdota`` was laid out. Findings F1 to F8 come from its fourth round, a reading of the first ``fdota`` layout (commit 7cba4eb) with its extracted netlist, faults planted in copies of the built cells and own cells at a user's sizes.
 
 .. list-table::
    :header-rows: 1
@@ -132,3 +132,13 @@ Findings R1 to R10 come from Design review of the plan, which was written before
      - moderate
      - The layout check walks the block's whole hierarchy and fails a diff, tap, poly, polyres or capm shape in any subcell that the pin list does not place, with the subcell's name and place, an n-tap band in the block's n-well aside.
      - ``make check-layout`` in ``make test``; ``tests/test_block_hierarchy_check.py`` (bodies planted at the top level and one and two cells down, an extra copy of a listed cell, a moved instance, a missing and a garbled GDS)
+   * - F7
+     - Inside the documented ranges four own cells failed DRC: LU.2 and LU.3 in a 50/20 pair and a 50/20 device row (and a pair of 30/1 with 8 fingers), P+poly.1a in resistor units of l = 0.5 um, psdm.1 and nsdm.1 in a ring of 0.5 um inner box.
+     - serious
+     - Pairs, device rows and mirrors that the ring (and a mirror's strip between tiers) leaves out of latch-up reach are drawn with a tap fence between every two columns. Resistor units start at 0.51 um, refused below with P+poly.1a named. A ring's implant hole under 0.38 um is filled. ``signoff/ranges.toml`` holds 30 cells at the edges of every range, and ``.ci/run`` runs drc, lvs and pex on them.
+     - ``signoff run signoff/ranges.toml --only drc,lvs,pex`` in ``.ci/run``; ``tests/test_latchup.py`` (fences, filled holes, the l bound, and the failing cells through ``signoff``); ``tests/test_ranges.py`` (the list against every ``limits()``)
+   * - F8
+     - Sizes off the 5 nm grid were drawn snapped and written unsnapped: L = 0.152 failed LVS, W = 1.003 passed only inside LVS's 1 %, and a ring of width 0.603 was drawn 0.605 wide.
+     - moderate
+     - Every length and width off the 5 nm grid is refused with a message that says so, and a resistor length off 10 nm too, because the kit's generator snaps each half of the body to 5 nm (l = 9.005 um was drawn 9.01 um long).
+     - ``tests/test_parameters.py`` (each kind of size just off the grid and on it); ``tests/test_latchup.py`` (resistor lengths on the 10 nm grid)

@@ -141,7 +141,7 @@ Cascoded mirror
      - dummies at each end of both rows
    * - rows
      - int, 1 or 2, default 1
-     - tiers of buses, unit row and cascode row, stacked under one set of rails in one ring. In two tiers the lower one holds the first half of the one-row order and the upper one the same half reversed, so every branch must have an even unit count and keeps its centroid in x and y. A tap strip of the ring's kind runs between the tiers and is joined to the ring's sides in li and met1, because with the stacking below the middle rows of ``mirror_n_tail`` lie farther than the kit's 15 um latch-up distance from the ring (80 LU.2 marks in ``signoff run signoff/primitives.toml --only drc`` without the strip).
+     - tiers of buses, unit row and cascode row, stacked under one set of rails in one ring. In two tiers the lower one holds the first half of the one-row order and the upper one the same half reversed, so every branch must have an even unit count and keeps its centroid in x and y. A tap strip of the ring's kind runs between the tiers and is joined to the ring's sides in li and met1, because with the stacking below the middle rows of ``mirror_n_tail`` lie farther than the kit's 15 um latch-up distance from the ring (80 LU.2 marks in ``signoff run signoff/primitives.toml --only drc`` without the strip). Where the ring and the strip still leave a diffusion out of reach, as in tall units or a long row, the mirror is drawn again with a tap fence between every two columns, as the pair is, and the fences leave their contacts to the strip where they cross it.
    * - ring_width, kit
      - as for the pair
      -
@@ -596,8 +596,11 @@ Every length and width in um must lie on the kit's 5 nm grid. This covers device
      - ``mirrored``
      - up to 16 outputs, in pairs
    * - ``res_ratio_array``
+     - ``mirrored``
+     - branch names in pairs, each pair of equal units and joining
+   * - ``res_ratio_array``
      - ``l``
-     - 0.5 to 200 um
+     - 0.51 to 200 um, in steps of 10 nm (P+poly.1a below 0.51 um, and the kit's generator snaps each half of the body to 5 nm)
    * - ``res_ratio_array``
      - ``branches``
      - 1 to 8 branches of 1 to 64 units, at most 64 units in all, and an ``order`` when more than one branch has an odd count
@@ -632,7 +635,7 @@ A pnp array's ``centre`` sets the ratio of its pair to 1 : centre² - 1, which i
 Range cells
 ~~~~~~~~~~~
 
-``guidra/ranges.py`` holds 30 cells at the edges of these ranges. Each numeric parameter is held at its lower and its upper bound, every MOS device appears in a pair, a mirror and a device row, every resistor width, pnp size and ring kind is drawn, and every count that may be odd or even is drawn both ways. Edges are combined in one cell where they do not add area together, so the largest cell stays under 0.025 mm². ``tests/test_ranges.py`` holds the list to every ``limits()`` and builds eight of the cells. ``make views`` builds them all into ``build/ranges``, ``make check-layout`` runs the layout check on that folder, and ``signoff/ranges.toml`` runs DRC, LVS and extraction on them. Its spec rows hold the area of the largest range cell of each primitive to 0.25 mm².
+``guidra/ranges.py`` holds 30 cells at the edges of these ranges. Each numeric parameter is held at its lower and its upper bound, every MOS device appears in a pair, a mirror and a device row, every resistor width, pnp size and ring kind is drawn, and every count that may be odd or even is drawn both ways. Edges are combined in one cell where they do not add area together, so the largest cell stays under 0.025 mm². ``tests/test_ranges.py`` holds the list to every ``limits()`` and builds eight of the cells. ``make views`` builds them all into ``build/ranges``, ``make check-layout`` runs the layout check on that folder, and ``signoff run signoff/ranges.toml --only drc,lvs,pex``, which ``.ci/run`` runs beside the other two configurations, runs DRC, LVS and extraction on them. The range cells have no benches, so the run ends in ``SIGNOFF PARTIAL`` when those three pass.
 
 ``signoff run signoff/ranges.toml`` took 55 s on two cores (``taskset -c 2,3``) on commit e8dd34c. Every cell passed extraction and the layout check, and every cell but the lone rings passed LVS. The lone rings hold no device and are listed in ``signoff/pending``, as the library's rings are. Seven cells fail DRC, at the large devices and at the smallest resistor and ring, and their layouts are still to be mended.
 

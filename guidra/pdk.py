@@ -43,9 +43,10 @@ def check_name(cell, parameter: str, value, label: str | None = None, reserved=(
     return value
 
 
-def on_grid(value) -> bool:
-    """Whether a length in um lies on the grid, within what a decimal written as a float loses."""
-    return abs(value - round(value / GRID) * GRID) <= 1e-9
+def on_grid(value, step: float = GRID) -> bool:
+    """Whether a length in um lies on the grid (or a coarser step), within what a decimal written as a
+    float loses."""
+    return abs(value - round(value / step) * step) <= 1e-9
 
 
 def check_number(cell, parameter: str, value, low=None, high=None, integer: bool = False, unit: str = "",

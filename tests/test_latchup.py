@@ -39,7 +39,8 @@ def built(tmp_path_factory):
 # tap fences
 @pytest.mark.parametrize("name, fences", [
     ("own_pair_tall", 5), ("own_pair_wide", 17), ("own_pair_fenced", 17), ("own_pair_p", 7), ("own_row_tall", 8),
-    ("own_row_mixed", 6), ("own_pair_edge", 0), ("own_pair_narrow", 0),
+    ("own_row_mixed", 6), ("own_mirror_tall", 5), ("own_mirror_wide", 19), ("own_pair_edge", 0),
+    ("own_pair_narrow", 0),
 ])
 def test_fences_where_the_ring_alone_leaves_a_device_out_of_reach(built, name, fences):
     top = built[name].cell(name)
@@ -102,3 +103,24 @@ def test_own_cells_pass_signoff():
         report = json.loads((ROOT / "build" / "signoff" / name / "report.json").read_text())
         for check in checks.split(","):
             assert report["checks"][check]["status"] == "pass", report["checks"][check]
+
+
+def test_library_mirrors_need_no_fences():
+    from guidra.instances import INSTANCES
+    from guidra.primitives.cascode_mirror import CascodeMirror
+    for params in INSTANCES:
+        if isinstance(params, CascodeMirror):
+            layout = read_layout(ROOT / "build" / "gds" / f"{params.name}.gds")
+            top = layout.cell(params.name)
+            # the ring, and in a two-row mirror its strip between the tiers
+            assert region(top, "tap").count() == params.rows, params.name
+
+
+@pytest.mark.parametrize("length, ok", [(9.005, False), (9.01, True), (0.515, False), (0.52, True)])
+def test_resistor_length_on_the_generators_10_nm_grid(length, ok):
+    make = lambda: ResRatioArray("own_res", "0p69", length, (ResBranch("r", 1, "series", "a", "b"),))
+    if ok:
+        assert make().l == length
+        return
+    with pytest.raises(ParameterError, match="off the 10 nm grid"):
+        make()

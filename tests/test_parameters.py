@@ -364,7 +364,7 @@ def test_row_device_off_the_grid_is_named_in_the_row():
     ("diff_pair", "l", 0.1 + 0.05),
     ("diff_pair", "w", 0.7 * 3),
     ("res_ratio_array", "l", 142.5),
-    ("res_ratio_array", "l", 0.1 * 3 + 0.2),
+    ("res_ratio_array", "l", 0.1 * 3 + 0.21),
     ("guard_ring", "width", 0.41 + 0.195),
 ])
 def test_grid_point_written_as_a_float_is_accepted(base, parameter, value):

@@ -8,7 +8,7 @@ import sky130_hdl21 as sky130
 
 from .. import draw, magic, views
 from ..pdk import (KIT, ParameterError, check_cell_name, check_choice, check_kit, check_length, check_name,
-                   check_number, check_tuple)
+                   check_number, check_tuple, on_grid)
 from . import rows
 from .guard_ring import MAX_WIDTH, MIN_WIDTH, check_ring_width
 
@@ -24,6 +24,7 @@ WIDTHS = {
 LMIN = 0.51
 BODY_MIN = 0.35
 LMAX = 200.0
+LENGTH_STEP = 0.01
 BRANCHES_MAX = 8
 # units of all branches together, the columns of the row
 UNITS_MAX = 64
@@ -89,6 +90,12 @@ class ResRatioArray:
                                  f"P+poly.1a: unit L = {self.l} um is under {LMIN} um, which leaves the body "
                                  f"between the kit's contact heads shorter than {BODY_MIN} um")
         check_length(cell, "l", self.l, *self.limits()["l"], label="unit L =", kit_low=True)
+        # the kit's generator centres the body on its origin and snaps each half, so a length on the 5 nm
+        # grid but not on 10 nm is drawn 5 nm longer than the schematic says
+        if not on_grid(self.l, LENGTH_STEP):
+            raise ParameterError(cell, "l", self.l, f"a number from {LMIN} to {LMAX} um in steps of 10 nm",
+                                 f"unit L = {self.l} um is off the 10 nm grid that the kit's generator draws "
+                                 f"a resistor length on")
         rows.check_net(cell, "body", self.body, "body net", GENERATED)
 
         # branches

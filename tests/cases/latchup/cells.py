@@ -1,3 +1,4 @@
+from guidra.primitives.cascode_mirror import CascodeMirror
 from guidra.primitives.device_row import DeviceRow, RowDevice
 from guidra.primitives.diff_pair import DiffPair
 from guidra.primitives.guard_ring import RingCell
@@ -17,6 +18,8 @@ CELLS = [
     DeviceRow("own_row_mixed", "nfet_01v8_lvt", (RowDevice("a", 50.0, 0.15, "x", "g", "s"),
                                                  RowDevice("b", 2.0, 1.0, "y", "g", "s"),
                                                  RowDevice("c", 30.0, 20.0, "z", "h", "s")), dummies=2),
+    CascodeMirror("own_mirror_tall", "nfet_01v8", 50.0, 20.0, (1,), 50.0, 1.0),
+    CascodeMirror("own_mirror_wide", "nfet_01v8", 20.0, 1.0, (2, 2, 2, 2), 20.0, 0.5),
     ResRatioArray("own_res_short", "5p73", 0.51, (ResBranch("r", 2, "parallel", "a", "b"),)),
     ResRatioArray("own_res_narrow", "0p35", 0.51, (ResBranch("r", 2, "parallel", "a", "b"),)),
 ]
