@@ -637,9 +637,9 @@ Range cells
 
 ``guidra/ranges.py`` holds 30 cells at the edges of these ranges. Each numeric parameter is held at its lower and its upper bound, every MOS device appears in a pair, a mirror and a device row, every resistor width, pnp size and ring kind is drawn, and every count that may be odd or even is drawn both ways. Edges are combined in one cell where they do not add area together, so the largest cell stays under 0.025 mm². ``tests/test_ranges.py`` holds the list to every ``limits()`` and builds eight of the cells. ``make views`` builds them all into ``build/ranges``, ``make check-layout`` runs the layout check on that folder, and ``signoff run signoff/ranges.toml --only drc,lvs,pex``, which ``.ci/run`` runs beside the other two configurations, runs DRC, LVS and extraction on them. The range cells have no benches, so the run ends in ``SIGNOFF PARTIAL`` when those three pass.
 
-``signoff run signoff/ranges.toml`` took 55 s on two cores (``taskset -c 2,3``) on commit e8dd34c. Every cell passed extraction and the layout check, and every cell but the lone rings passed LVS. The lone rings hold no device and are listed in ``signoff/pending``, as the library's rings are. Seven cells fail DRC, at the large devices and at the smallest resistor and ring, and their layouts are still to be mended.
+``signoff run signoff/ranges.toml --only drc,lvs,pex`` took 58 s on two cores (``taskset -c 6,7``) on commit 458ce80. Every cell passed DRC, extraction and the layout check, and every cell but the lone rings passed LVS. The lone rings hold no device and are listed in ``signoff/pending``, as the library's rings are. On commit e8dd34c, before the fences, the filled implant holes and the bound of 0.51 um, seven of them failed DRC: LU.2 in ``edge_pair_n_max`` (20 places) and ``edge_pair_nlvt_wide`` (10), LU.3 in ``edge_mirror_p_max`` (20) and ``edge_row_p_max`` (32), P+poly.1a in ``edge_res_0p35_min`` at l = 0.5 um (3), and psdm.1 and nsdm.1 in the two smallest rings.
 
-.. list-table:: Range cells, ``signoff run signoff/ranges.toml`` on commit e8dd34c
+.. list-table:: Range cells, ``signoff run signoff/ranges.toml --only drc,lvs,pex`` on commit 458ce80
    :header-rows: 1
    :widths: 24 46 12 18
 
@@ -653,12 +653,12 @@ Range cells
      - passes
    * - edge_pair_n_max
      - ``nfet_01v8`` 50/20, 2 fingers
-     - 7341
-     - LU.2, 20 places
+     - 7460.2
+     - passes
    * - edge_pair_nlvt_wide
      - ``nfet_01v8_lvt`` 30/1, 8 fingers, a source for each side
-     - 1555.3
-     - LU.2, 10 places
+     - 1822.6
+     - passes
    * - edge_pair_p_fingers
      - ``pfet_01v8`` 0.42/0.15, 32 fingers in 8 rows, 4 dummies, ring 2.0 um, a source for each side, shielded, gates labelled below
      - 1638.6
@@ -677,8 +677,8 @@ Range cells
      - passes
    * - edge_mirror_p_max
      - ``pfet_01v8`` units and cascodes 50/20, plain 1:1 at the default ``ref_units``
-     - 14065
-     - LU.3, 20 places
+     - 14293
+     - passes
    * - edge_mirror_plvt_ratio
      - ``pfet_01v8_lvt`` 0.42/0.35, ratios 1/2 and 16 against 2 reference units, 2 dummies
      - 626.25
@@ -688,9 +688,9 @@ Range cells
      - 907
      - passes
    * - edge_res_0p35_min
-     - ``0p35``, l 0.5 um, one unit, 1 dummy, ring 0.41 um
-     - 81.85
-     - P+poly.1a, 3 places
+     - ``0p35``, l 0.51 um, one unit, 1 dummy, ring 0.41 um
+     - 81.931
+     - passes
    * - edge_res_5p73_long
      - ``5p73``, l 200 um, two parallel branches, 4 dummies, ring 2.0 um
      - 19520
@@ -738,11 +738,11 @@ Range cells
    * - edge_ring_ptap_min
      - ``ptap``, inner box 0.5 x 0.5 um, width 0.41 um
      - 2.4649
-     - psdm.1, 1 place
+     - passes
    * - edge_ring_ntap_min
      - ``ntap``, inner box 0.5 x 0.5 um, width 0.41 um
      - 2.8224
-     - nsdm.1, 1 place
+     - passes
    * - edge_ring_ptap_long
      - ``ptap``, inner box 400 x 2 um reaching x = -400 um, width 2.0 um
      - 2526.6
@@ -757,18 +757,18 @@ Range cells
      - passes
    * - edge_row_p_max
      - ``pfet_01v8``, one device 50/20, 4 dummies, ring 2.0 um
-     - 11422
-     - LU.3, 32 places
+     - 11618
+     - passes
    * - edge_row_nlvt_many
      - ``nfet_01v8_lvt``, 32 devices 0.42/0.15 in 8 series legs of four
      - 1377.9
      - passes
    * - edge_row_plvt_mixed
      - ``pfet_01v8_lvt``, devices 0.42/0.35, 0.42/20 and 50/0.35, 3 dummies
-     - 2044.8
+     - 2236
      - passes
 
-LU.2 and LU.3 are Magic's latch-up rules, which want every diffusion within 15 um of a tap of the other type. Magic reports P+poly.1a as a ``res_xhigh_po`` body narrower than 0.35 um. psdm.1 and nsdm.1 are KLayout's 0.38 um implant spacing, and the implant of a ring reaches 0.125 um into a 0.5 um inner box from each side, which leaves 0.25 um. Cells drawn beside the list show the same rules: an ``nfet_01v8`` mirror at 50/20 fails LU.2, a ``pfet_01v8`` mirror at 20/20 and a ``pfet_01v8`` pair at 50/20 fail LU.3, and a ``5p73`` unit at l = 0.5 um fails P+poly.1a, while a ``0p35`` unit at l = 1 um passes.
+LU.2 and LU.3 are Magic's latch-up rules, which want every diffusion within 15 um of a tap of the other type. Magic reports P+poly.1a as a ``res_xhigh_po`` body narrower than 0.35 um. psdm.1 and nsdm.1 are KLayout's 0.38 um implant spacing, and the implant of a ring reaches 0.125 um into a 0.5 um inner box from each side, which left 0.25 um. The own cells of ``tests/cases/latchup`` (the failing cells of the fourth design review and cells at each new bound, mirrors of 50/20 and of 20/1 in a row of 20 columns among them) pass DRC, LVS and extraction in ``tests/test_latchup.py``.
 
 Layout check
 ------------
