@@ -40,15 +40,15 @@ The tools below must be on the PATH. They are not installed by the project.
 
 Every item not yet met and every part not yet built stands in `signoff/pending` with its reason. `.ci/run` installs what it uses, builds, tests, builds the own-instance example below, runs the three configurations and prints the pending list and the time of each phase.
 
-`.ci/run` took 2,984 s on a fresh clone of commit 1097ac7 with an empty HOME and two cores (`taskset -c 0,1`), against the 60 minutes that CI may take. That run has the floorplan of 42,912 um2 and the input-coupling and antenna checks. The run on commit f3bc392, with the first floorplan, took 2,775 s, and the one before it, on commit a8c580e, 3,550 s. Before `fdota_g10` was laid out (commit 5025fba) the run took 1,366 s.
+`.ci/run` took 2,606 s on a fresh clone of commit 5dbdc61 with an empty HOME and two cores (`taskset -c 0,1`), against the 60 minutes that CI may take. That run has the cells restacked for matched neighbours, the n-well bands in every gap and the symmetry check on every primitive with matched ports. The run on commit 54a00a3, before them, took 3,256 s, and the one on commit 1097ac7 2,984 s. Other work ran on the machine's other cores during the runs on 54a00a3 and 5dbdc61, so part of the spread between them is that load. Dropping the supply pieces over 1 Mohm did not shorten a loop run (`doc/fdota.rst`, Supply pieces), and the design review's F4 stands as a `tool:` row. The run on commit f3bc392, with the first floorplan, took 2,775 s, and the one before it, on commit a8c580e, 3,550 s. Before `fdota_g10` was laid out (commit 5025fba) the run took 1,366 s.
 
-| phase | time (s) |
-|---|---|
-| install | 3 |
-| build | 53 |
-| test (pytest, layout check, resistor sizes, routing symmetry, input coupling, antenna) | 567 |
-| signoff (both configurations at once) | 2,361 |
-| total | 2,984 |
+| phase | 1097ac7 (s) | 54a00a3 (s) | 5dbdc61 (s) |
+|---|---|---|---|
+| install | 3 | 2 | 3 |
+| build | 53 | 51 | 55 |
+| test (pytest, layout check, resistor sizes, routing symmetry, input coupling, antenna) | 567 | 586 | 614 |
+| signoff (the configurations at once) | 2,361 | 2,617 | 1,934 |
+| total | 2,984 | 3,256 | 2,606 |
 
 The last line of a run is its verdict.
 
