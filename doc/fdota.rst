@@ -791,7 +791,7 @@ Routing symmetry
 
 Each pair is also held neighbour by neighbour, with the same bound. The coupling of one net to every other net is held against that of its partner to the image of that net, which is the other net of a listed pair (``x1`` to ``outp`` against ``x2`` to ``outn``) and otherwise the net itself. Only nets that a pin list names are compared by name (ports, the nets of a block's wiring and instances, and named inner nets such as ``xrow_p_right_charge_1``). Magic names every other net by its place, and such a net has no image, so these are summed into one neighbour, ``unnamed nets``. In ``fdota`` and ``fdota_g10`` the couplings are the whole cell's, inside the instances too, because a pair is matched only if it sees the same neighbours wherever its pieces lie. Each primitive with matched ports is held on its own extraction, with the pairs read from its pin list: ``da`` and ``db``, ``ga`` and ``gb`` and split sources of a differential pair, the ``mirrored`` outputs of a mirror, the A and B ports of a cap array, and the ends of the branches that a resistor array's ``mirrored`` list pairs. ``ns`` and ``nv`` are not a pair of ``fdota``, because the CMFB pairs' gates differ by design. As ``ref`` and ``diode`` of ``mirror_p_cmfb`` their buses are stacked with the same neighbours (``tests/test_cascode_mirror.py``), but they are not held neighbour by neighbour, because ``ref`` is also the gate of the output units and couples 2.1 fF more to ``s`` and 4.0 fF more to ``b`` (doc/primitives.rst, Cascode mirror).
 
-On commit c3259c7 every pair passes. The widest gaps are 1.78 fF (``za`` and ``zb`` to ``vss``), 1.74 fF (``x1`` and ``x2`` to ``vdd``) and 1.69 fF (``outp`` and ``outn`` of ``fdota_g10`` to ``vocm``), all from the top level's wiring. On commit 54a00a3, before the mirrors, the shielded pair and the resistor arrays were stacked for it, the comparison failed 22 items with a block's couplings taken as the top level's share, from 14.4 fF (``outp`` beside ``t2b`` in ``mirror_n_tail``) down to 2.3 fF. The router keeps a net that belongs to no pair off the tracks beside a paired net on the same layer, because such runs gave up to 3 fF to one side only (``vcp`` beside ``outn``).
+On commit c3259c7 every pair passes. The widest gaps are 1.78 fF (``za`` and ``zb`` to ``vss``), 1.74 fF (``x1`` and ``x2`` to ``vdd``) and 1.69 fF (``outp`` and ``outn`` of ``fdota_g10`` to ``vocm``), all from the top level's wiring. On commit 54a00a3, before the mirrors, the shielded pair and the resistor arrays were stacked for it, the comparison failed 22 items with a block's couplings taken as the top level's share, from 14.4 fF (``outp`` beside ``t2b`` in ``mirror_n_tail``) down to 2.3 fF. The router keeps a net that belongs to no pair off the tracks beside a paired net on the same layer. Without that rule an extraction of the restacked cells (a working copy, not committed) gave 2.98 fF of top-level coupling from ``vcp`` to ``outn`` against 0.70 fF to ``outp``, from ``vcp`` running beside ``outn`` on met4.
 
 At ``outp`` and ``outn`` of ``fdota_g10``, whose wires run free of other nets, ``tests/test_symmetry.py`` holds the added figure against a hand sum of each wire's area and fringe capacitance from the kit's Magic extraction rules (0.4 um wide, 17.5 aF/um2 and 37.76 aF/um on met2, 12.37 and 40.99 on met3, 8.42 and 36.68 on met4) within a factor of 1.5. For 81.9 um of met2 and 15.5 um of met3 the sum gives 8.11 fF against 9.88 and 9.24 fF extracted. The wires of ``fdota`` itself now run beside other nets over most of their length, so the sum without the neighbours falls short there, by a factor of 1.46 at ``x1`` (20.6 fF against 30.1 fF) and 1.74 at ``outp`` (25.2 fF against 43.8 fF).
 
