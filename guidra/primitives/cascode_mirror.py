@@ -306,6 +306,16 @@ def layout(params: CascodeMirror, devices: Path) -> tuple[db.Layout, dict]:
     return draw_mirror(params, bodies, unit_name, cascode_name)
 
 
+def out_of_reach(top: db.Cell) -> bool:
+    """Whether any diffusion lies beyond the latch-up reach of the tap contacts of the ring and the strips,
+    the only contacts drawn in the cell itself."""
+    layout = top.layout()
+    contacts = db.Region(top.shapes(draw.layer(layout, "licon"))) & db.Region(top.shapes(draw.layer(layout, "tap")))
+    reach = contacts.sized(round(rows.LATCHUP_REACH / layout.dbu))
+    diff = db.Region(top.begin_shapes_rec(draw.layer(layout, "diff")))
+    return not (diff - reach).is_empty()
+
+
 def draw_mirror(params: CascodeMirror, bodies: dict, unit_name: str, cascode_name: str,
                 fenced: bool = False) -> tuple[db.Layout, dict]:
     """Draw the mirror, and draw it again with a tap fence between every two columns where the ring and
@@ -348,7 +358,7 @@ def draw_mirror(params: CascodeMirror, bodies: dict, unit_name: str, cascode_nam
         ring.draw_tie(top, y, False, ring.width)
     for x in fences:
         ring.draw_tie(top, x, True, rows.FENCE_WIDTH, crossings=strips[:-1])
-    if not fenced and rows.out_of_reach(top):
+    if not fenced and out_of_reach(top):
         return draw_mirror(params, bodies, unit_name, cascode_name, True)
 
     bbox = top.dbbox()

@@ -268,7 +268,7 @@ def draw_row(params: DeviceRow, bodies: dict, fenced: bool = False) -> tuple[db.
                 x0, x1 = min(x0, rail_boxes[net].left), max(x1, rail_boxes[net].right)
             rows.bus(top, level[net], draw.snap(x0), draw.snap(x1))
     ring, ring_pin = rows.ring_around(top, params.ring_kind, params.ring_width, blankets, RING_PORT)
-    if not fenced and rows.out_of_reach(top):
+    if not fenced and rows.out_of_reach(top, ring):
         return draw_row(params, bodies, True)
     if fenced:
         rows.fences(top, ring, gaps)

@@ -176,7 +176,7 @@ def draw_pair(params: DiffPair, body: Path, name: str, fenced: bool = False) -> 
     # each side's rail is the mirror image of the other's about the cell's centre
     rail_boxes = rows.rails(top, buses, params.rail_order, bus_x0, bus_x1)
     ring, ring_pin = rows.ring_around(top, params.ring_kind, params.ring_width, blankets)
-    if not fenced and rows.out_of_reach(top):
+    if not fenced and rows.out_of_reach(top, ring):
         return draw_pair(params, body, name, True)
     if fenced:
         rows.fences(top, ring, [(column * pitch + unit.diff.right, (column + 1) * pitch + unit.diff.left)

@@ -140,11 +140,13 @@ def covers(top: db.Cell, unit: Body, x0: float, x1: float, y: float, fenced: boo
         draw.rect(top, name, x0 + cover.left, y + cover.bottom, x1 + cover.right, y + cover.top)
 
 
-def out_of_reach(top: db.Cell) -> bool:
-    """Whether any diffusion lies beyond the latch-up reach of the tap contacts drawn in the cell itself,
-    which are those of its ring and of any strip across it."""
+def out_of_reach(top: db.Cell, ring: GuardRing) -> bool:
+    """Whether any diffusion lies beyond the latch-up reach of the ring's tap contacts."""
     layout = top.layout()
-    contacts = db.Region(top.shapes(draw.layer(layout, "licon"))) & db.Region(top.shapes(draw.layer(layout, "tap")))
+    half = draw.LICON / 2
+    contacts = db.Region()
+    for x, y in ring.contact_centres(draw.LICON, draw.LICON_SPACE):
+        contacts.insert(db.DBox(x - half, y - half, x + half, y + half).to_itype(layout.dbu))
     reach = contacts.sized(round(LATCHUP_REACH / layout.dbu))
     diff = db.Region(top.begin_shapes_rec(draw.layer(layout, "diff")))
     return not (diff - reach).is_empty()
