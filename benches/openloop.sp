@@ -34,17 +34,12 @@ ipn 0 cn dc 0 ac 0
 .option klu
 
 .control
-* a plain newton start can settle on a false solution with the resistor string hundreds of
-* volts off; such a point is outside the rails, and source stepping then finds the real one.
-* a point still outside after that is a failed run, and so is one that draws more than 1 mA
+* the operating point starts from source stepping. a newton start from the node guesses overflowed
+* the kit resistor's body expression on the half_tail fault at ff_cold_high_rhi, an ngspice error
+* that voids the run, and it can settle on a false solution with the resistor string far off
+option noopiter
 op
 let off_rails = (v(inp) gt v(vdd)) + (v(inp) lt 0) + (v(cp) gt v(vdd)) + (v(cp) lt 0) + (v(cn) gt v(vdd)) + (v(cn) lt 0) + (-i(vdd) gt 1e-3)
-if off_rails > 0
-  echo note: false operating point, source stepping instead
-  option noopiter
-  op
-  let off_rails = (v(inp) gt v(vdd)) + (v(inp) lt 0) + (v(cp) gt v(vdd)) + (v(cp) lt 0) + (v(cn) gt v(vdd)) + (v(cn) lt 0) + (-i(vdd) gt 1e-3)
-end
 if off_rails > 0
   echo failed run: the operating point is outside the rails or draws more than 1 mA after source stepping
 else
