@@ -112,7 +112,7 @@ When ``en`` is low every PMOS gate is pulled to VDD and every NMOS gate to VSS, 
 Specification on the schematic
 ------------------------------
 
-The table gives every row that the schematic is held to, at the eleven corners of ``signoff/fdota.limits.toml``. It was made on commit 5badc70 by ``signoff sim signoff/fdota.toml openloop loopdiff loopcm supply startup fullscale powerdown noise --schematic --samples 0 -j 4 --corner`` with the eleven corners named. Offset is a mismatch row. Over 40 fixed-seed samples at tt its sigma is 1.327 mV against at most 2 mV, from ``signoff sim signoff/fdota.toml offset cmrr psrr residual fullscale --schematic --samples 40 --corner tt -j 4`` on commit 4451544, whose netlists of ``fdota`` and ``fdota_g10`` are those of 5badc70. Every row is met at every corner. ``signoff run`` holds the rows on the extracted netlists, the gain and loop rows on the extracted ``fdota`` and the others on the extracted ``fdota_g10`` (Layout).
+The table gives every row that the schematic is held to, at the eleven corners of ``signoff/fdota.limits.toml``. It was made on commit 5badc70 by ``signoff sim signoff/fdota.toml openloop loopdiff loopcm supply startup fullscale powerdown noise --schematic --samples 0 -j 4 --corner`` with the eleven corners named. Offset is a mismatch row. Over 40 fixed-seed samples at tt its sigma is 1.327 mV against at most 2 mV, from ``signoff sim signoff/fdota.toml offset cmrr psrr residual fullscale --schematic --samples 40 --corner tt -j 4`` on commit 4451544, whose netlists of ``fdota`` and ``fdota_g10`` are those of 5badc70. Every row is met at every corner. These figures leave out the resistor bodies' drift. The supply current and the start-up time with the drift at the hot and cold corners are in the table under Resistor drift. ``signoff run`` holds the rows on the extracted netlists, the gain and loop rows on the extracted ``fdota`` and the others on the extracted ``fdota_g10`` (Layout).
 
 .. list-table::
    :header-rows: 1
@@ -222,6 +222,8 @@ The table gives every row that the schematic is held to, at the eleven corners o
      - at most 2
      - at most 20
 
+The worst supply current, start-up time and full-scale common mode below are the figures with the resistor drift stand-in, from the run of ``make drift`` on commit 9dce136 (Resistor drift). The other rows are the figures without the drift, which moves them by less than 1 % and the full-scale gain error by less than 0.01 percentage points.
+
 .. list-table:: Worst figure and margin of each row
    :header-rows: 1
 
@@ -242,25 +244,25 @@ The table gives every row that the schematic is held to, at the eleven corners o
      - ff_hot_low
      - 33.8 deg
    * - supply_current
-     - 44.09 uA
+     - 50.73 uA
      - ff_hot_high
-     - 15.9 uA
+     - 9.27 uA
    * - offset_sigma
      - 1.327 mV
      - tt, 40 samples
      - 0.673 mV
    * - startup
-     - 7.078 us
+     - 7.979 us
      - ff_cold_high_rhi
-     - 12.9 us
+     - 12.0 us
    * - fullscale_gain
      - 0.6435 %
      - fs_hot_low
      - 1.36 %
    * - fullscale_common_mode
-     - 10.72 mV
+     - 12.73 mV
      - fs_hot_low
-     - 9.28 mV
+     - 7.27 mV
 
 ``fullscale_gain`` and ``fullscale_common_mode`` are the project's own rows for the full-scale input, from case C1 of ``doc/design_review.rst``. Both are judged at nominal. Over 40 mismatch samples at tt, the run on commit 4451544 above put the output common mode up to 51.5 mV from ``vocm`` (sigma 13.0 mV, mean 21.5 mV, 22 samples over 20 mV) and the gain error up to 5.65 %, which counts the input offset that ``offset_sigma`` holds. On commit 012d9f0, before the diode branch, the same command gave 48.9 mV (sigma 13.3 mV, 18 samples over 20 mV) and 4.22 %. The common-mode spread is open in ``signoff/pending`` as ``open:fullscale_mismatch`` and its cause is not analysed yet.
 
@@ -671,7 +673,7 @@ The time of a run is set by the supply nodes rather than by the pieces. The loop
 Rows of fdota_g10 after extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Every row held on ``fdota_g10`` runs on its extracted netlist in ``signoff run signoff/fdota.toml``, and on commit c3d3fbc every binding row was met at every corner there (SIGNOFF PASS for the configuration, with the four faults caught). Each cell of the first table gives the schematic figure and then the extracted one. The schematic figures are ``signoff sim signoff/fdota.toml supply startup fullscale powerdown noise --schematic --samples 0`` with the eleven corners and ``signoff sim signoff/fdota.toml offset cmrr psrr residual --schematic --samples 40 --corner tt`` on commit 4088684, whose design equals that of c3d3fbc. The extracted figures are the ``signoff run`` on commit c3d3fbc. The noise row now has a figure at ss_cold_low on the extracted netlist too.
+Every row held on ``fdota_g10`` runs on its extracted netlist in ``signoff run signoff/fdota.toml``, and on commit c3d3fbc every binding row was met at every corner there (SIGNOFF PASS for the configuration, with the four faults caught). Each cell of the first table gives the schematic figure and then the extracted one. The schematic figures are ``signoff sim signoff/fdota.toml supply startup fullscale powerdown noise --schematic --samples 0`` with the eleven corners and ``signoff sim signoff/fdota.toml offset cmrr psrr residual --schematic --samples 40 --corner tt`` on commit 4088684, whose design equals that of c3d3fbc. The extracted figures are the ``signoff run`` on commit c3d3fbc. The noise row now has a figure at ss_cold_low on the extracted netlist too. These figures leave out the resistor bodies' drift. The supply current and the start-up time with the drift at the hot and cold corners are in the table under Resistor drift.
 
 .. list-table:: Rows of fdota_g10 on the schematic and on the extracted netlist, each corner
    :header-rows: 1
@@ -923,7 +925,7 @@ The stretch rows are printed and gate nothing. Every one of them is met on the s
      - fs_hot_low
      - at most 100 nA
 
-The CMRR bench drives the input difference and then the input common mode at 500 Hz and takes the ratio of the two differential output gains. The residual bench reproduces the balancing test of the paper (section V): after power-up it applies a 100 mV, 500 Hz tone to both inputs for one period at a 2 us step and takes the 500 Hz component of the differential output by a discrete Fourier sum. A 100 mV tone at a closed-loop CMRR of C dB leaves 100 mV x 10 / 10^(C/20), so 1 mV is the same 60 dB. The worst CMRR sample lies close to what the resistor array alone gives at its own worst sample (0.546 % common-mode to differential gain in ``fdota_rnet`` is 65.3 dB at a gain of 10), so the amplifier's own mismatch adds little. The power-down current is leakage with ``en`` low, highest at fs_hot_low.
+The CMRR bench drives the input difference and then the input common mode at 500 Hz and takes the ratio of the two differential output gains. The residual bench reproduces the balancing test of the paper (section V): after power-up it applies a 100 mV, 500 Hz tone to both inputs for one period at a 2 us step and takes the 500 Hz component of the differential output by a discrete Fourier sum. A 100 mV tone at a closed-loop CMRR of C dB leaves 100 mV x 10 / 10^(C/20), so 1 mV is the same 60 dB. The worst CMRR sample lies close to what the resistor array alone gives at its own worst sample (0.546 % common-mode to differential gain in ``fdota_rnet`` is 65.3 dB at a gain of 10), so the amplifier's own mismatch adds little. The power-down current is leakage with ``en`` low, highest at fs_hot_low among the eleven corners, and over 100 nA at fs, 80 C, 1.98 V, which no corner holds (Crossings).
 
 The Fourier sum runs over exactly one period, the 1000 points from the start of the tone, and the bench prints the number of periods in its window (``window_periods``). Until commit c0a9cbc the window of two periods held 2001 points, so its last point repeated the first and about 1/1000 of the output offset leaked into the sum. That was the floor of about 20 uV that the residual bench showed before. ``tests/test_residual_cmrr.py`` checks that the window holds whole periods and holds the figure of two samples within 5 % of a sine fitted by least squares, with an offset and a drift, over the last three quarters of the period in the same run, and within 1 dB of the CMRR bench. In the run on commit c0a9cbc all 40 samples at tt agreed with the CMRR bench within 0.06 dB, and in the run on commit 4451544 within 0.093 dB.
 
@@ -1057,7 +1059,7 @@ The hand gain multiplies the first stage (gm1 over the pair's output conductance
 Crossings
 ---------
 
-Before the corners count as closed, the amplifier was run once at every crossing of the specification's ranges: five processes, -20 C and 80 C, 1.62 V and 1.98 V, and both passive sets (res and cap both low or both high). The crossings are listed in ``signoff/fdota_crossings.toml``, which includes ``signoff/fdota.toml``. The table was made outside CI on commit 215ebe1 by ``signoff sim signoff/fdota_crossings.toml supply openloop loopdiff loopcm startup fullscale --schematic --samples 0 -j 4`` with every crossing named in ``--corner``. The supply bench is the shortest, and the other benches were run as well. Every row is met at every crossing.
+Before the corners count as closed, the amplifier was run once at every crossing of the specification's ranges: five processes, -20 C and 80 C, 1.62 V and 1.98 V, and both passive sets (res and cap both low or both high). The crossings are listed in ``signoff/fdota_crossings.toml``, which includes ``signoff/fdota.toml``. The table was made outside CI on commit 215ebe1 by ``signoff sim signoff/fdota_crossings.toml supply openloop loopdiff loopcm startup fullscale --schematic --samples 0 -j 4`` with every crossing named in ``--corner``. The supply bench is the shortest, and the other benches were run as well. Every row of the table is met at every crossing. The power-down current is not in that run, and at fs, 80 C, 1.98 V it is over its 100 nA stretch limit. The extracted ``fdota_g10`` draws 110.36 nA there with res and cap low and 109.75 nA with both high (``signoff sim signoff/fdota_crossings.toml powerdown --samples 0 --corner x_fs_hot_high_rlow,x_fs_hot_high_rhigh`` on commit bab35a0).
 
 At sf, -20 C, 1.98 V with res and cap low, the three AC benches printed -178.7 dB and found no crossover on commit 215ebe1, because they started from a point that is no operating point. Newton and source stepping failed there, and ngspice's transient operating point, the last resort, was no solution with the diode branch (an AC feedback factor of +114 dB in place of -20.8 dB). The node hints at every resistor-body node, which the device rows brought in (Simulator notes), let Newton converge at that crossing. The row of the table gives 70.05 dB, 82.42 deg and 85.46 deg from ``signoff sim signoff/fdota_crossings.toml openloop loopdiff loopcm --schematic --corner x_sf_cold_high_rlow`` on commit 0cab17a, the figures of commit 012d9f0 before the diode branch. The other columns are from commit 215ebe1.
 

@@ -107,7 +107,7 @@ The benches are the `[[bench]]` entries of `signoff/fdota.toml`, and the corners
 | row_switch_x | device_row | pfet_01v8 | power-down switch of one first-stage output, placed for `x1` and mirrored for `x2` | ntap in n-well |
 | row_cascode_p | device_row | pfet_01v8_lvt | PMOS cascode-bias diode 2/8 | ntap in n-well |
 
-The amplifier `fdota` is drawn from the instances above by `guidra/blocks/fdota_layout.py`, which places them in bands about a vertical axis, with stacked columns beside the axis, and routes the top level with `guidra/route.py`. Its gain and loop rows are held on its extracted netlist. The gain-10 stage `fdota_g10` is drawn by `guidra/blocks/fdota_g10_layout.py`, with `fdota` placed above `fdota_rnet`, and every other row is held on its extracted netlist. `make pictures` redraws the floorplan pictures of the datasheet from the GDS. The datasheet with every row at every corner and crossing is `doc/fdota.rst`, and the hand budget is `guidra/sizing.py`.
+The amplifier `fdota` is drawn from the instances above by `guidra/blocks/fdota_layout.py`, which places them in bands about a vertical axis, with stacked columns beside the axis, and routes the top level with `guidra/route.py`. Its gain and loop rows are held on its extracted netlist. The gain-10 stage `fdota_g10` is drawn by `guidra/blocks/fdota_g10_layout.py`, with `fdota` placed above `fdota_rnet`, and every other row is held on its extracted netlist. `make pictures` redraws the floorplan pictures of the datasheet from the GDS. The datasheet with every row at every corner, and the rows of its Crossings table at every crossing, is `doc/fdota.rst`, and the hand budget is `guidra/sizing.py`.
 
 Every gap between two rows of p-tap cells holds an n-well band on `vdd`, tied by a met1 spine at either edge to the lowest `vdd` strap. Without the bands, Magic's resistance extraction takes the substrate between the rows for one sheet and joins the rings and bodies of all those rows into one dense mesh of resistors on `vss`.
 
