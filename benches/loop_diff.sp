@@ -48,13 +48,15 @@ if off_rails > 0
   echo failed run: the operating point is outside the rails or draws more than 1 mA after source stepping
 else
   ac dec 40 1 1g
+  * plots are numbered across analyses, so a second op moves the first ac off ac1
+  set drive = $curplot
   alter @vpp[acmag] = 0
   alter @vpn[acmag] = 0
   alter @ipp[acmag] = 1
   alter @ipn[acmag] = 1
   alter @ipn[acphase] = 180
   ac dec 40 1 1g
-  let tv = -ac1.v(ap) / ac1.v(cp)
+  let tv = -{$drive}.v(ap) / {$drive}.v(cp)
   let ti = i(vpp) / (1 - i(vpp))
   let loop = (tv * ti - 1) / (tv + ti + 2)
   let loop_mag = mag(loop)

@@ -34,26 +34,36 @@ ipn 0 cn dc 0 ac 0
 .option klu
 
 .control
-* the operating point starts from source stepping. a newton start from the node guesses overflowed
-* the kit resistor's body expression on the half_tail fault at ff_cold_high_rhi, an ngspice error
-* that voids the run, and it can settle on a false solution with the resistor string far off
+* source stepping first, because a newton start from the node guesses overflowed the kit
+* resistor's body expression on the half_tail fault at ff_cold_high_rhi, an ngspice error that
+* voids the run. either start can settle on a false solution with the resistor string far off,
+* outside the rails, so such a point gets a second try by newton from the guesses. a point still
+* outside after that is a failed run, and so is one that draws more than 1 mA
 option noopiter
 op
 let off_rails = (v(inp) gt v(vdd)) + (v(inp) lt 0) + (v(cp) gt v(vdd)) + (v(cp) lt 0) + (v(cn) gt v(vdd)) + (v(cn) lt 0) + (-i(vdd) gt 1e-3)
 if off_rails > 0
-  echo failed run: the operating point is outside the rails or draws more than 1 mA after source stepping
+  echo note: newton from the node guesses after a false operating point
+  option noopiter=0
+  op
+  let off_rails = (v(inp) gt v(vdd)) + (v(inp) lt 0) + (v(cp) gt v(vdd)) + (v(cp) lt 0) + (v(cn) gt v(vdd)) + (v(cn) lt 0) + (-i(vdd) gt 1e-3)
+end
+if off_rails > 0
+  echo failed run: the operating point is outside the rails or draws more than 1 mA after both starts
 else
   ac lin 1 1 1
+  * plots are numbered across analyses, so a second op moves the first ac off ac1
+  set drive = $curplot
   alter @vpp[acmag] = 0
   alter @vpn[acmag] = 0
   alter @ipp[acmag] = 1
   alter @ipn[acmag] = 1
   alter @ipn[acphase] = 180
   ac lin 1 1 1
-  let tv = -ac1.v(ap) / ac1.v(cp)
+  let tv = -{$drive}.v(ap) / {$drive}.v(cp)
   let ti = i(vpp) / (1 - i(vpp))
   let loop = (tv * ti - 1) / (tv + ti + 2)
-  let beta = mag((ac1.v(inp) - ac1.v(inn)) / (ac1.v(cp) - ac1.v(cn)))
+  let beta = mag(({$drive}.v(inp) - {$drive}.v(inn)) / ({$drive}.v(cp) - {$drive}.v(cn)))
   let gain_db = db(loop) - db(beta)
   let beta_db = db(beta)
   echo beta_db = $&beta_db

@@ -39,11 +39,13 @@ if off_rails > 0
   echo failed run: the operating point is outside the rails or draws more than 1 mA after source stepping
 else
   ac lin 1 500 500
+  * plots are numbered across analyses, so a second op moves the first ac off ac1
+  set drive = $curplot
   alter @vdp[acmag] = 0
   alter @vdn[acmag] = 0
   alter @vdd[acmag] = 1
   ac lin 1 500 500
-  let gain_dm = mag(ac1.v(outp) - ac1.v(outn))
+  let gain_dm = mag({$drive}.v(outp) - {$drive}.v(outn))
   let gain_supply = mag(v(outp) - v(outn))
   let psrr_db = db(gain_dm) - db(gain_supply)
   echo psrr_db = $&psrr_db
