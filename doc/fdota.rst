@@ -1630,7 +1630,7 @@ Cc is sized for the design and never for a fault, because the start-up and the C
 Simulator notes
 ---------------
 
-The kit's ``res_xhigh_po`` body has a voltage coefficient, 1 - bp2 + bp2 sqrt(1 + (bq2 V Efac)^2) with bp2 negative, that crosses zero a few hundred volts across a unit. A plain Newton start can settle on a false operating point with the resistor string hundreds of volts off, and gmin or source stepping can drive the same expression out of range, which is an ngspice error. The supply, offset, full-scale and start-up benches therefore power the amplifier up from its ``en``-low state in a transient with Gear integration (trapezoidal integration jumped out of the rails at sf_hot_high). The AC benches need an operating point, so ``signoff/fdota.toml`` turns gmin stepping off, the benches give node hints, and a point outside the rails is solved again from a second start. The loop, CMRR, PSRR and noise benches start with Newton and take source stepping second. The open-loop bench starts with source stepping and takes Newton second, because a Newton start overflowed the body expression on the ``half_tail`` fault at ff_cold_high_rhi. Source stepping in turn settled outside the rails on the extracted ``fdota`` at ss_cold_low and sf_hot_high in ``.ci/run`` on commit 1ff72d9, and it does on the schematic at ff, -20 C, 1.98 V with res and cap high, where the second start gives 70.32 dB. A bench that solves a second point reads its first AC plot by the name that ngspice gave it (``$curplot``), because ngspice numbers plots across analyses and a second operating point moves the first AC plot off ``ac1``. Up to commit 1ff72d9 the loop, CMRR and PSRR benches read ``ac1``, so a run that took their second start printed no figure. ``tests/test_second_start.py`` runs copies of the five benches whose first rail check always fails, and at tt their figures over two mismatch samples (and nominal where the bench has one) agree with those of the first start within 0.002 dB and deg (``pytest tests/test_second_start.py`` on commit edc6049). The hints cover every node at a resistor body too (``rb``, ``za``, ``zb``, ``vtop``, ``vocm`` and the CMFB tails). With the devices in rows and hints at the bias nodes only, the first Newton step overflowed the body expression of R_B at sf_cold_low and of Rz at ss_cold_low, which voided those runs although they printed the right figures.
+The kit's ``res_xhigh_po`` body has a voltage coefficient, 1 - bp2 + bp2 sqrt(1 + (bq2 V Efac)^2) with bp2 negative, that crosses zero a few hundred volts across a unit. A plain Newton start can settle on a false operating point with the resistor string hundreds of volts off, and gmin or source stepping can drive the same expression out of range, which is an ngspice error. The supply, offset, full-scale and start-up benches therefore power the amplifier up from its ``en``-low state in a transient with Gear integration (trapezoidal integration jumped out of the rails at sf_hot_high). The AC benches need an operating point, so ``signoff/fdota.toml`` turns gmin stepping off, the benches give node hints, and a point outside the rails is solved again from a second start. The loop, CMRR, PSRR and noise benches start with Newton and take source stepping second. The open-loop bench starts with source stepping and takes Newton second, because a Newton start overflowed the body expression on the ``half_tail`` fault at ff_cold_high_rhi. Source stepping in turn settled outside the rails on the extracted ``fdota`` at ss_cold_low and sf_hot_high in ``.ci/run`` on commit 1ff72d9, and it does on the schematic at ff, -20 C, 1.98 V with res and cap high, where the second start gives 70.32 dB (``pytest tests/test_second_start.py`` on commit edc6049). A bench that solves a second point reads its first AC plot by the name that ngspice gave it (``$curplot``), because ngspice numbers plots across analyses and a second operating point moves the first AC plot off ``ac1``. Up to commit 1ff72d9 the loop, CMRR and PSRR benches read ``ac1``, so a run that took their second start printed no figure. ``tests/test_second_start.py`` runs copies of the five benches whose first rail check always fails, and at tt their figures over two mismatch samples (and nominal where the bench has one) agree with those of the first start within 0.002 dB and deg in the same run. The hints cover every node at a resistor body too (``rb``, ``za``, ``zb``, ``vtop``, ``vocm`` and the CMFB tails). With the devices in rows and hints at the bias nodes only, the first Newton step overflowed the body expression of R_B at sf_cold_low and of Rz at ss_cold_low, which voided those runs although they printed the right figures.
 
 A transient bench first solves its starting point with ``en`` low. A point that draws more than 1 uA or has an output outside the rails is a false solution, met at a few mismatch samples of the offset and residual benches (Resistor drift), and it is solved again by source stepping. A run that ends in a false state is reported as a failed run and prints no figure, so its row reads as not measured and fails. A transient bench counts a run as false when either output leaves the rails by more than 0.1 V at any time or the supply current ends above 1 mA, and it runs once more from a source-stepped start at a finer maximum step first (10 ns in place of 100 ns, 0.5 us in place of 2 us for the residual). An ngspice error in the first try, such as a time step too small, still voids the run, so the second try serves runs that finish in a false state. The residual bench also sets 1 Tohm from every node to ground (``rshunt``), because at its 2 us step the enable edge stopped mismatch sample 12 at ff_cold_high_rhi on a time step too small, which voids the run; in a hand run of that sample's deck it moved the residual by 0.004 % (92.4841 uV with it, 92.4876 uV from the second try without it), and ``tests/test_residual_cmrr.py`` keeps the sample as a case, on the netlists of commit 012d9f0 for the same reason as sample 27 (Resistor drift). An operating-point bench counts a point as false when an output or the feedback node is outside the rails or more than 1 mA is drawn after both starts. ``tests/test_failed_runs.py`` plants an ideal source that holds ``outp`` 0.11 V under ``vss`` (just past the margin), one at 0.09 V (just inside), 1.7 kohm across the supply (just over 1 mA) and 2.2 kohm (0.82 mA) in the schematic of ``fdota`` and runs every ``fdota_g10`` bench on each.
 
